@@ -1,0 +1,23 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all cells test plots lane-tt clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem wants its user folder even with an empty HOME
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/cells $< >build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/cells/$*.log; rm -f $@; exit 1; }
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
