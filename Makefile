@@ -4,7 +4,8 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells test plots lane-tt clean
+.PHONY: all cells test check plots lane-tt clean
+JOBS ?= 8
 
 all: cells
 
@@ -18,6 +19,12 @@ build/cells/%.spice: cells/%.sch
 
 test: cells
 	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run signoff/lane.toml -j $(JOBS)
+
+lane-tt: cells
+	signoff sim signoff/lane.toml lane --corner tt
 
 clean:
 	rm -rf build

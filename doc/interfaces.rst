@@ -61,7 +61,7 @@ pd_converter         in_p in_n out_p out_n vbn vcc vdd gnd                      
 vco_level_shift      in_p in_n out_p out_n vbn vcc vdd gnd                                detector
 phase_detector       d_p d_n lo_p lo_n out_p out_n vbn vdd gnd                            detector
 vi_stage             in_p in_n enable gain0 gain1 out_p out_n vbn vdd gnd                 detector
-loop_filter          p n vdd gnd                                                          detector
+loop_filter          p n preset vdd gnd                                                   detector
 ring_vco             ctl_p ctl_n band0..band6 i_p i_n q_p q_n vbn vcc vdd gnd             clock
 quadrant_select      i_p i_n q_p q_n quad0 quad1 out_p out_n vbn vcc vdd gnd              clock
 delay_line           in_p in_n code0..code4 out_p out_n vbn vcc vdd gnd                   clock
@@ -87,7 +87,11 @@ Port meanings that are not obvious from the names:
   detector's pair needs, in the vdd domain.
 - ``phase_detector.out_p/out_n``: the sampled voltages, to the V/I stage.
 - ``vi_stage.out_p/out_n``: currents into the loop filter. ``enable`` low holds the filter.
-- ``loop_filter.p/n``: the control voltage of the ring (``ring_vco.ctl_p/ctl_n``).
+- ``loop_filter.p/n``: the control voltage of the ring (``ring_vco.ctl_p/ctl_n``), common
+  mode near vdd/2. ``preset`` (cmos) high sets both nodes to mid-scale, so that band search
+  and every wake start from the centre of the tuning range.
+- ``ring_vco.ctl_p/ctl_n``: the ring's gain is about 0.5 GHz/V on ctl_p - ctl_n over
+  ±0.3 V at least, with the band code fixed.
 - ``cml_div2``: ``i`` and ``q`` are the master and slave outputs, a quadrature pair at half
   the clock rate.
 - ``cml_demux2``: ``e`` carries the bit taken on the rising clock edge, ``o`` the other one,

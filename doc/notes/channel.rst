@@ -1,0 +1,136 @@
+Bench channel, transmitter and measurements
+===========================================
+
+Channel
+-------
+
+The bench channel (``spice/channel.sp``, subcircuit ``channel in_p in_n out_p out_n gnd``)
+is a coupled RLGC ladder of 12 sections followed by a lossless T line on each side.
+The ladder carries the loss and the T lines carry the delay, so each ladder section can
+stay short (about 6 ps) and its lumped cut-off lies far above the band of interest.
+The T lines are 50 ohm to ground with 1 ns of delay and ``rel=10``.
+
+Each section holds, per line:
+
+=====================  ======================================================================
+part                   values
+=====================  ======================================================================
+DC resistance          0.29 ohm
+external inductance    360 pH, coupled to the other line with k = 0.1667
+skin loss              four parallel R-L pairs in series: 1.61 ohm with 5.12 nH, 0.691 ohm with
+                       367 pH, 4.97 ohm with 440 pH, 10.0 ohm with 148 pH (corners 0.05, 0.3,
+                       1.8 and 10.8 GHz)
+capacitance            100 fF to ground, 10 fF to the other line
+dielectric loss        two series R-C branches to ground: 1053 ohm with 151 fF, 51.1 ohm with
+                       124.5 fF (corners 1 and 25 GHz)
+=====================  ======================================================================
+
+The odd mode sees 300 pH and 120 fF per section (50 ohm at high frequency). The pair
+values were fitted to a loss of 0.3 dB + 4.0 dB sqrt(f / GHz) + 1.0 dB f / GHz between
+20 MHz and 15 GHz and then scaled to place the loss at 5 GHz near 14.2 dB. The ladder
+holds no net named ``eq``. LTRA, TXL and CPL are not used, because LTRA stalls and TXL and
+CPL give no valid AC result in ngspice.
+
+Bench transmitter
+-----------------
+
+``spice/transmitter.sp`` holds the transmitter (``transmitter drive_p drive_n tx_p tx_n gnd``),
+which is 50 ohm per side from the source nodes and 200 fF of pad per side at its output.
+The sources are written by ``rxlane.prbs.pwl`` or ``pwl_pair``. Each side swings 0.8 Vpp
+open circuit around 0 V, which is 1.6 Vppd open circuit and 800 mVppd into a matched 100 ohm
+differential load. Edge times are 10-90 % times. A 25 ps edge is drawn as a linear ramp of
+31.25 ps centred on the bit boundary. Before the first bit the source holds the mid level.
+
+The receiver sets its own common mode, so the lane bench must place the ``coupling``
+subcircuit (100 nF per side) between the channel output and ``rx_p``/``rx_n``. The
+coupling capacitors are charged at the operating point, and a source that starts at the
+mid level leaves them with no differential charge.
+
+Measurement library
+-------------------
+
+=====================  ========================================================================
+module                 function
+=====================  ========================================================================
+``rxlane.channel``     Sdd21 and Sdd11 from node voltages of a balanced 50 ohm run, AC and pulse
+                       decks, pulse response from Sdd21 by inverse FFT, pulse comparison
+``rxlane.prbs``        PRBS7 (x^7 + x^6 + 1) from a seed of 1 to 127, PWL text for the sources
+``rxlane.compare``     alignment of received bits to the sent stream and error count over at
+                       least 127 bits, polarity fixed
+``rxlane.bus``         32-bit bus words to a serial stream by a bit order given as a permutation
+``rxlane.eye``         vertical eye with h1 applied, in mVppd
+``rxlane.energy``      energy per bit from supply voltages and currents, in pJ/bit
+``rxlane.plots``       PNG of the insertion loss (``python3 -m rxlane.plots channel OUT.png``)
+``rxlane.waveform``    checks shared by the functions above, repeated time points dropped
+=====================  ========================================================================
+
+The eye height is taken at the given sampling instants. A sample whose previous sent bit
+is 1 is judged against +h1, otherwise against -h1, and its margin is v minus that
+threshold. The eye height is the smallest margin of the ones less the largest margin of
+the zeros, so a closed eye reads negative. The energy function takes the current that a
+supply delivers, which is ``-i(vsource)`` in ngspice. A negative total is refused.
+
+The ``channel`` bench (``benches/channel.py``) runs the AC sweep from 0 to 20 GHz in
+10 MHz steps and the pulse check, and prints ``insertion_loss_db`` (positive dB at 5 GHz)
+with the other figures below. It exits non-zero when a simulation fails. No corner bears
+on it, since the channel contains no device of the PDK.
+
+Results
+-------
+
+All figures come from ngspice runs of the channel netlist between 50 ohm ports, which is
+the same at every corner.
+
+============================  ==========  ============================================
+figure                        value       run
+============================  ==========  ============================================
+insertion loss at 5 GHz       14.21 dB    ``benches/channel.py``, corner-independent
+insertion loss at 1 GHz       5.07 dB     ``benches/channel.py``
+insertion loss at 2.5 GHz     9.30 dB     ``benches/channel.py``
+insertion loss at 10 GHz      24.09 dB    ``benches/channel.py``
+DC loss                       0.30 dB     ``benches/channel.py``
+return loss, worst to 5 GHz   14.4 dB     ``benches/channel.py``, worst at 220 MHz
+group delay                   1.11 ns     at 5 GHz (1.19 ns at 100 MHz)
+pulse peak error              0.0005 %    transient against inverse FFT of Sdd21
+pulse peak time error         0.002 ps    transient against inverse FFT of Sdd21
+pulse RMS error               0.0004 %    of the peak, 8 ns window
+============================  ==========  ============================================
+
+The pulse check sends one 100 ps bit with 25 ps edges. For an 800 mVppd launch the
+differential cursors at matched 50 ohm loads, one UI apart from the peak, are:
+
+=======  ======  ======  ======  ======  ======  ======
+cursor   h-1     h0      h1      h2      h3      h4
+=======  ======  ======  ======  ======  ======  ======
+mV       14.1    155.2   68.2    35.4    20.9    13.1
+=======  ======  ======  ======  ======  ======  ======
+
+A 60 ns PRBS7 run of the transmitter, channel, coupling capacitors and a plain 50 ohm
+termination with 200 fF pads gave an eye of 127 mVppd at the pads with h1 = 64 mV applied
+and 2.6 mVppd without it. That run took 12.9 s of CPU, against 0.7 s with the channel
+replaced by resistors, so the ladder adds about 0.2 s per ns of simulated time.
+
+Problems met
+------------
+
+==========================================  ==================================================
+problem and cause                           fix
+==========================================  ==================================================
+A free least-squares fit of the skin loss   The fit was limited to 15 GHz with four poles
+up to 30 GHz put 1.2 kohm on a 128 GHz      between 0.05 and 10.8 GHz and two dielectric
+pole and gave 155 dB of loss at 40 GHz.     poles at 1 and 25 GHz.
+ngspice writes some time points twice at    Repeated time points are dropped, keeping the
+breakpoints, so the waveform checks         last copy (``rxlane.waveform.checked``). Time
+refused a real transient.                   that falls is still refused.
+The inverse FFT of a delay-only Sdd21       The known-answer test uses a grid up to
+truncated at 50 GHz rippled by 1 %          200 GHz. The real channel is more than 90 dB
+(Gibbs), more than the test allowed.        down at 40 GHz, so its check is unaffected.
+==========================================  ==================================================
+
+Not run
+-------
+
+The channel bench has not been run under ``signoff run`` or ``signoff sim``, and its
+``[[bench]]`` entry needs ``no_corners`` because the channel contains no device of the PDK.
+No whole-lane run was made with this channel. No insertion loss plot was drawn, because
+matplotlib is not installed on this machine.

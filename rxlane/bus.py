@@ -1,0 +1,68 @@
+"""Bit stream from the sampled 32-bit bus."""
+import numpy
+
+from rxlane import waveform
+
+WIDTH = 32
+
+
+def check_order(order, width=WIDTH):
+    """Return the bit order as a list, or raise ValueError unless it is a permutation of 0 .. width-1."""
+    try:
+        order = [int(line) for line in order]
+    except (TypeError, ValueError):
+        raise ValueError("the bit order must be a sequence of bus line numbers") from None
+    if sorted(order) != list(range(width)):
+        raise ValueError(f"the bit order must name every bus line 0 to {width - 1} exactly once")
+    return order
+
+
+def words_to_bits(words, order, width=WIDTH):
+    """Serial bit stream from bus words, oldest word first.
+
+    words  integers (bus line i is bit i) or sequences of `width` bits (index i is line i)
+    order  order[k] is the bus line that carries the k-th bit in time within a word
+
+    The order is given by the deserializer's tree, so it is always passed in.
+    """
+    order = check_order(order, width)
+    bits = []
+    for number, word in enumerate(words):
+        if isinstance(word, (int, numpy.integer)) and not isinstance(word, bool):
+            if not 0 <= word < 1 << width:
+                raise ValueError(f"word {number} ({word}) does not fit {width} bits")
+            lines = [(int(word) >> line) & 1 for line in range(width)]
+        else:
+            try:
+                lines = [int(bit) if bit in (0, 1) else -1 for bit in word]
+            except TypeError:
+                raise ValueError(f"word {number} is neither an integer nor a bit sequence") from None
+            if len(lines) != width or -1 in lines:
+                raise ValueError(f"word {number} is not {width} bits of 0 and 1")
+        bits += [lines[line] for line in order]
+    if not bits:
+        raise ValueError("no bus words")
+    return bits
+
+
+def sample_words(time, lines, instants, threshold, width=WIDTH):
+    """Sample `width` bus waveforms at the given instants into integer words.
+
+    time      sample times of the waveforms (s)
+    lines     array of shape (width, len(time)), row i is bus line i (V)
+    instants  sampling times, e.g. a fixed delay after each bus clock edge (s)
+    threshold decision level (V), e.g. vdd / 2
+    """
+    time, lines = waveform.checked(time, lines)
+    if lines.ndim != 2 or lines.shape[0] != width:
+        raise ValueError(f"lines must hold one waveform for each of the {width} bus lines")
+    instants = numpy.asarray(instants, dtype=float)
+    if not numpy.all(numpy.isfinite(instants)):
+        raise ValueError("the instants are not finite")
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("every instant must fall inside the waveforms")
+    words = []
+    for instant in instants:
+        levels = [numpy.interp(instant, time, line) for line in lines]
+        words.append(sum(1 << index for index, level in enumerate(levels) if level > threshold))
+    return words

@@ -1,0 +1,48 @@
+"""The corner, models and netlists that a bench script works with.
+
+Under the sign-off tool a command bench gets $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+$SIGNOFF_DIR. Run by hand (make targets), the same files are written here from the
+corner's entry in signoff/lane.limits.toml and from build/cells.
+"""
+import os
+import resource
+import time
+from pathlib import Path
+
+from rxlane import spice
+
+
+class Context:
+    def __init__(self, corner=None, folder=None):
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        self.entry = spice.corner(self.corner)
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "work" / f"lane_{self.corner}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.header = self.folder / "header.spice"
+            self.header.write_text(spice.header(self.corner))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join(path.read_text() for path in sorted(spice.CELLS.glob("*.spice"))))
+        for path in (self.header, self.netlist):
+            if not path.is_file() or not path.stat().st_size:
+                raise spice.SimulationError(f"{path} is missing or empty")
+        self.vdd = float(self.entry["vdd"])
+        self.vcc = float(self.entry["params"]["vcc"])
+        self.cpu = {}
+
+    def deck(self, title, body):
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".param vdd={self.vdd} vcc={self.vcc}\n{body}\n.end\n")
+
+    def run(self, name, title, body, timeout=5400):
+        """Run one block or lane deck in its own sub-folder; returns (log, folder). CPU seconds go to self.cpu."""
+        folder = self.folder / name
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        log = spice.run(self.deck(title, body), folder, name, timeout)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, time.monotonic() - start)
+        return log, folder

@@ -1,0 +1,32 @@
+import sys
+
+import numpy
+import pytest
+
+from rxlane import plots
+
+
+def test_missing_matplotlib_fails_clearly(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    with pytest.raises(RuntimeError, match="matplotlib"):
+        plots.insertion_loss_png([0, 1e9], [0, 3], tmp_path / "loss.png")
+
+
+def test_insertion_loss_png(tmp_path):
+    frequency = numpy.linspace(0, 10e9, 11)
+    path = tmp_path / "loss.png"
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        with pytest.raises(RuntimeError, match="matplotlib"):
+            plots.insertion_loss_png(frequency, frequency / 1e9, path)
+        return
+    plots.insertion_loss_png(frequency, frequency / 1e9, path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_garbled_curve_fails(tmp_path):
+    with pytest.raises(ValueError):
+        plots.insertion_loss_png([0, 1e9], [0, numpy.nan], tmp_path / "loss.png")
+    with pytest.raises(ValueError):
+        plots.insertion_loss_png([0, 1e9, 2e9], [0, 1], tmp_path / "loss.png")
