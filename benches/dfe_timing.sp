@@ -2,6 +2,7 @@ dfe decision loop at 10 Gb/s with prbs7 data and h1
 
 .include spice/dfe.sp
 .param tdat=30p h1code=15 trima=32 trimb=32
+.csparam tdat_value={tdat}
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -87,11 +88,74 @@ tran 0.5p 5.3n
 let vq = v(q_p) - v(q_n)
 let vla = v(xdfe.la_p) - v(xdfe.la_n)
 let vm = v(xdfe.m_p) - v(xdfe.m_n)
-let ick = v(xdfe.ckf_p) - v(xdfe.ckf_n)
+let vcka = v(xdfe.cka_p) - v(xdfe.cka_n)
+let vckf = v(xdfe.ckf_p) - v(xdfe.ckf_n)
 let icc = -i(vcc)
 let idd = -i(vdd)
-meas tran icc_avg avg icc from=1n to=5n
-meas tran idd_avg avg idd from=1n to=5n
-wrdata /tmp/w/dfe/t1/wave.txt vq vla vm ick v(d_p) v(d_n) v(xdfe.ta_p) v(xdfe.ta_n)
+meas tran icc_ma avg icc from=1n to=5n
+meas tran idd_ma avg idd from=1n to=5n
+let icc_ma = 1000*icc_ma
+let idd_ma = 1000*idd_ma
+
+* decisions against the sent bits, bit k read 200 ps after the centre of its data
+compose sent values 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1
+let errors = 0
+let compared = 0
+let worst_level = 1
+let k = 4
+while k < 48
+  let tread = 330p + tdat_value + k*100p + 200p
+  meas tran level find vq at=$&tread
+  let expected = 2*sent[k] - 1
+  if expected*level < 0
+    let errors = errors + 1
+  end
+  if abs(level) < worst_level
+    let worst_level = abs(level)
+  end
+  let compared = compared + 1
+  let k = k + 1
+end
+
+* clock to q, select to output and the slack left to the flip-flop
+let cq_ff = 0
+let cq_latch = 0
+let sel_to_out = 0
+let slack = 1
+let events = 0
+let n = 4
+while n < 20
+  meas tran tq when vq=0 cross=$&n
+  let tback = tq - 90p
+  meas tran tck when vckf=0 rise=1 from=$&tback
+  meas tran tm when vm=0 cross=1 from=$&tq
+  let tnext = tq + 20p
+  meas tran tnext when vckf=0 rise=1 from=$&tnext
+  let cq_ff = cq_ff + tq - tck
+  if tm - tq < 40p
+    let sel_to_out = max(sel_to_out, tm - tq)
+    let slack = min(slack, tnext - tm)
+  end
+  let events = events + 1
+  let n = n + 1
+end
+let n = 6
+let count = 0
+while n < 16
+  meas tran ta when vla=0 cross=$&n
+  let tback = ta - 90p
+  meas tran tcka when vcka=0 rise=1 from=$&tback
+  let cq_latch = cq_latch + ta - tcka
+  let count = count + 1
+  let n = n + 1
+end
+let clock_to_q_ff_ps = 1e12*cq_ff/events
+let clock_to_q_latch_ps = 1e12*cq_latch/count
+let select_to_output_ps = 1e12*sel_to_out
+let ff_slack_ps = 1e12*slack
+let smallest_decision_mv = 1000*worst_level
+let bit_errors = errors
+let bits_compared = compared
+print bit_errors bits_compared smallest_decision_mv clock_to_q_latch_ps clock_to_q_ff_ps select_to_output_ps ff_slack_ps icc_ma idd_ma
 .endc
 .end

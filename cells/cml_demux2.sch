@@ -20,16 +20,16 @@ C {lab_pin.sym} 20.0 270.0 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} -20.0 300.0 0 0 {name=l2 lab=clk_p}
 C {lab_pin.sym} 20.0 330.0 0 1 {name=l3 lab=ck_p}
 C {lab_pin.sym} 20.0 300.0 0 1 {name=l4 lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=RFp w=500n l=20u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=RFp w=500n l=25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220.0 270.0 0 0 {name=l5 lab=ck_p}
 C {lab_pin.sym} 220.0 330.0 0 0 {name=l6 lab=gnd}
-T {clock shifted one vbe, about 0.15 mA} 180 345 0 0 0.2 0.2 {}
+T {clock shifted one vbe, about 0.12 mA} 180 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 440 300 0 0 {name=QFn model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 460.0 270.0 0 1 {name=l7 lab=vcc}
 C {lab_pin.sym} 420.0 300.0 0 0 {name=l8 lab=clk_n}
 C {lab_pin.sym} 460.0 330.0 0 1 {name=l9 lab=ck_n}
 C {lab_pin.sym} 460.0 300.0 0 1 {name=l10 lab=gnd}
-C {sg13g2_pr/rppd.sym} 660 300 0 0 {name=RFn w=500n l=20u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 300 0 0 {name=RFn w=500n l=25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 270.0 0 0 {name=l11 lab=ck_n}
 C {lab_pin.sym} 660.0 330.0 0 0 {name=l12 lab=gnd}
 C {capa.sym} 880 300 0 0 {name=Cw_ck_p value=5f m=1}
@@ -38,11 +38,11 @@ C {lab_pin.sym} 880.0 330.0 0 0 {name=l14 lab=gnd}
 C {capa.sym} 1100 300 0 0 {name=Cw_ck_n value=5f m=1}
 C {lab_pin.sym} 1100.0 270.0 0 0 {name=l15 lab=ck_n}
 C {lab_pin.sym} 1100.0 330.0 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RLap w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RLap w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 270.0 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1320.0 330.0 0 0 {name=l18 lab=a_p}
-T {even bit, sampled on the rising clock edge; 0.2 mA into 1.5k} 1280 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 300 0 0 {name=RLan w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {even bit, sampled on the rising clock edge, 0.25 mA into 1.2k, the unit carries more than 100 uA at this drain voltage} 1280 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1540 300 0 0 {name=RLan w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 270.0 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 1540.0 330.0 0 0 {name=l20 lab=a_n}
 C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Qa1 model=npn13G2 spiceprefix=X Nx=1}
@@ -90,10 +90,10 @@ C {lab_pin.sym} 0.0 770.0 0 0 {name=l52 lab=gnd}
 C {capa.sym} 220 740 0 0 {name=Cw_tail_a value=1f m=1}
 C {lab_pin.sym} 220.0 710.0 0 0 {name=l53 lab=tail_a}
 C {lab_pin.sym} 220.0 770.0 0 0 {name=l54 lab=gnd}
-C {sg13g2_pr/rppd.sym} 440 740 0 0 {name=RLbp w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 740 0 0 {name=RLbp w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440.0 710.0 0 0 {name=l55 lab=vcc}
 C {lab_pin.sym} 440.0 770.0 0 0 {name=l56 lab=e_p}
-C {sg13g2_pr/rppd.sym} 660 740 0 0 {name=RLbn w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 740 0 0 {name=RLbn w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 710.0 0 0 {name=l57 lab=vcc}
 C {lab_pin.sym} 660.0 770.0 0 0 {name=l58 lab=e_n}
 C {sg13g2_pr/npn13G2.sym} 880 740 0 0 {name=Qb1 model=npn13G2 spiceprefix=X Nx=1}
@@ -141,11 +141,11 @@ C {lab_pin.sym} 880.0 990.0 0 0 {name=l90 lab=gnd}
 C {capa.sym} 1100 960 0 0 {name=Cw_tail_b value=1f m=1}
 C {lab_pin.sym} 1100.0 930.0 0 0 {name=l91 lab=tail_b}
 C {lab_pin.sym} 1100.0 990.0 0 0 {name=l92 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 960 0 0 {name=RLcp w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 960 0 0 {name=RLcp w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 930.0 0 0 {name=l93 lab=vcc}
 C {lab_pin.sym} 1320.0 990.0 0 0 {name=l94 lab=c_p}
 T {odd bit, sampled on the falling edge} 1280 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 960 0 0 {name=RLcn w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1540 960 0 0 {name=RLcn w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 930.0 0 0 {name=l95 lab=vcc}
 C {lab_pin.sym} 1540.0 990.0 0 0 {name=l96 lab=c_n}
 C {sg13g2_pr/npn13G2.sym} 0 1180 0 0 {name=Qc1 model=npn13G2 spiceprefix=X Nx=1}
@@ -193,10 +193,10 @@ C {lab_pin.sym} 0.0 1430.0 0 0 {name=l128 lab=gnd}
 C {capa.sym} 220 1400 0 0 {name=Cw_tail_c value=1f m=1}
 C {lab_pin.sym} 220.0 1370.0 0 0 {name=l129 lab=tail_c}
 C {lab_pin.sym} 220.0 1430.0 0 0 {name=l130 lab=gnd}
-C {sg13g2_pr/rppd.sym} 440 1400 0 0 {name=RLdp w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 1400 0 0 {name=RLdp w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440.0 1370.0 0 0 {name=l131 lab=vcc}
 C {lab_pin.sym} 440.0 1430.0 0 0 {name=l132 lab=f_p}
-C {sg13g2_pr/rppd.sym} 660 1400 0 0 {name=RLdn w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 1400 0 0 {name=RLdn w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 1370.0 0 0 {name=l133 lab=vcc}
 C {lab_pin.sym} 660.0 1430.0 0 0 {name=l134 lab=f_n}
 C {sg13g2_pr/npn13G2.sym} 880 1400 0 0 {name=Qd1 model=npn13G2 spiceprefix=X Nx=1}
@@ -244,11 +244,11 @@ C {lab_pin.sym} 880.0 1650.0 0 0 {name=l166 lab=gnd}
 C {capa.sym} 1100 1620 0 0 {name=Cw_tail_d value=1f m=1}
 C {lab_pin.sym} 1100.0 1590.0 0 0 {name=l167 lab=tail_d}
 C {lab_pin.sym} 1100.0 1650.0 0 0 {name=l168 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 1620 0 0 {name=RLep w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1620 0 0 {name=RLep w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 1590.0 0 0 {name=l169 lab=vcc}
 C {lab_pin.sym} 1320.0 1650.0 0 0 {name=l170 lab=o_p}
 T {third latch retimes the odd bit to the rising edge} 1280 1665 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 1620 0 0 {name=RLen w=500n l=2.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1540 1620 0 0 {name=RLen w=500n l=2.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 1590.0 0 0 {name=l171 lab=vcc}
 C {lab_pin.sym} 1540.0 1650.0 0 0 {name=l172 lab=o_n}
 C {sg13g2_pr/npn13G2.sym} 0 1840 0 0 {name=Qe1 model=npn13G2 spiceprefix=X Nx=1}

@@ -18,16 +18,16 @@ C {lab_pin.sym} 20.0 270.0 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} -20.0 300.0 0 0 {name=l2 lab=clk_p}
 C {lab_pin.sym} 20.0 330.0 0 1 {name=l3 lab=ck_p}
 C {lab_pin.sym} 20.0 300.0 0 1 {name=l4 lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=RFp w=500n l=10.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=RFp w=500n l=17u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220.0 270.0 0 0 {name=l5 lab=ck_p}
 C {lab_pin.sym} 220.0 330.0 0 0 {name=l6 lab=gnd}
-T {clock shifted one vbe, about 0.3 mA so edges hold at 15 ghz} 180 345 0 0 0.2 0.2 {}
+T {clock shifted one vbe, about 0.18 mA} 180 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 440 300 0 0 {name=QFn model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 460.0 270.0 0 1 {name=l7 lab=vcc}
 C {lab_pin.sym} 420.0 300.0 0 0 {name=l8 lab=clk_n}
 C {lab_pin.sym} 460.0 330.0 0 1 {name=l9 lab=ck_n}
 C {lab_pin.sym} 460.0 300.0 0 1 {name=l10 lab=gnd}
-C {sg13g2_pr/rppd.sym} 660 300 0 0 {name=RFn w=500n l=10.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 300 0 0 {name=RFn w=500n l=17u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 270.0 0 0 {name=l11 lab=ck_n}
 C {lab_pin.sym} 660.0 330.0 0 0 {name=l12 lab=gnd}
 C {capa.sym} 880 300 0 0 {name=Cw_ck_p value=3f m=1}
@@ -36,11 +36,11 @@ C {lab_pin.sym} 880.0 330.0 0 0 {name=l14 lab=gnd}
 C {capa.sym} 1100 300 0 0 {name=Cw_ck_n value=3f m=1}
 C {lab_pin.sym} 1100.0 270.0 0 0 {name=l15 lab=ck_n}
 C {lab_pin.sym} 1100.0 330.0 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RLmp w=1000n l=2.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RLmp w=1000n l=3.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 270.0 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1320.0 330.0 0 0 {name=l18 lab=i_p}
-T {master, open while clk low; 0.4 mA into 750 ohm} 1280 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 300 0 0 {name=RLmn w=1000n l=2.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {master, open while clk low, 0.35 mA into 860 ohm} 1280 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1540 300 0 0 {name=RLmn w=1000n l=3.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 270.0 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 1540.0 330.0 0 0 {name=l20 lab=i_n}
 C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Qm1 model=npn13G2 spiceprefix=X Nx=1}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1120.0 490.0 0 1 {name=l41 lab=eh_m}
 C {lab_pin.sym} 1080.0 520.0 0 0 {name=l42 lab=ck_p}
 C {lab_pin.sym} 1120.0 550.0 0 1 {name=l43 lab=tail_m}
 C {lab_pin.sym} 1120.0 520.0 0 1 {name=l44 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 520 0 0 {name=Mm w=10u l=500n ng=2 m=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 520 0 0 {name=Mm w=10u l=500n ng=2 m=3 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
 C {lab_pin.sym} 1340.0 490.0 0 1 {name=l45 lab=tail_m}
 C {lab_pin.sym} 1300.0 520.0 0 0 {name=l46 lab=vbn}
@@ -88,11 +88,11 @@ C {lab_pin.sym} 0.0 770.0 0 0 {name=l52 lab=gnd}
 C {capa.sym} 220 740 0 0 {name=Cw_tail_m value=1f m=1}
 C {lab_pin.sym} 220.0 710.0 0 0 {name=l53 lab=tail_m}
 C {lab_pin.sym} 220.0 770.0 0 0 {name=l54 lab=gnd}
-C {sg13g2_pr/rppd.sym} 440 740 0 0 {name=RLsp w=1000n l=2.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 740 0 0 {name=RLsp w=1000n l=3.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440.0 710.0 0 0 {name=l55 lab=vcc}
 C {lab_pin.sym} 440.0 770.0 0 0 {name=l56 lab=q_p}
 T {slave, open while clk high} 400 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 740 0 0 {name=RLsn w=1000n l=2.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 740 0 0 {name=RLsn w=1000n l=3.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 710.0 0 0 {name=l57 lab=vcc}
 C {lab_pin.sym} 660.0 770.0 0 0 {name=l58 lab=q_n}
 C {sg13g2_pr/npn13G2.sym} 880 740 0 0 {name=Qs1 model=npn13G2 spiceprefix=X Nx=1}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 240.0 930.0 0 1 {name=l79 lab=eh_s}
 C {lab_pin.sym} 200.0 960.0 0 0 {name=l80 lab=ck_n}
 C {lab_pin.sym} 240.0 990.0 0 1 {name=l81 lab=tail_s}
 C {lab_pin.sym} 240.0 960.0 0 1 {name=l82 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 960 0 0 {name=Ms w=10u l=500n ng=2 m=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 960 0 0 {name=Ms w=10u l=500n ng=2 m=3 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
 C {lab_pin.sym} 460.0 930.0 0 1 {name=l83 lab=tail_s}
 C {lab_pin.sym} 420.0 960.0 0 0 {name=l84 lab=vbn}

@@ -105,7 +105,7 @@ C {lab_pin.sym} 460.0 710.0 0 1 {name=l59 lab=tn}
 C {lab_pin.sym} 420.0 740.0 0 0 {name=l60 lab=gn}
 C {lab_pin.sym} 460.0 770.0 0 1 {name=l61 lab=gnd}
 C {lab_pin.sym} 460.0 740.0 0 1 {name=l62 lab=gnd}
-T {one of three tails is on, chosen by its gate} 400 785 0 0 0.2 0.2 {}
+T {one of three tails is on. a pass device from vbn to these gates stopped the operating point, so each gate has its own mirror} 400 785 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 740 0 0 {name=MT2 w=10u l=500n ng=2 m=14 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
 C {lab_pin.sym} 680.0 710.0 0 1 {name=l63 lab=tfa}
@@ -178,78 +178,127 @@ C {lab_pin.sym} 1340.0 930.0 0 1 {name=l107 lab=run_b}
 C {lab_pin.sym} 1300.0 960.0 0 0 {name=l108 lab=run}
 C {lab_pin.sym} 1340.0 990.0 0 1 {name=l109 lab=gnd}
 C {lab_pin.sym} 1340.0 960.0 0 1 {name=l110 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 960 0 0 {name=MGgn1 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1560.0 930.0 0 1 {name=l111 lab=vbn}
-C {lab_pin.sym} 1520.0 960.0 0 0 {name=l112 lab=run}
-C {lab_pin.sym} 1560.0 990.0 0 1 {name=l113 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 960 0 0 {name=MR w=10u l=500n ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
+C {lab_pin.sym} 1560.0 930.0 0 1 {name=l111 lab=pr}
+C {lab_pin.sym} 1520.0 960.0 0 0 {name=l112 lab=vbn}
+C {lab_pin.sym} 1560.0 990.0 0 1 {name=l113 lab=gnd}
 C {lab_pin.sym} 1560.0 960.0 0 1 {name=l114 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MGgn2 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 20.0 1150.0 0 1 {name=l115 lab=gn}
-C {lab_pin.sym} -20.0 1180.0 0 0 {name=l116 lab=run_b}
-C {lab_pin.sym} 20.0 1210.0 0 1 {name=l117 lab=gnd}
-C {lab_pin.sym} 20.0 1180.0 0 1 {name=l118 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1180 0 0 {name=MGga1 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 240.0 1150.0 0 1 {name=l119 lab=vbn}
-C {lab_pin.sym} 200.0 1180.0 0 0 {name=l120 lab=cal_a}
-C {lab_pin.sym} 240.0 1210.0 0 1 {name=l121 lab=ga}
-C {lab_pin.sym} 240.0 1180.0 0 1 {name=l122 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1180 0 0 {name=MGga2 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 460.0 1150.0 0 1 {name=l123 lab=ga}
-C {lab_pin.sym} 420.0 1180.0 0 0 {name=l124 lab=cal_a_b}
-C {lab_pin.sym} 460.0 1210.0 0 1 {name=l125 lab=gnd}
-C {lab_pin.sym} 460.0 1180.0 0 1 {name=l126 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1180 0 0 {name=MGgb1 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 680.0 1150.0 0 1 {name=l127 lab=vbn}
-C {lab_pin.sym} 640.0 1180.0 0 0 {name=l128 lab=cal_b}
-C {lab_pin.sym} 680.0 1210.0 0 1 {name=l129 lab=gb}
+T {reference for the local tail mirrors} 1500 1005 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1180 0 0 {name=MPR w=4u l=500n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {lab_pin.sym} 20.0 1210.0 0 1 {name=l115 lab=pr}
+C {lab_pin.sym} -20.0 1180.0 0 0 {name=l116 lab=pr}
+C {lab_pin.sym} 20.0 1150.0 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 20.0 1180.0 0 1 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1180 0 0 {name=MPSgn w=2u l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=680f ad=680f ps=4.68u pd=4.68u"}
+C {lab_pin.sym} 240.0 1210.0 0 1 {name=l119 lab=gn_s}
+C {lab_pin.sym} 200.0 1180.0 0 0 {name=l120 lab=run_b}
+C {lab_pin.sym} 240.0 1150.0 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 240.0 1180.0 0 1 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1180 0 0 {name=MPMgn w=4u l=500n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {lab_pin.sym} 460.0 1210.0 0 1 {name=l123 lab=gn}
+C {lab_pin.sym} 420.0 1180.0 0 0 {name=l124 lab=pr}
+C {lab_pin.sym} 460.0 1150.0 0 1 {name=l125 lab=gn_s}
+C {lab_pin.sym} 460.0 1180.0 0 1 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1180 0 0 {name=MDgn w=10u l=500n ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
+C {lab_pin.sym} 680.0 1150.0 0 1 {name=l127 lab=gn}
+C {lab_pin.sym} 640.0 1180.0 0 0 {name=l128 lab=gn}
+C {lab_pin.sym} 680.0 1210.0 0 1 {name=l129 lab=gnd}
 C {lab_pin.sym} 680.0 1180.0 0 1 {name=l130 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1180 0 0 {name=MGgb2 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1180 0 0 {name=MPDgn w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 900.0 1150.0 0 1 {name=l131 lab=gb}
-C {lab_pin.sym} 860.0 1180.0 0 0 {name=l132 lab=cal_b_b}
+C {lab_pin.sym} 900.0 1150.0 0 1 {name=l131 lab=gn}
+C {lab_pin.sym} 860.0 1180.0 0 0 {name=l132 lab=run_b}
 C {lab_pin.sym} 900.0 1210.0 0 1 {name=l133 lab=gnd}
 C {lab_pin.sym} 900.0 1180.0 0 1 {name=l134 lab=gnd}
-C {capa.sym} 1100 1180 0 0 {name=Cw_out_p value=2f m=1}
-C {lab_pin.sym} 1100.0 1150.0 0 0 {name=l135 lab=out_p}
-C {lab_pin.sym} 1100.0 1210.0 0 0 {name=l136 lab=gnd}
-C {capa.sym} 1320 1180 0 0 {name=Cw_out_n value=2f m=1}
-C {lab_pin.sym} 1320.0 1150.0 0 0 {name=l137 lab=out_n}
-C {lab_pin.sym} 1320.0 1210.0 0 0 {name=l138 lab=gnd}
-C {capa.sym} 1540 1180 0 0 {name=Cw_ss_p value=3f m=1}
-C {lab_pin.sym} 1540.0 1150.0 0 0 {name=l139 lab=ss_p}
-C {lab_pin.sym} 1540.0 1210.0 0 0 {name=l140 lab=gnd}
-C {capa.sym} 0 1400 0 0 {name=Cw_ss_n value=3f m=1}
-C {lab_pin.sym} 0.0 1370.0 0 0 {name=l141 lab=ss_n}
-C {lab_pin.sym} 0.0 1430.0 0 0 {name=l142 lab=gnd}
-C {capa.sym} 220 1400 0 0 {name=Cw_fix value=3f m=1}
-C {lab_pin.sym} 220.0 1370.0 0 0 {name=l143 lab=fix}
-C {lab_pin.sym} 220.0 1430.0 0 0 {name=l144 lab=gnd}
-C {capa.sym} 440 1400 0 0 {name=Cw_ea value=1f m=1}
-C {lab_pin.sym} 440.0 1370.0 0 0 {name=l145 lab=ea}
-C {lab_pin.sym} 440.0 1430.0 0 0 {name=l146 lab=gnd}
-C {capa.sym} 660 1400 0 0 {name=Cw_eb value=1f m=1}
-C {lab_pin.sym} 660.0 1370.0 0 0 {name=l147 lab=eb}
-C {lab_pin.sym} 660.0 1430.0 0 0 {name=l148 lab=gnd}
-C {capa.sym} 880 1400 0 0 {name=Cw_tn value=1f m=1}
-C {lab_pin.sym} 880.0 1370.0 0 0 {name=l149 lab=tn}
-C {lab_pin.sym} 880.0 1430.0 0 0 {name=l150 lab=gnd}
-C {capa.sym} 1100 1400 0 0 {name=Cw_tfa value=1f m=1}
-C {lab_pin.sym} 1100.0 1370.0 0 0 {name=l151 lab=tfa}
-C {lab_pin.sym} 1100.0 1430.0 0 0 {name=l152 lab=gnd}
-C {capa.sym} 1320 1400 0 0 {name=Cw_tfb value=1f m=1}
-C {lab_pin.sym} 1320.0 1370.0 0 0 {name=l153 lab=tfb}
-C {lab_pin.sym} 1320.0 1430.0 0 0 {name=l154 lab=gnd}
-C {capa.sym} 1540 1400 0 0 {name=Cw_gn value=2f m=1}
-C {lab_pin.sym} 1540.0 1370.0 0 0 {name=l155 lab=gn}
-C {lab_pin.sym} 1540.0 1430.0 0 0 {name=l156 lab=gnd}
-C {capa.sym} 0 1620 0 0 {name=Cw_ga value=2f m=1}
-C {lab_pin.sym} 0.0 1590.0 0 0 {name=l157 lab=ga}
-C {lab_pin.sym} 0.0 1650.0 0 0 {name=l158 lab=gnd}
-C {capa.sym} 220 1620 0 0 {name=Cw_gb value=2f m=1}
-C {lab_pin.sym} 220.0 1590.0 0 0 {name=l159 lab=gb}
-C {lab_pin.sym} 220.0 1650.0 0 0 {name=l160 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1180 0 0 {name=MPSga w=2u l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=680f ad=680f ps=4.68u pd=4.68u"}
+C {lab_pin.sym} 1120.0 1210.0 0 1 {name=l135 lab=ga_s}
+C {lab_pin.sym} 1080.0 1180.0 0 0 {name=l136 lab=cal_a_b}
+C {lab_pin.sym} 1120.0 1150.0 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1120.0 1180.0 0 1 {name=l138 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1180 0 0 {name=MPMga w=4u l=500n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {lab_pin.sym} 1340.0 1210.0 0 1 {name=l139 lab=ga}
+C {lab_pin.sym} 1300.0 1180.0 0 0 {name=l140 lab=pr}
+C {lab_pin.sym} 1340.0 1150.0 0 1 {name=l141 lab=ga_s}
+C {lab_pin.sym} 1340.0 1180.0 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1180 0 0 {name=MDga w=10u l=500n ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
+C {lab_pin.sym} 1560.0 1150.0 0 1 {name=l143 lab=ga}
+C {lab_pin.sym} 1520.0 1180.0 0 0 {name=l144 lab=ga}
+C {lab_pin.sym} 1560.0 1210.0 0 1 {name=l145 lab=gnd}
+C {lab_pin.sym} 1560.0 1180.0 0 1 {name=l146 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MPDga w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
+C {lab_pin.sym} 20.0 1370.0 0 1 {name=l147 lab=ga}
+C {lab_pin.sym} -20.0 1400.0 0 0 {name=l148 lab=cal_a_b}
+C {lab_pin.sym} 20.0 1430.0 0 1 {name=l149 lab=gnd}
+C {lab_pin.sym} 20.0 1400.0 0 1 {name=l150 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1400 0 0 {name=MPSgb w=2u l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=680f ad=680f ps=4.68u pd=4.68u"}
+C {lab_pin.sym} 240.0 1430.0 0 1 {name=l151 lab=gb_s}
+C {lab_pin.sym} 200.0 1400.0 0 0 {name=l152 lab=cal_b_b}
+C {lab_pin.sym} 240.0 1370.0 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 240.0 1400.0 0 1 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1400 0 0 {name=MPMgb w=4u l=500n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {lab_pin.sym} 460.0 1430.0 0 1 {name=l155 lab=gb}
+C {lab_pin.sym} 420.0 1400.0 0 0 {name=l156 lab=pr}
+C {lab_pin.sym} 460.0 1370.0 0 1 {name=l157 lab=gb_s}
+C {lab_pin.sym} 460.0 1400.0 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=MDgb w=10u l=500n ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=1.9p ps=21.36u pd=10.76u"}
+C {lab_pin.sym} 680.0 1370.0 0 1 {name=l159 lab=gb}
+C {lab_pin.sym} 640.0 1400.0 0 0 {name=l160 lab=gb}
+C {lab_pin.sym} 680.0 1430.0 0 1 {name=l161 lab=gnd}
+C {lab_pin.sym} 680.0 1400.0 0 1 {name=l162 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1400 0 0 {name=MPDgb w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
+C {lab_pin.sym} 900.0 1370.0 0 1 {name=l163 lab=gb}
+C {lab_pin.sym} 860.0 1400.0 0 0 {name=l164 lab=cal_b_b}
+C {lab_pin.sym} 900.0 1430.0 0 1 {name=l165 lab=gnd}
+C {lab_pin.sym} 900.0 1400.0 0 1 {name=l166 lab=gnd}
+C {capa.sym} 1100 1400 0 0 {name=Cw_out_p value=2f m=1}
+C {lab_pin.sym} 1100.0 1370.0 0 0 {name=l167 lab=out_p}
+C {lab_pin.sym} 1100.0 1430.0 0 0 {name=l168 lab=gnd}
+C {capa.sym} 1320 1400 0 0 {name=Cw_out_n value=2f m=1}
+C {lab_pin.sym} 1320.0 1370.0 0 0 {name=l169 lab=out_n}
+C {lab_pin.sym} 1320.0 1430.0 0 0 {name=l170 lab=gnd}
+C {capa.sym} 1540 1400 0 0 {name=Cw_ss_p value=3f m=1}
+C {lab_pin.sym} 1540.0 1370.0 0 0 {name=l171 lab=ss_p}
+C {lab_pin.sym} 1540.0 1430.0 0 0 {name=l172 lab=gnd}
+C {capa.sym} 0 1620 0 0 {name=Cw_ss_n value=3f m=1}
+C {lab_pin.sym} 0.0 1590.0 0 0 {name=l173 lab=ss_n}
+C {lab_pin.sym} 0.0 1650.0 0 0 {name=l174 lab=gnd}
+C {capa.sym} 220 1620 0 0 {name=Cw_fix value=3f m=1}
+C {lab_pin.sym} 220.0 1590.0 0 0 {name=l175 lab=fix}
+C {lab_pin.sym} 220.0 1650.0 0 0 {name=l176 lab=gnd}
+C {capa.sym} 440 1620 0 0 {name=Cw_ea value=1f m=1}
+C {lab_pin.sym} 440.0 1590.0 0 0 {name=l177 lab=ea}
+C {lab_pin.sym} 440.0 1650.0 0 0 {name=l178 lab=gnd}
+C {capa.sym} 660 1620 0 0 {name=Cw_eb value=1f m=1}
+C {lab_pin.sym} 660.0 1590.0 0 0 {name=l179 lab=eb}
+C {lab_pin.sym} 660.0 1650.0 0 0 {name=l180 lab=gnd}
+C {capa.sym} 880 1620 0 0 {name=Cw_tn value=1f m=1}
+C {lab_pin.sym} 880.0 1590.0 0 0 {name=l181 lab=tn}
+C {lab_pin.sym} 880.0 1650.0 0 0 {name=l182 lab=gnd}
+C {capa.sym} 1100 1620 0 0 {name=Cw_tfa value=1f m=1}
+C {lab_pin.sym} 1100.0 1590.0 0 0 {name=l183 lab=tfa}
+C {lab_pin.sym} 1100.0 1650.0 0 0 {name=l184 lab=gnd}
+C {capa.sym} 1320 1620 0 0 {name=Cw_tfb value=1f m=1}
+C {lab_pin.sym} 1320.0 1590.0 0 0 {name=l185 lab=tfb}
+C {lab_pin.sym} 1320.0 1650.0 0 0 {name=l186 lab=gnd}
+C {capa.sym} 1540 1620 0 0 {name=Cw_gn value=2f m=1}
+C {lab_pin.sym} 1540.0 1590.0 0 0 {name=l187 lab=gn}
+C {lab_pin.sym} 1540.0 1650.0 0 0 {name=l188 lab=gnd}
+C {capa.sym} 0 1840 0 0 {name=Cw_ga value=2f m=1}
+C {lab_pin.sym} 0.0 1810.0 0 0 {name=l189 lab=ga}
+C {lab_pin.sym} 0.0 1870.0 0 0 {name=l190 lab=gnd}
+C {capa.sym} 220 1840 0 0 {name=Cw_gb value=2f m=1}
+C {lab_pin.sym} 220.0 1810.0 0 0 {name=l191 lab=gb}
+C {lab_pin.sym} 220.0 1870.0 0 0 {name=l192 lab=gnd}

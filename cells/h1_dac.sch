@@ -84,340 +84,359 @@ C {lab_pin.sym} 1540.0 550.0 0 0 {name=l44 lab=gnd}
 C {capa.sym} 0 740 0 0 {name=Cw_ebn value=5f m=1}
 C {lab_pin.sym} 0.0 710.0 0 0 {name=l45 lab=ebn}
 C {lab_pin.sym} 0.0 770.0 0 0 {name=l46 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 740 0 0 {name=MFA w=1.5u l=2u ng=1 m=63 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 240.0 710.0 0 1 {name=l47 lab=eap}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 740 0 0 {name=MFA w=1000n l=2u ng=1 m=63 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 240.0 710.0 0 1 {name=l47 lab=tfa}
 C {lab_pin.sym} 200.0 740.0 0 0 {name=l48 lab=vbn}
 C {lab_pin.sym} 240.0 770.0 0 1 {name=l49 lab=gnd}
 C {lab_pin.sym} 240.0 740.0 0 1 {name=l50 lab=gnd}
 T {fixed 63 units put code 0 at zero threshold with a constant common mode} 180 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 740 0 0 {name=MFB w=1.5u l=2u ng=1 m=63 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 460.0 710.0 0 1 {name=l51 lab=ebn}
-C {lab_pin.sym} 420.0 740.0 0 0 {name=l52 lab=vbn}
-C {lab_pin.sym} 460.0 770.0 0 1 {name=l53 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 740 0 0 {name=MFA1 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 460.0 710.0 0 1 {name=l51 lab=eap}
+C {lab_pin.sym} 420.0 740.0 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} 460.0 770.0 0 1 {name=l53 lab=tfa}
 C {lab_pin.sym} 460.0 740.0 0 1 {name=l54 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 740 0 0 {name=MP0 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
-C {lab_pin.sym} 680.0 770.0 0 1 {name=l55 lab=code0_b}
-C {lab_pin.sym} 640.0 740.0 0 0 {name=l56 lab=code0}
-C {lab_pin.sym} 680.0 710.0 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 680.0 740.0 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 740 0 0 {name=MN0 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 900.0 710.0 0 1 {name=l59 lab=code0_b}
-C {lab_pin.sym} 860.0 740.0 0 0 {name=l60 lab=code0}
-C {lab_pin.sym} 900.0 770.0 0 1 {name=l61 lab=gnd}
+T {always on, gives the fixed sink the same drain voltage as the switched ones} 400 785 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 740 0 0 {name=MFB w=1000n l=2u ng=1 m=63 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 680.0 710.0 0 1 {name=l55 lab=tfb}
+C {lab_pin.sym} 640.0 740.0 0 0 {name=l56 lab=vbn}
+C {lab_pin.sym} 680.0 770.0 0 1 {name=l57 lab=gnd}
+C {lab_pin.sym} 680.0 740.0 0 1 {name=l58 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 740 0 0 {name=MFB1 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 900.0 710.0 0 1 {name=l59 lab=ebn}
+C {lab_pin.sym} 860.0 740.0 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 900.0 770.0 0 1 {name=l61 lab=tfb}
 C {lab_pin.sym} 900.0 740.0 0 1 {name=l62 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 740 0 0 {name=MUA0 w=1.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 1120.0 710.0 0 1 {name=l63 lab=tA0}
-C {lab_pin.sym} 1080.0 740.0 0 0 {name=l64 lab=vbn}
-C {lab_pin.sym} 1120.0 770.0 0 1 {name=l65 lab=gnd}
-C {lab_pin.sym} 1120.0 740.0 0 1 {name=l66 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 740 0 0 {name=MSA01 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1340.0 710.0 0 1 {name=l67 lab=eap}
-C {lab_pin.sym} 1300.0 740.0 0 0 {name=l68 lab=code0}
-C {lab_pin.sym} 1340.0 770.0 0 1 {name=l69 lab=tA0}
-C {lab_pin.sym} 1340.0 740.0 0 1 {name=l70 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 740 0 0 {name=MSA02 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1560.0 710.0 0 1 {name=l71 lab=ean}
-C {lab_pin.sym} 1520.0 740.0 0 0 {name=l72 lab=code0_b}
-C {lab_pin.sym} 1560.0 770.0 0 1 {name=l73 lab=tA0}
-C {lab_pin.sym} 1560.0 740.0 0 1 {name=l74 lab=gnd}
-C {capa.sym} 0 960 0 0 {name=Cw_tA0 value=1f m=1}
-C {lab_pin.sym} 0.0 930.0 0 0 {name=l75 lab=tA0}
-C {lab_pin.sym} 0.0 990.0 0 0 {name=l76 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 960 0 0 {name=MUB0 w=1.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 240.0 930.0 0 1 {name=l77 lab=tB0}
-C {lab_pin.sym} 200.0 960.0 0 0 {name=l78 lab=vbn}
-C {lab_pin.sym} 240.0 990.0 0 1 {name=l79 lab=gnd}
-C {lab_pin.sym} 240.0 960.0 0 1 {name=l80 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 960 0 0 {name=MSB01 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 460.0 930.0 0 1 {name=l81 lab=ebn}
-C {lab_pin.sym} 420.0 960.0 0 0 {name=l82 lab=code0}
-C {lab_pin.sym} 460.0 990.0 0 1 {name=l83 lab=tB0}
-C {lab_pin.sym} 460.0 960.0 0 1 {name=l84 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 960 0 0 {name=MSB02 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 680.0 930.0 0 1 {name=l85 lab=ebp}
-C {lab_pin.sym} 640.0 960.0 0 0 {name=l86 lab=code0_b}
-C {lab_pin.sym} 680.0 990.0 0 1 {name=l87 lab=tB0}
-C {lab_pin.sym} 680.0 960.0 0 1 {name=l88 lab=gnd}
-C {capa.sym} 880 960 0 0 {name=Cw_tB0 value=1f m=1}
-C {lab_pin.sym} 880.0 930.0 0 0 {name=l89 lab=tB0}
-C {lab_pin.sym} 880.0 990.0 0 0 {name=l90 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MP1 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {capa.sym} 1100 740 0 0 {name=Cw_tfa value=1f m=1}
+C {lab_pin.sym} 1100.0 710.0 0 0 {name=l63 lab=tfa}
+C {lab_pin.sym} 1100.0 770.0 0 0 {name=l64 lab=gnd}
+C {capa.sym} 1320 740 0 0 {name=Cw_tfb value=1f m=1}
+C {lab_pin.sym} 1320.0 710.0 0 0 {name=l65 lab=tfb}
+C {lab_pin.sym} 1320.0 770.0 0 0 {name=l66 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 740 0 0 {name=MP0 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
-C {lab_pin.sym} 1120.0 990.0 0 1 {name=l91 lab=code1_b}
-C {lab_pin.sym} 1080.0 960.0 0 0 {name=l92 lab=code1}
-C {lab_pin.sym} 1120.0 930.0 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1120.0 960.0 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 960 0 0 {name=MN1 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1560.0 770.0 0 1 {name=l67 lab=code0_b}
+C {lab_pin.sym} 1520.0 740.0 0 0 {name=l68 lab=code0}
+C {lab_pin.sym} 1560.0 710.0 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1560.0 740.0 0 1 {name=l70 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MN0 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 1340.0 930.0 0 1 {name=l95 lab=code1_b}
-C {lab_pin.sym} 1300.0 960.0 0 0 {name=l96 lab=code1}
-C {lab_pin.sym} 1340.0 990.0 0 1 {name=l97 lab=gnd}
-C {lab_pin.sym} 1340.0 960.0 0 1 {name=l98 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 960 0 0 {name=MUA1 w=1.5u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 1560.0 930.0 0 1 {name=l99 lab=tA1}
-C {lab_pin.sym} 1520.0 960.0 0 0 {name=l100 lab=vbn}
-C {lab_pin.sym} 1560.0 990.0 0 1 {name=l101 lab=gnd}
-C {lab_pin.sym} 1560.0 960.0 0 1 {name=l102 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MSA11 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 20.0 930.0 0 1 {name=l71 lab=code0_b}
+C {lab_pin.sym} -20.0 960.0 0 0 {name=l72 lab=code0}
+C {lab_pin.sym} 20.0 990.0 0 1 {name=l73 lab=gnd}
+C {lab_pin.sym} 20.0 960.0 0 1 {name=l74 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 960 0 0 {name=MUA0 w=1000n l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 20.0 1150.0 0 1 {name=l103 lab=eap}
-C {lab_pin.sym} -20.0 1180.0 0 0 {name=l104 lab=code1}
-C {lab_pin.sym} 20.0 1210.0 0 1 {name=l105 lab=tA1}
-C {lab_pin.sym} 20.0 1180.0 0 1 {name=l106 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1180 0 0 {name=MSA12 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 240.0 930.0 0 1 {name=l75 lab=tA0}
+C {lab_pin.sym} 200.0 960.0 0 0 {name=l76 lab=vbn}
+C {lab_pin.sym} 240.0 990.0 0 1 {name=l77 lab=gnd}
+C {lab_pin.sym} 240.0 960.0 0 1 {name=l78 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 960 0 0 {name=MSA01 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 240.0 1150.0 0 1 {name=l107 lab=ean}
-C {lab_pin.sym} 200.0 1180.0 0 0 {name=l108 lab=code1_b}
-C {lab_pin.sym} 240.0 1210.0 0 1 {name=l109 lab=tA1}
-C {lab_pin.sym} 240.0 1180.0 0 1 {name=l110 lab=gnd}
-C {capa.sym} 440 1180 0 0 {name=Cw_tA1 value=1f m=1}
-C {lab_pin.sym} 440.0 1150.0 0 0 {name=l111 lab=tA1}
-C {lab_pin.sym} 440.0 1210.0 0 0 {name=l112 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1180 0 0 {name=MUB1 w=1.5u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 680.0 1150.0 0 1 {name=l113 lab=tB1}
-C {lab_pin.sym} 640.0 1180.0 0 0 {name=l114 lab=vbn}
-C {lab_pin.sym} 680.0 1210.0 0 1 {name=l115 lab=gnd}
-C {lab_pin.sym} 680.0 1180.0 0 1 {name=l116 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1180 0 0 {name=MSB11 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 460.0 930.0 0 1 {name=l79 lab=eap}
+C {lab_pin.sym} 420.0 960.0 0 0 {name=l80 lab=code0}
+C {lab_pin.sym} 460.0 990.0 0 1 {name=l81 lab=tA0}
+C {lab_pin.sym} 460.0 960.0 0 1 {name=l82 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 960 0 0 {name=MSA02 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 900.0 1150.0 0 1 {name=l117 lab=ebn}
-C {lab_pin.sym} 860.0 1180.0 0 0 {name=l118 lab=code1}
-C {lab_pin.sym} 900.0 1210.0 0 1 {name=l119 lab=tB1}
-C {lab_pin.sym} 900.0 1180.0 0 1 {name=l120 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MSB12 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680.0 930.0 0 1 {name=l83 lab=ean}
+C {lab_pin.sym} 640.0 960.0 0 0 {name=l84 lab=code0_b}
+C {lab_pin.sym} 680.0 990.0 0 1 {name=l85 lab=tA0}
+C {lab_pin.sym} 680.0 960.0 0 1 {name=l86 lab=gnd}
+C {capa.sym} 880 960 0 0 {name=Cw_tA0 value=1f m=1}
+C {lab_pin.sym} 880.0 930.0 0 0 {name=l87 lab=tA0}
+C {lab_pin.sym} 880.0 990.0 0 0 {name=l88 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 960 0 0 {name=MUB0 w=1000n l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1120.0 1150.0 0 1 {name=l121 lab=ebp}
-C {lab_pin.sym} 1080.0 1180.0 0 0 {name=l122 lab=code1_b}
-C {lab_pin.sym} 1120.0 1210.0 0 1 {name=l123 lab=tB1}
-C {lab_pin.sym} 1120.0 1180.0 0 1 {name=l124 lab=gnd}
-C {capa.sym} 1320 1180 0 0 {name=Cw_tB1 value=1f m=1}
-C {lab_pin.sym} 1320.0 1150.0 0 0 {name=l125 lab=tB1}
-C {lab_pin.sym} 1320.0 1210.0 0 0 {name=l126 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1180 0 0 {name=MP2 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1120.0 930.0 0 1 {name=l89 lab=tB0}
+C {lab_pin.sym} 1080.0 960.0 0 0 {name=l90 lab=vbn}
+C {lab_pin.sym} 1120.0 990.0 0 1 {name=l91 lab=gnd}
+C {lab_pin.sym} 1120.0 960.0 0 1 {name=l92 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 960 0 0 {name=MSB01 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1340.0 930.0 0 1 {name=l93 lab=ebn}
+C {lab_pin.sym} 1300.0 960.0 0 0 {name=l94 lab=code0}
+C {lab_pin.sym} 1340.0 990.0 0 1 {name=l95 lab=tB0}
+C {lab_pin.sym} 1340.0 960.0 0 1 {name=l96 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 960 0 0 {name=MSB02 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1560.0 930.0 0 1 {name=l97 lab=ebp}
+C {lab_pin.sym} 1520.0 960.0 0 0 {name=l98 lab=code0_b}
+C {lab_pin.sym} 1560.0 990.0 0 1 {name=l99 lab=tB0}
+C {lab_pin.sym} 1560.0 960.0 0 1 {name=l100 lab=gnd}
+C {capa.sym} 0 1180 0 0 {name=Cw_tB0 value=1f m=1}
+C {lab_pin.sym} 0.0 1150.0 0 0 {name=l101 lab=tB0}
+C {lab_pin.sym} 0.0 1210.0 0 0 {name=l102 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1180 0 0 {name=MP1 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
-C {lab_pin.sym} 1560.0 1210.0 0 1 {name=l127 lab=code2_b}
-C {lab_pin.sym} 1520.0 1180.0 0 0 {name=l128 lab=code2}
-C {lab_pin.sym} 1560.0 1150.0 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 1560.0 1180.0 0 1 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN2 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 240.0 1210.0 0 1 {name=l103 lab=code1_b}
+C {lab_pin.sym} 200.0 1180.0 0 0 {name=l104 lab=code1}
+C {lab_pin.sym} 240.0 1150.0 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 240.0 1180.0 0 1 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1180 0 0 {name=MN1 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 20.0 1370.0 0 1 {name=l131 lab=code2_b}
-C {lab_pin.sym} -20.0 1400.0 0 0 {name=l132 lab=code2}
-C {lab_pin.sym} 20.0 1430.0 0 1 {name=l133 lab=gnd}
-C {lab_pin.sym} 20.0 1400.0 0 1 {name=l134 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=MUA2 w=1.5u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 240.0 1370.0 0 1 {name=l135 lab=tA2}
-C {lab_pin.sym} 200.0 1400.0 0 0 {name=l136 lab=vbn}
-C {lab_pin.sym} 240.0 1430.0 0 1 {name=l137 lab=gnd}
-C {lab_pin.sym} 240.0 1400.0 0 1 {name=l138 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MSA21 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 460.0 1150.0 0 1 {name=l107 lab=code1_b}
+C {lab_pin.sym} 420.0 1180.0 0 0 {name=l108 lab=code1}
+C {lab_pin.sym} 460.0 1210.0 0 1 {name=l109 lab=gnd}
+C {lab_pin.sym} 460.0 1180.0 0 1 {name=l110 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1180 0 0 {name=MUA1 w=1000n l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 460.0 1370.0 0 1 {name=l139 lab=eap}
-C {lab_pin.sym} 420.0 1400.0 0 0 {name=l140 lab=code2}
-C {lab_pin.sym} 460.0 1430.0 0 1 {name=l141 lab=tA2}
-C {lab_pin.sym} 460.0 1400.0 0 1 {name=l142 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=MSA22 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680.0 1150.0 0 1 {name=l111 lab=tA1}
+C {lab_pin.sym} 640.0 1180.0 0 0 {name=l112 lab=vbn}
+C {lab_pin.sym} 680.0 1210.0 0 1 {name=l113 lab=gnd}
+C {lab_pin.sym} 680.0 1180.0 0 1 {name=l114 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1180 0 0 {name=MSA11 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 680.0 1370.0 0 1 {name=l143 lab=ean}
-C {lab_pin.sym} 640.0 1400.0 0 0 {name=l144 lab=code2_b}
-C {lab_pin.sym} 680.0 1430.0 0 1 {name=l145 lab=tA2}
-C {lab_pin.sym} 680.0 1400.0 0 1 {name=l146 lab=gnd}
-C {capa.sym} 880 1400 0 0 {name=Cw_tA2 value=1f m=1}
-C {lab_pin.sym} 880.0 1370.0 0 0 {name=l147 lab=tA2}
-C {lab_pin.sym} 880.0 1430.0 0 0 {name=l148 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=MUB2 w=1.5u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 1120.0 1370.0 0 1 {name=l149 lab=tB2}
-C {lab_pin.sym} 1080.0 1400.0 0 0 {name=l150 lab=vbn}
-C {lab_pin.sym} 1120.0 1430.0 0 1 {name=l151 lab=gnd}
-C {lab_pin.sym} 1120.0 1400.0 0 1 {name=l152 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1400 0 0 {name=MSB21 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 900.0 1150.0 0 1 {name=l115 lab=eap}
+C {lab_pin.sym} 860.0 1180.0 0 0 {name=l116 lab=code1}
+C {lab_pin.sym} 900.0 1210.0 0 1 {name=l117 lab=tA1}
+C {lab_pin.sym} 900.0 1180.0 0 1 {name=l118 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MSA12 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1340.0 1370.0 0 1 {name=l153 lab=ebn}
-C {lab_pin.sym} 1300.0 1400.0 0 0 {name=l154 lab=code2}
-C {lab_pin.sym} 1340.0 1430.0 0 1 {name=l155 lab=tB2}
-C {lab_pin.sym} 1340.0 1400.0 0 1 {name=l156 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1400 0 0 {name=MSB22 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1120.0 1150.0 0 1 {name=l119 lab=ean}
+C {lab_pin.sym} 1080.0 1180.0 0 0 {name=l120 lab=code1_b}
+C {lab_pin.sym} 1120.0 1210.0 0 1 {name=l121 lab=tA1}
+C {lab_pin.sym} 1120.0 1180.0 0 1 {name=l122 lab=gnd}
+C {capa.sym} 1320 1180 0 0 {name=Cw_tA1 value=1f m=1}
+C {lab_pin.sym} 1320.0 1150.0 0 0 {name=l123 lab=tA1}
+C {lab_pin.sym} 1320.0 1210.0 0 0 {name=l124 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1180 0 0 {name=MUB1 w=1000n l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1560.0 1370.0 0 1 {name=l157 lab=ebp}
-C {lab_pin.sym} 1520.0 1400.0 0 0 {name=l158 lab=code2_b}
-C {lab_pin.sym} 1560.0 1430.0 0 1 {name=l159 lab=tB2}
-C {lab_pin.sym} 1560.0 1400.0 0 1 {name=l160 lab=gnd}
-C {capa.sym} 0 1620 0 0 {name=Cw_tB2 value=1f m=1}
-C {lab_pin.sym} 0.0 1590.0 0 0 {name=l161 lab=tB2}
-C {lab_pin.sym} 0.0 1650.0 0 0 {name=l162 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1620 0 0 {name=MP3 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1560.0 1150.0 0 1 {name=l125 lab=tB1}
+C {lab_pin.sym} 1520.0 1180.0 0 0 {name=l126 lab=vbn}
+C {lab_pin.sym} 1560.0 1210.0 0 1 {name=l127 lab=gnd}
+C {lab_pin.sym} 1560.0 1180.0 0 1 {name=l128 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MSB11 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 20.0 1370.0 0 1 {name=l129 lab=ebn}
+C {lab_pin.sym} -20.0 1400.0 0 0 {name=l130 lab=code1}
+C {lab_pin.sym} 20.0 1430.0 0 1 {name=l131 lab=tB1}
+C {lab_pin.sym} 20.0 1400.0 0 1 {name=l132 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=MSB12 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 240.0 1370.0 0 1 {name=l133 lab=ebp}
+C {lab_pin.sym} 200.0 1400.0 0 0 {name=l134 lab=code1_b}
+C {lab_pin.sym} 240.0 1430.0 0 1 {name=l135 lab=tB1}
+C {lab_pin.sym} 240.0 1400.0 0 1 {name=l136 lab=gnd}
+C {capa.sym} 440 1400 0 0 {name=Cw_tB1 value=1f m=1}
+C {lab_pin.sym} 440.0 1370.0 0 0 {name=l137 lab=tB1}
+C {lab_pin.sym} 440.0 1430.0 0 0 {name=l138 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1400 0 0 {name=MP2 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
-C {lab_pin.sym} 240.0 1650.0 0 1 {name=l163 lab=code3_b}
-C {lab_pin.sym} 200.0 1620.0 0 0 {name=l164 lab=code3}
-C {lab_pin.sym} 240.0 1590.0 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 240.0 1620.0 0 1 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1620 0 0 {name=MN3 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680.0 1430.0 0 1 {name=l139 lab=code2_b}
+C {lab_pin.sym} 640.0 1400.0 0 0 {name=l140 lab=code2}
+C {lab_pin.sym} 680.0 1370.0 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 680.0 1400.0 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1400 0 0 {name=MN2 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 460.0 1590.0 0 1 {name=l167 lab=code3_b}
-C {lab_pin.sym} 420.0 1620.0 0 0 {name=l168 lab=code3}
-C {lab_pin.sym} 460.0 1650.0 0 1 {name=l169 lab=gnd}
-C {lab_pin.sym} 460.0 1620.0 0 1 {name=l170 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1620 0 0 {name=MUA3 w=1.5u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 680.0 1590.0 0 1 {name=l171 lab=tA3}
-C {lab_pin.sym} 640.0 1620.0 0 0 {name=l172 lab=vbn}
-C {lab_pin.sym} 680.0 1650.0 0 1 {name=l173 lab=gnd}
-C {lab_pin.sym} 680.0 1620.0 0 1 {name=l174 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1620 0 0 {name=MSA31 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 900.0 1370.0 0 1 {name=l143 lab=code2_b}
+C {lab_pin.sym} 860.0 1400.0 0 0 {name=l144 lab=code2}
+C {lab_pin.sym} 900.0 1430.0 0 1 {name=l145 lab=gnd}
+C {lab_pin.sym} 900.0 1400.0 0 1 {name=l146 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=MUA2 w=1000n l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 900.0 1590.0 0 1 {name=l175 lab=eap}
-C {lab_pin.sym} 860.0 1620.0 0 0 {name=l176 lab=code3}
-C {lab_pin.sym} 900.0 1650.0 0 1 {name=l177 lab=tA3}
-C {lab_pin.sym} 900.0 1620.0 0 1 {name=l178 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1620 0 0 {name=MSA32 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1120.0 1370.0 0 1 {name=l147 lab=tA2}
+C {lab_pin.sym} 1080.0 1400.0 0 0 {name=l148 lab=vbn}
+C {lab_pin.sym} 1120.0 1430.0 0 1 {name=l149 lab=gnd}
+C {lab_pin.sym} 1120.0 1400.0 0 1 {name=l150 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1400 0 0 {name=MSA21 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1120.0 1590.0 0 1 {name=l179 lab=ean}
-C {lab_pin.sym} 1080.0 1620.0 0 0 {name=l180 lab=code3_b}
-C {lab_pin.sym} 1120.0 1650.0 0 1 {name=l181 lab=tA3}
-C {lab_pin.sym} 1120.0 1620.0 0 1 {name=l182 lab=gnd}
-C {capa.sym} 1320 1620 0 0 {name=Cw_tA3 value=1f m=1}
-C {lab_pin.sym} 1320.0 1590.0 0 0 {name=l183 lab=tA3}
-C {lab_pin.sym} 1320.0 1650.0 0 0 {name=l184 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1620 0 0 {name=MUB3 w=1.5u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 1560.0 1590.0 0 1 {name=l185 lab=tB3}
-C {lab_pin.sym} 1520.0 1620.0 0 0 {name=l186 lab=vbn}
-C {lab_pin.sym} 1560.0 1650.0 0 1 {name=l187 lab=gnd}
-C {lab_pin.sym} 1560.0 1620.0 0 1 {name=l188 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1840 0 0 {name=MSB31 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1340.0 1370.0 0 1 {name=l151 lab=eap}
+C {lab_pin.sym} 1300.0 1400.0 0 0 {name=l152 lab=code2}
+C {lab_pin.sym} 1340.0 1430.0 0 1 {name=l153 lab=tA2}
+C {lab_pin.sym} 1340.0 1400.0 0 1 {name=l154 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1400 0 0 {name=MSA22 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 20.0 1810.0 0 1 {name=l189 lab=ebn}
-C {lab_pin.sym} -20.0 1840.0 0 0 {name=l190 lab=code3}
-C {lab_pin.sym} 20.0 1870.0 0 1 {name=l191 lab=tB3}
-C {lab_pin.sym} 20.0 1840.0 0 1 {name=l192 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1840 0 0 {name=MSB32 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1560.0 1370.0 0 1 {name=l155 lab=ean}
+C {lab_pin.sym} 1520.0 1400.0 0 0 {name=l156 lab=code2_b}
+C {lab_pin.sym} 1560.0 1430.0 0 1 {name=l157 lab=tA2}
+C {lab_pin.sym} 1560.0 1400.0 0 1 {name=l158 lab=gnd}
+C {capa.sym} 0 1620 0 0 {name=Cw_tA2 value=1f m=1}
+C {lab_pin.sym} 0.0 1590.0 0 0 {name=l159 lab=tA2}
+C {lab_pin.sym} 0.0 1650.0 0 0 {name=l160 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1620 0 0 {name=MUB2 w=1000n l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 240.0 1810.0 0 1 {name=l193 lab=ebp}
-C {lab_pin.sym} 200.0 1840.0 0 0 {name=l194 lab=code3_b}
-C {lab_pin.sym} 240.0 1870.0 0 1 {name=l195 lab=tB3}
-C {lab_pin.sym} 240.0 1840.0 0 1 {name=l196 lab=gnd}
-C {capa.sym} 440 1840 0 0 {name=Cw_tB3 value=1f m=1}
-C {lab_pin.sym} 440.0 1810.0 0 0 {name=l197 lab=tB3}
-C {lab_pin.sym} 440.0 1870.0 0 0 {name=l198 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1840 0 0 {name=MP4 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 240.0 1590.0 0 1 {name=l161 lab=tB2}
+C {lab_pin.sym} 200.0 1620.0 0 0 {name=l162 lab=vbn}
+C {lab_pin.sym} 240.0 1650.0 0 1 {name=l163 lab=gnd}
+C {lab_pin.sym} 240.0 1620.0 0 1 {name=l164 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1620 0 0 {name=MSB21 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 460.0 1590.0 0 1 {name=l165 lab=ebn}
+C {lab_pin.sym} 420.0 1620.0 0 0 {name=l166 lab=code2}
+C {lab_pin.sym} 460.0 1650.0 0 1 {name=l167 lab=tB2}
+C {lab_pin.sym} 460.0 1620.0 0 1 {name=l168 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1620 0 0 {name=MSB22 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 680.0 1590.0 0 1 {name=l169 lab=ebp}
+C {lab_pin.sym} 640.0 1620.0 0 0 {name=l170 lab=code2_b}
+C {lab_pin.sym} 680.0 1650.0 0 1 {name=l171 lab=tB2}
+C {lab_pin.sym} 680.0 1620.0 0 1 {name=l172 lab=gnd}
+C {capa.sym} 880 1620 0 0 {name=Cw_tB2 value=1f m=1}
+C {lab_pin.sym} 880.0 1590.0 0 0 {name=l173 lab=tB2}
+C {lab_pin.sym} 880.0 1650.0 0 0 {name=l174 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1620 0 0 {name=MP3 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
-C {lab_pin.sym} 680.0 1870.0 0 1 {name=l199 lab=code4_b}
-C {lab_pin.sym} 640.0 1840.0 0 0 {name=l200 lab=code4}
-C {lab_pin.sym} 680.0 1810.0 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 680.0 1840.0 0 1 {name=l202 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1840 0 0 {name=MN4 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1120.0 1650.0 0 1 {name=l175 lab=code3_b}
+C {lab_pin.sym} 1080.0 1620.0 0 0 {name=l176 lab=code3}
+C {lab_pin.sym} 1120.0 1590.0 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 1120.0 1620.0 0 1 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1620 0 0 {name=MN3 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 900.0 1810.0 0 1 {name=l203 lab=code4_b}
-C {lab_pin.sym} 860.0 1840.0 0 0 {name=l204 lab=code4}
-C {lab_pin.sym} 900.0 1870.0 0 1 {name=l205 lab=gnd}
-C {lab_pin.sym} 900.0 1840.0 0 1 {name=l206 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1840 0 0 {name=MUA4 w=1.5u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 1120.0 1810.0 0 1 {name=l207 lab=tA4}
-C {lab_pin.sym} 1080.0 1840.0 0 0 {name=l208 lab=vbn}
-C {lab_pin.sym} 1120.0 1870.0 0 1 {name=l209 lab=gnd}
-C {lab_pin.sym} 1120.0 1840.0 0 1 {name=l210 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1840 0 0 {name=MSA41 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1340.0 1590.0 0 1 {name=l179 lab=code3_b}
+C {lab_pin.sym} 1300.0 1620.0 0 0 {name=l180 lab=code3}
+C {lab_pin.sym} 1340.0 1650.0 0 1 {name=l181 lab=gnd}
+C {lab_pin.sym} 1340.0 1620.0 0 1 {name=l182 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1620 0 0 {name=MUA3 w=1000n l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1340.0 1810.0 0 1 {name=l211 lab=eap}
-C {lab_pin.sym} 1300.0 1840.0 0 0 {name=l212 lab=code4}
-C {lab_pin.sym} 1340.0 1870.0 0 1 {name=l213 lab=tA4}
-C {lab_pin.sym} 1340.0 1840.0 0 1 {name=l214 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1840 0 0 {name=MSA42 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1560.0 1590.0 0 1 {name=l183 lab=tA3}
+C {lab_pin.sym} 1520.0 1620.0 0 0 {name=l184 lab=vbn}
+C {lab_pin.sym} 1560.0 1650.0 0 1 {name=l185 lab=gnd}
+C {lab_pin.sym} 1560.0 1620.0 0 1 {name=l186 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1840 0 0 {name=MSA31 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1560.0 1810.0 0 1 {name=l215 lab=ean}
-C {lab_pin.sym} 1520.0 1840.0 0 0 {name=l216 lab=code4_b}
-C {lab_pin.sym} 1560.0 1870.0 0 1 {name=l217 lab=tA4}
-C {lab_pin.sym} 1560.0 1840.0 0 1 {name=l218 lab=gnd}
-C {capa.sym} 0 2060 0 0 {name=Cw_tA4 value=1f m=1}
-C {lab_pin.sym} 0.0 2030.0 0 0 {name=l219 lab=tA4}
-C {lab_pin.sym} 0.0 2090.0 0 0 {name=l220 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 2060 0 0 {name=MUB4 w=1.5u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 240.0 2030.0 0 1 {name=l221 lab=tB4}
-C {lab_pin.sym} 200.0 2060.0 0 0 {name=l222 lab=vbn}
-C {lab_pin.sym} 240.0 2090.0 0 1 {name=l223 lab=gnd}
-C {lab_pin.sym} 240.0 2060.0 0 1 {name=l224 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 2060 0 0 {name=MSB41 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 20.0 1810.0 0 1 {name=l187 lab=eap}
+C {lab_pin.sym} -20.0 1840.0 0 0 {name=l188 lab=code3}
+C {lab_pin.sym} 20.0 1870.0 0 1 {name=l189 lab=tA3}
+C {lab_pin.sym} 20.0 1840.0 0 1 {name=l190 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1840 0 0 {name=MSA32 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 460.0 2030.0 0 1 {name=l225 lab=ebn}
-C {lab_pin.sym} 420.0 2060.0 0 0 {name=l226 lab=code4}
-C {lab_pin.sym} 460.0 2090.0 0 1 {name=l227 lab=tB4}
-C {lab_pin.sym} 460.0 2060.0 0 1 {name=l228 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2060 0 0 {name=MSB42 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 240.0 1810.0 0 1 {name=l191 lab=ean}
+C {lab_pin.sym} 200.0 1840.0 0 0 {name=l192 lab=code3_b}
+C {lab_pin.sym} 240.0 1870.0 0 1 {name=l193 lab=tA3}
+C {lab_pin.sym} 240.0 1840.0 0 1 {name=l194 lab=gnd}
+C {capa.sym} 440 1840 0 0 {name=Cw_tA3 value=1f m=1}
+C {lab_pin.sym} 440.0 1810.0 0 0 {name=l195 lab=tA3}
+C {lab_pin.sym} 440.0 1870.0 0 0 {name=l196 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1840 0 0 {name=MUB3 w=1000n l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 680.0 2030.0 0 1 {name=l229 lab=ebp}
-C {lab_pin.sym} 640.0 2060.0 0 0 {name=l230 lab=code4_b}
-C {lab_pin.sym} 680.0 2090.0 0 1 {name=l231 lab=tB4}
-C {lab_pin.sym} 680.0 2060.0 0 1 {name=l232 lab=gnd}
-C {capa.sym} 880 2060 0 0 {name=Cw_tB4 value=1f m=1}
-C {lab_pin.sym} 880.0 2030.0 0 0 {name=l233 lab=tB4}
-C {lab_pin.sym} 880.0 2090.0 0 0 {name=l234 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2060 0 0 {name=MP5 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 680.0 1810.0 0 1 {name=l197 lab=tB3}
+C {lab_pin.sym} 640.0 1840.0 0 0 {name=l198 lab=vbn}
+C {lab_pin.sym} 680.0 1870.0 0 1 {name=l199 lab=gnd}
+C {lab_pin.sym} 680.0 1840.0 0 1 {name=l200 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1840 0 0 {name=MSB31 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 900.0 1810.0 0 1 {name=l201 lab=ebn}
+C {lab_pin.sym} 860.0 1840.0 0 0 {name=l202 lab=code3}
+C {lab_pin.sym} 900.0 1870.0 0 1 {name=l203 lab=tB3}
+C {lab_pin.sym} 900.0 1840.0 0 1 {name=l204 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1840 0 0 {name=MSB32 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1120.0 1810.0 0 1 {name=l205 lab=ebp}
+C {lab_pin.sym} 1080.0 1840.0 0 0 {name=l206 lab=code3_b}
+C {lab_pin.sym} 1120.0 1870.0 0 1 {name=l207 lab=tB3}
+C {lab_pin.sym} 1120.0 1840.0 0 1 {name=l208 lab=gnd}
+C {capa.sym} 1320 1840 0 0 {name=Cw_tB3 value=1f m=1}
+C {lab_pin.sym} 1320.0 1810.0 0 0 {name=l209 lab=tB3}
+C {lab_pin.sym} 1320.0 1870.0 0 0 {name=l210 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1840 0 0 {name=MP4 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
-C {lab_pin.sym} 1120.0 2090.0 0 1 {name=l235 lab=code5_b}
-C {lab_pin.sym} 1080.0 2060.0 0 0 {name=l236 lab=code5}
-C {lab_pin.sym} 1120.0 2030.0 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 1120.0 2060.0 0 1 {name=l238 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2060 0 0 {name=MN5 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1560.0 1870.0 0 1 {name=l211 lab=code4_b}
+C {lab_pin.sym} 1520.0 1840.0 0 0 {name=l212 lab=code4}
+C {lab_pin.sym} 1560.0 1810.0 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 1560.0 1840.0 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=MN4 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
-C {lab_pin.sym} 1340.0 2030.0 0 1 {name=l239 lab=code5_b}
-C {lab_pin.sym} 1300.0 2060.0 0 0 {name=l240 lab=code5}
-C {lab_pin.sym} 1340.0 2090.0 0 1 {name=l241 lab=gnd}
-C {lab_pin.sym} 1340.0 2060.0 0 1 {name=l242 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 2060 0 0 {name=MUA5 w=1.5u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 1560.0 2030.0 0 1 {name=l243 lab=tA5}
-C {lab_pin.sym} 1520.0 2060.0 0 0 {name=l244 lab=vbn}
-C {lab_pin.sym} 1560.0 2090.0 0 1 {name=l245 lab=gnd}
-C {lab_pin.sym} 1560.0 2060.0 0 1 {name=l246 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2280 0 0 {name=MSA51 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 20.0 2030.0 0 1 {name=l215 lab=code4_b}
+C {lab_pin.sym} -20.0 2060.0 0 0 {name=l216 lab=code4}
+C {lab_pin.sym} 20.0 2090.0 0 1 {name=l217 lab=gnd}
+C {lab_pin.sym} 20.0 2060.0 0 1 {name=l218 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2060 0 0 {name=MUA4 w=1000n l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 20.0 2250.0 0 1 {name=l247 lab=eap}
-C {lab_pin.sym} -20.0 2280.0 0 0 {name=l248 lab=code5}
-C {lab_pin.sym} 20.0 2310.0 0 1 {name=l249 lab=tA5}
-C {lab_pin.sym} 20.0 2280.0 0 1 {name=l250 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 2280 0 0 {name=MSA52 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 240.0 2030.0 0 1 {name=l219 lab=tA4}
+C {lab_pin.sym} 200.0 2060.0 0 0 {name=l220 lab=vbn}
+C {lab_pin.sym} 240.0 2090.0 0 1 {name=l221 lab=gnd}
+C {lab_pin.sym} 240.0 2060.0 0 1 {name=l222 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2060 0 0 {name=MSA41 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 240.0 2250.0 0 1 {name=l251 lab=ean}
-C {lab_pin.sym} 200.0 2280.0 0 0 {name=l252 lab=code5_b}
-C {lab_pin.sym} 240.0 2310.0 0 1 {name=l253 lab=tA5}
-C {lab_pin.sym} 240.0 2280.0 0 1 {name=l254 lab=gnd}
-C {capa.sym} 440 2280 0 0 {name=Cw_tA5 value=1f m=1}
-C {lab_pin.sym} 440.0 2250.0 0 0 {name=l255 lab=tA5}
-C {lab_pin.sym} 440.0 2310.0 0 0 {name=l256 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2280 0 0 {name=MUB5 w=1.5u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=510f ad=510f ps=3.68u pd=3.68u"}
-C {lab_pin.sym} 680.0 2250.0 0 1 {name=l257 lab=tB5}
-C {lab_pin.sym} 640.0 2280.0 0 0 {name=l258 lab=vbn}
-C {lab_pin.sym} 680.0 2310.0 0 1 {name=l259 lab=gnd}
-C {lab_pin.sym} 680.0 2280.0 0 1 {name=l260 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 2280 0 0 {name=MSB51 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 460.0 2030.0 0 1 {name=l223 lab=eap}
+C {lab_pin.sym} 420.0 2060.0 0 0 {name=l224 lab=code4}
+C {lab_pin.sym} 460.0 2090.0 0 1 {name=l225 lab=tA4}
+C {lab_pin.sym} 460.0 2060.0 0 1 {name=l226 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2060 0 0 {name=MSA42 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 900.0 2250.0 0 1 {name=l261 lab=ebn}
-C {lab_pin.sym} 860.0 2280.0 0 0 {name=l262 lab=code5}
-C {lab_pin.sym} 900.0 2310.0 0 1 {name=l263 lab=tB5}
-C {lab_pin.sym} 900.0 2280.0 0 1 {name=l264 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2280 0 0 {name=MSB52 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680.0 2030.0 0 1 {name=l227 lab=ean}
+C {lab_pin.sym} 640.0 2060.0 0 0 {name=l228 lab=code4_b}
+C {lab_pin.sym} 680.0 2090.0 0 1 {name=l229 lab=tA4}
+C {lab_pin.sym} 680.0 2060.0 0 1 {name=l230 lab=gnd}
+C {capa.sym} 880 2060 0 0 {name=Cw_tA4 value=1f m=1}
+C {lab_pin.sym} 880.0 2030.0 0 0 {name=l231 lab=tA4}
+C {lab_pin.sym} 880.0 2090.0 0 0 {name=l232 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2060 0 0 {name=MUB4 w=1000n l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1120.0 2250.0 0 1 {name=l265 lab=ebp}
-C {lab_pin.sym} 1080.0 2280.0 0 0 {name=l266 lab=code5_b}
-C {lab_pin.sym} 1120.0 2310.0 0 1 {name=l267 lab=tB5}
-C {lab_pin.sym} 1120.0 2280.0 0 1 {name=l268 lab=gnd}
-C {capa.sym} 1320 2280 0 0 {name=Cw_tB5 value=1f m=1}
-C {lab_pin.sym} 1320.0 2250.0 0 0 {name=l269 lab=tB5}
-C {lab_pin.sym} 1320.0 2310.0 0 0 {name=l270 lab=gnd}
+C {lab_pin.sym} 1120.0 2030.0 0 1 {name=l233 lab=tB4}
+C {lab_pin.sym} 1080.0 2060.0 0 0 {name=l234 lab=vbn}
+C {lab_pin.sym} 1120.0 2090.0 0 1 {name=l235 lab=gnd}
+C {lab_pin.sym} 1120.0 2060.0 0 1 {name=l236 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2060 0 0 {name=MSB41 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1340.0 2030.0 0 1 {name=l237 lab=ebn}
+C {lab_pin.sym} 1300.0 2060.0 0 0 {name=l238 lab=code4}
+C {lab_pin.sym} 1340.0 2090.0 0 1 {name=l239 lab=tB4}
+C {lab_pin.sym} 1340.0 2060.0 0 1 {name=l240 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 2060 0 0 {name=MSB42 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1560.0 2030.0 0 1 {name=l241 lab=ebp}
+C {lab_pin.sym} 1520.0 2060.0 0 0 {name=l242 lab=code4_b}
+C {lab_pin.sym} 1560.0 2090.0 0 1 {name=l243 lab=tB4}
+C {lab_pin.sym} 1560.0 2060.0 0 1 {name=l244 lab=gnd}
+C {capa.sym} 0 2280 0 0 {name=Cw_tB4 value=1f m=1}
+C {lab_pin.sym} 0.0 2250.0 0 0 {name=l245 lab=tB4}
+C {lab_pin.sym} 0.0 2310.0 0 0 {name=l246 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 2280 0 0 {name=MP5 w=600n l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=204f ad=204f ps=1.88u pd=1.88u"}
+C {lab_pin.sym} 240.0 2310.0 0 1 {name=l247 lab=code5_b}
+C {lab_pin.sym} 200.0 2280.0 0 0 {name=l248 lab=code5}
+C {lab_pin.sym} 240.0 2250.0 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 240.0 2280.0 0 1 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2280 0 0 {name=MN5 w=300n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=102f ad=102f ps=1.28u pd=1.28u"}
+C {lab_pin.sym} 460.0 2250.0 0 1 {name=l251 lab=code5_b}
+C {lab_pin.sym} 420.0 2280.0 0 0 {name=l252 lab=code5}
+C {lab_pin.sym} 460.0 2310.0 0 1 {name=l253 lab=gnd}
+C {lab_pin.sym} 460.0 2280.0 0 1 {name=l254 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2280 0 0 {name=MUA5 w=1000n l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 680.0 2250.0 0 1 {name=l255 lab=tA5}
+C {lab_pin.sym} 640.0 2280.0 0 0 {name=l256 lab=vbn}
+C {lab_pin.sym} 680.0 2310.0 0 1 {name=l257 lab=gnd}
+C {lab_pin.sym} 680.0 2280.0 0 1 {name=l258 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 2280 0 0 {name=MSA51 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 900.0 2250.0 0 1 {name=l259 lab=eap}
+C {lab_pin.sym} 860.0 2280.0 0 0 {name=l260 lab=code5}
+C {lab_pin.sym} 900.0 2310.0 0 1 {name=l261 lab=tA5}
+C {lab_pin.sym} 900.0 2280.0 0 1 {name=l262 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2280 0 0 {name=MSA52 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1120.0 2250.0 0 1 {name=l263 lab=ean}
+C {lab_pin.sym} 1080.0 2280.0 0 0 {name=l264 lab=code5_b}
+C {lab_pin.sym} 1120.0 2310.0 0 1 {name=l265 lab=tA5}
+C {lab_pin.sym} 1120.0 2280.0 0 1 {name=l266 lab=gnd}
+C {capa.sym} 1320 2280 0 0 {name=Cw_tA5 value=1f m=1}
+C {lab_pin.sym} 1320.0 2250.0 0 0 {name=l267 lab=tA5}
+C {lab_pin.sym} 1320.0 2310.0 0 0 {name=l268 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 2280 0 0 {name=MUB5 w=1000n l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 1560.0 2250.0 0 1 {name=l269 lab=tB5}
+C {lab_pin.sym} 1520.0 2280.0 0 0 {name=l270 lab=vbn}
+C {lab_pin.sym} 1560.0 2310.0 0 1 {name=l271 lab=gnd}
+C {lab_pin.sym} 1560.0 2280.0 0 1 {name=l272 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MSB51 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 20.0 2470.0 0 1 {name=l273 lab=ebn}
+C {lab_pin.sym} -20.0 2500.0 0 0 {name=l274 lab=code5}
+C {lab_pin.sym} 20.0 2530.0 0 1 {name=l275 lab=tB5}
+C {lab_pin.sym} 20.0 2500.0 0 1 {name=l276 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2500 0 0 {name=MSB52 w=1000n l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 240.0 2470.0 0 1 {name=l277 lab=ebp}
+C {lab_pin.sym} 200.0 2500.0 0 0 {name=l278 lab=code5_b}
+C {lab_pin.sym} 240.0 2530.0 0 1 {name=l279 lab=tB5}
+C {lab_pin.sym} 240.0 2500.0 0 1 {name=l280 lab=gnd}
+C {capa.sym} 440 2500 0 0 {name=Cw_tB5 value=1f m=1}
+C {lab_pin.sym} 440.0 2470.0 0 0 {name=l281 lab=tB5}
+C {lab_pin.sym} 440.0 2530.0 0 0 {name=l282 lab=gnd}

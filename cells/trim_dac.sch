@@ -72,7 +72,7 @@ C {lab_pin.sym} 900.0 490.0 0 1 {name=l35 lab=code0_b}
 C {lab_pin.sym} 860.0 520.0 0 0 {name=l36 lab=code0}
 C {lab_pin.sym} 900.0 550.0 0 1 {name=l37 lab=gnd}
 C {lab_pin.sym} 900.0 520.0 0 1 {name=l38 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MU0 w=1000n l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MU0 w=1000n l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 1120.0 490.0 0 1 {name=l39 lab=t0}
 C {lab_pin.sym} 1080.0 520.0 0 0 {name=l40 lab=vbn}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 460.0 710.0 0 1 {name=l57 lab=code1_b}
 C {lab_pin.sym} 420.0 740.0 0 0 {name=l58 lab=code1}
 C {lab_pin.sym} 460.0 770.0 0 1 {name=l59 lab=gnd}
 C {lab_pin.sym} 460.0 740.0 0 1 {name=l60 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 740 0 0 {name=MU1 w=1000n l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 740 0 0 {name=MU1 w=1000n l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 680.0 710.0 0 1 {name=l61 lab=t1}
 C {lab_pin.sym} 640.0 740.0 0 0 {name=l62 lab=vbn}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 20.0 930.0 0 1 {name=l79 lab=code2_b}
 C {lab_pin.sym} -20.0 960.0 0 0 {name=l80 lab=code2}
 C {lab_pin.sym} 20.0 990.0 0 1 {name=l81 lab=gnd}
 C {lab_pin.sym} 20.0 960.0 0 1 {name=l82 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 960 0 0 {name=MU2 w=1000n l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 960 0 0 {name=MU2 w=1000n l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 240.0 930.0 0 1 {name=l83 lab=t2}
 C {lab_pin.sym} 200.0 960.0 0 0 {name=l84 lab=vbn}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1340.0 930.0 0 1 {name=l101 lab=code3_b}
 C {lab_pin.sym} 1300.0 960.0 0 0 {name=l102 lab=code3}
 C {lab_pin.sym} 1340.0 990.0 0 1 {name=l103 lab=gnd}
 C {lab_pin.sym} 1340.0 960.0 0 1 {name=l104 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 960 0 0 {name=MU3 w=1000n l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 960 0 0 {name=MU3 w=1000n l=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 1560.0 930.0 0 1 {name=l105 lab=t3}
 C {lab_pin.sym} 1520.0 960.0 0 0 {name=l106 lab=vbn}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 900.0 1150.0 0 1 {name=l123 lab=code4_b}
 C {lab_pin.sym} 860.0 1180.0 0 0 {name=l124 lab=code4}
 C {lab_pin.sym} 900.0 1210.0 0 1 {name=l125 lab=gnd}
 C {lab_pin.sym} 900.0 1180.0 0 1 {name=l126 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MU4 w=1000n l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MU4 w=1000n l=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 1120.0 1150.0 0 1 {name=l127 lab=t4}
 C {lab_pin.sym} 1080.0 1180.0 0 0 {name=l128 lab=vbn}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 460.0 1370.0 0 1 {name=l145 lab=code5_b}
 C {lab_pin.sym} 420.0 1400.0 0 0 {name=l146 lab=code5}
 C {lab_pin.sym} 460.0 1430.0 0 1 {name=l147 lab=gnd}
 C {lab_pin.sym} 460.0 1400.0 0 1 {name=l148 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=MU5 w=1000n l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=MU5 w=1000n l=4u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=340f ad=340f ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 680.0 1370.0 0 1 {name=l149 lab=t5}
 C {lab_pin.sym} 640.0 1400.0 0 0 {name=l150 lab=vbn}

@@ -36,19 +36,19 @@ C {lab_pin.sym} 1120.0 330.0 0 1 {name=l13 lab=mirror}
 C {lab_pin.sym} 1080.0 300.0 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 1120.0 270.0 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1120.0 300.0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 300 0 0 {name=M3 w=4u l=500n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 300 0 0 {name=M3 w=32u l=500n ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=7.28p ad=6.08p ps=43.64u pd=35.04u"}
 C {lab_pin.sym} 1340.0 330.0 0 1 {name=l17 lab=bias}
 C {lab_pin.sym} 1300.0 300.0 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 1340.0 270.0 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1340.0 300.0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 300 0 0 {name=M4 w=4u l=130n ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=760f ps=9.36u pd=4.76u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 300 0 0 {name=M4 w=3u l=130n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.02p ad=1.02p ps=6.68u pd=6.68u"}
 C {lab_pin.sym} 1560.0 270.0 0 1 {name=l21 lab=bias}
 C {lab_pin.sym} 1520.0 300.0 0 0 {name=l22 lab=bias}
 C {lab_pin.sym} 1560.0 330.0 0 1 {name=l23 lab=gnd}
 C {lab_pin.sym} 1560.0 300.0 0 1 {name=l24 lab=gnd}
-T {replica of one detector pair device at 50 uA} 1500 345 0 0 0.2 0.2 {}
+T {quarter of one detector pair device at 400 uA} 1500 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0.0 490.0 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 0.0 550.0 0 0 {name=l26 lab=gnd}

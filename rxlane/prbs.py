@@ -3,8 +3,7 @@
 The bench transmitter is an ideal source per side behind 50 ohm, with 200 fF of pad
 at its output (spice/transmitter.sp). To launch 800 mVppd into a 100 ohm
 differential load, each side's open-circuit source swings 0.8 Vpp, so the two
-sources together swing 1.6 Vppd. The transmitter's common mode is 0 V. The receiver
-sets its own common mode behind the coupling capacitors of the bench.
+sources together swing 1.6 Vppd around the common mode that the bench gives them.
 
 Edge times are 10-90 % times. A PWL ramp is linear, so it is drawn from 0 to 100 %
 over edge_ps / 0.8 (31.25 ps for 25 ps edges), centred on the bit boundary.
@@ -69,8 +68,7 @@ def pwl(bits, start_ns, ui_ps=100.0, edge_ps=25.0, vhigh=LAUNCH_VPPD / 2, vlow=-
     vidle     level held before start_ns, by default the mid level
 
     The source holds the last bit after the pattern ends. Holding the mid level
-    before the start keeps the mean of a balanced pattern unchanged, so coupling
-    capacitors charged at the operating point cause no baseline shift. The text
+    before the start keeps the mean of a balanced pattern unchanged. The text
     can be used as it is, e.g. f"vtx_p drive_p 0 {pwl(bits, 2.0)}".
     """
     bits = check_bits(bits)
@@ -99,13 +97,18 @@ def pwl(bits, start_ns, ui_ps=100.0, edge_ps=25.0, vhigh=LAUNCH_VPPD / 2, vlow=-
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def pwl_pair(bits, start_ns, ui_ps=100.0, edge_ps=25.0, launch_vppd=LAUNCH_VPPD, common_v=0.0):
+def pwl_pair(bits, start_ns, ui_ps=100.0, edge_ps=25.0, launch_vppd=LAUNCH_VPPD, common_v=0.0, previous=None):
     """Return (p, n) PWL texts that launch `launch_vppd` into a matched 100 ohm load.
 
     Each side swings common_v +- launch_vppd / 2 open circuit, and the n side is the
-    complement of the p side.
+    complement of the p side. With `previous` (0 or 1) the sources hold that bit's level
+    before start_ns instead of the mid level, to continue a pattern sent by an earlier run.
     """
     half = launch_vppd / 2
-    positive = pwl(bits, start_ns, ui_ps, edge_ps, common_v + half, common_v - half)
-    negative = pwl(bits, start_ns, ui_ps, edge_ps, common_v - half, common_v + half)
+    idle_p = idle_n = None
+    if previous is not None:
+        idle_p = common_v + (half if check_bits([previous])[0] else -half)
+        idle_n = 2 * common_v - idle_p
+    positive = pwl(bits, start_ns, ui_ps, edge_ps, common_v + half, common_v - half, idle_p)
+    negative = pwl(bits, start_ns, ui_ps, edge_ps, common_v - half, common_v + half, idle_n)
     return positive, negative

@@ -1,5 +1,3 @@
-* cml 1:8 demultiplexer, three cml_div2 and seven cml_demux2 in a binary tree
-* bk carries bit k of every group of eight received bits, b0 first; c is the 1.25 GHz divider output
 .subckt cml_demux8 d_p d_n clk_p clk_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n
 + b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n c_p c_n vbn vcc gnd
 
@@ -16,6 +14,7 @@ xdm2e s1e_p s1e_n c25_p c25_n s2ee_p s2ee_n s2eo_p s2eo_n vbn vcc gnd cml_demux2
 xdm2o s1o_p s1o_n c25_p c25_n s2oe_p s2oe_n s2oo_p s2oo_n vbn vcc gnd cml_demux2
 
 * third stage, 2.5 Gb/s in
+* bk carries bit k of each group of eight received bits, b0 first
 xdm3ee s2ee_p s2ee_n c_p c_n b7_p b7_n b3_p b3_n vbn vcc gnd cml_demux2
 xdm3eo s2eo_p s2eo_n c_p c_n b5_p b5_n b1_p b1_n vbn vcc gnd cml_demux2
 xdm3oe s2oe_p s2oe_n c_p c_n b6_p b6_n b2_p b2_n vbn vcc gnd cml_demux2

@@ -1,5 +1,3 @@
-* cml to cmos conversion and the cmos 1:4 bank, 32 bits and the 312.5 MHz half-word clock
-* bus n is the nth received bit of the 32-bit group, bus0 first
 .subckt cmos_demux32 b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n c_p c_n pd
 + bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 bus12 bus13 bus14 bus15
 + bus16 bus17 bus18 bus19 bus20 bus21 bus22 bus23 bus24 bus25 bus26 bus27 bus28 bus29 bus30 bus31
@@ -20,7 +18,7 @@ xconvc c_n c_p pd clk vbn vcc vdd gnd cml_to_cmos
 
 xdiv4 clk pd clk4 gray0 gray1 vdd gnd cmos_div4
 
-* one 1:4 per stream, q j of stream k is bus 8j+k
+* one 1:4 per stream, qj of stream k is bus 8j+k, so bus n is the nth received bit of the word
 xdm4_0 dc0 clk clk4 bus0 bus8 bus16 bus24 vdd gnd cmos_demux4
 xdm4_1 dc1 clk clk4 bus1 bus9 bus17 bus25 vdd gnd cmos_demux4
 xdm4_2 dc2 clk clk4 bus2 bus10 bus18 bus26 vdd gnd cmos_demux4

@@ -1,0 +1,86 @@
+"""Testbench text around the lane: supplies, logic codes, transmitter, channel and loads."""
+from rxlane import prbs
+
+UI_PS = 100.0
+CODES = ([f"trim_a{bit}" for bit in range(6)] + [f"trim_b{bit}" for bit in range(6)]
+         + [f"h1_{bit}" for bit in range(6)] + [f"band{bit}" for bit in range(7)]
+         + ["vi_enable", "vi_gain0", "vi_gain1", "preset", "quad0", "quad1"]
+         + [f"delay{bit}" for bit in range(5)])
+CONTROLS = ["pd", "cal_zero", "cal_a", "cal_b"]
+BUS = [f"bus{bit}" for bit in range(32)]
+PORTS = (["rx_p", "rx_n", "iref", "pd", "cal_zero", "cal_a", "cal_b"] + CODES + BUS
+         + ["clk4", "gray0", "gray1", "vcc", "vdd", "0"])
+
+
+def bits_of(value, width, name):
+    if not isinstance(value, int) or not 0 <= value < 1 << width:
+        raise ValueError(f"{name} must be an integer code of {width} bits, not {value!r}")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def code_levels(trim_a, trim_b, h1, band, quadrant, delay, vi_gain=0, vi_enable=1, preset=0,
+                pd=0, cal_zero=0, cal_a=0, cal_b=0):
+    """{port: 0 or 1} for every logic input of the lane."""
+    levels = {}
+    for name, value, width in (("trim_a", trim_a, 6), ("trim_b", trim_b, 6), ("h1_", h1, 6), ("band", band, 7),
+                               ("quad", quadrant, 2), ("delay", delay, 5), ("vi_gain", vi_gain, 2)):
+        for bit, level in enumerate(bits_of(value, width, name.rstrip("_"))):
+            levels[f"{name}{bit}"] = level
+    for name, value in (("vi_enable", vi_enable), ("preset", preset), ("pd", pd), ("cal_zero", cal_zero),
+                        ("cal_a", cal_a), ("cal_b", cal_b)):
+        levels[name] = bits_of(value, 1, name)[0]
+    return levels
+
+
+def supplies():
+    """Bench supplies with a little board resistance, decoupled at the lane's pins."""
+    return "\n".join([
+        "vvcc vcc_board 0 {vcc}",
+        "rvcc vcc_board vcc 0.05",
+        "cvcc vcc 0 2n",
+        "vvdd vdd_board 0 {vdd}",
+        "rvdd vdd_board vdd 0.05",
+        "cvdd vdd 0 2n",
+        "iiref vdd iref 50u",
+    ])
+
+
+def logic(levels):
+    """The logic's register outputs, as sources at vdd or ground (or a source's own text)."""
+    missing = [name for name in CODES + CONTROLS if name not in levels]
+    if missing:
+        raise ValueError(f"no level for {', '.join(missing)}")
+    def source(level):
+        if isinstance(level, str):
+            return level
+        return "{vdd}" if level else "0"
+    return "\n".join(f"vlogic_{name} {name} 0 {source(levels[name])}" for name in CODES + CONTROLS)
+
+
+def transmitter(bits, start_ns, previous=None):
+    """PRBS source, transmitter and channel. The line is DC coupled: the transmitter's common
+    mode sits at the termination's centre-tap voltage (0.8 vcc)."""
+    positive, negative = prbs.pwl_pair(bits, start_ns, UI_PS, previous=previous)
+    return "\n".join([
+        "vtx_cm tx_cm 0 {0.8*vcc}",
+        f"vtx_p drive_p tx_cm {positive}",
+        f"vtx_n drive_n tx_cm {negative}",
+        "xtx drive_p drive_n tx_p tx_n 0 transmitter",
+        "xchannel tx_p tx_n rx_p rx_n 0 channel",
+    ])
+
+
+def lane(loads_ff=5.0):
+    """The lane with its bus loaded like the logic's input flip-flops."""
+    lines = [f"xlane {' '.join(PORTS)} lane"]
+    lines += [f"cload_{name} {name} 0 {loads_ff}f" for name in BUS + ["clk4", "gray0", "gray1"]]
+    return "\n".join(lines)
+
+
+def initial(voltages):
+    """.ic lines for {node: volts}."""
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+
+
+def includes(lane_file="spice/lane.sp"):
+    return "\n".join([f".include {lane_file}", ".include spice/channel.sp", ".include spice/transmitter.sp"])
