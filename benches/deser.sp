@@ -162,7 +162,6 @@ xn y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 cw y gnd 2f
 .ends
 
-
 * the run starts from initial conditions, because the operating point does not converge
 * vbn is precharged for 1.5 ns, because iref through the bias cell takes tens of ns to charge the tail gates
 vpre vpre 0 0.45
@@ -170,10 +169,8 @@ vpreon preon 0 pwl(0 1 1.5n 1 1.51n 0)
 spre vbn vpre preon 0 precharge
 .model precharge sw vt=0.5 ron=100 roff=1e12
 
-
 .control
 tran 5p 30n uic
-rusage totaltime
 meas tran i_cml avg i(vccd) from=10n to=30n
 meas tran i_conv_vcc avg i(vccm) from=10n to=30n
 meas tran i_cmos_vdd avg i(vddm) from=10n to=30n

@@ -48,10 +48,10 @@ Cring_n ctl_n 0 20f
 .control
 save v(lo_p) v(lo_n) v(xpd.phase_a) v(xpd.phase_b) v(xpd.tail) v(pd_p) v(pd_n) i(vam_p) i(vam_n)
 let start = 4.0000e-09
-let stop = 2.9400e-08
-let finish = 2.9700e-08
-compose edges50 values 4050.0e-12 4350.0e-12 4450.0e-12 4550.0e-12 4650.0e-12 4750.0e-12 4950.0e-12 5450.0e-12 5550.0e-12 5650.0e-12 6050.0e-12 6350.0e-12 6650.0e-12 6750.0e-12 6950.0e-12 7050.0e-12 7250.0e-12 7450.0e-12 7550.0e-12 7750.0e-12 7850.0e-12 7950.0e-12 8050.0e-12 8250.0e-12 8350.0e-12 8750.0e-12 8850.0e-12 9050.0e-12 9350.0e-12 9550.0e-12 9650.0e-12 9750.0e-12 9950.0e-12 10050.0e-12 10150.0e-12 10450.0e-12 10550.0e-12 10850.0e-12 11050.0e-12 11250.0e-12 11450.0e-12 11550.0e-12 11650.0e-12 11750.0e-12 11850.0e-12 11950.0e-12 12050.0e-12 12750.0e-12 13350.0e-12 13450.0e-12 13950.0e-12 14150.0e-12 14550.0e-12 14650.0e-12 14750.0e-12 14850.0e-12 15150.0e-12 15550.0e-12 15750.0e-12 15850.0e-12 16150.0e-12 16250.0e-12 16350.0e-12 16550.0e-12 16750.0e-12 17050.0e-12 17150.0e-12 17250.0e-12 17350.0e-12 17450.0e-12 17650.0e-12 18150.0e-12 18250.0e-12 18350.0e-12 18750.0e-12 19050.0e-12 19350.0e-12 19450.0e-12 19650.0e-12 19750.0e-12 19950.0e-12 20150.0e-12 20250.0e-12 20450.0e-12 20550.0e-12 20650.0e-12 20750.0e-12 20950.0e-12 21050.0e-12 21450.0e-12 21550.0e-12 21750.0e-12 22050.0e-12 22250.0e-12 22350.0e-12 22450.0e-12 22650.0e-12 22750.0e-12 22850.0e-12 23150.0e-12 23250.0e-12 23550.0e-12 23750.0e-12 23950.0e-12 24150.0e-12 24250.0e-12 24350.0e-12 24450.0e-12 24550.0e-12 24650.0e-12 24750.0e-12 25450.0e-12 26050.0e-12 26150.0e-12 26650.0e-12 26850.0e-12 27250.0e-12 27350.0e-12 27450.0e-12 27550.0e-12 27850.0e-12 28250.0e-12 28450.0e-12 28550.0e-12 28850.0e-12 28950.0e-12 29050.0e-12
-compose edges25 values 4150.0e-12 4350.0e-12 4950.0e-12 5750.0e-12 6150.0e-12 6350.0e-12 6950.0e-12 7150.0e-12 7350.0e-12 7750.0e-12 8150.0e-12 8750.0e-12 8950.0e-12 9150.0e-12 9350.0e-12 9550.0e-12 9950.0e-12 10950.0e-12 11150.0e-12 11350.0e-12 12150.0e-12 12750.0e-12 13350.0e-12 13550.0e-12 13950.0e-12 14150.0e-12 14550.0e-12 14950.0e-12 15150.0e-12 15550.0e-12 15750.0e-12 15950.0e-12 16150.0e-12 16550.0e-12 16750.0e-12 17550.0e-12 17750.0e-12 18150.0e-12 18750.0e-12 19150.0e-12 19350.0e-12 19550.0e-12 19950.0e-12 20150.0e-12 20350.0e-12 20950.0e-12 21150.0e-12 21750.0e-12 22150.0e-12 22550.0e-12 22950.0e-12 23150.0e-12 23350.0e-12 23550.0e-12 23750.0e-12 23950.0e-12 24150.0e-12 25550.0e-12 26750.0e-12 26950.0e-12 27950.0e-12 28350.0e-12 29150.0e-12
+let stop = 1.6400e-08
+let finish = 1.6700e-08
+compose edges50 values 4050.0e-12 4350.0e-12 4450.0e-12 4550.0e-12 4650.0e-12 4750.0e-12 4950.0e-12 5450.0e-12 5550.0e-12 5650.0e-12 6050.0e-12 6350.0e-12 6650.0e-12 6750.0e-12 6950.0e-12 7050.0e-12 7250.0e-12 7450.0e-12 7550.0e-12 7750.0e-12 7850.0e-12 7950.0e-12 8050.0e-12 8250.0e-12 8350.0e-12 8750.0e-12 8850.0e-12 9050.0e-12 9350.0e-12 9550.0e-12 9650.0e-12 9750.0e-12 9950.0e-12 10050.0e-12 10150.0e-12 10450.0e-12 10550.0e-12 10850.0e-12 11050.0e-12 11250.0e-12 11450.0e-12 11550.0e-12 11650.0e-12 11750.0e-12 11850.0e-12 11950.0e-12 12050.0e-12 12750.0e-12 13350.0e-12 13450.0e-12 13950.0e-12 14150.0e-12 14550.0e-12 14650.0e-12 14750.0e-12 14850.0e-12 15150.0e-12 15550.0e-12 15750.0e-12 15850.0e-12 16150.0e-12 16250.0e-12
+compose edges25 values 4150.0e-12 4350.0e-12 4950.0e-12 5750.0e-12 6150.0e-12 6350.0e-12 6950.0e-12 7150.0e-12 7350.0e-12 7750.0e-12 8150.0e-12 8750.0e-12 8950.0e-12 9150.0e-12 9350.0e-12 9550.0e-12 9950.0e-12 10950.0e-12 11150.0e-12 11350.0e-12 12150.0e-12 12750.0e-12 13350.0e-12 13550.0e-12 13950.0e-12 14150.0e-12 14550.0e-12 14950.0e-12 15150.0e-12 15550.0e-12 15750.0e-12 15950.0e-12 16150.0e-12
 * bookkeeping vectors live in the const plot, created before the first analysis
 let trial = 0
 let point = 0

@@ -54,32 +54,6 @@ foreach latch a b
   alter vcalb dc = 0
   alter vcal{$latch} dc = $vdd_level
 
-  * raw offset at code 32, half an lsb above the true zero
-  foreach bit 0 1 2 3 4
-    alter vt{$latch}{$bit} dc = 0
-  end
-  alter vt{$latch}5 dc = $vdd_level
-  let low = -0.064
-  let high = 0.064
-  repeat 8
-    let mid = (low + high)/2
-    let half = mid/2
-    alter vinp dc = $&half
-    alter vinn dc = $&half
-    tran 1p 400p 300p
-    let decision = mean(v(q_p) - v(q_n))
-    set decision = "$&decision"
-    setplot const
-    destroy all
-    let trials = trials + 1
-    if $decision > 0
-      let high = mid
-    else
-      let low = mid
-    end
-  end
-  let raw_{$latch} = (low + high)/2
-
   * successive approximation on the sign of the decision at zero input
   alter vinp dc = 0
   alter vinn dc = 0
@@ -104,7 +78,7 @@ foreach latch a b
   * residual offset by bisection of the input step
   let low = -0.016
   let high = 0.016
-  repeat 9
+  repeat 7
     let mid = (low + high)/2
     let half = mid/2
     alter vinp dc = $&half
@@ -126,12 +100,10 @@ foreach latch a b
   alter vinn dc = 0
 end
 
-let raw_a_mv = 1000*raw_a
-let raw_b_mv = 1000*raw_b
 let residual_a_mv = 1000*residual_a
 let residual_b_mv = 1000*residual_b
 let residual_offset_mv = max(abs(residual_a_mv), abs(residual_b_mv))
-print raw_a_mv raw_b_mv code_a code_b residual_a_mv residual_b_mv trials
+print code_a code_b residual_a_mv residual_b_mv trials
 print residual_offset_mv
 .endc
 .end

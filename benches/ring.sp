@@ -35,7 +35,7 @@ cw_sel_n sel_n 0 5f
 xdlp dl_c sel_p dl_e 0 npn13G2 Nx=1
 xdln dl_c sel_n dl_e 0 npn13G2 Nx=1
 rdlc vcc dl_c 125
-idle dl_e 0 1.2m
+itail_dl dl_e 0 1.2m
 cdl_p sel_p 0 4f
 cdl_n sel_n 0 4f
 xlsp vcc i_p lsp 0 npn13G2 Nx=2

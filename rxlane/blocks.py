@@ -150,13 +150,16 @@ cw_q_p q_p 0 15f
 cw_q_n q_n 0 15f
 cw_rt_p rt_p 0 25f
 cw_rt_n rt_n 0 25f
-ikick 0 xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)
 """
 
 
 def _code_sources(name, code, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if level else 0}"
                      for bit, level in enumerate(lanedeck.bits_of(code, width, name)))
+
+
+class DeadPath(spice.SimulationError):
+    pass
 
 
 def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0):
@@ -171,8 +174,10 @@ def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0):
     ring = waves.crossings(time, data["v(i_p)"] - data["v(i_n)"], 0.0, "rise")
     clock = waves.crossings(time, data["v(clk_p)"] - data["v(clk_n)"], 0.0, "rise")
     ring, clock = ring[ring > stop_ns * 0.5e-9], clock[clock > stop_ns * 0.5e-9]
-    if len(ring) < 5 or len(clock) < 5:
+    if len(ring) < 5:
         raise spice.SimulationError(f"the ring does not run at band {band}")
+    if len(clock) < 5:
+        raise DeadPath(f"the latch clock does not toggle at quadrant {quadrant}, delay code {delay}")
     period = float(np.mean(np.diff(ring)))
     return 1 / period, waves.phase_error(clock, ring[0], period) % period
 
@@ -199,15 +204,20 @@ def band_search(context, target=10e9):
     return band, frequency(band), measured
 
 
-def path_table(context, band):
-    """Delay from the ring's I crossing to the latch clock for each quadrant at delay code 0 and
-    each delay code at quadrant 0, in ps, modulo the ring period."""
-    table = {}
+def path_table(context, band, delays=(0, 8, 16, 24, 31)):
+    """Delay from the ring's I crossing to the latch clock, in ps modulo the ring period, for
+    every quadrant at each of the delay codes given. Pairs whose clock does not toggle are
+    left out and listed apart."""
+    table, dead = {}, []
     for quadrant in range(4):
-        table[(quadrant, 0)] = clock_run(context, f"path_q{quadrant}", band, quadrant, 0)[1] * 1e12
-    for delay in range(1, 32):
-        table[(0, delay)] = clock_run(context, f"path_d{delay}", band, 0, delay)[1] * 1e12
-    return table
+        for delay in delays:
+            try:
+                table[(quadrant, delay)] = clock_run(context, f"path_q{quadrant}_d{delay}", band, quadrant, delay)[1] * 1e12
+            except DeadPath:
+                dead.append((quadrant, delay))
+    if not table:
+        raise spice.SimulationError("the latch clock toggles at no quadrant and delay code")
+    return table, dead
 
 
 CARRY_STEPS = (15, 31, 47, 63, 79, 95, 111)

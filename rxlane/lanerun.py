@@ -103,22 +103,40 @@ def sent_alignment(time, data, instants, bits, start):
     return best[0]
 
 
-def eye_scan(time, data, instants, bits, first, h1, span_ps=50, step_ps=1):
-    """Eye height with h1 at each phase offset about the sampling instants; returns offsets and heights."""
+def eye_scan(time, data, instants, bits, first, h1, span_ps=100, step_ps=1):
+    """Eye height with h1 at each phase offset about the sampling instants, over a UI either
+    side; returns offsets and heights. bits[first] is the bit sampled at instants[0]."""
     offsets = np.arange(-span_ps, span_ps + step_ps / 2, step_ps) * 1e-12
-    sent = bits[first - 1:first + len(instants)]
-    heights = []
-    for offset in offsets:
-        heights.append(eye.eye_height_mv(time, data, instants + offset, sent, h1))
+    inside = np.nonzero((instants + offsets[0] > time[0]) & (instants + offsets[-1] < time[-1]))[0]
+    if len(inside) < 20:
+        raise spice.SimulationError("too few sampling instants for an eye scan")
+    low, high = inside[0], inside[-1]
+    sent = bits[first + low - 1:first + high + 1]
+    heights = [eye.eye_height_mv(time, data, instants[low:high + 1] + offset, sent, h1) for offset in offsets]
     return offsets, np.array(heights)
 
 
 def eye_centre(offsets, heights):
-    """Middle of the open phases, or the best phase when the eye is closed everywhere."""
-    open_phases = offsets[heights > 0]
-    if len(open_phases):
-        return float((open_phases.min() + open_phases.max()) / 2)
-    return float(offsets[np.argmax(heights)])
+    """Middle of the open run of phases that holds offset zero, or the nearest one; the best
+    phase when the eye is closed everywhere."""
+    open_phases = heights > 0
+    if not open_phases.any():
+        return float(offsets[np.argmax(heights)])
+    runs, start = [], None
+    for index, is_open in enumerate(open_phases):
+        if is_open and start is None:
+            start = index
+        if not is_open and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    if start is not None:
+        runs.append((start, len(offsets) - 1))
+
+    def distance(run):
+        low, high = offsets[run[0]], offsets[run[1]]
+        return 0.0 if low <= 0 <= high else min(abs(low), abs(high))
+    low, high = min(runs, key=distance)
+    return float((offsets[low] + offsets[high]) / 2)
 
 
 def sampling(data, prefix, after):
@@ -209,40 +227,48 @@ def compare_bus(instants, words, order, after):
     return compare.align_prbs7(bus.words_to_bits(kept, order), SEED)
 
 
-def main():
-    context = Context()
-    figures = {}
-
-    # codes from block runs at this corner
+def codes(context):
+    """Band, trim, h1 and phase-path figures from block runs at the corner."""
     band, frequency, bands = blocks.band_search(context)
-    figures |= {"band": band, "band_frequency_ghz": frequency / 1e9} | blocks.band_span(context, bands)
+    found = {"band": band, "band_frequency_ghz": frequency / 1e9} | blocks.band_span(context, bands)
     trim_a, trim_b, trim_residual = blocks.trims(context)
-    figures |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual}
+    found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual}
     cursors = blocks.pulse(context)
-    step_mv, zero_mv = blocks.h1_step(context)
-    h1 = blocks.h1_code(cursors["h1_mv"], step_mv)
-    figures |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv, "h1_code": h1}
-    table = blocks.path_table(context, band)
+    step_mv, _ = blocks.h1_step(context)
+    found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
+              "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv)}
+    table, dead = blocks.path_table(context, band)
+    found["dead_phase_codes"] = len(dead)
+    return found, table
 
-    # ring and detector locking from mid-scale
-    bits = prbs.prbs7(ACQUIRE_BITS + LANE_BITS + 10, SEED)
-    levels = lanedeck.code_levels(trim_a, trim_b, h1, band, 0, 0)
-    acquired, state = acquire(context, levels, bits, START_NS + ACQUIRE_BITS * UI * 1e9)
-    time, fe, edges = sampling(acquired, "xcore", (START_NS + ACQUIRE_BITS * UI * 1e9 - 8) * 1e-9)
+
+def locking(context, found, table, bits):
+    """The ring-and-detector run, and the quadrant and delay codes that move its sampling
+    phase to the eye centre."""
+    quadrant, delay = min(table)
+    levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay)
+    stop = START_NS * 1e-9 + ACQUIRE_BITS * UI
+    acquired, state = acquire(context, levels, bits, stop * 1e9)
+    time, fe, edges = sampling(acquired, "xcore", stop - 8e-9)
     first = sent_alignment(time, fe, edges, bits, START_NS * 1e-9)
-    offsets, heights = eye_scan(time, fe, edges, bits, first, h1 * step_mv * 1e-3)
-    needed_ps = -eye_centre(offsets, heights) * 1e12
-    (quadrant, delay), miss = phase_codes(needed_ps + table[(0, 0)], table)
-    figures |= {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss}
+    offsets, heights = eye_scan(time, fe, edges, bits, first, found["h1_code"] * found["h1_step_mv"] * 1e-3)
+    centre_ps = eye_centre(offsets, heights) * 1e12
+    (quadrant, delay), miss = phase_codes(table[(quadrant, delay)] + centre_ps, table)
+    filter_v = acquired["v(xcore.lf_p)"] - acquired["v(xcore.lf_n)"]
+    return {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss,
+            "acquire_offset_ps": -centre_ps, "acquire_filter_mv": filter_v[-1] * 1e3}, state
 
-    # whole lane
-    levels = lanedeck.code_levels(trim_a, trim_b, h1, band, quadrant, delay)
+
+def whole_lane(context, found, bits, state):
+    levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
+                                  found["quadrant"], found["delay_code"])
     text = context.netlist.read_text() + "".join(spice.ROOT.joinpath(name).read_text() for name in LEVELS)
-    stop_ns = LANE_BITS * UI * 1e9
-    data = lane_run(context, levels, bits, ACQUIRE_BITS, stop_ns, start_values(text, state))
-    cpu = context.cpu["lane"][0]
-    figures |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": cpu / LANE_BITS}
+    return lane_run(context, levels, bits, ACQUIRE_BITS, LANE_BITS * UI * 1e9, start_values(text, state))
 
+
+def analyse(context, found, bits, data):
+    """Settling, bit compare on the bus, eye and sampling phase at the latch inputs, energy and d_pd."""
+    figures = {}
     time = data["time"]
     filter_v = data["v(xlane.xcore.lf_p)"] - data["v(xlane.xcore.lf_n)"]
     detector_v = data["v(xlane.xcore.pdo_p)"] - data["v(xlane.xcore.pdo_n)"]
@@ -250,18 +276,18 @@ def main():
                   waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V) or math.inf)
     figures["settled_ns"] = settled * 1e9 if math.isfinite(settled) else -1
 
-    # bits on the bus after settling and the pipeline
+    # bits on the bus, after settling and the pipeline
     instants, words = bus_bits(data, context.vdd)
-    found = compare_bus(instants, words, BUS_ORDER, settled + PIPELINE_NS * 1e-9) if math.isfinite(settled) else None
-    figures["bits_compared"] = found.compared if found else 0
-    if found:
-        figures["bit_errors"] = found.errors
+    result = compare_bus(instants, words, BUS_ORDER, settled + PIPELINE_NS * 1e-9) if math.isfinite(settled) else None
+    figures["bits_compared"] = result.compared if result else 0
+    if result:
+        figures["bit_errors"] = result.errors
 
-    # eye, sampling phase, energy and d_pd over the settled part
+    # eye and sampling phase at the latch inputs, energy and d_pd, over the settled part
     after = settled if math.isfinite(settled) else time[-1] / 2
     time, fe, edges = sampling(data, "xlane.xcore", after)
     first = sent_alignment(time, fe, edges, bits, -ACQUIRE_BITS * UI)
-    h1_v = h1 * step_mv * 1e-3
+    h1_v = found["h1_code"] * found["h1_step_mv"] * 1e-3
     offsets, heights = eye_scan(time, fe, edges, bits, first, h1_v)
     figures["eye_height_mv"] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
     figures["sample_offset_ps"] = -eye_centre(offsets, heights) * 1e12
@@ -270,6 +296,17 @@ def main():
     figures["energy_pj_per_bit"] = energy.energy_pj_per_bit(time, supplies, time[-1] - count * UI, time[-1], count)
     figures["d_pd_ps"] = d_pd(data, "xlane.xcore", after) * 1e12
     return figures
+
+
+def main():
+    context = Context()
+    bits = prbs.prbs7(ACQUIRE_BITS + LANE_BITS + 10, SEED)
+    found, table = codes(context)
+    locked, state = locking(context, found, table, bits)
+    found |= locked
+    data = whole_lane(context, found, bits, state)
+    found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
+    return found | analyse(context, found, bits, data)
 
 
 # the deserializer's order: bus n carries the nth bit of each 32-bit group

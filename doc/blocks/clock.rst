@@ -44,14 +44,14 @@ code            effect
 ==============  ==========================================================
 band0..band6    frequency rises with the code (see the tables below)
 quad1, quad0    00 selects I, 01 Q, 10 /I, 11 /Q, each a quarter period later
-code0..code4    delay rises with the code, about 1.4 ps a step at tt
+code0..code4    delay rises with the code, 1.39 ps a step on average at tt
 ==============  ==========================================================
 
 Start-up
 --------
 
 The ring starts from its DC operating point with no ``.ic``. At tt the tenth rising
-edge of I comes 0.78 ns after time zero. At the slow corner the lowest bands (below
+edge of I comes 0.81 ns after time zero. At the slow corner the lowest bands (below
 5.6 GHz) need more than 2 ns to reach their final frequency, so the ring bench
 measures from 4 ns onwards.
 
@@ -63,32 +63,35 @@ All figures are schematic runs with junction areas and estimated wire loads.
 Ring (``benches/ring.sp``), all 128 codes at ``ctl_p = ctl_n = 0.6 V``, band search
 for 10 GHz on the measured table, gain and quadrants at the chosen band:
 
-=======  ========  ========  =====  ========  ========  ======  ========  =========
-corner   f low     f high    span   max step  min step  band    residual  Kvco
-=======  ========  ========  =====  ========  ========  ======  ========  =========
-tt       TT_FL     TT_FH     TT_S   TT_MX     TT_MN     TT_B    TT_R      TT_K
-slow     5.33 GHz  10.97 GHz 2.06   0.89 %    0.40 %    114     +0.25 %   0.30 GHz/V
-fast     9.34 GHz  19.15 GHz 2.05   0.74 %    0.39 %    14      -0.18 %   0.72 GHz/V
-cold     CO_FL     CO_FH     CO_S   CO_MX     CO_MN     CO_B    CO_R      CO_K
-=======  ========  ========  =====  ========  ========  ======  ========  =========
+=======  ========  =========  =====  ========  ========  ======  ========  ==========
+corner   f low     f high     span   max step  min step  band    residual  Kvco
+=======  ========  =========  =====  ========  ========  ======  ========  ==========
+tt       7.01 GHz  14.62 GHz  2.09   0.83 %    0.43 %    69      -0.12 %   0.49 GHz/V
+slow     5.33 GHz  10.97 GHz  2.06   0.89 %    0.40 %    114     +0.25 %   0.30 GHz/V
+fast     9.34 GHz  19.15 GHz  2.05   0.74 %    0.39 %    14      -0.18 %   0.72 GHz/V
+cold     5.84 GHz  12.67 GHz  2.17   0.94 %    0.43 %    95      +0.34 %   0.48 GHz/V
+=======  ========  =========  =====  ========  ========  ======  ========  ==========
 
 Quadrant select at the chosen band (same runs):
 
-=======  ==========  ===========  ==================
+=======  ==========  ===========  ===================
 corner   I to out    Q after I    steps between codes
-=======  ==========  ===========  ==================
-tt       TT_QD       TT_IQ        TT_QS
+=======  ==========  ===========  ===================
+tt       6.4 ps      22.8 ps      22.6 to 27.5 ps
 slow     7.7 ps      22.6 ps      22.3 to 27.5 ps
 fast     5.3 ps      22.8 ps      22.7 to 27.4 ps
-cold     CO_QD       CO_IQ        CO_QS
-=======  ==========  ===========  ==================
+cold     7.2 ps      22.6 ps      22.4 to 27.5 ps
+=======  ==========  ===========  ===================
 
 Delay line (``benches/delay_line.sp``), 32 codes at 10 GHz:
 
 =======  ========  =======  ================  ============  =====================
 corner   range_ps  step_ps  smallest_step_ps  code 0 delay  lowest output swing
 =======  ========  =======  ================  ============  =====================
-DL_ROWS
+tt       43.2      1.87     1.09              41.4 ps       308 mV
+slow     47.6      2.17     1.26              51.1 ps       217 mV
+fast     39.1      1.54     1.01              34.2 ps       325 mV
+cold     48.1      2.29     1.25              45.9 ps       262 mV
 =======  ========  =======  ================  ============  =====================
 
 Supply current at tt (operating point, ``ctl`` at 0.6 V):
@@ -110,11 +113,13 @@ Open items
   about 1 % of one another, which only a bank with exponential weights (thermometer
   segments sized one by one) can reach. The span also had to grow past 2 because the
   ring's frequency moves by a factor of 1.7 between the slow and fast corners. Half
-  the largest step bounds the band search residual at 0.45 %.
+  the largest step bounds the band search residual at 0.47 %.
 - The delay line draws 7.2 mA against a budget of 6 mA, and the ring 8.2 mA including
   its buffers.
-- At the slow corner the delay line output swing falls to 243 mV at code 31, just
-  under the 250 mV of the cml class.
+- At the slow corner the delay line output swing falls to 217 mV at code 31, under
+  the 250 mV of the cml class. The clock buffer must switch fully from that level.
+- At the cold corner the band search leaves 0.34 % (band 95), above the 0.3 % that the
+  loop's pull-in is budgeted for.
 - Kvco spreads from 0.30 GHz/V (slow) to 0.72 GHz/V (fast).
 - The ring runs at slow and fast used the earlier netlist of ``bias`` (a diode-fed
   vbn). The tt and cold ring runs and every delay line run used the current one.
@@ -123,20 +128,3 @@ Not run: mismatch, supply crossings, the ring's phase noise, the quadrant select
 delay line together with the real clock buffer cell, and the ring with the real level
 shifter and divider (their input devices stand in).
 
-Failures met
-------------
-
-==========================================  ================================================  ==============================================
-failure                                     cause                                             fix
-==========================================  ================================================  ==============================================
-ring held a DC state                        both stages non-inverting, loop was positive      feedback crossed into stage a
-small band bits 3 to 5 times too weak       keeper nmos (5 um long) put 10 fF on each plate   keepers removed, the open switch holds the plate
-band0 weight varied 2x across the range     series and shunt cap_cmim divider cell            band0 put on stage a alone with a plain cell
-upper band bits too heavy                   ring delay grows faster than linearly with load   band4 to band6 trimmed 3.5 to 5 % below binary
-10 GHz not reached at slow                  R·C and HBT spread of 1.7 between slow and fast   fixed 22 fF a node, span about 2.1 at tt
-slow bands erratic by up to 1.8 %           lowest bands had not settled at 2.2 ns            measurement moved to 4 to 6 ns
-Kvco 0.25 GHz/V                             control devices too weak                          width doubled, degeneration halved
-delay range 34 ps at fast                   four banked stages at 250 ohm                     five banked stages at 400 mV swing
-delay line stuck at code 31, slow           AC gain under 1, DC offset grew down the chain    smaller bank per stage, npn Nx=1, more stages
-quadrant select tail at 0.247 V, cold       cascode base too low                              cascode bias resistor raised to 21 um
-==========================================  ================================================  ==============================================

@@ -110,23 +110,6 @@ termination with 200 fF pads gave an eye of 127 mVppd at the pads with h1 = 64 m
 and 2.6 mVppd without it. That run took 12.9 s of CPU, against 0.7 s with the channel
 replaced by resistors, so the ladder adds about 0.2 s per ns of simulated time.
 
-Problems met
-------------
-
-==========================================  ==================================================
-problem and cause                           fix
-==========================================  ==================================================
-A free least-squares fit of the skin loss   The fit was limited to 15 GHz with four poles
-up to 30 GHz put 1.2 kohm on a 128 GHz      between 0.05 and 10.8 GHz and two dielectric
-pole and gave 155 dB of loss at 40 GHz.     poles at 1 and 25 GHz.
-ngspice writes some time points twice at    Repeated time points are dropped, keeping the
-breakpoints, so the waveform checks         last copy (``rxlane.waveform.checked``). Time
-refused a real transient.                   that falls is still refused.
-The inverse FFT of a delay-only Sdd21       The known-answer test uses a grid up to
-truncated at 50 GHz rippled by 1 %          200 GHz. The real channel is more than 90 dB
-(Gibbs), more than the test allowed.        down at 40 GHz, so its check is unaffected.
-==========================================  ==================================================
-
 Not run
 -------
 

@@ -111,33 +111,6 @@ sample  output offset, signal   output offset, zero pair   difference (residual)
 The residual is the part of the CTLE offset that offset calibration can't see. It is
 3.7 mV rms over these samples and adds to the latch's own residual at the latch inputs.
 
-Failures met
-------------
-
-- The first zero-input pair was a single undegenerated Nx=2 pair on a tail of its own.
-  Its output offset reached 19 mV, against 7 mV for the degenerated signal pair, so the
-  residual reached 16 mV (tt, sample 2). The zero-input pair became a copy of the signal
-  pair with the same degeneration.
-- With a copied pair the residual still reached 12 mV (tt, sample 5). The operating
-  point showed 7 to 8 mV of Vbe mismatch in each Nx=4 device, because the kit's
-  mismatch model applies one 10 % area factor to an instance of any size. Each side
-  became four Nx=1 devices, and the two pairs now share the tail devices. The residual
-  fell to 7.2 mV at most.
-- The tails were first steered by switching the nmos gates between ``vbn`` and gnd, which
-  left the tail mismatch out of calibration. Steering moved to the cascode bases.
-- npn13G2 switches that pulled the unused cascode base to gnd worked at DC and in AC, but
-  every transient stopped at its first time point ("timestep too small") in the saturated
-  switch. The bases are now lowered by a sg13_lv nmos across the lower divider resistor,
-  and no device saturates.
-- The first pulse run drove 1.6 Vppd at the CTLE input because the open source voltage
-  was taken as the launch level, which drove the CTLE into limiting. The source is now
-  1.6 Vppd open, 800 mVppd into 100 ohm.
-
-Every run prints the HBT model's message "The temperature limiting function received
-NaN", and several print rppd warnings on ``vmax``. A bare npn13G2 operating point at the slow corner
-prints the same message. No figure was seen to change with it, but this was not
-investigated further.
-
 Open items and what was not run
 -------------------------------
 

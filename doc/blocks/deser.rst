@@ -33,6 +33,18 @@ voltage of a CML tail (0.6 to 0.9 V) a unit carries about 120 uA rather than 100
 so the load resistors are sized for the measured current. The ports of every cell are
 those of the interface list.
 
+Every input expects a cml driver. The capacitance of one side of an input, from an AC
+run at 5 GHz at tt with the clock held, is below.
+
+======================  ========
+input                   per side
+======================  ========
+cml_demux2 d            10 fF
+cml_demux2 clk          2.2 fF
+cml_div2 clk            2.0 fF
+cml_to_cmos in          2.1 fF
+======================  ========
+
 Clock phases
 ------------
 
@@ -72,9 +84,9 @@ The dividers start in either state, so the word boundary falls on an arbitrary b
 after each start. The order inside the word does not depend on it. The logic aligns the
 word.
 
-The bus changes about 0.25 ns after the rising ``clk4`` edge and holds for a full
-``clk4`` period. It should be sampled on the falling ``clk4`` edge, which leaves about
-1.3 ns on either side.
+The bus changes 0.2 to 0.4 ns after the rising ``clk4`` edge and holds for a full
+``clk4`` period. It should be sampled on the falling ``clk4`` edge, which leaves at
+least 1.2 ns on either side.
 
 Start-up and power-down
 -----------------------
@@ -83,7 +95,7 @@ Start-up and power-down
 once. After ``pd`` falls the hold flops clear on the second rising ``clk`` edge and the
 count starts on the third. ``clk4`` rises on the fourth edge after the release.
 
-``vbn`` carries about 115 tail units of this group (about 6 pF of gate). The bias cell
+``vbn`` carries 115 tail units of this group (about 6 pF of gate, estimated). The bias cell
 feeds it from ``iref`` through 3 kohm, so ``vbn`` takes tens of nanoseconds to settle
 after power-up or wake. With ``vbn`` starting from zero the testbench dividers did not
 toggle for about 20 ns. The testbench precharges ``vbn`` to 0.45 V for the first 1.5 ns.
@@ -93,34 +105,9 @@ zero with the supplies ramped over 0.5 ns (``uic``) and every source rides on vc
 dividers leave the balanced state by themselves once ``vbn`` is up. No ``.ic`` is needed
 on the divider nodes.
 
-Power-down leaves every tail off while the followers stay biased. The highest lv drain
-voltage then seen in a DC check is 1.18 V (fast corner), below the 1.32 V limit.
-
-Design failures
----------------
-
-- The first converter fed the followers straight into the nmos diodes. The side
-  currents differed by only 16 %, the comparator node swung 0.23 to 0.73 V and never
-  crossed the threshold of the next inverter. A variant with a cross-coupled pmos load
-  latched and stayed stuck. An npn pair with a 0.8 V swing now drives the followers,
-  so the side currents differ by about 3 to 1.
-- The converter output chain was too slow for 1.4 GHz at the slow corner (narrow
-  ``clk`` pulses). The gates after the comparator were resized for a fanout near 3.
-- The true single-phase flops of the first ``cmos_demux4`` let a data change during a
-  long ``clk4`` high phase through to the load outputs (``bus8`` changed 270 ps after a
-  shift edge). Every flop of the 1:4 and the divider is now a static transmission-gate
-  flop.
-- A ``cmos_div4`` in true single-phase flops kept the operating point from converging.
-  Static flops with set and reset replaced them.
-- The dividers stayed balanced for about 20 ns after start, because ``vbn`` charged
-  slowly through the bias cell (see start-up).
-- The first sizes drew 14.7 mA for the 1:8 at tt with a 0.38 V swing, because the tail
-  units carry more than 100 uA. The divider tails went from 4 to 3 units, the loads and
-  the follower resistors were resized.
-- ``tran 1p`` caps the time step at 1 ps, which made the testbench five times slower.
-  The print step is now 5 ps.
-- ngspice printed no ``rusage`` figures from this deck, so the CPU time is taken from
-  the run and passed to ``rxlane.deser_check``.
+Power-down leaves every tail off while the followers stay biased, so the tail nodes
+float up. The highest lv drain voltage then seen in a DC check is 1.19 V (fast corner),
+below the 1.32 V limit. In operation the tail nodes sit at 0.65 V or more (cold corner).
 
 Results
 -------
@@ -131,15 +118,59 @@ lv inverter per line and runs 30 ns. ``rxlane.deser_check`` samples the bus on e
 falling ``clk4`` edge after 12 ns and aligns the bits with the PRBS7 that was sent. A
 30 ns run proves that the order and the timing are right, not a low error rate.
 
-RESULTS_TABLE
+=======  ====================  ===============  ===========  ===========  ===========  =========
+corner   bit errors in 192     latency (UI)     vcc, 1:8     vcc, 1:4     vdd, 1:4     CPU
+         compared bits         bus0, bus31      bank (mA)    bank (mA)    bank (mA)    s/bit
+=======  ====================  ===============  ===========  ===========  ===========  =========
+tt       0                     47.0, 16.0       12.98        9.05         4.38         2.54
+slow     0                     50.5, 19.5       11.78        7.74         3.62         2.31
+fast     0                     44.8, 13.8       14.62        10.80        5.39         2.72
+cold     0                     49.7, 18.7       10.88        7.16         3.51         2.70
+=======  ====================  ===============  ===========  ===========  ===========  =========
 
-Sampling margin is the time from the sampling clock crossing inside a cell to the
-nearest data crossing at its input, as the least over every bit in the run (stage 1:
+Latency runs from the crossing of a bit at the 1:8 input to the rising ``clk4`` edge
+that loads its word. The 1:8 meets its 14 mA budget at tt and draws 14.6 mA at the fast
+corner. The 1:4 bank figures hold the nine converters, the divider and the eight 1:4 cells. CPU
+time is ngspice user time for the 300 bits of the run, with a second run on another
+core.
+
+=======  =================  ===========  ===========  ===========  =================
+corner   stage 1 (ps),      stage 2      stage 3      CMOS         ``clk`` high
+         after, before      least (ps)   least (ps)   least (ps)   time (ps)
+=======  =================  ===========  ===========  ===========  =================
+tt       64.1, 35.5         98.6         197.7        353.2        340
+slow     76.4, 22.9         95.6         195.5        321.3        310
+fast     55.6, 44.0         99.1         198.4        369.9        358
+cold     69.9, 29.4         95.9         197.8        346.7        340
+=======  =================  ===========  ===========  ===========  =================
+
+Sampling margin is the time between the sampling clock crossing inside a cell and the
+data crossings at its input, after the last one and before the next, as the least over
+every bit in the run (stage 1:
 ``xdm1``, stage 2: ``xdm2e``, stage 3: ``xdm3ee``, CMOS: the ``clk`` rise against the
 converted ``b0``). The first stage moves 1 ps for each ps of decision flip-flop
 clock-to-q.
 
-TOGGLE_TABLE
+The highest toggle rates come from block runs whose decks are not kept in the
+repository. The divider run drives ``cml_div2`` from 50 ohm with edges of 20 % of the
+period and loads it with a ``cml_demux2`` and a ``cml_div2``. The clock run drives
+``cml_to_cmos`` from 750 ohm with a 0.28 V swing and loads ``cmos_div4`` with eight
+``cmos_demux4``. A rate passes when the output period is exactly 2 (or 4) input periods.
+
+==========================  ======  ==============  ==============
+block run                   corner  passes at       fails at
+==========================  ======  ==============  ==============
+cml_div2                    tt      10 GHz          not run
+cml_div2                    slow    15.3 GHz        25 GHz
+cml_div2                    fast    30 GHz          40 GHz
+cml_to_cmos and cmos_div4   tt      1.25 GHz        not run
+cml_to_cmos and cmos_div4   slow    1.25 GHz        1.4 GHz
+cml_to_cmos and cmos_div4   fast    2.5 GHz         3.0 GHz
+==========================  ======  ==============  ==============
+
+At the slow corner ``cml_div2`` still divides at 20 GHz with a swing of 0.2 V. The
+clock converter has little margin at the slow corner, because its output stays high for
+only 290 ps of the 800 ps period at 1.25 GHz.
 
 Not run
 -------

@@ -133,28 +133,6 @@ slow    2.625  1.26   0.880      1.002           0.643        0.891
 The converter tail is the only lv drain near a vcc node. It stays between 0.57 V and
 1.0 V, inside 0.25 V to 1.32 V. Every other lv device sits on vdd nodes.
 
-Failures met
-------------
-
-- The first converter was a pair of self-biased inverters behind coupling capacitors.
-  With 130 mV around the trip point it drove the switch drivers too slowly (d_pd about
-  140 ps) and gave runts on single bits. It was replaced by the npn follower and
-  switching pair, whose 0.9 V swing is coupled onto the driver trip point (d_pd 48 ps).
-- Bench sources that started at a rail charged the coupling capacitors to that rail.
-  The pair gates then differed by 35 mV for several time constants and the detector
-  showed a false 10 mV offset. The bench sources now start at their mid level.
-- The V/I gm fell as the gain code rose, because long-channel pmos diodes (1.2 - 0.57 V)
-  pushed the input pair into triode. Wider, shorter mirrors (10 um / 0.5 um) fixed the
-  order (41.6 to 62.5 uS) at the cost of mirror matching.
-- The tail recovers slowly near cutoff, so the sampling window is wide. Raising the pair
-  bias (replica current from 50 to 400 uA), widening the pair and strengthening the
-  drivers shortened it from about 90 ps to 59 ps at density 0.5, still above 50 ps.
-- A fixed first guess of the lock point failed at the slow corner (no stable zero between
-  the two first delays). The bench now scans four clock delays a quarter period apart and
-  starts its secant search at the stable zero of the first harmonic.
-- In batch mode ngspice ran further analyses after the control block and their measures
-  fell outside the window. The control block now ends with ``quit``.
-
 Open
 ----
 

@@ -1,0 +1,67 @@
+vitalsample-receiver datasheet
+==============================
+
+vitalsample-receiver is a 10 Gb/s NRZ receiver lane in IHP SG13G2. It takes the line at
+its pads and delivers 32-bit words at 312.5 MHz, with the half-word clock and the ÷4
+divider's Gray state for the training logic. The CML data and clock path runs on vcc and
+the CMOS bias, DACs, detector and deserializer bank on vdd. Every figure below names the
+run that produced it. All are from schematics with junction areas and estimated wire
+loads. No block is drawn yet.
+
+Supplies and conditions
+-----------------------
+
+=========  =========  =================  ======================================
+supply     nominal    range              use
+=========  =========  =================  ======================================
+vcc        2.5 V      2.375 to 2.625 V   npn13G2 CML data and clock path
+vdd        1.2 V      1.14 to 1.26 V     sg13_lv bias, DACs, detector, CMOS bank
+iref       50 uA      into ``iref``      reference of every tail current
+=========  =========  =================  ======================================
+
+The junction range is -20 to 105 °C. The corners are tt, slow (ss, wcs, 105 °C, low
+supplies), fast (ff, bcs, -20 °C, high supplies) and cold (ss, wcs, -20 °C, low supplies).
+
+Ports
+-----
+
+=====================  =========  ======  =====================================================
+port                   direction  level   function
+=====================  =========  ======  =====================================================
+rx_p, rx_n             in         line    data from the channel, 100 ohm differential
+iref                   in         50 uA   bias reference current
+pd                     in         cmos    power down: tails off, converters and divider parked
+cal_zero               in         cmos    CTLE inputs replaced by its zero-input pair
+cal_a, cal_b           in         cmos    mux forced to latch A or B (never both)
+trim_a0..5, trim_b0..5 in         cmos    offset trim of latch A and B, offset binary
+h1_0..5                in         cmos    first DFE tap, binary from zero
+band0..6               in         cmos    ring band, frequency rises with the code
+vi_enable              in         cmos    V/I on; low holds the loop filter
+vi_gain0..1            in         cmos    V/I gain code
+preset                 in         cmos    loop filter to mid-scale
+quad0..1               in         cmos    retiming phase: 00 I, 01 Q, 10 /I, 11 /Q
+delay0..4              in         cmos    retiming delay line code, delay rises with the code
+bus0..31               out        cmos    received word, bus0 first in time
+clk4                   out        cmos    312.5 MHz half-word clock; sample the bus on its fall
+gray0..1               out        cmos    Gray state of the ÷4 divider
+vcc, vdd, gnd          supply
+=====================  =========  ======  =====================================================
+
+Word order
+----------
+
+Within each 32-bit word, ``bus n`` carries the nth received bit. The word boundary falls
+on an arbitrary bit after each start of the dividers, and the logic aligns it. The bus
+changes 0.2 to 0.4 ns after the rising edge of ``clk4`` and holds for a whole period.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Blocks
+------
+
+The design of each group of blocks, with its own figures, is kept in ``doc/blocks``:
+front end, channel and transmitter of the testbench, DFE, detector, clock and
+deserializer.

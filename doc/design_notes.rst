@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each failure met while the lane was designed is kept here with its cause and its fix,
+block by block. Failures that are still open are listed in ``signoff/pending``.
+
+Front end
+---------
+
+- The first zero-input pair was a single undegenerated Nx=2 pair on a tail of its own.
+  Its output offset reached 19 mV, against 7 mV for the degenerated signal pair, so the
+  residual reached 16 mV (tt, sample 2). The zero-input pair became a copy of the signal
+  pair with the same degeneration.
+- With a copied pair the residual still reached 12 mV (tt, sample 5). The operating
+  point showed 7 to 8 mV of Vbe mismatch in each Nx=4 device, because the kit's
+  mismatch model applies one 10 % area factor to an instance of any size. Each side
+  became four Nx=1 devices, and the two pairs now share the tail devices. The residual
+  fell to 7.2 mV at most.
+- The tails were first steered by switching the nmos gates between ``vbn`` and gnd, which
+  left the tail mismatch out of calibration. Steering moved to the cascode bases.
+- npn13G2 switches that pulled the unused cascode base to gnd worked at DC and in AC, but
+  every transient stopped at its first time point ("timestep too small") in the saturated
+  switch. The bases are now lowered by a sg13_lv nmos across the lower divider resistor,
+  and no device saturates.
+- The first pulse run drove 1.6 Vppd at the CTLE input because the open source voltage
+  was taken as the launch level, which drove the CTLE into limiting. The source is now
+  1.6 Vppd open, 800 mVppd into 100 ohm.
+
+Every run prints the HBT model's message "The temperature limiting function received
+NaN", and several print rppd warnings on ``vmax``. A bare npn13G2 operating point at the slow corner
+prints the same message. No figure was seen to change with it, but this was not
+investigated further.
+
+Testbench channel and measurements
+----------------------------------
+
+==========================================  ==================================================
+problem and cause                           fix
+==========================================  ==================================================
+A free least-squares fit of the skin loss   The fit was limited to 15 GHz with four poles
+up to 30 GHz put 1.2 kohm on a 128 GHz      between 0.05 and 10.8 GHz and two dielectric
+pole and gave 155 dB of loss at 40 GHz.     poles at 1 and 25 GHz.
+ngspice writes some time points twice at    Repeated time points are dropped, keeping the
+breakpoints, so the waveform checks         last copy (``rxlane.waveform.checked``). Time
+refused a real transient.                   that falls is still refused.
+The inverse FFT of a delay-only Sdd21       The known-answer test uses a grid up to
+truncated at 50 GHz rippled by 1 %          200 GHz. The real channel is more than 90 dB
+(Gibbs), more than the test allowed.        down at 40 GHz, so its check is unaffected.
+==========================================  ==================================================
+
+DFE
+---
+
+- The operating point of any deck holding ``dfe_mux`` and another cell on the same
+  ``vbn`` stopped at the first iteration with NaN on every node. The mux switched its tail
+  gates with nmos pass devices from ``vbn``. A series resistor, a longer pass device and
+  swapped terminals did not help, and a 1 ohm resistor in place of the pass device did.
+  Each tail gate now has its own mirror (unit sink at ``vbn``, pmos mirror, diode) and
+  the enable acts on the pmos side, so nothing switches ``vbn`` itself.
+- The emitters of the mux forcing devices float while their tails are off and also
+  stopped the operating point. A 100 kohm rppd keeper holds each one.
+- The latch bench first read one latch for both searches, because the ``if $latch eq a``
+  test of the control language never matched. The calibration inputs are now set by
+  name (``vcal{$latch}``).
+- The first latch run showed about +20 mV of threshold on A and -20 mV on B at h1 code 0
+  with no mismatch. The fixed 63-unit sink of the h1 DAC sat at a higher drain voltage
+  than the switched sinks and carried about 10 % more. It now has an always-on switch in
+  series, so every sink sees the same drain voltage.
+- rppd resistors tied to vcc raise a model warning (``V(i1,c) greater than vmax``) at
+  every corner, because their body is at gnd. It is kept as a warning.
+
+Detector, V/I and loop filter
+-----------------------------
+
+- The first converter was a pair of self-biased inverters behind coupling capacitors.
+  With 130 mV around the trip point it drove the switch drivers too slowly (d_pd about
+  140 ps) and gave runts on single bits. It was replaced by the npn follower and
+  switching pair, whose 0.9 V swing is coupled onto the driver trip point (d_pd 48 ps).
+- Bench sources that started at a rail charged the coupling capacitors to that rail.
+  The pair gates then differed by 35 mV for several time constants and the detector
+  showed a false 10 mV offset. The bench sources now start at their mid level.
+- The V/I gm fell as the gain code rose, because long-channel pmos diodes (1.2 - 0.57 V)
+  pushed the input pair into triode. Wider, shorter mirrors (10 um / 0.5 um) fixed the
+  order (41.6 to 62.5 uS) at the cost of mirror matching.
+- The tail recovers slowly near cutoff, so the sampling window is wide. Raising the pair
+  bias (replica current from 50 to 400 uA), widening the pair and strengthening the
+  drivers shortened it from about 90 ps to 59 ps at density 0.5, still above 50 ps.
+- A fixed first guess of the lock point failed at the slow corner (no stable zero between
+  the two first delays). The bench now scans four clock delays a quarter period apart and
+  starts its secant search at the stable zero of the first harmonic.
+- In batch mode ngspice ran further analyses after the control block and their measures
+  fell outside the window. The control block now ends with ``quit``.
+
+Ring, quadrant select and delay line
+------------------------------------
+
+==========================================  ================================================  ==============================================
+failure                                     cause                                             fix
+==========================================  ================================================  ==============================================
+ring held a DC state                        both stages non-inverting, loop was positive      feedback crossed into stage a
+small band bits 3 to 5 times too weak       keeper nmos (5 um long) put 10 fF on each plate   keepers removed, the open switch holds the plate
+band0 weight varied 2x across the range     series and shunt cap_cmim divider cell            band0 put on stage a alone with a plain cell
+upper band bits too heavy                   ring delay grows faster than linearly with load   band4 to band6 trimmed 3.5 to 5 % below binary
+10 GHz not reached at slow                  R·C and HBT spread of 1.7 between slow and fast   fixed 22 fF a node, span about 2.1 at tt
+slow bands erratic by up to 1.8 %           lowest bands had not settled at 2.2 ns            measurement moved to 4 to 6 ns
+Kvco 0.25 GHz/V                             control devices too weak                          width doubled, degeneration halved
+delay range 34 ps at fast                   four banked stages at 250 ohm                     five banked stages at 400 mV swing
+delay line stuck at code 31, slow           AC gain under 1, DC offset grew down the chain    smaller bank per stage, npn Nx=1, more stages
+quadrant select tail at 0.247 V, cold       cascode base too low                              cascode bias resistor raised to 21 um
+==========================================  ================================================  ==============================================
+
+Deserializer
+------------
+
+- The first converter fed the followers straight into the nmos diodes. The side
+  currents differed by only 16 %, the comparator node swung 0.23 to 0.73 V and never
+  crossed the threshold of the next inverter. A variant with a cross-coupled pmos load
+  latched and stayed stuck. An npn pair with a 0.8 V swing now drives the followers,
+  so the side currents differ by about 3 to 1.
+- The converter output chain gave narrow ``clk`` pulses at the slow corner. The gates
+  after the comparator were resized for a fanout near 3. With the static flops of the
+  1:4 on ``clk`` the slow corner passes 1.25 GHz but not 1.4 GHz, which is still open.
+- The true single-phase flops of the first ``cmos_demux4`` let a data change during a
+  long ``clk4`` high phase through to the load outputs (``bus8`` changed 270 ps after a
+  shift edge). Every flop of the 1:4 and the divider is now a static transmission-gate
+  flop.
+- A ``cmos_div4`` in true single-phase flops kept the operating point from converging.
+  Static flops with set and reset replaced them.
+- The dividers stayed balanced for about 20 ns after start, because ``vbn`` charged
+  slowly through the bias cell (see start-up).
+- The first sizes drew 14.7 mA for the 1:8 at tt with a 0.38 V swing, because the tail
+  units carry more than 100 uA. The divider tails went from 4 to 3 units, the loads and
+  the follower resistors were resized.
+- ``tran 1p`` caps the time step at 1 ps, which made the testbench five times slower.
+  The print step is now 5 ps.
+- ngspice printed no ``rusage`` figures from this deck, so the CPU time is taken from
+  the run and passed to ``rxlane.deser_check``.
+

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from rxlane import blocks, lanerun, prbs, spice
+
+UI = 100e-12
+
+
+def nrz(bits, delay, amplitude=0.1, step=1e-12, edge=20):
+    """A smooth NRZ waveform whose bit k is centred at delay + (k + 0.5) UI, with edges of
+    `edge` ps."""
+    time = np.arange(0, (len(bits) + 2) * UI, step)
+    levels = np.array([2 * bit - 1 for bit in bits], float)
+    index = np.clip(((time - delay) // UI).astype(int), 0, len(bits) - 1)
+    wave = amplitude * levels[index]
+    kernel = np.ones(edge) / edge
+    return time, np.convolve(wave, kernel, mode="same")
+
+
+def test_sent_alignment_finds_the_latency():
+    bits = prbs.prbs7(200)
+    time, wave = nrz(bits, 0.0)
+    instants = (np.arange(30, 150) + 0.5) * UI
+    assert lanerun.sent_alignment(time, wave, instants, bits, 0.0) == 30
+    late_time, late_wave = nrz([0] * 7 + bits[:-7], 0.0)
+    assert lanerun.sent_alignment(late_time, late_wave, instants, bits, 0.0) == 23
+
+
+def test_sent_alignment_refuses_noise():
+    bits = prbs.prbs7(200)
+    time = np.arange(0, 202 * UI, 1e-12)
+    wave = np.sin(2 * np.pi * time / (3.7 * UI))
+    with pytest.raises(spice.SimulationError):
+        lanerun.sent_alignment(time, wave, (np.arange(30, 150) + 0.5) * UI, bits, 0.0)
+
+
+def test_eye_centre_is_the_middle_of_the_open_phases():
+    offsets = np.arange(-100, 101) * 1e-12
+    heights = np.where((offsets > -10e-12) & (offsets < 30e-12), 50.0, -5.0)
+    assert lanerun.eye_centre(offsets, heights) == pytest.approx(10e-12)
+    # of two open runs, the one nearer zero
+    two = np.where(((offsets > 20e-12) & (offsets < 60e-12)) | (offsets < -70e-12), 50.0, -5.0)
+    assert lanerun.eye_centre(offsets, two) == pytest.approx(40e-12)
+    assert lanerun.eye_centre(offsets, np.where(offsets < -70e-12, 50.0, -5.0)) == pytest.approx(-85.5e-12)
+    closed = -np.abs(offsets - 7e-12) * 1e12
+    assert lanerun.eye_centre(offsets, closed) == pytest.approx(7e-12)
+
+
+def test_eye_scan_centre_of_a_clean_eye():
+    bits = prbs.prbs7(200)
+    time, wave = nrz(bits, 0.0, edge=60)
+    for late in (20e-12, -35e-12):
+        instants = (np.arange(30, 150) + 0.5) * UI + late
+        offsets, heights = lanerun.eye_scan(time, wave, instants, bits, 30, 0.0)
+        assert lanerun.eye_centre(offsets, heights) == pytest.approx(-late, abs=2e-12)
+
+
+def test_phase_codes_picks_the_nearest_change_either_way():
+    table = {(0, 0): 10.0, (1, 0): 35.0, (2, 0): 60.0, (3, 0): 85.0, (0, 1): 12.0, (0, 2): 14.0}
+    assert lanerun.phase_codes(59.0, table) == ((2, 0), pytest.approx(1.0))
+    assert lanerun.phase_codes(13.5, table)[0] == (0, 2)
+    # a change of -10 ps is the same as 90 ps modulo one UI
+    assert lanerun.phase_codes(-10.0, table)[0] == (3, 0)
+
+
+def test_compare_bus_counts_errors_after_the_time():
+    bits = prbs.prbs7(32 * 10, 0x55)
+    words = [sum(bit << index for index, bit in enumerate(bits[32 * k:32 * k + 32])) for k in range(10)]
+    instants = np.arange(10) * 3.2e-9
+    clean = lanerun.compare_bus(instants, words, list(range(32)), 2e-9)
+    assert (clean.errors, clean.compared) == (0, 32 * 9)
+    words[6] ^= 1 << 5
+    assert lanerun.compare_bus(instants, words, list(range(32)), 2e-9).errors == 1
+    assert lanerun.compare_bus(instants, words, list(range(32)), 25e-9) is None
+
+
+def test_h1_code_rounds_and_clamps():
+    assert blocks.h1_code(10.0, 2.5) == 4
+    assert blocks.h1_code(11.4, 2.5) == 5
+    assert blocks.h1_code(500.0, 2.5) == 63
+    assert blocks.h1_code(-3.0, 2.5) == 0
+    with pytest.raises(ValueError):
+        blocks.h1_code(10.0, 0.0)
