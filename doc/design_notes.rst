@@ -4,6 +4,41 @@ Design notes
 Each failure met while the lane was designed is kept here with its cause and its fix,
 block by block. Failures that are still open are listed in ``signoff/pending``.
 
+Lane and its bench
+------------------
+
+- The operating point of the whole lane did not converge: gmin stepping and source
+  stepping both failed and left NaN on every node. Dozens of CML latches, the decision
+  loop and the dividers sit half clocked at the ring's balanced point. The lane bench now
+  takes ngspice's transient operating point from zero with both stepping methods skipped.
+- The first bench line was AC coupled through 100 nF. With no valid operating point the
+  coupling capacitors started empty and held the receiver's common mode near 0.2 V for
+  microseconds. The bench line is now DC coupled, with the transmitter's common mode at
+  the termination's centre tap (0.8 vcc).
+- ``vbn`` reaches 3300 um2 of tail gates, about 30 pF. Fed from the 50 uA reference diode it
+  took some 40 ns to charge after power-up, which stalled every tail in a run from zero.
+  ``bias`` now mirrors iref by ten and then by four into a diode of twenty units (2 mA), so
+  ``vbn`` sees about 50 ohm and settles within 10 ns. The bias cell draws 2.5 mA from vdd,
+  1 mA above its budget line.
+- A start from zero with ``.ic`` values lost them on MOS gates, because the PSP model's own
+  charges start empty, and on cap_cmim, whose 55 mohm series resistor hides an inner node.
+  The bench now sets the inner plate of every MIM capacitor with its net, and the lane run
+  holds every net of the ring-and-detector run's end state while ngspice solves the rest.
+- With vdd ramped from zero, the preset gate of the loop filter conducted while its pmos
+  gate was still low and emptied the filter. vdd is now present from the start of a run.
+- ngspice's ``rshunt`` option, added to help the lane's operating point, stopped the
+  operating point of small decks such as the ring's. It was removed.
+- In a noiseless run from zero the ring stayed at its balanced point. A 100 uA pulse into
+  one load started it in some runs and latched it into a 5 ns relaxation in others. A
+  10 uA pulse of 50 ps now stands for the noise that starts the ring.
+- In the first ring-and-detector run the ring ran 2.3 % fast (97.9 ps against 100.3 ps in
+  its block run) and the loop slipped cycles. The transient operating point had run
+  12 ns, about two thermal time constants of an Nx=1 npn13G2 (11 kK/W, 0.43 pJ/K), so the
+  devices were still cold. The transient operating point now runs 30 ns.
+- With Q selected, the latch clock stayed static at band 68 at tt in the path table run,
+  although the ring ran. The lane bench leaves such quadrant and delay pairs out of its
+  table and prints their count. The cause is open.
+
 Front end
 ---------
 

@@ -204,7 +204,7 @@ def band_search(context, target=10e9):
     return band, frequency(band), measured
 
 
-def path_table(context, band, delays=(0, 8, 16, 24, 31)):
+def path_table(context, band, delays=(0, 10, 20, 31)):
     """Delay from the ring's I crossing to the latch clock, in ps modulo the ring period, for
     every quadrant at each of the delay codes given. Pairs whose clock does not toggle are
     left out and listed apart."""
@@ -220,7 +220,7 @@ def path_table(context, band, delays=(0, 8, 16, 24, 31)):
     return table, dead
 
 
-CARRY_STEPS = (15, 31, 47, 63, 79, 95, 111)
+CARRY_STEPS = (31, 63, 95)
 
 
 def band_span(context, measured):

@@ -49,8 +49,10 @@ def filter_start(vdd, filter_v=0.0):
 
 # The lane's operating point does not converge by gmin or source stepping: dozens of CML
 # latches sit half clocked by the ring's balanced point. ngspice's transient operating point
-# from zero, with those two steps skipped, reaches it; 12 ns lets vbn charge its tail gates.
-OPERATING_POINT = "optran 0 0 0 2p 12n 0"
+# from zero, with those two steps skipped, reaches it. It runs 30 ns, six thermal time
+# constants of an Nx=1 npn13G2 (11 kK/W and 0.43 pJ/K), because the ring runs 3 % fast
+# while its devices are still cold.
+OPERATING_POINT = "optran 0 0 0 2p 30n 0"
 
 # a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
 # into one load stands in for the noise that starts it in silicon
@@ -71,7 +73,7 @@ def acquire(context, levels, bits, stop_ns):
     start = filter_start(context.vdd)
     plates = netlist.mim_plates(text, "lane_core", "xcore.", {"vbn": "vbn_core"})
     start |= {node: start[net] for node, net in plates if net in start}
-    report = [f"meas tran state{index} find v({net}) at={stop_ns}n" for index, net in enumerate(state)]
+    report = [f"meas tran state{index} find v({net}) at={stop_ns - 0.001}n" for index, net in enumerate(state)]
     body = "\n".join([
         lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
         lanedeck.transmitter(bits, START_NS), core_instance("xcore"),

@@ -1,4 +1,4 @@
-"""Plots for the notes: python3 -m rxlane.plots channel OUT.png"""
+"""Plots for the datasheet: python3 -m rxlane.plots channel OUT.png, or eye OUT.png --raw LANE.raw"""
 import argparse
 import sys
 from pathlib import Path
@@ -37,19 +37,52 @@ def insertion_loss_png(frequency, loss_db, path, marker_hz=5e9):
     return Path(path)
 
 
+def eye_png(time, voltage, edges, path, window_ps=200.0):
+    """Fold the latch input about each latch clock edge and draw the traces into a small PNG."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    if time.shape != voltage.shape or edges.size < 4:
+        raise ValueError("need a waveform and four or more clock edges")
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    offsets = numpy.arange(-window_ps / 2, window_ps / 2 + 0.5, 1.0) * 1e-12
+    for edge in edges[1:-1]:
+        instants = edge + offsets
+        if instants[0] < time[0] or instants[-1] > time[-1]:
+            continue
+        axes.plot(offsets * 1e12, numpy.interp(instants, time, voltage) * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.axvline(0, linestyle=":", color="grey")
+    axes.set_xlabel("time from the latch clock edge (ps)")
+    axes.set_ylabel("latch input (mV differential)")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    return Path(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["channel"])
+    parser.add_argument("plot", choices=["channel", "eye"])
     parser.add_argument("output")
     parser.add_argument("--dir", default="build/work/plots", help="run folder")
+    parser.add_argument("--raw", help="raw file of a lane run, for the eye")
+    parser.add_argument("--after-ns", type=float, default=20.0, help="start of the folded part of the run")
     args = parser.parse_args(argv)
 
-    from rxlane import channel
+    from rxlane import channel, lanerun, raw
     try:
         _pyplot()
-        frequency, forward, _ = channel.run_ac(args.dir)
-        insertion_loss_png(frequency, channel.loss_db(forward), args.output)
-    except (RuntimeError, ValueError) as error:
+        if args.plot == "channel":
+            frequency, forward, _ = channel.run_ac(args.dir)
+            insertion_loss_png(frequency, channel.loss_db(forward), args.output)
+        else:
+            if not args.raw:
+                raise ValueError("the eye needs --raw, the raw file of a lane run")
+            time, data, edges = lanerun.sampling(raw.read(args.raw), "xlane.xcore", args.after_ns * 1e-9)
+            eye_png(time, data, edges, args.output)
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

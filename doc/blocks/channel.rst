@@ -37,14 +37,14 @@ Bench transmitter
 ``spice/transmitter.sp`` holds the transmitter (``transmitter drive_p drive_n tx_p tx_n gnd``),
 which is 50 ohm per side from the source nodes and 200 fF of pad per side at its output.
 The sources are written by ``rxlane.prbs.pwl`` or ``pwl_pair``. Each side swings 0.8 Vpp
-open circuit around 0 V, which is 1.6 Vppd open circuit and 800 mVppd into a matched 100 ohm
-differential load. Edge times are 10-90 % times. A 25 ps edge is drawn as a linear ramp of
+open circuit around its common mode, which is 1.6 Vppd open circuit and 800 mVppd into a
+matched 100 ohm differential load. Edge times are 10-90 % times. A 25 ps edge is drawn as a linear ramp of
 31.25 ps centred on the bit boundary. Before the first bit the source holds the mid level.
 
-The receiver sets its own common mode, so the lane bench must place the ``coupling``
-subcircuit (100 nF per side) between the channel output and ``rx_p``/``rx_n``. The
-coupling capacitors are charged at the operating point, and a source that starts at the
-mid level leaves them with no differential charge.
+The lane bench couples the line DC to the pads. The transmitter's common mode sits at the
+termination's centre-tap voltage (0.8 vcc), so no DC current flows through the
+termination. A run that continues a pattern holds the level of the last bit sent
+before its first edge.
 
 Measurement library
 -------------------
@@ -105,7 +105,7 @@ cursor   h-1     h0      h1      h2      h3      h4
 mV       14.1    155.2   68.2    35.4    20.9    13.1
 =======  ======  ======  ======  ======  ======  ======
 
-A 60 ns PRBS7 run of the transmitter, channel, coupling capacitors and a plain 50 ohm
+A 60 ns PRBS7 run of the transmitter, channel, 100 nF coupling capacitors and a plain 50 ohm
 termination with 200 fF pads gave an eye of 127 mVppd at the pads with h1 = 64 mV applied
 and 2.6 mVppd without it. That run took 12.9 s of CPU, against 0.7 s with the channel
 replaced by resistors, so the ladder adds about 0.2 s per ns of simulated time.
