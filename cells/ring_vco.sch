@@ -313,7 +313,7 @@ C {lab_pin.sym} 680.0 1590.0 0 1 {name=l195 lab=x0ap}
 C {lab_pin.sym} 640.0 1620.0 0 0 {name=l196 lab=sw0}
 C {lab_pin.sym} 680.0 1650.0 0 1 {name=l197 lab=gnd}
 C {lab_pin.sym} 680.0 1620.0 0 1 {name=l198 lab=gnd}
-C {sg13g2_pr/rppd.sym} 880 1620 0 0 {name=RK0ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 1620 0 0 {name=RK0ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880.0 1590.0 0 0 {name=l199 lab=x0ap}
 C {lab_pin.sym} 880.0 1650.0 0 0 {name=l200 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1100 1620 0 0 {name=CB0an model=cap_cmim w=1.16u l=1.16u m=1 spiceprefix=X}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1340.0 1590.0 0 1 {name=l203 lab=x0an}
 C {lab_pin.sym} 1300.0 1620.0 0 0 {name=l204 lab=sw0}
 C {lab_pin.sym} 1340.0 1650.0 0 1 {name=l205 lab=gnd}
 C {lab_pin.sym} 1340.0 1620.0 0 1 {name=l206 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1540 1620 0 0 {name=RK0an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1540 1620 0 0 {name=RK0an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 1590.0 0 0 {name=l207 lab=x0an}
 C {lab_pin.sym} 1540.0 1650.0 0 0 {name=l208 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1760 1620 0 0 {name=CB1ap model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
@@ -337,10 +337,10 @@ C {lab_pin.sym} 2000.0 1590.0 0 1 {name=l211 lab=x1ap}
 C {lab_pin.sym} 1960.0 1620.0 0 0 {name=l212 lab=sw1}
 C {lab_pin.sym} 2000.0 1650.0 0 1 {name=l213 lab=gnd}
 C {lab_pin.sym} 2000.0 1620.0 0 1 {name=l214 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 1840 0 0 {name=RK1ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1840 0 0 {name=RK1ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0.0 1810.0 0 0 {name=l215 lab=x1ap}
 C {lab_pin.sym} 0.0 1870.0 0 0 {name=l216 lab=gnd}
-T {keeper, about 21k: an open plate would otherwise keep the charge of the supply ramp, near 2 V} -40 1885 0 0 0.2 0.2 {}
+T {rhigh keeper, about 24k and 0.4 fF: an open plate would otherwise keep the charge of the supply ramp, near 2 V} -40 1885 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 1840 0 0 {name=CB1an model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 220.0 1810.0 0 0 {name=l217 lab=a_n}
 C {lab_pin.sym} 220.0 1870.0 0 0 {name=l218 lab=x1an}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 460.0 1810.0 0 1 {name=l219 lab=x1an}
 C {lab_pin.sym} 420.0 1840.0 0 0 {name=l220 lab=sw1}
 C {lab_pin.sym} 460.0 1870.0 0 1 {name=l221 lab=gnd}
 C {lab_pin.sym} 460.0 1840.0 0 1 {name=l222 lab=gnd}
-C {sg13g2_pr/rppd.sym} 660 1840 0 0 {name=RK1an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 1840 0 0 {name=RK1an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 1810.0 0 0 {name=l223 lab=x1an}
 C {lab_pin.sym} 660.0 1870.0 0 0 {name=l224 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 880 1840 0 0 {name=CB1bp model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1120.0 1810.0 0 1 {name=l227 lab=x1bp}
 C {lab_pin.sym} 1080.0 1840.0 0 0 {name=l228 lab=sw1}
 C {lab_pin.sym} 1120.0 1870.0 0 1 {name=l229 lab=gnd}
 C {lab_pin.sym} 1120.0 1840.0 0 1 {name=l230 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 1840 0 0 {name=RK1bp w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 1840 0 0 {name=RK1bp w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 1810.0 0 0 {name=l231 lab=x1bp}
 C {lab_pin.sym} 1320.0 1870.0 0 0 {name=l232 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1540 1840 0 0 {name=CB1bn model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1780.0 1810.0 0 1 {name=l235 lab=x1bn}
 C {lab_pin.sym} 1740.0 1840.0 0 0 {name=l236 lab=sw1}
 C {lab_pin.sym} 1780.0 1870.0 0 1 {name=l237 lab=gnd}
 C {lab_pin.sym} 1780.0 1840.0 0 1 {name=l238 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1980 1840 0 0 {name=RK1bn w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1980 1840 0 0 {name=RK1bn w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980.0 1810.0 0 0 {name=l239 lab=x1bn}
 C {lab_pin.sym} 1980.0 1870.0 0 0 {name=l240 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 0 2060 0 0 {name=CB2ap model=cap_cmim w=1.64u l=1.64u m=1 spiceprefix=X}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 240.0 2030.0 0 1 {name=l243 lab=x2ap}
 C {lab_pin.sym} 200.0 2060.0 0 0 {name=l244 lab=sw2}
 C {lab_pin.sym} 240.0 2090.0 0 1 {name=l245 lab=gnd}
 C {lab_pin.sym} 240.0 2060.0 0 1 {name=l246 lab=gnd}
-C {sg13g2_pr/rppd.sym} 440 2060 0 0 {name=RK2ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 2060 0 0 {name=RK2ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440.0 2030.0 0 0 {name=l247 lab=x2ap}
 C {lab_pin.sym} 440.0 2090.0 0 0 {name=l248 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 660 2060 0 0 {name=CB2an model=cap_cmim w=1.64u l=1.64u m=1 spiceprefix=X}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 900.0 2030.0 0 1 {name=l251 lab=x2an}
 C {lab_pin.sym} 860.0 2060.0 0 0 {name=l252 lab=sw2}
 C {lab_pin.sym} 900.0 2090.0 0 1 {name=l253 lab=gnd}
 C {lab_pin.sym} 900.0 2060.0 0 1 {name=l254 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1100 2060 0 0 {name=RK2an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 2060 0 0 {name=RK2an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100.0 2030.0 0 0 {name=l255 lab=x2an}
 C {lab_pin.sym} 1100.0 2090.0 0 0 {name=l256 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1320 2060 0 0 {name=CB2bp model=cap_cmim w=1.64u l=1.64u m=1 spiceprefix=X}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1560.0 2030.0 0 1 {name=l259 lab=x2bp}
 C {lab_pin.sym} 1520.0 2060.0 0 0 {name=l260 lab=sw2}
 C {lab_pin.sym} 1560.0 2090.0 0 1 {name=l261 lab=gnd}
 C {lab_pin.sym} 1560.0 2060.0 0 1 {name=l262 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1760 2060 0 0 {name=RK2bp w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 2060 0 0 {name=RK2bp w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760.0 2030.0 0 0 {name=l263 lab=x2bp}
 C {lab_pin.sym} 1760.0 2090.0 0 0 {name=l264 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1980 2060 0 0 {name=CB2bn model=cap_cmim w=1.64u l=1.64u m=1 spiceprefix=X}
@@ -422,7 +422,7 @@ C {lab_pin.sym} 20.0 2250.0 0 1 {name=l267 lab=x2bn}
 C {lab_pin.sym} -20.0 2280.0 0 0 {name=l268 lab=sw2}
 C {lab_pin.sym} 20.0 2310.0 0 1 {name=l269 lab=gnd}
 C {lab_pin.sym} 20.0 2280.0 0 1 {name=l270 lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 2280 0 0 {name=RK2bn w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 2280 0 0 {name=RK2bn w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220.0 2250.0 0 0 {name=l271 lab=x2bn}
 C {lab_pin.sym} 220.0 2310.0 0 0 {name=l272 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 440 2280 0 0 {name=CB3ap model=cap_cmim w=2.35u l=2.35u m=1 spiceprefix=X}
@@ -434,7 +434,7 @@ C {lab_pin.sym} 680.0 2250.0 0 1 {name=l275 lab=x3ap}
 C {lab_pin.sym} 640.0 2280.0 0 0 {name=l276 lab=sw3}
 C {lab_pin.sym} 680.0 2310.0 0 1 {name=l277 lab=gnd}
 C {lab_pin.sym} 680.0 2280.0 0 1 {name=l278 lab=gnd}
-C {sg13g2_pr/rppd.sym} 880 2280 0 0 {name=RK3ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 2280 0 0 {name=RK3ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880.0 2250.0 0 0 {name=l279 lab=x3ap}
 C {lab_pin.sym} 880.0 2310.0 0 0 {name=l280 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1100 2280 0 0 {name=CB3an model=cap_cmim w=2.35u l=2.35u m=1 spiceprefix=X}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 1340.0 2250.0 0 1 {name=l283 lab=x3an}
 C {lab_pin.sym} 1300.0 2280.0 0 0 {name=l284 lab=sw3}
 C {lab_pin.sym} 1340.0 2310.0 0 1 {name=l285 lab=gnd}
 C {lab_pin.sym} 1340.0 2280.0 0 1 {name=l286 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1540 2280 0 0 {name=RK3an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1540 2280 0 0 {name=RK3an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 2250.0 0 0 {name=l287 lab=x3an}
 C {lab_pin.sym} 1540.0 2310.0 0 0 {name=l288 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1760 2280 0 0 {name=CB3bp model=cap_cmim w=2.35u l=2.35u m=1 spiceprefix=X}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 2000.0 2250.0 0 1 {name=l291 lab=x3bp}
 C {lab_pin.sym} 1960.0 2280.0 0 0 {name=l292 lab=sw3}
 C {lab_pin.sym} 2000.0 2310.0 0 1 {name=l293 lab=gnd}
 C {lab_pin.sym} 2000.0 2280.0 0 1 {name=l294 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 2500 0 0 {name=RK3bp w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2500 0 0 {name=RK3bp w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0.0 2470.0 0 0 {name=l295 lab=x3bp}
 C {lab_pin.sym} 0.0 2530.0 0 0 {name=l296 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 220 2500 0 0 {name=CB3bn model=cap_cmim w=2.35u l=2.35u m=1 spiceprefix=X}
@@ -470,7 +470,7 @@ C {lab_pin.sym} 460.0 2470.0 0 1 {name=l299 lab=x3bn}
 C {lab_pin.sym} 420.0 2500.0 0 0 {name=l300 lab=sw3}
 C {lab_pin.sym} 460.0 2530.0 0 1 {name=l301 lab=gnd}
 C {lab_pin.sym} 460.0 2500.0 0 1 {name=l302 lab=gnd}
-C {sg13g2_pr/rppd.sym} 660 2500 0 0 {name=RK3bn w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 2500 0 0 {name=RK3bn w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 2470.0 0 0 {name=l303 lab=x3bn}
 C {lab_pin.sym} 660.0 2530.0 0 0 {name=l304 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 880 2500 0 0 {name=CB4ap model=cap_cmim w=3.31u l=3.31u m=1 spiceprefix=X}
@@ -482,7 +482,7 @@ C {lab_pin.sym} 1120.0 2470.0 0 1 {name=l307 lab=x4ap}
 C {lab_pin.sym} 1080.0 2500.0 0 0 {name=l308 lab=sw4}
 C {lab_pin.sym} 1120.0 2530.0 0 1 {name=l309 lab=gnd}
 C {lab_pin.sym} 1120.0 2500.0 0 1 {name=l310 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 2500 0 0 {name=RK4ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 2500 0 0 {name=RK4ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 2470.0 0 0 {name=l311 lab=x4ap}
 C {lab_pin.sym} 1320.0 2530.0 0 0 {name=l312 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1540 2500 0 0 {name=CB4an model=cap_cmim w=3.31u l=3.31u m=1 spiceprefix=X}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 1780.0 2470.0 0 1 {name=l315 lab=x4an}
 C {lab_pin.sym} 1740.0 2500.0 0 0 {name=l316 lab=sw4}
 C {lab_pin.sym} 1780.0 2530.0 0 1 {name=l317 lab=gnd}
 C {lab_pin.sym} 1780.0 2500.0 0 1 {name=l318 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1980 2500 0 0 {name=RK4an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1980 2500 0 0 {name=RK4an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980.0 2470.0 0 0 {name=l319 lab=x4an}
 C {lab_pin.sym} 1980.0 2530.0 0 0 {name=l320 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 0 2720 0 0 {name=CB4bp model=cap_cmim w=3.31u l=3.31u m=1 spiceprefix=X}
@@ -506,7 +506,7 @@ C {lab_pin.sym} 240.0 2690.0 0 1 {name=l323 lab=x4bp}
 C {lab_pin.sym} 200.0 2720.0 0 0 {name=l324 lab=sw4}
 C {lab_pin.sym} 240.0 2750.0 0 1 {name=l325 lab=gnd}
 C {lab_pin.sym} 240.0 2720.0 0 1 {name=l326 lab=gnd}
-C {sg13g2_pr/rppd.sym} 440 2720 0 0 {name=RK4bp w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 2720 0 0 {name=RK4bp w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440.0 2690.0 0 0 {name=l327 lab=x4bp}
 C {lab_pin.sym} 440.0 2750.0 0 0 {name=l328 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 660 2720 0 0 {name=CB4bn model=cap_cmim w=3.31u l=3.31u m=1 spiceprefix=X}
@@ -518,7 +518,7 @@ C {lab_pin.sym} 900.0 2690.0 0 1 {name=l331 lab=x4bn}
 C {lab_pin.sym} 860.0 2720.0 0 0 {name=l332 lab=sw4}
 C {lab_pin.sym} 900.0 2750.0 0 1 {name=l333 lab=gnd}
 C {lab_pin.sym} 900.0 2720.0 0 1 {name=l334 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1100 2720 0 0 {name=RK4bn w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 2720 0 0 {name=RK4bn w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100.0 2690.0 0 0 {name=l335 lab=x4bn}
 C {lab_pin.sym} 1100.0 2750.0 0 0 {name=l336 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1320 2720 0 0 {name=CB5ap model=cap_cmim w=4.68u l=4.68u m=1 spiceprefix=X}
@@ -530,7 +530,7 @@ C {lab_pin.sym} 1560.0 2690.0 0 1 {name=l339 lab=x5ap}
 C {lab_pin.sym} 1520.0 2720.0 0 0 {name=l340 lab=sw5}
 C {lab_pin.sym} 1560.0 2750.0 0 1 {name=l341 lab=gnd}
 C {lab_pin.sym} 1560.0 2720.0 0 1 {name=l342 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1760 2720 0 0 {name=RK5ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 2720 0 0 {name=RK5ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760.0 2690.0 0 0 {name=l343 lab=x5ap}
 C {lab_pin.sym} 1760.0 2750.0 0 0 {name=l344 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1980 2720 0 0 {name=CB5an model=cap_cmim w=4.68u l=4.68u m=1 spiceprefix=X}
@@ -542,7 +542,7 @@ C {lab_pin.sym} 20.0 2910.0 0 1 {name=l347 lab=x5an}
 C {lab_pin.sym} -20.0 2940.0 0 0 {name=l348 lab=sw5}
 C {lab_pin.sym} 20.0 2970.0 0 1 {name=l349 lab=gnd}
 C {lab_pin.sym} 20.0 2940.0 0 1 {name=l350 lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 2940 0 0 {name=RK5an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 2940 0 0 {name=RK5an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220.0 2910.0 0 0 {name=l351 lab=x5an}
 C {lab_pin.sym} 220.0 2970.0 0 0 {name=l352 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 440 2940 0 0 {name=CB5bp model=cap_cmim w=4.68u l=4.68u m=1 spiceprefix=X}
@@ -554,7 +554,7 @@ C {lab_pin.sym} 680.0 2910.0 0 1 {name=l355 lab=x5bp}
 C {lab_pin.sym} 640.0 2940.0 0 0 {name=l356 lab=sw5}
 C {lab_pin.sym} 680.0 2970.0 0 1 {name=l357 lab=gnd}
 C {lab_pin.sym} 680.0 2940.0 0 1 {name=l358 lab=gnd}
-C {sg13g2_pr/rppd.sym} 880 2940 0 0 {name=RK5bp w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 2940 0 0 {name=RK5bp w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880.0 2910.0 0 0 {name=l359 lab=x5bp}
 C {lab_pin.sym} 880.0 2970.0 0 0 {name=l360 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1100 2940 0 0 {name=CB5bn model=cap_cmim w=4.68u l=4.68u m=1 spiceprefix=X}
@@ -566,7 +566,7 @@ C {lab_pin.sym} 1340.0 2910.0 0 1 {name=l363 lab=x5bn}
 C {lab_pin.sym} 1300.0 2940.0 0 0 {name=l364 lab=sw5}
 C {lab_pin.sym} 1340.0 2970.0 0 1 {name=l365 lab=gnd}
 C {lab_pin.sym} 1340.0 2940.0 0 1 {name=l366 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1540 2940 0 0 {name=RK5bn w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1540 2940 0 0 {name=RK5bn w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540.0 2910.0 0 0 {name=l367 lab=x5bn}
 C {lab_pin.sym} 1540.0 2970.0 0 0 {name=l368 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1760 2940 0 0 {name=CB6ap model=cap_cmim w=6.62u l=6.62u m=1 spiceprefix=X}
@@ -578,7 +578,7 @@ C {lab_pin.sym} 2000.0 2910.0 0 1 {name=l371 lab=x6ap}
 C {lab_pin.sym} 1960.0 2940.0 0 0 {name=l372 lab=sw6}
 C {lab_pin.sym} 2000.0 2970.0 0 1 {name=l373 lab=gnd}
 C {lab_pin.sym} 2000.0 2940.0 0 1 {name=l374 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 3160 0 0 {name=RK6ap w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 3160 0 0 {name=RK6ap w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0.0 3130.0 0 0 {name=l375 lab=x6ap}
 C {lab_pin.sym} 0.0 3190.0 0 0 {name=l376 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 220 3160 0 0 {name=CB6an model=cap_cmim w=6.62u l=6.62u m=1 spiceprefix=X}
@@ -590,7 +590,7 @@ C {lab_pin.sym} 460.0 3130.0 0 1 {name=l379 lab=x6an}
 C {lab_pin.sym} 420.0 3160.0 0 0 {name=l380 lab=sw6}
 C {lab_pin.sym} 460.0 3190.0 0 1 {name=l381 lab=gnd}
 C {lab_pin.sym} 460.0 3160.0 0 1 {name=l382 lab=gnd}
-C {sg13g2_pr/rppd.sym} 660 3160 0 0 {name=RK6an w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 3160 0 0 {name=RK6an w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 3130.0 0 0 {name=l383 lab=x6an}
 C {lab_pin.sym} 660.0 3190.0 0 0 {name=l384 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 880 3160 0 0 {name=CB6bp model=cap_cmim w=6.62u l=6.62u m=1 spiceprefix=X}
@@ -602,7 +602,7 @@ C {lab_pin.sym} 1120.0 3130.0 0 1 {name=l387 lab=x6bp}
 C {lab_pin.sym} 1080.0 3160.0 0 0 {name=l388 lab=sw6}
 C {lab_pin.sym} 1120.0 3190.0 0 1 {name=l389 lab=gnd}
 C {lab_pin.sym} 1120.0 3160.0 0 1 {name=l390 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 3160 0 0 {name=RK6bp w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 3160 0 0 {name=RK6bp w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 3130.0 0 0 {name=l391 lab=x6bp}
 C {lab_pin.sym} 1320.0 3190.0 0 0 {name=l392 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1540 3160 0 0 {name=CB6bn model=cap_cmim w=6.62u l=6.62u m=1 spiceprefix=X}
@@ -614,7 +614,7 @@ C {lab_pin.sym} 1780.0 3130.0 0 1 {name=l395 lab=x6bn}
 C {lab_pin.sym} 1740.0 3160.0 0 0 {name=l396 lab=sw6}
 C {lab_pin.sym} 1780.0 3190.0 0 1 {name=l397 lab=gnd}
 C {lab_pin.sym} 1780.0 3160.0 0 1 {name=l398 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1980 3160 0 0 {name=RK6bn w=500n l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1980 3160 0 0 {name=RK6bn w=0.5u l=8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980.0 3130.0 0 0 {name=l399 lab=x6bn}
 C {lab_pin.sym} 1980.0 3190.0 0 0 {name=l400 lab=gnd}
 T {band0 loads stage a only, a half step from the smallest usable cap_cmim} 0 60 0 0 0.2 0.2 {}

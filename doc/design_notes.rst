@@ -35,6 +35,13 @@ Lane and its bench
   its block run) and the loop slipped cycles. The transient operating point had run
   12 ns, about two thermal time constants of an Nx=1 npn13G2 (11 kK/W, 0.43 pJ/K), so the
   devices were still cold. The transient operating point now runs 30 ns.
+- The switched plates of the ring's band bank and of the delay line floated while their
+  switch was open. A run from zero left them charged near 1.9 V through the supply ramp,
+  which put 1.9 V across an open lv switch and ran the ring 3 % fast until leakage would
+  have discharged them, while a run from a DC operating point found them near 0 V. An
+  rhigh keeper of about 24 kohm now holds every plate. An rppd keeper of 21 kohm was tried
+  first: its 1.8 fF on each plate upset the binary weights of the delay line, whose
+  largest step rose from 1.9 ps to 3.8 ps at tt. The rhigh keeper's 0.4 fF leaves 2.1 ps.
 - With Q selected, the latch clock stayed static at band 68 at tt in the path table run,
   although the ring ran. The lane bench leaves such quadrant and delay pairs out of its
   table and prints their count. The cause is open.

@@ -197,7 +197,7 @@ def lane_run(context, levels, bits, first, stop_ns, start):
         lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first]), lanedeck.lane(),
         lanedeck.initial(start),
         # every net of lane_core is held by .ic, so only the cmos bank is left to solve
-        ".control", "optran 1 0 0 2p 0.5n 0", "save " + " ".join(saves), f"tran 1p {stop_ns}n",
+        ".control", "optran 0 0 0 2p 0.5n 0", "save " + " ".join(saves), f"tran 1p {stop_ns}n",
         "write lane.raw", ".endc"])
     context.run("lane", "vitalsample-receiver lane with PRBS7", body)
     return raw.read(context.folder / "lane" / "lane.raw")

@@ -14,7 +14,9 @@ with 215 ohm loads to vcc and 1.5 mA tails.
 
 The band code switches cap_cmim on the four ring load nodes. Every switch is an
 sg13_lv_nmos from the bottom plate to ground, so the lv device never sees a vcc node.
-A set bit opens its switches, so a higher code gives a higher frequency. ``band0``
+A set bit opens its switches, so a higher code gives a higher frequency. An rhigh keeper
+of about 24 kohm (0.5 um by 8 um, about 0.4 fF) holds every plate at ground while its
+switch is open. ``band0``
 loads stage a only, which gives half a step with the smallest usable cap_cmim, and
 ``band1`` to ``band6`` load all four nodes with binary multiples of that capacitor.
 The upper bits are trimmed below binary because the ring slows faster than linearly
@@ -33,7 +35,8 @@ base comes from an rppd and diode branch of about 100 uA.
 ``delay_line`` is six CML stages on npn cascode tails of 1.2 mA each. The first five
 stages carry 333 ohm loads (400 mV swing) and a 5-bit binary bank of switched
 cap_cmim on each load node. The last stage carries no bank and 250 ohm loads, so it
-delivers the cml class at every code. A set code bit closes its switches and adds
+delivers the cml class at every code. Its plates carry the same rhigh keepers as the
+ring's. A set code bit closes its switches and adds
 delay.
 
 Codes
