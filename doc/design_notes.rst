@@ -45,6 +45,25 @@ Lane and its bench
 - With Q selected, the latch clock stayed static at band 68 at tt in the path table run,
   although the ring ran. The lane bench leaves such quadrant and delay pairs out of its
   table and prints their count. The cause is open.
+- The ring-and-detector run of 30 ns from mid-scale never locked at tt. In the lane the
+  ring ran at 100.25 ps with the filter at mid-scale, 0.35 % slower than in the band
+  search's clock run, whose loads differ. At about 0.5 GHz/V the loop needed some 45 mV on
+  its filter, and with a bandwidth near 38 MHz it slipped cycles instead: the detector
+  output beat between +70 and -85 mV and the filter swung by 25 mV either way. The bench
+  now runs lane_core first with ``vi_enable`` low, measures the ring there, and starts the
+  loop with the filter at the voltage that puts the ring on 10 GHz, using the ring's gain
+  from two clock runs 100 mV either side of mid-scale.
+- The end state carried from one lane run to the next left out the thermal node of every
+  npn13G2, so each run restarted with cold devices, and the ring ran fast until they
+  warmed. The state now holds each device's thermal node.
+- With a 1 ps largest step, lane_core cost 46 CPU seconds a nanosecond, which put a corner
+  of the lane bench near 100 minutes. On the ring alone a 2 ps step moved the period by
+  0.06 % (100.38 ps against 100.32 ps) and a 5 ps step by 0.5 %. The lane runs now take
+  2 ps, at 20 CPU seconds a nanosecond, and measure the ring at the step they run at.
+- In the latch bench, 6 of the 20 mismatch samples at tt give NaN on every node at the
+  first operating point, before any iteration, with the HBT model's message on its
+  temperature limit. A transient operating point in 5 ps steps did not help. The cause is
+  open and stands in ``signoff/pending``.
 
 Front end
 ---------

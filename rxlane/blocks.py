@@ -134,16 +134,16 @@ def codes_line(figures):
 
 RING = """
 xbias iref 0 vbn vcc vdd 0 bias
-vctl_p ctl_p 0 {vdd/2}
-vctl_n ctl_n 0 {vdd/2}
+vctl_p ctl_p 0 {{vdd/2{up}}}
+vctl_n ctl_n 0 {{vdd/2{down}}}
 xring ctl_p ctl_n band0 band1 band2 band3 band4 band5 band6 i_p i_n q_p q_n vbn vcc vdd 0 ring_vco
 xshift i_p i_n lo_p lo_n vbn vcc vdd 0 vco_level_shift
 xquad i_p i_n q_p q_n quad0 quad1 sel_p sel_n vbn vcc vdd 0 quadrant_select
 xdelay sel_p sel_n delay0 delay1 delay2 delay3 delay4 rt_p rt_n vbn vcc vdd 0 delay_line
 xbuf rt_p rt_n clk_p clk_n vbn vcc 0 clock_buffer
 xload d_p d_n clk_p clk_n thr_p thr_n q_p q_n vbn vcc 0 dfe_latch
-vd_p d_p 0 {vcc-0.15}
-vd_n d_n 0 {vcc-0.15}
+vd_p d_p 0 {{vcc-0.15}}
+vd_n d_n 0 {{vcc-0.15}}
 cw_i_p i_p 0 20f
 cw_i_n i_n 0 20f
 cw_q_p q_p 0 15f
@@ -162,10 +162,11 @@ class DeadPath(spice.SimulationError):
     pass
 
 
-def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0):
-    """The ring at a band and mid-scale control, through the retiming path: returns the ring's
-    frequency and the delay from the rising I crossing to the latch clock's rising crossing."""
-    body = "\n".join([lanedeck.supplies(), RING, _code_sources("band", band, 7),
+def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0.0):
+    """The ring at a band and a differential control voltage about mid-scale, through the
+    retiming path: returns the ring's frequency and the delay from the rising I crossing to
+    the latch clock's rising crossing."""
+    body = "\n".join([lanedeck.supplies(), RING.format(up=f"{control_v / 2:+.6g}", down=f"{-control_v / 2:+.6g}"), _code_sources("band", band, 7),
                       _code_sources("quad", quadrant, 2), _code_sources("delay", delay, 5),
                       ".control", "save v(i_p) v(i_n) v(clk_p) v(clk_n)", f"tran 1p {stop_ns}n", "write clock.raw", ".endc"])
     _, folder = context.run(name, "ring and retiming path", body)
@@ -202,6 +203,16 @@ def band_search(context, target=10e9):
     if band < 127 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
         band += 1
     return band, frequency(band), measured
+
+
+def ring_gain(context, band, step_v=0.1):
+    """The ring's gain in Hz/V at a band, from control voltages step_v either side of mid-scale."""
+    high = clock_run(context, f"gain_b{band}_up", band, stop_ns=2.0, control_v=step_v)[0]
+    low = clock_run(context, f"gain_b{band}_down", band, stop_ns=2.0, control_v=-step_v)[0]
+    gain = (high - low) / (2 * step_v)
+    if not gain > 0:
+        raise spice.SimulationError(f"the ring runs at {low / 1e9:.4f} GHz below and {high / 1e9:.4f} GHz above mid-scale")
+    return gain
 
 
 def path_table(context, band, delays=(0, 10, 20, 31)):

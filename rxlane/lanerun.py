@@ -53,6 +53,14 @@ def filter_start(vdd, filter_v=0.0):
 # constants of an Nx=1 npn13G2 (11 kK/W and 0.43 pJ/K), because the ring runs 3 % fast
 # while its devices are still cold.
 OPERATING_POINT = "optran 0 0 0 2p 30n 0"
+# a run that starts from the end state of another, thermal nodes included, needs only a short
+# transient operating point for the nets that the state leaves out
+RESTART = "optran 0 0 0 2p 0.5n 0"
+
+# Largest time step of the lane runs. On the ring at its 10 GHz band a 2 ps step moves the
+# period by 0.06 % against 1 ps, and 5 ps by 0.5 %; 2 ps runs 2.3 times faster than 1 ps.
+# Every lane run uses it, so the ring's frequency is measured at the step it runs at.
+STEP = "2p"
 
 # a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
 # into one load stands in for the noise that starts it in silicon
@@ -65,28 +73,54 @@ def probes(prefix):
     return [f"v({prefix}.{name})" for name in names]
 
 
-def acquire(context, levels, bits, stop_ns):
-    """lane_core locking from mid-scale; returns its waveforms and the end state of every net
-    of lane_core."""
-    text = context.netlist.read_text() + "".join(spice.ROOT.joinpath(name).read_text() for name in LEVELS)
-    state = [f"xcore.{net}" for net in netlist.internal_nets(text, "lane_core")]
-    start = filter_start(context.vdd)
+def lane_text(context):
+    return context.netlist.read_text() + "".join(spice.ROOT.joinpath(name).read_text() for name in LEVELS)
+
+
+def core_state_nets(text):
+    """Every net of lane_core and the thermal node of each of its npn13G2, as xcore.NET."""
+    return [f"xcore.{net}" for net in netlist.internal_nets(text, "lane_core") + netlist.device_nodes(text, "lane_core")]
+
+
+def with_plates(text, start):
+    """.ic values of xcore with the inner plates of its MIM capacitors set like their nets."""
     plates = netlist.mim_plates(text, "lane_core", "xcore.", {"vbn": "vbn_core"})
-    start |= {node: start[net] for node, net in plates if net in start}
+    return start | {node: start[net] for node, net in plates if net in start}
+
+
+def core_run(context, name, title, levels, bits, first, stop_ns, start, operating_point, kick=False):
+    """lane_core from a start state: bit `first` of the pattern leaves the transmitter at time
+    zero (first = 0 starts the pattern after START_NS). Returns the waveforms and the end state
+    of every net of lane_core."""
+    text = lane_text(context)
+    state = core_state_nets(text)
+    if first == 0:
+        source = lanedeck.transmitter(bits, START_NS)
+    else:
+        source = lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first])
     report = [f"meas tran state{index} find v({net}) at={stop_ns - 0.001}n" for index, net in enumerate(state)]
     body = "\n".join([
-        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
-        lanedeck.transmitter(bits, START_NS), core_instance("xcore"),
-        lanedeck.initial(start), RING_KICK.format(prefix="xcore"),
-        ".control", OPERATING_POINT,
+        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels), source, core_instance("xcore"),
+        lanedeck.initial(with_plates(text, start)), RING_KICK.format(prefix="xcore") if kick else "",
+        ".control", operating_point,
         "save " + " ".join(probes("xcore") + [f"v({net})" for net in state] + ["i(vvcc)", "i(vvdd)"]),
-        f"tran 1p {stop_ns}n", *report, "write acquire.raw " + " ".join(probes("xcore")), ".endc"])
-    log, folder = context.run("acquire", "ring and detector locking at the corner", body)
+        f"tran {STEP} {stop_ns}n", *report, f"write {name}.raw " + " ".join(probes("xcore")), ".endc"])
+    log, folder = context.run(name, title, body)
     found = spice.values(log)
     end = {net: found[f"state{index}"][-1] for index, net in enumerate(state) if f"state{index}" in found}
     if len(end) != len(state):
-        raise spice.SimulationError(f"the acquisition run reported {len(end)} of {len(state)} end states")
-    return raw.read(folder / "acquire.raw"), end
+        raise spice.SimulationError(f"the {name} run reported {len(end)} of {len(state)} end states")
+    return raw.read(folder / f"{name}.raw"), end
+
+
+def ring_frequency(data, prefix, after):
+    """Mean frequency of the ring's I phase after a time."""
+    time = data["time"]
+    edges = waves.crossings(time, data[f"v({prefix}.ring_i_p)"] - data[f"v({prefix}.ring_i_n)"], 0.0, "rise")
+    edges = edges[edges > after]
+    if len(edges) < 10:
+        raise spice.SimulationError(f"the ring made {len(edges)} cycles after {after * 1e9:.3g} ns")
+    return float((len(edges) - 1) / (edges[-1] - edges[0]))
 
 
 def sent_alignment(time, data, instants, bits, start):
@@ -196,8 +230,8 @@ def lane_run(context, levels, bits, first, stop_ns, start):
         lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
         lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first]), lanedeck.lane(),
         lanedeck.initial(start),
-        # every net of lane_core is held by .ic, so only the cmos bank is left to solve
-        ".control", "optran 0 0 0 2p 0.5n 0", "save " + " ".join(saves), f"tran 1p {stop_ns}n",
+        # every net and thermal node of lane_core is held by .ic, so only the cmos bank is left to solve
+        ".control", RESTART, "save " + " ".join(saves), f"tran {STEP} {stop_ns}n",
         "write lane.raw", ".endc"])
     context.run("lane", "vitalsample-receiver lane with PRBS7", body)
     return raw.read(context.folder / "lane" / "lane.raw")
@@ -237,6 +271,7 @@ def codes(context):
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual}
     cursors = blocks.pulse(context)
     step_mv, _ = blocks.h1_step(context)
+    found["ring_gain_ghz_per_v"] = blocks.ring_gain(context, band) / 1e9
     found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
               "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv)}
     table, dead = blocks.path_table(context, band)
@@ -244,28 +279,47 @@ def codes(context):
     return found, table
 
 
+def filter_voltage(frequency, gain, target=1 / UI, limit=0.3):
+    """Differential filter voltage that moves the ring from frequency to the target."""
+    if not gain > 0:
+        raise ValueError("the ring gain must be positive")
+    needed = (target - frequency) / gain
+    if abs(needed) > limit:
+        raise spice.SimulationError(f"the ring needs {needed * 1e3:.0f} mV on its filter, beyond {limit * 1e3:.0f} mV")
+    return needed
+
+
 def locking(context, found, table, bits):
-    """The ring-and-detector run, and the quadrant and delay codes that move its sampling
-    phase to the eye centre."""
+    """The ring's frequency with the loop open, the filter voltage that puts it on the bit rate,
+    then the ring-and-detector run from there, and the quadrant and delay codes that move its
+    sampling phase to the eye centre."""
     quadrant, delay = min(table)
-    levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay)
-    stop = START_NS * 1e-9 + ACQUIRE_BITS * UI
-    acquired, state = acquire(context, levels, bits, stop * 1e9)
-    time, fe, edges = sampling(acquired, "xcore", stop - 8e-9)
-    first = sent_alignment(time, fe, edges, bits, START_NS * 1e-9)
+    codes = (found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay)
+    start = filter_start(context.vdd)
+    stop = START_NS * 1e-9 + OPEN_BITS * UI
+    opened, state = core_run(context, "open_loop", "ring with the loop open at mid-scale filter",
+                             lanedeck.code_levels(*codes, vi_enable=0), bits, 0, stop * 1e9, start, OPERATING_POINT, kick=True)
+    frequency = ring_frequency(opened, "xcore", stop - OPEN_MEASURE_BITS * UI)
+    filter_v = filter_voltage(frequency, found["ring_gain_ghz_per_v"] * 1e9)
+    start = state | filter_start(context.vdd, filter_v)
+    acquired, state = core_run(context, "acquire", "ring and detector locking at the corner",
+                               lanedeck.code_levels(*codes), bits, OPEN_BITS, ACQUIRE_BITS * UI * 1e9, start, RESTART)
+    time, fe, edges = sampling(acquired, "xcore", ACQUIRE_BITS * UI - 8e-9)
+    first = sent_alignment(time, fe, edges, bits, -OPEN_BITS * UI)
     offsets, heights = eye_scan(time, fe, edges, bits, first, found["h1_code"] * found["h1_step_mv"] * 1e-3)
     centre_ps = eye_centre(offsets, heights) * 1e12
     (quadrant, delay), miss = phase_codes(table[(quadrant, delay)] + centre_ps, table)
-    filter_v = acquired["v(xcore.lf_p)"] - acquired["v(xcore.lf_n)"]
-    return {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss,
-            "acquire_offset_ps": -centre_ps, "acquire_filter_mv": filter_v[-1] * 1e3}, state
+    acquired_v = acquired["v(xcore.lf_p)"] - acquired["v(xcore.lf_n)"]
+    return {"open_loop_ghz": frequency / 1e9, "filter_start_mv": filter_v * 1e3, "quadrant": quadrant,
+            "delay_code": delay, "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps,
+            "acquire_filter_mv": acquired_v[-1] * 1e3}, state
 
 
 def whole_lane(context, found, bits, state):
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
                                   found["quadrant"], found["delay_code"])
-    text = context.netlist.read_text() + "".join(spice.ROOT.joinpath(name).read_text() for name in LEVELS)
-    return lane_run(context, levels, bits, ACQUIRE_BITS, LANE_BITS * UI * 1e9, start_values(text, state))
+    return lane_run(context, levels, bits, OPEN_BITS + ACQUIRE_BITS, LANE_BITS * UI * 1e9,
+                    start_values(lane_text(context), state))
 
 
 def analyse(context, found, bits, data):
@@ -288,7 +342,7 @@ def analyse(context, found, bits, data):
     # eye and sampling phase at the latch inputs, energy and d_pd, over the settled part
     after = settled if math.isfinite(settled) else time[-1] / 2
     time, fe, edges = sampling(data, "xlane.xcore", after)
-    first = sent_alignment(time, fe, edges, bits, -ACQUIRE_BITS * UI)
+    first = sent_alignment(time, fe, edges, bits, -(OPEN_BITS + ACQUIRE_BITS) * UI)
     h1_v = found["h1_code"] * found["h1_step_mv"] * 1e-3
     offsets, heights = eye_scan(time, fe, edges, bits, first, h1_v)
     figures["eye_height_mv"] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
@@ -302,7 +356,7 @@ def analyse(context, found, bits, data):
 
 def main():
     context = Context()
-    bits = prbs.prbs7(ACQUIRE_BITS + LANE_BITS + 10, SEED)
+    bits = prbs.prbs7(OPEN_BITS + ACQUIRE_BITS + LANE_BITS + 10, SEED)
     found, table = codes(context)
     locked, state = locking(context, found, table, bits)
     found |= locked
@@ -315,5 +369,8 @@ def main():
 BUS_ORDER = list(range(32))
 # latest a bit can reach the bus after the latches, a bound on the pipeline
 PIPELINE_NS = 16.0
-ACQUIRE_BITS = 300
+# the loop-open run: the ring is measured over its last 40 bits, once its swing has grown
+OPEN_BITS = 90
+OPEN_MEASURE_BITS = 40
+ACQUIRE_BITS = 200
 LANE_BITS = 400

@@ -81,3 +81,25 @@ def test_h1_code_rounds_and_clamps():
     assert blocks.h1_code(-3.0, 2.5) == 0
     with pytest.raises(ValueError):
         blocks.h1_code(10.0, 0.0)
+
+
+def test_filter_voltage_moves_the_ring_onto_the_bit_rate():
+    # 25 MHz slow at 0.5 GHz/V needs +50 mV; fast needs the opposite sign
+    assert lanerun.filter_voltage(9.975e9, 0.5e9) == pytest.approx(0.05, rel=1e-6)
+    assert lanerun.filter_voltage(10.025e9, 0.5e9) == pytest.approx(-0.05, rel=1e-6)
+    assert lanerun.filter_voltage(9.975e9, 1.0e9) == pytest.approx(0.025, rel=1e-6)
+    with pytest.raises(spice.SimulationError):
+        lanerun.filter_voltage(9.5e9, 0.5e9)
+    with pytest.raises(ValueError):
+        lanerun.filter_voltage(9.975e9, -0.5e9)
+
+
+def test_ring_frequency_of_a_known_tone():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    wave = np.sin(2 * np.pi * 9.9e9 * time)
+    data = {"time": time, "v(x.ring_i_p)": wave / 2, "v(x.ring_i_n)": -wave / 2}
+    assert lanerun.ring_frequency(data, "x", 2e-9) == pytest.approx(9.9e9, rel=1e-4)
+    with pytest.raises(spice.SimulationError):
+        lanerun.ring_frequency(data, "x", 9.5e-9)
+    with pytest.raises(KeyError):
+        lanerun.ring_frequency({"time": time}, "x", 0.0)
