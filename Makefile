@@ -26,11 +26,11 @@ check: test
 lane-tt: cells
 	signoff sim signoff/lane.toml lane --corner tt
 
-# the eye comes from the raw file of the last lane-tt run
+# the eye comes from the raw file of the newest typical lane run, by make lane-tt or make check
 plots: cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots
-	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --raw "$$(ls -t build/signoff/lane.sim.lane/spec/lane/*/lane/lane.raw | head -1)"
+	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --raw "$$(ls -t build/signoff/lane*/spec/lane/tt/lane/lane.raw | head -1)"
 
 clean:
 	rm -rf build

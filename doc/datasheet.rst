@@ -59,6 +59,24 @@ Performance
 
 PERFORMANCE_TABLE
 
+Highest clock rates
+-------------------
+
+From block runs of the schematics (``doc/blocks/deser.rst``, Highest toggle rates). A rate
+passes when the divider's output period is exactly two or four input periods.
+
+==========================  =================  =================  ==============
+divider                     slow               fast               tt
+==========================  =================  =================  ==============
+cml_div2 (input)            15.3 GHz passes    30 GHz passes      10 GHz passes
+cml_to_cmos and cmos_div4   1.25 GHz passes,   2.5 GHz passes,    1.25 GHz passes
+(input)                     1.4 GHz fails      3.0 GHz fails
+==========================  =================  =================  ==============
+
+A band search that tries bands near 12 GHz drives the CMOS clock at 1.5 GHz, beyond the
+slow corner's 1.25 GHz. The training logic must reset to the slowest band and keep its
+trials below that rate (``doc/interfaces.rst``, Rules for the training logic).
+
 Blocks
 ------
 

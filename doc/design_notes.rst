@@ -53,9 +53,14 @@ Lane and its bench
   now runs lane_core first with ``vi_enable`` low, measures the ring there, and starts the
   loop with the filter at the voltage that puts the ring on 10 GHz, using the ring's gain
   from two clock runs 100 mV either side of mid-scale.
-- The end state carried from one lane run to the next left out the thermal node of every
-  npn13G2, so each run restarted with cold devices, and the ring ran fast until they
-  warmed. The state now holds each device's thermal node.
+- The end state carried from one lane run to the next by ``.ic`` lost the npn13G2
+  thermal nodes: ngspice ignores ``.ic`` on them, with or without ``uic``, and starts each
+  from zero, so every run restarted with cold devices and the ring ran fast until they
+  warmed. No run now takes over another's state. Each warms up in a 20 ns transient
+  operating point, four thermal time constants (4.9 ns at Nx=1), with ``vi_enable`` low
+  so that the filter holds its start voltage, and only the filter voltage passes from one
+  run to the next. Transient operating points in steps of 5 or 10 ps, tried to make the
+  warm-up cheaper, failed in the CML 1:8.
 - With a 1 ps largest step, lane_core cost 46 CPU seconds a nanosecond, which put a corner
   of the lane bench near 100 minutes. On the ring alone a 2 ps step moved the period by
   0.06 % (100.38 ps against 100.32 ps) and a 5 ps step by 0.5 %. The lane runs now take

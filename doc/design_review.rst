@@ -36,8 +36,10 @@ says "not covered yet", no test exercises the case in this release.
        bands at both ends.
      - Seven band bits, span at least 1.65, steps at most 0.4 %, monotonic, with coarse
        and fine banks allowed.
-     - The ring block run in the ``lane`` bench prints ``band_span`` and
-       ``band_step_max_pct`` at each corner and finds the band for 10 GHz.
+     - The ring block runs in the ``lane`` bench find the band for 10 GHz and print
+       ``band_span`` and ``band_carry_step_max_pct``, the largest of the steps at the
+       binary carries 31, 63 and 95, at each corner. The steps miss 0.4 % and stand in
+       the pending list.
    * - R3
      - critical
      - The locked slow and fast corners pair low vcc with heat and high vcc with cold,
@@ -108,8 +110,14 @@ says "not covered yet", no test exercises the case in this release.
      - The ring and filter start from a short ring-and-detector run at the same
        corner, bits are compared only after a stated settling test, and the run is
        sized from the measured CPU time a bit.
-     - The ``lane`` bench prints ``bits_simulated``, ``settled_ns`` and
-       ``cpu_s_per_bit`` at each corner.
+     - The ``lane`` bench first runs lane_core with the loop open, measures the ring
+       and starts the filter at the voltage that puts it on 10 GHz. A 25 ns
+       ring-and-detector run follows, whose eye sets the quadrant and delay codes, then
+       the whole lane with the filter at the voltage it locked at. Each run warms its
+       devices in an 80 ns transient operating point. Bits are compared from 16 ns after
+       the filter and detector outputs settle (4 ns means within 2 mV). It prints
+       ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv``,
+       ``bits_simulated``, ``settled_ns`` and ``cpu_s_per_bit`` at each corner.
    * - R11
      - major
      - The loop filter has no defined voltage at band search or after a long idle. With

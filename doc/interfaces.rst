@@ -110,3 +110,21 @@ as = w/ng (2 z1 + (ng-2)/2 z2), ad = w/ng z2 ng/2; z1 = 0.34 um, z2 = 0.38 um). 
 internal net longer than a device pitch carries an estimated wire load, a capacitor
 named ``Cw_NET`` at 0.1 fF/um of estimated route (2 fF at least on a CML output). Nets
 between blocks get their wire loads in the level above.
+
+Rules for the training logic
+----------------------------
+
+The training logic is not built in this release. The lane's ports are drawn for it, and
+these rules from the design review (R11 to R14 in ``doc/design_review.rst``) bind it:
+
+- Hold ``preset`` high with ``vi_enable`` low from reset through band search, and raise it
+  again at every wake before ``vi_enable`` goes high, so that neither a failed lock nor
+  filter leakage over a long idle leaves the loop at an end of its range.
+- After training, track the detector path delay with a replica of the converter and
+  switch drivers measured against ref_clk, and step the delay code by its change.
+- Count the 312.5 MHz clock in Gray code on both of its edges, capture both counts with
+  ``gray0/gray1`` on one ref_clk edge, and let the state choose the count that was not
+  changing.
+- Reset to the slowest band, and constrain the logic and ``cmos_div4`` to the fastest band
+  that the search can try, with slow CMOS and fast ring components. The dividers' highest
+  toggle rates are in the datasheet.

@@ -12,25 +12,6 @@ SEED = 0x7F
 START_NS = 0.5
 LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice/lane.sp")
 
-# nets whose state the lane takes over from the ring-and-detector run
-STATE_CELLS = {"xring": "ring_vco", "xfilter": "loop_filter", "xpd": "phase_detector",
-               "xshift": "vco_level_shift", "xvi": "vi_stage", "xpdconv": "pd_converter"}
-STATE_NETS = ["ring_i_p", "ring_i_n", "ring_q_p", "ring_q_n", "lo_p", "lo_n", "pdd_p", "pdd_n",
-              "pdo_p", "pdo_n", "lf_p", "lf_n"]
-
-# settling test: 4 ns means of the filter voltage and of the detector output
-SETTLE_WINDOW = 4e-9
-SETTLE_FILTER_V = 2e-3
-SETTLE_DETECTOR_V = 2e-3
-
-
-def state_nets(text):
-    nets = list(STATE_NETS)
-    for instance, cell in STATE_CELLS.items():
-        nets += [f"{instance}.{net}" for net in netlist.internal_nets(text, cell)]
-    return nets
-
-
 def core_instance(prefix):
     """lane_core with its outputs loaded by the cml-to-cmos inputs' wiring, as in the lane."""
     ports = lanedeck.PORTS[:lanedeck.PORTS.index("bus0")]
@@ -40,22 +21,21 @@ def core_instance(prefix):
     return "\n".join(lines)
 
 
-def filter_start(vdd, filter_v=0.0):
+def filter_start(vdd, filter_v=0.0, prefix="xcore."):
     """The loop filter's nets at a differential voltage about mid-scale."""
     half = filter_v / 2
-    return {"xcore.lf_p": vdd / 2 + half, "xcore.lf_n": vdd / 2 - half,
-            "xcore.xfilter.zero_p": vdd / 2 + half, "xcore.xfilter.zero_n": vdd / 2 - half}
+    return {f"{prefix}lf_p": vdd / 2 + half, f"{prefix}lf_n": vdd / 2 - half,
+            f"{prefix}xfilter.zero_p": vdd / 2 + half, f"{prefix}xfilter.zero_n": vdd / 2 - half}
 
 
 # The lane's operating point does not converge by gmin or source stepping: dozens of CML
 # latches sit half clocked by the ring's balanced point. ngspice's transient operating point
-# from zero, with those two steps skipped, reaches it. It runs 30 ns, six thermal time
-# constants of an Nx=1 npn13G2 (11 kK/W and 0.43 pJ/K), because the ring runs 3 % fast
-# while its devices are still cold.
-OPERATING_POINT = "optran 0 0 0 2p 30n 0"
-# a run that starts from the end state of another, thermal nodes included, needs only a short
-# transient operating point for the nets that the state leaves out
-RESTART = "optran 0 0 0 2p 0.5n 0"
+# from zero, with those two steps skipped, reaches it. It runs 20 ns, four thermal time
+# constants of an npn13G2 (11.4 kK/W and 0.43 pJ/K at Nx=1, 4.9 ns), because the ring runs
+# 3 % fast while its devices are cold. .ic values set only the start of this transient, and
+# ngspice ignores them on the npn13G2 thermal nodes, so no run can take over the thermal
+# state of another: each warms up here. Steps of 5 or 10 ps fail in the CML 1:8.
+OPERATING_POINT = "optran 0 0 0 2p 20n 0"
 
 # Largest time step of the lane runs. On the ring at its 10 GHz band a 2 ps step moves the
 # period by 0.06 % against 1 ps, and 5 ps by 0.5 %; 2 ps runs 2.3 times faster than 1 ps.
@@ -65,6 +45,12 @@ STEP = "2p"
 # a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
 # into one load stands in for the noise that starts it in silicon
 RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
+
+
+def loop_closing(vdd, at_ns=0.2):
+    """vi_enable from the logic: low through the transient operating point, which holds the
+    filter at its start voltage, then high."""
+    return f"pwl(0 0 {at_ns}n 0 {at_ns + 0.05:.3f}n {vdd})"
 
 
 def probes(prefix):
@@ -77,40 +63,30 @@ def lane_text(context):
     return context.netlist.read_text() + "".join(spice.ROOT.joinpath(name).read_text() for name in LEVELS)
 
 
-def core_state_nets(text):
-    """Every net of lane_core and the thermal node of each of its npn13G2, as xcore.NET."""
-    return [f"xcore.{net}" for net in netlist.internal_nets(text, "lane_core") + netlist.device_nodes(text, "lane_core")]
-
-
-def with_plates(text, start):
-    """.ic values of xcore with the inner plates of its MIM capacitors set like their nets."""
-    plates = netlist.mim_plates(text, "lane_core", "xcore.", {"vbn": "vbn_core"})
+def with_plates(text, start, prefix="xcore.", vbn="vbn_core"):
+    """.ic values with the inner plates of lane_core's MIM capacitors set like their nets."""
+    plates = netlist.mim_plates(text, "lane_core", prefix, {"vbn": vbn})
     return start | {node: start[net] for node, net in plates if net in start}
 
 
-def core_run(context, name, title, levels, bits, first, stop_ns, start, operating_point, kick=False):
-    """lane_core from a start state: bit `first` of the pattern leaves the transmitter at time
-    zero (first = 0 starts the pattern after START_NS). Returns the waveforms and the end state
-    of every net of lane_core."""
-    text = lane_text(context)
-    state = core_state_nets(text)
+def source(bits, first):
+    """The transmitter sending the pattern: from START_NS for first = 0, else with bit `first`
+    leaving at time zero, as it left at the end of the run before."""
     if first == 0:
-        source = lanedeck.transmitter(bits, START_NS)
-    else:
-        source = lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first])
-    report = [f"meas tran state{index} find v({net}) at={stop_ns - 0.001}n" for index, net in enumerate(state)]
+        return lanedeck.transmitter(bits, START_NS)
+    return lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first])
+
+
+def core_run(context, name, title, levels, bits, first, stop_ns, filter_v):
+    """lane_core with the filter started at filter_v; returns its waveforms."""
     body = "\n".join([
-        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels), source, core_instance("xcore"),
-        lanedeck.initial(with_plates(text, start)), RING_KICK.format(prefix="xcore") if kick else "",
-        ".control", operating_point,
-        "save " + " ".join(probes("xcore") + [f"v({net})" for net in state] + ["i(vvcc)", "i(vvdd)"]),
-        f"tran {STEP} {stop_ns}n", *report, f"write {name}.raw " + " ".join(probes("xcore")), ".endc"])
-    log, folder = context.run(name, title, body)
-    found = spice.values(log)
-    end = {net: found[f"state{index}"][-1] for index, net in enumerate(state) if f"state{index}" in found}
-    if len(end) != len(state):
-        raise spice.SimulationError(f"the {name} run reported {len(end)} of {len(state)} end states")
-    return raw.read(folder / f"{name}.raw"), end
+        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels), source(bits, first), core_instance("xcore"),
+        lanedeck.initial(with_plates(lane_text(context), filter_start(context.vdd, filter_v))),
+        RING_KICK.format(prefix="xcore"),
+        ".control", OPERATING_POINT, "save " + " ".join(probes("xcore") + ["i(vvcc)", "i(vvdd)"]),
+        f"tran {STEP} {stop_ns}n", f"write {name}.raw", ".endc"])
+    _, folder = context.run(name, title, body)
+    return raw.read(folder / f"{name}.raw")
 
 
 def ring_frequency(data, prefix, after):
@@ -121,6 +97,16 @@ def ring_frequency(data, prefix, after):
     if len(edges) < 10:
         raise spice.SimulationError(f"the ring made {len(edges)} cycles after {after * 1e9:.3g} ns")
     return float((len(edges) - 1) / (edges[-1] - edges[0]))
+
+
+def end_mean(data, positive, negative, window):
+    """Mean of a differential voltage over the last `window` seconds of a run."""
+    time = data["time"]
+    inside = time >= time[-1] - window
+    if inside.sum() < 2:
+        raise spice.SimulationError("too few points at the end of the run")
+    value = data[positive][inside] - data[negative][inside]
+    return float(np.trapezoid(value, time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def sent_alignment(time, data, instants, bits, start):
@@ -212,27 +198,15 @@ def phase_codes(needed_ps, table):
     return best
 
 
-def start_values(text, state):
-    """.ic values for the lane from the end state of lane_core, with the inner plates of its
-    MIM capacitors."""
-    values = {f"xlane.{net}": value for net, value in state.items() if net.startswith("xcore.")}
-    plates = netlist.mim_plates(text, "lane_core", "xlane.xcore.", {"vbn": "xlane.vbn"})
-    values |= {node: values[net] for node, net in plates if net in values}
-    values |= {net: value for net, value in state.items() if not net.startswith("xcore.")}
-    return values
-
-
-def lane_run(context, levels, bits, first, stop_ns, start):
-    """The whole lane from the acquisition's end: bit `first` of the pattern leaves the
-    transmitter at the lane's time zero, as it did at the end of the acquisition."""
+def lane_run(context, levels, bits, first, stop_ns, filter_v):
+    """The whole lane with the filter started at filter_v: bit `first` of the pattern leaves
+    the transmitter at the lane's time zero, as it did at the end of the acquisition."""
     saves = probes("xlane.xcore") + [f"v({net})" for net in lanedeck.BUS + ["clk4"]] + ["i(vvcc)", "i(vvdd)"]
+    start = with_plates(lane_text(context), filter_start(context.vdd, filter_v, "xlane.xcore."), "xlane.xcore.", "xlane.vbn")
     body = "\n".join([
-        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
-        lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first]), lanedeck.lane(),
-        lanedeck.initial(start),
-        # every net and thermal node of lane_core is held by .ic, so only the cmos bank is left to solve
-        ".control", RESTART, "save " + " ".join(saves), f"tran {STEP} {stop_ns}n",
-        "write lane.raw", ".endc"])
+        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels), source(bits, first), lanedeck.lane(),
+        lanedeck.initial(start), RING_KICK.format(prefix="xlane.xcore"),
+        ".control", OPERATING_POINT, "save " + " ".join(saves), f"tran {STEP} {stop_ns}n", "write lane.raw", ".endc"])
     context.run("lane", "vitalsample-receiver lane with PRBS7", body)
     return raw.read(context.folder / "lane" / "lane.raw")
 
@@ -295,31 +269,30 @@ def locking(context, found, table, bits):
     sampling phase to the eye centre."""
     quadrant, delay = min(table)
     codes = (found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay)
-    start = filter_start(context.vdd)
     stop = START_NS * 1e-9 + OPEN_BITS * UI
-    opened, state = core_run(context, "open_loop", "ring with the loop open at mid-scale filter",
-                             lanedeck.code_levels(*codes, vi_enable=0), bits, 0, stop * 1e9, start, OPERATING_POINT, kick=True)
+    opened = core_run(context, "open_loop", "ring with the loop open at mid-scale filter",
+                      lanedeck.code_levels(*codes, vi_enable=0), bits, 0, stop * 1e9, 0.0)
     frequency = ring_frequency(opened, "xcore", stop - OPEN_MEASURE_BITS * UI)
     filter_v = filter_voltage(frequency, found["ring_gain_ghz_per_v"] * 1e9)
-    start = state | filter_start(context.vdd, filter_v)
-    acquired, state = core_run(context, "acquire", "ring and detector locking at the corner",
-                               lanedeck.code_levels(*codes), bits, OPEN_BITS, ACQUIRE_BITS * UI * 1e9, start, RESTART)
+    levels = lanedeck.code_levels(*codes) | {"vi_enable": loop_closing(context.vdd)}
+    acquired = core_run(context, "acquire", "ring and detector locking at the corner",
+                        levels, bits, OPEN_BITS, ACQUIRE_BITS * UI * 1e9, filter_v)
     time, fe, edges = sampling(acquired, "xcore", ACQUIRE_BITS * UI - 8e-9)
     first = sent_alignment(time, fe, edges, bits, -OPEN_BITS * UI)
     offsets, heights = eye_scan(time, fe, edges, bits, first, found["h1_code"] * found["h1_step_mv"] * 1e-3)
     centre_ps = eye_centre(offsets, heights) * 1e12
     (quadrant, delay), miss = phase_codes(table[(quadrant, delay)] + centre_ps, table)
-    acquired_v = acquired["v(xcore.lf_p)"] - acquired["v(xcore.lf_n)"]
+    locked_v = end_mean(acquired, "v(xcore.lf_p)", "v(xcore.lf_n)", 4e-9)
     return {"open_loop_ghz": frequency / 1e9, "filter_start_mv": filter_v * 1e3, "quadrant": quadrant,
             "delay_code": delay, "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps,
-            "acquire_filter_mv": acquired_v[-1] * 1e3}, state
+            "acquire_filter_mv": locked_v * 1e3}
 
 
-def whole_lane(context, found, bits, state):
+def whole_lane(context, found, bits):
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
-                                  found["quadrant"], found["delay_code"])
+                                  found["quadrant"], found["delay_code"]) | {"vi_enable": loop_closing(context.vdd)}
     return lane_run(context, levels, bits, OPEN_BITS + ACQUIRE_BITS, LANE_BITS * UI * 1e9,
-                    start_values(lane_text(context), state))
+                    found["acquire_filter_mv"] * 1e-3)
 
 
 def analyse(context, found, bits, data):
@@ -358,9 +331,8 @@ def main():
     context = Context()
     bits = prbs.prbs7(OPEN_BITS + ACQUIRE_BITS + LANE_BITS + 10, SEED)
     found, table = codes(context)
-    locked, state = locking(context, found, table, bits)
-    found |= locked
-    data = whole_lane(context, found, bits, state)
+    found |= locking(context, found, table, bits)
+    data = whole_lane(context, found, bits)
     found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
     return found | analyse(context, found, bits, data)
 
@@ -372,5 +344,5 @@ PIPELINE_NS = 16.0
 # the loop-open run: the ring is measured over its last 40 bits, once its swing has grown
 OPEN_BITS = 90
 OPEN_MEASURE_BITS = 40
-ACQUIRE_BITS = 200
-LANE_BITS = 400
+ACQUIRE_BITS = 150
+LANE_BITS = 450

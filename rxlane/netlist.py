@@ -70,26 +70,6 @@ def internal_nets(text, cell, skip=("gnd", "0")):
     return nets
 
 
-def device_nodes(text, cell, device="npn13g2", node="t"):
-    """INSTANCE.NODE of an inner node of every instance of a kit device subcircuit below a cell,
-    as the thermal node t of npn13G2, which carries the junction's temperature rise."""
-    table = subcircuits(text)
-    cell = cell.lower()
-    if cell not in table:
-        raise NetlistError(f"no subcircuit {cell}")
-    found = []
-    for words in table[cell][1]:
-        plain = [word for word in words[1:] if "=" not in word]
-        if words[0][0].lower() != "x" or not plain:
-            continue
-        model = plain[-1].lower()
-        if model == device.lower():
-            found.append(f"{words[0].lower()}.{node}")
-        elif model in table:
-            found += [f"{words[0].lower()}.{inner}" for inner in device_nodes(text, model, device, node)]
-    return found
-
-
 def mim_plates(text, cell, prefix="", ports=None):
     """(inner node, net of its PLUS terminal) for every cap_cmim below a cell. The kit's
     cap_cmim puts 55 mohm in series with its plate, so a start from .ic values must set that

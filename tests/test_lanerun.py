@@ -103,3 +103,16 @@ def test_ring_frequency_of_a_known_tone():
         lanerun.ring_frequency(data, "x", 9.5e-9)
     with pytest.raises(KeyError):
         lanerun.ring_frequency({"time": time}, "x", 0.0)
+
+
+def test_end_mean_takes_the_last_window_only():
+    time = np.linspace(0, 10e-9, 10001)
+    data = {"time": time, "p": np.where(time < 6e-9, 0.3, 0.05), "n": np.zeros_like(time)}
+    assert lanerun.end_mean(data, "p", "n", 4e-9) == pytest.approx(0.05, abs=1e-4)
+    assert lanerun.end_mean(data, "n", "p", 4e-9) == pytest.approx(-0.05, abs=1e-4)
+    with pytest.raises(KeyError):
+        lanerun.end_mean(data, "p", "missing", 4e-9)
+
+
+def test_loop_closes_after_the_operating_point():
+    assert lanerun.loop_closing(1.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"

@@ -31,23 +31,6 @@ def test_mim_plates_follow_the_plus_terminal_up():
     assert plates["xt.xc9.1"] == "0"
 
 
-def test_thermal_nodes_of_every_npn_below_a_cell():
-    text = TEXT + """
-.subckt pair a b gnd
-XQ1 a b e1 gnd npn13G2 nx=1
-XQ2 b a e1 gnd npn13G2 nx=2
-.ends
-.subckt stage in out gnd
-xp in out gnd pair
-XQ3 out in gnd gnd npn13G2 nx=1
-.ends
-"""
-    assert netlist.device_nodes(text, "stage") == ["xp.xq1.t", "xp.xq2.t", "xq3.t"]
-    assert netlist.device_nodes(text, "top") == []
-    with pytest.raises(netlist.NetlistError):
-        netlist.device_nodes(text, "missing")
-
-
 def test_garbled_netlists_fail():
     with pytest.raises(netlist.NetlistError):
         netlist.subcircuits(".subckt a x\n.subckt b y\n.ends\n")
