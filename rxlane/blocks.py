@@ -215,17 +215,24 @@ def ring_gain(context, band, step_v=0.1):
     return gain
 
 
-def path_table(context, band, delays=(0, 10, 20, 31)):
+def path_table(context, band, delays=(0, 10, 20, 31), mapper=map):
     """Delay from the ring's I crossing to the latch clock, in ps modulo the ring period, for
     every quadrant at each of the delay codes given. Pairs whose clock does not toggle are
-    left out and listed apart."""
+    left out and listed apart. mapper runs the clock runs (map, or a pool's map)."""
+    pairs = [(quadrant, delay) for quadrant in range(4) for delay in delays]
+
+    def delay_of(pair):
+        quadrant, delay = pair
+        try:
+            return clock_run(context, f"path_q{quadrant}_d{delay}", band, quadrant, delay)[1] * 1e12
+        except DeadPath:
+            return None
     table, dead = {}, []
-    for quadrant in range(4):
-        for delay in delays:
-            try:
-                table[(quadrant, delay)] = clock_run(context, f"path_q{quadrant}_d{delay}", band, quadrant, delay)[1] * 1e12
-            except DeadPath:
-                dead.append((quadrant, delay))
+    for pair, value in zip(pairs, mapper(delay_of, pairs)):
+        if value is None:
+            dead.append(pair)
+        else:
+            table[pair] = value
     if not table:
         raise spice.SimulationError("the latch clock toggles at no quadrant and delay code")
     return table, dead

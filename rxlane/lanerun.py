@@ -1,6 +1,7 @@
 """The lane bench: block runs at the corner, a ring-and-detector run, then the whole transistor lane."""
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -237,18 +238,39 @@ def compare_bus(instants, words, order, after):
     return compare.align_prbs7(bus.words_to_bits(kept, order), SEED)
 
 
-def codes(context):
-    """Band, trim, h1 and phase-path figures from block runs at the corner."""
+def open_loop(context, band, bits):
+    """The ring's frequency in lane_core with vi_enable low and the filter at mid-scale. The
+    trim, h1 and phase codes do not load the ring, so it runs at mid codes, beside the block
+    runs that find them."""
+    stop = START_NS * 1e-9 + OPEN_BITS * UI
+    levels = lanedeck.code_levels(32, 32, 0, band, 0, 0, vi_enable=0)
+    opened = core_run(context, "open_loop", "ring with the loop open at mid-scale filter", levels, bits, 0, stop * 1e9, 0.0)
+    return ring_frequency(opened, "xcore", stop - OPEN_MEASURE_BITS * UI)
+
+
+def codes(context, bits):
+    """Band, trim, h1 and phase-path figures from block runs at the corner, and the ring's
+    frequency in lane_core with the loop open. The runs that do not depend on each other go
+    side by side, BLOCK_WORKERS at a time, each ngspice on one thread."""
     band, frequency, bands = blocks.band_search(context)
-    found = {"band": band, "band_frequency_ghz": frequency / 1e9} | blocks.band_span(context, bands)
-    trim_a, trim_b, trim_residual = blocks.trims(context)
+    found = {"band": band, "band_frequency_ghz": frequency / 1e9}
+    with ThreadPoolExecutor(BLOCK_WORKERS) as pool:
+        opened = pool.submit(open_loop, context, band, bits)
+        span = pool.submit(blocks.band_span, context, bands)
+        trims = pool.submit(blocks.trims, context)
+        pulse = pool.submit(blocks.pulse, context)
+        h1 = pool.submit(blocks.h1_step, context)
+        gain = pool.submit(blocks.ring_gain, context, band)
+        table, dead = blocks.path_table(context, band, mapper=pool.map)
+        found |= span.result()
+        trim_a, trim_b, trim_residual = trims.result()
+        cursors = pulse.result()
+        step_mv, _ = h1.result()
+        found["ring_gain_ghz_per_v"] = gain.result() / 1e9
+        found["open_loop_ghz"] = opened.result() / 1e9
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual}
-    cursors = blocks.pulse(context)
-    step_mv, _ = blocks.h1_step(context)
-    found["ring_gain_ghz_per_v"] = blocks.ring_gain(context, band) / 1e9
     found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
               "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv)}
-    table, dead = blocks.path_table(context, band)
     found["dead_phase_codes"] = len(dead)
     return found, table
 
@@ -264,16 +286,11 @@ def filter_voltage(frequency, gain, target=1 / UI, limit=0.3):
 
 
 def locking(context, found, table, bits):
-    """The ring's frequency with the loop open, the filter voltage that puts it on the bit rate,
-    then the ring-and-detector run from there, and the quadrant and delay codes that move its
-    sampling phase to the eye centre."""
+    """The ring-and-detector run from the filter voltage that puts the ring on the bit rate,
+    and the quadrant and delay codes that move its sampling phase to the eye centre."""
     quadrant, delay = min(table)
     codes = (found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay)
-    stop = START_NS * 1e-9 + OPEN_BITS * UI
-    opened = core_run(context, "open_loop", "ring with the loop open at mid-scale filter",
-                      lanedeck.code_levels(*codes, vi_enable=0), bits, 0, stop * 1e9, 0.0)
-    frequency = ring_frequency(opened, "xcore", stop - OPEN_MEASURE_BITS * UI)
-    filter_v = filter_voltage(frequency, found["ring_gain_ghz_per_v"] * 1e9)
+    filter_v = filter_voltage(found["open_loop_ghz"] * 1e9, found["ring_gain_ghz_per_v"] * 1e9)
     levels = lanedeck.code_levels(*codes) | {"vi_enable": loop_closing(context.vdd)}
     acquired = core_run(context, "acquire", "ring and detector locking at the corner",
                         levels, bits, OPEN_BITS, ACQUIRE_BITS * UI * 1e9, filter_v)
@@ -283,9 +300,8 @@ def locking(context, found, table, bits):
     centre_ps = eye_centre(offsets, heights) * 1e12
     (quadrant, delay), miss = phase_codes(table[(quadrant, delay)] + centre_ps, table)
     locked_v = end_mean(acquired, "v(xcore.lf_p)", "v(xcore.lf_n)", 4e-9)
-    return {"open_loop_ghz": frequency / 1e9, "filter_start_mv": filter_v * 1e3, "quadrant": quadrant,
-            "delay_code": delay, "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps,
-            "acquire_filter_mv": locked_v * 1e3}
+    return {"filter_start_mv": filter_v * 1e3, "quadrant": quadrant, "delay_code": delay,
+            "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps, "acquire_filter_mv": locked_v * 1e3}
 
 
 def whole_lane(context, found, bits):
@@ -330,13 +346,15 @@ def analyse(context, found, bits, data):
 def main():
     context = Context()
     bits = prbs.prbs7(OPEN_BITS + ACQUIRE_BITS + LANE_BITS + 10, SEED)
-    found, table = codes(context)
+    found, table = codes(context, bits)
     found |= locking(context, found, table, bits)
     data = whole_lane(context, found, bits)
     found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
     return found | analyse(context, found, bits, data)
 
 
+# block runs side by side in the lane bench
+BLOCK_WORKERS = 4
 # the deserializer's order: bus n carries the nth bit of each 32-bit group
 BUS_ORDER = list(range(32))
 # latest a bit can reach the bus after the latches, a bound on the pipeline
@@ -344,5 +362,5 @@ PIPELINE_NS = 16.0
 # the loop-open run: the ring is measured over its last 40 bits, once its swing has grown
 OPEN_BITS = 90
 OPEN_MEASURE_BITS = 40
-ACQUIRE_BITS = 150
-LANE_BITS = 450
+ACQUIRE_BITS = 200
+LANE_BITS = 500
