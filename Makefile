@@ -23,14 +23,16 @@ test: cells
 check: test
 	signoff run signoff/lane.toml -j $(JOBS)
 
+# the whole transistor lane at tt, beyond what CI's time allows: some three hours
 lane-tt: cells
-	signoff sim signoff/lane.toml lane --corner tt
+	SIGNOFF_CORNER=tt $(PYTHON) benches/lane.py --whole
 
-# the eye comes from the raw file of the newest typical lane run, by make lane-tt or make check
+# the eye at the latch inputs comes from the ring-and-detector run of lane_core in the newest
+# typical lane bench run, by make check
 plots: cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots
-	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --raw "$$(ls -t build/signoff/lane*/spec/lane/tt/lane/lane.raw | head -1)"
+	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --prefix xcore --after-ns 12 --raw "$$(ls -t build/signoff/lane*/spec/lane/tt/acquire/acquire.raw | head -1)"
 
 clean:
 	rm -rf build

@@ -343,11 +343,30 @@ def analyse(context, found, bits, data):
     return figures
 
 
-def main():
+def acquisition_figures(context, found, bits):
+    """Settling, d_pd and eye of the ring-and-detector run, read from its saved waveforms."""
+    data = raw.read(context.folder / "acquire" / "acquire.raw")
+    time = data["time"]
+    filter_v = data["v(xcore.lf_p)"] - data["v(xcore.lf_n)"]
+    detector_v = data["v(xcore.pdo_p)"] - data["v(xcore.pdo_n)"]
+    settled = max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V) or math.inf,
+                  waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V) or math.inf)
+    after = ACQUIRE_BITS * UI - 8e-9
+    return {"acquire_settled_ns": settled * 1e9 if math.isfinite(settled) else -1,
+            "acquire_d_pd_ps": d_pd(data, "xcore", after) * 1e12,
+            "acquire_ring_ghz": ring_frequency(data, "xcore", after) / 1e9}
+
+
+def main(whole=True):
+    """The lane bench. Without whole it stops after the ring-and-detector run, which is all
+    that fits the CI time; the whole-lane figures are then not printed at all."""
     context = Context()
     bits = prbs.prbs7(OPEN_BITS + ACQUIRE_BITS + LANE_BITS + 10, SEED)
     found, table = codes(context, bits)
     found |= locking(context, found, table, bits)
+    found |= acquisition_figures(context, found, bits)
+    if not whole:
+        return found
     data = whole_lane(context, found, bits)
     found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
     return found | analyse(context, found, bits, data)

@@ -69,6 +69,7 @@ def main(argv=None):
     parser.add_argument("--dir", default="build/work/plots", help="run folder")
     parser.add_argument("--raw", help="raw file of a lane run, for the eye")
     parser.add_argument("--after-ns", type=float, default=20.0, help="start of the folded part of the run")
+    parser.add_argument("--prefix", default="xlane.xcore", help="instance path of lane_core in the run")
     args = parser.parse_args(argv)
 
     from rxlane import channel, lanerun, raw
@@ -80,7 +81,7 @@ def main(argv=None):
         else:
             if not args.raw:
                 raise ValueError("the eye needs --raw, the raw file of a lane run")
-            time, data, edges = lanerun.sampling(raw.read(args.raw), "xlane.xcore", args.after_ns * 1e-9)
+            time, data, edges = lanerun.sampling(raw.read(args.raw), args.prefix, args.after_ns * 1e-9)
             eye_png(time, data, edges, args.output)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
