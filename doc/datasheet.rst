@@ -57,7 +57,28 @@ changes 0.2 to 0.4 ns after the rising edge of ``clk4`` and holds for a whole pe
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from schematics; the runs are named as in the README's results table (CI-1 the
+CI run on record before this release, sim a ``signoff sim`` run of 2026-12-20, lane-1
+and CI-2 the local CI runs of 2026-12-20). Rows still open stand in ``signoff/pending``.
+
+=============================================  ===============  ==================================  ======
+figure                                         limit            result                              run
+=============================================  ===============  ==================================  ======
+bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-1
+differential return loss to 5 GHz              at least 10 dB   13.7 to 15.1 dB (four corners)      CI-1
+delay line range                               at least 35 ps   38.3 (fast) to 47.0 ps (cold)       sim
+delay line largest step                        at most 2.5 ps   1.75 (fast) to 2.44 ps (cold)       sim
+latch residual offset after trim               at most 6 mV     13.9 mV at tt: not met              CI-2
+detector lock point                            -4 to +4 ps      5.1 to 30.1 ps: not met             CI-1
+PRBS7 bit errors, whole lane                   0 in 127 bits    not run: beyond CI time             none
+eye height at the latch inputs, whole lane     at least 50 mV   not run                             none
+energy per bit, whole lane                     at most 25 pJ    not run                             none
+ring band for 10 GHz at tt                                      band 69, 9.975 GHz loop open        lane-1
+d_pd at tt (ring-and-detector run)                              53.9 ps                             lane-1
+=============================================  ===============  ==================================  ======
+
+The loop of the clock recovery did not settle within the 20 ns ring-and-detector run at
+tt (``doc/design_notes.rst``), so no figure of a locked lane is given.
 
 Highest clock rates
 -------------------

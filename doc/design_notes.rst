@@ -34,7 +34,7 @@ Lane and its bench
 - In the first ring-and-detector run the ring ran 2.3 % fast (97.9 ps against 100.3 ps in
   its block run) and the loop slipped cycles. The transient operating point had run
   12 ns, about two thermal time constants of an Nx=1 npn13G2 (11 kK/W, 0.43 pJ/K), so the
-  devices were still cold. The transient operating point now runs 30 ns.
+  devices were still cold. The transient operating point then ran 30 ns (20 ns now, see below).
 - The switched plates of the ring's band bank and of the delay line floated while their
   switch was open. A run from zero left them charged near 1.9 V through the supply ramp,
   which put 1.9 V across an open lv switch and ran the ring 3 % fast until leakage would
@@ -61,6 +61,21 @@ Lane and its bench
   so that the filter holds its start voltage, and only the filter voltage passes from one
   run to the next. Transient operating points in steps of 5 or 10 ps, tried to make the
   warm-up cheaper, failed in the CML 1:8.
+- With the filter started where the loop-open run put the ring on 10 GHz (51.5 mV at
+  tt), the 20 ns ring-and-detector run still did not settle. In the loop-open run the
+  period rose from 99.68 ps to 100.25 ps over the first 6 ns after the ring started, and
+  the closed loop met the same start: the ring ran 0.5 % fast, the detector output beat
+  down to -79 mV, and the filter fell from 55 mV to 23 mV while the period passed
+  100.2 ps. The ring sits at its balanced point through the transient operating point
+  and warms to a different state once it swings, a step of about 60 MHz that decays over
+  a few nanoseconds, beyond what the loop tracks. The cause is not fixed: starting the
+  ring's swing inside the operating point, or a slower start of ``vi_enable``, are the
+  next things to try.
+- The whole lane costs about three times lane_core for each nanosecond (the CMOS bank),
+  so a tt lane bench of block runs, loop-open run, ring-and-detector run and whole lane
+  came to well over two hours of one core, beyond CI's 120 minutes for everything. The
+  bench stops after the ring-and-detector run in CI, and ``make lane-tt`` runs the whole
+  lane. The rows that need the whole lane stand in ``signoff/pending``.
 - With a 1 ps largest step, lane_core cost 46 CPU seconds a nanosecond, which put a corner
   of the lane bench near 100 minutes. On the ring alone a 2 ps step moved the period by
   0.06 % (100.38 ps against 100.32 ps) and a 5 ps step by 0.5 %. The lane runs now take

@@ -25,10 +25,12 @@ says "not covered yet", no test exercises the case in this release.
      - The retiming phase comes from the quadrant select and the 35 ps delay line,
        which together cover a full UI. The final codes are placed at the centre of the
        horizontal eye. d_pd is kept to two stages and measured at each corner.
-     - The ``lane`` bench measures d_pd and the delays of the clock path at its corner,
-       chooses the quadrant and delay codes, and prints ``d_pd_ps`` and
-       ``sample_offset_ps`` (sampling phase less eye centre). The margin scan in the
-       logic is not built yet.
+     - The ``lane`` bench measures the delays of the clock path at its corner, chooses
+       the quadrant and delay codes from the eye of its ring-and-detector run, and
+       prints ``acquire_d_pd_ps``, ``acquire_offset_ps`` and ``phase_code_miss_ps``.
+       ``d_pd_ps`` and ``sample_offset_ps`` of the whole lane come only from
+       ``make lane-tt``, which has not run to its end. The margin scan in the logic is
+       not built yet.
    * - R2
      - critical
      - Six band bits with 0.5 % steps span 1.37 at most, while the ring's R·C moves by
@@ -77,8 +79,9 @@ says "not covered yet", no test exercises the case in this release.
        32-bit bus mixes bits from windows 8 UI apart.
      - One shared ÷4 divider on one 1.25 GHz cmos clock from a ninth converter, held by
        power_down and released synchronously, with the bit order stated.
-     - The ``lane`` bench compares at least 127 contiguous PRBS7 bits on the 32-bit bus
-       in the stated order. The order after idle and wake is not covered yet.
+     - ``make lane-tt`` compares at least 127 contiguous PRBS7 bits on the 32-bit bus in
+       the stated order; it has not run to its end, and CI does not run it, so the case
+       is not covered yet. The order after idle and wake is not covered either.
    * - R7
      - major
      - The logic's only clock comes from the ring, so a dead ring stops every time-out.
@@ -111,13 +114,15 @@ says "not covered yet", no test exercises the case in this release.
        corner, bits are compared only after a stated settling test, and the run is
        sized from the measured CPU time a bit.
      - The ``lane`` bench first runs lane_core with the loop open, measures the ring
-       and starts the filter at the voltage that puts it on 10 GHz. A 25 ns
+       and starts the filter at the voltage that puts it on 10 GHz. A 20 ns
        ring-and-detector run follows, whose eye sets the quadrant and delay codes, then
        the whole lane with the filter at the voltage it locked at. Each run warms its
-       devices in an 80 ns transient operating point. Bits are compared from 16 ns after
+       devices in a 20 ns transient operating point. Bits are compared from 16 ns after
        the filter and detector outputs settle (4 ns means within 2 mV). It prints
-       ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv``,
-       ``bits_simulated``, ``settled_ns`` and ``cpu_s_per_bit`` at each corner.
+       ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv`` and
+       ``acquire_settled_ns`` at each corner; the whole lane, with ``bits_simulated``,
+       ``settled_ns`` and ``cpu_s_per_bit``, runs only in ``make lane-tt``. At tt the
+       ring-and-detector run did not settle in 20 ns, so the case is still open.
    * - R11
      - major
      - The loop filter has no defined voltage at band search or after a long idle. With

@@ -146,12 +146,14 @@ Open
 - The pulse width (52 to 101 ps) misses 0.50 ± 0.03 UI at every corner, and it grows at
   density 0.25 because the tail rests higher after long runs. The density term of the
   lock point is within 0.9 ps at every corner.
-- The mismatch run (10 samples at every corner) has not been run.
+- The mismatch run (10 samples at every corner) ran in the CI run on record before this
+  release: its 40 lock errors lay from 5.1 ps to 30.1 ps, every one outside ±4 ps (worst
+  at cold).
 
 Not run
 -------
 
-No mismatch sample was run. The V/I common-mode loop in transient, the filter droop with
+The V/I common-mode loop in transient, the filter droop with
 the V/I disabled, the V/I gm at the real input common mode and at other corners, the
 supply currents under data, and the supply crossings at tt and fast were not run. The loop
 bandwidth and damping are hand calculations from block figures, not a closed-loop run.

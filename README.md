@@ -22,7 +22,32 @@ logic are SystemVerilog, which is not part of this release.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematics with junction areas and estimated wire loads; no block
+is drawn, no layout is extracted, and the real-number model is not built. Each names its
+run: **CI-1** is the CI run on record before this release (`signoff run`, all corners),
+**sim** a `signoff sim signoff/lane.toml BENCH --corner C` run of 2026-12-20, **lane-1**
+the lane bench of a local `bash .ci/run` of 2026-12-20 at tt (stopped before its end),
+**CI-2** the local `bash .ci/run` of 2026-12-20 at the commit before this release, read
+while it ran.
+
+| row | limit | tt | slow | fast | cold | run |
+|---|---|---|---|---|---|---|
+| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-1 |
+| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.6 dB | 13.7 dB | 15.1 dB | 13.8 dB | input bench (`doc/blocks/front_end.rst`); met at every corner in CI-1 |
+| delay_range, delay line | at least 35 ps | 42.3 | 46.6 | 38.3 | 47.0 | sim |
+| delay_step, delay line | at most 2.5 ps | 2.06 | 2.25 | 1.75 | 2.44 | sim |
+| delay_monotonic, smallest step | above 0 ps | 1.01 | 1.18 | 0.96 | 1.15 | sim |
+| latch_offset, 20 mismatch samples | at most 6 mV | 13.9 mV worst; 6 samples lose trials to failed operating points | not read yet | 12.4 mV, nominal devices | not read yet | tt: CI-2; fast: lane-1 |
+| lock_point, 10 mismatch samples | -4 to +4 ps | 5.1 to 30.1 ps over all corners | | | | CI-1 |
+| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not run in CI: the whole lane does not fit its time | | | | - |
+| prbs_corners, eye_height, energy | 0 errors, at least 50 mV, at most 25 pJ/bit | not run (as above); the lane bench stops in its block runs at slow and fast | | | | lane-1 |
+
+Figures of the lane bench at tt without a limit of their own (lane-1): band 69, ring at
+9.975 GHz with the loop open at mid-scale filter, filter started at 51.5 mV; in the 20 ns
+ring-and-detector run the loop did not settle (filter 51 to 23 mV, ring period 99.4 to
+100.2 ps), d_pd was 53.9 ps and the eye at the latch inputs over its last 8 ns was open
+to 257 mV with h1 applied, its centre 9 ps from the latch clock edge
+(`doc/plots/eye_tt.png`). The channel's loss is in `doc/plots/channel_loss.png`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
@@ -30,7 +55,8 @@ listed in `signoff/pending`, which CI prints.
 ## Quick start
 
 On a fresh machine with the tools below, the first command builds the cells and runs the
-typical lane, and the second runs the tests and the whole sign-off:
+whole transistor lane at the typical corner (about three hours of one core), and the
+second runs the tests and the whole sign-off:
 
 ```
 make lane-tt
@@ -38,8 +64,11 @@ make check
 ```
 
 `bash .ci/run` does the same as CI: it installs the Python packages of
-`requirements.txt`, builds every netlist from source, runs the tests and `signoff run`
-on `signoff/lane.toml`, and prints `signoff/pending`.
+`requirements.txt` (and make and rsync from Debian if they are missing), builds every
+netlist from source, runs the tests and `signoff run` on `signoff/lane.toml`, and prints
+`signoff/pending`. In CI the lane bench stops after its ring-and-detector run, because
+the whole lane does not fit CI's 120 minutes; the rows that need it stay in
+`signoff/pending`.
 
 ## Tools
 
