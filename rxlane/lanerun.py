@@ -10,6 +10,11 @@ from rxlane.context import Context
 
 UI = 100e-12
 SEED = 0x7F
+
+# settling test: 4 ns means of the filter voltage and of the detector output
+SETTLE_WINDOW = 4e-9
+SETTLE_FILTER_V = 2e-3
+SETTLE_DETECTOR_V = 2e-3
 START_NS = 0.5
 LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice/lane.sp")
 

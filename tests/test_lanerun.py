@@ -116,3 +116,37 @@ def test_end_mean_takes_the_last_window_only():
 
 def test_loop_closes_after_the_operating_point():
     assert lanerun.loop_closing(1.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"
+
+
+def write_acquisition(folder, wobble):
+    """A synthetic acquire.raw: a 9.9 GHz ring, a filter that steps by `wobble` volts every
+    4 ns, and data edges that reach the switch gates 50 ps after the latch inputs."""
+    names = ["time"] + [f"v(xcore.{net})" for net in ("lf_p", "lf_n", "pdo_p", "pdo_n", "ring_i_p", "ring_i_n",
+                                                       "fe_p", "fe_n", "xpd.phase_a", "xpd.phase_b")]
+    time = np.arange(0, lanerun.ACQUIRE_BITS * UI, 0.5e-12)
+    ring = np.sin(2 * np.pi * 9.9e9 * time)
+    data = np.sign(np.sin(2 * np.pi * 1.1e9 * time) + 0.3)
+    gate = np.sign(np.sin(2 * np.pi * 1.1e9 * (time - 50e-12)) + 0.3)
+    steps = wobble * np.floor(time / 4e-9) % (2 * wobble) if wobble else np.zeros_like(time)
+    columns = [time, 0.6 + steps / 2, 0.6 - steps / 2, 0.6 + 0 * time, 0.6 + 0 * time, ring / 2, -ring / 2,
+               data / 2, -data / 2, gate / 2, -gate / 2]
+    table = np.array(columns).T
+    head = ("Title: t\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {len(time)}\nVariables:\n"
+            + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    (folder / "acquire").mkdir(parents=True, exist_ok=True)
+    (folder / "acquire" / "acquire.raw").write_bytes(head.encode() + table.astype("<f8").tobytes())
+
+
+def test_acquisition_figures_of_a_known_run(tmp_path):
+    from types import SimpleNamespace
+    write_acquisition(tmp_path, 0.0)
+    figures = lanerun.acquisition_figures(SimpleNamespace(folder=tmp_path), {}, None)
+    assert figures["acquire_ring_ghz"] == pytest.approx(9.9, rel=1e-3)
+    assert figures["acquire_d_pd_ps"] == pytest.approx(50.0, abs=1.0)
+    assert figures["acquire_settled_ns"] == pytest.approx(8.0)
+    write_acquisition(tmp_path, 0.01)
+    assert lanerun.acquisition_figures(SimpleNamespace(folder=tmp_path), {}, None)["acquire_settled_ns"] == -1
+    (tmp_path / "acquire" / "acquire.raw").write_bytes(b"garbage")
+    with pytest.raises(Exception):
+        lanerun.acquisition_figures(SimpleNamespace(folder=tmp_path), {}, None)
