@@ -68,7 +68,7 @@ bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB        
 differential return loss to 5 GHz              at least 10 dB   13.7 to 15.1 dB (four corners)      CI-1
 delay line range                               at least 35 ps   38.3 (fast) to 47.0 ps (cold)       sim
 delay line largest step                        at most 2.5 ps   1.75 (fast) to 2.44 ps (cold)       sim
-latch residual offset after trim               at most 6 mV     13.9 mV at tt: not met              CI-2
+latch residual offset after trim               at most 6 mV     10.1 to 15.9 mV: not met            CI-2
 detector lock point                            -4 to +4 ps      5.1 to 30.1 ps: not met             CI-1
 PRBS7 bit errors, whole lane                   0 in 127 bits    not run: beyond CI time             none
 eye height at the latch inputs, whole lane     at least 50 mV   not run                             none

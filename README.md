@@ -37,7 +37,7 @@ while it ran.
 | delay_range, delay line | at least 35 ps | 42.3 | 46.6 | 38.3 | 47.0 | sim |
 | delay_step, delay line | at most 2.5 ps | 2.06 | 2.25 | 1.75 | 2.44 | sim |
 | delay_monotonic, smallest step | above 0 ps | 1.01 | 1.18 | 0.96 | 1.15 | sim |
-| latch_offset, 20 mismatch samples | at most 6 mV | 13.9 mV worst; 6 samples lose trials to failed operating points | not read yet | 12.4 mV, nominal devices | not read yet | tt: CI-2; fast: lane-1 |
+| latch_offset, 20 mismatch samples | at most 6 mV | 13.9 mV worst; 6 samples lose trials to failed operating points | 10.1 mV; 1 sample | 15.9 mV; 7 samples | not read yet | CI-2 |
 | lock_point, 10 mismatch samples | -4 to +4 ps | 5.1 to 30.1 ps over all corners | | | | CI-1 |
 | prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not run in CI: the whole lane does not fit its time | | | | - |
 | prbs_corners, eye_height, energy | 0 errors, at least 50 mV, at most 25 pJ/bit | not run (as above); the lane bench stops in its block runs at slow and fast | | | | lane-1 |
