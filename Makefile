@@ -27,12 +27,12 @@ check: test
 lane-tt: cells
 	SIGNOFF_CORNER=tt $(PYTHON) benches/lane.py --whole
 
-# the eye at the latch inputs comes from the ring-and-detector run of lane_core in the newest
-# typical lane bench run, by make check
+# the eye at the latch inputs comes from the ring-and-detector run of lane_core in the
+# typical lane bench run of make lane-tt
 plots: cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots
-	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --prefix xcore --after-ns 12 --raw "$$(ls -t build/signoff/lane*/spec/lane/tt/acquire/acquire.raw | head -1)"
+	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --prefix xcore --after-ns 12 --raw build/work/lane_tt/acquire/acquire.raw
 
 clean:
 	rm -rf build

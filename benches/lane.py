@@ -1,9 +1,9 @@
-"""Command of bench lane: block runs at the corner, the loop-open and ring-and-detector runs,
-then, with --whole, the whole transistor lane.
+"""Command of bench lane: block runs at the corner, then, with --whole, the loop-open and
+ring-and-detector runs and the whole transistor lane.
 
-The whole lane costs more CPU time than CI allows (doc/design_notes.rst), so signoff runs
-this bench without --whole and the rows that need the whole lane stay in signoff/pending.
-make lane-tt runs it with --whole at the typical corner.
+These cost more CPU time than CI allows (doc/design_notes.rst), so signoff runs this bench
+without --whole and the rows that need the whole lane stay in signoff/pending. make lane-tt
+runs it with --whole at the typical corner.
 """
 import argparse
 import sys
@@ -15,7 +15,7 @@ from rxlane import lanerun  # noqa: E402
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--whole", action="store_true", help="also run the whole transistor lane")
+    parser.add_argument("--whole", action="store_true", help="also run the loop-open and ring-and-detector runs and the whole lane")
     args = parser.parse_args()
     for name, value in lanerun.main(whole=args.whole).items():
         print(f"{name} = {value:.6g}")

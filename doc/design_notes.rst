@@ -73,9 +73,9 @@ Lane and its bench
   next things to try.
 - The whole lane costs about three times lane_core for each nanosecond (the CMOS bank),
   so a tt lane bench of block runs, loop-open run, ring-and-detector run and whole lane
-  came to well over two hours of one core, beyond CI's 120 minutes for everything. The
-  bench stops after the ring-and-detector run in CI, and ``make lane-tt`` runs the whole
-  lane. The rows that need the whole lane stand in ``signoff/pending``.
+  came to well over two hours of one core, beyond CI's 120 minutes for everything. Even
+  the loop-open and ring-and-detector runs brought a whole CI run near 115 minutes. The
+  bench stops after its block runs in CI, and ``make lane-tt`` runs the rest. The rows that need the whole lane stand in ``signoff/pending``.
 - With a 1 ps largest step, lane_core cost 46 CPU seconds a nanosecond, which put a corner
   of the lane bench near 100 minutes. On the ring alone a 2 ps step moved the period by
   0.06 % (100.38 ps against 100.32 ps) and a 5 ps step by 0.5 %. The lane runs now take

@@ -25,11 +25,11 @@ says "not covered yet", no test exercises the case in this release.
      - The retiming phase comes from the quadrant select and the 35 ps delay line,
        which together cover a full UI. The final codes are placed at the centre of the
        horizontal eye. d_pd is kept to two stages and measured at each corner.
-     - The ``lane`` bench measures the delays of the clock path at its corner, chooses
-       the quadrant and delay codes from the eye of its ring-and-detector run, and
-       prints ``acquire_d_pd_ps``, ``acquire_offset_ps`` and ``phase_code_miss_ps``.
-       ``d_pd_ps`` and ``sample_offset_ps`` of the whole lane come only from
-       ``make lane-tt``, which has not run to its end. The margin scan in the logic is
+     - The ``lane`` bench measures the delays of the clock path at its corner. With
+       ``--whole`` (``make lane-tt``, not in CI) it chooses the quadrant and delay codes
+       from the eye of its ring-and-detector run and prints ``acquire_d_pd_ps``,
+       ``acquire_offset_ps``, ``phase_code_miss_ps``, ``d_pd_ps`` and
+       ``sample_offset_ps``; it has not run to its end. The margin scan in the logic is
        not built yet.
    * - R2
      - critical
@@ -119,10 +119,11 @@ says "not covered yet", no test exercises the case in this release.
        the whole lane with the filter at the voltage it locked at. Each run warms its
        devices in a 20 ns transient operating point. Bits are compared from 16 ns after
        the filter and detector outputs settle (4 ns means within 2 mV). It prints
-       ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv`` and
-       ``acquire_settled_ns`` at each corner; the whole lane, with ``bits_simulated``,
-       ``settled_ns`` and ``cpu_s_per_bit``, runs only in ``make lane-tt``. At tt the
-       ring-and-detector run did not settle in 20 ns, so the case is still open.
+       ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv``,
+       ``acquire_settled_ns``, ``bits_simulated``, ``settled_ns`` and ``cpu_s_per_bit``.
+       All of this runs only in ``make lane-tt``; in CI the bench stops after its block
+       runs. At tt the ring-and-detector run did not settle in 20 ns, so the case is
+       still open.
    * - R11
      - major
      - The loop filter has no defined voltage at band search or after a long idle. With

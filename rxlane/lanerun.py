@@ -253,14 +253,14 @@ def open_loop(context, band, bits):
     return ring_frequency(opened, "xcore", stop - OPEN_MEASURE_BITS * UI)
 
 
-def codes(context, bits):
+def codes(context, bits, with_open_loop=True):
     """Band, trim, h1 and phase-path figures from block runs at the corner, and the ring's
     frequency in lane_core with the loop open. The runs that do not depend on each other go
     side by side, BLOCK_WORKERS at a time, each ngspice on one thread."""
     band, frequency, bands = blocks.band_search(context)
     found = {"band": band, "band_frequency_ghz": frequency / 1e9}
     with ThreadPoolExecutor(BLOCK_WORKERS) as pool:
-        opened = pool.submit(open_loop, context, band, bits)
+        opened = pool.submit(open_loop, context, band, bits) if with_open_loop else None
         span = pool.submit(blocks.band_span, context, bands)
         trims = pool.submit(blocks.trims, context)
         pulse = pool.submit(blocks.pulse, context)
@@ -272,7 +272,8 @@ def codes(context, bits):
         cursors = pulse.result()
         step_mv, _ = h1.result()
         found["ring_gain_ghz_per_v"] = gain.result() / 1e9
-        found["open_loop_ghz"] = opened.result() / 1e9
+        if opened is not None:
+            found["open_loop_ghz"] = opened.result() / 1e9
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual}
     found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
               "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv)}
@@ -363,15 +364,15 @@ def acquisition_figures(context, found, bits):
 
 
 def main(whole=True):
-    """The lane bench. Without whole it stops after the ring-and-detector run, which is all
-    that fits the CI time; the whole-lane figures are then not printed at all."""
+    """The lane bench. Without whole it stops after the block runs, which is all that fits
+    the CI time; the loop-open, ring-and-detector and whole-lane figures are then not printed."""
     context = Context()
     bits = prbs.prbs7(OPEN_BITS + ACQUIRE_BITS + LANE_BITS + 10, SEED)
-    found, table = codes(context, bits)
-    found |= locking(context, found, table, bits)
-    found |= acquisition_figures(context, found, bits)
+    found, table = codes(context, bits, with_open_loop=whole)
     if not whole:
         return found
+    found |= locking(context, found, table, bits)
+    found |= acquisition_figures(context, found, bits)
     data = whole_lane(context, found, bits)
     found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
     return found | analyse(context, found, bits, data)

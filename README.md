@@ -26,7 +26,8 @@ All figures come from schematics with junction areas and estimated wire loads; n
 is drawn, no layout is extracted, and the real-number model is not built. Each names its
 run: **CI-1** is the CI run on record before this release (`signoff run`, all corners),
 **sim** a `signoff sim signoff/lane.toml BENCH --corner C` run of 2026-12-20, **lane-1**
-the lane bench of a local `bash .ci/run` of 2026-12-20 at tt (stopped before its end),
+the lane bench of a local `bash .ci/run` of 2026-12-20 at tt, when that bench still ran
+its loop-open and ring-and-detector runs in CI (stopped before its end),
 **CI-2** the local `bash .ci/run` of 2026-12-20 at the commit before this release, read
 while it ran.
 
@@ -66,9 +67,9 @@ make check
 `bash .ci/run` does the same as CI: it installs the Python packages of
 `requirements.txt` (and make and rsync from Debian if they are missing), builds every
 netlist from source, runs the tests and `signoff run` on `signoff/lane.toml`, and prints
-`signoff/pending`. In CI the lane bench stops after its ring-and-detector run, because
-the whole lane does not fit CI's 120 minutes; the rows that need it stay in
-`signoff/pending`.
+`signoff/pending`. In CI the lane bench stops after its block runs, because the
+loop-open, ring-and-detector and whole-lane runs do not fit CI's 120 minutes; the rows
+that need them stay in `signoff/pending`.
 
 ## Tools
 
