@@ -1,6 +1,5 @@
 """The lane bench: block runs at the corner, a ring-and-detector run, then the whole transistor lane."""
 import math
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -17,6 +16,16 @@ SETTLE_FILTER_V = 2e-3
 SETTLE_DETECTOR_V = 2e-3
 START_NS = 0.5
 LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice/lane.sp")
+
+
+def settle_time(data, prefix):
+    """Time after which the filter and detector outputs pass the settling test; inf if never."""
+    time = data["time"]
+    filter_v = data[f"v({prefix}.lf_p)"] - data[f"v({prefix}.lf_n)"]
+    detector_v = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
+    return max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V) or math.inf,
+               waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V) or math.inf)
+
 
 def core_instance(prefix):
     """lane_core with its outputs loaded by the cml-to-cmos inputs' wiring, as in the lane."""
@@ -307,7 +316,8 @@ def locking(context, found, table, bits):
     (quadrant, delay), miss = phase_codes(table[(quadrant, delay)] + centre_ps, table)
     locked_v = end_mean(acquired, "v(xcore.lf_p)", "v(xcore.lf_n)", 4e-9)
     return {"filter_start_mv": filter_v * 1e3, "quadrant": quadrant, "delay_code": delay,
-            "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps, "acquire_filter_mv": locked_v * 1e3}
+            "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps,
+            "acquire_filter_mv": locked_v * 1e3} | acquisition_figures(acquired)
 
 
 def whole_lane(context, found, bits):
@@ -321,10 +331,7 @@ def analyse(context, found, bits, data):
     """Settling, bit compare on the bus, eye and sampling phase at the latch inputs, energy and d_pd."""
     figures = {}
     time = data["time"]
-    filter_v = data["v(xlane.xcore.lf_p)"] - data["v(xlane.xcore.lf_n)"]
-    detector_v = data["v(xlane.xcore.pdo_p)"] - data["v(xlane.xcore.pdo_n)"]
-    settled = max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V) or math.inf,
-                  waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V) or math.inf)
+    settled = settle_time(data, "xlane.xcore")
     figures["settled_ns"] = settled * 1e9 if math.isfinite(settled) else -1
 
     # bits on the bus, after settling and the pipeline
@@ -349,14 +356,9 @@ def analyse(context, found, bits, data):
     return figures
 
 
-def acquisition_figures(context, found, bits):
-    """Settling, d_pd and eye of the ring-and-detector run, read from its saved waveforms."""
-    data = raw.read(context.folder / "acquire" / "acquire.raw")
-    time = data["time"]
-    filter_v = data["v(xcore.lf_p)"] - data["v(xcore.lf_n)"]
-    detector_v = data["v(xcore.pdo_p)"] - data["v(xcore.pdo_n)"]
-    settled = max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V) or math.inf,
-                  waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V) or math.inf)
+def acquisition_figures(data):
+    """Settling, d_pd and ring frequency of the ring-and-detector run."""
+    settled = settle_time(data, "xcore")
     after = ACQUIRE_BITS * UI - 8e-9
     return {"acquire_settled_ns": settled * 1e9 if math.isfinite(settled) else -1,
             "acquire_d_pd_ps": d_pd(data, "xcore", after) * 1e12,
@@ -372,7 +374,6 @@ def main(whole=True):
     if not whole:
         return found
     found |= locking(context, found, table, bits)
-    found |= acquisition_figures(context, found, bits)
     data = whole_lane(context, found, bits)
     found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
     return found | analyse(context, found, bits, data)

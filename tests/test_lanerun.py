@@ -139,14 +139,14 @@ def write_acquisition(folder, wobble):
 
 
 def test_acquisition_figures_of_a_known_run(tmp_path):
-    from types import SimpleNamespace
+    from rxlane import raw
+    path = tmp_path / "acquire" / "acquire.raw"
     write_acquisition(tmp_path, 0.0)
-    figures = lanerun.acquisition_figures(SimpleNamespace(folder=tmp_path), {}, None)
+    figures = lanerun.acquisition_figures(raw.read(path))
     assert figures["acquire_ring_ghz"] == pytest.approx(9.9, rel=1e-3)
     assert figures["acquire_d_pd_ps"] == pytest.approx(50.0, abs=1.0)
     assert figures["acquire_settled_ns"] == pytest.approx(8.0)
     write_acquisition(tmp_path, 0.01)
-    assert lanerun.acquisition_figures(SimpleNamespace(folder=tmp_path), {}, None)["acquire_settled_ns"] == -1
-    (tmp_path / "acquire" / "acquire.raw").write_bytes(b"garbage")
-    with pytest.raises(Exception):
-        lanerun.acquisition_figures(SimpleNamespace(folder=tmp_path), {}, None)
+    assert lanerun.acquisition_figures(raw.read(path))["acquire_settled_ns"] == -1
+    with pytest.raises(KeyError):
+        lanerun.acquisition_figures({"time": raw.read(path)["time"]})
