@@ -50,6 +50,8 @@ save v(lo_p) v(lo_n) v(xpd.phase_a) v(xpd.phase_b) v(xpd.tail) v(pd_p) v(pd_n) i
 let start = 4.0000e-09
 let stop = 1.6400e-08
 let finish = 1.6700e-08
+* largest step 2 ps: at tt it moved the lock error by 0.013 ps, the pulse widths by 0.1 ps
+* and d_pd by 0.01 ps from a 1 ps step, at 56 % of the CPU time
 compose edges50 values 4050.0e-12 4350.0e-12 4450.0e-12 4550.0e-12 4650.0e-12 4750.0e-12 4950.0e-12 5450.0e-12 5550.0e-12 5650.0e-12 6050.0e-12 6350.0e-12 6650.0e-12 6750.0e-12 6950.0e-12 7050.0e-12 7250.0e-12 7450.0e-12 7550.0e-12 7750.0e-12 7850.0e-12 7950.0e-12 8050.0e-12 8250.0e-12 8350.0e-12 8750.0e-12 8850.0e-12 9050.0e-12 9350.0e-12 9550.0e-12 9650.0e-12 9750.0e-12 9950.0e-12 10050.0e-12 10150.0e-12 10450.0e-12 10550.0e-12 10850.0e-12 11050.0e-12 11250.0e-12 11450.0e-12 11550.0e-12 11650.0e-12 11750.0e-12 11850.0e-12 11950.0e-12 12050.0e-12 12750.0e-12 13350.0e-12 13450.0e-12 13950.0e-12 14150.0e-12 14550.0e-12 14650.0e-12 14750.0e-12 14850.0e-12 15150.0e-12 15550.0e-12 15750.0e-12 15850.0e-12 16150.0e-12 16250.0e-12
 compose edges25 values 4150.0e-12 4350.0e-12 4950.0e-12 5750.0e-12 6150.0e-12 6350.0e-12 6950.0e-12 7150.0e-12 7350.0e-12 7750.0e-12 8150.0e-12 8750.0e-12 8950.0e-12 9150.0e-12 9350.0e-12 9550.0e-12 9950.0e-12 10950.0e-12 11150.0e-12 11350.0e-12 12150.0e-12 12750.0e-12 13350.0e-12 13550.0e-12 13950.0e-12 14150.0e-12 14550.0e-12 14950.0e-12 15150.0e-12 15550.0e-12 15750.0e-12 15950.0e-12 16150.0e-12
 * bookkeeping vectors live in the const plot, created before the first analysis
@@ -95,7 +97,7 @@ while pass < 2
       let value = point*25e-12
       alterparam clkd = $&value
       reset
-      tran 0.5p $&finish 0 1p
+      tran 1p $&finish 0 2p
       let current = (i(vam_p)-i(vam_n))/2
       meas tran mean_current avg current from=$&start to=$&stop > /dev/null
       let scan[point] = mean_current
@@ -123,7 +125,7 @@ while pass < 2
     let value = clock[trial]
     alterparam clkd = $&value
     reset
-    tran 0.5p $&finish 0 1p
+    tran 1p $&finish 0 2p
     let current = (i(vam_p)-i(vam_n))/2
     let sampled = v(pd_p)-v(pd_n)
     meas tran mean_current avg current from=$&start to=$&stop > /dev/null

@@ -54,14 +54,17 @@ foreach latch a b
   alter vcalb dc = 0
   alter vcal{$latch} dc = $vdd_level
 
-  * successive approximation on the sign of the decision at zero input
+  * successive approximation on the sign of the decision at zero input; each trial has its
+  * own operating point, so that the devices' self-heating is settled for its codes (a single
+  * transient through all trials left the decisions following the 4.9 ns thermal time
+  * constant). Largest step 2 ps: at tt it gave the same codes and residuals as 1 ps.
   alter vinp dc = 0
   alter vinn dc = 0
   alter vt{$latch}5 dc = 0
   let code = 0
   foreach bit 5 4 3 2 1 0
     alter vt{$latch}{$bit} dc = $vdd_level
-    tran 1p 400p 300p
+    tran 1p 400p 300p 2p
     let decision = mean(v(q_p) - v(q_n))
     set decision = "$&decision"
     setplot const
@@ -83,7 +86,7 @@ foreach latch a b
     let half = mid/2
     alter vinp dc = $&half
     alter vinn dc = $&half
-    tran 1p 400p 300p
+    tran 1p 400p 300p 2p
     let decision = mean(v(q_p) - v(q_n))
     set decision = "$&decision"
     setplot const

@@ -84,6 +84,29 @@ Lane and its bench
   first operating point, before any iteration, with the HBT model's message on its
   temperature limit. A transient operating point in 5 ps steps did not help. The cause is
   open and stands in ``signoff/pending``.
+- The latch bench spent 7 of the 14 CPU seconds of each of its 26 trials in an operating
+  point, where the first iteration meets the NaN above and dynamic gmin stepping fails
+  before true gmin stepping converges; 80 mismatch runs of it and 40 of the detector
+  bench took more of CI's time than the 8 cores give. One transient through all 26
+  trials, stopped at the end of each to set the next codes, halved the time but gave
+  other codes (32 and 56 against 37 and 25 at tt, residual 15.9 mV): after each code
+  change the decision followed the devices' self-heating, whose 4.9 ns time constant is
+  longer than a 400 ps trial. Each trial keeps its own operating point. Both benches now
+  take a 2 ps largest step: the latch bench gave the same codes and residuals as with
+  1 ps (286 against 356 CPU seconds at tt), and the detector bench moved the lock error
+  by 0.013 ps, the pulse widths by 0.1 ps and d_pd by 0.01 ps (350 against 623 CPU
+  seconds at tt).
+- The failed operating points of the latch bench were followed at fast, nominal: the
+  first trial (cal_a high, trim bit 5 set) fails dynamic gmin, true gmin and source
+  stepping and then ngspice's own transient operating point ("timestep too small"), when
+  it follows the bench's first operating point in the same run. In a run of its own the
+  same trial converges by source stepping. The operating points that converge sit the
+  held latches at their balanced point (q_p equal to q_n within nanovolts at tt). Tried,
+  each on that trial at tt and at fast, and none converged at both without gmin
+  stepping: a larger iteration limit (itl1 = 1000), gmin = 1e-10, rshunt = 1e10, source
+  stepping first (fails at tt after 110 CPU seconds), .nodeset values that put the held
+  latches in one state, a transient operating point of 10 ns in 1 ps steps before the
+  trial, and a bench clock at its crossing at time zero. The cause stays open.
 
 Front end
 ---------

@@ -19,12 +19,14 @@ LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice
 
 
 def settle_time(data, prefix):
-    """Time after which the filter and detector outputs pass the settling test; inf if never."""
+    """Time after which the filter and detector outputs pass the settling test, counted in
+    windows from the loop's closing; inf if never."""
     time = data["time"]
     filter_v = data[f"v({prefix}.lf_p)"] - data[f"v({prefix}.lf_n)"]
     detector_v = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
-    return max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V) or math.inf,
-               waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V) or math.inf)
+    start = CLOSE_NS * 1e-9
+    return max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V, start) or math.inf,
+               waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V, start) or math.inf)
 
 
 def core_instance(prefix):
@@ -61,10 +63,16 @@ STEP = "2p"
 # into one load stands in for the noise that starts it in silicon
 RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 
+# The ring leaves the operating point at its balanced point, and once it swings its devices
+# warm to another state: after the kick its period rose by 0.6 % over 6 ns at tt and then
+# stayed within 0.05 ps. The loop closes 10 ns after the kick, on a warm ring, and the
+# loop-open run measures the ring over the same stretch.
+CLOSE_NS = 10.0
 
-def loop_closing(vdd, at_ns=0.2):
-    """vi_enable from the logic: low through the transient operating point, which holds the
-    filter at its start voltage, then high."""
+
+def loop_closing(vdd, at_ns=CLOSE_NS):
+    """vi_enable from the logic: low through the transient operating point and the ring's
+    warm-up, which holds the filter at its start voltage, then high."""
     return f"pwl(0 0 {at_ns}n 0 {at_ns + 0.05:.3f}n {vdd})"
 
 
@@ -385,8 +393,9 @@ BLOCK_WORKERS = 4
 BUS_ORDER = list(range(32))
 # latest a bit can reach the bus after the latches, a bound on the pipeline
 PIPELINE_NS = 16.0
-# the loop-open run: the ring is measured over its last 40 bits, once its swing has grown
-OPEN_BITS = 90
+# the loop-open run: the ring is measured over its last 40 bits, which end 2 ns after the
+# loop would close; the ring-and-detector run has 25 ns closed
+OPEN_BITS = 120
 OPEN_MEASURE_BITS = 40
-ACQUIRE_BITS = 200
-LANE_BITS = 500
+ACQUIRE_BITS = 350
+LANE_BITS = 600

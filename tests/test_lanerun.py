@@ -114,8 +114,9 @@ def test_end_mean_takes_the_last_window_only():
         lanerun.end_mean(data, "p", "missing", 4e-9)
 
 
-def test_loop_closes_after_the_operating_point():
-    assert lanerun.loop_closing(1.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"
+def test_loop_closes_after_the_ring_has_warmed():
+    assert lanerun.loop_closing(1.2) == "pwl(0 0 10.0n 0 10.050n 1.2)"
+    assert lanerun.loop_closing(1.2, 0.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"
 
 
 def write_acquisition(folder, wobble):
@@ -145,7 +146,8 @@ def test_acquisition_figures_of_a_known_run(tmp_path):
     figures = lanerun.acquisition_figures(raw.read(path))
     assert figures["acquire_ring_ghz"] == pytest.approx(9.9, rel=1e-3)
     assert figures["acquire_d_pd_ps"] == pytest.approx(50.0, abs=1.0)
-    assert figures["acquire_settled_ns"] == pytest.approx(8.0)
+    # two 4 ns windows from the loop's closing
+    assert figures["acquire_settled_ns"] == pytest.approx(lanerun.CLOSE_NS + 8.0)
     write_acquisition(tmp_path, 0.01)
     assert lanerun.acquisition_figures(raw.read(path))["acquire_settled_ns"] == -1
     with pytest.raises(KeyError):
