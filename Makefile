@@ -23,7 +23,7 @@ test: cells
 check: test
 	signoff run signoff/lane.toml -j $(JOBS)
 
-# the whole transistor lane at tt, beyond what CI's time allows: some three hours
+# the whole transistor lane at tt, beyond what CI's time allows: more than three hours
 lane-tt: cells
 	SIGNOFF_CORNER=tt $(PYTHON) benches/lane.py --whole
 
@@ -32,7 +32,7 @@ lane-tt: cells
 plots: cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots
-	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --prefix xcore --after-ns 12 --raw build/work/lane_tt/acquire/acquire.raw
+	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --prefix xcore --after-ns 27 --raw build/work/lane_tt/acquire/acquire.raw
 
 clean:
 	rm -rf build

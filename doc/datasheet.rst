@@ -25,27 +25,27 @@ supplies), fast (ff, bcs, -20 °C, high supplies) and cold (ss, wcs, -20 °C, lo
 Ports
 -----
 
-=====================  =========  ======  =====================================================
-port                   direction  level   function
-=====================  =========  ======  =====================================================
-rx_p, rx_n             in         line    data from the channel, 100 ohm differential
-iref                   in         50 uA   bias reference current
-pd                     in         cmos    power down: tails off, converters and divider parked
-cal_zero               in         cmos    CTLE inputs replaced by its zero-input pair
-cal_a, cal_b           in         cmos    mux forced to latch A or B (never both)
-trim_a0..5, trim_b0..5 in         cmos    offset trim of latch A and B, offset binary
-h1_0..5                in         cmos    first DFE tap, binary from zero
-band0..6               in         cmos    ring band, frequency rises with the code
-vi_enable              in         cmos    V/I on; low holds the loop filter
-vi_gain0..1            in         cmos    V/I gain code
-preset                 in         cmos    loop filter to mid-scale
-quad0..1               in         cmos    retiming phase: 00 I, 01 Q, 10 /I, 11 /Q
-delay0..4              in         cmos    retiming delay line code, delay rises with the code
-bus0..31               out        cmos    received word, bus0 first in time
-clk4                   out        cmos    312.5 MHz half-word clock; sample the bus on its fall
-gray0..1               out        cmos    Gray state of the ÷4 divider
-vcc, vdd, gnd          supply
-=====================  =========  ======  =====================================================
+=======================  =========  ======  =====================================================
+port                     direction  level   function
+=======================  =========  ======  =====================================================
+rx_p, rx_n               in         line    data from the channel, 100 ohm differential
+iref                     in         50 uA   bias reference current
+pd                       in         cmos    power down: tails off, converters and divider parked
+cal_zero                 in         cmos    CTLE inputs replaced by its zero-input pair
+cal_a, cal_b             in         cmos    mux forced to latch A or B (never both)
+trim_a0..5, trim_b0..5   in         cmos    offset trim of latch A and B, offset binary
+h1_0..5                  in         cmos    first DFE tap, binary from zero
+band0..6                 in         cmos    ring band, frequency rises with the code
+vi_enable                in         cmos    V/I on; low holds the loop filter
+vi_gain0..1              in         cmos    V/I gain code
+preset                   in         cmos    loop filter to mid-scale
+quad0..1                 in         cmos    retiming phase: 00 I, 01 Q, 10 /I, 11 /Q
+delay0..4                in         cmos    retiming delay line code, delay rises with the code
+bus0..31                 out        cmos    received word, bus0 first in time
+clk4                     out        cmos    312.5 MHz half-word clock; sample the bus on its fall
+gray0..1                 out        cmos    Gray state of the ÷4 divider
+vcc, vdd, gnd            supply
+=======================  =========  ======  =====================================================
 
 Word order
 ----------
@@ -57,28 +57,31 @@ changes 0.2 to 0.4 ns after the rising edge of ``clk4`` and holds for a whole pe
 Performance
 -----------
 
-Figures from schematics; the runs are named as in the README's results table (CI-1 the
-CI run on record before this release, sim a ``signoff sim`` run of 2026-12-20, lane-1
-and CI-2 the local CI runs of 2026-12-20). Rows still open stand in ``signoff/pending``.
+Figures from schematics; the runs are named as in the README's results table (CI-3 a
+local CI run of 2026-12-20, lane-2 a ``make lane-tt`` run of the same day). Rows still
+open stand in ``signoff/pending``.
 
 =============================================  ===============  ==================================  ======
 figure                                         limit            result                              run
 =============================================  ===============  ==================================  ======
-bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-1
-differential return loss to 5 GHz              at least 10 dB   13.7 to 15.1 dB (four corners)      CI-1
-delay line range                               at least 35 ps   38.3 (fast) to 47.0 ps (cold)       sim
-delay line largest step                        at most 2.5 ps   1.75 (fast) to 2.44 ps (cold)       sim
-latch residual offset after trim               at most 6 mV     10.1 to 15.9 mV: not met            CI-2
-detector lock point                            -4 to +4 ps      5.1 to 30.1 ps: not met             CI-1
-PRBS7 bit errors, whole lane                   0 in 127 bits    not run: beyond CI time             none
-eye height at the latch inputs, whole lane     at least 50 mV   not run                             none
-energy per bit, whole lane                     at most 25 pJ    not run                             none
-ring band for 10 GHz at tt                                      band 69, 9.975 GHz loop open        lane-1
-d_pd at tt (ring-and-detector run)                              53.9 ps                             lane-1
+bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-3
+differential return loss to 5 GHz              at least 10 dB   13.7 to 15.1 dB (four corners)      CI-3
+delay line range                               at least 35 ps   38.3 (fast) to 47.0 ps (cold)       CI-3
+delay line largest step                        at most 2.5 ps   1.75 (fast) to 2.44 ps (cold)       CI-3
+latch residual offset after trim               at most 6 mV     10.1 to 13.9 mV: not met            CI-3
+detector lock point                            -4 to +4 ps      5.1 to 30.2 ps: not met             CI-3
+PRBS7 bit errors, whole lane                   0 in 127 bits    no bits compared: run not finished  lane-2
+eye height at the latch inputs, whole lane     at least 50 mV   run not finished                    lane-2
+energy per bit, whole lane                     at most 25 pJ    run not finished                    lane-2
+ring band for 10 GHz at tt                                      band 69, 9.971 GHz loop open        lane-2
+d_pd at tt (ring-and-detector run)                              58.2 ps                             lane-2
 =============================================  ===============  ==================================  ======
 
-The loop of the clock recovery did not settle within the 20 ns ring-and-detector run at
-tt (``doc/design_notes.rst``), so no figure of a locked lane is given.
+In the latch row a mismatch sample counts only where ngspice reported no error: 6, 1, 7
+and 6 of the 20 samples at tt, slow, fast and cold are voided by failed operating points.
+The loop of the clock recovery did not settle within the 35 ns ring-and-detector run at
+tt, and the whole lane did not run to its end (``doc/design_notes.rst``), so no figure
+of a locked lane is given.
 
 Highest clock rates
 -------------------

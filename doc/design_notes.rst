@@ -68,9 +68,43 @@ Lane and its bench
   down to -79 mV, and the filter fell from 55 mV to 23 mV while the period passed
   100.2 ps. The ring sits at its balanced point through the transient operating point
   and warms to a different state once it swings, a step of about 60 MHz that decays over
-  a few nanoseconds, beyond what the loop tracks. The cause is not fixed: starting the
-  ring's swing inside the operating point, or a slower start of ``vi_enable``, are the
-  next things to try.
+  a few nanoseconds, beyond what the loop tracks. Starting the ring's swing inside the
+  transient operating point did not help: an unequal ``.ic`` on the ring's two loads,
+  and a 1 uA DC current into one of them in place of the 50 ps pulse, both gave the same
+  drift within 0.02 ps (99.66 ps in the first nanosecond, 100.28 ps at 9 ns), so every
+  run leaves the operating point with the ring balanced. The loop now closes 10 ns after
+  the kick, once the period has settled (100.27 to 100.30 ps from 8 to 12 ns at tt), and
+  the loop-open run measures the ring over 8.5 to 12.5 ns.
+- With the loop closing on a warm ring at 10.000 GHz (filter started at 59.1 mV, lane-2
+  at tt), the 35 ns ring-and-detector run still did not settle. The ring's phase at the
+  closing is set by its start from the kick, not by the loop: the I crossing came 85 ps
+  after the data edge at the switch gates (D), the detector output was +58 mV, and after
+  the closing the loop ran the ring 13 MHz fast for 25 ns (D falling 1.2 ps a
+  nanosecond, filter 59 to 97 mV) without reaching its lock point. Runs of the same deck
+  with only the transmitter moved (lane_core at tt, outside the bench) showed:
+
+  - The ring's start does not depend on the data: its first crossings fell at the same
+    times within 0.1 ps with the data 30 or 40 ps later. The start does depend on the
+    filter voltage (the first crossing moved by 70 ps between 0 and 59 mV), so one run
+    cannot set the phase of a run that starts from another voltage.
+  - With the data 30 ps later (D = 52.5 ps at the closing), the phase held within
+    ±1 ps about D = 59 ps from 22 to 34 ns at a period of 99.97 to 100.02 ps, but the
+    filter still rose (74 to 79 mV) and the detector output sat at +35 to +57 mV, so
+    the settling test was not met by 35 ns.
+  - With the loop open and the data at 100.5 ps a bit (the phase slipping 5 ps a
+    nanosecond), the detector output crossed zero at D = 75 ps going one way and at
+    D = 44 ps the other way: it lags the phase by some 3 ns, a pole near 50 MHz beside
+    a loop bandwidth planned at 15 to 45 MHz, which fits the ringing seen in every
+    closed-loop run.
+
+  The detector's output pole and the loop's damping are the next work on the CDR; the
+  bench still starts each run at whatever phase the kick gives.
+- In lane-2 the whole lane (20 ns transient operating point, then 60 ns of lane) was
+  stopped by the bench's own wall-clock limit of 5400 s on a run, after 88 CPU minutes,
+  before its end: the whole lane costs more than 66 CPU seconds a nanosecond, against 20
+  for lane_core. A limit in seconds stops a run by the machine's load rather than by
+  what it simulates, so the project's runs now have none; each is bounded by the
+  simulated time its deck asks for, and under signoff by the bench's own limit.
 - The whole lane costs about three times lane_core for each nanosecond (the CMOS bank),
   so a tt lane bench of block runs, loop-open run, ring-and-detector run and whole lane
   came to well over two hours of one core, beyond CI's 120 minutes for everything. Even

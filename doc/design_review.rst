@@ -114,16 +114,21 @@ says "not covered yet", no test exercises the case in this release.
        corner, bits are compared only after a stated settling test, and the run is
        sized from the measured CPU time a bit.
      - The ``lane`` bench first runs lane_core with the loop open, measures the ring
-       and starts the filter at the voltage that puts it on 10 GHz. A 20 ns
-       ring-and-detector run follows, whose eye sets the quadrant and delay codes, then
-       the whole lane with the filter at the voltage it locked at. Each run warms its
-       devices in a 20 ns transient operating point. Bits are compared from 16 ns after
-       the filter and detector outputs settle (4 ns means within 2 mV). It prints
-       ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv``,
-       ``acquire_settled_ns``, ``bits_simulated``, ``settled_ns`` and ``cpu_s_per_bit``.
-       All of this runs only in ``make lane-tt``; in CI the bench stops after its block
-       runs. At tt the ring-and-detector run did not settle in 20 ns, so the case is
-       still open.
+       once warm and starts the filter at the voltage that puts it on 10 GHz. A 35 ns
+       ring-and-detector run follows, whose loop closes 10 ns after the ring starts and
+       whose eye sets the quadrant and delay codes, then the whole lane with the filter
+       at the voltage it ended at. Each run warms its devices in a 20 ns transient
+       operating point. Bits are compared from 16 ns after the filter and detector
+       outputs settle (4 ns means within 2 mV, counted from the loop's closing). It
+       prints ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv``,
+       ``acquire_settled_ns``, ``bits_simulated``, ``settled_ns`` and
+       ``cpu_s_per_bit``. All of this runs only in ``make lane-tt``; in CI the bench
+       stops after its block runs. At tt (lane-2) the filter start put the ring on
+       10.000 GHz, but the ring's phase at the closing, set by its start, lay far from
+       the lock point, and the loop had not settled 25 ns later; the whole lane did not
+       run to its end. The case is still open: the next step is a start at a known
+       phase and a detector output pole well above the loop bandwidth
+       (``doc/design_notes.rst``).
    * - R11
      - major
      - The loop filter has no defined voltage at band search or after a long idle. With

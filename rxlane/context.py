@@ -37,7 +37,7 @@ class Context:
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
                 f".param vdd={self.vdd} vcc={self.vcc}\n{body}\n.end\n")
 
-    def run(self, name, title, body, timeout=5400):
+    def run(self, name, title, body, timeout=None):
         """Run one block or lane deck in its own sub-folder; returns (log, folder). CPU seconds go to self.cpu."""
         folder = self.folder / name
         before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -80,8 +80,12 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open input file|no such command|^undefined parameter", re.I | re.M)
 
 
-def run(deck, folder, name="run", timeout=3600):
-    """Run one deck (full text, title line first) in its own folder. Returns the log text."""
+def run(deck, folder, name="run", timeout=None):
+    """Run one deck (full text, title line first) in its own folder. Returns the log text.
+
+    A run is bounded by the simulated time its deck asks for, not by the wall clock, which
+    depends on the machine's load; under signoff the bench's own limit applies. A timeout
+    in seconds may still be given for a deck that could hang."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())

@@ -24,31 +24,36 @@ logic are SystemVerilog, which is not part of this release.
 
 All figures come from schematics with junction areas and estimated wire loads; no block
 is drawn, no layout is extracted, and the real-number model is not built. Each names its
-run: **CI-1** is the CI run on record before this release (`signoff run`, all corners),
-**sim** a `signoff sim signoff/lane.toml BENCH --corner C` run of 2026-12-20, **lane-1**
-the lane bench of a local `bash .ci/run` of 2026-12-20 at tt, when that bench still ran
-its loop-open and ring-and-detector runs in CI (stopped before its end),
-**CI-2** the local `bash .ci/run` of 2026-12-20 at the commit before this release, read
-while it ran.
+run: **CI-3** is a local `bash .ci/run` with an empty HOME on a clean clone of the
+commit that changed the latch and detector benches to a 2 ps step (2026-12-20, exit 0,
+SIGNOFF OPEN, 110 minutes of wall time with two other simulations on the machine), and
+**lane-2** a `make lane-tt` run of 2026-12-20 at the same commit. In the latch row,
+a sample counts only where ngspice reported no error; the others are voided by failed
+operating points and give no figure.
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
-| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-1 |
-| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.6 dB | 13.7 dB | 15.1 dB | 13.8 dB | input bench (`doc/blocks/front_end.rst`); met at every corner in CI-1 |
-| delay_range, delay line | at least 35 ps | 42.3 | 46.6 | 38.3 | 47.0 | sim |
-| delay_step, delay line | at most 2.5 ps | 2.06 | 2.25 | 1.75 | 2.44 | sim |
-| delay_monotonic, smallest step | above 0 ps | 1.01 | 1.18 | 0.96 | 1.15 | sim |
-| latch_offset, 20 mismatch samples | at most 6 mV | 13.9 mV worst; 6 samples lose trials to failed operating points | 10.1 mV; 1 sample | 15.9 mV; 7 samples | not read yet | CI-2 |
-| lock_point, 10 mismatch samples | -4 to +4 ps | 5.1 to 30.1 ps over all corners | | | | CI-1 |
-| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not run in CI: the whole lane does not fit its time | | | | - |
-| prbs_corners, eye_height, energy | 0 errors, at least 50 mV, at most 25 pJ/bit | not run (as above); the lane bench stops in its block runs at slow and fast | | | | lane-1 |
+| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-3 |
+| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.6 dB | 13.7 dB | 15.1 dB | 13.8 dB | CI-3 |
+| delay_range, delay line | at least 35 ps | 42.3 | 46.6 | 38.3 | 47.0 | CI-3 |
+| delay_step, delay line | at most 2.5 ps | 2.06 | 2.25 | 1.75 | 2.44 | CI-3 |
+| delay_monotonic, smallest step | above 0 ps | 1.01 | 1.18 | 0.96 | 1.15 | CI-3 |
+| latch_offset, 20 mismatch samples | at most 6 mV | 13.6 mV worst of 14; 6 voided | 10.1 mV of 19; 1 voided | 13.1 mV of 13; 7 voided | 13.9 mV of 14; 6 voided | CI-3 |
+| lock_point, 10 mismatch samples | -4 to +4 ps | 11.4 to 17.8 ps | 19.5 to 28.1 ps | 5.1 to 10.0 ps | 19.6 to 30.2 ps | CI-3 |
+| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared (the whole lane did not run to its end) | | | | lane-2 |
+| prbs_corners, eye_height, energy | 0 errors, at least 50 mV, at most 25 pJ/bit | not run; in CI the lane bench stops after its block runs, and at slow and fast within them | | | | CI-3 |
 
-Figures of the lane bench at tt without a limit of their own (lane-1): band 69, ring at
-9.975 GHz with the loop open at mid-scale filter, filter started at 51.5 mV; in the 20 ns
-ring-and-detector run the loop did not settle (filter 51 to 23 mV, ring period 99.4 to
-100.2 ps), d_pd was 53.9 ps and the eye at the latch inputs over its last 8 ns was open
-to 257 mV with h1 applied, its centre 9 ps from the latch clock edge
-(`doc/plots/eye_tt.png`). The channel's loss is in `doc/plots/channel_loss.png`.
+Figures of the lane bench at tt without a limit of their own (lane-2, schematic): band
+69, ring gain 0.483 GHz/V, trims 37 and 25 with 0.6 mV left, h1 code 2; ring at 9.971 GHz
+with the loop open at mid-scale filter, once warm; the filter started at 59.1 mV, which put
+the ring on 10.000 GHz when the loop closed. In the 35 ns ring-and-detector run the loop
+did not settle: the ring's phase at the closing lay far from the lock point, and the
+loop ran the ring 11 to 13 MHz fast to the end (filter 59 to 95 mV). Over its last 8 ns,
+d_pd was 58.2 ps and the eye at the latch inputs was open to 258 mV with h1 applied at
+its centre, 26 ps before the latch clock edge, and to 176 mV at the edge
+(`doc/plots/eye_tt.png`). The whole lane then ran past the bench's wall-clock limit of
+90 minutes a run and gave no figure; it costs more than 66 CPU seconds a nanosecond
+against 20 for lane_core. The channel's loss is in `doc/plots/channel_loss.png`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
@@ -56,7 +61,8 @@ listed in `signoff/pending`, which CI prints.
 ## Quick start
 
 On a fresh machine with the tools below, the first command builds the cells and runs the
-whole transistor lane at the typical corner (about three hours of one core), and the
+whole transistor lane at the typical corner (more than three hours: lane-2 had run 155
+minutes when its whole-lane run was stopped), and the
 second runs the tests and the whole sign-off:
 
 ```
