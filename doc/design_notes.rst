@@ -97,11 +97,26 @@ Lane and its bench
     a loop bandwidth planned at 15 to 45 MHz, which fits the ringing seen in every
     closed-loop run.
 
-  The detector's output pole and the loop's damping are the next work on the CDR; the
-  bench still starts each run at whatever phase the kick gives.
+  - Run for 70 ns with the data 30 ps later, the loop at V/I gain code 0 had still not
+    locked: the phase wandered from D = 59 ps to 43 ps between 24 and 68 ns, the filter
+    stayed near 82 to 87 mV and the detector output fell from +66 to +10 mV.
+  - The same 70 ns run at gain code 3 (10.5 uA against 6 uA) locked. Its ring came to
+    the closing at another phase (D = 86.5 ps against 53.7 ps at code 0, with the loop
+    still open; the cause is not known), the loop pulled it in by 40 ns, and from 40
+    to 70 ns D stayed at 39.6 to 41.3 ps, the ring at 99.99 to 100.01 ps, the filter at
+    73 to 77 mV and the detector output at -1 to -11 mV. A lock at D = 40 ps agrees with
+    the detector bench at tt, which locks 25 + 13.7 ps after the gate edge at the pair,
+    behind the level shifter.
+  - Even in that locked stretch the settling test failed: the 4 ns means of the filter
+    moved by up to 3.9 mV from one window to the next, because the transition density
+    of PRBS7 changes along its 12.7 ns period and the loop follows it.
+
+  Next on the CDR: acquisition at gain code 3, a settling test on the sampling phase over
+  whole pattern periods, and the detector's output pole; the bench still starts each
+  run at whatever phase the kick gives.
 - In lane-2 the whole lane (20 ns transient operating point, then 60 ns of lane) was
-  stopped by the bench's own wall-clock limit of 5400 s on a run, after 88 CPU minutes,
-  before its end: the whole lane costs more than 66 CPU seconds a nanosecond, against 20
+  stopped by the bench's own wall-clock limit of 5400 s on a run, after about 85 CPU minutes,
+  before its end: the whole lane costs more than 60 CPU seconds a nanosecond, against 20
   for lane_core. A limit in seconds stops a run by the machine's load rather than by
   what it simulates, so the project's runs now have none; each is bounded by the
   simulated time its deck asks for, and under signoff by the bench's own limit.

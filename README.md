@@ -52,8 +52,12 @@ loop ran the ring 11 to 13 MHz fast to the end (filter 59 to 95 mV). Over its la
 d_pd was 58.2 ps and the eye at the latch inputs was open to 258 mV with h1 applied at
 its centre, 26 ps before the latch clock edge, and to 176 mV at the edge
 (`doc/plots/eye_tt.png`). The whole lane then ran past the bench's wall-clock limit of
-90 minutes a run and gave no figure; it costs more than 66 CPU seconds a nanosecond
-against 20 for lane_core. The channel's loss is in `doc/plots/channel_loss.png`.
+90 minutes a run and gave no figure; it costs more than 60 CPU seconds a nanosecond
+against 20 for lane_core. Outside the bench, the same ring-and-detector deck run for
+70 ns with the V/I gain code at 3 locked (sampling phase within ±1 ps, ring at 99.99 to
+100.01 ps, from 40 ns on), but its 4 ns filter means still moved by up to 3.9 mV, so the
+bench's settling test was not met (`doc/design_notes.rst`). The channel's loss is in
+`doc/plots/channel_loss.png`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
