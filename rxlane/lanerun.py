@@ -65,7 +65,7 @@ RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 
 # The ring leaves the operating point at its balanced point, and once it swings its devices
 # warm to another state: after the kick its period rose by 0.6 % over 6 ns at tt and then
-# stayed within 0.05 ps. The loop closes 10 ns after the kick, on a warm ring, and the
+# moved by less than 0.04 ps from 7 to 12 ns. The loop closes 10 ns after the kick, on a warm ring, and the
 # loop-open run measures the ring over the same stretch.
 CLOSE_NS = 10.0
 
@@ -393,7 +393,7 @@ BLOCK_WORKERS = 4
 BUS_ORDER = list(range(32))
 # latest a bit can reach the bus after the latches, a bound on the pipeline
 PIPELINE_NS = 16.0
-# the loop-open run: the ring is measured over its last 40 bits, which end 2 ns after the
+# the loop-open run: the ring is measured over its last 40 bits, which end 2.5 ns after the
 # loop would close; the ring-and-detector run has 25 ns closed
 OPEN_BITS = 120
 OPEN_MEASURE_BITS = 40
