@@ -17,6 +17,14 @@ SETTLE_DETECTOR_V = 2e-3
 START_NS = 0.5
 LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice/lane.sp")
 
+# The ring leaves the operating point at its balanced point, and once it swings its devices
+# warm to another state: after the kick its period rose by 0.6 % over 6 ns at tt and then
+# moved by less than 0.04 ps from 7 to 12 ns. The loop closes 10 ns after the kick, on a
+# warm ring, and the loop-open run measures the ring over the same stretch.
+CLOSE_NS = 10.0
+# the ring-and-detector run's eye, d_pd and ring frequency are read over its last 8 ns
+ACQUIRE_TAIL = 8e-9
+
 
 def settle_time(data, prefix):
     """Time after which the filter and detector outputs pass the settling test, counted in
@@ -62,12 +70,6 @@ STEP = "2p"
 # a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
 # into one load stands in for the noise that starts it in silicon
 RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
-
-# The ring leaves the operating point at its balanced point, and once it swings its devices
-# warm to another state: after the kick its period rose by 0.6 % over 6 ns at tt and then
-# moved by less than 0.04 ps from 7 to 12 ns. The loop closes 10 ns after the kick, on a warm ring, and the
-# loop-open run measures the ring over the same stretch.
-CLOSE_NS = 10.0
 
 
 def loop_closing(vdd, at_ns=CLOSE_NS):
@@ -317,7 +319,7 @@ def locking(context, found, table, bits):
     levels = lanedeck.code_levels(*codes) | {"vi_enable": loop_closing(context.vdd)}
     acquired = core_run(context, "acquire", "ring and detector locking at the corner",
                         levels, bits, OPEN_BITS, ACQUIRE_BITS * UI * 1e9, filter_v)
-    time, fe, edges = sampling(acquired, "xcore", ACQUIRE_BITS * UI - 8e-9)
+    time, fe, edges = sampling(acquired, "xcore", ACQUIRE_BITS * UI - ACQUIRE_TAIL)
     first = sent_alignment(time, fe, edges, bits, -OPEN_BITS * UI)
     offsets, heights = eye_scan(time, fe, edges, bits, first, found["h1_code"] * found["h1_step_mv"] * 1e-3)
     centre_ps = eye_centre(offsets, heights) * 1e12
@@ -367,7 +369,7 @@ def analyse(context, found, bits, data):
 def acquisition_figures(data):
     """Settling, d_pd and ring frequency of the ring-and-detector run."""
     settled = settle_time(data, "xcore")
-    after = ACQUIRE_BITS * UI - 8e-9
+    after = ACQUIRE_BITS * UI - ACQUIRE_TAIL
     return {"acquire_settled_ns": settled * 1e9 if math.isfinite(settled) else -1,
             "acquire_d_pd_ps": d_pd(data, "xcore", after) * 1e12,
             "acquire_ring_ghz": ring_frequency(data, "xcore", after) / 1e9}
