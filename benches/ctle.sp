@@ -1,4 +1,5 @@
 ctle gain, peaking, bias and linearity
+.options klu
 
 * supplies and bias
 vcc vcc 0 {vcc}

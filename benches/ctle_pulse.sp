@@ -1,4 +1,5 @@
 ctle single-bit response through the bench channel
+.options klu
 .include spice/channel.sp
 
 vcc vcc 0 {vcc}

@@ -1,4 +1,5 @@
 dfe decision loop at 10 Gb/s with prbs7 data and h1
+.options klu
 
 .include spice/dfe.sp
 .param tdat=30p h1code=15 trima=32 trimb=32

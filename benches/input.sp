@@ -1,4 +1,5 @@
 input return loss at the pads
+.options klu
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}

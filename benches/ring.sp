@@ -1,4 +1,5 @@
 ring_vco band table, gain, band search and quadrant phases
+.options klu
 
 * supplies and bias
 vcc vcc 0 {vcc}

@@ -2,18 +2,19 @@
 import numpy
 
 from rxlane import waveform
+from rxlane.waveform import MeasureError
 
 WIDTH = 32
 
 
 def check_order(order, width=WIDTH):
-    """Return the bit order as a list, or raise ValueError unless it is a permutation of 0 .. width-1."""
+    """Return the bit order as a list, or raise MeasureError unless it is a permutation of 0 .. width-1."""
     try:
         order = [int(line) for line in order]
     except (TypeError, ValueError):
-        raise ValueError("the bit order must be a sequence of bus line numbers") from None
+        raise MeasureError("the bit order must be a sequence of bus line numbers") from None
     if sorted(order) != list(range(width)):
-        raise ValueError(f"the bit order must name every bus line 0 to {width - 1} exactly once")
+        raise MeasureError(f"the bit order must name every bus line 0 to {width - 1} exactly once")
     return order
 
 
@@ -30,18 +31,18 @@ def words_to_bits(words, order, width=WIDTH):
     for number, word in enumerate(words):
         if isinstance(word, (int, numpy.integer)) and not isinstance(word, bool):
             if not 0 <= word < 1 << width:
-                raise ValueError(f"word {number} ({word}) does not fit {width} bits")
+                raise MeasureError(f"word {number} ({word}) does not fit {width} bits")
             lines = [(int(word) >> line) & 1 for line in range(width)]
         else:
             try:
                 lines = [int(bit) if bit in (0, 1) else -1 for bit in word]
             except TypeError:
-                raise ValueError(f"word {number} is neither an integer nor a bit sequence") from None
+                raise MeasureError(f"word {number} is neither an integer nor a bit sequence") from None
             if len(lines) != width or -1 in lines:
-                raise ValueError(f"word {number} is not {width} bits of 0 and 1")
+                raise MeasureError(f"word {number} is not {width} bits of 0 and 1")
         bits += [lines[line] for line in order]
     if not bits:
-        raise ValueError("no bus words")
+        raise MeasureError("no bus words")
     return bits
 
 
@@ -55,12 +56,12 @@ def sample_words(time, lines, instants, threshold, width=WIDTH):
     """
     time, lines = waveform.checked(time, lines)
     if lines.ndim != 2 or lines.shape[0] != width:
-        raise ValueError(f"lines must hold one waveform for each of the {width} bus lines")
+        raise MeasureError(f"lines must hold one waveform for each of the {width} bus lines")
     instants = numpy.asarray(instants, dtype=float)
     if not numpy.all(numpy.isfinite(instants)):
-        raise ValueError("the instants are not finite")
+        raise MeasureError("the instants are not finite")
     if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
-        raise ValueError("every instant must fall inside the waveforms")
+        raise MeasureError("every instant must fall inside the waveforms")
     words = []
     for instant in instants:
         levels = [numpy.interp(instant, time, line) for line in lines]

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from rxlane import prbs, spice, waveform
+from rxlane.waveform import MeasureError
 
 CHANNEL = spice.ROOT / "spice" / "channel.sp"
 PORT_OHMS = 50.0
@@ -18,7 +19,7 @@ EMF_V = 0.5
 def _complex(values, name):
     array = numpy.asarray(values, dtype=complex)
     if array.size == 0 or not numpy.all(numpy.isfinite(array)):
-        raise ValueError(f"{name} is empty or not finite")
+        raise MeasureError(f"{name} is empty or not finite")
     return array
 
 
@@ -26,7 +27,7 @@ def _balanced(emf_p, emf_n):
     emf_p, emf_n = _complex(emf_p, "emf_p"), _complex(emf_n, "emf_n")
     differential = emf_p - emf_n
     if numpy.any(differential == 0) or numpy.any(abs(emf_p + emf_n) > 1e-9 * abs(differential)):
-        raise ValueError("the drive must be purely differential (emf_n = -emf_p, not zero)")
+        raise MeasureError("the drive must be purely differential (emf_n = -emf_p, not zero)")
     return differential
 
 
@@ -39,7 +40,7 @@ def sdd21(out_p, out_n, emf_p, emf_n):
     """
     out_p, out_n = _complex(out_p, "out_p"), _complex(out_n, "out_n")
     if out_p.shape != out_n.shape:
-        raise ValueError("out_p and out_n differ in length")
+        raise MeasureError("out_p and out_n differ in length")
     return 2 * (out_p - out_n) / _balanced(emf_p, emf_n)
 
 
@@ -47,7 +48,7 @@ def sdd11(in_p, in_n, emf_p, emf_n):
     """Mixed-mode Sdd11 from the input node voltages of the same balanced run."""
     in_p, in_n = _complex(in_p, "in_p"), _complex(in_n, "in_n")
     if in_p.shape != in_n.shape:
-        raise ValueError("in_p and in_n differ in length")
+        raise MeasureError("in_p and in_n differ in length")
     differential = _balanced(emf_p, emf_n)
     return (2 * (in_p - in_n) - differential) / differential
 
@@ -56,7 +57,7 @@ def loss_db(parameter):
     """-20 log10 |S|, positive for a lossy path."""
     magnitude = abs(_complex(parameter, "S parameter"))
     if numpy.any(magnitude == 0):
-        raise ValueError("an S parameter of zero has no loss in dB")
+        raise MeasureError("an S parameter of zero has no loss in dB")
     return -20 * numpy.log10(magnitude)
 
 
@@ -65,9 +66,9 @@ def at_frequency(frequency, values, hertz):
     frequency = numpy.asarray(frequency, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if frequency.shape != values.shape or frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
-        raise ValueError("frequency must rise and match the values")
+        raise MeasureError("frequency must rise and match the values")
     if not frequency[0] <= hertz <= frequency[-1]:
-        raise ValueError(f"{hertz:g} Hz is outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+        raise MeasureError(f"{hertz:g} Hz is outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
     return float(numpy.interp(hertz, frequency, values))
 
 
@@ -76,7 +77,10 @@ def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"{path} was not written")
-    table = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
     if table.shape[0] < 2 or table.shape[1] != columns or not numpy.all(numpy.isfinite(table)):
         raise spice.SimulationError(f"{path} holds {table.shape} numbers, expected {columns} finite columns")
     return table
@@ -137,10 +141,10 @@ def predicted_pulse(frequency, forward, amplitude, width_ps=100.0, edge_ps=25.0,
     frequency = numpy.asarray(frequency, dtype=float)
     forward = _complex(forward, "Sdd21")
     if frequency.shape != forward.shape or frequency.size < 16 or frequency[0] != 0:
-        raise ValueError("Sdd21 must be sampled on a uniform grid from 0 Hz")
+        raise MeasureError("Sdd21 must be sampled on a uniform grid from 0 Hz")
     step = frequency[1]
     if not numpy.allclose(numpy.diff(frequency), step, rtol=1e-6):
-        raise ValueError("the frequency grid is not uniform")
+        raise MeasureError("the frequency grid is not uniform")
     spectrum = forward * pulse_spectrum(frequency, amplitude, width_ps, edge_ps, start_ps)
     samples = 2 * (frequency.size - 1) * oversample
     voltage = numpy.fft.irfft(spectrum, n=samples) * samples * step
@@ -151,10 +155,10 @@ def predicted_pulse(frequency, forward, amplitude, width_ps=100.0, edge_ps=25.0,
 def _peak(time, voltage, span_s=10e-12):
     index = int(numpy.argmax(voltage))
     if not time[0] + span_s < time[index] < time[-1] - span_s:
-        raise ValueError("the pulse peaks at the edge of its window")
+        raise MeasureError("the pulse peaks at the edge of its window")
     near = abs(time - time[index]) <= span_s
     if near.sum() < 3:
-        raise ValueError("too few samples near the pulse peak")
+        raise MeasureError("too few samples near the pulse peak")
 
     # quadratic through the samples near the top
     curvature, slope, top = numpy.polyfit(time[near] - time[index], voltage[near], 2)
@@ -176,15 +180,15 @@ def compare_pulses(simulated, predicted):
         try:
             time, voltage = waveform.checked(time, voltage)
         except ValueError as error:
-            raise ValueError(f"the {name} pulse: {error}") from None
+            raise MeasureError(f"the {name} pulse: {error}") from None
         if voltage.ndim != 1:
-            raise ValueError(f"the {name} pulse is not one waveform")
+            raise MeasureError(f"the {name} pulse is not one waveform")
         results[name] = (time, voltage)
     (sim_time, sim_voltage), (pred_time, pred_voltage) = results["simulated"], results["predicted"]
     sim_peak, sim_at = _peak(sim_time, sim_voltage)
     pred_peak, pred_at = _peak(pred_time, pred_voltage)
     if pred_peak <= 0:
-        raise ValueError("the predicted pulse has no positive peak")
+        raise MeasureError("the predicted pulse has no positive peak")
     difference = sim_voltage - numpy.interp(sim_time, pred_time, pred_voltage)
     return {
         "peak_simulated_mv": 1e3 * sim_peak,

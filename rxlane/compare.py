@@ -2,6 +2,7 @@
 from dataclasses import dataclass
 
 from rxlane import prbs
+from rxlane.waveform import MeasureError
 
 MINIMUM_BITS = 127
 
@@ -19,16 +20,16 @@ def align(received, sent, minimum_bits=MINIMUM_BITS):
 
     Every offset of received inside sent is tried and the one with the fewest errors
     is kept (the first on a tie). The polarity is fixed, so an inverted stream shows
-    up as errors (at least 63 in 127 bits of PRBS7). Raises ValueError for fewer than
+    up as errors (at least 63 in 127 bits of PRBS7). Raises MeasureError for fewer than
     minimum_bits received bits, a sent stream shorter than the received one, or any
     value other than 0 and 1.
     """
     received = prbs.check_bits(received, "received")
     sent = prbs.check_bits(sent, "sent")
     if len(received) < minimum_bits:
-        raise ValueError(f"{len(received)} bits received, at least {minimum_bits} are needed")
+        raise MeasureError(f"{len(received)} bits received, at least {minimum_bits} are needed")
     if len(sent) < len(received):
-        raise ValueError(f"{len(sent)} bits sent is fewer than the {len(received)} received")
+        raise MeasureError(f"{len(sent)} bits sent is fewer than the {len(received)} received")
 
     best = None
     for offset in range(len(sent) - len(received) + 1):

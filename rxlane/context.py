@@ -35,7 +35,7 @@ class Context:
 
     def deck(self, title, body):
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-                f".param vdd={self.vdd} vcc={self.vcc}\n{body}\n.end\n")
+                f".param vdd={self.vdd} vcc={self.vcc}\n.options klu\n{body}\n.end\n")
 
     def run(self, name, title, body, timeout=None):
         """Run one block or lane deck in its own sub-folder; returns (log, folder). CPU seconds go to self.cpu."""

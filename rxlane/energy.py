@@ -2,6 +2,7 @@
 import numpy
 
 from rxlane import waveform
+from rxlane.waveform import MeasureError
 
 
 def _window(time, values, start, stop):
@@ -19,29 +20,56 @@ def energy_pj_per_bit(time, supplies, start, stop, bits):
     Note that ngspice reports the current of a voltage source into its positive
     terminal, so a source feeding the circuit reads negative and must be passed as
     -i(vvcc). Power v * i is integrated with the trapezoid rule and divided by `bits`,
-    the number of bits in the interval. A negative total raises ValueError, since it
-    points at a current of the wrong sign.
+    the number of bits in the interval. A supply that delivers negative energy raises
+    MeasureError, since it points at a current of the wrong sign.
     """
-    raw_time = numpy.asarray(time, dtype=float)
+    raw_time = waveform.as_floats(time, "time")
     (time,) = waveform.checked(raw_time)
+    start, stop = waveform.as_floats([start, stop], "the interval")
     if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"the interval {start:g} to {stop:g} s is not inside the run")
+        raise MeasureError(f"the interval {start:g} to {stop:g} s is not inside the run")
     if isinstance(bits, bool) or not isinstance(bits, (int, numpy.integer)) or bits <= 0:
-        raise ValueError("bits must be a positive integer")
+        raise MeasureError("bits must be a positive integer")
     if not supplies:
-        raise ValueError("no supplies given")
+        raise MeasureError("no supplies given")
 
     total = 0.0
-    for name, (voltage, current) in supplies.items():
-        voltage = numpy.asarray(voltage, dtype=float)
+    for name, pair in supplies.items():
+        try:
+            voltage, current = pair
+        except (TypeError, ValueError):
+            raise MeasureError(f"supply {name} is not a pair of voltage and current") from None
+        voltage = waveform.as_floats(voltage, f"the voltage of {name}")
         if voltage.ndim == 0:
             voltage = numpy.full(raw_time.shape, voltage)
         try:
             _, voltage, current = waveform.checked(raw_time, voltage, current)
         except ValueError as error:
-            raise ValueError(f"supply {name}: {error}") from None
+            raise MeasureError(f"supply {name}: {error}") from None
         window, values = _window(time, voltage * current, start, stop)
-        total += float(numpy.trapezoid(values, window))
-    if total < 0:
-        raise ValueError(f"the supplies delivered {total:g} J in total; check the sign of the currents")
+        delivered = float(numpy.trapezoid(values, window))
+        if delivered < 0:
+            raise MeasureError(f"supply {name} delivered {delivered:g} J; check the sign of its current")
+        total += delivered
     return 1e12 * total / bits
+
+
+def run_pj_per_bit(data, sources, after, ui=100e-12):
+    """Energy per bit over the whole bits from `after` to the end of a run.
+
+    data maps ngspice's vector names to the run's vectors, and sources maps the name of each
+    supply's voltage source (vvcc) to its voltage. ngspice gives a source's current into its
+    positive terminal, so the current it delivers is -i(name). The interval is the last
+    floor((end - after) / ui) bits of the run.
+    """
+    time = waveform.vector(data, "time")
+    if not sources:
+        raise MeasureError("no supplies given")
+    after, ui = float(after), float(ui)
+    if not (numpy.isfinite(after) and ui > 0):
+        raise MeasureError("after must be finite and ui positive")
+    count = int(numpy.floor((time[-1] - after) / ui + 1e-6))
+    if count < 1 or after < time[0]:
+        raise MeasureError(f"no whole bit between {after:g} s and the end of the run")
+    supplies = {name: (voltage, -waveform.vector(data, f"i({name})")) for name, voltage in sources.items()}
+    return energy_pj_per_bit(time, supplies, time[-1] - count * ui, time[-1], count)

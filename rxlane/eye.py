@@ -2,6 +2,7 @@
 import numpy
 
 from rxlane import prbs, waveform
+from rxlane.waveform import MeasureError
 
 
 def eye_height_mv(time, voltage, instants, bits, h1):
@@ -21,26 +22,26 @@ def eye_height_mv(time, voltage, instants, bits, h1):
     """
     time, voltage = waveform.checked(time, voltage)
     if voltage.ndim != 1:
-        raise ValueError("voltage must be one waveform")
+        raise MeasureError("voltage must be one waveform")
     instants = numpy.asarray(instants, dtype=float)
     bits = prbs.check_bits(bits)
     if instants.ndim != 1 or instants.size == 0 or not numpy.all(numpy.isfinite(instants)):
-        raise ValueError("no valid sampling instants")
+        raise MeasureError("no valid sampling instants")
     if instants.min() < time[0] or instants.max() > time[-1]:
-        raise ValueError("every sampling instant must fall inside the waveform")
+        raise MeasureError("every sampling instant must fall inside the waveform")
     if len(bits) != instants.size + 1:
-        raise ValueError(f"{instants.size} instants need {instants.size + 1} bits, {len(bits)} were given")
+        raise MeasureError(f"{instants.size} instants need {instants.size + 1} bits, {len(bits)} were given")
     try:
         h1 = float(h1)
     except (TypeError, ValueError):
         h1 = numpy.nan
     if not numpy.isfinite(h1) or h1 < 0:
-        raise ValueError("h1 must be a finite, non-negative voltage")
+        raise MeasureError("h1 must be a finite, non-negative voltage")
 
     previous = numpy.array(bits[:-1])
     current = numpy.array(bits[1:])
     samples = numpy.interp(instants, time, voltage)
     margins = samples - numpy.where(previous == 1, h1, -h1)
     if not current.any() or current.all():
-        raise ValueError("the sampled bits must hold both ones and zeros")
+        raise MeasureError("the sampled bits must hold both ones and zeros")
     return 1e3 * float(margins[current == 1].min() - margins[current == 0].max())

@@ -13,6 +13,8 @@ import operator
 
 import numpy
 
+from rxlane.waveform import MeasureError
+
 PERIOD = 127
 LAUNCH_VPPD = 0.8
 RAMP_PER_EDGE = 1 / 0.8
@@ -26,9 +28,9 @@ def prbs7(count, seed=0x7F):
     Any seed gives the same 127-bit cycle, started at another place.
     """
     if isinstance(seed, bool) or not isinstance(seed, int) or not 1 <= seed <= 127:
-        raise ValueError(f"PRBS7 seed must be an integer from 1 to 127, not {seed!r}")
+        raise MeasureError(f"PRBS7 seed must be an integer from 1 to 127, not {seed!r}")
     if isinstance(count, bool) or not isinstance(count, (int, numpy.integer)) or count < 0:
-        raise ValueError(f"bit count must be a non-negative integer, not {count!r}")
+        raise MeasureError(f"bit count must be a non-negative integer, not {count!r}")
     register = seed
     bits = []
     for _ in range(count):
@@ -39,11 +41,11 @@ def prbs7(count, seed=0x7F):
 
 
 def check_bits(bits, name="bits"):
-    """Return `bits` as a list of 0 and 1, or raise ValueError for anything else."""
+    """Return `bits` as a list of 0 and 1, or raise MeasureError for anything else."""
     try:
         values = list(bits)
     except TypeError:
-        raise ValueError(f"{name} must be a sequence of 0 and 1, not {bits!r}") from None
+        raise MeasureError(f"{name} must be a sequence of 0 and 1, not {bits!r}") from None
     checked = []
     for index, bit in enumerate(values):
         try:
@@ -51,7 +53,7 @@ def check_bits(bits, name="bits"):
         except TypeError:
             value = None
         if value not in (0, 1):
-            raise ValueError(f"{name}[{index}] is {bit!r}, not 0 or 1")
+            raise MeasureError(f"{name}[{index}] is {bit!r}, not 0 or 1")
         checked.append(value)
     return checked
 
@@ -73,13 +75,13 @@ def pwl(bits, start_ns, ui_ps=100.0, edge_ps=25.0, vhigh=LAUNCH_VPPD / 2, vlow=-
     """
     bits = check_bits(bits)
     if not bits:
-        raise ValueError("no bits to send")
+        raise MeasureError("no bits to send")
     ramp = edge_ps * RAMP_PER_EDGE
     if not 0 < ramp < ui_ps:
-        raise ValueError(f"a {edge_ps} ps edge does not fit a {ui_ps} ps unit interval")
+        raise MeasureError(f"a {edge_ps} ps edge does not fit a {ui_ps} ps unit interval")
     start_ps = start_ns * 1000.0
     if start_ps - ramp / 2 <= 0:
-        raise ValueError(f"start_ns must leave room for the first ramp ({ramp / 2:g} ps)")
+        raise MeasureError(f"start_ns must leave room for the first ramp ({ramp / 2:g} ps)")
     levels = (vlow, vhigh)
     previous = (vhigh + vlow) / 2 if vidle is None else vidle
 

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from rxlane import bus, prbs
+from rxlane import bus, prbs, spice
 
 IDENTITY = list(range(32))
 REVERSED = IDENTITY[::-1]
@@ -54,12 +54,12 @@ def test_sample_words():
 def test_sample_words_rejects_garbled_input():
     time = numpy.array([0.0, 1e-9])
     lines = numpy.zeros((32, 2))
-    with pytest.raises(ValueError):
+    with pytest.raises(spice.SimulationError):
         bus.sample_words(time, lines, [2e-9], 0.6)
     lines[0, 0] = numpy.nan
-    with pytest.raises(ValueError):
+    with pytest.raises(spice.SimulationError):
         bus.sample_words(time, lines, [0.5e-9], 0.6)
-    with pytest.raises(ValueError):
+    with pytest.raises(spice.SimulationError):
         bus.sample_words(time, numpy.zeros((32, 3)), [0.5e-9], 0.6)
-    with pytest.raises(ValueError):
+    with pytest.raises(spice.SimulationError):
         bus.sample_words(time, numpy.zeros((31, 2)), [0.5e-9], 0.6)

@@ -126,3 +126,18 @@ def test_channel_loss_and_pulse_check(tmp_path):
     assert abs(check["time_error_ps"]) < 2.0
     assert check["rms_error_pct"] < 2.0
     assert 100 < check["peak_simulated_mv"] < 300
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        channel.read_table(tmp_path / "none.txt", 3)
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency v(a) v(b)\n0 1 2\n1e6 1 x\n")
+    with pytest.raises(spice.SimulationError):
+        channel.read_table(path, 3)
+    path.write_text("frequency v(a) v(b)\n0 1 2\n1e6 1 nan\n")
+    with pytest.raises(spice.SimulationError):
+        channel.read_table(path, 3)
+    path.write_text("frequency v(a) v(b)\n0 1 2\n1e6 1 3\n")
+    with pytest.raises(spice.SimulationError):
+        channel.read_table(path, 4)

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from rxlane import eye, prbs
+from rxlane import eye, prbs, spice
 
 MAIN = 0.1
 H1 = 0.05
@@ -78,7 +78,7 @@ def test_garbled_input_fails():
         (time, voltage, [], [1], H1),
     ]
     for case in cases:
-        with pytest.raises(ValueError):
+        with pytest.raises(spice.SimulationError):
             eye.eye_height_mv(*case)
 
 

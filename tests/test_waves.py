@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import waves
+from rxlane import prbs, spice, waves
 
 
 def test_crossings_of_a_sine_by_edge():
@@ -61,3 +61,111 @@ def test_garbled_waveforms_fail():
         waves.crossings([0.0], [0.0])
     with pytest.raises(waves.WaveError):
         waves.crossings([0.0, 1.0], [0.0, 1.0], edge="up")
+
+
+UI = 100e-12
+PERIOD = 127 * UI
+
+
+def pattern_edges(periods, skew_ps=2.0):
+    """Data edges of PRBS7 at 10 Gb/s, each late by skew_ps after a run of three bits or more,
+    as ISI moves them."""
+    bits = prbs.prbs7(127 * periods + 1)
+    edges = []
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            run = 1
+            while index - run - 1 >= 0 and bits[index - run - 1] == bits[index - 1]:
+                run += 1
+            edges.append(index * UI + (skew_ps * 1e-12 if run >= 3 else 0.0))
+    return np.array(edges)
+
+
+def clock_edges(stop, phase):
+    """Rising clock edges at the bit rate, each delayed by phase(t) after the bit boundary."""
+    grid = np.arange(0, stop, UI)
+    return grid + phase(grid)
+
+
+def ripple(time):
+    """Pattern-periodic phase wander of 4 ps, as a loop that follows the transition density."""
+    return 4e-12 * np.sin(2 * np.pi * time / PERIOD) + 1.5e-12 * np.cos(6 * np.pi * time / PERIOD)
+
+
+def test_period_phase_is_the_delay_from_data_to_the_next_clock_edge():
+    edges = pattern_edges(4, skew_ps=0.0)
+    clock = clock_edges(4 * PERIOD + 2 * UI, lambda time: 30e-12 + 0 * time)
+    starts, delays, cycles = waves.period_phases(edges, clock, UI, PERIOD)
+    assert len(starts) == 3
+    assert delays == pytest.approx([30e-12] * 3, abs=1e-15)
+    assert cycles == pytest.approx([UI] * 3)
+
+
+def test_phase_near_a_whole_cycle_is_not_split():
+    edges = pattern_edges(4, skew_ps=0.0)
+    clock = np.arange(0, 4 * 127 + 2) * UI
+    # the clock edges at the data edges alternate 0.5 ps either side of them
+    at_edges = np.rint(edges / UI).astype(int)
+    clock[at_edges] += np.where(np.arange(edges.size) % 2, 0.5e-12, -0.5e-12)
+    _, delays, _ = waves.period_phases(edges, clock, UI, PERIOD)
+    # half the data edges see the next clock edge 0.5 ps after them, half 99.5 ps after them
+    assert np.all(np.minimum(delays, UI - delays) < 1e-14)
+
+
+def test_locked_loop_with_pattern_ripple_settles_at_once():
+    edges = pattern_edges(6)
+    clock = clock_edges(6 * PERIOD + 2 * UI, lambda time: 50e-12 + ripple(time))
+    found = waves.settled_phase(edges, clock, UI, PERIOD, 1e-12)
+    assert found == pytest.approx(edges[0] - UI / 2)
+    # the same edges judged over 4 ns windows never settle, because of the ripple
+    assert waves.settled_phase(edges, clock, UI, 4e-9, 1e-12) is None
+
+
+def test_drifting_phase_never_settles():
+    edges = pattern_edges(6)
+    # a clock 100 ppm fast walks 1.27 ps a period against the data
+    clock = clock_edges(6 * PERIOD + 2 * UI, lambda time: 50e-12 - 1e-4 * time + ripple(time))
+    assert waves.settled_phase(edges, clock, UI, PERIOD, 1e-12) is None
+
+
+@pytest.mark.parametrize("lock_ns", [31.0, 37.0, 52.0])
+def test_late_lock_is_found_within_one_period(lock_ns):
+    edges = pattern_edges(8)
+    lock = lock_ns * 1e-9
+
+    def phase(time):
+        return 50e-12 + ripple(time) + 4e-12 * np.minimum(time - lock, 0) / PERIOD
+
+    clock = clock_edges(8 * PERIOD + 2 * UI, phase)
+    found = waves.settled_phase(edges, clock, UI, PERIOD, 1e-12)
+    assert abs(found - lock) <= PERIOD
+
+
+def test_settling_counts_from_start():
+    edges = pattern_edges(6)
+    clock = clock_edges(6 * PERIOD + 2 * UI, lambda time: 50e-12 + ripple(time))
+    found = waves.settled_phase(edges, clock, UI, PERIOD, 1e-12, start=20e-9)
+    assert 20e-9 <= found < 20e-9 + 2 * UI
+
+
+def test_garbled_edges_fail():
+    edges = pattern_edges(4)
+    clock = clock_edges(4 * PERIOD + 2 * UI, lambda time: 50e-12 + 0 * time)
+    gap = np.delete(clock, 200)
+    cases = [
+        (np.append(edges, np.nan), clock, UI, PERIOD, 1e-12),
+        (edges[::-1], clock, UI, PERIOD, 1e-12),
+        (edges, clock[::-1], UI, PERIOD, 1e-12),
+        (edges, [], UI, PERIOD, 1e-12),
+        (None, clock, UI, PERIOD, 1e-12),
+        (edges, ["x"] * 5, UI, PERIOD, 1e-12),
+        (edges, gap, UI, PERIOD, 1e-12),
+        (edges, clock[:300], UI, PERIOD, 1e-12),
+        (edges, clock, UI, PERIOD, 0.0),
+        (edges, clock, UI, PERIOD, float("nan")),
+        (edges, clock, 0.0, PERIOD, 1e-12),
+        (edges, clock, UI, PERIOD, 1e-12, 1e-6),
+    ]
+    for case in cases:
+        with pytest.raises(spice.SimulationError):
+            waves.settled_phase(*case)

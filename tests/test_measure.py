@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from rxlane import measure, spice
+
+UI = 100e-12
+
+
+def pulse(cursors_mv, delay_ps=37.0, base_v=-0.12, bit_time=4e-9, step=0.5e-12):
+    """A single-bit response through knots one UI apart: the all-zero level plus twice each
+    cursor, the main one delay_ps after the bit."""
+    time = np.arange(0, bit_time + 40 * UI, step)
+    peak = bit_time + delay_ps * 1e-12
+    offsets = np.arange(-1, len(cursors_mv) - 1)
+    knots = np.concatenate(([0.0, peak - 3 * UI], peak + offsets * UI, [peak + 12 * UI, time[-1]]))
+    values = np.concatenate(([base_v, base_v], base_v + 2e-3 * np.array(cursors_mv), [base_v, base_v]))
+    return time, np.interp(time, knots, values), bit_time
+
+
+def test_cursors_are_half_the_response_above_the_zero_level():
+    time, wave, bit_time = pulse([12.0, 150.0, 40.0, 15.0, 6.0, -3.0, 2.0])
+    found = measure.pulse_cursors(time, wave, bit_time)
+    assert found["main_mv"] == pytest.approx(150.0)
+    assert found["pre_mv"] == pytest.approx(12.0)
+    assert found["h1_mv"] == pytest.approx(40.0)
+    assert found["post_mv"] == pytest.approx([15.0, 6.0, -3.0, 2.0])
+    assert found["main_delay_ps"] == pytest.approx(37.0)
+
+
+def test_pre_and_post_cursors_are_not_swapped():
+    time, wave, bit_time = pulse([40.0, 150.0, 12.0, 0.0, 0.0, 0.0, 0.0])
+    found = measure.pulse_cursors(time, wave, bit_time)
+    assert (found["pre_mv"], found["h1_mv"]) == (pytest.approx(40.0), pytest.approx(12.0))
+
+
+def test_inverted_pulse_fails():
+    time, wave, bit_time = pulse([12.0, 150.0, 40.0, 15.0, 6.0, -3.0, 2.0])
+    with pytest.raises(spice.SimulationError):
+        measure.pulse_cursors(time, -wave, bit_time)
+
+
+def test_garbled_pulse_fails():
+    time, wave, bit_time = pulse([12.0, 150.0, 40.0, 15.0, 6.0, -3.0, 2.0])
+    cases = [
+        (time, np.where(time > 5e-9, np.nan, wave), bit_time),
+        (time[::-1], wave, bit_time),
+        (time, wave[:-1], bit_time),
+        (time, wave, 0.2e-9),
+        (time, wave, time[-1] - 10 * UI),
+        (time, wave, "late"),
+        (time, None, bit_time),
+    ]
+    for case in cases:
+        with pytest.raises(spice.SimulationError):
+            measure.pulse_cursors(*case)
+
+
+def test_h1_step_from_the_thresholds_at_codes_0_and_63():
+    step_mv, zero_mv = measure.h1_step(-0.002, 0.124)
+    assert step_mv == pytest.approx(2.0)
+    assert zero_mv == pytest.approx(-2.0)
+    assert measure.h1_step(0.001, 0.0325, codes=63)[0] == pytest.approx(0.5)
+
+
+def test_h1_step_that_falls_fails():
+    with pytest.raises(spice.SimulationError):
+        measure.h1_step(0.124, -0.002)
+    with pytest.raises(spice.SimulationError):
+        measure.h1_step(0.01, 0.01)
+
+
+@pytest.mark.parametrize("values", [(None, 0.1), (0.0, float("nan")), ("0", "x"), (0.0, [0.1, 0.2])])
+def test_garbled_thresholds_fail(values):
+    with pytest.raises(spice.SimulationError):
+        measure.h1_step(*values)
+
+
+def test_h1_volts():
+    assert measure.h1_volts(10, 2.5) == pytest.approx(0.025)
+    assert measure.h1_volts(10, 2.5, zero_mv=-7.0) == pytest.approx(0.018)
+    assert measure.h1_volts(0, 2.5) == 0.0
+    for code, step in ((64, 2.5), (-1, 2.5), (1.5, 2.5), (True, 2.5), (3, 0.0), (3, float("nan"))):
+        with pytest.raises(spice.SimulationError):
+            measure.h1_volts(code, step)
+
+
+def bands(steps_pct, low=5.4e9, high=10.2e9):
+    """Band frequencies: the ends, and each carry step k to k + 1 of the given size."""
+    measured = {0: low, 127: high}
+    for band, step in zip(measure.CARRY_STEPS, steps_pct):
+        measured[band] = 6e9 + band * 25e6
+        measured[band + 1] = measured[band] * (1 + step / 100)
+    return measured
+
+
+@pytest.mark.parametrize("steps", [(0.8, 0.3, 0.5), (0.3, 0.5, 0.8)])
+def test_band_steps_in_either_order(steps):
+    found = measure.band_figures(bands(steps))
+    assert found["band_carry_step_max_pct"] == pytest.approx(0.8)
+    assert found["band_carry_step_min_pct"] == pytest.approx(0.3)
+    assert found["band_span"] == pytest.approx(10.2 / 5.4)
+    assert (found["band_low_ghz"], found["band_high_ghz"]) == (pytest.approx(5.4), pytest.approx(10.2))
+
+
+def test_a_band_that_steps_back_is_the_smallest_step():
+    found = measure.band_figures(bands((0.6, -0.2, 0.4)))
+    assert found["band_carry_step_min_pct"] == pytest.approx(-0.2)
+    assert found["band_carry_step_max_pct"] == pytest.approx(0.6)
+
+
+def test_garbled_bands_fail():
+    missing = bands((0.6, 0.2, 0.4))
+    del missing[64]
+    cases = [missing, bands((0.6, 0.2, 0.4)) | {63: float("nan")}, bands((0.6, 0.2, 0.4)) | {0: 0.0},
+             bands((0.6, 0.2, 0.4)) | {127: None}, {}]
+    for case in cases:
+        with pytest.raises(spice.SimulationError):
+            measure.band_figures(case)
+
