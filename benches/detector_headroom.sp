@@ -1,4 +1,5 @@
 detector headroom at the four supply crossings
+.options klu
 .param vcc_run=2.5 vdd_run=1.2
 
 Vcc vcc 0 {vcc_run}
@@ -19,7 +20,7 @@ xpd conv_p conv_n lo_p lo_n pd_p pd_n vbn vdd 0 phase_detector
 Venable enable 0 {vdd_run}
 Vgain0 gain0 0 0
 Vgain1 gain1 0 0
-xvi pd_p pd_n enable gain0 gain1 ctl_p ctl_n vbn vdd 0 vi_stage
+xvi pd_p pd_n enable gain0 gain1 0 0 ctl_p ctl_n vbn vdd 0 vi_stage
 Vpreset preset 0 0
 xfilter ctl_p ctl_n preset vdd 0 loop_filter
 
@@ -42,7 +43,7 @@ while k < 4
   let driver_trip = v(xconv.trip)
   let detector_tail = v(xpd.tail)
   let detector_output = v(pd_p)
-  let vi_source = v(xvi.source)
+  let vi_source = v(xvi.s_p)
   let vi_mirror = v(xvi.mirror_p)
   let filter_common = (v(ctl_p)+v(ctl_n))/2
   echo supply_vcc = $&supply_vcc

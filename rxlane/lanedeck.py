@@ -4,7 +4,7 @@ from rxlane import prbs
 UI_PS = 100.0
 CODES = ([f"trim_a{bit}" for bit in range(6)] + [f"trim_b{bit}" for bit in range(6)]
          + [f"h1_{bit}" for bit in range(6)] + [f"band{bit}" for bit in range(7)]
-         + ["vi_enable", "vi_gain0", "vi_gain1", "preset", "quad0", "quad1"]
+         + ["vi_enable", "vi_gain0", "vi_gain1", "pump_up", "pump_down", "preset", "quad0", "quad1"]
          + [f"delay{bit}" for bit in range(5)])
 CONTROLS = ["pd", "cal_zero", "cal_a", "cal_b"]
 BUS = [f"bus{bit}" for bit in range(32)]
@@ -19,14 +19,15 @@ def bits_of(value, width, name):
 
 
 def code_levels(trim_a, trim_b, h1, band, quadrant, delay, vi_gain=0, vi_enable=1, preset=0,
-                pd=0, cal_zero=0, cal_a=0, cal_b=0):
+                pd=0, cal_zero=0, cal_a=0, cal_b=0, pump_up=0, pump_down=0):
     """{port: 0 or 1} for every logic input of the lane."""
     levels = {}
     for name, value, width in (("trim_a", trim_a, 6), ("trim_b", trim_b, 6), ("h1_", h1, 6), ("band", band, 7),
                                ("quad", quadrant, 2), ("delay", delay, 5), ("vi_gain", vi_gain, 2)):
         for bit, level in enumerate(bits_of(value, width, name.rstrip("_"))):
             levels[f"{name}{bit}"] = level
-    for name, value in (("vi_enable", vi_enable), ("preset", preset), ("pd", pd), ("cal_zero", cal_zero),
+    for name, value in (("vi_enable", vi_enable), ("pump_up", pump_up), ("pump_down", pump_down),
+                        ("preset", preset), ("pd", pd), ("cal_zero", cal_zero),
                         ("cal_a", cal_a), ("cal_b", cal_b)):
         levels[name] = bits_of(value, 1, name)[0]
     return levels

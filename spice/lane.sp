@@ -9,7 +9,7 @@
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
 + h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
 + band0 band1 band2 band3 band4 band5 band6
-+ vi_enable vi_gain0 vi_gain1 preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
++ vi_enable vi_gain0 vi_gain1 pump_up pump_down preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n c_p c_n
 + vbn vcc vdd gnd
 
@@ -35,7 +35,7 @@ cw_dec_n dec_n gnd 15f
 xpdconv fe_p fe_n pdd_p pdd_n vbn vcc vdd gnd pd_converter
 xshift ring_i_p ring_i_n lo_p lo_n vbn vcc vdd gnd vco_level_shift
 xpd pdd_p pdd_n lo_p lo_n pdo_p pdo_n vbn vdd gnd phase_detector
-xvi pdo_p pdo_n vi_enable vi_gain0 vi_gain1 lf_p lf_n vbn vdd gnd vi_stage
+xvi pdo_p pdo_n vi_enable vi_gain0 vi_gain1 pump_up pump_down lf_p lf_n vbn vdd gnd vi_stage
 xfilter lf_p lf_n preset vdd gnd loop_filter
 xring lf_p lf_n band0 band1 band2 band3 band4 band5 band6 ring_i_p ring_i_n ring_q_p ring_q_n vbn vcc vdd gnd ring_vco
 cw_pdd_p pdd_p gnd 5f
@@ -69,7 +69,7 @@ xdemux8 dec_p dec_n clkdiv_p clkdiv_n
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
 + h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
 + band0 band1 band2 band3 band4 band5 band6
-+ vi_enable vi_gain0 vi_gain1 preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
++ vi_enable vi_gain0 vi_gain1 pump_up pump_down preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
 + bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 bus12 bus13 bus14 bus15
 + bus16 bus17 bus18 bus19 bus20 bus21 bus22 bus23 bus24 bus25 bus26 bus27 bus28 bus29 bus30 bus31
 + clk4 gray0 gray1 vcc vdd gnd
@@ -78,7 +78,7 @@ xcore rx_p rx_n iref pd cal_zero cal_a cal_b
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
 + h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
 + band0 band1 band2 band3 band4 band5 band6
-+ vi_enable vi_gain0 vi_gain1 preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
++ vi_enable vi_gain0 vi_gain1 pump_up pump_down preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n c_p c_n
 + vbn vcc vdd gnd lane_core
 cw_b0_p b0_p gnd 20f

@@ -95,25 +95,49 @@ Results
 
 All from ``benches/detector.sp`` (schematic, nominal models, no mismatch sample). The
 error is the time from the data edge at the switch gates to the rising I crossing at the
-pair, less 25.0 ps, with the residual mean output removed through the measured slope.
+pair, less 25.0 ps, with the residual mean V/I output current removed through the
+measured slope. The pulse width is the full width at half depth of the ``tail`` dip after
+each edge, averaged over the edges of the window.
 
-======  ==========  ==========  ==============  ==============  ========  =============================
-corner  error 0.5   error 0.25  width 0.5 (ps)  width 0.25      d_pd      run
+The bench first runs four clock delays a quarter period apart for 3 ns each and takes the
+stable zero of the first harmonic of the sampled output over 2 to 3 ns. The V/I output
+current has not settled by then, but the sampled output has. Two runs of 16.9 ns follow,
+2 ps either side of that zero. Each carries PRBS7 (density 0.5) up to 9.4 ns, a mid-bit
+where both patterns agree, and PRBS7 with every bit doubled (density 0.25) after it. The
+density 0.5 window is 4.0 to 9.35 ns (28 edges, density 0.52) and the density 0.25
+window 11.4 to 16.75 ns (14 edges, density 0.26). In each window the mean current of the
+two runs gives the slope, each run's lock point is corrected to zero current through
+it, and the two corrected points are averaged. Widths and d_pd are averages of the two
+runs, Kpd is the slope of the sampled output and the sampled output at lock is
+interpolated to zero current. The deck runs under KLU with a 5 ps largest step, which
+moved the lock errors by +0.1 ps, the widths by -0.4 ps and d_pd by +0.1 ps from a 2 ps
+step at tt.
+
+======  ==========  ==========  ==============  ==============  ========  =======  ========
+corner  error 0.5   error 0.25  width 0.5 (ps)  width 0.25      d_pd      CPU (s)  run
         (ps)        (ps)                        (ps)            (ps)
-======  ==========  ==========  ==============  ==============  ========  =============================
-tt      +13.7       +14.1       58.8            78.4            47.9      detector, tt, schematic
-slow    +22.6       +22.1       66.7            101.5           59.5      detector, slow, schematic
-fast    +6.6        +7.5        51.8            66.9            38.1      detector, fast, schematic
-cold    +23.3       +23.2       61.1            95.2            62.5      detector, cold, schematic
-======  ==========  ==========  ==============  ==============  ========  =============================
+======  ==========  ==========  ==============  ==============  ========  =======  ========
+tt      +13.74      +13.46      57.8            78.2            47.7      80       after
+slow    +23.45      +22.26      62.7            99.6            60.3      65       after
+fast    +6.26       +6.44       49.5            64.3            37.2      77       after
+cold    +24.14      +22.60      58.6            92.2            64.3      78       after
+tt      +13.39      +13.80      58.8            78.8            47.7      441      before
+slow    +23.11      +22.70      66.6            101.2           60.3      526      before
+======  ==========  ==========  ==============  ==============  ========  =======  ========
 
-The fast row came from an earlier revision of the bench that started its secant search
-from a fixed clock delay. The other rows came from the present bench, which scans first.
-The circuit was the same for all four, and tt gave the same error and width with both
-revisions.
-
-The pulse width is the full width at half depth of the ``tail`` dip after each edge,
-averaged over the edges of the pattern.
+The runs marked after are ``signoff sim signoff/lane.toml detector --corner C -j 1
+--samples 0`` in ``build/work/benches/detector_after_C``. Those marked before are the
+previous revision of the bench, run with ``python3 -m rxlane.sim`` in
+``build/work/benches/probe/run_det_diag_tt`` (with a print of each step) and
+``build/work/benches/detector_before_slow``.
+That revision ran twelve transients of 16.7 ns (four scan delays, then four secant steps
+at each density) under SPARSE with a 2 ps step and read 62 and 33 edges over 4.0 to
+16.4 ns. CPU times are of one core while other runs shared the machine. At tt the worst
+error moved from +13.80 ps to +13.74 ps, at slow from +23.11 ps to +23.45 ps. The
+density 0.5 error moved by +0.35 ps at both corners, the density 0.25 error by -0.34 ps
+(tt) and -0.44 ps (slow), the widths by -0.6 to -3.9 ps and d_pd by less than 0.1 ps.
+Apart from the 5 ps step, the windows now hold about half as many edges, from another
+part of each pattern.
 
 Headroom (``benches/detector_headroom.sp``, operating point, static data, schematic):
 

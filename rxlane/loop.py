@@ -1,0 +1,116 @@
+"""Phase loop arithmetic: detector, V/I, differential RC filter and ring.
+
+Phase is counted in UI and the ring gain in Hz/V on ctl_p - ctl_n, so a UI of phase
+error integrates one hertz of frequency error for one second. The V/I drives +i into
+one filter half and -i into the other, so the differential control voltage is 2 i Z.
+"""
+import math
+
+
+def _positive(**values):
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, not {value!r}")
+        if value <= 0:
+            raise ValueError(f"{name} must be above zero, not {value!r}")
+
+
+def kpd_per_ui(kpd_v_per_rad):
+    """Detector gain in V/UI from V/rad of the 10 GHz clock."""
+    _positive(kpd_v_per_rad=kpd_v_per_rad)
+    return kpd_v_per_rad * 2 * math.pi
+
+
+def reach_hz(full_scale_a, resistance_ohm, kvco_hz_per_v):
+    """Frequency step of the proportional path at full V/I current: 2 I_fs R K_VCO."""
+    _positive(full_scale_a=full_scale_a, resistance_ohm=resistance_ohm, kvco_hz_per_v=kvco_hz_per_v)
+    return 2 * full_scale_a * resistance_ohm * kvco_hz_per_v
+
+
+def detector_pull_hz(kpd_v_per_ui, gm_a_per_v, resistance_ohm, kvco_hz_per_v):
+    """Largest proportional pull the detector alone can make through a linear V/I.
+
+    A sampling detector's output follows the sine of the phase error, so it peaks at
+    Kpd / (2 pi) volts."""
+    _positive(kpd_v_per_ui=kpd_v_per_ui, gm_a_per_v=gm_a_per_v)
+    return reach_hz(gm_a_per_v * kpd_v_per_ui / (2 * math.pi), resistance_ohm, kvco_hz_per_v)
+
+
+def loop_gain(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v):
+    """K = 2 Kpd Gm K_VCO, in A/s: open loop K (1 + s R C1) / (s^2 C1)."""
+    _positive(kpd_v_per_ui=kpd_v_per_ui, gm_a_per_v=gm_a_per_v, kvco_hz_per_v=kvco_hz_per_v)
+    return 2 * kpd_v_per_ui * gm_a_per_v * kvco_hz_per_v
+
+
+def natural_frequency_rad(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, c1_f):
+    """wn = sqrt(K / C1)."""
+    _positive(c1_f=c1_f)
+    return math.sqrt(loop_gain(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v) / c1_f)
+
+
+def damping(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f):
+    """zeta = wn R C1 / 2."""
+    _positive(resistance_ohm=resistance_ohm)
+    wn = natural_frequency_rad(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, c1_f)
+    return wn * resistance_ohm * c1_f / 2
+
+
+def bandwidth_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
+    """-3 dB frequency of the closed loop's jitter transfer.
+
+    Without C2 it is wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)). With C2 the
+    third-order transfer is searched numerically."""
+    wn = natural_frequency_rad(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, c1_f)
+    zeta = damping(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f)
+    if not isinstance(c2_f, (int, float)) or not math.isfinite(c2_f) or c2_f < 0:
+        raise ValueError(f"c2_f must be zero or above, not {c2_f!r}")
+    a = 1 + 2 * zeta ** 2
+    second_order = wn * math.sqrt(a + math.sqrt(a ** 2 + 1))
+    if c2_f == 0:
+        return second_order / (2 * math.pi)
+    gain = loop_gain(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v)
+
+    def closed_loop(omega):
+        s = 1j * omega
+        impedance = (1 + s * resistance_ohm * c1_f) / (
+            s * (c1_f + c2_f) * (1 + s * resistance_ohm * c1_f * c2_f / (c1_f + c2_f)))
+        open_loop = gain * impedance / s
+        return abs(open_loop / (1 + open_loop))
+
+    # the jitter peak lies near wn, so the -3 dB point is bracketed from a decade below it
+    low, high = wn / 10, second_order * 100
+    if closed_loop(high) > 1 / math.sqrt(2):
+        raise ValueError("closed loop stays above -3 dB far beyond its natural frequency")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if closed_loop(middle) > 1 / math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high) / (2 * math.pi)
+
+
+def resistance_for(time_constant_s, c1_f):
+    """R that gives R C1 = time_constant_s."""
+    _positive(time_constant_s=time_constant_s, c1_f=c1_f)
+    return time_constant_s / c1_f
+
+
+def figures(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
+    """Natural frequency (Hz), damping and -3 dB bandwidth (Hz) of one loop setting."""
+    wn = natural_frequency_rad(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, c1_f)
+    return {"natural_hz": wn / (2 * math.pi),
+            "damping": damping(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f),
+            "bandwidth_hz": bandwidth_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)}
+
+
+def gain_code(band):
+    """V/I gain code for a ring band: the ring's gain falls as its band code rises, so the
+    higher bands take more transconductance to hold the loop inside its window."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 127:
+        raise ValueError(f"band {band!r} is not a code of 0 to 127")
+    if band >= 100:
+        return 3
+    if band >= 40:
+        return 2
+    return 1
