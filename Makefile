@@ -4,10 +4,19 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells test check plots lane-tt clean
+.PHONY: all setup cells test check plots lane clean
 JOBS ?= 8
+CORNER ?= tt
 
 all: cells
+
+# python packages, once for each change of requirements.txt
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 cells: $(NETLISTS)
 
@@ -17,22 +26,23 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/cells $< >build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/cells/$*.log; rm -f $@; exit 1; }
 
-test: cells
+test: setup cells
 	$(PYTHON) -m pytest -q tests
 
 check: test
 	signoff run signoff/lane.toml -j $(JOBS)
 
-# the whole transistor lane at tt, beyond what CI's time allows: more than three hours
-lane-tt: cells
-	SIGNOFF_CORNER=tt $(PYTHON) benches/lane.py --whole
+# the lane bench of signoff by hand at one corner, its block runs on JOBS cores
+lane: setup cells
+	SIGNOFF_CORNER=$(CORNER) OMP_NUM_THREADS=$(JOBS) $(PYTHON) benches/lane.py
 
-# the eye at the latch inputs comes from the ring-and-detector run of lane_core in the
-# typical lane bench run of make lane-tt
-plots: cells
+# the eye at the latch inputs comes from the whole lane of make lane at tt, folded from
+# EYE_AFTER_NS, which is to lie after its settled_ns
+EYE_AFTER_NS ?= 45
+plots: setup cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots
-	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --prefix xcore --after-ns 27 --raw build/work/lane_tt/acquire/acquire.raw
+	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --after-ns $(EYE_AFTER_NS) --raw build/work/lane_tt/lane/lane.raw
 
 clean:
 	rm -rf build

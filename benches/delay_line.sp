@@ -1,4 +1,5 @@
 delay_line delay against code at 10 GHz
+.options klu
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -58,7 +59,16 @@ while code < 32
   meas tran to1 when v(out_p)=v(out_n) rise=1 from=ti1
   meas tran to5 when v(out_p)=v(out_n) rise=1 from=ti5
   meas tran opp pp v(out_p) from=1.2n to=2n
-  let const.delay[const.code] = 1e12*((to1 - ti1) + (to5 - ti5))/2
+  let first = to1 - ti1
+  let fifth = to5 - ti5
+  * a delay near one period can land on either side of the wrap in the two readings
+  if fifth < first - 50p
+    let fifth = fifth + 100p
+  end
+  if first < fifth - 50p
+    let first = first + 100p
+  end
+  let const.delay[const.code] = 1e12*(first + fifth)/2
   let const.swing[const.code] = opp*1e3
   let const.code = const.code + 1
   destroy all

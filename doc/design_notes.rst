@@ -289,3 +289,214 @@ Deserializer
 - ngspice printed no ``rusage`` figures from this deck, so the CPU time is taken from
   the run and passed to ``rxlane.deser_check``.
 
+
+V/I stage and loop filter
+-------------------------
+
+- With the outputs held across the filter (a floating source between ``out_p`` and
+  ``out_n``), the first cascoded V/I settled ±20 mV from zero input at ±300 mV of
+  filter voltage (tt). Its cmfb-driven sinks (2 um / 4 um) sat in triode at 0.22 V of
+  drain, so the nmos cascode above them did nothing. The sinks were resized and their
+  drain bias raised, which brought it to ±10 mV.
+- The rest of that error came from the common-mode loop. The cmfb node had to sit at the
+  sinks' gate voltage (0.34 V), which left the vref devices of the cmfb pairs 40 mV of
+  drain, so the loop had almost no gain: the common mode sat 45 mV under vref and fell
+  another 85 mV with ±300 mV across the filter, which pushed the low output into the
+  cascode's triode region. The sinks are now three quarters fixed (vbn slices) and one
+  quarter trimmed by a long, narrow device, so cmfb sits near 0.45 to 0.5 V.
+- A fixed sink of long devices (2 um and 4 um length) did not track the 0.5 um tail slices
+  over corners: at cold it carried more than the whole tail, cmfb went to 0 V and the
+  filter common mode to 0.15 V. The fixed sink is now three of the tail's own four vbn
+  slices, so the ratio holds at every corner.
+- Even with 0.29 V of drain and 4 um length, the lv sinks gave only about 250 kohm, and the
+  cascode's gain of about 30 left 1.2 mV of offset at ±150 mV. A regulated cascode on
+  the nmos side (one booster device per output with a vbp-mirrored load) took that side
+  below 2 nA. A longer pmos cascode with less drain margin made the offset worse (triode
+  near the top of the range), so the pmos cascode stays 20 um / 2 um.
+- When a pump turned off one mirror, its diode node rose only by its own falling current,
+  so the idle output's current took more than 10 ns to die. A pmos switch now pulls the
+  idle diode to vdd for the length of the pump.
+- Pumps started from hold lagged by up to 20 ns, because the cascode bias nodes (vcp and
+  the booster outputs) were pulled to the rails in hold and recharged from a few uA into
+  about 1 pF of cascode gates. vcp now stays biased in hold and its branch and the booster
+  loads carry more current. A 20 ns pump from hold still delivers only about three
+  quarters of the charge of one started from the enabled state (tt), because the mirror
+  diodes restart from vdd.
+- In hold, the low-threshold nmos cascodes with their gates at 0 V and their sources
+  pulled to ground by the sinks leaked 3 nA per output at tt. A switch under the sinks
+  now opens in hold, so each cascode source floats up and its gate sees a reverse
+  voltage. Leakage fell to about 0.01 nA at tt.
+- A linear V/I whose Gm gives a 15 to 45 MHz loop reaches its full scale only at about
+  0.5 V of detector output, while the detector swings about ±Kpd/(2 pi) (±0.11 V at tt).
+  The proportional pull that the detector alone can make is therefore near the loop
+  bandwidth (12 to 38 MHz at tt over the gain codes), not 2·I_fs·R·K_VCO. That figure is
+  reached by the pumps only.
+
+Latch and detector benches
+--------------------------
+
+- Under KLU the latch bench's own operating point before each trial failed at tt (dynamic
+  gmin, true gmin, source stepping and ngspice's transient operating point all failed,
+  "timestep too small" in a clock buffer follower). A deck of 26 operating points could
+  therefore neither use KLU nor fall under 90 CPU seconds. The bench now takes one
+  operating point for each latch and runs its 13 trials in one transient that the
+  control block stops twice a trial.
+- In one transient with a constant input in each trial, the decisions followed their own
+  history: the search ended at codes 32 and 28 with residuals of -24.1 and +16.1 mV (tt),
+  against 42 and 21 with about 2 mV once each trial was balanced. The hold pair that is
+  on warms by about 0.1 K in one 60 ps hold (0.44 K after five equal decisions), and the
+  master keeps a trace of the last decision. Each trial now has a second clock edge
+  whose input is forced 100 mV beyond the level, opposite to the decision just sensed on
+  the latch output, so that both hold pairs carry the same heat.
+- An operating point with the bench clock at its crossing resolved the master latch in
+  the operating point (6.3 K on one hold device, 0.1 K on the other), and the threshold
+  then drifted by about 10 mV over the next 7 ns (A at code 42 read -10.6, -10.1 and
+  -8.6 mV in three 2.4 ns bisections). The operating point is taken with the clock low,
+  as before, where the master tracks and no hold pair conducts.
+- The static-clock operating point itself is far from the running slice: with it the
+  clock buffers sit at 28 K and 0.2 K and the master tail switches at 13 K and 0.2 K,
+  and the threshold of A at a fixed code 40 read +6.6 mV in the old bench against
+  +10.6 mV right after the operating point in a clocked run. After 20 ns of 10 GHz
+  clock with alternating data, A at code 42 read -0.6 mV, where the old bench's search
+  had stopped at code 37. The bench now runs the 10 GHz clock with alternating bits for
+  0.36 ns before its trials (warm-ups of 0 to 3 ns gave the same codes at tt) and clocks
+  its trials with a 50 % duty pattern. The warm-up data start at zero, so that the
+  operating point holds the input pair balanced as before.
+- With the clock held in a track phase of 80 ps or 200 ps before each trial's edge, the
+  bisection at fast and cold still followed the forced decision of the trial before:
+  the decisions alternated from one trial to the next and the residuals converged on
+  +5.375 mV (fast, A at code 41 and B at code 33) and -5.375 and +5.375 mV (cold). At
+  code 41 the same input gave a positive decision after a positive forced edge and a
+  negative one after a negative forced edge. The master thus keeps more than 5 mV of
+  memory of its last hold for at least 200 ps at fast and cold (slow behaves the same
+  way), and the residual that the bench prints there is where the bisection stopped
+  inside that band, not its centre. The cause in the latch is open. Setting the next
+  trim code at the first stop of the trial before, 190 ps ahead of its decision, did
+  not change it.
+- The latch deck's first operating point at slow failed every method under KLU
+  (singular matrix at a clock buffer's thermal node). With ``gshunt=1e-12`` both
+  operating points of the deck converge by dynamic gmin stepping at slow, fast and
+  cold, so the deck keeps KLU with that option.
+- A largest step of 5 ps stopped the latch run at 4.4 ns with "timestep too small" in a
+  clock buffer follower right after a stop. The latch bench keeps 2 ps. 3 ps gave the
+  same codes and residuals at only 1.13 times the speed.
+- In the detector bench the V/I output current takes several nanoseconds to settle
+  after the operating point: in a 1 ns window starting at 2 ns the scan currents were
+  about 20 times smaller than in the 4 to 16.4 ns window, and two clock delays 8 ps
+  apart measured there gave a slope 4.5 times too small, which put the lock error of
+  density 0.5 at +7.1 ps against +13.4 ps. Windows that feed the slope and the zero
+  start at 4 ns again. The scan keeps 2 to 3 ns, where the first harmonic's phase came
+  out within 0.2 ps of the lock point at tt (but see the next item).
+- The detector bench with both bracket runs over 19.3 ns cost 91 CPU seconds at cold
+  with other runs on the machine. Its windows were cut from 6.35 ns to 5.35 ns and the
+  settling after the density switch from 2.5 ns to 2.0 ns, for 65 to 80 seconds at the
+  four corners.
+- The scan on the V/I current over 2 to 3 ns put the slow corner on a false zero
+  (Kpd 0.12 V/UI, lock error +76 ps). The scan now reads the sampled output, whose
+  harmonic gave the same lock point at tt within 0.01 ps.
+- With that memory, a bisection that ends inside the band prints a residual that may be
+  several millivolts closer to zero than the latch's worst threshold, and 3 of 4
+  mismatch samples at tt printed 5.375 mV, inside the 6 mV row, where the previous
+  bench had failed it. The bench now tests the levels 1 mV either side of its result,
+  each after a forced edge of the other sign, and voids the run with an error when a
+  decision follows the forced edge. It then fails at every corner, tt nominal included
+  (two of the three tests at tt), until the memory is removed from the latch.
+- The fixes above brought the latch bench to 87 CPU seconds at fast and cold with other
+  runs on the machine. The warm-up was cut from 0.66 ns to 0.36 ns and the bisection from
+  seven steps (0.25 mV) to five (1 mV).
+
+Measurements and their tests
+----------------------------
+
+- The settling test on 4 ns means of the filter and detector voltages failed on a locked
+  loop, because the loop follows the transition density of PRBS7 along its 12.7 ns period.
+  ``waves.settled_phase`` now takes the delay from each data edge to the next rising clock
+  edge, averages it on the circle over each whole pattern period, and returns the start of
+  the first period from which consecutive period means stay within the tolerance. The same
+  pattern-periodic ripple judged over 4 ns windows never settles, which a test keeps.
+- The period boundaries were first placed at the first data edge after the start. Edge
+  times that move by a fraction of a picosecond then fell on either side of a boundary
+  and moved whole edges between periods. The boundaries now sit half a bit before a data
+  edge, where no edge can fall.
+- A clock cycle missing where no data edge fell went unnoticed, because only the cycles
+  that hold a data edge were checked. Every clock interval inside a period is now checked.
+  A clock that stopped before the data made the measure judge only the periods before the
+  stop and report a settled loop. A signal that stays quiet for more than 16 bits before the
+  end now fails the measure.
+- The polarity check of the single-bit response compared the main cursor with zero. On an
+  inverted response the peak search found the smallest negative post-cursor and returned a
+  small positive main cursor. The response's largest rise is now compared with its largest
+  dip.
+- The energy check refused only a negative total, so a vdd current of the wrong sign beside
+  the larger vcc power passed. Each supply must now deliver a positive energy.
+- A deck made only of the delay line's post-processing lines did not run, because ngspice
+  in batch mode refuses a deck with no analysis. The test deck runs an ``op`` first.
+- A rectangular current pulse on the sample grid integrated to half a sample more at each
+  edge under the trapezoid rule, so a known answer of 2.4 pJ came out 1 % high. The test
+  pulse now has its edges between samples.
+- One planted fault is not caught: the lane analysis taking its energy over one bit fewer
+  with the window shortened to match. Its figure moves by less than 0.01 %, which is no
+  fault in the energy per bit.
+
+Retiming paths
+--------------
+
+- With Q or /Q selected, the latch clock of the clock runs ran at half rate at some delay
+  codes and stopped at others (quadrants 1 and 3 at tt). The cause was the clock run's
+  bench, not the cells: its load latch had its outputs on nets named ``q_p`` and ``q_n``,
+  which are also the ring's Q outputs. The latch's output resistors and slave pair sat on
+  the Q phase, which then swung from +16 to +370 mV about a mean of +149 mV and never
+  crossed zero, and with Q selected the latch's own output fed its clock through the
+  quadrant select and the delay line, a loop that divides by two. The latch outputs of the
+  clock run now have nets of their own (``latch_p``, ``latch_n``), and the run loads the
+  delay line with four clock buffers as ``lane_core`` does. The same decks then gave a
+  full-rate clock at quadrant 1, code 20 and quadrant 3, code 31 (tt, band 69, 3 ps step).
+- With the outputs shorted onto Q and quadrant 1 or 3 selected, the operating point of the
+  clock run failed under KLU (dynamic and true gmin stepping, source stepping and the
+  transient operating point). With the nets separated it converges under KLU at every
+  quadrant. A static operating point of quadrant_select and delay_line alone, with DC
+  inputs, also failed under KLU and converged under SPARSE (a scratch deck for the supply
+  current, not a bench).
+- The delay line drew 7.2 mA against its 6 mA budget (six stages of 1.2 mA). Three
+  attempts at 1.0 mA a stage (0.9 mA in the output stage) were run before the one kept:
+
+  - 400 ohm loads with the bank scaled to 0.8 and the smallest capacitor taken out of the
+    first stage kept the largest step (1.92 ps at tt) but cut the range to 39.3 ps at tt,
+    which scales to about 35.5 ps at fast (not run there).
+  - The earlier 333 ohm loads and bank, at 333 mV of swing, gave 39.0 ps at fast but
+    steps of 2.49 ps at cold (bits 3 and 4 over binary), and with those two bits trimmed
+    by 4 % the swing at slow fell to 178 mV at code 31 and the last steps reached 2.8 ps.
+  - 400 ohm loads with bits 1 to 4 at about 0.87 of their area passed slow and cold
+    (43.8 ps, largest step 1.91 ps at cold), but the slow-to-fast ratio of the earlier
+    runs put its fast range near 35 ps, so its fast run was stopped and the bank enlarged.
+
+  - The same line with bits 1 to 4 at 1.58, 2.25, 3.13 and 4.46 um square gave 38.8 ps at
+    fast and a largest step of 2.18 ps at cold, but at slow the swing fell to 177 mV at
+    the top codes and the largest step reached 4.4 ps.
+
+  The kept line has 400 ohm loads at 1.0 mA (400 mV inside the line, as before), the
+  smallest cap_cmim for bit 0 in every stage, and bits 1 to 4 at 1.55, 2.21, 3.07 and
+  4.37 um square, between the last two. Its margins are thin at both ends: range at fast
+  and swing at slow. The slow corner's swing at the top codes is what limits a line of
+  1.0 mA a stage.
+- The delay line bench averaged the delays read at the first and fifth input edges before
+  unwrapping them. Where the delay came within a picosecond of one period (code 29 or 30
+  at slow and cold), one reading wrapped and the other did not, and the bench printed
+  about 50 ps for that code and a negative range. Each reading is now unwrapped against
+  the other before the two are averaged.
+- With the period check in the clock runs, the band search stopped at slow and cold on
+  its first trial (band 64, 2 ns runs read from 1 ns). At cold the first interval of the
+  latch clock was 108.4 ps against 122 ps for the ring, because the path was still
+  starting, and at slow the ring itself was still drifting. The latch clock is now
+  checked over the last 3/8 of each run, and every interval is compared with the ring's
+  own interval at the same time instead of its mean. That cured cold, but not slow: at
+  band 64 the ring ran at 125.8 ps from 0.35 to 1.2 ns and then slowed to 131.0 and
+  138.6 ps by 1.9 ns, and the path's delay moved with it, so the latch clock's intervals
+  fell to 122.1 ps while the ring's stood near 125.5 ps. The band search's 2 ns runs are
+  too short for the low bands at slow, which also makes its frequency reading there a
+  mean over a drifting ring. This is open. The slow paths were run at band 114 (the ring
+  bench's band for 10 GHz at slow) without the band search.
+- At slow, with Q selected at band 114, the operating point of the clock run failed at
+  codes 0, 10 and 20 under KLU and at code 0 under SPARSE as well (gmin stepping, source
+  stepping and the transient operating point), while the I paths at the same band ran.
+  The cause is open, so the Q, /I and /Q paths at slow are not proven.

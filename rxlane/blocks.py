@@ -1,7 +1,7 @@
 """Short block runs that set the lane's codes at a corner before the whole lane runs."""
 import numpy as np
 
-from rxlane import lanedeck, raw, spice, waves
+from rxlane import lanedeck, measure, raw, spice, waves
 
 UI = 100e-12
 
@@ -20,29 +20,26 @@ def _bench(path):
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
-def bias_voltage(context):
-    """vbn at the corner, for runs that start from zero."""
-    body = "\n".join([lanedeck.supplies(), "xbias iref 0 vbn vcc vdd 0 bias",
-                      "xunit unit vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2", "vunit unit 0 0.5",
-                      ".control", "op", 'echo "vbn_v = $&v(vbn)"', 'echo "unit_a = $&i(vunit)"', ".endc"])
-    log, _ = context.run("bias", "bias voltage", body)
-    return _printed(log, ["vbn_v"])["vbn_v"]
-
-
-def ring_band(context):
-    """Every band at mid-scale control, the band for 10 GHz, span and steps (benches/ring.sp)."""
-    log, _ = context.run("ring", "ring band table", _bench("benches/ring.sp"))
-    figures = _printed(log, ["band_span", "band_step_max_pct", "band_step_min_pct", "band_chosen",
-                             "band_residual_pct", "kvco_ghz_per_v", "f_low_ghz", "f_high_ghz"])
-    figures["band_chosen"] = int(round(figures["band_chosen"]))
-    return figures
-
-
 def trims(context):
-    """Offset trim codes of latches A and B, searched through the mux and decision flip-flop."""
-    log, _ = context.run("trim", "latch trim search", _bench("benches/latch.sp"))
-    figures = _printed(log, ["code_a", "code_b", "residual_offset_mv"])
-    return int(round(figures["code_a"])), int(round(figures["code_b"])), figures["residual_offset_mv"]
+    """Offset trim codes of latches A and B, searched through the mux and decision flip-flop,
+    with the residual and the count of test decisions that followed the latch's last
+    decision. The bench refuses a run with such decisions as a figure of the residual, but
+    the lane still takes its codes and prints the count beside them."""
+    try:
+        log, _ = context.run("trim", "latch trim search", _bench("benches/latch.sp"))
+    except spice.SimulationError:
+        log = (context.folder / "trim" / "trim.log").read_text() if (context.folder / "trim" / "trim.log").is_file() else ""
+        if "error: a decision 1 mV from the residual followed the forced edge" not in log:
+            raise
+    figures = _printed(log, ["code_a", "code_b", "residual_a_mv", "residual_b_mv", "wrong"])
+    residual = max(abs(figures["residual_a_mv"]), abs(figures["residual_b_mv"]))
+    return int(round(figures["code_a"])), int(round(figures["code_b"])), residual, int(round(figures["wrong"]))
+
+
+def detector(context):
+    """Lock error and gain of the phase detector at density 0.5, from its bench deck."""
+    log, _ = context.run("detector", "phase detector lock point", _bench("benches/detector.sp"))
+    return _printed(log, ["lock_error_d50_ps", "kpd_d50_v_per_ui"])
 
 
 FRONT_END = """
@@ -92,14 +89,7 @@ def pulse(context, lead=40, tail=30):
         ".control", "save v(fe_p) v(fe_n)", f"tran 1p {start_ns + (lead + tail) * 0.1:.3f}n", "write pulse.raw", ".endc"])
     _, folder = context.run("pulse", "single-bit response at the latch inputs", body)
     data = raw.read(folder / "pulse.raw")
-    time, wave = data["time"], data["v(fe_p)"] - data["v(fe_n)"]
-    bit_time = (start_ns * 1e-9) + lead * UI
-    base = waves.sample(time, wave, [bit_time - 5 * UI])[0]
-    window = (time > bit_time) & (time < bit_time + 30 * UI)
-    peak = time[window][np.argmax(wave[window])]
-    cursors = (waves.sample(time, wave, peak + UI * np.arange(-1, 6)) - base) / 2
-    return {"main_mv": cursors[1] * 1e3, "pre_mv": cursors[0] * 1e3, "h1_mv": cursors[2] * 1e3,
-            "post_mv": cursors[3:] * 1e3, "main_delay_ps": (peak - bit_time) * 1e12}
+    return measure.pulse_cursors(data["time"], data["v(fe_p)"] - data["v(fe_n)"], start_ns * 1e-9 + lead * UI)
 
 
 def h1_step(context):
@@ -114,10 +104,7 @@ def h1_step(context):
             "meas dc threshold when out=0", 'echo "threshold_v = $&threshold"', ".endc"])
         log, _ = context.run(f"h1_{code}", "h1 threshold of latch a", body)
         threshold[code] = _printed(log, ["threshold_v"])["threshold_v"]
-    step = (threshold[63] - threshold[0]) / 63
-    if not step > 0:
-        raise spice.SimulationError(f"h1 codes 0 and 63 give thresholds {threshold[0]:.4g} and {threshold[63]:.4g} V")
-    return step * 1e3, threshold[0] * 1e3
+    return measure.h1_step(threshold[0], threshold[63])
 
 
 def h1_code(h1_mv, step_mv, offset_mv=0.0):
@@ -127,60 +114,126 @@ def h1_code(h1_mv, step_mv, offset_mv=0.0):
     return int(min(63, max(0, round((h1_mv - offset_mv) / step_mv))))
 
 
-def codes_line(figures):
-    return ", ".join(f"{name}={value}" for name, value in figures.items())
-
-
-
-RING = """
-xbias iref 0 vbn vcc vdd 0 bias
-vctl_p ctl_p 0 {{vdd/2{up}}}
-vctl_n ctl_n 0 {{vdd/2{down}}}
-xring ctl_p ctl_n band0 band1 band2 band3 band4 band5 band6 i_p i_n q_p q_n vbn vcc vdd 0 ring_vco
-xshift i_p i_n lo_p lo_n vbn vcc vdd 0 vco_level_shift
-xquad i_p i_n q_p q_n quad0 quad1 sel_p sel_n vbn vcc vdd 0 quadrant_select
-xdelay sel_p sel_n delay0 delay1 delay2 delay3 delay4 rt_p rt_n vbn vcc vdd 0 delay_line
-xbuf rt_p rt_n clk_p clk_n vbn vcc 0 clock_buffer
-xload d_p d_n clk_p clk_n thr_p thr_n q_p q_n vbn vcc 0 dfe_latch
-vd_p d_p 0 {{vcc-0.15}}
-vd_n d_n 0 {{vcc-0.15}}
-cw_i_p i_p 0 20f
-cw_i_n i_n 0 20f
-cw_q_p q_p 0 15f
-cw_q_n q_n 0 15f
-cw_rt_p rt_p 0 25f
-cw_rt_n rt_n 0 25f
-"""
-
-
 def _code_sources(name, code, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if level else 0}"
                      for bit, level in enumerate(lanedeck.bits_of(code, width, name)))
 
 
-class DeadPath(spice.SimulationError):
-    pass
+class PathFault(spice.SimulationError):
+    def __init__(self, message, error=float("inf")):
+        super().__init__(message)
+        self.error = error
 
 
-def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0.0):
+PERIOD_TOLERANCE = 0.02
+
+# rt loaded as in lane_core: four clock buffers, the latches behind two of them
+RETIMING_LOADS = """
+xbuf rt_p rt_n clk_p clk_n vbn vcc 0 clock_buffer
+xbuf_b rt_p rt_n ckb_p ckb_n vbn vcc 0 clock_buffer
+xbuf_f rt_p rt_n ckf_p ckf_n vbn vcc 0 clock_buffer
+xbuf_div rt_p rt_n ckd_p ckd_n vbn vcc 0 clock_buffer
+xload d_p d_n clk_p clk_n thr_p thr_n latch_p latch_n vbn vcc 0 dfe_latch
+xload_b d_p d_n ckb_p ckb_n thrb_p thrb_n latchb_p latchb_n vbn vcc 0 dfe_latch
+vd_p d_p 0 {vcc-0.15}
+vd_n d_n 0 {vcc-0.15}
+cw_clk_p clk_p 0 5f
+cw_clk_n clk_n 0 5f
+cw_ckb_p ckb_p 0 5f
+cw_ckb_n ckb_n 0 5f
+cw_ckf_p ckf_p 0 15f
+cw_ckf_n ckf_n 0 15f
+cw_ckd_p ckd_p 0 10f
+cw_ckd_n ckd_n 0 10f
+cw_rt_p rt_p 0 25f
+cw_rt_n rt_n 0 25f
+"""
+
+
+def _retiming_path(control_v):
+    """Ring, level shifter and retiming path with their wire loads."""
+    return "\n".join([
+        "xbias iref 0 vbn vcc vdd 0 bias",
+        f"vctl_p ctl_p 0 {{vdd/2{control_v / 2:+.6g}}}",
+        f"vctl_n ctl_n 0 {{vdd/2{-control_v / 2:+.6g}}}",
+        "xring ctl_p ctl_n band0 band1 band2 band3 band4 band5 band6 i_p i_n q_p q_n vbn vcc vdd 0 ring_vco",
+        "xshift i_p i_n lo_p lo_n vbn vcc vdd 0 vco_level_shift",
+        "xquad i_p i_n q_p q_n quad0 quad1 sel_p sel_n vbn vcc vdd 0 quadrant_select",
+        "xdelay sel_p sel_n delay0 delay1 delay2 delay3 delay4 rt_p rt_n vbn vcc vdd 0 delay_line",
+        "cw_i_p i_p 0 20f", "cw_i_n i_n 0 20f", "cw_q_p q_p 0 15f", "cw_q_n q_n 0 15f",
+        "cw_lo_p lo_p 0 10f", "cw_lo_n lo_n 0 10f", RETIMING_LOADS])
+
+
+def interval_error(edges, ring, start, stop):
+    """Largest relative deviation of the intervals between the latch clock's rising edges
+    from the ring's interval at the same time, from start to stop. A gap at either end of
+    the window counts once it is longer than the ring's interval there, so a clock that
+    starts late or stops early shows its gap."""
+    edges, ring = np.asarray(edges, float), np.asarray(ring, float)
+    for name, times in (("edges", edges), ("ring edges", ring)):
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise ValueError(f"{name} must be finite rising times in order")
+    ring = ring[(ring >= start) & (ring <= stop)]
+    if len(ring) < 3 or not stop - start > 2 * np.max(np.diff(ring)):
+        raise ValueError("the ring must give three edges or more in a window longer than two of its periods")
+    # the ring's local interval, not its mean, because low bands at slow still drift here
+    middles, periods = (ring[1:] + ring[:-1]) / 2, np.diff(ring)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        return float("inf")
+    errors = np.abs(np.diff(edges) / np.interp((edges[1:] + edges[:-1]) / 2, middles, periods) - 1)
+    ends = np.array([edges[0] - start, stop - edges[-1]]) / np.interp([start, stop], middles, periods) - 1
+    return float(max(errors.max(), ends.max(), 0.0))
+
+
+def worst_path(errors):
+    """The (quadrant, delay) pair whose interval error is largest, and that error."""
+    if not errors:
+        raise ValueError("no paths to compare")
+    pair = max(errors, key=lambda key: errors[key])
+    return pair, errors[pair]
+
+
+def path_figures(time, ring, clock, start, check_start):
+    """The ring's mean period after start, the lag of the latch clock's rising crossings
+    behind the ring's modulo that period, the latch clock's interval error after
+    check_start and its rising crossings there, from the differential ring and latch clock
+    waveforms."""
+    ring = waves.crossings(time, ring, 0.0, "rise")
+    clock = waves.crossings(time, clock, 0.0, "rise")
+    ring, clock = ring[ring > start], clock[clock > check_start]
+    if len(ring) < 5:
+        raise spice.SimulationError(f"the ring gives {len(ring)} rising crossings after {start * 1e9:.2f} ns")
+    period = float(np.mean(np.diff(ring)))
+    error = interval_error(clock, ring, check_start, time[-1])
+    lag = waves.phase_error(clock, ring[0], period) % period if len(clock) else float("nan")
+    return period, lag, error, clock
+
+
+def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0.0, check=True):
     """The ring at a band and a differential control voltage about mid-scale, through the
-    retiming path: returns the ring's frequency and the delay from the rising I crossing to
-    the latch clock's rising crossing."""
-    body = "\n".join([lanedeck.supplies(), RING.format(up=f"{control_v / 2:+.6g}", down=f"{-control_v / 2:+.6g}"), _code_sources("band", band, 7),
+    retiming path. Returns the ring's frequency, the delay from the rising I crossing to the
+    latch clock's rising crossing, and the latch clock's interval error. With check, a latch
+    clock whose period is not the ring's raises PathFault. The band and gain runs read the
+    ring alone and leave the check to the path table: in their 2 ns a ring far from its
+    band's rate at slow still drifts by several percent."""
+    body = "\n".join([lanedeck.supplies(), _retiming_path(control_v), _code_sources("band", band, 7),
                       _code_sources("quad", quadrant, 2), _code_sources("delay", delay, 5),
-                      ".control", "save v(i_p) v(i_n) v(clk_p) v(clk_n)", f"tran 1p {stop_ns}n", "write clock.raw", ".endc"])
+                      ".control", "save v(i_p) v(i_n) v(clk_p) v(clk_n)", f"tran 3p {stop_ns}n", "write clock.raw", ".endc"])
     _, folder = context.run(name, "ring and retiming path", body)
     data = raw.read(folder / "clock.raw")
-    time = data["time"]
-    ring = waves.crossings(time, data["v(i_p)"] - data["v(i_n)"], 0.0, "rise")
-    clock = waves.crossings(time, data["v(clk_p)"] - data["v(clk_n)"], 0.0, "rise")
-    ring, clock = ring[ring > stop_ns * 0.5e-9], clock[clock > stop_ns * 0.5e-9]
-    if len(ring) < 5:
-        raise spice.SimulationError(f"the ring does not run at band {band}")
-    if len(clock) < 5:
-        raise DeadPath(f"the latch clock does not toggle at quadrant {quadrant}, delay code {delay}")
-    period = float(np.mean(np.diff(ring)))
-    return 1 / period, waves.phase_error(clock, ring[0], period) % period
+    try:
+        # the latch clock is checked over the last 3/8 of the run, after the path's own start
+        period, lag, error, edges = path_figures(data["time"], data["v(i_p)"] - data["v(i_n)"],
+                                                 data["v(clk_p)"] - data["v(clk_n)"], stop_ns * 0.5e-9,
+                                                 stop_ns * 0.625e-9)
+    except spice.SimulationError as failure:
+        raise spice.SimulationError(f"band {band}: {failure}") from None
+    if check and error > PERIOD_TOLERANCE:
+        intervals = ", ".join(f"{value * 1e12:.1f}" for value in np.diff(edges)[:4]) or "none"
+        raise PathFault(f"the latch clock's period is not the ring's {period * 1e12:.2f} ps at band {band}, "
+                        f"quadrant {quadrant}, delay code {delay} ({len(edges)} rising edges, intervals {intervals} ps)", error)
+    return 1 / period, lag, error
 
 
 def band_search(context, target=10e9):
@@ -190,7 +243,7 @@ def band_search(context, target=10e9):
 
     def frequency(band):
         if band not in measured:
-            measured[band] = clock_run(context, f"band{band}", band, stop_ns=2.0)[0]
+            measured[band] = clock_run(context, f"band{band}", band, stop_ns=2.0, check=False)[0]
         return measured[band]
 
     band = 0
@@ -207,35 +260,69 @@ def band_search(context, target=10e9):
 
 def ring_gain(context, band, step_v=0.1):
     """The ring's gain in Hz/V at a band, from control voltages step_v either side of mid-scale."""
-    high = clock_run(context, f"gain_b{band}_up", band, stop_ns=2.0, control_v=step_v)[0]
-    low = clock_run(context, f"gain_b{band}_down", band, stop_ns=2.0, control_v=-step_v)[0]
+    high = clock_run(context, f"gain_b{band}_up", band, stop_ns=2.0, control_v=step_v, check=False)[0]
+    low = clock_run(context, f"gain_b{band}_down", band, stop_ns=2.0, control_v=-step_v, check=False)[0]
     gain = (high - low) / (2 * step_v)
     if not gain > 0:
         raise spice.SimulationError(f"the ring runs at {low / 1e9:.4f} GHz below and {high / 1e9:.4f} GHz above mid-scale")
     return gain
 
 
-def path_table(context, band, delays=(0, 10, 20, 31), mapper=map):
-    """Delay from the ring's I crossing to the latch clock, in ps modulo the ring period, for
-    every quadrant at each of the delay codes given. Pairs whose clock does not toggle are
-    left out and listed apart. mapper runs the clock runs (map, or a pool's map)."""
+def path_runs(context, band, delays=range(32), mapper=map):
+    """Every quadrant at each delay code given: {(quadrant, delay): (delay in ps modulo the
+    ring period, interval error)}, or the PathFault of a path that fails."""
     pairs = [(quadrant, delay) for quadrant in range(4) for delay in delays]
 
-    def delay_of(pair):
+    def one(pair):
         quadrant, delay = pair
         try:
-            return clock_run(context, f"path_q{quadrant}_d{delay}", band, quadrant, delay)[1] * 1e12
-        except DeadPath:
-            return None
-    table, dead = {}, []
-    for pair, value in zip(pairs, mapper(delay_of, pairs)):
-        if value is None:
-            dead.append(pair)
+            _, lag, error = clock_run(context, f"path_q{quadrant}_d{delay}", band, quadrant, delay)
+        except PathFault as fault:
+            return fault
+        return lag * 1e12, error
+    return dict(zip(pairs, mapper(one, pairs)))
+
+
+def path_table(context, band, delays=range(32), mapper=map):
+    """Delay from the ring's I crossing to the latch clock, in ps modulo the ring period, for
+    every quadrant at each of the delay codes given. Any path whose latch clock does not run
+    at the ring's period fails the table. mapper runs the clock runs (map, or a pool's map)."""
+    runs = path_runs(context, band, delays, mapper)
+    faults = [result for result in runs.values() if isinstance(result, PathFault)]
+    if faults:
+        errors = {pair: result.error if isinstance(result, PathFault) else result[1] for pair, result in runs.items()}
+        (quadrant, delay), error = worst_path(errors)
+        raise PathFault(f"{len(faults)} of {len(runs)} retiming paths fail, the worst at quadrant {quadrant}, "
+                        f"delay code {delay} ({error:.0%} off the ring's period): {'; '.join(map(str, faults))}", error)
+    return {pair: lag for pair, (lag, _) in runs.items()}
+
+
+def path_summary(band, runs, period_ps):
+    """Lines of a path sweep: every path, then for each quadrant how many codes run at the
+    ring's period, the delay at its lowest and highest code, its largest step between
+    adjacent codes and its worst interval error. Delays are unwrapped along the codes."""
+    if not runs or not period_ps > 0:
+        raise ValueError("a summary needs paths and a positive ring period")
+    lines = [f"band {band}", "quadrant code delay_ps interval_error"]
+    for (quadrant, delay), result in sorted(runs.items()):
+        if isinstance(result, PathFault):
+            lines.append(f"{quadrant} {delay} fails: {result}")
         else:
-            table[pair] = value
-    if not table:
-        raise spice.SimulationError("the latch clock toggles at no quadrant and delay code")
-    return table, dead
+            lines.append(f"{quadrant} {delay} {result[0]:.2f} {result[1]:.4f}")
+    lines.append("quadrant passing lowest_ps highest_ps step_max_ps error_max")
+    for quadrant in sorted({pair[0] for pair in runs}):
+        own = {delay: result for (number, delay), result in runs.items() if number == quadrant}
+        good = {delay: result[0] for delay, result in own.items() if not isinstance(result, PathFault)}
+        errors = {(quadrant, delay): result.error if isinstance(result, PathFault) else result[1]
+                  for delay, result in own.items()}
+        worst = worst_path(errors)[1]
+        if len(good) < 2:
+            lines.append(f"{quadrant} {len(good)}/{len(own)} - - - {worst:.4f}")
+            continue
+        delays = np.unwrap([good[code] for code in sorted(good)], period=period_ps)
+        lines.append(f"{quadrant} {len(good)}/{len(own)} {delays[0]:.2f} {delays[-1]:.2f} "
+                     f"{np.diff(delays).max():.2f} {worst:.4f}")
+    return "\n".join(lines)
 
 
 CARRY_STEPS = (31, 63, 95)
@@ -246,7 +333,5 @@ def band_span(context, measured):
     steps k to k + 1 of CARRY_STEPS, where a binary bank steps the most."""
     for band in (0, 127, *CARRY_STEPS, *(band + 1 for band in CARRY_STEPS)):
         if band not in measured:
-            measured[band] = clock_run(context, f"band{band}", band, stop_ns=2.0)[0]
-    steps = [100 * (measured[band + 1] / measured[band] - 1) for band in CARRY_STEPS]
-    return {"band_span": measured[127] / measured[0], "band_carry_step_max_pct": max(steps),
-            "band_carry_step_min_pct": min(steps), "band_low_ghz": measured[0] / 1e9, "band_high_ghz": measured[127] / 1e9}
+            measured[band] = clock_run(context, f"band{band}", band, stop_ns=2.0, check=False)[0]
+    return measure.band_figures(measured, CARRY_STEPS)

@@ -1,40 +1,68 @@
-"""The lane bench: block runs at the corner, a ring-and-detector run, then the whole transistor lane."""
+"""The lane bench: block runs at the corner, a loop-open run of lane_core, then the whole transistor lane."""
 import math
+import os
+import re
+import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from rxlane import blocks, bus, compare, energy, eye, lanedeck, netlist, prbs, raw, spice, waves
+from rxlane import blocks, bus, compare, energy, eye, lanedeck, loop, measure, netlist, prbs, raw, spice, waves
 from rxlane.context import Context
 
 UI = 100e-12
 SEED = 0x7F
-
-# settling test: 4 ns means of the filter voltage and of the detector output
-SETTLE_WINDOW = 4e-9
-SETTLE_FILTER_V = 2e-3
-SETTLE_DETECTOR_V = 2e-3
+PATTERN = prbs.PERIOD * UI
 START_NS = 0.5
 LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice/lane.sp")
 
-# The ring leaves the operating point at its balanced point, and once it swings its devices
-# warm to another state: after the kick its period rose by 0.6 % over 6 ns at tt and then
-# moved by less than 0.04 ps from 7 to 12 ns. The loop closes 10 ns after the kick, on a
-# warm ring, and the loop-open run measures the ring over the same stretch.
+# The lane's operating point does not converge by gmin or source stepping: dozens of CML
+# latches sit half clocked by the ring's balanced point. ngspice's transient operating point
+# from zero, with those two steps skipped, reaches it. Its 10 ns are two thermal time
+# constants of an npn13G2 (11.4 kK/W and 0.43 pJ/K at Nx=1, 4.9 ns); the ring then runs
+# CLOSE_NS before the loop closes, four time constants in all. ngspice ignores .ic on the
+# npn13G2 thermal nodes, so no run can take over the thermal state of another: each warms
+# up here, and the loop-open runs measure the ring in the same state as the lane. Steps
+# of 5 or 10 ps fail in the CML 1:8.
+OPERATING_POINT = "optran 0 0 0 2p 10n 0"
+
+# largest step of every lane run and of the clock runs that feed it; the ring is measured
+# at the step it runs at
+STEP = "3p"
+
+# a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
+# into one load stands in for the noise that starts it in silicon
+RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
+
+# The ring leaves the operating point at its balanced point and warms to another state once
+# it swings: its period rose by 0.6 % over the first 6 ns after the kick at tt and then
+# moved by less than 0.04 ps from 7 to 12 ns. The loop closes 10 ns after the kick.
 CLOSE_NS = 10.0
-# the ring-and-detector run's eye, d_pd and ring frequency are read over its last 8 ns
-ACQUIRE_TAIL = 8e-9
+# the loop-open run reads the ring over the 4 ns about the closing
+OPEN_WINDOW_NS = (CLOSE_NS - 1.5, CLOSE_NS + 2.5)
+
+# design lock point: the I zero crossing at the detector's pair, after the data edge at
+# the switch gates; the lane places its data at the lock point that the detector's own
+# block run finds at the corner, its design value plus its lock error
+LOCK_PS = 25.0
+# the sampling phase is settled when its means over whole PRBS7 periods stay this close
+SETTLE_PS = 1.0
+# latest a bit decided at the latches reaches the bus: 50.5 UI at slow in the deser
+# bench, rounded up with the decision flip-flop and one 312.5 MHz word
+PIPELINE_NS = 8.5
+LANE_NS = 75.0
 
 
-def settle_time(data, prefix):
-    """Time after which the filter and detector outputs pass the settling test, counted in
-    windows from the loop's closing; inf if never."""
-    time = data["time"]
-    filter_v = data[f"v({prefix}.lf_p)"] - data[f"v({prefix}.lf_n)"]
-    detector_v = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
-    start = CLOSE_NS * 1e-9
-    return max(waves.settled(time, filter_v, SETTLE_WINDOW, SETTLE_FILTER_V, start) or math.inf,
-               waves.settled(time, detector_v, SETTLE_WINDOW, SETTLE_DETECTOR_V, start) or math.inf)
+def cores():
+    """Cores that the bench may use: OMP_NUM_THREADS as signoff sets it for a command bench."""
+    value = os.environ.get("OMP_NUM_THREADS", "1")
+    try:
+        count = int(value)
+    except ValueError:
+        raise spice.SimulationError(f"OMP_NUM_THREADS is {value!r}, not a count of cores") from None
+    if count < 1:
+        raise spice.SimulationError(f"OMP_NUM_THREADS is {count}, below one core")
+    return count
 
 
 def core_instance(prefix):
@@ -53,25 +81,6 @@ def filter_start(vdd, filter_v=0.0, prefix="xcore."):
             f"{prefix}xfilter.zero_p": vdd / 2 + half, f"{prefix}xfilter.zero_n": vdd / 2 - half}
 
 
-# The lane's operating point does not converge by gmin or source stepping: dozens of CML
-# latches sit half clocked by the ring's balanced point. ngspice's transient operating point
-# from zero, with those two steps skipped, reaches it. It runs 20 ns, four thermal time
-# constants of an npn13G2 (11.4 kK/W and 0.43 pJ/K at Nx=1, 4.9 ns), because the ring runs
-# 3 % fast while its devices are cold. .ic values set only the start of this transient, and
-# ngspice ignores them on the npn13G2 thermal nodes, so no run can take over the thermal
-# state of another: each warms up here. Steps of 5 or 10 ps fail in the CML 1:8.
-OPERATING_POINT = "optran 0 0 0 2p 20n 0"
-
-# Largest time step of the lane runs. On the ring at its 10 GHz band a 2 ps step moves the
-# period by 0.06 % against 1 ps, and 5 ps by 0.5 %; 2 ps runs 2.3 times faster than 1 ps.
-# Every lane run uses it, so the ring's frequency is measured at the step it runs at.
-STEP = "2p"
-
-# a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
-# into one load stands in for the noise that starts it in silicon
-RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
-
-
 def loop_closing(vdd, at_ns=CLOSE_NS):
     """vi_enable from the logic: low through the transient operating point and the ring's
     warm-up, which holds the filter at its start voltage, then high."""
@@ -80,7 +89,7 @@ def loop_closing(vdd, at_ns=CLOSE_NS):
 
 def probes(prefix):
     names = ["fe_p", "fe_n", "xdfe.cka_p", "xdfe.cka_n", "lf_p", "lf_n", "pdo_p", "pdo_n",
-             "xpd.phase_a", "xpd.phase_b", "ring_i_p", "ring_i_n"]
+             "xpd.phase_a", "xpd.phase_b", "ring_i_p", "ring_i_n", "lo_p", "lo_n"]
     return [f"v({prefix}.{name})" for name in names]
 
 
@@ -94,44 +103,75 @@ def with_plates(text, start, prefix="xcore.", vbn="vbn_core"):
     return start | {node: start[net] for node, net in plates if net in start}
 
 
-def source(bits, first):
-    """The transmitter sending the pattern: from START_NS for first = 0, else with bit `first`
-    leaving at time zero, as it left at the end of the run before."""
-    if first == 0:
-        return lanedeck.transmitter(bits, START_NS)
-    return lanedeck.transmitter(bits[first + 1:], UI * 1e9, previous=bits[first])
+def analysis_seconds(log):
+    """ngspice's own CPU seconds of the transient, from its rusage report."""
+    found = re.findall(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", log, re.M)
+    if not found:
+        raise spice.SimulationError("the run printed no transient analysis time")
+    return float(found[-1])
 
 
-def core_run(context, name, title, levels, bits, first, stop_ns, filter_v):
-    """lane_core with the filter started at filter_v; returns its waveforms."""
-    body = "\n".join([
-        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels), source(bits, first), core_instance("xcore"),
-        lanedeck.initial(with_plates(lane_text(context), filter_start(context.vdd, filter_v))),
-        RING_KICK.format(prefix="xcore"),
-        ".control", OPERATING_POINT, "save " + " ".join(probes("xcore") + ["i(vvcc)", "i(vvdd)"]),
-        f"tran {STEP} {stop_ns}n", f"write {name}.raw", ".endc"])
-    _, folder = context.run(name, title, body)
-    return raw.read(folder / f"{name}.raw")
+def deck_body(parts, levels, bits, shift_ps, start, kick, saves, stop_ns, name):
+    body = [lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
+            lanedeck.transmitter(bits, START_NS + shift_ps * 1e-3), *parts, lanedeck.initial(start),
+            RING_KICK.format(prefix=kick), ".control", OPERATING_POINT, "save " + " ".join(saves),
+            f"tran {STEP} {stop_ns}n", "rusage all", f"write {name}.raw", ".endc"]
+    return "\n".join(body)
 
 
-def ring_frequency(data, prefix, after):
-    """Mean frequency of the ring's I phase after a time."""
+def ring_frequency(data, prefix, after, before=math.inf):
+    """Mean frequency of the ring's I phase between two times."""
     time = data["time"]
     edges = waves.crossings(time, data[f"v({prefix}.ring_i_p)"] - data[f"v({prefix}.ring_i_n)"], 0.0, "rise")
-    edges = edges[edges > after]
+    edges = edges[(edges > after) & (edges < before)]
     if len(edges) < 10:
         raise spice.SimulationError(f"the ring made {len(edges)} cycles after {after * 1e9:.3g} ns")
     return float((len(edges) - 1) / (edges[-1] - edges[0]))
 
 
-def end_mean(data, positive, negative, window):
-    """Mean of a differential voltage over the last `window` seconds of a run."""
+def lead_times(starts, ends, period):
+    """For each start, the time to the first end after it; starts with no end within a
+    period are left out."""
+    ends = np.sort(np.asarray(ends, float))
+    found = []
+    for start in np.asarray(starts, float):
+        index = np.searchsorted(ends, start, side="right")
+        if index < len(ends) and ends[index] - start < period:
+            found.append(ends[index] - start)
+    return np.array(found)
+
+
+def circular_mean(values, period):
+    """Mean of values on a circle of the given period, in [0, period)."""
+    values = np.asarray(values, float)
+    if not values.size:
+        raise spice.SimulationError("no values to average")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * values / period)))
+    return float(np.mod(angle / (2 * np.pi) * period, period))
+
+
+def gate_to_pair(data, prefix, after, before, period):
+    """Delay from a data edge at the detector's switch gates to the next rising I crossing at
+    its pair (D), as a circular mean over the data edges between two times."""
     time = data["time"]
-    inside = time >= time[-1] - window
-    if inside.sum() < 2:
-        raise spice.SimulationError("too few points at the end of the run")
-    value = data[positive][inside] - data[negative][inside]
-    return float(np.trapezoid(value, time[inside]) / (time[inside][-1] - time[inside][0]))
+    gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
+    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
+    gate = gate[(gate > after) & (gate < before)]
+    leads = lead_times(gate, pair, period)
+    if len(leads) < 10:
+        raise spice.SimulationError(f"only {len(leads)} data edges at the switch gates between "
+                                    f"{after * 1e9:.3g} and {before * 1e9:.3g} ns")
+    return circular_mean(leads, period)
+
+
+def ring_to_pair(data, prefix, after, before, period):
+    """Delay of the level shifter, from a rising I crossing at the ring to the one at the pair,
+    within half a period either way."""
+    time = data["time"]
+    ring = waves.crossings(time, data[f"v({prefix}.ring_i_p)"] - data[f"v({prefix}.ring_i_n)"], 0.0, "rise")
+    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
+    ring = ring[(ring > after) & (ring < before)]
+    return math.remainder(circular_mean(lead_times(ring, pair, period), period), period)
 
 
 def sent_alignment(time, data, instants, bits, start):
@@ -196,25 +236,51 @@ def sampling(data, prefix, after):
     return time, fe, edges
 
 
-def d_pd(data, prefix, after):
-    """Mean delay from a data crossing at the latch inputs to the crossing at the switch gates."""
+def d_pd(data, prefix, after, before=math.inf):
+    """Median delay from a data crossing at the latch inputs to the crossing at the switch gates."""
     time = data["time"]
     fe = data[f"v({prefix}.fe_p)"] - data[f"v({prefix}.fe_n)"]
     gate = data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"]
     data_edges = waves.crossings(time, fe)
-    gate_edges = waves.crossings(time, gate)
-    delays = []
-    for edge in data_edges[data_edges > after]:
-        later = gate_edges[(gate_edges > edge) & (gate_edges < edge + 150e-12)]
-        if len(later):
-            delays.append(later[0] - edge)
+    data_edges = data_edges[(data_edges > after) & (data_edges < before)]
+    delays = lead_times(data_edges, waves.crossings(time, gate), 1.5 * UI)
     if len(delays) < 10:
         raise spice.SimulationError(f"only {len(delays)} data edges reached the switch gates")
     return float(np.median(delays))
 
 
+def data_eye_centre(data, prefix, bits, after, before, h1):
+    """Eye centre at the latch inputs, as a delay after the data crossings there, from the
+    loop-open run whose data run on the transmitter's own grid of one UI."""
+    time = data["time"]
+    fe = data[f"v({prefix}.fe_p)"] - data[f"v({prefix}.fe_n)"]
+    edges = waves.crossings(time, fe)
+    edges = edges[(edges > after) & (edges < before)]
+    if len(edges) < 20:
+        raise spice.SimulationError(f"only {len(edges)} data crossings at the latch inputs")
+    crossing = after + np.mod(waves.phase_error(edges, after, UI), UI)
+    instants = crossing + UI / 2 + UI * np.arange(int((before - crossing) / UI) - 1)
+    first = sent_alignment(time, fe, instants, bits, START_NS * 1e-9)
+    offsets, heights = eye_scan(time, fe, instants, bits, first, h1, span_ps=45)
+    return UI / 2 + eye_centre(offsets, heights)
+
+
+def unwrapped(table):
+    """Path delays of each quadrant against the delay code, unwrapped along the code, and
+    filled in linearly between the codes measured: {(quadrant, code): ps}."""
+    full = {}
+    for quadrant in sorted({quadrant for quadrant, _ in table}):
+        codes = sorted(code for q, code in table if q == quadrant)
+        values = [table[(quadrant, codes[0])]]
+        for code in codes[1:]:
+            values.append(values[-1] + math.remainder(table[(quadrant, code)] - values[-1], UI * 1e12))
+        for code in range(codes[0], codes[-1] + 1):
+            full[(quadrant, code)] = float(np.interp(code, codes, values))
+    return full
+
+
 def phase_codes(needed_ps, table):
-    """The (quadrant, delay) pair whose path delay change is nearest to needed_ps, modulo one UI."""
+    """The (quadrant, delay) pair whose path delay is nearest to needed_ps, modulo one UI."""
     best = None
     for (quadrant, delay), change in table.items():
         miss = math.remainder(change - needed_ps, UI * 1e12)
@@ -223,17 +289,104 @@ def phase_codes(needed_ps, table):
     return best
 
 
-def lane_run(context, levels, bits, first, stop_ns, filter_v):
-    """The whole lane with the filter started at filter_v: bit `first` of the pattern leaves
-    the transmitter at the lane's time zero, as it did at the end of the acquisition."""
+def filter_voltage(frequency, gain, target=1 / UI, limit=0.3):
+    """Differential filter voltage that moves the ring from frequency to the target."""
+    if not gain > 0:
+        raise ValueError("the ring gain must be positive")
+    needed = (target - frequency) / gain
+    if abs(needed) > limit:
+        raise spice.SimulationError(f"the ring needs {needed * 1e3:.0f} mV on its filter, beyond {limit * 1e3:.0f} mV")
+    return needed
+
+
+def codes(context, workers):
+    """Band, trim, h1 and retiming-path figures from block runs at the corner, side by side
+    on the cores that the bench has, each ngspice on one thread."""
+    band, frequency, bands = blocks.band_search(context)
+    found = {"band": band, "band_frequency_ghz": frequency / 1e9, "vi_gain": loop.gain_code(band)}
+    with ThreadPoolExecutor(workers) as pool:
+        detector = pool.submit(blocks.detector, context)
+        span = pool.submit(blocks.band_span, context, bands)
+        trims = pool.submit(blocks.trims, context)
+        pulse = pool.submit(blocks.pulse, context)
+        h1 = pool.submit(blocks.h1_step, context)
+        gain = pool.submit(blocks.ring_gain, context, band)
+        table = blocks.path_table(context, band, PATH_CODES, mapper=pool.map)
+        found |= span.result()
+        trim_a, trim_b, trim_residual, trim_memory = trims.result()
+        cursors = pulse.result()
+        step_mv, zero_mv = h1.result()
+        found["ring_gain_ghz_per_v"] = gain.result() / 1e9
+        found |= detector.result()
+        found["lock_point_ps"] = LOCK_PS + found["lock_error_d50_ps"]
+    found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual, "trim_memory_decisions": trim_memory}
+    found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
+              "h1_zero_mv": zero_mv, "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv, zero_mv)}
+    return found, table
+
+
+def run_deck(context, name, title, body):
+    log, folder = context.run(name, title, body)
+    return log, raw.read(folder / f"{name}.raw")
+
+
+def open_run(context, name, found, bits, filter_v, quadrant, delay):
+    """lane_core with vi_enable low through the closing, the filter held at filter_v."""
+    levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay,
+                                  vi_gain=found["vi_gain"], vi_enable=0)
+    start = with_plates(lane_text(context), filter_start(context.vdd, filter_v))
+    body = deck_body([core_instance("xcore")], levels, bits, 0.0, start, "xcore", probes("xcore"),
+                     OPEN_WINDOW_NS[1], name)
+    return run_deck(context, name, "lane core with the loop open", body)[1]
+
+
+def open_loop(context, found, table, bits):
+    """Two runs of lane_core with the loop open. The first starts the filter where the block
+    runs put the ring on the bit rate, and gives the ring's frequency in the lane, d_pd, the
+    level shifter's delay and the eye centre, so the filter start and the quadrant and delay
+    codes that put the latch clock at the eye centre once locked. The second runs from that
+    start with those codes and gives the ring's phase at the closing, so the transmitter's
+    delay that puts the data edges at the detector's lock point there. The ring's start from
+    the kick moves with the filter voltage (its first crossing by 70 ps between 0 and 59 mV
+    at tt), so the phase is taken from a run that starts exactly as the lane does."""
+    after, before = (value * 1e-9 for value in OPEN_WINDOW_NS)
+    gain = found["ring_gain_ghz_per_v"] * 1e9
+    first_v = filter_voltage(found["band_frequency_ghz"] * 1e9, gain)
+    data = open_run(context, "open_first", found, bits, first_v, 0, 0)
+    first = ring_frequency(data, "xcore", after, before)
+    figures = {"open_first_ghz": first / 1e9, "open_d_pd_ps": d_pd(data, "xcore", after, before) * 1e12,
+               "level_shift_ps": ring_to_pair(data, "xcore", after, before, 1 / first) * 1e12}
+    h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
+    figures["eye_centre_ps"] = data_eye_centre(data, "xcore", bits, START_NS * 1e-9 + 2e-9, before, h1_v) * 1e12
+
+    # latch clock after the data crossing at the latch inputs, once locked:
+    # d_pd + lock point - level shift + path
+    needed = figures["eye_centre_ps"] - figures["open_d_pd_ps"] - found["lock_point_ps"] + figures["level_shift_ps"]
+    (quadrant, delay), miss = phase_codes(needed, unwrapped(table))
+    figures |= {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss}
+
+    start_v = first_v + filter_voltage(first, gain)
+    data = open_run(context, "open_second", found, bits, start_v, quadrant, delay)
+    frequency = ring_frequency(data, "xcore", after, before)
+    closing = CLOSE_NS * 1e-9
+    phase = gate_to_pair(data, "xcore", closing - 1.5e-9, closing + 1.5e-9, 1 / frequency)
+    shift_ps = float(np.mod((phase - found["lock_point_ps"] * 1e-12) * 1e12, UI * 1e12))
+    return figures | {"filter_start_mv": start_v * 1e3, "open_loop_ghz": frequency / 1e9,
+                      "open_loop_error_mhz": (frequency - 1 / UI) / 1e6, "open_phase_ps": phase * 1e12,
+                      "transmitter_delay_ps": shift_ps}
+
+
+def whole_lane(context, found, bits):
+    """The whole lane from its warm-up, the loop closing at CLOSE_NS."""
+    levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
+                                  found["quadrant"], found["delay_code"], vi_gain=found["vi_gain"])
+    levels["vi_enable"] = loop_closing(context.vdd)
+    start = with_plates(lane_text(context), filter_start(context.vdd, found["filter_start_mv"] * 1e-3, "xlane.xcore."),
+                        "xlane.xcore.", "xlane.vbn")
     saves = probes("xlane.xcore") + [f"v({net})" for net in lanedeck.BUS + ["clk4"]] + ["i(vvcc)", "i(vvdd)"]
-    start = with_plates(lane_text(context), filter_start(context.vdd, filter_v, "xlane.xcore."), "xlane.xcore.", "xlane.vbn")
-    body = "\n".join([
-        lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels), source(bits, first), lanedeck.lane(),
-        lanedeck.initial(start), RING_KICK.format(prefix="xlane.xcore"),
-        ".control", OPERATING_POINT, "save " + " ".join(saves), f"tran {STEP} {stop_ns}n", "write lane.raw", ".endc"])
-    context.run("lane", "vitalsample-receiver lane with PRBS7", body)
-    return raw.read(context.folder / "lane" / "lane.raw")
+    body = deck_body([lanedeck.lane()], levels, bits, found["transmitter_delay_ps"], start, "xlane.xcore", saves,
+                     LANE_NS, "lane")
+    return run_deck(context, "lane", "vitalsample-receiver lane with PRBS7", body)
 
 
 def bus_bits(data, vdd):
@@ -262,87 +415,22 @@ def compare_bus(instants, words, order, after):
     return compare.align_prbs7(bus.words_to_bits(kept, order), SEED)
 
 
-def open_loop(context, band, bits):
-    """The ring's frequency in lane_core with vi_enable low and the filter at mid-scale. The
-    trim, h1 and phase codes do not load the ring, so it runs at mid codes, beside the block
-    runs that find them."""
-    stop = START_NS * 1e-9 + OPEN_BITS * UI
-    levels = lanedeck.code_levels(32, 32, 0, band, 0, 0, vi_enable=0)
-    opened = core_run(context, "open_loop", "ring with the loop open at mid-scale filter", levels, bits, 0, stop * 1e9, 0.0)
-    return ring_frequency(opened, "xcore", stop - OPEN_MEASURE_BITS * UI)
-
-
-def codes(context, bits, with_open_loop=True):
-    """Band, trim, h1 and phase-path figures from block runs at the corner, and the ring's
-    frequency in lane_core with the loop open. The runs that do not depend on each other go
-    side by side, BLOCK_WORKERS at a time, each ngspice on one thread."""
-    band, frequency, bands = blocks.band_search(context)
-    found = {"band": band, "band_frequency_ghz": frequency / 1e9}
-    with ThreadPoolExecutor(BLOCK_WORKERS) as pool:
-        opened = pool.submit(open_loop, context, band, bits) if with_open_loop else None
-        span = pool.submit(blocks.band_span, context, bands)
-        trims = pool.submit(blocks.trims, context)
-        pulse = pool.submit(blocks.pulse, context)
-        h1 = pool.submit(blocks.h1_step, context)
-        gain = pool.submit(blocks.ring_gain, context, band)
-        table, dead = blocks.path_table(context, band, mapper=pool.map)
-        found |= span.result()
-        trim_a, trim_b, trim_residual = trims.result()
-        cursors = pulse.result()
-        step_mv, _ = h1.result()
-        found["ring_gain_ghz_per_v"] = gain.result() / 1e9
-        if opened is not None:
-            found["open_loop_ghz"] = opened.result() / 1e9
-    found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual}
-    found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
-              "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv)}
-    found["dead_phase_codes"] = len(dead)
-    return found, table
-
-
-def filter_voltage(frequency, gain, target=1 / UI, limit=0.3):
-    """Differential filter voltage that moves the ring from frequency to the target."""
-    if not gain > 0:
-        raise ValueError("the ring gain must be positive")
-    needed = (target - frequency) / gain
-    if abs(needed) > limit:
-        raise spice.SimulationError(f"the ring needs {needed * 1e3:.0f} mV on its filter, beyond {limit * 1e3:.0f} mV")
-    return needed
-
-
-def locking(context, found, table, bits):
-    """The ring-and-detector run from the filter voltage that puts the ring on the bit rate,
-    and the quadrant and delay codes that move its sampling phase to the eye centre."""
-    quadrant, delay = min(table)
-    codes = (found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay)
-    filter_v = filter_voltage(found["open_loop_ghz"] * 1e9, found["ring_gain_ghz_per_v"] * 1e9)
-    levels = lanedeck.code_levels(*codes) | {"vi_enable": loop_closing(context.vdd)}
-    acquired = core_run(context, "acquire", "ring and detector locking at the corner",
-                        levels, bits, OPEN_BITS, ACQUIRE_BITS * UI * 1e9, filter_v)
-    time, fe, edges = sampling(acquired, "xcore", ACQUIRE_BITS * UI - ACQUIRE_TAIL)
-    first = sent_alignment(time, fe, edges, bits, -OPEN_BITS * UI)
-    offsets, heights = eye_scan(time, fe, edges, bits, first, found["h1_code"] * found["h1_step_mv"] * 1e-3)
-    centre_ps = eye_centre(offsets, heights) * 1e12
-    (quadrant, delay), miss = phase_codes(table[(quadrant, delay)] + centre_ps, table)
-    locked_v = end_mean(acquired, "v(xcore.lf_p)", "v(xcore.lf_n)", 4e-9)
-    return {"filter_start_mv": filter_v * 1e3, "quadrant": quadrant, "delay_code": delay,
-            "phase_code_miss_ps": miss, "acquire_offset_ps": -centre_ps,
-            "acquire_filter_mv": locked_v * 1e3} | acquisition_figures(acquired)
-
-
-def whole_lane(context, found, bits):
-    levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
-                                  found["quadrant"], found["delay_code"]) | {"vi_enable": loop_closing(context.vdd)}
-    return lane_run(context, levels, bits, OPEN_BITS + ACQUIRE_BITS, LANE_BITS * UI * 1e9,
-                    found["acquire_filter_mv"] * 1e-3)
+def phase_settled(data, prefix, start):
+    """Time at which the sampling phase (latch clock against the data crossings at the latch
+    inputs) settles over whole PRBS7 periods from start; inf if never."""
+    time, fe, clock = sampling(data, prefix, start)
+    edges = waves.crossings(time, fe)
+    settled = waves.settled_phase(edges[edges > start], clock, UI, PATTERN, SETTLE_PS * 1e-12, start)
+    return math.inf if settled is None else settled
 
 
 def analyse(context, found, bits, data):
     """Settling, bit compare on the bus, eye and sampling phase at the latch inputs, energy and d_pd."""
     figures = {}
     time = data["time"]
-    settled = settle_time(data, "xlane.xcore")
-    figures["settled_ns"] = settled * 1e9 if math.isfinite(settled) else -1
+    closing = CLOSE_NS * 1e-9
+    settled = phase_settled(data, "xlane.xcore", closing)
+    figures["settled_ns"] = (settled - closing) * 1e9 if math.isfinite(settled) else -1
 
     # bits on the bus, after settling and the pipeline
     instants, words = bus_bits(data, context.vdd)
@@ -351,53 +439,40 @@ def analyse(context, found, bits, data):
     if result:
         figures["bit_errors"] = result.errors
 
-    # eye and sampling phase at the latch inputs, energy and d_pd, over the settled part
-    after = settled if math.isfinite(settled) else time[-1] / 2
+    # eye and sampling phase at the latch inputs, energy and d_pd, over the settled part or,
+    # unsettled, over the last PRBS7 period
+    after = settled if math.isfinite(settled) else time[-1] - PATTERN
     time, fe, edges = sampling(data, "xlane.xcore", after)
-    first = sent_alignment(time, fe, edges, bits, -(OPEN_BITS + ACQUIRE_BITS) * UI)
-    h1_v = found["h1_code"] * found["h1_step_mv"] * 1e-3
+    start = START_NS * 1e-9 + found["transmitter_delay_ps"] * 1e-12
+    first = sent_alignment(time, fe, edges, bits, start)
+    h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
     offsets, heights = eye_scan(time, fe, edges, bits, first, h1_v)
     figures["eye_height_mv"] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
     figures["sample_offset_ps"] = -eye_centre(offsets, heights) * 1e12
-    supplies = {"vcc": (context.vcc, -data["i(vvcc)"]), "vdd": (context.vdd, -data["i(vvdd)"])}
-    count = int((time[-1] - after) / UI)
-    figures["energy_pj_per_bit"] = energy.energy_pj_per_bit(time, supplies, time[-1] - count * UI, time[-1], count)
+    figures["energy_pj_per_bit"] = energy.run_pj_per_bit(data, {"vvcc": context.vcc, "vvdd": context.vdd}, after)
     figures["d_pd_ps"] = d_pd(data, "xlane.xcore", after) * 1e12
     return figures
 
 
-def acquisition_figures(data):
-    """Settling, d_pd and ring frequency of the ring-and-detector run."""
-    settled = settle_time(data, "xcore")
-    after = ACQUIRE_BITS * UI - ACQUIRE_TAIL
-    return {"acquire_settled_ns": settled * 1e9 if math.isfinite(settled) else -1,
-            "acquire_d_pd_ps": d_pd(data, "xcore", after) * 1e12,
-            "acquire_ring_ghz": ring_frequency(data, "xcore", after) / 1e9}
-
-
-def main(whole=True):
-    """The lane bench. Without whole it stops after the block runs, which is all that fits
-    the CI time; the loop-open, ring-and-detector and whole-lane figures are then not printed."""
+def main():
+    """The lane bench at the corner of the environment, on the cores that it gives."""
     context = Context()
-    bits = prbs.prbs7(OPEN_BITS + ACQUIRE_BITS + LANE_BITS + 10, SEED)
-    found, table = codes(context, bits, with_open_loop=whole)
-    if not whole:
-        return found
-    found |= locking(context, found, table, bits)
-    data = whole_lane(context, found, bits)
-    found |= {"bits_simulated": LANE_BITS, "cpu_s_per_bit": context.cpu["lane"][0] / LANE_BITS}
-    return found | analyse(context, found, bits, data)
+    bits = prbs.prbs7(int(LANE_NS * 1e-9 / UI) + 20, SEED)
+    found, table = codes(context, cores())
+    found |= open_loop(context, found, table, bits)
+    log, data = whole_lane(context, found, bits)
+    transient = analysis_seconds(log)
+    simulated = int(LANE_NS * 1e-9 / UI)
+    found |= {"bits_simulated": simulated, "cpu_s_per_bit": transient / simulated,
+              "lane_warmup_cpu_s": context.cpu["lane"][0] - transient}
+    found |= analyse(context, found, bits, data)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    return found
 
 
-# block runs side by side in the lane bench
-BLOCK_WORKERS = 4
+# delay codes of the path table in each quadrant: the first, middle and last, within the
+# lane's CPU budget; the codes between are filled in linearly
+PATH_CODES = (0, 16, 31)
 # the deserializer's order: bus n carries the nth bit of each 32-bit group
 BUS_ORDER = list(range(32))
-# latest a bit can reach the bus after the latches, a bound on the pipeline
-PIPELINE_NS = 16.0
-# the loop-open run: the ring is measured over its last 40 bits, which end 2.5 ns after the
-# loop would close; the ring-and-detector run has 25 ns closed
-OPEN_BITS = 120
-OPEN_MEASURE_BITS = 40
-ACQUIRE_BITS = 350
-LANE_BITS = 600

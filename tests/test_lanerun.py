@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import blocks, lanerun, prbs, spice
+from rxlane import blocks, lanerun, prbs, raw, spice
 
 UI = 100e-12
 
@@ -97,21 +97,12 @@ def test_filter_voltage_moves_the_ring_onto_the_bit_rate():
 def test_ring_frequency_of_a_known_tone():
     time = np.arange(0, 10e-9, 0.5e-12)
     wave = np.sin(2 * np.pi * 9.9e9 * time)
-    data = {"time": time, "v(x.ring_i_p)": wave / 2, "v(x.ring_i_n)": -wave / 2}
+    data = raw.Vectors({"time": time, "v(x.ring_i_p)": wave / 2, "v(x.ring_i_n)": -wave / 2})
     assert lanerun.ring_frequency(data, "x", 2e-9) == pytest.approx(9.9e9, rel=1e-4)
     with pytest.raises(spice.SimulationError):
         lanerun.ring_frequency(data, "x", 9.5e-9)
-    with pytest.raises(KeyError):
-        lanerun.ring_frequency({"time": time}, "x", 0.0)
-
-
-def test_end_mean_takes_the_last_window_only():
-    time = np.linspace(0, 10e-9, 10001)
-    data = {"time": time, "p": np.where(time < 6e-9, 0.3, 0.05), "n": np.zeros_like(time)}
-    assert lanerun.end_mean(data, "p", "n", 4e-9) == pytest.approx(0.05, abs=1e-4)
-    assert lanerun.end_mean(data, "n", "p", 4e-9) == pytest.approx(-0.05, abs=1e-4)
-    with pytest.raises(KeyError):
-        lanerun.end_mean(data, "p", "missing", 4e-9)
+    with pytest.raises(spice.SimulationError):
+        lanerun.ring_frequency(raw.Vectors({"time": time}), "x", 0.0)
 
 
 def test_loop_closes_after_the_ring_has_warmed():
@@ -119,36 +110,159 @@ def test_loop_closes_after_the_ring_has_warmed():
     assert lanerun.loop_closing(1.2, 0.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"
 
 
-def write_acquisition(folder, wobble):
-    """A synthetic acquire.raw: a 9.9 GHz ring, a filter that steps by `wobble` volts every
-    4 ns, and data edges that reach the switch gates 50 ps after the latch inputs."""
-    names = ["time"] + [f"v(xcore.{net})" for net in ("lf_p", "lf_n", "pdo_p", "pdo_n", "ring_i_p", "ring_i_n",
-                                                       "fe_p", "fe_n", "xpd.phase_a", "xpd.phase_b")]
-    time = np.arange(0, lanerun.ACQUIRE_BITS * UI, 0.5e-12)
-    ring = np.sin(2 * np.pi * 9.9e9 * time)
-    data = np.sign(np.sin(2 * np.pi * 1.1e9 * time) + 0.3)
-    gate = np.sign(np.sin(2 * np.pi * 1.1e9 * (time - 50e-12)) + 0.3)
-    steps = wobble * np.floor(time / 4e-9) % (2 * wobble) if wobble else np.zeros_like(time)
-    columns = [time, 0.6 + steps / 2, 0.6 - steps / 2, 0.6 + 0 * time, 0.6 + 0 * time, ring / 2, -ring / 2,
-               data / 2, -data / 2, gate / 2, -gate / 2]
-    table = np.array(columns).T
-    head = ("Title: t\nPlotname: Transient Analysis\nFlags: real\n"
-            f"No. Variables: {len(names)}\nNo. Points: {len(time)}\nVariables:\n"
-            + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
-    (folder / "acquire").mkdir(parents=True, exist_ok=True)
-    (folder / "acquire" / "acquire.raw").write_bytes(head.encode() + table.astype("<f8").tobytes())
+def isi_wave(bits, main=0.1, h1=0.05, step=1e-12, edge=20):
+    """NRZ at the latch inputs with a first post-cursor: bit k sits at main s_k + h1 s_k-1
+    (s = +-1), centred at (k + 0.5) UI."""
+    signs = 2 * np.array(bits, float) - 1
+    levels = main * signs + h1 * np.concatenate(([signs[0]], signs[:-1]))
+    time = np.arange(0, (len(bits) + 2) * UI, step)
+    index = np.clip((time // UI).astype(int), 0, len(bits) - 1)
+    return time, np.convolve(levels[index], np.ones(edge) / edge, mode="same")
 
 
-def test_acquisition_figures_of_a_known_run(tmp_path):
-    from rxlane import raw
-    path = tmp_path / "acquire" / "acquire.raw"
-    write_acquisition(tmp_path, 0.0)
-    figures = lanerun.acquisition_figures(raw.read(path))
-    assert figures["acquire_ring_ghz"] == pytest.approx(9.9, rel=1e-3)
-    assert figures["acquire_d_pd_ps"] == pytest.approx(50.0, abs=1.0)
-    # two 4 ns windows from the loop's closing
-    assert figures["acquire_settled_ns"] == pytest.approx(lanerun.CLOSE_NS + 8.0)
-    write_acquisition(tmp_path, 0.01)
-    assert lanerun.acquisition_figures(raw.read(path))["acquire_settled_ns"] == -1
-    with pytest.raises(KeyError):
-        lanerun.acquisition_figures({"time": raw.read(path)["time"]})
+def test_eye_scan_applies_h1_against_the_previous_bit():
+    bits = prbs.prbs7(200)
+    time, wave = isi_wave(bits)
+    instants = (np.arange(30, 150) + 0.5) * UI
+    offsets, heights = lanerun.eye_scan(time, wave, instants, bits, 30, 0.05)
+    middle = np.argmin(abs(offsets))
+    # h1 taken out leaves twice the main cursor; without it the eye loses twice h1
+    assert heights[middle] == pytest.approx(200.0, abs=0.5)
+    assert lanerun.eye_scan(time, wave, instants, bits, 30, 0.0)[1][middle] == pytest.approx(100.0, abs=0.5)
+    assert lanerun.eye_centre(offsets, heights) == pytest.approx(0.0, abs=2e-12)
+    # a post-cursor of the other sign closes the eye with the same h1
+    time, wave = isi_wave(bits, h1=-0.05)
+    assert lanerun.eye_scan(time, wave, instants, bits, 30, 0.05)[1][middle] == pytest.approx(0.0, abs=0.5)
+
+
+def bus_run(words, launch, period=3.2e-9, vdd=1.2, step=5e-12, edge=100e-12):
+    """clk4 and the 32 bus lines: word k is launched `launch` (a share of the clk4 period)
+    after clk4's k-th rising edge at (k + 1) period."""
+    stop = (len(words) + 2) * period
+    time = np.arange(0, stop, step)
+    ramp = np.ones(int(edge / step)) / int(edge / step)
+
+    def smooth(levels):
+        padded = np.concatenate((np.full(ramp.size, levels[0]), levels, np.full(ramp.size, levels[-1])))
+        return np.convolve(padded, ramp, mode="same")[ramp.size:-ramp.size]
+
+    clock = vdd * (np.mod(time, period) < period / 2)
+    data = {"time": time, "v(clk4)": smooth(clock)}
+    index = np.clip(np.floor(time / period - 1 - launch).astype(int), 0, len(words) - 1)
+    for line in range(32):
+        levels = vdd * np.array([(word >> line) & 1 for word in words], float)
+        data[f"v(bus{line})"] = smooth(levels[index])
+    return raw.Vectors(data)
+
+
+@pytest.mark.parametrize("launch", [0.3, 0.9])
+def test_bus_is_sampled_away_from_its_transitions(launch):
+    bits = prbs.prbs7(32 * 12, 0x21)
+    words = [sum(bit << line for line, bit in enumerate(bits[32 * k:32 * k + 32])) for k in range(12)]
+    data = bus_run(words, launch)
+    instants, found = lanerun.bus_bits(data, 1.2)
+    clock = np.arange(1, 14) * 3.2e-9
+    phase = np.mod(instants - clock[0], 3.2e-9) / 3.2e-9
+    assert phase == pytest.approx(np.full(len(instants), np.mod(launch + 0.5, 1.0)), abs=0.01)
+    # every word seen is one that was sent, each once and in order
+    first = words.index(found[1])
+    assert found[1:-1] == words[first:first + len(found) - 2]
+
+
+def test_bus_with_a_missing_line_fails():
+    bits = prbs.prbs7(32 * 6, 0x21)
+    words = [sum(bit << line for line, bit in enumerate(bits[32 * k:32 * k + 32])) for k in range(6)]
+    data = bus_run(words, 0.3)
+    del data["v(bus17)"]
+    with pytest.raises(spice.SimulationError):
+        lanerun.bus_bits(data, 1.2)
+    with pytest.raises(spice.SimulationError):
+        lanerun.bus_bits(raw.Vectors({"time": data["time"]}), 1.2)
+
+
+def test_lead_times_and_their_circular_mean():
+    starts = np.arange(10) * UI
+    ends = starts + 30e-12
+    assert lanerun.lead_times(starts, ends, UI) == pytest.approx(np.full(10, 30e-12))
+    # ends just before the starts lead by almost a period
+    assert lanerun.lead_times(starts, starts - 1e-12, UI) == pytest.approx(np.full(9, 99e-12))
+    wrapped = lanerun.circular_mean([99e-12, 1e-12], UI)
+    assert min(wrapped, UI - wrapped) < 1e-15
+    assert lanerun.circular_mean([20e-12, 40e-12], UI) == pytest.approx(30e-12)
+
+
+def locked_lane(lock_ns=None, stop=70e-9, step=1e-12):
+    """Latch inputs carrying PRBS7 and a latch clock 50 ps after the bit boundaries, walking
+    4 ps a pattern period until lock_ns, under lane_core's probe names."""
+    time = np.arange(0, stop, step)
+    bits = np.array(prbs.prbs7(int(stop / UI) + 2))
+    level = 2.0 * bits[(time // UI).astype(int)] - 1
+    data = np.convolve(level, np.ones(20) / 20, mode="same") * 0.1
+    walk = 0 if lock_ns is None else 4e-12 * np.minimum(time - lock_ns * 1e-9, 0) / lanerun.PATTERN
+    clock = np.sin(2 * np.pi * (time - 50e-12 - walk) / UI)
+    return raw.Vectors({"time": time, "v(x.fe_p)": data / 2, "v(x.fe_n)": -data / 2,
+                        "v(x.xdfe.cka_p)": clock / 2, "v(x.xdfe.cka_n)": -clock / 2})
+
+
+def test_lane_sampling_phase_settles_over_whole_pattern_periods():
+    closing = 10e-9
+    assert closing <= lanerun.phase_settled(locked_lane(), "x", closing) < closing + 2 * UI
+    assert abs(lanerun.phase_settled(locked_lane(40.0), "x", closing) - 40e-9) <= lanerun.PATTERN
+    assert lanerun.phase_settled(locked_lane(90.0), "x", closing) == np.inf
+
+
+class Corner:
+    vdd = 1.2
+    vcc = 2.5
+
+
+def lane_data(bits, delay_ps, stop=60e-9, step=1e-12, latency=5, main=0.1, h1=0.05):
+    """A settled lane seen through its probes: latch inputs with first-tap ISI whose bit k
+    leaves the transmitter at START_NS + delay_ps + k UI and arrives `latency` bits later, the
+    latch clock 25 ps ahead of the bit centres, the switch gates 50 ps behind the latch inputs, a
+    PRBS7 bus on clk4, vvcc feeding 20 mA and vvdd 10 mA with 50 mA more for 2 ns at 40 ns."""
+    time = np.arange(0, stop, step)
+    origin = lanerun.START_NS * 1e-9 + delay_ps * 1e-12 + latency * UI
+    signs = 2 * np.array(bits, float) - 1
+    levels = main * signs + h1 * np.concatenate(([signs[0]], signs[:-1]))
+
+    def wave(shift):
+        index = np.clip(((time - origin - shift) // UI).astype(int), 0, len(bits) - 1)
+        return np.convolve(levels[index], np.ones(20) / 20, mode="same")
+
+    fe, gate = wave(0.0), wave(50e-12)
+    clock = np.sin(2 * np.pi * (time - origin - 25e-12) / UI)
+    words = prbs.prbs7(32 * 20, 0x3C)
+    data = bus_run([sum(bit << line for line, bit in enumerate(words[32 * k:32 * k + 32])) for k in range(20)], 0.3)
+    data = {name: np.interp(time, data["time"], values) for name, values in data.items() if name != "time"}
+    pulse = (time > 40e-9 + step / 2) & (time < 42e-9 + step / 2)
+    data |= {"time": time, "i(vvcc)": np.full(time.size, -20e-3), "i(vvdd)": np.where(pulse, -60e-3, -10e-3)}
+    for name, values in (("fe", fe), ("xpd.phase", gate), ("xdfe.cka", clock)):
+        positive, negative = ("_a", "_b") if name == "xpd.phase" else ("_p", "_n")
+        data[f"v(xlane.xcore.{name}{positive})"] = values / 2
+        data[f"v(xlane.xcore.{name}{negative})"] = -values / 2
+    return raw.Vectors(data)
+
+
+def test_lane_analysis_of_a_known_run():
+    bits = prbs.prbs7(700, lanerun.SEED)
+    found = {"transmitter_delay_ps": 30.0, "h1_code": 20, "h1_step_mv": 2.5, "h1_zero_mv": 0.0}
+    data = lane_data(bits, found["transmitter_delay_ps"])
+    figures = lanerun.analyse(Corner(), found, bits, data)
+    settled = lanerun.CLOSE_NS * 1e-9 + figures["settled_ns"] * 1e-9
+    assert 0 <= figures["settled_ns"] < 1.0
+
+    # h1 of 20 x 2.5 mV cancels the 50 mV post-cursor, leaving twice the 100 mV main cursor;
+    # the clock samples 25 ps ahead of the bit centres
+    assert figures["eye_height_mv"] == pytest.approx(200.0, abs=1.0)
+    assert figures["sample_offset_ps"] == pytest.approx(-25.0, abs=1.0)
+    assert figures["d_pd_ps"] == pytest.approx(50.0, abs=1.0)
+
+    # 50 mW from vcc and 12 mW from vdd a bit, and 120 pJ more from vdd over the bits counted
+    count = int((data["time"][-1] - settled) / UI)
+    assert figures["energy_pj_per_bit"] == pytest.approx(6.2 + 120.0 / count, rel=1e-4)
+    assert 400 < count < 500
+
+    # the bus carries PRBS7 without an error once the pipeline has passed
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] >= 32 * 10

@@ -32,12 +32,13 @@ with their collectors crossed for /I and /Q. Each pair has its own npn cascode, 
 2-to-4 decoder closes one lv switch below the cascodes into a 1.5 mA tail. The cascode
 base comes from an rppd and diode branch of about 100 uA.
 
-``delay_line`` is six CML stages on npn cascode tails of 1.2 mA each. The first five
-stages carry 333 ohm loads (400 mV swing) and a 5-bit binary bank of switched
-cap_cmim on each load node. The last stage carries no bank and 250 ohm loads, so it
+``delay_line`` is six CML stages on npn cascode tails. The first five stages run at
+1.0 mA on 400 ohm loads (400 mV swing) and carry a 5-bit bank of switched cap_cmim on
+each load node. Bit 0 is the smallest cap_cmim (1.14 um square). Bits 1 to 4 (1.55,
+2.21, 3.07 and 4.37 um square) sit below binary area, sized from the measured carry
+steps. The last stage carries no bank and runs at 0.9 mA on 333 ohm loads, so it
 delivers the cml class at every code. Its plates carry the same rhigh keepers as the
-ring's. A set code bit closes its switches and adds
-delay.
+ring's. A set code bit closes its switches and adds delay.
 
 Codes
 -----
@@ -47,7 +48,7 @@ code            effect
 ==============  ==========================================================
 band0..band6    frequency rises with the code (see the tables below)
 quad1, quad0    00 selects I, 01 Q, 10 /I, 11 /Q, each a quarter period later
-code0..code4    delay rises with the code, 1.39 ps a step on average at tt
+code0..code4    delay rises with the code, 1.33 ps a step on average at tt
 ==============  ==========================================================
 
 Start-up
@@ -86,16 +87,78 @@ fast     5.3 ps      22.8 ps      22.7 to 27.4 ps
 cold     7.2 ps      22.6 ps      22.4 to 27.5 ps
 =======  ==========  ===========  ===================
 
-Delay line (``benches/delay_line.sp``), 32 codes at 10 GHz:
+Delay line (``benches/delay_line.sp``), 32 codes at 10 GHz, schematic runs of the
+current cell. The tt and cold rows come from ``signoff sim signoff/lane.toml delay_line``,
+the slow and fast rows from the same deck run by ``python3 -m rxlane.sim`` (run folders
+``build/work/paths/dl_v7_slow`` and ``dl_v7_fast``):
 
 =======  ========  =======  ================  ============  =====================
 corner   range_ps  step_ps  smallest_step_ps  code 0 delay  lowest output swing
 =======  ========  =======  ================  ============  =====================
-tt       43.2      1.87     1.09              41.4 ps       308 mV
-slow     47.6      2.17     1.26              51.1 ps       217 mV
-fast     39.1      1.54     1.01              34.2 ps       325 mV
-cold     48.1      2.29     1.25              45.9 ps       262 mV
+tt       41.3      1.77     0.72              48.4 ps       300 mV
+slow     47.2      2.32     0.88              59.4 ps       201 mV
+fast     37.6      1.51     0.64              40.4 ps       324 mV
+cold     45.9      2.06     0.85              53.8 ps       248 mV
 =======  ========  =======  ================  ============  =====================
+
+Retiming paths
+--------------
+
+The lane bench's clock runs (``rxlane.blocks.clock_run``) simulate the ring with the
+level shifter, the quadrant select and the delay line. The delay line output ``rt``
+carries four clock buffers as in ``lane_core``, with latches behind two of them, and the
+latch clock is read behind the first. Each run lasts 3 ns at a 3 ps largest step under
+KLU, the step that the lane runs at, and the band search and ring gain use the same
+runs. A path passes when every interval between rising crossings of the latch clock
+over the last 3/8 of the run (from 1.875 ns, or from 1.25 ns in the 2 ns runs of the
+band search), and the gaps at both ends of that window, lie within 2 % of the ring's
+interval at the same time. The ring's local interval is used rather than its mean
+because the low bands at slow and cold still drift there. A half-rate, stopped or
+static clock, or one with a missing edge, fails, and ``path_table`` raises an error on
+any failing path, which fails the lane bench run.
+
+The sweep below was run without make, from the project folder, one ngspice at a time.
+It finds the band for 10 GHz at the corner and then runs every quadrant at the codes
+given, here all 32 at tt:
+
+.. code-block:: sh
+
+   python3 -c 'import sys; from concurrent.futures import ThreadPoolExecutor; from rxlane import blocks; from rxlane.context import Context; corner, jobs, codes = sys.argv[1], int(sys.argv[2]), [int(code) for code in sys.argv[3].split(",")]; context = Context(corner, f"build/work/paths/sweep_{corner}"); band, frequency, _ = blocks.band_search(context); runs = blocks.path_runs(context, band, codes, mapper=ThreadPoolExecutor(jobs).map); print(blocks.path_summary(band, runs, 1e12 / frequency))' tt 1 $(seq -s, 0 31)
+
+Results of the sweep, schematic runs in ``build/work/paths/sweep_CORNER`` with the
+current cells. Full rate counts the codes whose latch clock passes the check. The delays
+run from the ring's rising I crossing to the latch clock's, unwrapped along the codes,
+at the lowest and the highest code listed, and the largest step is taken between
+adjacent codes. The worst error is the largest interval error of the quadrant's paths.
+The tt and fast sweeps ran before the check took the ring's local interval and the last
+3/8 of each run, so their rows were computed again with the final check from the same
+simulated waveforms. The clock runs' band search found band 70 at 10.010 GHz at tt, with
+band 69 at 9.956 GHz. At slow the band search stopped on its first trial (see the open
+items), so the slow paths were run at band 114, the ring bench's band for 10 GHz there,
+where the clock runs' ring ran at 101.8 ps. With Q selected at slow the operating point
+failed at codes 0, 10 and 20 under KLU, and at code 0 under SPARSE too, so quadrant 1
+has no result there and quadrants 2 and 3 were not run.
+
+======  ====  ========  =============  =========  =============  ============  ===========  =============
+corner  band  quadrant  codes          full rate  first code ps  last code ps  max step ps  worst error %
+======  ====  ========  =============  =========  =============  ============  ===========  =============
+tt      70    0         0 to 31        32/32      62.76          98.47         1.62         0.08
+tt      70    1         0 to 31        32/32      85.49          121.06        1.61         0.09
+tt      70    2         0 to 31        32/32      12.75          48.48         1.62         0.08
+tt      70    3         0 to 31        32/32      35.52          70.99         1.60         0.08
+slow    114   0         0, 10, 20, 31  4/4        78.06          112.74        -            0.10
+slow    114   1         0, 10, 20      0/3        -              -             -            -
+slow    114   2         not run        -          -              -             -            -
+slow    114   3         not run        -          -              -             -            -
+fast    13    0         0, 10, 20, 31  4/4        51.71          85.87         -            0.12
+fast    13    1         0, 10, 20, 31  4/4        74.35          108.52        -            0.10
+fast    13    2         0, 10, 20, 31  4/4        1.71           35.95         -            0.12
+fast    13    3         0, 10, 20, 31  4/4        24.40          58.59         -            0.10
+cold    95    0         0, 10, 20, 31  4/4        70.13          106.59        -            0.05
+cold    95    1         0, 10, 20, 31  4/4        92.88          129.37        -            0.05
+cold    95    2         0, 10, 20, 31  4/4        19.80          56.34         -            0.05
+cold    95    3         0, 10, 20, 31  4/4        42.60          79.08         -            0.06
+======  ====  ========  =============  =========  =============  ============  ===========  =============
 
 Supply current at tt (operating point, ``ctl`` at 0.6 V):
 
@@ -103,9 +166,13 @@ Supply current at tt (operating point, ``ctl`` at 0.6 V):
 cell               vcc       vdd
 =================  ========  ========
 ring_vco           8.2 mA    0
-quadrant_select    1.5 mA    0
-delay_line         7.2 mA    0
+quadrant_select    1.53 mA   0
+delay_line         5.93 mA   0
 =================  ========  ========
+
+The quadrant select and delay line figures come from an operating point of the two
+cells alone with DC inputs (run ``build/work/paths/current_v7_tt``). That deck runs on
+ngspice's SPARSE solver, because its operating point fails under KLU.
 
 Open items
 ----------
@@ -117,17 +184,29 @@ Open items
   segments sized one by one) can reach. The span also had to grow past 2 because the
   ring's frequency moves by a factor of 1.7 between the slow and fast corners. Half
   the largest step bounds the band search residual at 0.47 %.
-- The delay line draws 7.2 mA against a budget of 6 mA, and the ring 8.2 mA including
-  its buffers.
-- At the slow corner the delay line output swing falls to 217 mV at code 31, under
-  the 250 mV of the cml class. The clock buffer must switch fully from that level.
+- The ring draws 8.2 mA including its buffers.
+- At the slow corner the delay line output swing falls to 201 mV at code 31, under
+  the 250 mV of the cml class. The clock buffer must switch fully from that level, and
+  the clock runs show that it does with I selected at codes 0, 10, 20 and 31.
+- At slow the clock runs' band search fails the path check on its first trial (band
+  64). In its 2 ns run the ring holds 125.8 ps up to 1.2 ns and then slows to 138.6 ps by
+  1.9 ns, and the path's delay moves with it, so the latch clock's intervals differ from
+  the ring's by more than 2 %. The runs are too short for the low bands at slow, which
+  also leaves the band search reading a drifting ring there.
+- At slow the operating point of the clock run fails with Q selected (band 114, codes
+  0, 10 and 20 under KLU, code 0 under SPARSE), in dynamic and true gmin stepping,
+  source stepping and the transient operating point. The Q and /Q paths at slow are
+  therefore unproven.
+- At 1.0 mA a stage the delay line's margins are thin at both ends: the largest step at
+  slow (2.32 ps against 2.5 ps, at the top codes, where the swing inside the line
+  falls) and the range at fast (37.6 ps against 35 ps).
 - At the cold corner the band search leaves 0.34 % (band 95), above the 0.3 % that the
   loop's pull-in is budgeted for.
 - Kvco spreads from 0.30 GHz/V (slow) to 0.72 GHz/V (fast).
 - The ring runs at slow and fast used the earlier netlist of ``bias`` (a diode-fed
   vbn). The tt and cold ring runs and every delay line run used the current one.
 
-Not run: mismatch, supply crossings, the ring's phase noise, the quadrant select and
-delay line together with the real clock buffer cell, and the ring with the real level
-shifter and divider (their input devices stand in).
+Not run: mismatch, supply crossings, the ring's phase noise, the ring bench with the
+real level shifter and divider (their input devices stand in), and the retiming paths
+at every delay code at slow, fast and cold (codes 0, 10, 20 and 31 only).
 
