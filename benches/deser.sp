@@ -1,4 +1,5 @@
 deser testbench, 10 Gb/s prbs7 through the cml 1:8 and the cmos 1:4 bank
+.options klu
 .include spice/cml_demux8.sp
 .include spice/cmos_demux32.sp
 
@@ -180,8 +181,19 @@ let cmos_demux32_vdd_ma = -1000 * i_cmos_vdd
 print cml_demux8_ma cmos_demux32_vcc_ma cmos_demux32_vdd_ma
 let sim_ui = 300
 print sim_ui
+
+* highest voltage on a converter's tail device, the only lv device that meets vcc levels
+meas tran lv_tail_max_v max v(xd32.xconvc.t)
+foreach tail xd32.xconv0.t xd32.xconv1.t xd32.xconv2.t xd32.xconv3.t xd32.xconv4.t xd32.xconv5.t xd32.xconv6.t xd32.xconv7.t
+  meas tran tail_top max v($tail)
+  if tail_top > lv_tail_max_v
+    let lv_tail_max_v = tail_top
+  end
+end
+print lv_tail_max_v
+
 set wr_singlescale
 set wr_vecnames
-wrdata deser_bus.txt v(clk4) v(gray0) v(gray1) v(vbn) v(clk_p)-v(clk_n) v(d_p)-v(d_n) v(xd32.clk) v(xd32.dc0) v(pd) v(xd8.c5_p)-v(xd8.c5_n) v(xd8.c25_p)-v(xd8.c25_n) v(c_p)-v(c_n) v(xd8.xdm1.ck_p)-v(xd8.xdm1.ck_n) v(xd8.xdm2e.ck_p)-v(xd8.xdm2e.ck_n) v(xd8.xdm3ee.ck_p)-v(xd8.xdm3ee.ck_n) v(xd8.s1e_p)-v(xd8.s1e_n) v(xd8.s1o_p)-v(xd8.s1o_n) v(xd8.s2ee_p)-v(xd8.s2ee_n) v(b0_p)-v(b0_n) v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7) v(bus8) v(bus9) v(bus10) v(bus11) v(bus12) v(bus13) v(bus14) v(bus15) v(bus16) v(bus17) v(bus18) v(bus19) v(bus20) v(bus21) v(bus22) v(bus23) v(bus24) v(bus25) v(bus26) v(bus27) v(bus28) v(bus29) v(bus30) v(bus31)
+wrdata deser_bus.txt v(clk4) v(gray0) v(gray1) v(vbn) v(clk_p)-v(clk_n) v(d_p)-v(d_n) v(xd32.clk) v(xd32.dc0) v(xd32.dc1) v(xd32.dc2) v(xd32.dc3) v(xd32.dc4) v(xd32.dc5) v(xd32.dc6) v(xd32.dc7) v(xd32.window0) v(xd32.window1) v(xd32.window2) v(xd32.window3) v(xd32.xdm4_0.d_p) v(xd32.xdm4_0.d_n) v(xd32.xdm4_1.d_p) v(xd32.xdm4_1.d_n) v(xd32.xdm4_2.d_p) v(xd32.xdm4_2.d_n) v(xd32.xdm4_3.d_p) v(xd32.xdm4_3.d_n) v(xd32.xdm4_4.d_p) v(xd32.xdm4_4.d_n) v(xd32.xdm4_5.d_p) v(xd32.xdm4_5.d_n) v(xd32.xdm4_6.d_p) v(xd32.xdm4_6.d_n) v(xd32.xdm4_7.d_p) v(xd32.xdm4_7.d_n) v(pd) v(xd8.c5_p)-v(xd8.c5_n) v(xd8.c25_p)-v(xd8.c25_n) v(c_p)-v(c_n) v(xd8.xdm1.ck_p)-v(xd8.xdm1.ck_n) v(xd8.xdm2e.ck_p)-v(xd8.xdm2e.ck_n) v(xd8.xdm3ee.ck_p)-v(xd8.xdm3ee.ck_n) v(xd8.s1e_p)-v(xd8.s1e_n) v(xd8.s1o_p)-v(xd8.s1o_n) v(xd8.s2ee_p)-v(xd8.s2ee_n) v(b0_p)-v(b0_n) v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7) v(bus8) v(bus9) v(bus10) v(bus11) v(bus12) v(bus13) v(bus14) v(bus15) v(bus16) v(bus17) v(bus18) v(bus19) v(bus20) v(bus21) v(bus22) v(bus23) v(bus24) v(bus25) v(bus26) v(bus27) v(bus28) v(bus29) v(bus30) v(bus31)
 .endc
 .end

@@ -500,3 +500,34 @@ Retiming paths
   codes 0, 10 and 20 under KLU and at code 0 under SPARSE as well (gmin stepping, source
   stepping and the transient operating point), while the I paths at the same band ran.
   The cause is open, so the Q, /I and /Q paths at slow are not proven.
+
+CMOS 1:4 bank
+-------------
+
+- The first capture windows were decoded from the divider with ``clk`` taken inverted, so
+  that ``clk`` rose near the middle of each converted bit as before. The divider and the
+  decoder closed the windows 420 to 640 ps after the ``clk`` edge at tt (measured in the
+  next run, same cells), at or past the end of the bit, and the deser bench gave 17 bit
+  errors in 160 compared bits at tt. ``clk`` is now taken from ``c`` without inversion,
+  so it rises as the converted bits change and the same delay puts each closing near the
+  middle of a bit (0 errors at tt).
+- With ``clk`` rising at the bit change the windows still closed 600 to 710 ps after the
+  edge at slow, 40 to 150 ps before the next change of the converted bit. The decoder
+  gates were too small for the 16 to 26 fF of each window line, and the Gray port
+  inverters and ``clk4`` hung on the counter's own nodes. The decoder was sized up, the
+  port drivers were moved behind ``a_n`` and ``b_n``, and the data now reach the capture
+  latches through one inverter (q2, q3) or two (q0, q1), which delays them with the same
+  corner spread as the divider.
+- The clock rate testbench at first measured the input period from ``v(c_p)-v(c_n)`` in a
+  ``meas`` statement, which ngspice refuses. The difference is now a vector of its own.
+- ``clk4`` was first taken as not a, which rises as the bus starts to change and falls as
+  window 3 closes. The last bus lines (``q3``) then settled only 272 ps (tt) before the
+  falling edge, with 1.68 ns after it. ``clk4`` is now not b, which falls one ``clk``
+  period later: 1085 ps before and 872 ps after at tt.
+- The tail check in the deser bench looped over converter names with ``v(xd32.$name.t)``.
+  ngspice read ``$name.t`` as one variable, every ``meas`` failed and the printed maximum
+  stayed at its start value of 0. The loop now runs over whole node names, and the
+  maximum starts from the first measurement, so a failed one leaves no figure.
+- The ratio of the ``clk4`` period to the input period read 3.9998 at slow, from crossing
+  times interpolated between time points. The testbench now counts the input edges over
+  nine ``clk4`` periods for ``div_ratio`` and prints the single-period ratios beside it.

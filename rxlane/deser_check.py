@@ -91,6 +91,57 @@ def check(data, start, vdd, first_edge):
     }
 
 
+def bus_margins(data, start, vdd):
+    """least time from the last change of any bus line to a falling clk4 edge after start, and
+    from that edge to the next change"""
+    time = data["time"]
+    half = vdd / 2
+    falls = crossings(time, data["vclk4"], half, rising=False)
+    falls = falls[falls > start]
+    changes = np.sort(np.concatenate([crossings(time, data[f"vbus{n}"], half, rising=edge)
+                                      for n in range(WIDTH) for edge in (True, False)]))
+    setup, hold = [], []
+    for fall in falls:
+        earlier = changes[changes <= fall]
+        later = changes[changes > fall]
+        if earlier.size and later.size:
+            setup.append(fall - earlier[-1])
+            hold.append(later[0] - fall)
+    if not setup:
+        raise CheckError(f"no falling clk4 edge between two bus changes after {start:g} s")
+    return {"bus_setup_ps": 1e12 * min(setup), "bus_hold_ps": 1e12 * min(hold)}
+
+
+def capture_margins(data, start, vdd):
+    """least time from the closing of a capture window back to the last change of a latch input
+    that it samples, and on to that input's next change, over every closing after start"""
+    time = data["time"]
+    half = vdd / 2
+    after, before = [], []
+    for window in range(4):
+        # windows 0 and 1 sample d_p, windows 2 and 3 sample d_n
+        side = "p" if window < 2 else "n"
+        key = f"vxd32window{window}"
+        inputs = [f"vxd32xdm4_{stream}d_{side}" for stream in range(8)]
+        missing = [name for name in [key] + inputs if name not in (data.dtype.names or ())]
+        if missing:
+            raise CheckError(f"no capture waveform {', '.join(missing)}")
+        closes = crossings(time, data[key], half, rising=False)
+        closes = closes[closes > start]
+        for name in inputs:
+            changes = np.sort(np.concatenate([crossings(time, data[name], half, rising=True),
+                                              crossings(time, data[name], half, rising=False)]))
+            for close in closes:
+                earlier = changes[changes <= close]
+                later = changes[changes > close]
+                if earlier.size and later.size:
+                    after.append(close - earlier[-1])
+                    before.append(later[0] - close)
+    if not after:
+        raise CheckError(f"no capture window closes between two data changes after {start:g} s")
+    return {"capture_after_change_ps": 1e12 * min(after), "capture_before_change_ps": 1e12 * min(before)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run_dir")
@@ -103,6 +154,8 @@ def main(argv=None):
     try:
         data = read_waves(folder / "deser_bus.txt")
         result = check(data, args.start, args.vdd, args.first_edge)
+        result.update(bus_margins(data, args.start, args.vdd))
+        result.update(capture_margins(data, args.start, args.vdd))
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,20 +13,31 @@ xconv5 b5_p b5_n pd dc5 vbn vcc vdd gnd cml_to_cmos
 xconv6 b6_p b6_n pd dc6 vbn vcc vdd gnd cml_to_cmos
 xconv7 b7_p b7_n pd dc7 vbn vcc vdd gnd cml_to_cmos
 
-* the clock is taken inverted so that clk rises near the centre of each converted bit
-xconvc c_n c_p pd clk vbn vcc vdd gnd cml_to_cmos
+* clk rises with each change of the converted bits, and the divider's own delay puts the
+* closing of every capture window near the middle of a bit
+xconvc c_p c_n pd clk vbn vcc vdd gnd cml_to_cmos
 
-xdiv4 clk pd clk4 gray0 gray1 vdd gnd cmos_div4
+* one divider opens the capture windows of all eight 1:4 cells
+xdiv4 clk pd clk4 gray0 gray1 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ vdd gnd cmos_div4
 
 * one 1:4 per stream, qj of stream k is bus 8j+k, so bus n is the nth received bit of the word
-xdm4_0 dc0 clk clk4 bus0 bus8 bus16 bus24 vdd gnd cmos_demux4
-xdm4_1 dc1 clk clk4 bus1 bus9 bus17 bus25 vdd gnd cmos_demux4
-xdm4_2 dc2 clk clk4 bus2 bus10 bus18 bus26 vdd gnd cmos_demux4
-xdm4_3 dc3 clk clk4 bus3 bus11 bus19 bus27 vdd gnd cmos_demux4
-xdm4_4 dc4 clk clk4 bus4 bus12 bus20 bus28 vdd gnd cmos_demux4
-xdm4_5 dc5 clk clk4 bus5 bus13 bus21 bus29 vdd gnd cmos_demux4
-xdm4_6 dc6 clk clk4 bus6 bus14 bus22 bus30 vdd gnd cmos_demux4
-xdm4_7 dc7 clk clk4 bus7 bus15 bus23 bus31 vdd gnd cmos_demux4
+xdm4_0 dc0 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus0 bus8 bus16 bus24 vdd gnd cmos_demux4
+xdm4_1 dc1 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus1 bus9 bus17 bus25 vdd gnd cmos_demux4
+xdm4_2 dc2 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus2 bus10 bus18 bus26 vdd gnd cmos_demux4
+xdm4_3 dc3 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus3 bus11 bus19 bus27 vdd gnd cmos_demux4
+xdm4_4 dc4 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus4 bus12 bus20 bus28 vdd gnd cmos_demux4
+xdm4_5 dc5 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus5 bus13 bus21 bus29 vdd gnd cmos_demux4
+xdm4_6 dc6 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus6 bus14 bus22 bus30 vdd gnd cmos_demux4
+xdm4_7 dc7 window0 window0_n window1 window1_n window2 window2_n window3 window3_n
++ bus7 bus15 bus23 bus31 vdd gnd cmos_demux4
 
 * wire loads
 cw_b0_p b0_p gnd 10f
@@ -55,8 +66,19 @@ cw_dc6 dc6 gnd 5f
 cw_dc7 dc7 gnd 5f
 cw_c_p c_p gnd 10f
 cw_c_n c_n gnd 10f
-cw_clk clk gnd 30f
+cw_clk clk gnd 5f
+* window lines run past all eight 1:4 cells, about 120 um each
+cw_window0 window0 gnd 12f
+cw_window0_n window0_n gnd 12f
+cw_window1 window1 gnd 12f
+cw_window1_n window1_n gnd 12f
+cw_window2 window2 gnd 12f
+cw_window2_n window2_n gnd 12f
+cw_window3 window3 gnd 12f
+cw_window3_n window3_n gnd 12f
 cw_clk4 clk4 gnd 30f
+cw_gray0 gray0 gnd 10f
+cw_gray1 gray1 gnd 10f
 cw_bus0 bus0 gnd 5f
 cw_bus1 bus1 gnd 5f
 cw_bus2 bus2 gnd 5f

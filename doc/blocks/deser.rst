@@ -20,18 +20,38 @@ cml_demux2   five npn13G2 latches, 0.25 mA each into 1.2 kohm: two for the bit t
              on the rising edge, three for the bit taken on the falling edge and
              retimed, followers as in the divider (about 0.12 mA each)
 cml_to_cmos  follower and npn pair with a 0.8 V swing, a second pair of followers
-             driving 3.2 kohm into nmos diodes, a mirror comparator and four gates
-             (``pd`` forces ``out`` low)
-cmos_div4    two-bit Johnson counter (Gray state) in static flops on the rising
-             ``clk`` edge, two hold flops set by ``pd``
-cmos_demux4  four-stage static shift register on ``clk``, four static load flops on
-             ``clk4``, local clock buffers
+             driving 3.2 kohm into nmos diodes, a mirror comparator, an inverter and
+             a NOR with ``pd`` that drives ``out`` (``pd`` forces ``out`` low)
+cmos_div4    two-bit Johnson counter in dynamic transmission-gate flops on the rising
+             ``clk`` edge, a hold node set by ``pd``, and four AOI decoders that give
+             the capture window of each count state in both polarities
+cmos_demux4  four capture latches, one a bit, two latches that move ``q0`` and ``q1``
+             to the bus, and two inverters that give the latches ``d_n`` and ``d_p``
 ===========  =====================================================================
 
 The tail devices are units of ``sg13_lv_nmos w=10u l=0.5u ng=2`` on ``vbn``. At the drain
 voltage of a CML tail (0.6 to 0.9 V) a unit carries about 120 uA rather than 100 uA,
 so the load resistors are sized for the measured current. The ports of every cell are
-those of the interface list.
+those of the interface list, except that ``cmos_div4`` also drives the eight window
+lines (``window0`` to ``window3`` and ``window0_n`` to ``window3_n``) and ``cmos_demux4``
+takes them in place of ``clk`` and ``clk4``.
+
+Every latch of the bank is a transmission gate into the gate of an inverter, and the
+counter's flops are two such latches, so no node fights a keeper and the transistor
+count stays low. The bank holds 410 MOSFETs against 1349 in the first lane, whose
+flops were static.
+
+===========  =========  ===============  ===============
+cell         instances  MOSFETs, first   MOSFETs, now
+                        bank             
+===========  =========  ===============  ===============
+cml_to_cmos  9          153 (17 each)    117 (13 each)
+cmos_div4    1          108              69
+cmos_demux4  8          1088 (136 each)  224 (28 each)
+bank                    1349             410
+===========  =========  ===============  ===============
+
+The converters keep their six npn13G2 each, 54 in the bank.
 
 Every input expects a cml driver. The capacitance of one side of an input, from an AC
 run at 5 GHz at tt with the clock held, is below.
@@ -53,11 +73,44 @@ Each ``cml_div2`` gives ``i`` (master) toggling on the falling edge of its clock
 ``i`` phase of the divider before it, so each ``cml_demux2`` samples a little after the
 centre of its bits. At the first stage ``q`` would sample 50 ps earlier and an inverted
 phase moves the sample by a whole bit, so ``i`` is the phase closest to the centre over
-a clock-to-q of 15 to 25 ps. The 1.25 GHz converter takes ``c`` inverted, so ``clk``
-rises near the centre of each converted bit.
+a clock-to-q of 15 to 25 ps.
 
-``cmos_div4`` counts on the rising ``clk`` edge. Its own delay puts the rising
-``clk4`` edge well inside the shift cycle of the 1:4 cells, away from the shift edge.
+The 1.25 GHz converter takes ``c`` without inversion, so ``clk`` rises as the converted
+bits change. ``cmos_div4`` counts on that edge, and the counter and its decoder close
+each capture window 410 to 435 ps later at tt (``deser_tt`` below), near the middle of the
+bit.
+
+Capture windows
+---------------
+
+The counter state (a, b) steps 00, 10, 11, 01 on each rising ``clk`` edge. Window j is
+open for one ``clk`` period in count state j and closes on the edge that ends it, so the
+four windows capture four successive bits of each stream.
+
+======  ===========  =========================  ===================================
+window  open while   captures                   also
+======  ===========  =========================  ===================================
+0       a, not b     ``q0`` from ``d_p``
+1       a, b         ``q1`` from ``d_p``
+2       not a, b     ``q2`` from ``d_n``        moves ``q0`` and ``q1`` to the bus
+3       not a and    ``q3`` from ``d_n``
+        not b
+======  ===========  =========================  ===================================
+
+A latch holds its bit on the gate of its inverter for three ``clk`` periods (2.4 ns at
+1.25 GHz) and is open for the fourth. In a hold run of two ``cmos_demux4`` cells at the
+slow corner (105 °C), with every window closed after 1 ns, the held nodes moved by less
+than 1 mV between 2.4 ns and 100 ns of hold (high at 1.148 V, low at -31 mV from the
+gate's charge as it closes). That run (``build/work/bank/hold/slow``) is a block run
+whose deck is not kept in the repository. The data reach the capture latches through one
+inverter (``d_n``) or two (``d_p``). Their delay follows the corner as the divider's
+delay does, which keeps the capture near the middle of the bit from fast to slow.
+
+The bus lines of ``q0``, ``q1`` and ``q2`` change in window 2 and those of ``q3`` in
+window 3, while the latch of ``q3`` is open. ``clk4`` is not b. It falls one ``clk``
+period after window 3 closes and rises as window 3 opens, so the bus should be
+sampled on the falling ``clk4`` edge. ``gray0`` is a and ``gray1`` is b, so
+(``gray1``, ``gray0``) counts 00, 01, 11, 10 in Gray code.
 
 Bit order
 ---------
@@ -84,16 +137,20 @@ The dividers start in either state, so the word boundary falls on an arbitrary b
 after each start. The order inside the word does not depend on it. The logic aligns the
 word.
 
-The bus changes 0.2 to 0.4 ns after the rising ``clk4`` edge and holds for a full
-``clk4`` period. It should be sampled on the falling ``clk4`` edge, which leaves at
-least 1.2 ns on either side.
-
 Start-up and power-down
 -----------------------
 
-``pd`` high forces every converter output low and holds ``cmos_div4`` at state 00 at
-once. After ``pd`` falls the hold flops clear on the second rising ``clk`` edge and the
-count starts on the third. ``clk4`` rises on the fourth edge after the release.
+``pd`` high pulls the divider's hold node up at once. The counter's output NOR gates
+then force a and b to 0, and every decoder opens its window, so every latch of the 1:4
+cells is transparent and every bus line follows its converter, which ``pd`` forces low.
+While ``pd`` is high the bus is low, ``gray0`` and ``gray1`` are low, ``clk4`` is high and
+``clk`` is held low. Only the counter's two slave nodes float then, and they reach no
+output while the hold node is high. After ``pd`` falls the hold node is
+discharged only while ``clk`` is high, so the counter leaves 00 inside a ``clk`` high
+phase and never near a counting edge. Every state of a two-bit Johnson counter belongs
+to the count, so no state needs correcting. In the testbench (``pd`` falling at 4.16 ns,
+tt) the first ``clk`` edge came at 4.30 ns and moved the count to 10 at 4.69 ns, as any
+other edge does.
 
 ``vbn`` carries 115 tail units of this group (about 6 pF of gate, estimated). The bias cell
 feeds it from ``iref`` through 3 kohm, so ``vbn`` takes tens of nanoseconds to settle
@@ -106,8 +163,13 @@ dividers leave the balanced state by themselves once ``vbn`` is up. No ``.ic`` i
 on the divider nodes.
 
 Power-down leaves every tail off while the followers stay biased, so the tail nodes
-float up. The highest lv drain voltage then seen in a DC check is 1.19 V (fast corner),
-below the 1.32 V limit. In operation the tail nodes sit at 0.65 V or more (cold corner).
+float up. The highest lv drain voltage then seen in a DC check of the first bank is
+1.19 V (fast corner), below the 1.32 V limit. The converter's tail device is the only
+sg13_lv device of the bank that meets a node above vdd, and the testbench prints the
+highest voltage on it over the whole run, supply ramp and ``pd`` included
+(``lv_tail_max_v``). Every other lv device of the bank sits between vdd and ground. In
+the testbench ``pd`` reaches the bank only and ``vbn`` stays up, so the tails-off state of
+the lane is covered by the DC check alone.
 
 Results
 -------
@@ -116,66 +178,121 @@ The testbench (``benches/deser.sp``) drives a 10 Gb/s PRBS7 with 20 ps edges fro
 50 ohm, changing 20 ps after each rising edge of the 10 GHz clock, loads the bus with one
 lv inverter per line and runs 30 ns. ``rxlane.deser_check`` samples the bus on each
 falling ``clk4`` edge after 12 ns and aligns the bits with the PRBS7 that was sent. A
-30 ns run proves that the order and the timing are right, not a low error rate.
+30 ns run proves that the order and the timing are right, not a low error rate. The
+figures below come from the runs ``build/work/bank/deser_tt``, ``deser_slow``, ``deser_fast``
+and ``deser_cold`` (ngspice 45, KLU, one thread).
 
-=======  ====================  ===============  ===========  ===========  ===========  =========
-corner   bit errors in 192     latency (UI)     vcc, 1:8     vcc, 1:4     vdd, 1:4     CPU
-         compared bits         bus0, bus31      bank (mA)    bank (mA)    bank (mA)    s/bit
-=======  ====================  ===============  ===========  ===========  ===========  =========
-tt       0                     47.0, 16.0       12.98        9.05         4.38         2.54
-slow     0                     50.5, 19.5       11.78        7.74         3.62         2.31
-fast     0                     44.8, 13.8       14.62        10.80        5.39         2.72
-cold     0                     49.7, 18.7       10.88        7.16         3.51         2.70
-=======  ====================  ===============  ===========  ===========  ===========  =========
+=======  =============  ============  ==========  ===========  ==========  ==========  ==========  =======
+corner   bit errors in  latency (UI)  capture     bus setup,   vcc, 1:8    vcc, 1:4    vdd, 1:4    lv tail
+         compared bits  bus0, bus31   after,      hold (ps)    (mA)        bank (mA)   bank (mA)   max (V)
+                                      before (ps)
+=======  =============  ============  ==========  ===========  ==========  ==========  ==========  =======
+tt       0 in 160       35.0, 4.0     310, 388    1085, 872    12.97       9.05        2.68        0.894
+slow     0 in 192       38.5, 7.5     453, 190    1200, 908    11.78       7.74        2.04        0.900
+fast     0 in 160       32.7, 1.7     221, 505    1005, 854    14.62       10.80       3.53        0.938
+cold     0 in 192       37.7, 6.7     449, 239    1190, 908    10.88       7.16        1.94        0.682
+=======  =============  ============  ==========  ===========  ==========  ==========  ==========  =======
 
 Latency runs from the crossing of a bit at the 1:8 input to the rising ``clk4`` edge
-that loads its word. The 1:8 meets its 14 mA budget at tt and draws 14.6 mA at the fast
-corner. The 1:4 bank figures hold the nine converters, the divider and the eight 1:4 cells. CPU
-time is ngspice user time for the 300 bits of the run, with a second run on another
-core.
+before the falling edge on which its word is sampled, and that of ``bus31`` is the
+latency of ``bus0`` less 31 UI. Capture margin is the least
+time, over every window closing after 12 ns and every stream, from the last change of
+the latch input to the closing (after) and from the closing to its next change
+(before). Bus setup and hold are the least times from the last change of any bus line
+to a falling ``clk4`` edge and from that edge to the next change. The 1:4 bank currents
+hold the nine converters, the divider and the eight 1:4 cells.
 
-=======  =================  ===========  ===========  ===========  =================
-corner   stage 1 (ps),      stage 2      stage 3      CMOS         ``clk`` high
-         after, before      least (ps)   least (ps)   least (ps)   time (ps)
-=======  =================  ===========  ===========  ===========  =================
-tt       64.1, 35.5         98.6         197.7        353.2        340
-slow     76.4, 22.9         95.6         195.5        321.3        310
-fast     55.6, 44.0         99.1         198.4        369.9        358
-cold     69.9, 29.4         95.9         197.8        346.7        340
-=======  =================  ===========  ===========  ===========  =================
+CPU time is ngspice user time for the 300 bits of a run, one thread, with a second run
+on another core and other work on the machine. At tt the deck with the first bank and
+the deck with this bank were run side by side (``base_klu_tt2`` and ``deser_final_tt``,
+both with KLU): 2.51 against 1.21 CPU s a bit. The first bank took 3.31 CPU s a bit with
+ngspice's default solver (``base_sparse_tt``). ``deser_final_tt`` is the deck as kept,
+whose figures equal those of ``deser_tt``. The other runs used the deck before its tail
+maximum was made to start from the first measurement, which changes no circuit.
+
+=======  ===========  ===============
+corner   CPU s/bit    run beside it
+=======  ===========  ===============
+tt       1.21         first bank, tt
+slow     1.30         tt
+fast     1.58         cold
+cold     1.58         fast
+=======  ===========  ===============
+
+The 1:8 margins below come from testbench runs with the first bank. The 1:8 and its
+loads are unchanged, and they were not measured again.
+
+=======  =================  ===========  ===========
+corner   stage 1 (ps),      stage 2      stage 3
+         after, before      least (ps)   least (ps)
+=======  =================  ===========  ===========
+tt       64.1, 35.5         98.6         197.7
+slow     76.4, 22.9         95.6         195.5
+fast     55.6, 44.0         99.1         198.4
+cold     69.9, 29.4         95.9         197.8
+=======  =================  ===========  ===========
 
 Sampling margin is the time between the sampling clock crossing inside a cell and the
 data crossings at its input, after the last one and before the next, as the least over
-every bit in the run (stage 1:
-``xdm1``, stage 2: ``xdm2e``, stage 3: ``xdm3ee``, CMOS: the ``clk`` rise against the
-converted ``b0``). The first stage moves 1 ps for each ps of decision flip-flop
-clock-to-q.
+every bit in the run (stage 1: ``xdm1``, stage 2: ``xdm2e``, stage 3: ``xdm3ee``). The
+first stage moves 1 ps for each ps of decision flip-flop clock-to-q.
 
-The highest toggle rates come from block runs whose decks are not kept in the
-repository. The divider run drives ``cml_div2`` from 50 ohm with edges of 20 % of the
-period and loads it with a ``cml_demux2`` and a ``cml_div2``. The clock run drives
-``cml_to_cmos`` from 750 ohm with a 0.28 V swing and loads ``cmos_div4`` with eight
-``cmos_demux4``. A rate passes when the output period is exactly 2 (or 4) input periods.
+Highest toggle rates
+--------------------
 
-==========================  ======  ==============  ==============
-block run                   corner  passes at       fails at
-==========================  ======  ==============  ==============
-cml_div2                    tt      10 GHz          not run
-cml_div2                    slow    15.3 GHz        25 GHz
-cml_div2                    fast    30 GHz          40 GHz
-cml_to_cmos and cmos_div4   tt      1.25 GHz        not run
-cml_to_cmos and cmos_div4   slow    1.25 GHz        1.4 GHz
-cml_to_cmos and cmos_div4   fast    2.5 GHz         3.0 GHz
-==========================  ======  ==============  ==============
+The clock converter and ``cmos_div4`` are run by ``benches/clock_rate.sp``. It drives the
+whole bank's ``c_p`` and ``c_n`` from 860 ohm (the load resistors of ``cml_div2``) with a
+0.3 V swing below vcc and edges of 20 % of the period, holds the eight data streams at
+one level, so the divider carries the eight 1:4 cells and their window wires, and
+releases ``pd`` at 3 ns. From 10 ns on it prints the ratio of the ``clk4`` period to the
+input period (``div_ratio``, with the least and largest single period), the least time
+from the change of either flop's data input to the next rising ``clk`` edge
+(``period_margin_ps``) and the shortest ``clk`` high and low times. A rate passes when
+every ``clk4`` period is exactly four input periods.
 
-At the slow corner ``cml_div2`` still divides at 20 GHz with a swing of 0.2 V. The
-clock converter has little margin at the slow corner, because its output stays high for
-only 290 ps of the 800 ps period at 1.25 GHz.
+=======  =========  ===============  ============  ==========  ==========
+corner   div_ratio  single periods   period        ``clk``     ``clk``
+                    (least, largest) margin (ps)   high (ps)   low (ps)
+=======  =========  ===============  ============  ==========  ==========
+tt       4          3.9998, 4.0000   396           301         411
+slow     4          3.9996, 4.0000   235           271         442
+fast     4          3.9998, 4.0000   486           318         395
+cold     4          3.9997, 4.0000   256           304         409
+=======  =========  ===============  ============  ==========  ==========
+
+These come from the runs ``clock_rate_tt``, ``clock_rate_slow``, ``clock_rate_fast`` and
+``clock_rate_cold`` under ``build/work/bank`` at 1.4 GHz. The single-period
+ratios differ from 4 by the interpolation of crossing times between time points, under
+0.05 %.
+
+At 1.6 GHz the clock converter's high time falls to 216 ps (slow) and 256 ps (cold), a
+flop's data input settles 127 ps (slow) and 216 ps (cold) after the next edge, and the
+divider divides by 5.
+
+===========================  ======  ==============  ==============
+block run                    corner  passes at       fails at
+===========================  ======  ==============  ==============
+cml_to_cmos and cmos_div4    tt      1.4 GHz         not run
+cml_to_cmos and cmos_div4    slow    1.4 GHz         1.6 GHz
+cml_to_cmos and cmos_div4    fast    1.4 GHz         not run
+cml_to_cmos and cmos_div4    cold    1.4 GHz         1.6 GHz
+cml_div2                     tt      10 GHz          not run
+cml_div2                     slow    15.3 GHz        25 GHz
+cml_div2                     fast    30 GHz          40 GHz
+===========================  ======  ==============  ==============
+
+The 1.6 GHz rows come from the runs ``clock_rate_1g6_slow`` and ``clock_rate_1g6_cold``,
+the same testbench with ``rate`` set to 1.6 GHz. The ``cml_div2`` rows come from block
+runs whose decks are not kept in the repository. The divider run drives ``cml_div2``
+from 50 ohm with edges of 20 % of the period and loads it with a ``cml_demux2`` and a
+``cml_div2``. At the slow corner ``cml_div2`` still divides at 20 GHz with a swing of
+0.2 V.
 
 Not run
 -------
 
 Mismatch samples, the supply crossings of the slow and cold corners, a decision
-flip-flop clock-to-q other than 20 ps, PRBS31, ``pd`` asserted and released during a
-run, the real ``decision_ff`` and ``clock_buffer`` as drivers, and transient checks of
-the lv limit were not run.
+flip-flop clock-to-q other than 20 ps, PRBS31, ``pd`` asserted during a run, the real
+``decision_ff`` and ``clock_buffer`` as drivers, the bank inside the whole lane, and
+clock rates above 1.4 GHz at tt and fast were not run. The CPU time of the whole lane
+with this bank was not measured.
