@@ -93,13 +93,16 @@ passes when the divider's output period is exactly two or four input periods.
 divider                     slow               fast               tt
 ==========================  =================  =================  ==============
 cml_div2 (input)            15.3 GHz passes    30 GHz passes      10 GHz passes
-cml_to_cmos and cmos_div4   1.25 GHz passes,   2.5 GHz passes,    1.25 GHz passes
-(input)                     1.4 GHz fails      3.0 GHz fails
+cml_to_cmos and cmos_div4   1.4 GHz passes,    1.4 GHz passes     1.4 GHz passes
+(input)                     1.6 GHz fails      (not run higher)   (not run higher)
 ==========================  =================  =================  ==============
 
-A band search that tries bands near 12 GHz drives the CMOS clock at 1.5 GHz, beyond the
-slow corner's 1.25 GHz. The training logic must reset to the slowest band and keep its
-trials below that rate (``doc/interfaces.rst``, Rules for the training logic).
+The cml_to_cmos and cmos_div4 rows come from ``benches/clock_rate.sp``, which drives the
+whole CMOS bank at 1.4 GHz (schematic, run at every corner, and at 1.6 GHz at slow and cold,
+where the divider divides by five). At cold, 1.4 GHz passes too. A band search that tries
+bands near 12 GHz drives the CMOS clock at 1.5 GHz, beyond what slow and cold pass, so the
+training logic must reset to the slowest band and keep its trials below that rate
+(``doc/interfaces.rst``, Rules for the training logic).
 
 Blocks
 ------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 worked from the requirements and the plan alone. Each finding below is a failing case
 that they could show, with its severity, the change made to the plan, and the test or
-run that covers it now. A second reading of the plan added R11 to R14. Where a row
+run that covers it now. A second reading of the plan added R11 to R14, and the review
+after the first lane added R15 to R29. Where a row
 says "not covered yet", no test exercises the case in this release.
 
 .. list-table::
@@ -168,3 +169,107 @@ says "not covered yet", no test exercises the case in this release.
        fastest band that the search can try, with slow CMOS and fast ring components.
      - The dividers' highest toggle rates are recorded in the datasheet. The logic
        constraint is not built yet.
+   * - R15
+     - critical
+     - With Q or /Q selected, the latch clock of the path table's clock runs ran at half rate
+       at some delay codes and stopped at others, and the table left such paths out.
+     - The cause lay in the clock run's testbench: its load latch drove nets named like the
+       ring's Q outputs, so the latch's own output clocked it through the path. The run now
+       has nets of its own and loads the delay line as lane_core does. Every path table
+       run checks each interval of the latch clock against the ring's, and a path off the
+       ring's period fails the lane bench.
+     - ``tests/test_paths.py`` (a planted half-rate clock, a stopped clock and a missing
+       edge fail). The lane bench's path table at codes 0, 16 and 31 of each quadrant.
+       A sweep of all 128 paths at tt and of codes 0, 10, 20 and 31 at fast and cold gave
+       full rate everywhere (``doc/blocks/clock.rst``). At slow only the I paths ran: with
+       Q selected the operating point fails, so slow is not covered yet.
+   * - R16
+     - critical
+     - The whole lane cost 88.6 CPU s a simulated ns, the CMOS 1:4 bank 62 % of it, and each
+       run's 20 ns warm-up 1555 CPU s, so CI never ran the lane.
+     - KLU in every deck, a 3 ps largest step in the lane and in the clock runs that feed it,
+       a CMOS bank of 410 MOSFETs against 1349, and a 10 ns warm-up a run.
+     - The lane bench prints ``cpu_s_per_bit``, ``lane_warmup_cpu_s`` and ``cpu_minutes`` at
+       each corner in CI.
+   * - R17
+     - critical
+     - The detector's drivers overlap, its tail capacitor never flips, and its pair never
+       cuts off, so the lock point falls 5 to 30 ps late over corners.
+     - Not built yet. Non-overlapping drivers, a full flip and a flat tail are planned.
+     - The ``detector`` bench prints pulse width and lock error at both densities, every corner, 10 samples; the row stays in ``signoff/pending``.
+   * - R18
+     - major
+     - Trim switches of one size give a DNL of -0.8 to -1 LSB where the trim is used, the h1
+       DAC's fixed sink sets -7 to -16 mV at code 0, and the master's track gain is 0.54.
+     - Not built yet. Bit-weighted switches, a fixed sink of unit cells and master degeneration are planned.
+     - The lane bench uses the h1 threshold at code 0 that its own h1 run measures. The static DAC sweep is not written yet.
+   * - R19
+     - major
+     - The trim search read each decision 400 ps after a static-clock operating point, far
+       from the running thermal state, so the search stopped at jumps.
+     - The latch bench now warms a clocked slice, runs its trials in one transient with a
+       balancing edge of the other sign after each decision, and tests the levels 1 mV
+       either side of its result. A decision that follows the edge before it voids the
+       run: the master keeps more than 5 mV of its last decision for 200 ps at slow, fast
+       and cold, which is open.
+     - ``latch`` bench at every corner; every run is voided today and the row stays in ``signoff/pending``.
+   * - R20
+     - major
+     - Bands of equal capacitor steps cannot span the ring's spread with steps of at most 0.4 %.
+     - Not built yet. Span of at least 1.85 with steps of at most 1 % and a frequency pull in the logic are planned.
+     - The lane bench prints ``band_span`` and the carry steps at each corner.
+   * - R21
+     - major
+     - The V/I's full scale of 3 to 5.25 uA pulled the ring at most 16 to 28 MHz, its mirrors
+       left 6 mV at the detector output in lock, and the filter zero was 36.6 ns.
+     - Degenerated V/I with cascoded outputs and pump inputs, 13.8 uA of full scale at tt,
+       offset 0.2 mV over ±150 mV of filter, filter R·C1 of 31.5 ns (``doc/blocks/loop.rst``).
+     - ``benches/vi_stage.sp`` at every corner; the lane bench's settling test (``settled_ns``).
+   * - R22
+     - major
+     - Held latches' operating points fail with self-heating, and dfe_mux's select emitter
+       has no DC path while cal_a or cal_b is set.
+     - The latch bench takes two operating points with the clock low and runs every trial in
+       a transient, so no run is voided by an operating point. The DC path in dfe_mux is
+       not built yet.
+     - ``latch`` bench at every corner.
+   * - R23
+     - major
+     - The settling test on 4 ns means failed on a locked loop, because PRBS7's density changes along its period.
+     - The settling test judges the sampling phase over whole 12.7 ns PRBS7 periods (``waves.settled_phase``).
+     - ``tests/test_waves.py`` (a locked periodic signal settles, a drifting one does not); the lane bench prints ``settled_ns``.
+   * - R24
+     - major
+     - Nine of fifteen faults planted in a copy of the measurement code passed the tests.
+     - Known-answer tests for each, and for the return-loss and delay-line wrap lines of their decks.
+     - ``tests/``: 31 of 32 faults planted in a scratch copy failed the suite; the one that
+       passed moves the energy by under 0.01 %. The latch residual and detector correction
+       lines of their decks have no known-answer test yet.
+   * - R25
+     - major
+     - The ring at its top band at slow drives the converter and divider to 1.26 GHz, which they did not pass.
+     - The clock converter and cmos_div4 pass 1.4 GHz.
+     - ``benches/clock_rate.sp``: divides by four at 1.4 GHz at every corner, by five at 1.6 GHz at slow and cold.
+   * - R26
+     - major
+     - The phase loop's reach 2·I_fs·R·K_VCO was 16 MHz, against 39 MHz left by a pull.
+     - Full scale and R give 119, 68, 199 and 87 MHz at tt, slow, fast and cold, through the
+       pumps. The detector alone drives the V/I to about a fifth of full scale, which pulls
+       17 to 23 MHz at density 0.5 (``doc/blocks/loop.rst``).
+     - ``benches/vi_stage.sp`` and ``rxlane.loop``; the model's pull-in is not built yet.
+   * - R27
+     - major
+     - R·C1 of 20 ns gives damping of 0.36 to 0.46 at density 0.25.
+     - R·C1 of 25 to 40 ns over corners, damping 0.76 to 0.96 at density 0.25 with the gain code from the band.
+     - ``rxlane.loop`` with the V/I bench and detector bench figures (``doc/blocks/loop.rst``).
+   * - R28
+     - major
+     - A wake that runs a frequency pull after a long idle takes 762 ns or more.
+     - Not built yet (logic).
+     - Not covered yet.
+   * - R29
+     - major
+     - The lane corner did not fit 60 CPU minutes, nor CI 90 minutes on 8 cores.
+     - Bank of 410 MOSFETs, 10 ns warm-up, latch and detector runs under 90 CPU s, the lane's
+       block runs on the cores that signoff gives it.
+     - The lane bench prints ``cpu_minutes``; the CI time is recorded in the README.

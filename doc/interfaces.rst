@@ -60,7 +60,7 @@ clock_buffer         in_p in_n out_p out_n vbn vcc gnd                          
 pd_converter         in_p in_n out_p out_n vbn vcc vdd gnd                                detector
 vco_level_shift      in_p in_n out_p out_n vbn vcc vdd gnd                                detector
 phase_detector       d_p d_n lo_p lo_n out_p out_n vbn vdd gnd                            detector
-vi_stage             in_p in_n enable gain0 gain1 out_p out_n vbn vdd gnd                 detector
+vi_stage             in_p in_n enable gain0 gain1 pump_up pump_down out_p out_n vbn vdd gnd  detector
 loop_filter          p n preset vdd gnd                                                   detector
 ring_vco             ctl_p ctl_n band0..band6 i_p i_n q_p q_n vbn vcc vdd gnd             clock
 quadrant_select      i_p i_n q_p q_n quad0 quad1 out_p out_n vbn vcc vdd gnd              clock
@@ -68,8 +68,8 @@ delay_line           in_p in_n code0..code4 out_p out_n vbn vcc vdd gnd         
 cml_div2             clk_p clk_n i_p i_n q_p q_n vbn vcc gnd                              deserializer
 cml_demux2           d_p d_n clk_p clk_n e_p e_n o_p o_n vbn vcc gnd                      deserializer
 cml_to_cmos          in_p in_n pd out vbn vcc vdd gnd                                     deserializer
-cmos_div4            clk pd clk4 gray0 gray1 vdd gnd                                      deserializer
-cmos_demux4          d clk clk4 q0 q1 q2 q3 vdd gnd                                       deserializer
+cmos_div4            clk pd clk4 gray0 gray1 window0..window3, window0_n..window3_n vdd gnd deserializer
+cmos_demux4          d window0..window3, window0_n..window3_n q0 q1 q2 q3 vdd gnd         deserializer
 ===================  ===================================================================  =========
 
 Port meanings that are not obvious from the names:
@@ -87,6 +87,8 @@ Port meanings that are not obvious from the names:
   detector's pair needs, in the vdd domain.
 - ``phase_detector.out_p/out_n``: the sampled voltages, to the V/I stage.
 - ``vi_stage.out_p/out_n``: currents into the loop filter. ``enable`` low holds the filter.
+  ``pump_up`` or ``pump_down`` high, with ``enable`` low, steers the whole full-scale
+  current into the filter in one direction, for the frequency pull.
 - ``loop_filter.p/n``: the control voltage of the ring (``ring_vco.ctl_p/ctl_n``), common
   mode near vdd/2. ``preset`` (cmos) high sets both nodes to mid-scale, so that band search
   and every wake start from the centre of the tuning range.
@@ -98,8 +100,11 @@ Port meanings that are not obvious from the names:
   both retimed to the rising edge.
 - ``cmos_div4``: divides the 1.25 GHz cmos clock by four. ``pd`` high holds it, and it is
   released synchronously. ``clk4`` is the 312.5 MHz half-word clock, ``gray0/gray1`` its
-  2-bit Gray state.
-- ``cmos_demux4``: shifts ``d`` in on ``clk`` and loads ``q0..q3`` on ``clk4``.
+  2-bit Gray state. ``window0..window3`` (and their complements) are the four count
+  states decoded, one 1.25 GHz period each, which close the capture latches of the 1:4 cells.
+- ``cmos_demux4``: captures ``d`` at the close of each window into ``q0..q3``; ``q0`` and
+  ``q1`` are moved to the bus in window 2, so the four outputs change within one word and
+  are read on the falling edge of ``clk4``.
 
 Loads and parasitics
 --------------------

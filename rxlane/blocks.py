@@ -74,7 +74,7 @@ def dacs(trim_a=32, trim_b=32, h1=0):
     return "\n".join(lines)
 
 
-def pulse(context, lead=40, tail=30):
+def pulse(context, lead=40, tail=35):
     """Single-bit response at the latch inputs, on the +-A scale of NRZ.
 
     A one between long runs of zeros is sent through transmitter, channel, pads,

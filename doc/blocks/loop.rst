@@ -89,7 +89,12 @@ The detector gains come from run det-1, ``benches/detector.sp`` on the schematic
 each corner with this V/I and filter in the bench (slope of the mean sampled output
 4 ps either side of the lock point): 0.740 and 0.495 V/UI at tt, 0.574 and 0.366 at
 slow, 0.847 and 0.557 at fast, 0.755 and 0.456 at cold, at densities 0.5 and 0.25. The
-lock errors of that run lie within 0.8 ps of those in the detector notes. The ring
+lock errors of that run lie within 0.8 ps of those in the detector notes. Run det-1
+used an earlier form of the detector bench, 4 ps either side of the lock point; the
+bench as released reads the slope 2 ps either side and gives 0.731 and 0.480 V/UI at tt,
+0.568 and 0.354 at slow, 0.835 and 0.542 at fast, 0.745 and 0.439 at cold
+(``doc/blocks/detector.rst``), within 6 % of det-1. The loop figures below keep det-1's
+gains. The ring
 gains are those of the clock notes (ring bench): 0.49 GHz/V at tt, 0.30 at slow, 0.72
 at fast and 0.48 at cold. They were not measured again with this filter.
 

@@ -64,22 +64,21 @@ listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
-On a fresh machine with the tools below, the first command builds the cells and runs the
-whole transistor lane at the typical corner (more than three hours: lane-2 had run 155
-minutes when its whole-lane run was stopped), and the
-second runs the tests and the whole sign-off:
+On a fresh machine with the tools below, the first command installs the Python packages
+of `requirements.txt`, builds the cells and runs the lane bench at the typical corner:
+block runs, two loop-open runs and the whole transistor lane with PRBS7 (about 45 minutes
+on one core, less with `JOBS=4` for its block runs). The second installs the same
+packages, runs the tests and then the whole sign-off on `JOBS` cores:
 
 ```
-make lane-tt
+make lane CORNER=tt
 make check
 ```
 
-`bash .ci/run` does the same as CI: it installs the Python packages of
-`requirements.txt` (and make and rsync from Debian if they are missing), builds every
-netlist from source, runs the tests and `signoff run` on `signoff/lane.toml`, and prints
-`signoff/pending`. In CI the lane bench stops after its block runs, because the
-loop-open, ring-and-detector and whole-lane runs do not fit CI's 120 minutes; the rows
-that need them stay in `signoff/pending`.
+`bash .ci/run` does the same as CI: it installs make and rsync from Debian if they are
+missing and the Python packages, builds every netlist from source, runs `make check`
+and prints `signoff/pending`. The lane bench runs whole at each of the four corners
+inside `signoff run`.
 
 ## Tools
 
