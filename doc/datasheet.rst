@@ -38,6 +38,7 @@ h1_0..5                  in         cmos    first DFE tap, binary from zero
 band0..6                 in         cmos    ring band, frequency rises with the code
 vi_enable                in         cmos    V/I on; low holds the loop filter
 vi_gain0..1              in         cmos    V/I gain code
+pump_up, pump_down       in         cmos    with vi_enable low, full V/I current into the filter
 preset                   in         cmos    loop filter to mid-scale
 quad0..1                 in         cmos    retiming phase: 00 I, 01 Q, 10 /I, 11 /Q
 delay0..4                in         cmos    retiming delay line code, delay rises with the code
@@ -52,7 +53,9 @@ Word order
 
 Within each 32-bit word, ``bus n`` carries the nth received bit. The word boundary falls
 on an arbitrary bit after each start of the dividers, and the logic aligns it. The bus
-changes 0.2 to 0.4 ns after the rising edge of ``clk4`` and holds for a whole period.
+lines change at their own times within each word and are read on the falling edge of
+``clk4``: they settle 1.0 to 1.2 ns before it and hold 0.85 to 0.91 ns after it at every
+corner (deser bench, schematic, ``doc/blocks/deser.rst``).
 
 Performance
 -----------

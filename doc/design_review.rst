@@ -26,12 +26,11 @@ says "not covered yet", no test exercises the case in this release.
      - The retiming phase comes from the quadrant select and the 35 ps delay line,
        which together cover a full UI. The final codes are placed at the centre of the
        horizontal eye. d_pd is kept to two stages and measured at each corner.
-     - The ``lane`` bench measures the delays of the clock path at its corner. With
-       ``--whole`` (``make lane-tt``, not in CI) it chooses the quadrant and delay codes
-       from the eye of its ring-and-detector run and prints ``acquire_d_pd_ps``,
-       ``acquire_offset_ps``, ``phase_code_miss_ps``, ``d_pd_ps`` and
-       ``sample_offset_ps``; it has not run to its end. The margin scan in the logic is
-       not built yet.
+     - The ``lane`` bench, in CI at every corner, measures the clock paths, d_pd and the
+       eye centre in its loop-open run, chooses the quadrant and delay codes that put the
+       latch clock at the eye centre once locked, and prints ``open_d_pd_ps``,
+       ``eye_centre_ps``, ``phase_code_miss_ps``, ``d_pd_ps`` and ``sample_offset_ps``
+       from the whole lane. The margin scan in the logic is not built yet.
    * - R2
      - critical
      - Six band bits with 0.5 % steps span 1.37 at most, while the ring's R·C moves by
@@ -80,9 +79,9 @@ says "not covered yet", no test exercises the case in this release.
        32-bit bus mixes bits from windows 8 UI apart.
      - One shared ÷4 divider on one 1.25 GHz cmos clock from a ninth converter, held by
        power_down and released synchronously, with the bit order stated.
-     - ``make lane-tt`` compares at least 127 contiguous PRBS7 bits on the 32-bit bus in
-       the stated order; it has not run to its end, and CI does not run it, so the case
-       is not covered yet. The order after idle and wake is not covered either.
+     - The ``lane`` bench compares contiguous PRBS7 bits on the 32-bit bus in the stated
+       order at every corner in CI (``bits_compared``, ``bit_errors``). The order after
+       idle and wake is not covered yet.
    * - R7
      - major
      - The logic's only clock comes from the ring, so a dead ring stops every time-out.
@@ -114,22 +113,14 @@ says "not covered yet", no test exercises the case in this release.
      - The ring and filter start from a short ring-and-detector run at the same
        corner, bits are compared only after a stated settling test, and the run is
        sized from the measured CPU time a bit.
-     - The ``lane`` bench first runs lane_core with the loop open, measures the ring
-       once warm and starts the filter at the voltage that puts it on 10 GHz. A 35 ns
-       ring-and-detector run follows, whose loop closes 10 ns after the ring starts and
-       whose eye sets the quadrant and delay codes, then the whole lane with the filter
-       at the voltage it ended at. Each run warms its devices in a 20 ns transient
-       operating point. Bits are compared from 16 ns after the filter and detector
-       outputs settle (4 ns means within 2 mV, counted from the loop's closing). It
-       prints ``open_loop_ghz``, ``filter_start_mv``, ``acquire_filter_mv``,
-       ``acquire_settled_ns``, ``bits_simulated``, ``settled_ns`` and
-       ``cpu_s_per_bit``. All of this runs only in ``make lane-tt``; in CI the bench
-       stops after its block runs. At tt (lane-2) the filter start put the ring on
-       10.000 GHz, but the ring's phase at the closing, set by its start, lay far from
-       the lock point, and the loop had not settled 25 ns later; the whole lane did not
-       run to its end. The case is still open: the next step is a start at a known
-       phase and a detector output pole well above the loop bandwidth
-       (``doc/design_notes.rst``).
+     - The ``lane`` bench, in CI at every corner, runs lane_core twice with the loop open:
+       the first run measures the warm ring and sets the filter start that puts it on
+       10 GHz, the second starts there and gives the ring's phase when the loop closes,
+       so the transmitter is delayed to put the data edges at the detector's lock point.
+       The whole lane then starts from the same state. Bits are compared from
+       ``PIPELINE_NS`` after the sampling phase settles over whole PRBS7 periods. It prints
+       ``filter_start_mv``, ``open_loop_error_mhz``, ``transmitter_delay_ps``,
+       ``settled_ns``, ``bits_simulated``, ``cpu_s_per_bit`` and ``cpu_minutes``.
    * - R11
      - major
      - The loop filter has no defined voltage at band search or after a long idle. With

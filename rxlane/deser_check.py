@@ -100,16 +100,23 @@ def bus_margins(data, start, vdd):
     falls = falls[falls > start]
     changes = np.sort(np.concatenate([crossings(time, data[f"vbus{n}"], half, rising=edge)
                                       for n in range(WIDTH) for edge in (True, False)]))
-    setup, hold = [], []
-    for fall in falls:
-        earlier = changes[changes <= fall]
-        later = changes[changes > fall]
-        if earlier.size and later.size:
-            setup.append(fall - earlier[-1])
-            hold.append(later[0] - fall)
+    setup, hold = _around(falls, changes)
     if not setup:
         raise CheckError(f"no falling clk4 edge between two bus changes after {start:g} s")
     return {"bus_setup_ps": 1e12 * min(setup), "bus_hold_ps": 1e12 * min(hold)}
+
+
+def _around(events, changes):
+    """For each event with a change on both sides, the time since the last change and the
+    time to the next one."""
+    since, until = [], []
+    for event in events:
+        earlier = changes[changes <= event]
+        later = changes[changes > event]
+        if earlier.size and later.size:
+            since.append(event - earlier[-1])
+            until.append(later[0] - event)
+    return since, until
 
 
 def capture_margins(data, start, vdd):
@@ -131,12 +138,9 @@ def capture_margins(data, start, vdd):
         for name in inputs:
             changes = np.sort(np.concatenate([crossings(time, data[name], half, rising=True),
                                               crossings(time, data[name], half, rising=False)]))
-            for close in closes:
-                earlier = changes[changes <= close]
-                later = changes[changes > close]
-                if earlier.size and later.size:
-                    after.append(close - earlier[-1])
-                    before.append(later[0] - close)
+            since, until = _around(closes, changes)
+            after += since
+            before += until
     if not after:
         raise CheckError(f"no capture window closes between two data changes after {start:g} s")
     return {"capture_after_change_ps": 1e12 * min(after), "capture_before_change_ps": 1e12 * min(before)}

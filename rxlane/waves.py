@@ -54,30 +54,6 @@ def sample(time, value, instants):
     return np.interp(instants, time, value)
 
 
-def settled(time, value, window, tolerance, start=0.0):
-    """Start of the first window after which the window means of value change by less than tolerance.
-
-    The run is cut into windows of the given length from start. The result is the end of the
-    first window whose mean differs from the previous one by less than tolerance, with every
-    later pair of windows within tolerance too. None when the waveform never settles.
-    """
-    time, value = _checked(time, value)
-    if window <= 0 or tolerance <= 0:
-        raise WaveError("window and tolerance must be positive")
-    edges = np.arange(start, time[-1] + window * 1e-9, window)
-    means = []
-    for low, high in zip(edges[:-1], edges[1:]):
-        inside = (time >= low) & (time <= high)
-        if inside.sum() < 2:
-            raise WaveError(f"window {low:.3g} to {high:.3g} holds too few points")
-        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    steps = np.abs(np.diff(means))
-    for index in range(len(steps)):
-        if np.all(steps[index:] < tolerance):
-            return float(edges[index + 2])
-    return None
-
-
 def phase_error(times, reference, period):
     """Mean of (times - nearest reference grid point), wrapped into one period about zero."""
     times = _floats(times, "edge times")

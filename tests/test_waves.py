@@ -29,20 +29,6 @@ def test_sample_interpolates_and_refuses_outside():
         waves.sample(time, value, [2.5])
 
 
-def test_settled_finds_the_end_of_a_decay():
-    time = np.linspace(0, 100e-9, 100001)
-    value = 0.2 * np.exp(-time / 10e-9)
-    found = waves.settled(time, value, 5e-9, 2e-3)
-    # means of 5 ns windows step by 62 mV exp(-t/10 ns), so the 35-40 ns and 40-45 ns pair is
-    # the first under 2 mV
-    assert found == pytest.approx(45e-9)
-
-
-def test_settled_is_none_for_a_ramp():
-    time = np.linspace(0, 100e-9, 1001)
-    assert waves.settled(time, time * 1e6, 5e-9, 1e-3) is None
-
-
 def test_phase_error_sign_and_wrap():
     period = 100e-12
     times = np.arange(10) * period + 30e-12
