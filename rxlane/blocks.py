@@ -102,7 +102,8 @@ def h1_step(context):
             LATCH_LOADS, dacs(h1=code),
             ".control", "dc vin_p -0.2 0.2 0.002", "let out = v(thra_p) - v(thra_n)",
             "meas dc threshold when out=0", 'echo "threshold_v = $&threshold"', ".endc"])
-        log, _ = context.run(f"h1_{code}", "h1 threshold of latch a", body)
+        # SPARSE: the operating point of this sweep's held latch fails under KLU at cold
+        log, _ = context.run(f"h1_{code}", "h1 threshold of latch a", body, klu=False)
         threshold[code] = _printed(log, ["threshold_v"])["threshold_v"]
     return measure.h1_step(threshold[0], threshold[63])
 

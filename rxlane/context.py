@@ -33,16 +33,17 @@ class Context:
         self.vcc = float(self.entry["params"]["vcc"])
         self.cpu = {}
 
-    def deck(self, title, body):
+    def deck(self, title, body, klu=True):
+        solver = ".options klu\n" if klu else ""
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-                f".param vdd={self.vdd} vcc={self.vcc}\n.options klu\n{body}\n.end\n")
+                f".param vdd={self.vdd} vcc={self.vcc}\n{solver}{body}\n.end\n")
 
-    def run(self, name, title, body, timeout=None):
+    def run(self, name, title, body, timeout=None, klu=True):
         """Run one block or lane deck in its own sub-folder; returns (log, folder). CPU seconds go to self.cpu."""
         folder = self.folder / name
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.monotonic()
-        log = spice.run(self.deck(title, body), folder, name, timeout)
+        log = spice.run(self.deck(title, body, klu), folder, name, timeout)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, time.monotonic() - start)
         return log, folder

@@ -1,7 +1,6 @@
 """The lane bench: block runs at the corner, a loop-open run of lane_core, then the whole transistor lane."""
 import math
 import os
-import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
@@ -103,19 +102,11 @@ def with_plates(text, start, prefix="xcore.", vbn="vbn_core"):
     return start | {node: start[net] for node, net in plates if net in start}
 
 
-def analysis_seconds(log):
-    """ngspice's own CPU seconds of the transient, from its rusage report."""
-    found = re.findall(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", log, re.M)
-    if not found:
-        raise spice.SimulationError("the run printed no transient analysis time")
-    return float(found[-1])
-
-
 def deck_body(parts, levels, bits, shift_ps, start, kick, saves, stop_ns, name):
     body = [lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
             lanedeck.transmitter(bits, START_NS + shift_ps * 1e-3), *parts, lanedeck.initial(start),
             RING_KICK.format(prefix=kick), ".control", OPERATING_POINT, "save " + " ".join(saves),
-            f"tran {STEP} {stop_ns}n", "rusage all", f"write {name}.raw", ".endc"]
+            f"tran {STEP} {stop_ns}n", f"write {name}.raw", ".endc"]
     return "\n".join(body)
 
 
@@ -330,34 +321,44 @@ def run_deck(context, name, title, body):
     return log, raw.read(folder / f"{name}.raw")
 
 
-def open_run(context, name, found, bits, filter_v, quadrant, delay):
-    """lane_core with vi_enable low through the closing, the filter held at filter_v."""
+def open_run(context, name, found, bits, filter_v, quadrant, delay, whole=False, stop_ns=OPEN_WINDOW_NS[1]):
+    """lane_core, or with whole the whole lane, with vi_enable low through the closing and the
+    filter held at filter_v; returns the waveforms and the prefix of lane_core's nets."""
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay,
                                   vi_gain=found["vi_gain"], vi_enable=0)
-    start = with_plates(lane_text(context), filter_start(context.vdd, filter_v))
-    body = deck_body([core_instance("xcore")], levels, bits, 0.0, start, "xcore", probes("xcore"),
-                     OPEN_WINDOW_NS[1], name)
-    return run_deck(context, name, "lane core with the loop open", body)[1]
+    if whole:
+        prefix = "xlane.xcore"
+        start = with_plates(lane_text(context), filter_start(context.vdd, filter_v, "xlane.xcore."), "xlane.xcore.",
+                            "xlane.vbn")
+        parts = [lanedeck.lane()]
+    else:
+        prefix = "xcore"
+        start = with_plates(lane_text(context), filter_start(context.vdd, filter_v))
+        parts = [core_instance("xcore")]
+    body = deck_body(parts, levels, bits, 0.0, start, prefix, probes(prefix), stop_ns, name)
+    return run_deck(context, name, "lane with the loop open", body)[1], prefix
 
 
 def open_loop(context, found, table, bits):
-    """Two runs of lane_core with the loop open. The first starts the filter where the block
+    """Two runs with the loop open. The first, of lane_core, starts the filter where the block
     runs put the ring on the bit rate, and gives the ring's frequency in the lane, d_pd, the
     level shifter's delay and the eye centre, so the filter start and the quadrant and delay
-    codes that put the latch clock at the eye centre once locked. The second runs from that
-    start with those codes and gives the ring's phase at the closing, so the transmitter's
-    delay that puts the data edges at the detector's lock point there. The ring's start from
-    the kick moves with the filter voltage (its first crossing by 70 ps between 0 and 59 mV
-    at tt), so the phase is taken from a run that starts exactly as the lane does."""
+    codes that put the latch clock at the eye centre once locked. The second, of the whole
+    lane, runs from that start with those codes and gives the ring's phase at the closing,
+    so the transmitter's delay that puts the data edges at the detector's lock point there.
+    The ring's phase at the closing moves with the filter voltage (its first crossing by
+    70 ps between 0 and 59 mV at tt) and with the loads and supply currents of the CMOS bank
+    (28 ps between lane_core and the whole lane at tt), so it is taken from a run that starts
+    exactly as the lane does."""
     after, before = (value * 1e-9 for value in OPEN_WINDOW_NS)
     gain = found["ring_gain_ghz_per_v"] * 1e9
     first_v = filter_voltage(found["band_frequency_ghz"] * 1e9, gain)
-    data = open_run(context, "open_first", found, bits, first_v, 0, 0)
-    first = ring_frequency(data, "xcore", after, before)
-    figures = {"open_first_ghz": first / 1e9, "open_d_pd_ps": d_pd(data, "xcore", after, before) * 1e12,
-               "level_shift_ps": ring_to_pair(data, "xcore", after, before, 1 / first) * 1e12}
+    data, prefix = open_run(context, "open_first", found, bits, first_v, 0, 0)
+    first = ring_frequency(data, prefix, after, before)
+    figures = {"open_first_ghz": first / 1e9, "open_d_pd_ps": d_pd(data, prefix, after, before) * 1e12,
+               "level_shift_ps": ring_to_pair(data, prefix, after, before, 1 / first) * 1e12}
     h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
-    figures["eye_centre_ps"] = data_eye_centre(data, "xcore", bits, START_NS * 1e-9 + 2e-9, before, h1_v) * 1e12
+    figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, before, h1_v) * 1e12
 
     # latch clock after the data crossing at the latch inputs, once locked:
     # d_pd + lock point - level shift + path
@@ -365,11 +366,13 @@ def open_loop(context, found, table, bits):
     (quadrant, delay), miss = phase_codes(needed, unwrapped(table))
     figures |= {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss}
 
-    start_v = first_v + filter_voltage(first, gain)
-    data = open_run(context, "open_second", found, bits, start_v, quadrant, delay)
-    frequency = ring_frequency(data, "xcore", after, before)
+    # the whole lane up to 1.5 ns past the closing
     closing = CLOSE_NS * 1e-9
-    phase = gate_to_pair(data, "xcore", closing - 1.5e-9, closing + 1.5e-9, 1 / frequency)
+    start_v = first_v + filter_voltage(first, gain)
+    data, prefix = open_run(context, "open_second", found, bits, start_v, quadrant, delay, whole=True,
+                            stop_ns=CLOSE_NS + 1.5)
+    frequency = ring_frequency(data, prefix, closing - 3e-9, closing + 1.5e-9)
+    phase = gate_to_pair(data, prefix, closing - 1.5e-9, closing + 1.5e-9, 1 / frequency)
     shift_ps = float(np.mod((phase - found["lock_point_ps"] * 1e-12) * 1e12, UI * 1e12))
     return figures | {"filter_start_mv": start_v * 1e3, "open_loop_ghz": frequency / 1e9,
                       "open_loop_error_mhz": (frequency - 1 / UI) / 1e6, "open_phase_ps": phase * 1e12,
@@ -460,11 +463,10 @@ def main():
     bits = prbs.prbs7(int(LANE_NS * 1e-9 / UI) + 20, SEED)
     found, table = codes(context, cores())
     found |= open_loop(context, found, table, bits)
-    log, data = whole_lane(context, found, bits)
-    transient = analysis_seconds(log)
+    _, data = whole_lane(context, found, bits)
     simulated = int(LANE_NS * 1e-9 / UI)
-    found |= {"bits_simulated": simulated, "cpu_s_per_bit": transient / simulated,
-              "lane_warmup_cpu_s": context.cpu["lane"][0] - transient}
+    # the lane deck's own CPU time, its warm-up included
+    found |= {"bits_simulated": simulated, "cpu_s_per_bit": context.cpu["lane"][0] / simulated}
     found |= analyse(context, found, bits, data)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60

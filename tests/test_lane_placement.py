@@ -75,13 +75,6 @@ def test_cores_follow_the_environment(monkeypatch):
             lanerun.cores()
 
 
-def test_analysis_seconds_reads_the_last_report():
-    log = "Transient analysis time = 12.5\nother\nTransient analysis time = 1.25e+03\n"
-    assert lanerun.analysis_seconds(log) == pytest.approx(1250.0)
-    with pytest.raises(spice.SimulationError):
-        lanerun.analysis_seconds("Total analysis time = 3\n")
-
-
 def test_filter_voltage_sign_and_reach():
     assert lanerun.filter_voltage(9.95e9, 0.5e9) == pytest.approx(0.1)
     assert lanerun.filter_voltage(10.05e9, 0.5e9) == pytest.approx(-0.1)
