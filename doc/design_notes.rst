@@ -44,7 +44,8 @@ Lane and its bench
   largest step rose from 1.9 ps to 3.8 ps at tt. The rhigh keeper's 0.4 fF leaves 2.1 ps.
 - With Q selected, the latch clock stayed static at band 68 at tt in the path table run,
   although the ring ran. The lane bench leaves such quadrant and delay pairs out of its
-  table and prints their count. The cause is open.
+  table and prints their count. The cause lay in the clock run's own bench (Retiming
+  paths, below).
 - The ring-and-detector run of 30 ns from mid-scale never locked at tt. In the lane the
   ring ran at 100.25 ps with the filter at mid-scale, 0.35 % slower than in the band
   search's clock run, whose loads differ. At about 0.5 GHz/V the loop needed some 45 mV on
@@ -156,6 +157,28 @@ Lane and its bench
   stepping first (fails at tt after 110 CPU seconds), .nodeset values that put the held
   latches in one state, a transient operating point of 10 ns in 1 ps steps before the
   trial, and a bench clock at its crossing at time zero. The cause stays open.
+- With KLU, a 3 ps step and the bank of 410 MOSFETs, the whole lane at tt cost 3.11 CPU
+  seconds a bit, its 10 ns warm-up included (lane-3, ``make lane`` at tt with eight other
+  simulations on the machine), against 8.9 for the first lane on SPARSE at 2 ps with its
+  20 ns warm-up left out. The old bank alone gave 30.4 CPU seconds a nanosecond over 2 ns
+  of transient under the same solver and step. The warm-up was cut to 10 ns to keep the
+  corner near 60 CPU minutes: lane-3 took 59.8 CPU minutes in all.
+- The first loop-open run with a 10 ns warm-up measured the ring still slowing as it
+  warmed: 10.043 GHz over 3 to 5 ns, 10.016 GHz over 9 to 11 ns and 10.013 GHz over 10.5
+  to 12.5 ns at tt. The second run, started 51.5 mV lower on the filter, put the ring on
+  9.9997 GHz at the closing. Over the whole lane the ring then drifted further down by
+  about 25 MHz beyond what its filter voltage explains, which the loop has to follow.
+- In lane-3 the data were placed from a second loop-open run of lane_core, which put the
+  I crossing at the pair 41.6 ps after the gate edge at the closing, and the transmitter
+  was delayed by 2.8 ps to meet the lock point of 38.7 ps. In the whole lane the crossing
+  came 10.5 ps after the gate edge instead: the bank's loads and supply currents moved
+  the ring's frequency by about 0.01 % during its warm-up, which adds up to 28 ps over the
+  100 periods before the closing. The loop started near the detector's unstable zero,
+  pushed the ring the wrong way, and with the ring slowing as it warmed slipped through
+  the stable zero at about 44 ns. Its phase was still moving at 75 ns, so no bits were
+  compared; the eye at the latch inputs over the last pattern period was closed
+  (-22.6 mV, 43 ps off its centre) and the energy was 17.98 pJ a bit. The second
+  loop-open run is now of the whole lane, which starts exactly as the lane does.
 
 Front end
 ---------
@@ -272,11 +295,13 @@ Deserializer
   so the side currents differ by about 3 to 1.
 - The converter output chain gave narrow ``clk`` pulses at the slow corner. The gates
   after the comparator were resized for a fanout near 3. With the static flops of the
-  1:4 on ``clk`` the slow corner passes 1.25 GHz but not 1.4 GHz, which is still open.
+  1:4 on ``clk`` the slow corner passed 1.25 GHz but not 1.4 GHz. The lighter bank of
+  the CMOS 1:4 bank section below, with no 1.25 GHz flop in the 1:4 cells, passes 1.4 GHz
+  at every corner.
 - The true single-phase flops of the first ``cmos_demux4`` let a data change during a
   long ``clk4`` high phase through to the load outputs (``bus8`` changed 270 ps after a
-  shift edge). Every flop of the 1:4 and the divider is now a static transmission-gate
-  flop.
+  shift edge). Every flop of the 1:4 and the divider became a static transmission-gate
+  flop, which the lighter bank later replaced by capture latches on decoded windows.
 - A ``cmos_div4`` in true single-phase flops kept the operating point from converging.
   Static flops with set and reset replaced them.
 - The dividers stayed balanced for about 20 ns after start, because ``vbn`` charged

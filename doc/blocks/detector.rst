@@ -28,54 +28,10 @@ rises when the I crossing is late.
 by a diode-connected quarter replica of one pair device at 400 uA (mirrored from one vbn
 unit). The bias depends only on vdd and the replica, never on vcc.
 
-``vi_stage`` is an nmos pair in weak inversion (2 x 10 um / 1 um) with pmos mirrors to
-the outputs, nmos sinks driven by a common-mode loop to vdd/2, and a tail of vbn-biased
-slices: about 6 uA, plus 1.5 uA for ``gain0`` and 3 uA for ``gain1``. ``enable`` low
-turns off the tail, the mirrors and the sinks, so the filter holds.
-
-``loop_filter`` is one rppd and cap_cmim half per side: 5.47 k in series with 6.70 pF to
-ground, and 169 fF directly to ground. ``preset`` high connects both nodes through
-transmission gates to a vdd/2 divider that draws current only while preset is high.
-
-Loop
-----
-
-The ring gain is taken as 0.5 GHz/V on ``ctl_p - ctl_n``. The V/I output current ``i``
-drives ``+i`` into ``p`` and ``-i`` into ``n``, so the open loop is
-``Kpd * gm * 2 * Z(s) * Kvco / s`` with ``Z`` one filter half. The pole of the detector
-load (2.2 k and 384 fF, 190 MHz) is included.
-
-=====================  =========================  =========================
-quantity               density 0.5                density 0.25
-=====================  =========================  =========================
-Kpd at tt              0.698 V/UI                 0.438 V/UI
-Kpd at slow            0.547 V/UI                 0.328 V/UI
-Kpd at fast (*)        0.730 V/UI                 0.449 V/UI
-Kpd at cold            0.754 V/UI                 0.410 V/UI
-=====================  =========================  =========================
-
-Kpd is the slope of the mean sampled output between the two clock delays 4 ps either
-side of the lock point. (*) The fast figure came from the earlier bench revision, whose
-two clock delays were fixed and lay away from the lock point, so it is not comparable.
-
-V/I transconductance at tt (differential input, one output, input common mode 0.8 V,
-DC sweep of the schematic):
-
-====  ===========  =====================================  ======================================
-code  gm (uS)      bandwidth at density 0.5 (MHz)         damping at density 0.25
-====  ===========  =====================================  ======================================
-0     41.6         38.4                                   0.96
-1     49.3         46.8                                   1.04
-2     55.8         54.3                                   1.11
-3     62.5         61.8                                   1.17
-====  ===========  =====================================  ======================================
-
-Bandwidth and damping are computed from the measured Kpd and gm at tt. With the Kpd
-measured at the lock point only code 0 stays below 45 MHz, so the gain is too high by
-about 1.5. Lowering the V/I tail to about 4 uA and raising C1 to about 10 pF a side keeps
-the damping and brings code 0 near 25 MHz. This change has not been made. The V/I gm
-was measured at an input common mode of 0.8 V, while the detector output sits near
-0.6 V at density 0.5, so gm at the real operating point is still to be measured.
+``vi_stage`` and ``loop_filter`` are described, with the loop's gains, bandwidth,
+damping and reach at every corner, in ``doc/blocks/loop.rst``. The V/I that this page
+described before (a weak-inversion pair of about 6 uA, 41.6 to 62.5 uS at tt, and a
+filter of 5.47 kohm and 6.70 pF) has been replaced.
 
 Levels for the lane
 -------------------
