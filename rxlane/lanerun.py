@@ -1,4 +1,4 @@
-"""The lane bench: block runs at the corner, a loop-open run of lane_core, then the whole transistor lane."""
+"""The lane bench: block runs at the corner, two loop-open runs, then the whole transistor lane."""
 import math
 import os
 import resource
@@ -34,10 +34,12 @@ STEP = "3p"
 RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 
 # The ring leaves the operating point at its balanced point and warms to another state once
-# it swings: its period rose by 0.6 % over the first 6 ns after the kick at tt and then
-# moved by less than 0.04 ps from 7 to 12 ns. The loop closes 10 ns after the kick.
+# it swings: after a 20 ns warm-up its period rose by 0.6 % over the first 6 ns after the
+# kick at tt and then moved by less than 0.04 ps from 7 to 12 ns. After the 10 ns warm-up
+# it was still slowing by about 1.5 MHz a nanosecond at the closing. The loop closes 10 ns
+# after the kick.
 CLOSE_NS = 10.0
-# the loop-open run reads the ring over the 4 ns about the closing
+# the first loop-open run reads the ring over the 4 ns about the closing
 OPEN_WINDOW_NS = (CLOSE_NS - 1.5, CLOSE_NS + 2.5)
 
 # design lock point: the I zero crossing at the detector's pair, after the data edge at
