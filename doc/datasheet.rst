@@ -60,31 +60,28 @@ corner (deser bench, schematic, ``doc/blocks/deser.rst``).
 Performance
 -----------
 
-Figures from schematics; the runs are named as in the README's results table (CI-3 a
-local CI run of 2026-12-20, lane-2 a ``make lane-tt`` run of the same day). Rows still
-open stand in ``signoff/pending``.
+Figures from schematics; the runs are named as in the README's results table (CI-5 a
+local CI run of 2026-12-20). Rows still open stand in ``signoff/pending``.
 
 =============================================  ===============  ==================================  ======
 figure                                         limit            result                              run
 =============================================  ===============  ==================================  ======
-bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-3
-differential return loss to 5 GHz              at least 10 dB   13.7 to 15.1 dB (four corners)      CI-3
-delay line range                               at least 35 ps   38.3 (fast) to 47.0 ps (cold)       CI-3
-delay line largest step                        at most 2.5 ps   1.75 (fast) to 2.44 ps (cold)       CI-3
-latch residual offset after trim               at most 6 mV     10.1 to 13.9 mV: not met            CI-3
-detector lock point                            -4 to +4 ps      5.1 to 30.2 ps: not met             CI-3
-PRBS7 bit errors, whole lane                   0 in 127 bits    no bits compared: run not finished  lane-2
-eye height at the latch inputs, whole lane     at least 50 mV   run not finished                    lane-2
-energy per bit, whole lane                     at most 25 pJ    run not finished                    lane-2
-ring band for 10 GHz at tt                                      band 69, 9.971 GHz loop open        lane-2
-d_pd at tt (ring-and-detector run)                              58.2 ps                             lane-2
+bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-5
+differential return loss to 5 GHz              at least 10 dB   13.69 to 15.08 dB (four corners)    CI-5
+delay line range                               at least 35 ps   37.6 (fast) to 47.2 ps (slow)       CI-5
+delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)       CI-5
+latch residual offset after trim               at most 6 mV     voided by the memory test: not met  CI-5
+detector lock point                            -4 to +4 ps      3.8 to 37.3 ps: not met             CI-5
+PRBS7 bits compared, whole lane, tt            at least 127     0: the loop slipped a cycle         CI-5
+eye at the latch inputs, whole lane, tt        at least 50 mV   218 mV (last PRBS7 period)          CI-5
+energy per bit, whole lane, tt                 at most 25 pJ    17.98 pJ/bit                        CI-5
+d_pd, whole lane, tt                                            57.0 ps                             CI-5
 =============================================  ===============  ==================================  ======
 
-In the latch row a mismatch sample counts only where ngspice reported no error: 6, 1, 7
-and 6 of the 20 samples at tt, slow, fast and cold are voided by failed operating points.
-The loop of the clock recovery did not settle within the 35 ns ring-and-detector run at
-tt, and the whole lane did not run to its end (``doc/design_notes.rst``), so no figure
-of a locked lane is given.
+The latch bench voids a run when a decision 1 mV from its result follows the decision
+before it, because the master keeps a memory of more than 5 mV at slow, fast and cold.
+The detector locks late until its drivers stop overlapping (``doc/design_review.rst``,
+R17).
 
 Highest clock rates
 -------------------

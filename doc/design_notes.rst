@@ -179,6 +179,15 @@ Lane and its bench
   compared; the eye at the latch inputs over the last pattern period was closed
   (-22.6 mV, 43 ps off its centre) and the energy was 17.98 pJ a bit. The second
   loop-open run is now of the whole lane, which starts exactly as the lane does.
+- With the second loop-open run of the whole lane (CI-5 at tt), the data met the lock
+  point at the closing (I crossing 38.1 ps after the gate edge against 38.7 ps) and the
+  loop held the phase within 6 ps from 8 to 20 ns. The ring, still warming after its
+  10 ns warm-up, then slowed from 10.003 GHz to 9.970 GHz by 32 ns, more than the
+  detector's own pull of about 20 MHz (``doc/blocks/loop.rst``), and the loop slipped a
+  whole cycle between 26 and 68 ns. The sampling phase never settled, so no bits were
+  compared. Over the last PRBS7 period the eye at the latch inputs was 218 mV, 6 ps from
+  its centre, and the energy 17.98 pJ a bit. A longer warm-up or a stronger proportional
+  path is the next step; the first costs about 6 CPU minutes a corner.
 
 Front end
 ---------

@@ -24,40 +24,42 @@ logic are SystemVerilog, which is not part of this release.
 
 All figures come from schematics with junction areas and estimated wire loads; no block
 is drawn, no layout is extracted, and the real-number model is not built. Each names its
-run: **CI-3** is a local `bash .ci/run` with an empty HOME on a clean clone of the
-commit that changed the latch and detector benches to a 2 ps step (2026-12-20, exit 0,
-SIGNOFF OPEN, 110 minutes of wall time with two other simulations on the machine), and
-**lane-2** a `make lane-tt` run of 2026-12-20 at the same commit. In the latch row,
-a sample counts only where ngspice reported no error; the others are voided by failed
-operating points and give no figure.
+run: **CI-5** is a local `bash .ci/run` with an empty HOME on a clean clone of commit
+71ed674 (2026-12-20, the whole run still going when this table was written: the fast and cold lanes had run 45 CPU minutes of their whole-lane decks; the tt lane and every other bench had ended), and **lane-3** a `make lane` run at tt of the
+commit before it, whose second loop-open run was of lane_core (`doc/design_notes.rst`).
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
-| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-3 |
-| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.6 dB | 13.7 dB | 15.1 dB | 13.8 dB | CI-3 |
-| delay_range, delay line | at least 35 ps | 42.3 | 46.6 | 38.3 | 47.0 | CI-3 |
-| delay_step, delay line | at most 2.5 ps | 2.06 | 2.25 | 1.75 | 2.44 | CI-3 |
-| delay_monotonic, smallest step | above 0 ps | 1.01 | 1.18 | 0.96 | 1.15 | CI-3 |
-| latch_offset, 20 mismatch samples | at most 6 mV | 13.6 mV worst of 14; 6 voided | 10.1 mV of 19; 1 voided | 13.1 mV of 13; 7 voided | 13.9 mV of 14; 6 voided | CI-3 |
-| lock_point, 10 mismatch samples | -4 to +4 ps | 11.4 to 17.8 ps | 19.5 to 28.1 ps | 5.1 to 10.0 ps | 19.6 to 30.2 ps | CI-3 |
-| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared (the whole lane did not run to its end) | | | | lane-2 |
-| prbs_corners, eye_height, energy | 0 errors, at least 50 mV, at most 25 pJ/bit | not run; in CI the lane bench stops after its block runs, and at slow and fast within them | | | | CI-3 |
+| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-5 |
+| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.56 dB | 13.69 dB | 15.08 dB | 13.85 dB | CI-5 |
+| delay_range, delay line | at least 35 ps | 41.3 | 47.2 | 37.6 | 45.9 | CI-5 |
+| delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 | CI-5 |
+| delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 | CI-5 |
+| latch_offset, 20 mismatch samples | at most 6 mV | all voided by the memory test | 15.5 mV in the 2 not voided | all voided | 15.5 mV in the 3 not voided | CI-5 |
+| lock_point, 10 mismatch samples | -4 to +4 ps | 10.7 to 24.3 ps | 18.7 to 37.0 ps | 3.8 to 15.5 ps | 20.6 to 37.3 ps | CI-5 |
+| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | CI-5 |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: bench stops in its path table | not finished when this table was written | not finished when this table was written | CI-5 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | 218 mV | no figure | see below | see below | CI-5 |
+| energy, whole lane | at most 25 pJ/bit at tt | 17.98 pJ/bit | | | | CI-5 |
 
-Figures of the lane bench at tt without a limit of their own (lane-2, schematic): band
-69, ring gain 0.483 GHz/V, trims 37 and 25 with 0.6 mV left, h1 code 2; ring at 9.971 GHz
-with the loop open at mid-scale filter, once warm; the filter started at 59.1 mV, which put
-the ring on 10.000 GHz when the loop closed. In the 35 ns ring-and-detector run the loop
-did not settle: the ring's phase at the closing lay far from the lock point, and the
-loop ran the ring 11 to 13 MHz fast to the end (filter 59 to 95 mV). Over its last 8 ns,
-d_pd was 58.2 ps and the eye at the latch inputs was open to 258 mV with h1 applied at
-its centre, 26 ps before the latch clock edge, and to 176 mV at the edge
-(`doc/plots/eye_tt.png`). The whole lane then ran past the bench's wall-clock limit of
-90 minutes a run and gave no figure; it costs more than 60 CPU seconds a nanosecond
-against 20 for lane_core. Outside the bench, the same ring-and-detector deck run for
-70 ns with the V/I gain code at 3 locked (sampling phase within ±1 ps, ring at 99.99 to
-100.01 ps, from 40 ns on), but its 4 ns filter means still moved by up to 3.9 mV, so the
-bench's settling test was not met (`doc/design_notes.rst`). The channel's loss is in
-`doc/plots/channel_loss.png`.
+The lane bench prints, at each corner, the figures of its whole transistor lane:
+
+| figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| bits simulated, compared, errors | 750, 0, none | not run | not finished when this table was written | not finished when this table was written |
+| eye at the latch inputs, last PRBS7 period | 218 mV, 6 ps early of the centre | | | |
+| energy | 17.98 pJ/bit | | | |
+| d_pd in the lane, loop-open run | 57.0 ps, 48.0 ps | | | |
+| settled_ns | never (loop slipped a cycle) | | | |
+| cpu_s_per_bit (lane deck, warm-up included) | 3.15 | | | |
+| cpu_minutes (whole bench, one core) | 68.8 | | | |
+
+At tt the data met the lock point at the closing and the loop held it for 12 ns, but the
+ring, still warming after its 10 ns warm-up, slowed by some 30 MHz, more than the
+detector's own pull, and the loop slipped a cycle (`doc/design_notes.rst`). At slow the
+path table stops on an operating point that fails with Q selected. The eye plot
+(`doc/plots/eye_tt.png`) folds the latch input of the tt lane of CI-5 about its latch
+clock over the last PRBS7 period, while the loop was still moving.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
@@ -100,4 +102,4 @@ inside `signoff run`.
 | `rxlane/` | measurement and run code of the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, interfaces, design review and design notes |
-| `tests/` | pytest suite, with `cases/` written here and `fixtures/` from elsewhere |
+| `tests/` | pytest suite of the measurement and run code, with known answers |
