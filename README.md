@@ -25,7 +25,7 @@ logic are SystemVerilog, which is not part of this release.
 All figures come from schematics with junction areas and estimated wire loads; no block
 is drawn, no layout is extracted, and the real-number model is not built. Each names its
 run: **CI-5** is a local `bash .ci/run` with an empty HOME on a clean clone of commit
-71ed674 (2026-12-20, the whole run still going when this table was written: the fast and cold lanes had run 45 CPU minutes of their whole-lane decks; the tt lane and every other bench had ended), and **lane-3** a `make lane` run at tt of the
+71ed674 (2026-12-20, the whole run still going when this table was written: the fast lane had run 45 CPU minutes of its whole-lane deck; every other bench had ended), and **lane-3** a `make lane` run at tt of the
 commit before it, whose second loop-open run was of lane_core (`doc/design_notes.rst`).
 
 | row | limit | tt | slow | fast | cold | run |
@@ -38,21 +38,21 @@ commit before it, whose second loop-open run was of lane_core (`doc/design_notes
 | latch_offset, 20 mismatch samples | at most 6 mV | all voided by the memory test | 15.5 mV in the 2 not voided | all voided | 15.5 mV in the 3 not voided | CI-5 |
 | lock_point, 10 mismatch samples | -4 to +4 ps | 10.7 to 24.3 ps | 18.7 to 37.0 ps | 3.8 to 15.5 ps | 20.6 to 37.3 ps | CI-5 |
 | prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | CI-5 |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: bench stops in its path table | not finished when this table was written | not finished when this table was written | CI-5 |
-| eye_height, whole lane, h1 applied | at least 50 mVppd | 218 mV | no figure | see below | see below | CI-5 |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: bench stops in its path table | not finished when this table was written | not met: no bits compared, never settled | CI-5 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | 218 mV | no figure | not finished | 291 mV | CI-5 |
 | energy, whole lane | at most 25 pJ/bit at tt | 17.98 pJ/bit | | | | CI-5 |
 
 The lane bench prints, at each corner, the figures of its whole transistor lane:
 
 | figure | tt | slow | fast | cold |
 |---|---|---|---|---|
-| bits simulated, compared, errors | 750, 0, none | not run | not finished when this table was written | not finished when this table was written |
-| eye at the latch inputs, last PRBS7 period | 218 mV, 6 ps early of the centre | | | |
-| energy | 17.98 pJ/bit | | | |
-| d_pd in the lane, loop-open run | 57.0 ps, 48.0 ps | | | |
-| settled_ns | never (loop slipped a cycle) | | | |
-| cpu_s_per_bit (lane deck, warm-up included) | 3.15 | | | |
-| cpu_minutes (whole bench, one core) | 68.8 | | | |
+| bits simulated, compared, errors | 750, 0, none | not run | not finished when this table was written | 750, 0, none |
+| eye at the latch inputs, last PRBS7 period | 218 mV, 6 ps early of the centre | | | 291 mV, 2 ps late of the centre |
+| energy | 17.98 pJ/bit | | | 14.21 pJ/bit |
+| d_pd in the lane | 57.0 ps | | | 70.0 ps |
+| settled_ns | never (loop slipped a cycle) | | | never |
+| cpu_s_per_bit (lane deck, warm-up included) | 3.15 | | | 3.93 |
+| cpu_minutes (whole bench, one core) | 68.8 | | | 82.9 |
 
 At tt the data met the lock point at the closing and the loop held it for 12 ns, but the
 ring, still warming after its 10 ns warm-up, slowed by some 30 MHz, more than the
