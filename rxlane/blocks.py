@@ -28,7 +28,8 @@ def trims(context):
     try:
         log, _ = context.run("trim", "latch trim search", _bench("benches/latch.sp"))
     except spice.SimulationError:
-        log = (context.folder / "trim" / "trim.log").read_text() if (context.folder / "trim" / "trim.log").is_file() else ""
+        path = context.folder / "trim" / "trim.log"
+        log = path.read_text() if path.is_file() else ""
         if "error: a decision 1 mV from the residual followed the forced edge" not in log:
             raise
     figures = _printed(log, ["code_a", "code_b", "residual_a_mv", "residual_b_mv", "wrong"])
