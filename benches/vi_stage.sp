@@ -1,5 +1,6 @@
 v/i stage and loop filter: transconductance, full scale, pumps, offset and hold
-.options klu
+* sparse, not klu: under klu a gain-code sweep at slow and a pump state at fast found no
+* operating point (gmin stepping, source stepping and the transient operating point failed)
 .param cm_in=0.6 vin=0 vf_mv=0 code=0 en=1 up=0 down=0
 
 Vdd vdd 0 {vdd}
@@ -35,18 +36,21 @@ Cw_lf_p lf_p 0 10f
 Cw_lf_n lf_n 0 10f
 Vf lf_p lf_n {vf_mv/1000}
 
-* hold: enable and pumps low, each filter node held
+* hold: enable and pumps low, each output held
+* the filter is left out, because its C1 plates reach DC only through R and their
+* solver error across R reads as nanoamperes
 Vhold_enable hold_enable 0 0
 xvi_hold in_p in_n hold_enable gain0 gain1 hold_enable hold_enable hold_p hold_n vbn vdd 0 vi_stage
-xfilter_hold hold_p hold_n preset_low vdd 0 loop_filter
+Cw_hold_p hold_p 0 10f
+Cw_hold_n hold_n 0 10f
 Vhold_p hold_p 0 {vdd/2+vf_mv/2000}
 Vhold_n hold_n 0 {vdd/2-vf_mv/2000}
 
-* transient: preset, enable with zero input, pump up, pump down, hold
+* transient: preset, pump up from hold, enable, pumps with the v/i enabled, hold, pump down from hold
 Vt_preset t_preset_source 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-Vt_enable t_enable_source 0 pwl(0 0 120n 0 120.1n {vdd} 250n {vdd} 250.1n 0)
-Vt_up t_up_source 0 pwl(0 0 250n 0 250.1n {vdd} 270n {vdd} 270.1n 0)
-Vt_down t_down_source 0 pwl(0 0 350n 0 350.1n {vdd} 370n {vdd} 370.1n 0)
+Vt_enable t_enable_source 0 pwl(0 0 250n 0 250.1n {vdd} 600n {vdd} 600.1n 0)
+Vt_up t_up_source 0 pwl(0 0 150n 0 150.1n {vdd} 170n {vdd} 170.1n 0 500n 0 500.1n {vdd} 520n {vdd} 520.1n 0)
+Vt_down t_down_source 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0 650n 0 650.1n {vdd} 670n {vdd} 670.1n 0)
 Rt_preset t_preset_source t_preset 1k
 Rt_enable t_enable_source t_enable 1k
 Rt_up t_up_source t_up 1k
@@ -86,7 +90,7 @@ end
 alterparam vin = 0
 foreach code 0 3
   alterparam code = $code
-  foreach filter_mv -300 -200 -100 0 100 200 300
+  foreach filter_mv -300 -200 -150 -100 0 100 150 200 300
     alterparam vf_mv = $filter_mv
     reset
     dc Vin_p 0.57 0.63 0.0002
@@ -120,7 +124,7 @@ foreach cm_value 0.5 0.6 0.7 0.8
 end
 alterparam cm_in = 0.6
 
-* pumps with enable low, and the hold leakage, at the ends and middle of the filter's range
+* pumps with enable low, at the ends and middle of the filter's range
 foreach filter_mv -300 0 300
   alterparam vf_mv = $filter_mv
   alterparam en = 0
@@ -136,12 +140,18 @@ foreach filter_mv -300 0 300
   op
   let down_ua = i(vf) * 1e6
   echo pump_down_ua = $&down_ua
-  alterparam down = 0
+  echo pump_filter_mv = $filter_mv
+end
+alterparam down = 0
+
+* hold leakage into each output
+foreach filter_mv -300 0 300
+  alterparam vf_mv = $filter_mv
   reset
   op
   let hold_p_na = i(vhold_p) * 1e9
   let hold_n_na = i(vhold_n) * 1e9
-  echo pump_filter_mv = $filter_mv
+  echo hold_filter_mv = $filter_mv
   echo hold_p_na = $&hold_p_na
   echo hold_n_na = $&hold_n_na
 end
@@ -162,32 +172,71 @@ alterparam en = 1
 reset
 
 * transient with the real filter: the C1 plates give the charge, p - zero_p the step across R
-tran 0.1n 500n
+tran 0.1n 700n
 let diff = v(t_p) - v(t_n)
 let plates = v(xfilter_step.zero_p) - v(xfilter_step.zero_n)
 let common = (v(t_p) + v(t_n)) / 2
-meas tran common_preset find common at=100n
-meas tran common_enabled find common at=245n
-meas tran common_low min common from=120n to=245n
-meas tran common_high max common from=120n to=245n
-meas tran plates_enabled find plates at=249n
-meas tran plates_up_start find plates at=258n
-meas tran plates_up_end find plates at=268n
-meas tran step_up find diff at=268n
-meas tran plates_before_up find plates at=249n
-meas tran plates_after_up find plates at=300n
-meas tran plates_before_down find plates at=349n
-meas tran plates_after_down find plates at=400n
-meas tran plates_hold find plates at=440n
-meas tran plates_hold_end find plates at=500n
+
+* pump charges, each over 20 ns
+meas tran plates_before_up_hold find plates at=145n
+meas tran plates_after_up_hold find plates at=200n
+meas tran plates_before_down_enabled find plates at=395n
+meas tran plates_after_down_enabled find plates at=450n
+meas tran plates_before_up_enabled find plates at=495n
+meas tran plates_after_up_enabled find plates at=550n
+meas tran plates_before_down_hold find plates at=645n
+meas tran plates_after_down_hold find plates at=700n
+let up_hold = (plates_after_up_hold - plates_before_up_hold) * 1000
+let up_enabled = (plates_after_up_enabled - plates_before_up_enabled) * 1000
+let down_hold = (plates_after_down_hold - plates_before_down_hold) * 1000
+let down_enabled = (plates_after_down_enabled - plates_before_down_enabled) * 1000
+let up_ratio = up_hold / up_enabled
+let down_ratio = down_hold / down_enabled
+echo pump_up_20ns_hold_mv = $&up_hold
+echo pump_up_20ns_enabled_mv = $&up_enabled
+echo pump_down_20ns_hold_mv = $&down_hold
+echo pump_down_20ns_enabled_mv = $&down_enabled
+echo pump_hold_over_enabled_up = $&up_ratio
+echo pump_hold_over_enabled_down = $&down_ratio
+
+* filter R and C1 from the enabled up pump
+meas tran plates_up_start find plates at=508n
+meas tran plates_up_end find plates at=518n
+meas tran step_up find diff at=518n
 let up_slope = (plates_up_end - plates_up_start) / 10e-3
 let across_r = (step_up - plates_up_end) * 1000
-let up_charge = (plates_after_up - plates_before_up) * 1000
-let down_charge = (plates_after_down - plates_before_down) * 1000
 echo pump_up_slope_mv_per_ns = $&up_slope
 echo pump_step_across_r_mv = $&across_r
-echo pump_up_20ns_mv = $&up_charge
-echo pump_down_20ns_mv = $&down_charge
+
+* common mode after enable rises from hold, against its mean 90 to 100 ns later
+meas tran common_before_enable find common at=249n
+meas tran common_settled avg common from=340n to=350n
+let deviation = abs(common - common_settled)
+let window = (time ge 250e-9) and (time le 350e-9)
+let window_points = mean(window) * length(window)
+if window_points < 100
+  echo error: too few points after the enable step
+  quit 1
+end
+let excursion = vecmax(deviation * window) * 1000
+let outside = window and (deviation gt 5e-3)
+let last_outside = vecmax(time * outside)
+let within_5mv = (last_outside - 250e-9) * 1e9
+if last_outside < 250e-9
+  let within_5mv = 0
+end
+let shift = (common_settled - common_before_enable) * 1000
+echo enable_common_excursion_mv = $&excursion
+echo enable_common_within_5mv_ns = $&within_5mv
+echo enable_common_shift_mv = $&shift
+echo enable_common_settled_v = $&common_settled
+meas tran diff_before_enable find diff at=249n
+meas tran diff_after_enable find diff at=350n
+let diff_step = (diff_after_enable - diff_before_enable) * 1000
+let diff_dip = vecmax(abs(diff - diff_before_enable) * window) * 1000
+echo enable_filter_v = $&diff_before_enable
+echo enable_diff_dip_mv = $&diff_dip
+echo enable_diff_step_mv = $&diff_step
 quit 0
 .endc
 .end

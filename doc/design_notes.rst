@@ -188,6 +188,40 @@ Lane and its bench
   compared. Over the last PRBS7 period the eye at the latch inputs was 218 mV, 6 ps from
   its centre, and the energy 17.98 pJ a bit. A longer warm-up or a stronger proportional
   path is the next step; the first costs about 6 CPU minutes a corner.
+- The drift that slipped the loop in CI-5 is the npn13G2 self-heating. Clock runs of the
+  ring, level shifter and retiming path at band 70 and tt (run warm-1, 40 ns each) gave
+  a ring that slowed from 10.010 GHz to 9.968 GHz over 37 ns after a 10 ns transient
+  operating point, by 1.7 MHz/ns at 9 ns and 0.16 MHz/ns at 37 ns. From a dc operating
+  point it settled at 9.965 GHz within 3 ns of the kick and then moved by less than
+  0.1 MHz in 35 ns, and with ``selft=0`` on every npn13G2 after the same transient
+  operating point it moved by less than 2 MHz in 20 ns. The thermal node of the ring's
+  pair stood at 4.85 K when the transient operating point handed over against 10.48 K
+  at the dc point, and rose to 6.82, 8.08 and 9.44 K at 5, 10 and 20 ns, a time constant
+  near 12 ns rather than the 4.9 ns of one device. None of the ways to start warm
+  worked: ngspice ignores ``.ic`` on the thermal nodes in the transient operating point
+  too, the lane's dc operating point gives NaN at its first iteration and fails with or
+  without ``.nodeset`` values taken from a transient operating point (KLU refuses such
+  ``.nodeset`` lines outright), transient operating points in steps of 10 or 20 ps and
+  with a 2 ns supply ramp failed with NaN, and a behavioural negative capacitance of
+  90 % of each device's nominal thermal capacitance on its thermal node did nothing
+  inside the transient operating point and, over the first 4 ns of the run, changed the
+  ring's frequency at 13 ns by 3 MHz.
+- The lane bench at tt with the loop closing 20 ns after the kick, 80 ns of lane and the
+  V/I of run vi-2 (lane-4, ``make lane`` on the working tree with five cores and seven
+  other simulations on the machine) placed the data at D = 39.3 ps at the closing,
+  against a lock point of 38.8 ps from the detector's own run, with the ring at
+  10.0013 GHz. The detector's output there was -63 to -80 mV instead of zero. Read with
+  the loop open against the detector gain of 7.3 mV/ps, its zero lay near 46 ps in the
+  lane before the closing, near 35 ps in the loop-open run whose data came 10 ps earlier,
+  and near 37 ps in CI-5. The loop slowed the ring to 9.977 GHz, D walked to 72 ps, where
+  the detector gave +90 mV, and at 77 ns the ring ran at 10.013 GHz with D at 61 ps. A
+  loop of 24 MHz with damping 0.93 needs some 70 ns (4 over its damping times its natural frequency) to take out a start error of that size, so the phase
+  never settled and no bits were compared. The eye over the last pattern period was
+  155 mV, 26 ps from its centre, and the energy 18.00 pJ a bit, at 3.51 CPU seconds a
+  bit and 88.7 CPU minutes. Two things are open here: why the detector's zero in the
+  lane moves with the data's place and lies away from its own bench's, and a closing at
+  20 ns, which costs more than the lane bench's 90 minutes allow in CI. The bench closes
+  at 10 ns again.
 
 Front end
 ---------
@@ -365,6 +399,61 @@ V/I stage and loop filter
   The proportional pull that the detector alone can make is therefore near the loop
   bandwidth (12 to 38 MHz at tt over the gain codes), not 2·I_fs·R·K_VCO. That figure is
   reached by the pumps only.
+- In the whole lane at tt (CI-5), raising ``enable`` from hold pulled the filter's common
+  mode from 609 mV to 485 mV within 6 ns, and it came back only after some 20 ns. The
+  sinks started at once while the mirror diodes, pulled to vdd in hold, came down on the
+  pair's own tail current, and the ring moved with the common mode by some 20 MHz while
+  the loop was locking. In hold the V/I now keeps every current running and steers it
+  into a dump node held near vdd/2, so ``enable`` and the pumps only switch where the
+  currents go (run vi-2, ``doc/blocks/loop.rst``).
+- In the first form with a dump node, raising ``enable`` still pulled the filter's
+  common mode down by 7 mV and its differential voltage by 25 mV for a few nanoseconds
+  (tt). The dump gates were driven by the weak nor3 and its inverter and opened about
+  0.2 ns before the output gates closed, so the sinks had no path and their cascode
+  drains fell by 0.12 V, which they then took back from the filter. Strong drivers cut
+  the gap, but at slow the sources still joined the outputs later than the sinks (16 mV
+  spike). Every output gate now passes the same nor (``home_p``, ``home_n``,
+  ``sink_on``), and the dump is driven by ``park``, the nand of ``active_x`` and
+  ``sink_on``, so it connects before the outputs open and opens after they connect.
+- After a preset the filter's common mode sits where the loop filter's own preset divider
+  leaves it (0.5905 V at tt against vdd/2), while the V/I regulated to vdd/2 less 3 mV.
+  The common mode then moved by 6.3 mV at the CMFB's pace and took 18 ns to come within
+  5 mV. ``vref`` is now a half-scale copy of the preset divider. A copy with
+  half-width switches sat 1.5 to 2 mV high at every corner (narrow-width effect of the
+  1 um nmos), so the copy uses the filter's own switch sizes, two in series.
+- The common-mode amplifier had a gain of about 20 (gds 4.2 uS against gm 83 uS for the
+  8 um / 1 um pair at 3.7 uA). Its output, cmfb, must sit where the sinks need it, up to
+  0.18 V from the mirror's diode voltage, so the common mode settled 3 to 8 mV from
+  ``vref`` depending on the corner (-7.5 mV at fast, +4 mV at slow). nmos cascodes on a
+  0.65 vdd tap raised the gain. At slow the sense-side cascode then had 77 mV of drain
+  and at fast the cmfb-side one 30 mV. The mirror was widened to 8 um / 2 um (sense
+  higher), the trim sinks narrowed to 0.5 um / 4 um (cmfb higher) and the pairs narrowed
+  to 4 um / 1 um (tails lower), after which both cascodes saturate at every corner.
+- With 200 mV across the filter (fast), each output pair saw 100 mV and saturated, the
+  loop gain fell and the common mode settled 3.6 mV low. Each pair now has split tails
+  with 40 kohm between them, which keeps the loop gain up to 150 mV on each output.
+- In hold the amplifier first ran on a single pair at half the current of the output
+  pairs. At enable the mirror's diode had to move by 70 mV, cmfb fell by 35 mV meanwhile
+  and the common mode overshot by 6 mV over 20 ns (fast). The dump pairs are now copies
+  of the two output pairs, steered at their drains like them, so the mirror carries the
+  same current in both modes.
+- The offset table of run vi-1 headed "code 0, ±150 mV" gave the largest offset over
+  ±100 mV, because the bench swept the filter in 100 mV steps. The sweep now includes
+  ±150 mV.
+- Under KLU the bench found no operating point for the code 1 gain sweep at slow and for
+  a pump state at fast (gmin stepping, source stepping and the transient operating point
+  all failed). Under SPARSE every point converges, so the bench runs on SPARSE.
+- The hold leakage read 13 nA into each node at zero volts across the held filter (tt)
+  and 0.0006 nA at 1 mV, and -0.6 nA at 1 mV at fast. The filter's C1 plates reach DC
+  only through R, and their voltage error at the solver's tolerance reads as nanoamperes
+  across R. Tightening reltol helped only when set before the deck's first analysis, and
+  one such run did not finish. The hold points now hold the V/I's outputs without the
+  filter. The hold figures of run vi-1 came from the same method and may carry the same
+  error.
+- Without the filter the hold points at ±300 mV read 0.0004 to 0.02 nA at every corner,
+  but the point at exactly zero still read -6.5 nA at tt (0.08 nA at slow, 0.0002 nA at
+  fast and cold). The cause was not found in the time left, and the tt figure is marked
+  as not established in the block notes.
 
 Latch and detector benches
 --------------------------
@@ -534,6 +623,21 @@ Retiming paths
   codes 0, 10 and 20 under KLU and at code 0 under SPARSE as well (gmin stepping, source
   stepping and the transient operating point), while the I paths at the same band ran.
   The cause is open, so the Q, /I and /Q paths at slow are not proven.
+- The failing operating point at slow gives NaN at the first dc iteration ("the
+  temperature limiting function received NaN"), with singular-matrix warnings at a
+  switched plate of the ring's band bank, and every later method starts from it. A
+  transient operating point of 4 ns in 2 ps steps, with nothing tried before it, reaches
+  the operating point. A clock run whose dc operating point fails now runs again that
+  way, for 6 ns, and the lane bench prints how many did (``transient_op_runs``). At band
+  112 and slow, Q, /I and /Q at code 0 then gave full-rate clocks with interval errors
+  of 0.009 to 0.012 % (run slowq-2).
+- With every path table run through, the lane bench at slow (run lane-4) stopped at its
+  first loop-open run: lane_core ran at 9.70 GHz at band 112, against 10 GHz in the band
+  search, and needed 625 mV on its filter. The band search reads the ring from 1 to 2 ns
+  of its clock runs. At slow the ring starts at 97.2 ps and steps to 102.9 ps at about
+  1.3 ns, once its swing has grown (at tt it steps from 85.9 ps to 99.9 ps before 1 ns),
+  so the reading mixes the two. The band runs need 3 ns, read from 1.5 ns, which is not
+  yet done.
 
 CMOS 1:4 bank
 -------------

@@ -129,6 +129,12 @@ class PathFault(spice.SimulationError):
 
 PERIOD_TOLERANCE = 0.02
 
+# At slow with Q selected the first dc iteration gives NaN in an npn13G2 and every dc
+# method fails after it. Such a run starts again from a transient operating point, whose
+# devices start cold, so it runs longer before the path is read.
+TRANSIENT_OP = "optran 0 0 0 2p 4n 0"
+TRANSIENT_OP_STOP_NS = 6.0
+
 # rt loaded as in lane_core: four clock buffers, the latches behind two of them
 RETIMING_LOADS = """
 xbuf rt_p rt_n clk_p clk_n vbn vcc 0 clock_buffer
@@ -219,10 +225,18 @@ def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0
     clock whose period is not the ring's raises PathFault. The band and gain runs read the
     ring alone and leave the check to the path table: in their 2 ns a ring far from its
     band's rate at slow still drifts by several percent."""
-    body = "\n".join([lanedeck.supplies(), _retiming_path(control_v), _code_sources("band", band, 7),
-                      _code_sources("quad", quadrant, 2), _code_sources("delay", delay, 5),
-                      ".control", "save v(i_p) v(i_n) v(clk_p) v(clk_n)", f"tran 3p {stop_ns}n", "write clock.raw", ".endc"])
-    _, folder = context.run(name, "ring and retiming path", body)
+    parts = [lanedeck.supplies(), _retiming_path(control_v), _code_sources("band", band, 7),
+             _code_sources("quad", quadrant, 2), _code_sources("delay", delay, 5), ".control"]
+    steps = ["save v(i_p) v(i_n) v(clk_p) v(clk_n)", f"tran 3p {stop_ns}n", "write clock.raw", ".endc"]
+    try:
+        _, folder = context.run(name, "ring and retiming path", "\n".join(parts + steps))
+    except spice.SimulationError as failure:
+        if "operating point could not be simulated" not in str(failure):
+            raise
+        stop_ns = max(stop_ns, TRANSIENT_OP_STOP_NS)
+        steps[1] = f"tran 3p {stop_ns}n"
+        _, folder = context.run(f"{name}_transient_op", "ring and retiming path", "\n".join(parts + [TRANSIENT_OP] + steps))
+        context.transient_ops.append(name)
     data = raw.read(folder / "clock.raw")
     try:
         # the latch clock is checked over the last 3/8 of the run, after the path's own start

@@ -32,6 +32,8 @@ class Context:
         self.vdd = float(self.entry["vdd"])
         self.vcc = float(self.entry["params"]["vcc"])
         self.cpu = {}
+        # block runs that fell back to a transient operating point
+        self.transient_ops = []
 
     def deck(self, title, body, klu=True):
         solver = ".options klu\n" if klu else ""

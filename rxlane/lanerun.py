@@ -15,14 +15,11 @@ PATTERN = prbs.PERIOD * UI
 START_NS = 0.5
 LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice/lane.sp")
 
-# The lane's operating point does not converge by gmin or source stepping: dozens of CML
-# latches sit half clocked by the ring's balanced point. ngspice's transient operating point
-# from zero, with those two steps skipped, reaches it. Its 10 ns are two thermal time
-# constants of an npn13G2 (11.4 kK/W and 0.43 pJ/K at Nx=1, 4.9 ns); the ring then runs
-# CLOSE_NS before the loop closes, four time constants in all. ngspice ignores .ic on the
-# npn13G2 thermal nodes, so no run can take over the thermal state of another: each warms
-# up here, and the loop-open runs measure the ring in the same state as the lane. Steps
-# of 5 or 10 ps fail in the CML 1:8.
+# The lane's operating point does not converge by iteration, gmin or source stepping: the
+# first iteration gives NaN in an npn13G2 and every dc method fails from there. ngspice's
+# transient operating point from zero, with those steps skipped, reaches it in 2 ps steps
+# (5, 10 and 20 ps fail). No run can take over the thermal state of another, so each warms
+# up here and the loop-open runs measure the ring in the same state as the lane.
 OPERATING_POINT = "optran 0 0 0 2p 10n 0"
 
 # largest step of every lane run and of the clock runs that feed it; the ring is measured
@@ -33,11 +30,13 @@ STEP = "3p"
 # into one load stands in for the noise that starts it in silicon
 RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 
-# The ring leaves the operating point at its balanced point and warms to another state once
-# it swings: after a 20 ns warm-up its period rose by 0.6 % over the first 6 ns after the
-# kick at tt and then moved by less than 0.04 ps from 7 to 12 ns. After the 10 ns warm-up
-# it was still slowing by about 1.5 MHz a nanosecond at the closing. The loop closes 10 ns
-# after the kick.
+# The npn13G2 thermal nodes leave the transient operating point at about half their dc
+# values (4.85 K against 10.48 K on the ring's pair at tt) and approach them with some
+# 12 ns, and the ring slows as they do: 1.7 MHz/ns at 10 ns, 0.7 MHz/ns at 20 ns. ngspice
+# ignores .ic on those nodes, the lane's dc operating point fails, and transient operating
+# points in steps of 10 or 20 ps fail, so every run warms up here. A closing at 20 ns
+# (lane-4) costs some 20 CPU minutes more a corner than the bench's time allows in CI, so
+# the loop closes 10 ns after the kick and has to follow the drift.
 CLOSE_NS = 10.0
 # the first loop-open run reads the ring over the 4 ns about the closing
 OPEN_WINDOW_NS = (CLOSE_NS - 1.5, CLOSE_NS + 2.5)
@@ -464,6 +463,7 @@ def main():
     context = Context()
     bits = prbs.prbs7(int(LANE_NS * 1e-9 / UI) + 20, SEED)
     found, table = codes(context, cores())
+    found["transient_op_runs"] = len(context.transient_ops)
     found |= open_loop(context, found, table, bits)
     _, data = whole_lane(context, found, bits)
     simulated = int(LANE_NS * 1e-9 / UI)
@@ -472,6 +472,8 @@ def main():
     found |= analyse(context, found, bits, data)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    found["open_cpu_minutes"] = (context.cpu["open_first"][0] + context.cpu["open_second"][0]) / 60
+    found["lane_cpu_minutes"] = context.cpu["lane"][0] / 60
     return found
 
 

@@ -114,3 +114,13 @@ def gain_code(band):
     if band >= 40:
         return 2
     return 1
+
+
+def hold_drift(current_p_a, current_n_a, capacitance_f):
+    """Drift of a held filter from the leakage into its two nodes (positive charges a node):
+    the rate of the common mode and of p - n, in V/s, with capacitance_f on each node."""
+    for name, value in (("current_p_a", current_p_a), ("current_n_a", current_n_a)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, not {value!r}")
+    _positive(capacitance_f=capacitance_f)
+    return (current_p_a + current_n_a) / 2 / capacitance_f, (current_p_a - current_n_a) / capacitance_f

@@ -106,7 +106,7 @@ def test_ring_frequency_of_a_known_tone():
 
 
 def test_loop_closes_after_the_ring_has_warmed():
-    assert lanerun.loop_closing(1.2) == "pwl(0 0 10.0n 0 10.050n 1.2)"
+    assert lanerun.loop_closing(1.2, 10.0) == "pwl(0 0 10.0n 0 10.050n 1.2)"
     assert lanerun.loop_closing(1.2, 0.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"
 
 
@@ -216,11 +216,11 @@ class Corner:
     vcc = 2.5
 
 
-def lane_data(bits, delay_ps, stop=60e-9, step=1e-12, latency=5, main=0.1, h1=0.05):
+def lane_data(bits, delay_ps, stop=60e-9, step=1e-12, latency=5, main=0.1, h1=0.05, pulse_at=40e-9):
     """A settled lane seen through its probes: latch inputs with first-tap ISI whose bit k
     leaves the transmitter at START_NS + delay_ps + k UI and arrives `latency` bits later, the
     latch clock 25 ps ahead of the bit centres, the switch gates 50 ps behind the latch inputs, a
-    PRBS7 bus on clk4, vvcc feeding 20 mA and vvdd 10 mA with 50 mA more for 2 ns at 40 ns."""
+    PRBS7 bus on clk4, vvcc feeding 20 mA and vvdd 10 mA with 50 mA more for 2 ns from pulse_at."""
     time = np.arange(0, stop, step)
     origin = lanerun.START_NS * 1e-9 + delay_ps * 1e-12 + latency * UI
     signs = 2 * np.array(bits, float) - 1
@@ -232,10 +232,11 @@ def lane_data(bits, delay_ps, stop=60e-9, step=1e-12, latency=5, main=0.1, h1=0.
 
     fe, gate = wave(0.0), wave(50e-12)
     clock = np.sin(2 * np.pi * (time - origin - 25e-12) / UI)
-    words = prbs.prbs7(32 * 20, 0x3C)
-    data = bus_run([sum(bit << line for line, bit in enumerate(words[32 * k:32 * k + 32])) for k in range(20)], 0.3)
+    count = int(stop / 3.2e-9) + 2
+    words = prbs.prbs7(32 * count, 0x3C)
+    data = bus_run([sum(bit << line for line, bit in enumerate(words[32 * k:32 * k + 32])) for k in range(count)], 0.3)
     data = {name: np.interp(time, data["time"], values) for name, values in data.items() if name != "time"}
-    pulse = (time > 40e-9 + step / 2) & (time < 42e-9 + step / 2)
+    pulse = (time > pulse_at + step / 2) & (time < pulse_at + 2e-9 + step / 2)
     data |= {"time": time, "i(vvcc)": np.full(time.size, -20e-3), "i(vvdd)": np.where(pulse, -60e-3, -10e-3)}
     for name, values in (("fe", fe), ("xpd.phase", gate), ("xdfe.cka", clock)):
         positive, negative = ("_a", "_b") if name == "xpd.phase" else ("_p", "_n")
@@ -247,7 +248,8 @@ def lane_data(bits, delay_ps, stop=60e-9, step=1e-12, latency=5, main=0.1, h1=0.
 def test_lane_analysis_of_a_known_run():
     bits = prbs.prbs7(700, lanerun.SEED)
     found = {"transmitter_delay_ps": 30.0, "h1_code": 20, "h1_step_mv": 2.5, "h1_zero_mv": 0.0}
-    data = lane_data(bits, found["transmitter_delay_ps"])
+    closing = lanerun.CLOSE_NS * 1e-9
+    data = lane_data(bits, found["transmitter_delay_ps"], stop=closing + 50e-9, pulse_at=closing + 20e-9)
     figures = lanerun.analyse(Corner(), found, bits, data)
     settled = lanerun.CLOSE_NS * 1e-9 + figures["settled_ns"] * 1e-9
     assert 0 <= figures["settled_ns"] < 1.0
@@ -261,7 +263,7 @@ def test_lane_analysis_of_a_known_run():
     # 50 mW from vcc and 12 mW from vdd a bit, and 120 pJ more from vdd over the bits counted
     count = int((data["time"][-1] - settled) / UI)
     assert figures["energy_pj_per_bit"] == pytest.approx(6.2 + 120.0 / count, rel=1e-4)
-    assert 400 < count < 500
+    assert 450 < count <= 500
 
     # the bus carries PRBS7 without an error once the pipeline has passed
     assert figures["bit_errors"] == 0

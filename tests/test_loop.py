@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from rxlane import loop
+from rxlane import loop, spice
 
 
 def test_reach_of_the_first_lane():
@@ -100,3 +101,77 @@ def test_gain_code_from_the_band():
     for bad in (-1, 128, 69.0, True):
         with pytest.raises(ValueError):
             loop.gain_code(bad)
+
+
+def test_hold_drift_known_answer():
+    # 0.8 nA into p and 0.4 nA into n on 4 pF: common mode 0.15 mV/us, p - n 0.1 mV/us
+    common, differential = loop.hold_drift(0.8e-9, 0.4e-9, 4e-12)
+    assert common == pytest.approx(150.0)
+    assert differential == pytest.approx(100.0)
+    assert loop.hold_drift(0.8e-9, 0.4e-9, 8e-12)[0] == pytest.approx(75.0)
+
+
+def test_hold_drift_sign_follows_the_nodes():
+    assert loop.hold_drift(0.4e-9, 0.8e-9, 4e-12) == pytest.approx((150.0, -100.0))
+    assert loop.hold_drift(-0.8e-9, -0.4e-9, 4e-12) == pytest.approx((-150.0, -100.0))
+
+
+@pytest.mark.parametrize("arguments", [(None, 0.1e-9, 4e-12), (float("nan"), 0.1e-9, 4e-12),
+                                       (0.1e-9, "0.1n", 4e-12), (0.1e-9, 0.1e-9, 0.0), (True, 0.1e-9, 4e-12)])
+def test_hold_drift_refuses_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        loop.hold_drift(*arguments)
+
+
+def enable_step_deck(common_points, diff_points, stop="360n"):
+    """benches/vi_stage.sp's own lines for the step of enable, on filter nodes driven by
+    piecewise-linear sources with the given common-mode and differential corners."""
+    lines = (spice.ROOT / "benches" / "vi_stage.sp").read_text().split("\n")
+    first = lines.index("* common mode after enable rises from hold, against its mean 90 to 100 ns later")
+    last = next(index for index, line in enumerate(lines) if line.startswith("echo enable_diff_step_mv"))
+    measure = lines[first:last + 1]
+    if not any(line.startswith("meas tran common_settled") for line in measure):
+        raise spice.SimulationError("benches/vi_stage.sp lost its enable-step lines")
+    common = dict(common_points)
+    diff = dict(diff_points)
+    times = sorted(set(common) | set(diff))
+    value = lambda table, t: float(np.interp(t, sorted(table), [table[k] for k in sorted(table)]))
+    pwl = lambda sign: " ".join(f"{t}n {value(common, t) + sign * value(diff, t) / 2}" for t in times)
+    return "\n".join(["enable step of a known filter waveform", ".options klu",
+                      f"vp t_p 0 pwl({pwl(1)})", f"vn t_n 0 pwl({pwl(-1)})", "rp t_p 0 1k", "rn t_n 0 1k",
+                      ".control", f"tran 0.1n {stop}", "let diff = v(t_p) - v(t_n)",
+                      "let common = (v(t_p) + v(t_n)) / 2", *measure, "quit 0", ".endc", ".end", ""])
+
+
+def enable_step(name, common_points, diff_points, stop="360n"):
+    log = spice.run(enable_step_deck(common_points, diff_points, stop), spice.ROOT / "build" / "work" / "tests" / name, name)
+    return {key: values[-1] for key, values in spice.values(log).items()}
+
+
+def test_enable_step_spike_known_answer():
+    # common mode 0.590 V, a spike to 0.578 V at 250.5 ns, back to 0.596 V at 253 ns: 18 mV
+    # from the settled 0.596 V, inside 5 mV from 250.5 + 2.5 x 13 / 18 ns
+    common = {0: 0.590, 250: 0.590, 250.5: 0.578, 253: 0.596, 360: 0.596}
+    diff = {0: 0.100, 250: 0.100, 250.5: 0.070, 253: 0.098, 360: 0.098}
+    found = enable_step("enable_spike", common, diff)
+    assert found["enable_common_excursion_mv"] == pytest.approx(18.0, abs=0.2)
+    assert found["enable_common_within_5mv_ns"] == pytest.approx(2.306, abs=0.1)
+    assert found["enable_common_shift_mv"] == pytest.approx(6.0, abs=0.1)
+    assert found["enable_diff_dip_mv"] == pytest.approx(30.0, abs=0.3)
+    assert found["enable_diff_step_mv"] == pytest.approx(-2.0, abs=0.1)
+
+
+def test_enable_step_slow_drift_is_not_settled():
+    # a ramp from 0.580 V at 250 ns to 0.600 V at 350 ns settles at 0.599 V and leaves the
+    # 5 mV band last at 320 ns, so 70 ns; the opposite ramp gives the opposite shift
+    rising = enable_step("enable_rising", {0: 0.580, 250: 0.580, 350: 0.600, 360: 0.600}, {0: 0.0, 360: 0.0})
+    assert rising["enable_common_within_5mv_ns"] == pytest.approx(70.0, abs=0.5)
+    assert rising["enable_common_excursion_mv"] == pytest.approx(19.0, abs=0.2)
+    assert rising["enable_common_shift_mv"] == pytest.approx(19.0, abs=0.2)
+    falling = enable_step("enable_falling", {0: 0.600, 250: 0.600, 350: 0.580, 360: 0.580}, {0: 0.0, 360: 0.0})
+    assert falling["enable_common_shift_mv"] == pytest.approx(-19.0, abs=0.2)
+
+
+def test_enable_step_fails_on_a_short_run():
+    with pytest.raises(spice.SimulationError):
+        enable_step("enable_short", {0: 0.590, 300: 0.590}, {0: 0.0, 300: 0.0}, stop="300n")

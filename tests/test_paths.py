@@ -200,3 +200,60 @@ def test_check_starts_where_asked():
     ring = np.sin(2 * np.pi * time / PERIOD)
     assert blocks.path_figures(time, ring, clock(time), START, START)[2] == pytest.approx(0.55, abs=1e-3)
     assert blocks.path_figures(time, ring, clock(time), START, 1.7e-9)[2] < 1e-3
+
+
+# the transient operating point where the dc one fails
+
+def write_clock_raw(path, stop):
+    time = np.arange(0, stop, 1e-12)
+    ring = 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    clock = square(time, PERIOD, delay=30e-12)
+    columns = {"time": time, "v(i_p)": ring / 2, "v(i_n)": -ring / 2, "v(clk_p)": clock / 2, "v(clk_n)": -clock / 2}
+    lines = ["Title: fake", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(columns)}",
+             f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(columns)]
+    lines.append("Values:")
+    for point in range(len(time)):
+        lines += [f" {point}\t{columns['time'][point]:.9e}"]
+        lines += [f"\t{values[point]:.9e}" for name, values in columns.items() if name != "time"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class FakeContext:
+    def __init__(self, folder, failure):
+        self.folder, self.failure, self.decks, self.transient_ops = folder, failure, [], []
+
+    def run(self, name, title, body):
+        self.decks.append((name, body))
+        if self.failure and len(self.decks) == 1:
+            raise spice.SimulationError(self.failure)
+        stop = float(body.split("tran 3p ")[1].split("n")[0]) * 1e-9
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        write_clock_raw(self.folder / name / "clock.raw", stop)
+        return "", self.folder / name
+
+
+def test_failed_operating_point_runs_again_from_a_transient_one(tmp_path):
+    context = FakeContext(tmp_path, "run.sp failed (exit 1): Error: The operating point could not be simulated successfully.")
+    frequency, lag, error = blocks.clock_run(context, "path_q1_d0", 112, 1, 0)
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-3)
+    # the square wave rises a quarter period after its delay
+    assert lag == pytest.approx(55e-12, abs=2e-12)
+    assert context.transient_ops == ["path_q1_d0"]
+    name, body = context.decks[1]
+    assert name == "path_q1_d0_transient_op"
+    assert blocks.TRANSIENT_OP in body and f"tran 3p {blocks.TRANSIENT_OP_STOP_NS}n" in body
+    assert blocks.TRANSIENT_OP not in context.decks[0][1]
+
+
+def test_a_plain_run_keeps_its_dc_operating_point(tmp_path):
+    context = FakeContext(tmp_path, None)
+    blocks.clock_run(context, "band70", 70, stop_ns=2.0, check=False)
+    assert context.transient_ops == [] and len(context.decks) == 1
+
+
+def test_other_failures_are_not_run_again(tmp_path):
+    context = FakeContext(tmp_path, "run.sp failed (exit 1): Error: no such subcircuit")
+    with pytest.raises(spice.SimulationError, match="no such subcircuit"):
+        blocks.clock_run(context, "path_q1_d0", 112, 1, 0)
+    assert len(context.decks) == 1 and context.transient_ops == []
