@@ -208,20 +208,23 @@ Lane and its bench
   ring's frequency at 13 ns by 3 MHz.
 - The lane bench at tt with the loop closing 20 ns after the kick, 80 ns of lane and the
   V/I of run vi-2 (lane-4, ``make lane`` on the working tree with five cores and seven
-  other simulations on the machine) placed the data at D = 39.3 ps at the closing,
-  against a lock point of 38.8 ps from the detector's own run, with the ring at
-  10.0013 GHz. The detector's output there was -63 to -80 mV instead of zero. Read with
-  the loop open against the detector gain of 7.3 mV/ps, its zero lay near 46 ps in the
-  lane before the closing, near 35 ps in the loop-open run whose data came 10 ps earlier,
-  and near 37 ps in CI-5. The loop slowed the ring to 9.977 GHz, D walked to 72 ps, where
-  the detector gave +90 mV, and at 77 ns the ring ran at 10.013 GHz with D at 61 ps. A
-  loop of 24 MHz with damping 0.93 needs some 70 ns (4 over its damping times its natural frequency) to take out a start error of that size, so the phase
-  never settled and no bits were compared. The eye over the last pattern period was
-  155 mV, 26 ps from its centre, and the energy 18.00 pJ a bit, at 3.51 CPU seconds a
-  bit and 88.7 CPU minutes. Two things are open here: why the detector's zero in the
-  lane moves with the data's place and lies away from its own bench's, and a closing at
-  20 ns, which costs more than the lane bench's 90 minutes allow in CI. The bench closes
-  at 10 ns again.
+  other simulations on the machine) placed the data at D = 39.3 ps at the closing, against
+  a lock point of 38.8 ps from the detector's own run, with the ring at 10.0013 GHz. The
+  detector's output there was -63 to -80 mV instead of zero. With the loop open it fell by
+  about 12 mV a nanosecond from 15 to 19 ns in this run and in its loop-open run alike,
+  while D moved by only 2 to 3 ps (about 20 mV at the detector gain of 7.3 mV/ps), and
+  from 4 to 9 ns it stayed within ±10 mV while D moved by 10 ps or more. Over such
+  stretches the detector's output follows something other than D, most likely the
+  pattern's transition density, on which its lock error depends (R17); the two were not
+  separated. A lock point from the detector's own bench therefore places the data only to
+  some 10 ps. The loop slowed the ring to 9.977 GHz, D walked to 72 ps, where the detector
+  gave +90 mV, and at 77 ns the ring ran at 10.013 GHz with D at 61 ps. A loop of 24 MHz
+  with damping 0.93 needs some 70 ns (4 over its damping times its natural frequency) to
+  take out a start error of that size, so the phase never settled and no bits were
+  compared. The eye over the last pattern period was 155 mV, 26 ps from its centre, and
+  the energy 18.00 pJ a bit, at 3.51 CPU seconds a bit and 88.7 CPU minutes. A closing at
+  20 ns costs more than the lane bench's 90 minutes allow in CI, so the bench closes at 10
+  ns again.
 
 Front end
 ---------
@@ -630,14 +633,18 @@ Retiming paths
   the operating point. A clock run whose dc operating point fails now runs again that
   way, for 6 ns, and the lane bench prints how many did (``transient_op_runs``). At band
   112 and slow, Q, /I and /Q at code 0 then gave full-rate clocks with interval errors
-  of 0.009 to 0.012 % (run slowq-2).
+  of 0.009 to 0.012 % (run slowq-2). The lane bench's path table at band 112 and slow,
+  codes 0, 16 and 31 of each quadrant (run slowtable-1, nine of its twelve runs from a
+  transient operating point), gave full rate on every path, the largest interval error
+  1.16 % at quadrant 0, code 31.
 - With every path table run through, the lane bench at slow (run lane-4) stopped at its
   first loop-open run: lane_core ran at 9.70 GHz at band 112, against 10 GHz in the band
   search, and needed 625 mV on its filter. The band search reads the ring from 1 to 2 ns
   of its clock runs. At slow the ring starts at 97.2 ps and steps to 102.9 ps at about
   1.3 ns, once its swing has grown (at tt it steps from 85.9 ps to 99.9 ps before 1 ns),
-  so the reading mixes the two. The band runs need 3 ns, read from 1.5 ns, which is not
-  yet done.
+  so the reading mixes the two. With clock runs of 3 ns read from 1.5 ns (run band3-1),
+  band 112 read 9.708 GHz at slow, as lane_core ran there, and the search chose band 117
+  at 10.020 GHz. The band search does not take 3 ns runs yet.
 
 CMOS 1:4 bank
 -------------

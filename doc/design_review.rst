@@ -172,8 +172,10 @@ says "not covered yet", no test exercises the case in this release.
      - ``tests/test_paths.py`` (a planted half-rate clock, a stopped clock and a missing
        edge fail). The lane bench's path table at codes 0, 16 and 31 of each quadrant.
        A sweep of all 128 paths at tt and of codes 0, 10, 20 and 31 at fast and cold gave
-       full rate everywhere (``doc/blocks/clock.rst``). At slow only the I paths ran: with
-       Q selected the operating point fails, so slow is not covered yet.
+       full rate everywhere (``doc/blocks/clock.rst``). At slow the dc operating point fails
+       with Q, /I or /Q selected, and such a run starts again from a transient operating
+       point: the twelve paths of the table at band 112 then gave full rate (interval
+       errors at most 1.2 %, run slowtable-1, ``doc/design_notes.rst``).
    * - R16
      - critical
      - The whole lane cost 88.6 CPU s a simulated ns, the CMOS 1:4 bank 62 % of it, and each
@@ -213,8 +215,10 @@ says "not covered yet", no test exercises the case in this release.
      - major
      - The V/I's full scale of 3 to 5.25 uA pulled the ring at most 16 to 28 MHz, its mirrors
        left 6 mV at the detector output in lock, and the filter zero was 36.6 ns.
-     - Degenerated V/I with cascoded outputs and pump inputs, 13.8 uA of full scale at tt,
-       offset 0.2 mV over ±150 mV of filter, filter R·C1 of 31.5 ns (``doc/blocks/loop.rst``).
+     - Degenerated V/I with cascoded outputs and pump inputs, 13.7 uA of full scale at tt,
+       offset 0.4 mV over ±150 mV of filter, filter R·C1 of 31.0 ns. In hold its currents run
+       into a dump node, so raising ``enable`` moves the filter's common mode by at most
+       10.8 mV (run vi-2, ``doc/blocks/loop.rst``).
      - ``benches/vi_stage.sp`` at every corner; the lane bench's settling test (``settled_ns``).
    * - R22
      - major
@@ -244,8 +248,8 @@ says "not covered yet", no test exercises the case in this release.
    * - R26
      - major
      - The phase loop's reach 2·I_fs·R·K_VCO was 16 MHz, against 39 MHz left by a pull.
-     - Full scale and R give 119, 68, 199 and 87 MHz at tt, slow, fast and cold, through the
-       pumps. The detector alone drives the V/I to about a fifth of full scale, which pulls
+     - Full scale and R give 117, 70, 186 and 84 MHz at tt, slow, fast and cold, through the
+       pumps (run vi-2). The detector alone drives the V/I to about a fifth of full scale, which pulls
        17 to 23 MHz at density 0.5 (``doc/blocks/loop.rst``).
      - ``benches/vi_stage.sp`` and ``rxlane.loop``; the model's pull-in is not built yet.
    * - R27
@@ -256,7 +260,9 @@ says "not covered yet", no test exercises the case in this release.
    * - R28
      - major
      - A wake that runs a frequency pull after a long idle takes 762 ns or more.
-     - Not built yet (logic).
+     - The logic is not built yet. A pump started from hold now delivers 95.7 to 98.8 % of
+       the charge of one started with the V/I enabled (run vi-2), against 66 to 77 % before,
+       so replayed pump time needs at most a small correction.
      - Not covered yet.
    * - R29
      - major

@@ -166,17 +166,24 @@ def ring_to_pair(data, prefix, after, before, period):
     return math.remainder(circular_mean(lead_times(ring, pair, period), period), period)
 
 
+# phases about the sampling instants at which the sent bits are looked for, nearest first:
+# a loop that has slipped leaves its clock on the data's crossings
+ALIGNMENT_OFFSETS_PS = (0, -10, 10, -20, 20, -30, 30, -40, 40, -50, 50)
+
+
 def sent_alignment(time, data, instants, bits, start):
-    """Index of the sent bit sampled at the first instant, found by the best sign agreement."""
-    samples = waves.sample(time, data, instants)
+    """Index of the sent bit sampled at the first instant, found by the best sign agreement
+    at the instants or at a phase up to half a UI either side of them."""
     guess = int(round((instants[0] - start) / UI))
     best = None
-    for first in range(max(1, guess - 30), guess + 2):
-        if first + len(instants) > len(bits):
-            break
-        agree = np.mean((samples > 0) == np.array(bits[first:first + len(instants)], bool))
-        if best is None or agree > best[1]:
-            best = (first, agree)
+    for offset in ALIGNMENT_OFFSETS_PS:
+        samples = waves.sample(time, data, instants + offset * 1e-12)
+        for first in range(max(1, guess - 30), guess + 2):
+            if first + len(instants) > len(bits):
+                break
+            agree = np.mean((samples > 0) == np.array(bits[first:first + len(instants)], bool))
+            if best is None or agree > best[1]:
+                best = (first, agree)
     if best is None or best[1] < 0.9:
         raise spice.SimulationError("the latch input does not follow the sent bits at any latency")
     return best[0]

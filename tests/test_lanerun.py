@@ -26,6 +26,17 @@ def test_sent_alignment_finds_the_latency():
     assert lanerun.sent_alignment(late_time, late_wave, instants, bits, 0.0) == 23
 
 
+def test_sent_alignment_with_the_clock_on_the_crossings():
+    # a slipped loop samples at the bit edges, where the sign agrees only by chance; the
+    # bits are found a few ps either side, as the bit before or the bit after the edge
+    bits = prbs.prbs7(200)
+    time, wave = nrz(bits, 0.0)
+    edges = np.arange(30, 150) * UI + 2e-12
+    assert lanerun.sent_alignment(time, wave, edges, bits, 0.0) in (29, 30)
+    assert lanerun.sent_alignment(time, wave, edges + 15e-12, bits, 0.0) == 30
+    assert lanerun.sent_alignment(time, wave, edges - 15e-12, bits, 0.0) == 29
+
+
 def test_sent_alignment_refuses_noise():
     bits = prbs.prbs7(200)
     time = np.arange(0, 202 * UI, 1e-12)
