@@ -60,23 +60,25 @@ corner (deser bench, schematic, ``doc/blocks/deser.rst``).
 Performance
 -----------
 
-Figures from schematics; the runs are named as in the README's results table (CI-5 a
-local CI run of 2026-12-20). Rows still open stand in ``signoff/pending``.
+Figures from schematics; the runs are named as in the README's results table (CI-6 a
+local CI run of 2026-12-21, its tt lane re-read by the analysis of commit 0783322). Rows
+still open stand in ``signoff/pending``.
 
-=============================================  ===============  ==================================  ======
+=============================================  ===============  ==================================  ==========
 figure                                         limit            result                              run
-=============================================  ===============  ==================================  ======
-bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-5
-differential return loss to 5 GHz              at least 10 dB   13.69 to 15.08 dB (four corners)    CI-5
-delay line range                               at least 35 ps   37.6 (fast) to 47.2 ps (slow)       CI-5
-delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)       CI-5
-latch residual offset after trim               at most 6 mV     voided by the memory test: not met  CI-5
-detector lock point                            -4 to +4 ps      3.8 to 37.3 ps: not met             CI-5
-PRBS7 bits compared, whole lane, tt            at least 127     0: the loop slipped a cycle         CI-5
-eye at the latch inputs, whole lane, tt        at least 50 mV   218 mV (last PRBS7 period)          CI-5
-energy per bit, whole lane, tt                 at most 25 pJ    17.98 pJ/bit                        CI-5
-d_pd, whole lane, tt                                            57.0 ps                             CI-5
-=============================================  ===============  ==================================  ======
+=============================================  ===============  ==================================  ==========
+bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB                            CI-6
+differential return loss to 5 GHz              at least 10 dB   13.69 to 15.08 dB (four corners)    CI-6
+delay line range                               at least 35 ps   37.6 (fast) to 47.2 ps (slow)       CI-6
+delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)       CI-6
+latch residual offset after trim               at most 6 mV     voided by the memory test: not met  CI-6
+detector lock point                            -4 to +4 ps      -10.7 to 51.9 ps: not met           CI-6
+PRBS7 bits compared, whole lane, tt            at least 127     0: the loop slipped                 CI-6
+eye at the latch inputs, whole lane            at least 50 mV   -98.5 mV at tt, 63.3 mV at fast,    CI-6
+                                                                265 mV at cold (last PRBS7 period)
+energy per bit, whole lane, tt                 at most 25 pJ    18.00 pJ/bit                        CI-6
+d_pd, whole lane, tt                                            57.6 ps                             CI-6
+=============================================  ===============  ==================================  ==========
 
 The latch bench voids a run when a decision 1 mV from its result follows the decision
 before it, because the master keeps a memory of more than 5 mV at slow, fast and cold.

@@ -225,6 +225,17 @@ Lane and its bench
   the energy 18.00 pJ a bit, at 3.51 CPU seconds a bit and 88.7 CPU minutes. A closing at
   20 ns costs more than the lane bench's 90 minutes allow in CI, so the bench closes at 10
   ns again.
+- In CI-6 the lane bench at tt stopped after its whole lane, in the analysis: the loop
+  had slipped and left the latch clock on the data's crossings, where the signs agreed
+  with the sent bits in fewer than 90 % of the instants at every latency, so no eye,
+  energy or d_pd was printed and the energy row failed. The sent bits are now looked for
+  at the latch clock and at phases up to 50 ps either side of it, and the eye is still
+  read at the clock itself. Read again that way, the same waveforms gave an eye of
+  -98.5 mV with the clock 42.5 ps from the eye centre, 18.00 pJ a bit and a d_pd of
+  57.6 ps.
+- The detector bench's lock errors spread further with the V/I of run vi-2 than with
+  that of vi-1 (-5.1 to 35.7 ps against 10.7 to 24.3 ps over the 10 samples at tt, CI-6
+  against CI-5). The cause was not looked for.
 
 Front end
 ---------

@@ -24,42 +24,47 @@ logic are SystemVerilog, which is not part of this release.
 
 All figures come from schematics with junction areas and estimated wire loads; no block
 is drawn, no layout is extracted, and the real-number model is not built. Each names its
-run: **CI-5** is a local `bash .ci/run` with an empty HOME on a clean clone of commit
-71ed674 (2026-12-20, the whole run still going when this table was written: the fast lane had run 45 CPU minutes of its whole-lane deck; every other bench had ended), and **lane-3** a `make lane` run at tt of the
-commit before it, whose second loop-open run was of lane_core (`doc/design_notes.rst`).
+run. **CI-6** is a local `bash .ci/run` with an empty HOME on a clean clone of commit
+46765d4 (2026-12-21, 89 minutes on 8 cores). Its lane bench at tt stopped in its analysis,
+after the whole lane had run, because the sent bits were looked for only at the latch
+clock, which the slipped loop had left on the data's crossings; the tt figures marked
+"re-read" come from the same lane waveforms read again by the analysis of commit 0783322,
+which looks up to half a UI either side. **lane-4** is a `make lane` at tt with the loop
+closing 20 ns after the ring's kick (`doc/design_notes.rst`).
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
-| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-5 |
-| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.56 dB | 13.69 dB | 15.08 dB | 13.85 dB | CI-5 |
-| delay_range, delay line | at least 35 ps | 41.3 | 47.2 | 37.6 | 45.9 | CI-5 |
-| delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 | CI-5 |
-| delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 | CI-5 |
-| latch_offset, 20 mismatch samples | at most 6 mV | all voided by the memory test | 15.5 mV in the 2 not voided | all voided | 15.5 mV in the 3 not voided | CI-5 |
-| lock_point, 10 mismatch samples | -4 to +4 ps | 10.7 to 24.3 ps | 18.7 to 37.0 ps | 3.8 to 15.5 ps | 20.6 to 37.3 ps | CI-5 |
-| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | CI-5 |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: bench stops in its path table | not finished when this table was written | not met: no bits compared, never settled | CI-5 |
-| eye_height, whole lane, h1 applied | at least 50 mVppd | 218 mV | no figure | not finished | 291 mV | CI-5 |
-| energy, whole lane | at most 25 pJ/bit at tt | 17.98 pJ/bit | | | | CI-5 |
+| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-6 |
+| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.56 dB | 13.69 dB | 15.08 dB | 13.85 dB | CI-6 |
+| delay_range, delay line | at least 35 ps | 41.3 | 47.2 | 37.6 | 45.9 | CI-6 |
+| delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 | CI-6 |
+| delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 | CI-6 |
+| latch_offset, 20 mismatch samples | at most 6 mV | all 20 voided by the memory test | all voided | all voided | all voided | CI-6 |
+| lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6 |
+| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | CI-6, re-read |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: bench stops at its first loop-open run | not met: no bits compared | not met: no bits compared | CI-6 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | -98.5 mV (clock 42.5 ps from the eye centre) | no figure | 63.3 mV | 265 mV | CI-6, re-read at tt |
+| energy, whole lane | at most 25 pJ/bit at tt | 18.00 pJ/bit | | 21.58 pJ/bit | 14.22 pJ/bit | CI-6, re-read at tt |
 
 The lane bench prints, at each corner, the figures of its whole transistor lane:
 
 | figure | tt | slow | fast | cold |
 |---|---|---|---|---|
-| bits simulated, compared, errors | 750, 0, none | not run | not finished when this table was written | 750, 0, none |
-| eye at the latch inputs, last PRBS7 period | 218 mV, 6 ps early of the centre | | | 291 mV, 2 ps late of the centre |
-| energy | 17.98 pJ/bit | | | 14.21 pJ/bit |
-| d_pd in the lane | 57.0 ps | | | 70.0 ps |
-| settled_ns | never (loop slipped a cycle) | | | never |
-| cpu_s_per_bit (lane deck, warm-up included) | 3.15 | | | 3.93 |
-| cpu_minutes (whole bench, one core) | 68.8 | | | 82.9 |
+| bits simulated, compared, errors | 750, 0, none (re-read) | no whole lane | 750, 0, none | 750, 0, none |
+| eye at the latch inputs, last PRBS7 period | -98.5 mV, clock 42.5 ps late of the centre (re-read) | | 63.3 mV, 22.5 ps early | 265 mV, 6.5 ps early |
+| energy | 18.00 pJ/bit (re-read) | | 21.58 pJ/bit | 14.22 pJ/bit |
+| d_pd in the lane | 57.6 ps (re-read) | | 46.3 ps | 70.0 ps |
+| settled_ns | never (re-read) | | never | never |
+| cpu_s_per_bit (lane deck, warm-up included) | not printed | | 3.44 | 3.42 |
+| cpu_minutes (whole bench, one core) | not printed (about 72 minutes of wall time) | | 85.1 | 81.1 |
 
-At tt the data met the lock point at the closing and the loop held it for 12 ns, but the
-ring, still warming after its 10 ns warm-up, slowed by some 30 MHz, more than the
-detector's own pull, and the loop slipped a cycle (`doc/design_notes.rst`). At slow the
-path table stops on an operating point that fails with Q selected. The eye plot
-(`doc/plots/eye_tt.png`) folds the latch input of the tt lane of CI-5 about its latch
-clock over the last PRBS7 period, while the loop was still moving.
+The loop closes 10 ns after the ring's kick, while the npn13G2 thermal nodes are still
+warming from the transient operating point and slow the ring by some 1.7 MHz/ns, and it
+slips. Closing at 20 ns (lane-4) met a detector whose output follows the pattern more than
+the phase, and costs more than the bench's 90 minutes in CI (`doc/design_notes.rst`). At
+slow the band search reads the ring during its start, so lane_core runs 3 % slow and the
+bench stops at its first loop-open run. The eye plot (`doc/plots/eye_tt.png`) still comes
+from the tt lane of CI-5, folded about its latch clock over the last PRBS7 period.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
@@ -68,8 +73,8 @@ listed in `signoff/pending`, which CI prints.
 
 On a fresh machine with the tools below, the first command installs the Python packages
 of `requirements.txt`, builds the cells and runs the lane bench at the typical corner:
-block runs, two loop-open runs and the whole transistor lane with PRBS7 (about 45 minutes
-on one core, less with `JOBS=4` for its block runs). The second installs the same
+block runs, two loop-open runs and the whole transistor lane with PRBS7 (about 70 CPU
+minutes, of which the block runs share `JOBS` cores). The second installs the same
 packages, runs the tests and then the whole sign-off on `JOBS` cores:
 
 ```
