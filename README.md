@@ -101,7 +101,7 @@ inside `signoff run`.
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics |
+| `cells/` | leaf cells as xschem schematics; `vi_stage.sch` is written by `cells/vi_stage_sch.py` |
 | `spice/` | the levels above (CML 1:8, CMOS 1:32 bank, lane), bench channel and transmitter |
 | `benches/` | ngspice decks and bench scripts |
 | `rxlane/` | measurement and run code of the benches |
