@@ -35,8 +35,8 @@ RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 # 12 ns, and the ring slows as they do: 1.7 MHz/ns at 10 ns, 0.7 MHz/ns at 20 ns. ngspice
 # ignores .ic on those nodes, the lane's dc operating point fails, and transient operating
 # points in steps of 10 or 20 ps fail, so every run warms up here. A closing at 20 ns
-# (lane-4) costs some 20 CPU minutes more a corner than the bench's time allows in CI, so
-# the loop closes 10 ns after the kick and has to follow the drift.
+# (lane-4) adds some 20 CPU minutes a corner, which takes the cold corner past the bench's
+# 90 minutes in CI, so the loop closes 10 ns after the kick and has to follow the drift.
 CLOSE_NS = 10.0
 # the first loop-open run reads the ring over the 4 ns about the closing
 OPEN_WINDOW_NS = (CLOSE_NS - 1.5, CLOSE_NS + 2.5)
