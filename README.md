@@ -30,7 +30,10 @@ after the whole lane had run, because the sent bits were looked for only at the 
 clock, which the slipped loop had left on the data's crossings; the tt figures marked
 "re-read" come from the same lane waveforms read again by the analysis of commit 0783322,
 which looks up to half a UI either side. **lane-4** is a `make lane` at tt with the loop
-closing 20 ns after the ring's kick (`doc/design_notes.rst`).
+closing 20 ns after the ring's kick (`doc/design_notes.rst`). **sim-tt** is `signoff sim
+signoff/lane.toml lane --corner tt` on commit 445d896, alone on the machine: it gave the
+same tt figures as CI-6 re-read, and its CPU figures, which rise by about half when
+eight simulations share the machine as in CI.
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
@@ -55,8 +58,8 @@ The lane bench prints, at each corner, the figures of its whole transistor lane:
 | energy | 18.00 pJ/bit (re-read) | | 21.58 pJ/bit | 14.22 pJ/bit |
 | d_pd in the lane | 57.6 ps (re-read) | | 46.3 ps | 70.0 ps |
 | settled_ns | never (re-read) | | never | never |
-| cpu_s_per_bit (lane deck, warm-up included) | not printed | | 3.44 | 3.42 |
-| cpu_minutes (whole bench, one core) | not printed (about 72 minutes of wall time) | | 85.1 | 81.1 |
+| cpu_s_per_bit (lane deck, warm-up included) | 2.35 (sim-tt, alone on the machine) | | 3.44 | 3.42 |
+| cpu_minutes (whole bench, one core) | 48.7 (sim-tt, alone on the machine) | | 85.1 | 81.1 |
 
 The loop closes 10 ns after the ring's kick, while the npn13G2 thermal nodes are still
 warming from the transient operating point and slow the ring by some 1.7 MHz/ns, and it
