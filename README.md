@@ -32,7 +32,7 @@ clock, which the slipped loop had left on the data's crossings; the tt figures m
 which looks up to half a UI either side. **lane-4** is a `make lane` at tt with the loop
 closing 20 ns after the ring's kick (`doc/design_notes.rst`). **sim-tt** is `signoff sim
 signoff/lane.toml lane --corner tt` on commit 445d896, alone on the machine: it gave the
-same tt figures as CI-6 re-read, and its CPU figures, which rise by about half when
+same tt figures as CI-6 re-read, and its CPU figures, which rise by some 40 % when
 eight simulations share the machine as in CI.
 
 | row | limit | tt | slow | fast | cold | run |
