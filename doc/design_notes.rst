@@ -236,6 +236,57 @@ Lane and its bench
 - The detector bench's lock errors spread further with the V/I of run vi-2 than with
   that of vi-1 (-5.1 to 35.7 ps against 10.7 to 24.3 ps over the 10 samples at tt, CI-6
   against CI-5). The cause was not looked for.
+- The band and gain runs read a ring that was still starting. A run of band 70 at tt
+  from its dc operating point without the kick read 9.9977 GHz over 1.5 to 3 ns, the
+  window of the 3 ns runs, and settled at 9.9927 GHz from 3.5 ns; with the lane's kick
+  it settled from 2.5 ns (run dclong-1, 12 ns each). Band and gain runs now kick the ring
+  and read the second half of 4 ns. With 3 ns unkicked runs at slow the search chose band
+  117, its whole lane ran for the first time, and gave an eye of 180.7 mV, 19 ps from its
+  centre, and 15.26 pJ a bit, but did not settle (run slow3-1, ``signoff sim`` with two
+  cores).
+- Runs e1 to e9 took the whole-lane deck of the tt lane bench on the final code of the
+  previous revision (band 70, filter start -56.4 mV, data placed at the lock point for a
+  closing at 10 ns) and changed only the gain code, the closing and the filter start, one
+  ngspice each, five at a time. With the filter's own share taken out through the ring
+  gain, the ring in every run slowed by 23 to 33 MHz after 10 ns, at 1.5 MHz/ns near
+  15 ns, and stood still from about 30 ns. None of the runs that started at the old
+  filter voltage locked: at code 3 from 10 ns (e1), code 3 then 2 at 35 ns (e2), a
+  closing at 15 ns at code 2 (e3) or 3 then 2 (e4), at 25 ns at code 3 (e5) or 3 then 2
+  (e7) and at 30 ns at code 3 (e6, 85 ns), the ring beat against the data with the
+  detector output swinging about ±80 mV, and over each beat its mean stayed near zero, so
+  the filter's integral never moved the ring towards the bit rate. e6 pulled in at 40 ns
+  and overshot to 10.022 GHz. With the filter started 57.8 mV higher (e8 at code 3, e9 at
+  code 2), where the warm ring meets the bit rate, the ring ran 30 MHz fast at the
+  closing and no cycle slipped. The start had moved the ring's phase at the closing by
+  60 ps, near the detector's unstable zero, so both first travelled 60 ps. e9 then held
+  D at 34 to 35 ps from 52 ns with the eye 255.6 mV and the clock 4 ps from its centre,
+  but its filter still moved by 0.7 mV/ns and its period means of the sampling phase
+  stepped by 10.2 and 2.3 ps, so it did not settle within 75 ns; e8 rang, its filter
+  swinging between -18 and +41 mV. The lane bench now starts the filter where the ring will meet the bit rate
+  once warm, from a block run of the ring warmed as in the lane (``thermal_drift``), and
+  places the data from a loop-open run that starts there.
+- The block run of the ring, level shifter and retiming path at band 70 and tt, warmed as
+  the lane, ran 10.0136 GHz over 8.5 to 12.5 ns against 9.9927 GHz settled (run warm-2),
+  a drift of 20.9 MHz still to come, while the lane's ring came 23.5 to 32.5 MHz (lane-4,
+  e3, the tt lane of CI-6). Over the window itself both drifted alike (3.6 and 3.2 MHz
+  between its halves, the lane's from the first loop-open run of lane_core), so their
+  ratio does not predict the lane's; the block's drift is
+  scaled by 1.3, the mean ratio at tt, until the lane's later warming is found.
+- The ring and bias alone at tt, with every npn13G2's thermal capacitance cut twentyfold
+  by ``altermod`` through the transient operating point and put back with ``stop`` and
+  ``resume`` 0.05 ns into the run, drifted 3 MHz from 5 ns on, against 22 MHz without the
+  cut (run th-1). Put back at 3 ns (run th-2), the ring fell from 9.9436 GHz to 9.9277 GHz,
+  20 MHz below its settled frequency, and took some 20 ns to return. The likely cause is
+  that the thermal node keeps its charge when its capacitance changes, so its temperature
+  falls with it; this was not checked. A start warmed that way lasts about as long as the
+  warm-up it replaces, and it was not used.
+- The lane's dc operating point was taken apart (runs dcop-2, ``op`` on ``lane_core``
+  with blocks left out and their nets tied through 1 Gohm). Bias with ring and filter,
+  ring with level shifter, the front end and the detector path converge. The V/I and the
+  retiming path print the HBT model's NaN message at the first iteration but converge
+  after gmin stepping; the dfe and the CML 1:8 do not converge. With ``selft=0`` on every
+  npn13G2 the CML 1:8 converges and the dfe still meets a singular matrix at an emitter
+  resistor of latch B. The DC paths of R22 come first, so this was not pursued.
 
 Front end
 ---------

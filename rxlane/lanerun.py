@@ -26,9 +26,6 @@ OPERATING_POINT = "optran 0 0 0 2p 10n 0"
 # at the step it runs at
 STEP = "3p"
 
-# a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
-# into one load stands in for the noise that starts it in silicon
-RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 
 # The npn13G2 thermal nodes leave the transient operating point at about half their dc
 # values (4.85 K against 10.48 K on the ring's pair at tt) and approach them with some
@@ -36,10 +33,34 @@ RING_KICK = "ikick 0 {prefix}.xring.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
 # ignores .ic on those nodes, the lane's dc operating point fails, and transient operating
 # points in steps of 10 or 20 ps fail, so every run warms up here. A closing at 20 ns
 # (lane-4) adds some 20 CPU minutes a corner, which takes the cold corner past the bench's
-# 90 minutes in CI, so the loop closes 10 ns after the kick and has to follow the drift.
+# 90 minutes in CI, so the loop closes 10 ns after the kick. In the lane at tt the ring
+# went on to slow by 23 to 33 MHz after the closing (runs e1 to e9), more than the loop's
+# integral path could follow: it slipped cycles whether it closed at 10, 15 or 25 ns, at
+# gain code 2 or 3. The filter therefore starts where the ring will run at the bit rate
+# once warm, so the ring runs fast at the closing and the proportional path holds the phase
+# while the drift dies away (thermal_drift).
 CLOSE_NS = 10.0
-# the first loop-open run reads the ring over the 4 ns about the closing
+# the first loop-open run, and the block run of the ring warmed alike, read the ring over
+# the 4 ns about the closing
 OPEN_WINDOW_NS = (CLOSE_NS - 1.5, CLOSE_NS + 2.5)
+
+# The drift still to come after the window comes from a block run of the ring warmed as in
+# the lane: its settled frequency, from a dc operating point, less its frequency over the
+# window. At tt the lane's ring drifted 23.5 to 32.5 MHz after the window (lane-4, e3 and the
+# tt lane of CI-6, read with the filter's own share taken out) against 20.9 MHz for the
+# block (run warm-2), though both drifted alike over the window itself, so something that
+# the block run lacks warms later; it was not found, and the block's drift is scaled by the
+# mean ratio.
+LANE_DRIFT_SCALE = 1.3
+
+
+def thermal_drift(settled, warm):
+    """Frequency change that the lane's ring still makes after the window while it warms,
+    from the ring block's settled frequency and its frequency over the window."""
+    for name, value in (("settled", settled), ("warm", warm)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the {name} frequency must be finite and positive, not {value!r}")
+    return (settled - warm) * LANE_DRIFT_SCALE
 
 # design lock point: the I zero crossing at the detector's pair, after the data edge at
 # the switch gates; the lane places its data at the lock point that the detector's own
@@ -106,19 +127,15 @@ def with_plates(text, start, prefix="xcore.", vbn="vbn_core"):
 def deck_body(parts, levels, bits, shift_ps, start, kick, saves, stop_ns, name):
     body = [lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
             lanedeck.transmitter(bits, START_NS + shift_ps * 1e-3), *parts, lanedeck.initial(start),
-            RING_KICK.format(prefix=kick), ".control", OPERATING_POINT, "save " + " ".join(saves),
+            blocks.RING_KICK.format(ring=f"{kick}.xring"), ".control", OPERATING_POINT, "save " + " ".join(saves),
             f"tran {STEP} {stop_ns}n", f"write {name}.raw", ".endc"]
     return "\n".join(body)
 
 
 def ring_frequency(data, prefix, after, before=math.inf):
     """Mean frequency of the ring's I phase between two times."""
-    time = data["time"]
-    edges = waves.crossings(time, data[f"v({prefix}.ring_i_p)"] - data[f"v({prefix}.ring_i_n)"], 0.0, "rise")
-    edges = edges[(edges > after) & (edges < before)]
-    if len(edges) < 10:
-        raise spice.SimulationError(f"the ring made {len(edges)} cycles after {after * 1e9:.3g} ns")
-    return float((len(edges) - 1) / (edges[-1] - edges[0]))
+    edges = waves.crossings(data["time"], data[f"v({prefix}.ring_i_p)"] - data[f"v({prefix}.ring_i_n)"], 0.0, "rise")
+    return waves.cycle_rate(edges, after, before)
 
 
 def lead_times(starts, ends, period):
@@ -310,12 +327,14 @@ def codes(context, workers):
         pulse = pool.submit(blocks.pulse, context)
         h1 = pool.submit(blocks.h1_step, context)
         gain = pool.submit(blocks.ring_gain, context, band)
+        warm = pool.submit(blocks.warm_ring, context, band, OPERATING_POINT, OPEN_WINDOW_NS)
         table = blocks.path_table(context, band, PATH_CODES, mapper=pool.map)
         found |= span.result()
         trim_a, trim_b, trim_residual, trim_memory = trims.result()
         cursors = pulse.result()
         step_mv, zero_mv = h1.result()
         found["ring_gain_ghz_per_v"] = gain.result() / 1e9
+        found["warm_ring_ghz"] = warm.result() / 1e9
         found |= detector.result()
         found["lock_point_ps"] = LOCK_PS + found["lock_error_d50_ps"]
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual, "trim_memory_decisions": trim_memory}
@@ -350,8 +369,9 @@ def open_run(context, name, found, bits, filter_v, quadrant, delay, whole=False,
 def open_loop(context, found, table, bits):
     """Two runs with the loop open. The first, of lane_core, starts the filter where the block
     runs put the ring on the bit rate, and gives the ring's frequency in the lane, d_pd, the
-    level shifter's delay and the eye centre, so the filter start and the quadrant and delay
-    codes that put the latch clock at the eye centre once locked. The second, of the whole
+    level shifter's delay and the eye centre, so the filter start (where the ring will run at
+    the bit rate once warm) and the quadrant and delay codes that put the latch clock at the
+    eye centre once locked. The second, of the whole
     lane, runs from that start with those codes and gives the ring's phase at the closing,
     so the transmitter's delay that puts the data edges at the detector's lock point there.
     The ring's phase at the closing moves with the filter voltage (its first crossing by
@@ -363,8 +383,10 @@ def open_loop(context, found, table, bits):
     first_v = filter_voltage(found["band_frequency_ghz"] * 1e9, gain)
     data, prefix = open_run(context, "open_first", found, bits, first_v, 0, 0)
     first = ring_frequency(data, prefix, after, before)
+    drift = thermal_drift(found["band_frequency_ghz"] * 1e9, found["warm_ring_ghz"] * 1e9)
     figures = {"open_first_ghz": first / 1e9, "open_d_pd_ps": d_pd(data, prefix, after, before) * 1e12,
-               "level_shift_ps": ring_to_pair(data, prefix, after, before, 1 / first) * 1e12}
+               "level_shift_ps": ring_to_pair(data, prefix, after, before, 1 / first) * 1e12,
+               "ring_drift_mhz": drift / 1e6}
     h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
     figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, before, h1_v) * 1e12
 
@@ -374,9 +396,10 @@ def open_loop(context, found, table, bits):
     (quadrant, delay), miss = phase_codes(needed, unwrapped(table))
     figures |= {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss}
 
-    # the whole lane up to 1.5 ns past the closing
+    # the whole lane up to 1.5 ns past the closing, its filter where the ring will run at the
+    # bit rate once warm
     closing = CLOSE_NS * 1e-9
-    start_v = first_v + filter_voltage(first, gain)
+    start_v = first_v + filter_voltage(first + drift, gain)
     data, prefix = open_run(context, "open_second", found, bits, start_v, quadrant, delay, whole=True,
                             stop_ns=CLOSE_NS + 1.5)
     frequency = ring_frequency(data, prefix, closing - 3e-9, closing + 1.5e-9)

@@ -43,6 +43,16 @@ def crossings(time, value, level=0.0, edge="both"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def cycle_rate(edges, after, before):
+    """Mean frequency of rising edges between two times: cycles over the time they span.
+    Fewer than ten edges there fail."""
+    edges = _floats(edges, "edge times")
+    edges = edges[(edges > after) & (edges < before)]
+    if len(edges) < 10:
+        raise WaveError(f"only {len(edges)} rising edges between {after * 1e9:.3g} and {before * 1e9:.3g} ns")
+    return float((len(edges) - 1) / (edges[-1] - edges[0]))
+
+
 def sample(time, value, instants):
     """Value at each instant, linearly interpolated; instants outside the run fail."""
     time, value = _checked(time, value)

@@ -105,6 +105,23 @@ def test_filter_voltage_moves_the_ring_onto_the_bit_rate():
         lanerun.filter_voltage(9.975e9, -0.5e9)
 
 
+def test_thermal_drift_is_the_blocks_scaled_with_its_sign():
+    scale = lanerun.LANE_DRIFT_SCALE
+    assert lanerun.thermal_drift(9.99e9, 10.01e9) == pytest.approx(-20e6 * scale, rel=1e-9)
+    assert lanerun.thermal_drift(10.01e9, 9.99e9) == pytest.approx(20e6 * scale, rel=1e-9)
+    for bad in (float("nan"), -10e9, 0.0, "10e9", True):
+        with pytest.raises(ValueError):
+            lanerun.thermal_drift(9.99e9, bad)
+        with pytest.raises(ValueError):
+            lanerun.thermal_drift(bad, 9.99e9)
+
+
+def test_filter_starts_where_the_warm_ring_meets_the_bit_rate():
+    # the ring runs on the bit rate now and will slow by 26 MHz: the filter starts 52 mV up
+    drift = lanerun.thermal_drift(9.98e9, 10.0e9)
+    assert lanerun.filter_voltage(10.0e9 + drift, 0.5e9) == pytest.approx(0.02 * lanerun.LANE_DRIFT_SCALE / 0.5, rel=1e-9)
+
+
 def test_ring_frequency_of_a_known_tone():
     time = np.arange(0, 10e-9, 0.5e-12)
     wave = np.sin(2 * np.pi * 9.9e9 * time)

@@ -257,3 +257,23 @@ def test_other_failures_are_not_run_again(tmp_path):
     with pytest.raises(spice.SimulationError, match="no such subcircuit"):
         blocks.clock_run(context, "path_q1_d0", 112, 1, 0)
     assert len(context.decks) == 1 and context.transient_ops == []
+
+
+def test_band_runs_kick_the_ring_and_path_runs_do_not(tmp_path):
+    context = FakeContext(tmp_path, None)
+    blocks.band_search(context, target=1.01 / PERIOD)
+    name, body = context.decks[0]
+    assert "ikick 0 xring.a_p" in body and f"tran 3p {blocks.RING_STOP_NS}n" in body
+    blocks.clock_run(context, "path_q0_d0", 70)
+    assert "ikick" not in context.decks[-1][1]
+
+
+def test_warm_ring_warms_as_the_lane_and_reads_its_window(tmp_path):
+    context = FakeContext(tmp_path, None)
+    frequency = blocks.warm_ring(context, 70, "optran 0 0 0 2p 10n 0", (8.5, 12.5))
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-4)
+    name, body = context.decks[0]
+    assert name == "warm_b70" and "optran 0 0 0 2p 10n 0" in body and "ikick 0 xring.a_p" in body
+    assert "tran 3p 12.5n" in body
+    with pytest.raises(spice.SimulationError):
+        blocks.warm_ring(FakeContext(tmp_path / "short", None), 70, "optran 0 0 0 2p 10n 0", (12.45, 12.5))

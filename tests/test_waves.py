@@ -29,6 +29,18 @@ def test_sample_interpolates_and_refuses_outside():
         waves.sample(time, value, [2.5])
 
 
+def test_cycle_rate_counts_the_edges_inside_the_window():
+    edges = np.arange(0, 40) * 100e-12
+    assert waves.cycle_rate(edges, 0.5e-9, 3.5e-9) == pytest.approx(10e9, rel=1e-9)
+    slower = np.concatenate([edges[:20], edges[19] + np.arange(1, 21) * 125e-12])
+    assert waves.cycle_rate(slower, 2.0e-9, 5e-9) == pytest.approx(8e9, rel=1e-9)
+    assert waves.cycle_rate(slower, 0.0, 1.95e-9) == pytest.approx(10e9, rel=1e-9)
+    with pytest.raises(waves.WaveError):
+        waves.cycle_rate(edges, 3.2e-9, 4e-9)
+    with pytest.raises(waves.WaveError):
+        waves.cycle_rate(["early", "late"], 0.0, 1.0)
+
+
 def test_phase_error_sign_and_wrap():
     period = 100e-12
     times = np.arange(10) * period + 30e-12

@@ -108,10 +108,11 @@ The lane bench's clock runs (``rxlane.blocks.clock_run``) simulate the ring with
 level shifter, the quadrant select and the delay line. The delay line output ``rt``
 carries four clock buffers as in ``lane_core``, with latches behind two of them, and the
 latch clock is read behind the first. Each run lasts 3 ns at a 3 ps largest step under
-KLU, the step that the lane runs at, and the band search and ring gain use the same
-runs. A path passes when every interval between rising crossings of the latch clock
-over the last 3/8 of the run (from 1.875 ns, or from 1.25 ns in the 2 ns runs of the
-band search), and the gaps at both ends of that window, lie within 2 % of the ring's
+KLU, the step that the lane runs at. The band search and ring gain use the same runs
+over 4 ns, with the ring started by the lane's kick, and read the ring over their second
+half (run dclong-1 in ``doc/design_notes.rst``). A path passes when every interval
+between rising crossings of the latch clock over the last 3/8 of the run (from
+1.875 ns), and the gaps at both ends of that window, lie within 2 % of the ring's
 interval at the same time. The ring's local interval is used rather than its mean
 because the low bands at slow and cold still drift there. A half-rate, stopped or
 static clock, or one with a missing edge, fails, and ``path_table`` raises an error on
