@@ -61,8 +61,9 @@ Performance
 -----------
 
 Figures from schematics; the runs are named as in the README's results table (CI-6 a
-local CI run of 2026-12-21, its tt lane re-read by the analysis of commit 0783322). Rows
-still open stand in ``signoff/pending``.
+local CI run of 2026-12-21; pre-1 the lane bench at each corner on the code of commit
+dbbcf38, its eye read again up to 70 ns, where the lane now stops). Rows still open stand
+in ``signoff/pending``.
 
 =============================================  ===============  ==================================  ==========
 figure                                         limit            result                              run
@@ -73,11 +74,12 @@ delay line range                               at least 35 ps   37.6 (fast) to 4
 delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)       CI-6
 latch residual offset after trim               at most 6 mV     voided by the memory test: not met  CI-6
 detector lock point                            -4 to +4 ps      -10.7 to 51.9 ps: not met           CI-6
-PRBS7 bits compared, whole lane, tt            at least 127     0: the loop slipped                 CI-6
-eye at the latch inputs, whole lane            at least 50 mV   -98.5 mV at tt, 63.3 mV at fast,    CI-6
-                                                                265 mV at cold (last PRBS7 period)
-energy per bit, whole lane, tt                 at most 25 pJ    18.00 pJ/bit                        CI-6
-d_pd, whole lane, tt                                            57.6 ps                             CI-6
+PRBS7 bits compared, whole lane, tt            at least 127     0: the loop slipped                 pre-1
+eye at the latch inputs, whole lane            at least 50 mV   225.0 mV at tt, 84.7 mV at slow,    pre-1, to
+                                                                207.9 mV at fast, 164.0 mV at cold  70 ns
+                                                                (last PRBS7 period of 70 ns)
+energy per bit, whole lane, tt                 at most 25 pJ    18.00 pJ/bit                        pre-1
+d_pd, whole lane, tt                                            57.4 ps                             pre-1
 =============================================  ===============  ==================================  ==========
 
 The latch bench voids a run when a decision 1 mV from its result follows the decision

@@ -265,6 +265,19 @@ Lane and its bench
   swinging between -18 and +41 mV. The lane bench now starts the filter where the ring will meet the bit rate
   once warm, from a block run of the ring warmed as in the lane (``thermal_drift``), and
   places the data from a loop-open run that starts there.
+- With that start (run pre-1, the lane bench at each corner, five benches at a time on 8
+  cores) the ring ran 24.3 to 35.0 MHz fast at the closing. At tt the detector then
+  reported a late crossing (+18 to +96 mV) from 10 to 50 ns while the crossing moved
+  earlier, from D = 30.7 ps through 0 to 68 ps, so the loop sped the ring up to
+  10.022 GHz and slipped a cycle; near 65 ns its output crossed zero at D = 40 ps again.
+  A tt bench at gain code 3 throughout (run tt3-1) slipped the same way. Slow, fast and
+  cold did not settle either. The eye over the last PRBS7 period was 170 to 253 mV at
+  every corner. The detector's output early in the run is not a function of D alone;
+  what moves it was not found, and the detector's repair (R17) is open.
+- The lane bench at fast took 86.8 of its 90 minutes in CI-6, and the band runs of 4 ns
+  and the warmed ring run add some 4 minutes, so the lane now runs 70 ns instead of 75.
+  Read up to 70 ns, pre-1's eye over the last PRBS7 period is 225.0, 84.7, 207.9 and
+  164.0 mV at tt, slow, fast and cold.
 - The block run of the ring, level shifter and retiming path at band 70 and tt, warmed as
   the lane, ran 10.0136 GHz over 8.5 to 12.5 ns against 9.9927 GHz settled (run warm-2),
   a drift of 20.9 MHz still to come, while the lane's ring came 23.5 to 32.5 MHz (lane-4,

@@ -71,7 +71,10 @@ SETTLE_PS = 1.0
 # latest a bit decided at the latches reaches the bus: 50.5 UI at slow in the deser
 # bench, rounded up with the decision flip-flop and one 312.5 MHz word
 PIPELINE_NS = 8.5
-LANE_NS = 75.0
+# closing, at most 30 ns of settling, the pipeline and 127 bits fit in 70 ns; the fast lane
+# bench took 86.8 of its 90 minutes in CI-6 with 75 ns, before its band runs grew to 4 ns
+# and the warmed ring run was added
+LANE_NS = 70.0
 
 
 def cores():

@@ -25,15 +25,14 @@ logic are SystemVerilog, which is not part of this release.
 All figures come from schematics with junction areas and estimated wire loads; no block
 is drawn, no layout is extracted, and the real-number model is not built. Each names its
 run. **CI-6** is a local `bash .ci/run` with an empty HOME on a clean clone of commit
-46765d4 (2026-12-21, 89 minutes on 8 cores). Its lane bench at tt stopped in its analysis,
-after the whole lane had run, because the sent bits were looked for only at the latch
-clock, which the slipped loop had left on the data's crossings; the tt figures marked
-"re-read" come from the same lane waveforms read again by the analysis of commit 0783322,
-which looks up to half a UI either side. **lane-4** is a `make lane` at tt with the loop
-closing 20 ns after the ring's kick (`doc/design_notes.rst`). **sim-tt** is `signoff sim
-signoff/lane.toml lane --corner tt` on commit 445d896, alone on the machine: it gave the
-same tt figures as CI-6 re-read, and its CPU figures, which rise by some 40 % when
-eight simulations share the machine as in CI.
+46765d4 (2026-12-21, 89 minutes on 8 cores); the block rows below it have not changed
+since. **pre-1** is `signoff sim signoff/lane.toml lane --corner C -j 2 --samples 0` at
+each corner on the code of commit dbbcf38, the four corners and one more tt bench at a
+time on 8 cores (2026-12-21). Its CPU figures are higher than a bench alone on the machine
+gives (48.7 CPU minutes at tt on the earlier code) and lower than in CI. The lane now
+runs 70 ns instead of 75 ns, so the figures marked "to 70 ns" were read again by the
+bench's analysis from pre-1's waveforms up to 70 ns, which is what the lane bench of the
+next commit reads.
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
@@ -44,30 +43,39 @@ eight simulations share the machine as in CI.
 | delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 | CI-6 |
 | latch_offset, 20 mismatch samples | at most 6 mV | all 20 voided by the memory test | all voided | all voided | all voided | CI-6 |
 | lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6 |
-| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | CI-6, re-read |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: bench stops at its first loop-open run | not met: no bits compared | not met: no bits compared | CI-6 |
-| eye_height, whole lane, h1 applied | at least 50 mVppd | -98.5 mV (clock 42.5 ps from the eye centre) | no figure | 63.3 mV | 265 mV | CI-6, re-read at tt |
-| energy, whole lane | at most 25 pJ/bit at tt | 18.00 pJ/bit | | 21.58 pJ/bit | 14.22 pJ/bit | CI-6, re-read at tt |
+| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | pre-1 |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: no bits compared | not met: no bits compared | not met: no bits compared | pre-1 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | 225.0 mV | 84.7 mV | 207.9 mV | 164.0 mV | pre-1, to 70 ns |
+| energy, whole lane | at most 25 pJ/bit at tt | 18.00 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit | pre-1, to 70 ns |
 
-The lane bench prints, at each corner, the figures of its whole transistor lane:
+The lane bench prints, at each corner, the figures of its whole transistor lane (run
+pre-1):
 
 | figure | tt | slow | fast | cold |
 |---|---|---|---|---|
-| bits simulated, compared, errors | 750, 0, none (re-read) | no whole lane | 750, 0, none | 750, 0, none |
-| eye at the latch inputs, last PRBS7 period | -98.5 mV, clock 42.5 ps late of the centre (re-read) | | 63.3 mV, 22.5 ps early | 265 mV, 6.5 ps early |
-| energy | 18.00 pJ/bit (re-read) | | 21.58 pJ/bit | 14.22 pJ/bit |
-| d_pd in the lane | 57.6 ps (re-read) | | 46.3 ps | 70.0 ps |
-| settled_ns | never (re-read) | | never | never |
-| cpu_s_per_bit (lane deck, warm-up included) | 2.35 (sim-tt, alone on the machine) | | 3.44 | 3.42 |
-| cpu_minutes (whole bench, one core) | 48.7 (sim-tt, alone on the machine) | | 85.1 | 81.1 |
+| band, its settled frequency | 70, 9.993 GHz | 117, 10.014 GHz | 13, 10.003 GHz | 96, 10.066 GHz |
+| ring drift still to come at the closing | -26.6 MHz | -21.7 MHz | -30.2 MHz | -24.5 MHz |
+| ring at the closing, loop open | 30.6 MHz fast | 24.3 MHz fast | 35.0 MHz fast | 26.3 MHz fast |
+| bits simulated, compared, errors | 750, 0, none | 750, 0, none | 750, 0, none | 750, 0, none |
+| eye at the latch inputs, last PRBS7 period of 75 ns | 252.6 mV, clock 4.5 ps late of the centre | 170.3 mV, 22 ps late | 223.6 mV, 9.5 ps late | 221.6 mV, 20.5 ps late |
+| the same, last PRBS7 period of 70 ns | 225.0 mV, 13 ps late | 84.7 mV, 30 ps late | 207.9 mV, 14 ps late | 164.0 mV, 26 ps late |
+| energy | 18.00 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit |
+| d_pd in the lane | 57.4 ps | 71.3 ps | 46.6 ps | 70.9 ps |
+| settled_ns | never | never | never | never |
+| cpu_s_per_bit (lane deck, warm-up included) | 2.86 | 2.72 | 3.75 | 3.64 |
+| cpu_minutes (whole bench, 75 ns) | 65.7 | 67.8 | 84.7 | 79.7 |
 
-The loop closes 10 ns after the ring's kick, while the npn13G2 thermal nodes are still
-warming from the transient operating point and slow the ring by some 1.7 MHz/ns, and it
-slips. Closing at 20 ns (lane-4) met a detector whose output follows the pattern more than
-the phase, and costs more than the bench's 90 minutes in CI (`doc/design_notes.rst`). At
-slow the band search reads the ring during its start, so lane_core runs 3 % slow and the
-bench stops at its first loop-open run. The eye plot (`doc/plots/eye_tt.png`) still comes
-from the tt lane of CI-5, folded about its latch clock over the last PRBS7 period.
+The lane's ring warms from its transient operating point and slows by 23 to 33 MHz after
+the loop closes at 10 ns, more than the loop's integral path followed in any of nine
+trial runs (`doc/design_notes.rst`). The filter now starts where the ring will meet the
+bit rate once warm, from a block run of the ring warmed alike, so the ring runs fast at
+the closing. At every corner the detector then reported a late crossing while the
+crossing moved earlier, the loop sped the ring up further and slipped, and no bits were
+compared; the detector's repair (R17) is open. Every corner now runs its whole lane: at
+slow the band runs read the ring after a kick and over 2 to 4 ns, where it has started.
+The eye plot (`doc/plots/eye_tt.png`) comes from the tt lane of pre-1, folded about its
+latch clock over the last PRBS7 period (from 62.3 ns), drawn by `python3 -m rxlane.plots
+eye` from that run's raw file as `make plots` draws it from `make lane`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
