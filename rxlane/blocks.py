@@ -266,6 +266,11 @@ def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0
 RING_STOP_NS = 4.0
 
 
+def band_frequency(context, band):
+    """The ring's settled frequency at a band and mid-scale control."""
+    return clock_run(context, f"band{band}", band, stop_ns=RING_STOP_NS, check=False, kick=True)[0]
+
+
 def band_search(context, target=10e9):
     """Binary search of the band for the target at mid-scale control, then the nearer of the two
     bracketing bands. Returns the band, its frequency and every band measured."""
@@ -273,7 +278,7 @@ def band_search(context, target=10e9):
 
     def frequency(band):
         if band not in measured:
-            measured[band] = clock_run(context, f"band{band}", band, stop_ns=RING_STOP_NS, check=False, kick=True)[0]
+            measured[band] = band_frequency(context, band)
         return measured[band]
 
     band = 0
@@ -300,10 +305,10 @@ def ring_gain(context, band, step_v=0.1):
 
 def warm_ring(context, band, operating_point, window_ns):
     """The ring's frequency at a band and mid-scale control over a window of a run that warms
-    up as the lane does: from the lane's transient operating
-    point, the ring kicked alike. The band runs start from a dc operating point, where every
-    npn13G2 stands at its settled temperature, so their frequency is the one that this run
-    approaches while its thermal nodes warm."""
+    up as the lane does: from the lane's transient operating point, the ring kicked alike.
+    The band runs start from a dc operating point, where every npn13G2 stands at its settled
+    temperature, so their frequency is the one that this run approaches while its thermal
+    nodes warm."""
     after, before = window_ns
     parts = [lanedeck.supplies(), _retiming_path(0.0), _code_sources("band", band, 7), _code_sources("quad", 0, 2),
              _code_sources("delay", 0, 5), RING_KICK.format(ring="xring"), ".control", operating_point,
@@ -379,5 +384,5 @@ def band_span(context, measured):
     steps k to k + 1 of CARRY_STEPS, where a binary bank steps the most."""
     for band in (0, 127, *CARRY_STEPS, *(band + 1 for band in CARRY_STEPS)):
         if band not in measured:
-            measured[band] = clock_run(context, f"band{band}", band, stop_ns=RING_STOP_NS, check=False, kick=True)[0]
+            measured[band] = band_frequency(context, band)
     return measure.band_figures(measured, CARRY_STEPS)

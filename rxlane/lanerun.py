@@ -37,8 +37,9 @@ STEP = "3p"
 # went on to slow by 23 to 33 MHz after the closing (runs e1 to e9), more than the loop's
 # integral path could follow: it slipped cycles whether it closed at 10, 15 or 25 ns, at
 # gain code 2 or 3. The filter therefore starts where the ring will run at the bit rate
-# once warm, so the ring runs fast at the closing and the proportional path holds the phase
-# while the drift dies away (thermal_drift).
+# once warm, so the ring runs fast at the closing and the integral path has little left to
+# do (thermal_drift); the proportional path is meant to hold the phase while the drift dies
+# away, which the detector did not do in run pre-1 (doc/design_notes.rst).
 CLOSE_NS = 10.0
 # the first loop-open run, and the block run of the ring warmed alike, read the ring over
 # the 4 ns about the closing
