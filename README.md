@@ -31,8 +31,11 @@ each corner on the code of commit dbbcf38, the four corners and one more tt benc
 time on 8 cores (2026-12-21). Its CPU figures are higher than a bench alone on the machine
 gives (48.7 CPU minutes at tt on the earlier code) and lower than in CI. The lane now
 runs 70 ns instead of 75 ns, so the figures marked "to 70 ns" were read again by the
-bench's analysis from pre-1's waveforms up to 70 ns, which is what the lane bench of the
-next commit reads.
+bench's analysis from pre-1's waveforms up to 70 ns. **CI-7**, a local `bash .ci/run`
+with an empty HOME on a clean clone of commit e3b9a2d (2026-12-21, 87 minutes on 8 cores,
+SIGNOFF OPEN with every failing row in `signoff/pending`), ran the lane for 70 ns and gave
+the same eye and energy at every corner to the digits shown, 700 bits simulated and none
+compared; its fast bench took 85 of its 90 minutes.
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
