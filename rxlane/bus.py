@@ -67,3 +67,26 @@ def sample_words(time, lines, instants, threshold, width=WIDTH):
         levels = [numpy.interp(instant, time, line) for line in lines]
         words.append(sum(1 << index for index, level in enumerate(levels) if level > threshold))
     return words
+
+
+def clock_period(edges, tolerance):
+    """Median interval of a clock's rising edges; any interval farther than tolerance (s)
+    from it raises MeasureError."""
+    try:
+        edges = numpy.asarray(edges, dtype=float)
+        tolerance = float(tolerance)
+    except (TypeError, ValueError):
+        raise MeasureError("clock edges and tolerance must be numbers") from None
+    if edges.ndim != 1 or edges.size < 3 or not numpy.all(numpy.isfinite(edges)):
+        raise MeasureError("the clock needs three finite edges or more")
+    if not numpy.isfinite(tolerance) or tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    intervals = numpy.diff(edges)
+    if numpy.any(intervals <= 0):
+        raise MeasureError("the clock edges must rise")
+    period = float(numpy.median(intervals))
+    worst = int(numpy.argmax(numpy.abs(intervals - period)))
+    if abs(intervals[worst] - period) > tolerance:
+        raise MeasureError(f"clock period {intervals[worst] * 1e9:.4g} ns from {edges[worst] * 1e9:.4g} ns, "
+                           f"against a median of {period * 1e9:.4g} ns")
+    return period

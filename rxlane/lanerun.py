@@ -192,12 +192,12 @@ def ring_to_pair(data, prefix, after, before, period):
 ALIGNMENT_OFFSETS_PS = (0, -10, 10, -20, 20, -30, 30, -40, 40, -50, 50)
 
 
-def sent_alignment(time, data, instants, bits, start):
+def sent_alignment(time, data, instants, bits, start, offsets_ps=ALIGNMENT_OFFSETS_PS):
     """Index of the sent bit sampled at the first instant, found by the best sign agreement
-    at the instants or at a phase up to half a UI either side of them."""
+    at the instants or at the given phases (ps) about them."""
     guess = int(round((instants[0] - start) / UI))
     best = None
-    for offset in ALIGNMENT_OFFSETS_PS:
+    for offset in offsets_ps:
         samples = waves.sample(time, data, instants + offset * 1e-12)
         for first in range(max(1, guess - 30), guess + 2):
             if first + len(instants) > len(bits):
@@ -427,17 +427,25 @@ def whole_lane(context, found, bits):
     return run_deck(context, "lane", "vitalsample-receiver lane with PRBS7", body)
 
 
+# largest change of one clk4 period from the median, as in the deser bench
+CLOCK_TOLERANCE = 2 * UI
+
+
 def bus_bits(data, vdd):
     """Bus words taken on clk4, at the phase farthest from the bus lines' own transitions."""
     time = data["time"]
     clock = waves.crossings(time, data["v(clk4)"], vdd / 2, "rise")
     if len(clock) < 4:
         raise spice.SimulationError(f"clk4 has {len(clock)} rising edges")
-    period = float(np.median(np.diff(clock)))
+    # the ring starts from its balanced point at the kick, so clk4 and the bus phase are
+    # judged from the closing on
+    judged = clock[clock > CLOSE_NS * 1e-9]
+    period = bus.clock_period(judged, CLOCK_TOLERANCE)
     changes = np.concatenate([waves.crossings(time, data[f"v({net})"], vdd / 2) for net in lanedeck.BUS])
+    changes = changes[changes > judged[0]]
     if not len(changes):
-        raise spice.SimulationError("no bus line ever changes")
-    quiet = (waves.phase_error(changes, clock[0], period) + period / 2) % period
+        raise spice.SimulationError("no bus line changes after the closing")
+    quiet = (waves.phase_error(changes, judged[0], period) + period / 2) % period
     instants = clock + quiet
     instants = instants[instants < time[-1]]
     lines = np.array([data[f"v({net})"] for net in lanedeck.BUS])
@@ -474,19 +482,26 @@ def analyse(context, found, bits, data):
     instants, words = bus_bits(data, context.vdd)
     result = compare_bus(instants, words, BUS_ORDER, settled + PIPELINE_NS * 1e-9) if math.isfinite(settled) else None
     figures["bits_compared"] = result.compared if result else 0
+
+    # eye and sampling phase at the latch clock. Every compared bit was decided at the
+    # latches after settling, so a lane that compares bits is read from settling on. Without
+    # compared bits the eye is read over the last PRBS7 period and printed under other names,
+    # because its clock may still move and its sent bits are looked for up to half a UI
+    # either side of it.
+    start = START_NS * 1e-9 + found["transmitter_delay_ps"] * 1e-12
+    h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
     if result:
         figures["bit_errors"] = result.errors
-
-    # eye and sampling phase at the latch inputs, energy and d_pd, over the settled part or,
-    # unsettled, over the last PRBS7 period
-    after = settled if math.isfinite(settled) else time[-1] - PATTERN
+        after, offsets_ps, names = settled, (0,), ("eye_height_mv", "sample_offset_ps")
+    else:
+        after, offsets_ps, names = time[-1] - PATTERN, ALIGNMENT_OFFSETS_PS, ("unsettled_eye_mv",
+                                                                           "unsettled_sample_offset_ps")
     time, fe, edges = sampling(data, "xlane.xcore", after)
-    start = START_NS * 1e-9 + found["transmitter_delay_ps"] * 1e-12
-    first = sent_alignment(time, fe, edges, bits, start)
-    h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
+    first = sent_alignment(time, fe, edges, bits, start, offsets_ps)
     offsets, heights = eye_scan(time, fe, edges, bits, first, h1_v)
-    figures["eye_height_mv"] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
-    figures["sample_offset_ps"] = -eye_centre(offsets, heights) * 1e12
+    figures[names[0]] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
+    figures[names[1]] = -eye_centre(offsets, heights) * 1e12
+
     figures["energy_pj_per_bit"] = energy.run_pj_per_bit(data, {"vvcc": context.vcc, "vvdd": context.vdd}, after)
     figures["d_pd_ps"] = d_pd(data, "xlane.xcore", after) * 1e12
     return figures
