@@ -1,6 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+
+# Debian refuses pip installs into its own python, so the packages live in a virtual
+# environment. It goes first on PATH, because signoff's command benches call python3.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
@@ -11,10 +17,12 @@ CORNER ?= tt
 all: cells
 
 # python packages, once for each change of requirements.txt
-setup: build/requirements.stamp
+setup: $(VENV)/requirements.stamp
 
-build/requirements.stamp: requirements.txt
-	@mkdir -p build
+$(VENV)/bin/pip:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+
+$(VENV)/requirements.stamp: requirements.txt $(VENV)/bin/pip
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
