@@ -85,21 +85,25 @@ listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
-On a fresh machine with the tools below, the first command installs the Python packages
-of `requirements.txt`, builds the cells and runs the lane bench at the typical corner:
-block runs, two loop-open runs and the whole transistor lane with PRBS7 (about 70 CPU
-minutes, of which the block runs share `JOBS` cores). The second installs the same
-packages, runs the tests and then the whole sign-off on `JOBS` cores:
+On a fresh machine with the tools below, the first command creates a virtual environment
+under `build/venv`, installs the Python packages of `requirements.txt` into it, builds
+the cells and runs the lane bench at the typical corner: block runs, two loop-open runs
+and the whole transistor lane with PRBS7 (about 70 CPU minutes, of which the block runs
+share `JOBS` cores). The second does the same set-up, runs the tests and then the whole
+sign-off on `JOBS` cores:
 
 ```
 make lane CORNER=tt
 make check
 ```
 
-`bash .ci/run` does the same as CI: it installs make and rsync from Debian if they are
-missing and the Python packages, builds every netlist from source, runs `make check`
-and prints `signoff/pending`. The lane bench runs whole at each of the four corners
-inside `signoff run`.
+Every make target runs the environment's Python and puts `build/venv/bin` first on PATH,
+so the benches that signoff starts with `python3` use it too. Debian's own Python refuses
+`pip install`, and its `venv` needs the `python3-venv` package. `bash .ci/run` does the
+same as CI: it installs make, rsync and python3-venv from Debian if they are missing,
+builds every netlist from source, runs `make check` and prints `signoff/pending`. It runs
+with an empty HOME. The lane bench runs whole at each of the four corners inside
+`signoff run`.
 
 ## Tools
 
