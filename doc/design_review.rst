@@ -5,8 +5,12 @@ The plan was reviewed before design work by reviewers who had no part in it and
 worked from the requirements and the plan alone. Each finding below is a failing case
 that they could show, with its severity, the change made to the plan, and the test or
 run that covers it now. A second reading of the plan added R11 to R14, and the review
-after the first lane added R15 to R29. Where a row
-says "not covered yet", no test exercises the case in this release.
+after the first lane added R15 to R29. The review after the lane ran in CI added R30 to
+R41, a reading of the plan it changed added R42 to R46, and the reviewers' repeat of the
+tt lane bench added R47. Figures in those rows come from the reviewers' own schematic runs
+at tt unless a corner is named. Where a row says "not covered yet", no test exercises the
+case in this release, and "open" marks a fix whose covering test or run is not in this
+release.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +274,219 @@ says "not covered yet", no test exercises the case in this release.
      - Bank of 410 MOSFETs, 10 ns warm-up, latch and detector runs under 90 CPU s, the lane's
        block runs on the cores that signoff gives it.
      - The lane bench prints ``cpu_minutes``; the CI time is recorded in the README.
+   * - R30
+     - critical
+     - The switch drivers are still plain inverters. Both ground-switch gates stay above
+       0.40 V for 18.6 ps at each edge and fall in 39 ps, so the tail capacitor's plates are
+       shorted rather than flipped. ``plate_b`` never passes -6 mV, and the tail falls from
+       0.434 V only to 0.146 V, 35 ps after the gate crossing, against about -0.17 V for a
+       clean flip (48 %).
+     - At least 5 ps of non-overlap between any two switches that could short a plate, at
+       every corner, and a flip with no reverse conduction, as fast as the switches allow.
+     - Open.
+   * - R31
+     - critical
+     - Nothing ends the detector's pulse. The pair refills the capacitor with a fading
+       current, so half of each edge's 38 to 82 fC arrives within 70 ps and the rest over
+       the following bits. The net charge per edge is +2.4 fC when the next edge comes one
+       bit later and -2.7 fC five bits later, about ±7 ps of lock point against a signal of
+       0.3 fC/ps. From density 0.5 to 0.25 Kpd falls from 0.731 to 0.480 V/UI and the width
+       grows from 58 to 78 ps, and the lock point follows the pair's strength (+6 to +24 ps
+       over corners).
+     - A window that ends by itself (a reset half a UI after the edge, or a recharge that
+       completes), at least 95 % of the charge inside it, and a net charge at lock
+       independent of run length within 0.1 fC, which R44 restates. The detector bench
+       drives the pair with the ring's I phase through the level shifter instead of a
+       trapezoid clock.
+     - Open.
+   * - R32
+     - critical
+     - The V/I's tails run 14 uA for 10.1 uS (I/Gm of 1.39 V) from 0.5 um slices, which
+       gives an input offset near 50 mV σ, about 7 ps σ of lock point. That matches the
+       spread of -5.1 to +35.7 ps over the 10 samples at tt. Without mismatch the offset
+       moves 4.4 mV between input common modes of 0.55 and 0.65 V.
+     - Not built yet. An input offset of at most 2.5 mV σ at every gain code, and within 1
+       mV over the detector's common-mode range, was asked first. R42 replaces the figure.
+     - The ``detector`` bench with its 10 samples at every corner. The ``lock_point`` row
+       stays in ``signoff/pending``. The V/I block run over input common mode is not written
+       yet.
+   * - R33
+     - major
+     - The detector's output common mode follows transition density. The pair's mean current
+       is 267 uA at density 0.5 and 189 uA at 0.25, and the common mode moves from 0.51 to
+       0.71 V within 0.5 ns at a fixed phase, over which the V/I's Gm changes from 11.5 to
+       9.4 uS. A 1 % imbalance turns that into about 3 mV, or 0.4 ps, that follows density.
+     - Output common mode within ±20 mV over densities 0.1 to 0.5, by a common-mode loop or
+       current-source loads.
+     - Open.
+   * - R34
+     - critical
+     - The loop cannot capture the ring it is given. Its lock-in range is about 10, 13, 17
+       and 40 MHz at gain codes 0 to 3 at tt, while the ring comes to the closing 24 to 35
+       MHz fast, and a drift of 1.5 MHz/ns leaves a tracking error of 0.74, 0.57, 0.44 and
+       0.19 UI. The level shifter's bias coupling (19.8 kohm with about 168 fF, 3.3 ns)
+       would leave 24° of phase margin at code 3 if it acts in the loop.
+     - The loop closes at its highest gain code and steps down once settled. The frequency
+       error at the closing is at most half the acquisition code's lock-in at every corner
+       (R45 sets the pull and the lock-in), the drift after the closing is at most 0.2
+       MHz/ns, and the level shifter's bias pole lies at least ten times above the
+       crossover.
+     - Open.
+   * - R35
+     - critical
+     - ngspice's VBIC raises any thermal capacitance below 1 pF to 1 pF, so an Nx=1 npn13G2
+       has an 11.35 ns thermal time constant, and the 10 ns transient operating point hands
+       over the ring's pair at 5.13 K against 10.41 K settled. ``.ic`` on a thermal node
+       holds only after a DC operating point. With every thermal node held at its settled
+       rise, the ring still ran 25 MHz fast 2 to 4 ns after the warm-up and drifted 6.6 MHz
+       in 10 ns, so another slow node is left. The bench covers the drift at every corner
+       with a constant fitted at tt (1.3).
+     - The lane starts thermally settled from block runs of the same bench, the other slow
+       node is found and settled, and the fitted constant is removed, so that the ring is
+       within 2 MHz of settled at the closing.
+     - Open.
+   * - R36
+     - critical
+     - The ``eye_height`` row counted as met at every corner, but each eye was read over the
+       last PRBS7 period of a lane whose sampling phase was still moving, about a latch
+       clock that had not locked. The same slow lane of run pre-1 gave 170.3 mV (clock 22 ps
+       late) over the last period of 75 ns and 84.7 mV (30 ps late) over that of 70 ns. The
+       sent-bit alignment had been widened to ±50 ps so that a slipped clock still got an
+       eye, and that branch had no test.
+     - The lane bench prints ``eye_height_mv``, ``sample_offset_ps``, ``bit_errors`` and a
+       ``bits_compared`` above zero only from a lane that has settled and compares bits. Its
+       eye is then read at the latch clock from settling on, which holds every compared bit,
+       with the sent bits aligned at the clock itself. A lane that compares no bits prints
+       ``bits_compared = 0`` and no ``bit_errors``, and its eye over the last PRBS7 period
+       as ``unsettled_eye_mv`` and ``unsettled_sample_offset_ps``. Only there are the sent
+       bits looked for up to ±50 ps about the clock.
+     - ``tests/test_analyse.py`` checks that a settled lane gives its eye over the settled
+       bits, not over the last period or the whole run, that an unsettled one gives no
+       ``eye_height_mv``, no ``bit_errors`` and no compared bits, and that a settled clock
+       on the crossings is not aligned beside it. The ``eye_height`` row stands in
+       ``signoff/pending`` while no corner compares bits.
+   * - R37
+     - critical
+     - The latches' memory is the slave's kick into the master through its input pair's
+       base-collector capacitance (about 2.1 fF at wcs), made again at every hold edge. It
+       gives ±12 mV of hysteresis at the input at slow in both latches, against 0.02 mV from
+       self-heating. It voids every offset sample, costs about 24 mV of eye at slow, and
+       would make the shorted-input calibration stick on its last decision.
+     - Not built yet. Cancelling the kick (cross-coupled neutralisation of about 2.1 fF, or
+       another cure) for a hysteresis of at most 1 mV at the input at every corner is
+       planned.
+     - The ``latch`` bench's memory test voids its runs. It does not print the trip points
+       after a 1 and after a 0 yet. The ``latch_offset`` row and ``latch_memory`` stay in
+       ``signoff/pending``.
+   * - R38
+     - major
+     - The latch bench's bisection takes the sign of the forced edge before each trial, so
+       the -5.5 and +5.5 mV it gave at slow are where that alternation ends, not offsets.
+       The trip points are about -13 and +10 mV. The trims are right only by coincidence,
+       and the lane takes its codes from a voided run.
+     - Not built yet. Two bisections, each with a fixed history, giving the offset as the
+       mean of the two trip points and the hysteresis as half their difference, and no lane
+       code from a voided run, are planned.
+     - Not covered yet. The known-answer cases with a set offset and hysteresis in both
+       orders, and with none, are not written. The ``latch_offset`` row stays in
+       ``signoff/pending``.
+   * - R39
+     - major
+     - R18 was not applied. The master's track gain is 0.535 at slow (309 ohm of
+       degeneration), the h1 DAC's fixed sink sits at 131.5 mV and sets 14.6 mV of threshold
+       at code 0 (opposite in B), the trim range is about ±40 mV against ±50 mV, and the
+       switches are not weighted.
+     - Not built yet. As R18.
+     - Not covered yet. The static DAC sweep and the track gain at every corner are not
+       written. The ``latch_offset`` row stays in ``signoff/pending``.
+   * - R40
+     - moderate
+     - The DAC cascodes reach a Vce of 1.65 to 1.71 V at slow against the model's vce_max of
+       1.6 V, which ngspice does not flag by default, and the bench's code steps with no
+       rise time drive lv inverters to 1.496 V and -0.336 V.
+     - Not built yet. Vce within vce_max and code edges of at least 20 ps are planned.
+     - Not covered yet. No run has ``.option warn=1``.
+   * - R41
+     - major
+     - CI took 87 to 89 minutes on 8 cores, and the fast lane bench 85 to 87 of its 90
+       minutes, so a slower machine turns an open row into a time-out.
+     - The lane bench takes at most 60 minutes a corner in CI and CI at most 75 minutes. The
+       thermally settled start removes the warmed-ring run and shortens the loop-open runs.
+     - Open.
+   * - R42
+     - critical
+     - The V/I's lock-point spread is its current mismatch times reach over lock-in,
+       whatever the detector gain. A 60 MHz reach at the lowest code (11.5 uA at 0.30 GHz/V)
+       with that code inside 45 MHz at fast (Gm at most 26.6 uS) forces an I/Gm of at least
+       0.43 V, about 10.8 mV σ or 1.9 ps σ at 0.37 V/UI, against ±1.5 ps for the pair and
+       V/I together. The 2.5 mV σ of R32 was itself 0.68 ps σ at the lowest detector gain.
+     - Not built yet. Reach is asked at the acquisition code, at least twice the error left
+       at the closing (about 44 MHz), and the V/I offset is at most 0.35 ps σ of lock point
+       at the operating codes and the lowest detector gain (about 1.3 mV at 0.37 V/UI).
+     - The ``detector`` bench's samples at every corner. The ``lock_point`` row stays in
+       ``signoff/pending``. The V/I block run that prints full scale, Gm and offset at each
+       code is not written yet.
+   * - R43
+     - major
+     - The window cannot open at the reference edge. A flip that just meets 90 % in 10 ps
+       has a 4.3 ps time constant, and the pair conducts about one time constant later, so a
+       reset half a UI after the edge leaves a window of 0.41 to 0.46 UI centred 27 to 30 ps
+       after it, outside the pulse width of 0.50 ± 0.03 UI and the design lock point of 25.0
+       ps.
+     - The reference edge is the closing switches' gate crossing. The window's centre, half
+       way between the pair's first conduction and the reset, lies 25.0 ± 1.5 ps after it at
+       every corner and density, with a width of 0.40 to 0.50 UI, so the pair must start to
+       conduct within about 5 ps of the crossing, and the reset is timed from the same edge.
+       A 90 % flip within 5 ps is out of reach (a 6 um sg13_lv switch has 413 ohm with its
+       source at the 0.43 V tail, so 2·R_on·C_P is near 18 ps with 35 fF), and the window
+       opens early only if the pair sits near its threshold at the tail's rest level.
+     - Open.
+   * - R44
+     - critical
+     - A rule of 95 % of the charge inside the window leaves 1.9 to 4.1 fC after it, steered
+       almost wholly to one side because the window ends at I's peak. That is 4.5 to 9.8 ps
+       of lock shift, 14 to 29 times the 0.1 fC aimed at. A recharge that completes through
+       the pair ends in weak inversion with a 1/t current and carries 1.1 to 2.4 fC into the
+       next half period, which is R31 again.
+     - The net differential charge after the window is at most 0.1 fC for run lengths 1 to 7
+       at every corner, and the window ends by a reset that cuts the pair's current.
+     - Open.
+   * - R45
+     - major
+     - A count over 128 ref_clk cycles is 9.77 MHz, so ±1 count leaves 19.5 MHz, and 100 ppm
+       between reference and data adds 1 MHz, against half of a 40 MHz lock-in. Pumping the
+       V/I's full current moves the ring 29.4 MHz (3 counts) in 6.4 ns at fast, so the pull
+       can step back and forth across its target and miss the cold-start limit about once in
+       16 starts.
+     - The pull gets a pump current of its own, at most two counts in 6.4 ns at fast (about
+       7.6 uA), and the acquisition lock-in is at least 50 MHz at every corner, which also
+       covers about 2 K of drift across a long idle.
+     - Open.
+   * - R46
+     - major
+     - At 30 CPU s/ns a corner needs a 1100 CPU s warm-up and 75 ns of lane (56 minutes),
+       and a loop-open placement run of the same deck and warm-up adds 18 minutes, 74
+       minutes before the block runs against a corner of 60 minutes.
+     - A corner is one thermally settled 10 ns warm-up, the closing 3 ns later at the
+       acquisition code, 50 ns of settling and step-down, two PRBS7 periods of settling
+       test, the latency and 127 bits, about 100 ns at 20 CPU s/ns plus 15 CPU minutes of
+       block runs. The loop acquires from any phase, and a placement run stays only if the
+       corner fits.
+     - Open.
+   * - R47
+     - critical
+     - In the reviewers' repeat of the tt lane bench (55.7 CPU minutes, 700 bits simulated,
+       none compared) the data placement worked. At the closing the I crossing at the pair
+       came 37.8 ps after the switch gates' crossing, against the bench's lock point of 38.8
+       ps. The detector's output was +13 mV there, however, and +22 to +94 mV while the
+       crossing moved to 2 ps and round to 69 ps (12 to 52 ns), the wrong sign over most of
+       a UI, so the loop sped up a ring that was already 10 to 30 MHz fast. From 60 to 72 ns
+       the same detector crossed zero near 41 ps with 5.4 mV/ps, close to its bench. Its
+       output common mode fell from 0.855 V to about 0.6 V over the first 30 ns of data
+       (0.77 V at the closing), as slowly as the pd_converter's 10 ns coupling and the
+       density swings, so the detector path had not settled when the loop closed at 10 ns.
+     - The detector path (pd_converter coupling, switch-driver trip point, output common
+       mode, level-shifter bias) is settled at the closing. Each of its time constants is
+       short enough to settle within the warm-up under data, or the data run through the
+       warm-up.
+     - Open.
