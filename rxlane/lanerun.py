@@ -192,12 +192,12 @@ def ring_to_pair(data, prefix, after, before, period):
 ALIGNMENT_OFFSETS_PS = (0, -10, 10, -20, 20, -30, 30, -40, 40, -50, 50)
 
 
-def sent_alignment(time, data, instants, bits, start, offsets_ps=ALIGNMENT_OFFSETS_PS):
+def sent_alignment(time, data, instants, bits, start):
     """Index of the sent bit sampled at the first instant, found by the best sign agreement
-    at the instants or at the given phases (ps) about them."""
+    at the instants or at a phase up to half a UI either side of them."""
     guess = int(round((instants[0] - start) / UI))
     best = None
-    for offset in offsets_ps:
+    for offset in ALIGNMENT_OFFSETS_PS:
         samples = waves.sample(time, data, instants + offset * 1e-12)
         for first in range(max(1, guess - 30), guess + 2):
             if first + len(instants) > len(bits):
@@ -486,18 +486,18 @@ def analyse(context, found, bits, data):
     # eye and sampling phase at the latch clock. Every compared bit was decided at the
     # latches after settling, so a lane that compares bits is read from settling on. Without
     # compared bits the eye is read over the last PRBS7 period and printed under other names,
-    # because its clock may still move and its sent bits are looked for up to half a UI
-    # either side of it.
+    # because its clock may still move. The sent bits are looked for up to half a UI either
+    # side of the clock in both cases, so a clock on the crossings reads a closed eye
+    # rather than stopping the bench, and the eye itself is always read at the clock.
     start = START_NS * 1e-9 + found["transmitter_delay_ps"] * 1e-12
     h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
     if result:
         figures["bit_errors"] = result.errors
-        after, offsets_ps, names = settled, (0,), ("eye_height_mv", "sample_offset_ps")
+        after, names = settled, ("eye_height_mv", "sample_offset_ps")
     else:
-        after, offsets_ps, names = time[-1] - PATTERN, ALIGNMENT_OFFSETS_PS, ("unsettled_eye_mv",
-                                                                           "unsettled_sample_offset_ps")
+        after, names = time[-1] - PATTERN, ("unsettled_eye_mv", "unsettled_sample_offset_ps")
     time, fe, edges = sampling(data, "xlane.xcore", after)
-    first = sent_alignment(time, fe, edges, bits, start, offsets_ps)
+    first = sent_alignment(time, fe, edges, bits, start)
     offsets, heights = eye_scan(time, fe, edges, bits, first, h1_v)
     figures[names[0]] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
     figures[names[1]] = -eye_centre(offsets, heights) * 1e12

@@ -107,11 +107,12 @@ def test_an_unsettled_lane_prints_no_eye_height_and_compares_no_bits():
     assert figures["unsettled_sample_offset_ps"] == pytest.approx(11.7, abs=1.5)
 
 
-def test_a_settled_clock_on_the_crossings_is_not_aligned_about_it():
-    # a settled lane sampling 1 ps after the bit edges: the sent bits are found only at a
-    # phase beside the clock, which the unsettled eye alone may use
-    with pytest.raises(spice.SimulationError):
-        lanerun.analyse(Corner(), FOUND, BITS, lane(late_ps=-49.0))
+def test_a_settled_clock_on_the_crossings_reads_a_closed_eye():
+    # a settled lane sampling 1 ps after the bit edges: its bits are found beside the clock,
+    # but its eye is read at the clock, where it is closed
+    figures = lanerun.analyse(Corner(), FOUND, BITS, lane(late_ps=-49.0))
+    assert figures["bits_compared"] >= 127
+    assert figures["eye_height_mv"] < 0
     figures = lanerun.analyse(Corner(), FOUND, BITS, lane(lock_ns=80.0, late_ps=-45.0))
     assert figures["bits_compared"] == 0 and "unsettled_eye_mv" in figures
 
