@@ -135,9 +135,34 @@ PERIOD_TOLERANCE = 0.02
 TRANSIENT_OP = "optran 0 0 0 2p 4n 0"
 TRANSIENT_OP_STOP_NS = 6.0
 
-# a noiseless run holds the ring at its balanced point for ever, so a 50 ps pulse of 10 uA
-# into one load stands in for the noise that starts it in silicon
-RING_KICK = "ikick 0 {ring}.a_p pulse(0 10u 0.1n 10p 10p 50p 1)"
+# A noiseless run holds the ring at its balanced point for ever, so it starts from its
+# loads set apart by .ic. After a dc operating point .ic holds them through it, and a stage
+# held off balance latches the other, whose devices then start at a latched temperature:
+# with only the first pair set apart the ring read 9.9877 GHz over 2 to 4 ns against
+# 9.9922 GHz with all four loads at the balance of the same bench (band 70, tt, runs
+# ic-2 and ic-3). Block runs therefore set all four at their balanced level and the first
+# pair 1 mV apart.
+RING_IMBALANCE_V = 1e-3
+
+
+def ring_balance(context, control_v=0.0):
+    """The level of the ring's loads at its balanced operating point, from the retiming
+    path's bench at a control voltage (the band does not move it)."""
+    cache = context.__dict__.setdefault("ring_balance", {})
+    if control_v not in cache:
+        body = "\n".join([lanedeck.supplies(), _retiming_path(control_v), _code_sources("band", 0, 7),
+                          _code_sources("quad", 0, 2), _code_sources("delay", 0, 5), ".control", "op",
+                          'echo "balance_v = $&v(xring.a_p)"', ".endc"])
+        log, _ = context.run(f"balance_{control_v * 1e3:+.0f}mv", "ring at its balanced point", body)
+        cache[control_v] = _printed(log, ["balance_v"])["balance_v"]
+    return cache[control_v]
+
+
+def ring_start(level, ring="xring", imbalance=RING_IMBALANCE_V):
+    """.ic of the ring's loads at a level, the first pair set apart by imbalance."""
+    values = {"a_p": level + imbalance / 2, "a_n": level - imbalance / 2, "b_p": level, "b_n": level}
+    return ".ic " + " ".join(f"v({ring}.{net})={value:.6g}" for net, value in values.items())
+
 
 # rt loaded as in lane_core: four clock buffers, the latches behind two of them
 RETIMING_LOADS = """
@@ -222,17 +247,17 @@ def path_figures(time, ring, clock, start, check_start):
     return period, lag, error, clock
 
 
-def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0.0, check=True, kick=False):
+def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0.0, check=True, start=False):
     """The ring at a band and a differential control voltage about mid-scale, through the
     retiming path. Returns the ring's frequency, the delay from the rising I crossing to the
     latch clock's rising crossing, and the latch clock's interval error. With check, a latch
     clock whose period is not the ring's raises PathFault. The band and gain runs read the
     ring alone and leave the check to the path table: in their 4 ns a ring far from its
-    band's rate at slow still drifts by several percent. With kick the ring is started as in
+    band's rate at slow still drifts by several percent. With start the ring is started as in
     the lane."""
     parts = [lanedeck.supplies(), _retiming_path(control_v), _code_sources("band", band, 7),
              _code_sources("quad", quadrant, 2), _code_sources("delay", delay, 5),
-             RING_KICK.format(ring="xring") if kick else "", ".control"]
+             ring_start(ring_balance(context, control_v)) if start else "", ".control"]
     steps = ["save v(i_p) v(i_n) v(clk_p) v(clk_n)", f"tran 3p {stop_ns}n", "write clock.raw", ".endc"]
     try:
         _, folder = context.run(name, "ring and retiming path", "\n".join(parts + steps))
@@ -258,17 +283,18 @@ def clock_run(context, name, band, quadrant=0, delay=0, stop_ns=3.0, control_v=0
     return 1 / period, lag, error
 
 
-# Band and gain runs start the ring with the lane's kick and read it over the second half of
-# a 4 ns run. In 2 ns runs without the kick, at slow the ring was still starting at 1.3 ns
-# (97.2 ps, then 102.9 ps at band 112), so the search read 10 GHz at a band that runs at
-# 9.71 GHz in the lane (run band3-1); at tt band 70 read 9.9977 GHz over 1.5 to 3 ns of an
-# unkicked run and settled at 9.9927 GHz from 3.5 ns, or from 2.5 ns when kicked (run dclong-1).
+# Band and gain runs start the ring as the lane does and read it over the second half of
+# a 4 ns run. In 2 ns runs that left the ring to start by itself, at slow it was still
+# starting at 1.3 ns (97.2 ps, then 102.9 ps at band 112), so the search read 10 GHz at a
+# band that runs at 9.71 GHz in the lane (run band3-1); at tt band 70 read 9.9977 GHz over
+# 1.5 to 3 ns of such a run and settled at 9.9927 GHz from 3.5 ns, or from 2.5 ns when
+# kicked (run dclong-1).
 RING_STOP_NS = 4.0
 
 
 def band_frequency(context, band):
     """The ring's settled frequency at a band and mid-scale control."""
-    return clock_run(context, f"band{band}", band, stop_ns=RING_STOP_NS, check=False, kick=True)[0]
+    return clock_run(context, f"band{band}", band, stop_ns=RING_STOP_NS, check=False, start=True)[0]
 
 
 def band_search(context, target=10e9):
@@ -295,28 +321,12 @@ def band_search(context, target=10e9):
 
 def ring_gain(context, band, step_v=0.1):
     """The ring's gain in Hz/V at a band, from control voltages step_v either side of mid-scale."""
-    high = clock_run(context, f"gain_b{band}_up", band, stop_ns=RING_STOP_NS, control_v=step_v, check=False, kick=True)[0]
-    low = clock_run(context, f"gain_b{band}_down", band, stop_ns=RING_STOP_NS, control_v=-step_v, check=False, kick=True)[0]
+    high = clock_run(context, f"gain_b{band}_up", band, stop_ns=RING_STOP_NS, control_v=step_v, check=False, start=True)[0]
+    low = clock_run(context, f"gain_b{band}_down", band, stop_ns=RING_STOP_NS, control_v=-step_v, check=False, start=True)[0]
     gain = (high - low) / (2 * step_v)
     if not gain > 0:
         raise spice.SimulationError(f"the ring runs at {low / 1e9:.4f} GHz below and {high / 1e9:.4f} GHz above mid-scale")
     return gain
-
-
-def warm_ring(context, band, operating_point, window_ns):
-    """The ring's frequency at a band and mid-scale control over a window of a run that warms
-    up as the lane does: from the lane's transient operating point, the ring kicked alike.
-    The band runs start from a dc operating point, where every npn13G2 stands at its settled
-    temperature, so their frequency is the one that this run approaches while its thermal
-    nodes warm."""
-    after, before = window_ns
-    parts = [lanedeck.supplies(), _retiming_path(0.0), _code_sources("band", band, 7), _code_sources("quad", 0, 2),
-             _code_sources("delay", 0, 5), RING_KICK.format(ring="xring"), ".control", operating_point,
-             "save v(i_p) v(i_n)", f"tran 3p {before}n", "write clock.raw", ".endc"]
-    _, folder = context.run(f"warm_b{band}", "ring warmed up as in the lane", "\n".join(parts))
-    data = raw.read(folder / "clock.raw")
-    edges = waves.crossings(data["time"], data["v(i_p)"] - data["v(i_n)"], 0.0, "rise")
-    return waves.cycle_rate(edges, after * 1e-9, before * 1e-9)
 
 
 def path_runs(context, band, delays=range(32), mapper=map):

@@ -1,5 +1,7 @@
 """Testbench text around the lane: supplies, logic codes, transmitter, channel and loads."""
-from rxlane import prbs
+import math
+
+from rxlane import netlist, prbs, spice
 
 UI_PS = 100.0
 CODES = ([f"trim_a{bit}" for bit in range(6)] + [f"trim_b{bit}" for bit in range(6)]
@@ -85,3 +87,56 @@ def initial(voltages):
 
 def includes(lane_file="spice/lane.sp"):
     return "\n".join([f".include {lane_file}", ".include spice/channel.sp", ".include spice/transmitter.sp"])
+
+
+def deck_nets(text, body):
+    """Nets of a deck body's top-level lines and every net below their instances (as
+    INSTANCE.NET), the thermal net (DEVICE.t) of each npn13G2 included, and the npn13G2
+    devices by name. text holds the subcircuits that the body uses."""
+    table = netlist.subcircuits(text)
+    nets, devices = set(), []
+
+    def walk(words, prefix):
+        plain = [word.lower() for word in words[1:] if "=" not in word]
+        name = prefix + words[0].lower()
+        if words[0][0].lower() != "x" or not plain:
+            return
+        model = plain[-1]
+        if model == "npn13g2":
+            devices.append(name)
+            nets.add(f"{name}.t")
+        elif model in table:
+            for element in table[model][1]:
+                walk(element, f"{name}.")
+
+    for line in body.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        plain = [word.lower() for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x":
+            nets.update(plain[:-1])
+            if plain[-1] in table:
+                nets.update(f"{words[0].lower()}.{net}" for net in netlist.internal_nets(text, plain[-1]))
+        else:
+            nets.update(plain[:2])
+        walk(words, "")
+    nets.discard("0")
+    return nets, devices
+
+
+def held_start(values, nets):
+    """Bench sources switched onto nets through the transient operating point and let go
+    at t = 0, so each net starts at its value. Independent sources keep their t = 0 value
+    through ngspice's transient operating point, so the switches stay closed there."""
+    if not values:
+        raise spice.SimulationError("no nets to hold")
+    missing = sorted(set(values) - set(nets))
+    if missing:
+        raise spice.SimulationError(f"no net {', '.join(missing)} in the deck to hold")
+    lines = ["vhold hold 0 pwl(0 1 10p 0)", ".model start_hold sw vt=0.5 vh=0 ron=1 roff=1e12"]
+    for index, (net, value) in enumerate(sorted(values.items())):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise spice.SimulationError(f"the start of {net} is {value!r}, not a number")
+        lines += [f"vstart{index} start{index} 0 {value:.6g}", f"shold{index} start{index} {net} hold 0 start_hold"]
+    return "\n".join(lines)

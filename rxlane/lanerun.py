@@ -1,6 +1,7 @@
 """The lane bench: block runs at the corner, two loop-open runs, then the whole transistor lane."""
 import math
 import os
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
@@ -18,8 +19,8 @@ LEVELS = ("spice/dfe.sp", "spice/cml_demux8.sp", "spice/cmos_demux32.sp", "spice
 # The lane's operating point does not converge by iteration, gmin or source stepping: the
 # first iteration gives NaN in an npn13G2 and every dc method fails from there. ngspice's
 # transient operating point from zero, with those steps skipped, reaches it in 2 ps steps
-# (5, 10 and 20 ps fail). No run can take over the thermal state of another, so each warms
-# up here and the loop-open runs measure the ring in the same state as the lane.
+# (5, 10 and 20 ps fail). The npn13G2 thermal nets and the detector path's slow nets are
+# held at their settled values through it (thermal_start).
 OPERATING_POINT = "optran 0 0 0 2p 10n 0"
 
 # largest step of every lane run and of the clock runs that feed it; the ring is measured
@@ -27,41 +28,29 @@ OPERATING_POINT = "optran 0 0 0 2p 10n 0"
 STEP = "3p"
 
 
-# The npn13G2 thermal nodes leave the transient operating point at about half their dc
-# values (4.85 K against 10.48 K on the ring's pair at tt) and approach them with some
-# 12 ns, and the ring slows as they do: 1.7 MHz/ns at 10 ns, 0.7 MHz/ns at 20 ns. ngspice
-# ignores .ic on those nodes, the lane's dc operating point fails, and transient operating
-# points in steps of 10 or 20 ps fail, so every run warms up here. A closing at 20 ns
-# (lane-4) adds some 20 CPU minutes a corner, which takes the cold corner past the bench's
-# 90 minutes in CI, so the loop closes 10 ns after the kick. In the lane at tt the ring
-# went on to slow by 23 to 33 MHz after the closing (runs e1 to e9), more than the loop's
-# integral path could follow: it slipped cycles whether it closed at 10, 15 or 25 ns, at
-# gain code 2 or 3. The filter therefore starts where the ring will run at the bit rate
-# once warm, so the ring runs fast at the closing and the integral path has little left to
-# do (thermal_drift); the proportional path is meant to hold the phase while the drift dies
-# away, which the detector did not do in run pre-1 (doc/design_notes.rst).
-CLOSE_NS = 10.0
-# the first loop-open run, and the block run of the ring warmed alike, read the ring over
-# the 4 ns about the closing
-OPEN_WINDOW_NS = (CLOSE_NS - 1.5, CLOSE_NS + 2.5)
+# The loop closes 3 ns into the transient, at the V/I's acquisition code. Every lane run
+# starts with its npn13G2 thermal nets and the detector path's slow nets held at their
+# settled values through the warm-up (thermal_start), and the ring running from an unequal
+# .ic on its loads, so the ring is at its settled frequency from t = 0.
+CLOSE_NS = 3.0
+ACQUISITION_CODE = 3
+# Code 3 has the damping of 1.4 (tt) to 1.7 (fast) and R C1 of 25 to 38 ns, so its phase
+# error falls with 1/(zeta wn) of 8 ns at tt and cold, 4.4 ns at fast; 30 ns is four of
+# those at tt and cold before the step to the band's own code.
+STEP_DOWN_NS = CLOSE_NS + 30.0
+# the ring is read over the last 2 ns before the closing and its drift over 10 ns after it
+OPEN_NS = CLOSE_NS + 10.0
+READ_NS = 2.0
+# the run that gives the first thermal start: data reach the latches by 1.5 ns
+WARM_NS = 4.0
+WARM_WINDOW_NS = (1.5, WARM_NS)
 
-# The drift still to come after the window comes from a block run of the ring warmed as in
-# the lane: its settled frequency, from a dc operating point, less its frequency over the
-# window. At tt the lane's ring drifted 23.5 to 32.5 MHz after the window (lane-4, e3 and the
-# tt lane of CI-6, read with the filter's own share taken out) against 20.9 MHz for the
-# block (run warm-2), though both drifted alike over the window itself, so something that
-# the block run lacks warms later; it was not found, and the block's drift is scaled by the
-# mean ratio.
-LANE_DRIFT_SCALE = 1.3
-
-
-def thermal_drift(settled, warm):
-    """Frequency change that the lane's ring still makes after the window while it warms,
-    from the ring block's settled frequency and its frequency over the window."""
-    for name, value in (("settled", settled), ("warm", warm)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"the {name} frequency must be finite and positive, not {value!r}")
-    return (settled - warm) * LANE_DRIFT_SCALE
+# Slow nets of the detector path, in lane_core, held at their values under data through
+# the warm-up: no data edge reaches the lane before t = 0, the pd_converter's coupling to
+# its output has a 10 ns time constant, and the detector's output common mode follows it.
+# Each pair is held at its common mode, so the start carries no phase of the run it came
+# from.
+DETECTOR_NETS = (("pdd_p", "pdd_n"), ("pdo_p", "pdo_n"), ("xpdconv.trip",), ("xshift.bias",))
 
 # design lock point: the I zero crossing at the detector's pair, after the data edge at
 # the switch gates; the lane places its data at the lock point that the detector's own
@@ -72,10 +61,8 @@ SETTLE_PS = 1.0
 # latest a bit decided at the latches reaches the bus: 50.5 UI at slow in the deser
 # bench, rounded up with the decision flip-flop and one 312.5 MHz word
 PIPELINE_NS = 8.5
-# closing, at most 30 ns of settling, the pipeline and 127 bits fit in 70 ns; the fast lane
-# bench took 86.8 of its 90 minutes in CI-6 with 75 ns, before its band runs grew to 4 ns
-# and the warmed ring run was added
-LANE_NS = 70.0
+# the step-down, two PRBS7 periods of settling test, the pipeline and 127 bits: 79.6 ns
+LANE_NS = 80.0
 
 
 def cores():
@@ -91,12 +78,23 @@ def cores():
 
 
 def core_instance(prefix):
-    """lane_core with its outputs loaded by the cml-to-cmos inputs' wiring, as in the lane."""
+    """lane_core with its outputs loaded as in the lane, the cml-to-cmos converters included
+    under the names they have in the lane's cmos_demux32."""
     ports = lanedeck.PORTS[:lanedeck.PORTS.index("bus0")]
     outputs = [f"b{bit}_{side}" for bit in range(8) for side in "pn"] + ["c_p", "c_n"]
     lines = [f"{prefix} {' '.join(ports)} {' '.join(outputs)} vbn_core vcc vdd 0 lane_core"]
-    lines += [f"cw_{net} {net} 0 30f" for net in outputs]
+    lines += [f"cw_{net} {net} 0 20f" for net in outputs]
+    lines.append(f"xdemux32 {' '.join(outputs)} pd vbn_core vcc vdd 0 converters")
     return "\n".join(lines)
+
+
+# the cmos 1:4 bank's inputs, each converter loaded by the inverter it drives there
+CONVERTERS = "\n".join(
+    [".subckt converters " + " ".join(f"b{bit}_p b{bit}_n" for bit in range(8)) + " c_p c_n pd vbn vcc vdd gnd"]
+    + [f"xconv{bit} b{bit}_p b{bit}_n pd dc{bit} vbn vcc vdd gnd cml_to_cmos" for bit in range(8)]
+    + ["xconvc c_p c_n pd clk vbn vcc vdd gnd cml_to_cmos"]
+    + [f"cw_{net} {net} gnd 5f" for net in [f"dc{bit}" for bit in range(8)] + ["clk"]]
+    + [".ends converters"])
 
 
 def filter_start(vdd, filter_v=0.0, prefix="xcore."):
@@ -107,9 +105,20 @@ def filter_start(vdd, filter_v=0.0, prefix="xcore."):
 
 
 def loop_closing(vdd, at_ns=CLOSE_NS):
-    """vi_enable from the logic: low through the transient operating point and the ring's
-    warm-up, which holds the filter at its start voltage, then high."""
+    """vi_enable from the logic: low through the warm-up, which holds the filter at its start
+    voltage, then high."""
     return f"pwl(0 0 {at_ns}n 0 {at_ns + 0.05:.3f}n {vdd})"
+
+
+def gain_steps(vdd, first, then, at_ns=STEP_DOWN_NS):
+    """vi_gain0 and vi_gain1 from the logic: the first code, then another from at_ns."""
+    levels = {}
+    for bit, (old, new) in enumerate(zip(lanedeck.bits_of(first, 2, "vi_gain"), lanedeck.bits_of(then, 2, "vi_gain"))):
+        if old == new:
+            levels[f"vi_gain{bit}"] = old
+        else:
+            levels[f"vi_gain{bit}"] = f"pwl(0 {old * vdd} {at_ns}n {old * vdd} {at_ns + 0.05:.3f}n {new * vdd})"
+    return levels
 
 
 def probes(prefix):
@@ -128,11 +137,82 @@ def with_plates(text, start, prefix="xcore.", vbn="vbn_core"):
     return start | {node: start[net] for node, net in plates if net in start}
 
 
-def deck_body(parts, levels, bits, shift_ps, start, kick, saves, stop_ns, name):
-    body = [lanedeck.includes(), lanedeck.supplies(), lanedeck.logic(levels),
-            lanedeck.transmitter(bits, START_NS + shift_ps * 1e-3), *parts, lanedeck.initial(start),
-            blocks.RING_KICK.format(ring=f"{kick}.xring"), ".control", OPERATING_POINT, "save " + " ".join(saves),
-            f"tran {STEP} {stop_ns}n", f"write {name}.raw", ".endc"]
+def held_nets(pairs, prefix):
+    """The detector path's held nets under a prefix, each pair as one group."""
+    return [tuple(f"{prefix}{net}" for net in group) for group in pairs]
+
+
+def detector_values(data, groups, after, before):
+    """Mean of each group of nets between two times, every net of a group at the group's mean."""
+    time = data["time"]
+    inside = (time >= after) & (time <= before)
+    if np.count_nonzero(inside) < 10:
+        raise spice.SimulationError(f"too few points between {after * 1e9:.3g} and {before * 1e9:.3g} ns")
+    values = {}
+    for group in groups:
+        mean = float(np.mean([np.average(data[f"v({net})"][inside], weights=np.gradient(time[inside]))
+                              for net in group]))
+        values |= {net: mean for net in group}
+    return values
+
+
+SHOWMOD = re.compile(r"^\s*(rth|cth)\s+([-+0-9.eE]+)\s*$", re.M)
+
+
+def thermal_queries(devices):
+    """Control lines that print each device's thermal resistance and capacitance."""
+    lines = []
+    for device in devices:
+        lines += [f'echo "thermal_device {device}"', f"showmod q.{device}.qnpn13g2 : rth cth"]
+    return lines
+
+
+def time_constants(log, devices):
+    """rth x cth of each device from the showmod tables of thermal_queries in a log."""
+    parts = re.split(r"^thermal_device (\S+)\s*$", log, flags=re.M)
+    found = {}
+    for name, text in zip(parts[1::2], parts[2::2]):
+        table = dict((key, float(value)) for key, value in SHOWMOD.findall(text))
+        if "rth" in table and "cth" in table and table["rth"] > 0 and table["cth"] > 0:
+            found[name] = table["rth"] * table["cth"]
+    missing = [device for device in devices if device not in found]
+    if missing:
+        raise spice.SimulationError(f"no thermal time constant for {len(missing)} devices, e.g. {missing[0]}")
+    return found
+
+
+def thermal_start(data, constants, after, before):
+    """{DEVICE.t: settled rise} of each device from its thermal net between two times."""
+    return {f"{device}.t": waves.settled_rise(data["time"], data[f"v({device}.t)"], tau, after, before)
+            for device, tau in constants.items()}
+
+
+# the ring's first loads start this far below vcc, so it runs through the warm-up
+RING_START_V = (0.10, 0.26)
+
+
+def ring_start(vcc, prefix):
+    return {f"{prefix}xring.a_p": vcc - RING_START_V[0], f"{prefix}xring.a_n": vcc - RING_START_V[1]}
+
+
+def analysis_cpu(log):
+    """CPU seconds of the transient operating point and of the transient from ngspice's rusage."""
+    total = re.search(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
+    transient = re.search(r"^Transient analysis time = ([0-9.eE+-]+)", log, re.M)
+    if not total or not transient:
+        raise spice.SimulationError("the run printed no analysis times")
+    return float(total[1]) - float(transient[1]), float(transient[1])
+
+
+def deck_body(parts, levels, bits, start, holds, nets, saves, stop_ns, name, queries=()):
+    """A lane run from its warm-up, with the nets in holds held there (nets: every net of the
+    deck, so a held net that the netlist lacks fails)."""
+    body = [lanedeck.includes(), CONVERTERS, lanedeck.supplies(), lanedeck.logic(levels),
+            lanedeck.transmitter(bits, START_NS), *parts, lanedeck.initial(start)]
+    if holds is not None:
+        body.append(lanedeck.held_start(holds, nets))
+    body += [".control", OPERATING_POINT, "save " + " ".join(saves), f"tran {STEP} {stop_ns}n", f"write {name}.raw",
+             "rusage all", *queries, ".endc"]
     return "\n".join(body)
 
 
@@ -161,20 +241,6 @@ def circular_mean(values, period):
         raise spice.SimulationError("no values to average")
     angle = np.angle(np.mean(np.exp(2j * np.pi * values / period)))
     return float(np.mod(angle / (2 * np.pi) * period, period))
-
-
-def gate_to_pair(data, prefix, after, before, period):
-    """Delay from a data edge at the detector's switch gates to the next rising I crossing at
-    its pair (D), as a circular mean over the data edges between two times."""
-    time = data["time"]
-    gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
-    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
-    gate = gate[(gate > after) & (gate < before)]
-    leads = lead_times(gate, pair, period)
-    if len(leads) < 10:
-        raise spice.SimulationError(f"only {len(leads)} data edges at the switch gates between "
-                                    f"{after * 1e9:.3g} and {before * 1e9:.3g} ns")
-    return circular_mean(leads, period)
 
 
 def ring_to_pair(data, prefix, after, before, period):
@@ -331,14 +397,13 @@ def codes(context, workers):
         pulse = pool.submit(blocks.pulse, context)
         h1 = pool.submit(blocks.h1_step, context)
         gain = pool.submit(blocks.ring_gain, context, band)
-        warm = pool.submit(blocks.warm_ring, context, band, OPERATING_POINT, OPEN_WINDOW_NS)
         table = blocks.path_table(context, band, PATH_CODES, mapper=pool.map)
         found |= span.result()
         trim_a, trim_b, trim_residual, trim_memory = trims.result()
         cursors = pulse.result()
         step_mv, zero_mv = h1.result()
         found["ring_gain_ghz_per_v"] = gain.result() / 1e9
-        found["warm_ring_ghz"] = warm.result() / 1e9
+        found["filter_start_mv"] = filter_voltage(frequency, gain.result()) * 1e3
         found |= detector.result()
         found["lock_point_ps"] = LOCK_PS + found["lock_error_d50_ps"]
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual, "trim_memory_decisions": trim_memory}
@@ -352,47 +417,76 @@ def run_deck(context, name, title, body):
     return log, raw.read(folder / f"{name}.raw")
 
 
-def open_run(context, name, found, bits, filter_v, quadrant, delay, whole=False, stop_ns=OPEN_WINDOW_NS[1]):
-    """lane_core, or with whole the whole lane, with vi_enable low through the closing and the
-    filter held at filter_v; returns the waveforms and the prefix of lane_core's nets."""
+def core_deck(context, name, found, bits, quadrant, delay, holds, saves, stop_ns, queries=False):
+    """lane_core with the loop open and its filter where the block runs put the ring on the
+    bit rate; returns the deck body and the npn13G2 devices in it. With queries the run
+    prints each device's thermal resistance and capacitance."""
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay,
-                                  vi_gain=found["vi_gain"], vi_enable=0)
-    if whole:
-        prefix = "xlane.xcore"
-        start = with_plates(lane_text(context), filter_start(context.vdd, filter_v, "xlane.xcore."), "xlane.xcore.",
-                            "xlane.vbn")
-        parts = [lanedeck.lane()]
-    else:
-        prefix = "xcore"
-        start = with_plates(lane_text(context), filter_start(context.vdd, filter_v))
-        parts = [core_instance("xcore")]
-    body = deck_body(parts, levels, bits, 0.0, start, prefix, probes(prefix), stop_ns, name)
-    return run_deck(context, name, "lane with the loop open", body)[1], prefix
+                                  vi_gain=ACQUISITION_CODE, vi_enable=0)
+    text = lane_text(context) + CONVERTERS
+    parts = [core_instance("xcore")]
+    nets, devices = lanedeck.deck_nets(text, "\n".join(parts))
+    start = with_plates(text, filter_start(context.vdd, found["filter_start_mv"] * 1e-3) | ring_start(context.vcc, "xcore."))
+    saves = saves + [f"v({device}.t)" for device in devices]
+    body = deck_body(parts, levels, bits, start, holds, nets, saves, stop_ns, name,
+                     thermal_queries(devices) if queries else ())
+    return body, devices
+
+
+def slope(time, values, after, before):
+    """Least-squares slope of values between two times."""
+    inside = (time >= after) & (time <= before)
+    if np.count_nonzero(inside) < 10:
+        raise spice.SimulationError(f"too few points between {after * 1e9:.3g} and {before * 1e9:.3g} ns")
+    return float(np.polyfit(time[inside], values[inside], 1)[0])
+
+
+def ring_drift(data, prefix, after, before, span=READ_NS * 1e-9):
+    """Change of the ring's frequency a second between the first and last spans of a window."""
+    first = ring_frequency(data, prefix, after, after + span)
+    last = ring_frequency(data, prefix, before - span, before)
+    return (last - first) / (before - after - span)
+
+
+def common_mode(data, prefix, after, before):
+    """Mean common mode of the detector's output between two times."""
+    time = data["time"]
+    inside = (time >= after) & (time <= before)
+    if np.count_nonzero(inside) < 10:
+        raise spice.SimulationError(f"too few points between {after * 1e9:.3g} and {before * 1e9:.3g} ns")
+    middle = (data[f"v({prefix}.pdo_p)"] + data[f"v({prefix}.pdo_n)"]) / 2
+    return float(np.average(middle[inside], weights=np.gradient(time[inside])))
 
 
 def open_loop(context, found, table, bits):
-    """Two runs with the loop open. The first, of lane_core, starts the filter where the block
-    runs put the ring on the bit rate, and gives the ring's frequency in the lane, d_pd, the
-    level shifter's delay and the eye centre, so the filter start (where the ring will run at
-    the bit rate once warm) and the quadrant and delay codes that put the latch clock at the
-    eye centre once locked. The second, of the whole
-    lane, runs from that start with those codes and gives the ring's phase at the closing,
-    so the transmitter's delay that puts the data edges at the detector's lock point there.
-    The ring's phase at the closing moves with the filter voltage (its first crossing by
-    70 ps between 0 and 59 mV at tt) and with the loads and supply currents of the CMOS bank
-    (28 ps between lane_core and the whole lane at tt), so it is taken from a run that starts
-    exactly as the lane does."""
-    after, before = (value * 1e-9 for value in OPEN_WINDOW_NS)
-    gain = found["ring_gain_ghz_per_v"] * 1e9
-    first_v = filter_voltage(found["band_frequency_ghz"] * 1e9, gain)
-    data, prefix = open_run(context, "open_first", found, bits, first_v, 0, 0)
-    first = ring_frequency(data, prefix, after, before)
-    drift = thermal_drift(found["band_frequency_ghz"] * 1e9, found["warm_ring_ghz"] * 1e9)
-    figures = {"open_first_ghz": first / 1e9, "open_d_pd_ps": d_pd(data, prefix, after, before) * 1e12,
-               "level_shift_ps": ring_to_pair(data, prefix, after, before, 1 / first) * 1e12,
-               "ring_drift_mhz": drift / 1e6}
+    """Two runs of lane_core with the loop open, the filter where the block runs put the ring
+    on the bit rate. The first, from a plain warm-up, gives each npn13G2 its settled rise and
+    the detector path its nets under data. The second starts from those and gives the ring
+    before and after the closing time, d_pd, the level shifter's delay and the eye centre,
+    so the quadrant and delay codes that put the latch clock at the eye centre once locked,
+    and the start of the lane from its own late window. Returns figures and the lane's held
+    values."""
+    saves = probes("xcore")
+    groups = held_nets(DETECTOR_NETS, "xcore.")
+    saves += [f"v({net})" for group in groups for net in group]
+    body, devices = core_deck(context, "open_warm", found, bits, 0, 0, None, saves, WARM_NS, queries=True)
+    log, warm = run_deck(context, "open_warm", "lane core warming up", body)
+    constants = time_constants(log, devices)
+    after, before = (value * 1e-9 for value in WARM_WINDOW_NS)
+    holds = thermal_start(warm, constants, after, before) | detector_values(warm, groups, before - READ_NS * 1e-9,
+                                                                             before)
+
+    body, _ = core_deck(context, "open", found, bits, 0, 0, holds, saves, OPEN_NS)
+    log, data = run_deck(context, "open", "lane core with the loop open", body)
+    prefix, closing, stop = "xcore", CLOSE_NS * 1e-9, OPEN_NS * 1e-9
+    before_close = ring_frequency(data, prefix, closing - READ_NS * 1e-9, closing)
+    figures = {"ring_before_close_mhz": (before_close - 1 / UI) / 1e6,
+               "ring_drift_mhz_per_ns": ring_drift(data, prefix, closing, stop) / 1e15,
+               "open_pdo_cm_v": common_mode(data, prefix, closing - READ_NS * 1e-9, closing),
+               "open_d_pd_ps": d_pd(data, prefix, START_NS * 1e-9 + 1e-9, stop) * 1e12,
+               "level_shift_ps": ring_to_pair(data, prefix, closing, stop, 1 / before_close) * 1e12}
     h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
-    figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, before, h1_v) * 1e12
+    figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, stop, h1_v) * 1e12
 
     # latch clock after the data crossing at the latch inputs, once locked:
     # d_pd + lock point - level shift + path
@@ -400,30 +494,34 @@ def open_loop(context, found, table, bits):
     (quadrant, delay), miss = phase_codes(needed, unwrapped(table))
     figures |= {"quadrant": quadrant, "delay_code": delay, "phase_code_miss_ps": miss}
 
-    # the whole lane up to 1.5 ns past the closing, its filter where the ring will run at the
-    # bit rate once warm
-    closing = CLOSE_NS * 1e-9
-    start_v = first_v + filter_voltage(first + drift, gain)
-    data, prefix = open_run(context, "open_second", found, bits, start_v, quadrant, delay, whole=True,
-                            stop_ns=CLOSE_NS + 1.5)
-    frequency = ring_frequency(data, prefix, closing - 3e-9, closing + 1.5e-9)
-    phase = gate_to_pair(data, prefix, closing - 1.5e-9, closing + 1.5e-9, 1 / frequency)
-    shift_ps = float(np.mod((phase - found["lock_point_ps"] * 1e-12) * 1e12, UI * 1e12))
-    return figures | {"filter_start_mv": start_v * 1e3, "open_loop_ghz": frequency / 1e9,
-                      "open_loop_error_mhz": (frequency - 1 / UI) / 1e6, "open_phase_ps": phase * 1e12,
-                      "transmitter_delay_ps": shift_ps}
+    # the lane starts where this run ends: its thermal nets over the 10 ns after the
+    # closing time, its detector path over the last 2 ns
+    late = thermal_start(data, constants, closing, stop)
+    late |= detector_values(data, groups, stop - READ_NS * 1e-9, stop)
+    figures["thermal_update_max_k"] = max(abs(late[net] - holds[net]) for net in late if net.endswith(".t"))
+    figures["detector_update_max_mv"] = max(abs(late[net] - holds[net]) * 1e3 for net in late
+                                            if not net.endswith(".t"))
+    return figures, {f"xlane.{net}": value for net, value in late.items()}
 
 
-def whole_lane(context, found, bits):
-    """The whole lane from its warm-up, the loop closing at CLOSE_NS."""
+def whole_lane(context, found, bits, holds):
+    """The whole lane from its warm-up, the loop closing at CLOSE_NS at the acquisition code
+    and stepping down to the band's code at STEP_DOWN_NS."""
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
-                                  found["quadrant"], found["delay_code"], vi_gain=found["vi_gain"])
+                                  found["quadrant"], found["delay_code"])
     levels["vi_enable"] = loop_closing(context.vdd)
-    start = with_plates(lane_text(context), filter_start(context.vdd, found["filter_start_mv"] * 1e-3, "xlane.xcore."),
-                        "xlane.xcore.", "xlane.vbn")
+    levels |= gain_steps(context.vdd, ACQUISITION_CODE, found["vi_gain"])
+    text = lane_text(context) + CONVERTERS
+    parts = [lanedeck.lane()]
+    nets, devices = lanedeck.deck_nets(text, "\n".join(parts))
+    missing = [device for device in devices if f"{device}.t" not in holds]
+    if missing:
+        raise spice.SimulationError(f"no settled rise for {len(missing)} devices of the lane, e.g. {missing[0]}")
+    start = filter_start(context.vdd, found["filter_start_mv"] * 1e-3, "xlane.xcore.") | ring_start(context.vcc,
+                                                                                                 "xlane.xcore.")
+    start = with_plates(text, start, "xlane.xcore.", "xlane.vbn")
     saves = probes("xlane.xcore") + [f"v({net})" for net in lanedeck.BUS + ["clk4"]] + ["i(vvcc)", "i(vvdd)"]
-    body = deck_body([lanedeck.lane()], levels, bits, found["transmitter_delay_ps"], start, "xlane.xcore", saves,
-                     LANE_NS, "lane")
+    body = deck_body(parts, levels, bits, start, holds, nets, saves, LANE_NS, "lane")
     return run_deck(context, "lane", "vitalsample-receiver lane with PRBS7", body)
 
 
@@ -498,16 +596,29 @@ def main():
     bits = prbs.prbs7(int(LANE_NS * 1e-9 / UI) + 20, SEED)
     found, table = codes(context, cores())
     found["transient_op_runs"] = len(context.transient_ops)
-    found |= open_loop(context, found, table, bits)
-    _, data = whole_lane(context, found, bits)
+    figures, holds = open_loop(context, found, table, bits)
+    found |= figures
+    log, data = whole_lane(context, found, bits, holds)
+    closing = CLOSE_NS * 1e-9
+    found["pdo_cm_before_close_v"] = common_mode(data, "xlane.xcore", closing - READ_NS * 1e-9, closing)
+    found["lane_ring_before_close_mhz"] = (ring_frequency(data, "xlane.xcore", closing - READ_NS * 1e-9, closing)
+                                           - 1 / UI) / 1e6
     simulated = int(LANE_NS * 1e-9 / UI)
     # the lane deck's own CPU time, its warm-up included
     found |= {"bits_simulated": simulated, "cpu_s_per_bit": context.cpu["lane"][0] / simulated}
+    # the loop acquires from the phase that the ring has at the closing, with the data
+    # sent from the transmitter's own start
+    found["transmitter_delay_ps"] = 0.0
     found |= analyse(context, found, bits, data)
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    opened = ("open_warm", "open")
     found["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
-    found["open_cpu_minutes"] = (context.cpu["open_first"][0] + context.cpu["open_second"][0]) / 60
+    found["block_cpu_minutes"] = sum(cpu for name, (cpu, _) in context.cpu.items()
+                                     if name not in opened + ("lane",)) / 60
+    found["open_cpu_minutes"] = sum(context.cpu[name][0] for name in opened) / 60
     found["lane_cpu_minutes"] = context.cpu["lane"][0] / 60
+    found["warmup_cpu_minutes"] = analysis_cpu(log)[0] / 60
     return found
 
 

@@ -154,3 +154,22 @@ def settled_phase(data_edges, clock_edges, ui, period, tolerance, start=0.0, sto
         if np.all(steps[index:] <= tolerance):
             return float(starts[index])
     return None
+
+
+def settled_rise(time, rise, time_constant, after, before=np.inf):
+    """Temperature rise that a thermal node approaches, from its waveform between two times:
+    its mean plus the time constant times its slope there. A first-order node at steady
+    power gives its final value at any time, so the window needs no settling of its own."""
+    time, rise = _checked(time, rise)
+    if not np.isfinite(time_constant) or time_constant <= 0:
+        raise WaveError(f"the thermal time constant must be positive, not {time_constant!r}")
+    inside = (time >= after) & (time <= before)
+    if np.count_nonzero(inside) < 10 or not np.ptp(time[inside]) > 0:
+        raise WaveError(f"too few points between {after * 1e9:.3g} and {before * 1e9:.3g} ns")
+    window, values = time[inside], rise[inside]
+    # time-weighted, because the solver's points crowd about the edges
+    weights = np.gradient(window)
+    middle = np.average(window, weights=weights)
+    mean = np.average(values, weights=weights)
+    slope = np.sum(weights * (window - middle) * (values - mean)) / np.sum(weights * (window - middle) ** 2)
+    return float(mean + time_constant * slope)

@@ -24,29 +24,18 @@ def test_circular_mean_across_the_wrap():
         lanerun.circular_mean([], UI)
 
 
-def crossing_data(delay_gate_to_pair, delay_ring_to_pair, count=60):
-    """Waveforms whose gate, ring and pair crossings fall at known times."""
+def crossing_data(delay_ring_to_pair, count=60):
+    """Waveforms whose ring and pair crossings fall at known times."""
     time = np.arange(0, count * UI, 0.5e-12)
     ring = np.sin(2 * np.pi * time / UI)
     pair = np.sin(2 * np.pi * (time - delay_ring_to_pair) / UI)
-    # data edges at the gates every other bit, placed so that the pair's rising crossing
-    # follows each one by delay_gate_to_pair
-    gate = np.sin(np.pi * (time - delay_ring_to_pair + delay_gate_to_pair) / UI)
-    return {"time": time, "v(x.ring_i_p)": ring, "v(x.ring_i_n)": -ring, "v(x.lo_p)": pair, "v(x.lo_n)": -pair,
-            "v(x.xpd.phase_a)": gate, "v(x.xpd.phase_b)": -gate}
+    return {"time": time, "v(x.ring_i_p)": ring, "v(x.ring_i_n)": -ring, "v(x.lo_p)": pair, "v(x.lo_n)": -pair}
 
 
-@pytest.mark.parametrize("gate_to_pair, ring_to_pair", [(25e-12, 3e-12), (70e-12, -4e-12)])
-def test_gate_to_pair_and_level_shift_known_answers(gate_to_pair, ring_to_pair):
-    data = crossing_data(gate_to_pair, ring_to_pair)
-    assert lanerun.gate_to_pair(data, "x", 1e-9, 5e-9, UI) == pytest.approx(gate_to_pair, abs=0.2e-12)
+@pytest.mark.parametrize("ring_to_pair", [3e-12, -4e-12, 40e-12])
+def test_level_shift_known_answers(ring_to_pair):
+    data = crossing_data(ring_to_pair)
     assert lanerun.ring_to_pair(data, "x", 1e-9, 5e-9, UI) == pytest.approx(ring_to_pair, abs=0.2e-12)
-
-
-def test_gate_to_pair_needs_data_edges():
-    data = crossing_data(25e-12, 0.0)
-    with pytest.raises(spice.SimulationError):
-        lanerun.gate_to_pair(data, "x", 1e-9, 1.3e-9, UI)
 
 
 def test_unwrapped_fills_codes_across_the_wrap():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import blocks, lanerun, prbs, raw, spice
+from rxlane import blocks, lanedeck, lanerun, prbs, raw, spice
 
 UI = 100e-12
 
@@ -105,23 +105,6 @@ def test_filter_voltage_moves_the_ring_onto_the_bit_rate():
         lanerun.filter_voltage(9.975e9, -0.5e9)
 
 
-def test_thermal_drift_is_the_blocks_scaled_with_its_sign():
-    scale = lanerun.LANE_DRIFT_SCALE
-    assert lanerun.thermal_drift(9.99e9, 10.01e9) == pytest.approx(-20e6 * scale, rel=1e-9)
-    assert lanerun.thermal_drift(10.01e9, 9.99e9) == pytest.approx(20e6 * scale, rel=1e-9)
-    for bad in (float("nan"), -10e9, 0.0, "10e9", True):
-        with pytest.raises(ValueError):
-            lanerun.thermal_drift(9.99e9, bad)
-        with pytest.raises(ValueError):
-            lanerun.thermal_drift(bad, 9.99e9)
-
-
-def test_filter_starts_where_the_warm_ring_meets_the_bit_rate():
-    # the ring runs on the bit rate now and will slow by 26 MHz: the filter starts 52 mV up
-    drift = lanerun.thermal_drift(9.98e9, 10.0e9)
-    assert lanerun.filter_voltage(10.0e9 + drift, 0.5e9) == pytest.approx(0.02 * lanerun.LANE_DRIFT_SCALE / 0.5, rel=1e-9)
-
-
 def test_ring_frequency_of_a_known_tone():
     time = np.arange(0, 10e-9, 0.5e-12)
     wave = np.sin(2 * np.pi * 9.9e9 * time)
@@ -133,9 +116,112 @@ def test_ring_frequency_of_a_known_tone():
         lanerun.ring_frequency(raw.Vectors({"time": time}), "x", 0.0)
 
 
-def test_loop_closes_after_the_ring_has_warmed():
+def test_loop_closes_after_the_warm_up():
     assert lanerun.loop_closing(1.2, 10.0) == "pwl(0 0 10.0n 0 10.050n 1.2)"
     assert lanerun.loop_closing(1.2, 0.2) == "pwl(0 0 0.2n 0 0.250n 1.2)"
+    assert lanerun.loop_closing(1.2) == "pwl(0 0 3.0n 0 3.050n 1.2)"
+
+
+def test_gain_steps_down_only_the_bits_that_change():
+    steps = lanerun.gain_steps(1.2, 3, 2, 33.0)
+    assert steps == {"vi_gain0": "pwl(0 1.2 33.0n 1.2 33.050n 0.0)", "vi_gain1": 1}
+    assert lanerun.gain_steps(1.2, 3, 3) == {"vi_gain0": 1, "vi_gain1": 1}
+    assert lanerun.gain_steps(1.2, 1, 2, 5.0) == {"vi_gain0": "pwl(0 1.2 5.0n 1.2 5.050n 0.0)",
+                                                  "vi_gain1": "pwl(0 0.0 5.0n 0.0 5.050n 1.2)"}
+    with pytest.raises(ValueError):
+        lanerun.gain_steps(1.2, 3, 4)
+
+
+def test_lane_fits_its_timing():
+    # step-down, two pattern periods of settling test, the pipeline and 127 bits
+    assert lanerun.STEP_DOWN_NS + 2 * 12.7 + lanerun.PIPELINE_NS + 12.7 <= lanerun.LANE_NS
+    assert lanerun.CLOSE_NS - lanerun.READ_NS >= lanerun.START_NS
+
+
+SHOWMOD_LOG = """
+thermal_device xcore.xring.xqa1
+ VBIC models (Vertical Bipolar Inter-Company Model)
+      model xcore.xring.xqa1:npn13g2_nx_vb
+
+        rth                 11352
+        cth                 1e-12
+
+thermal_device xcore.xctle.xq1a
+ VBIC models (Vertical Bipolar Inter-Company Model)
+      model xcore.xctle.xq1a:npn13g2_nx_vb
+
+        rth                  3260
+        cth               1.6e-12
+"""
+
+
+def test_time_constants_from_showmod_tables():
+    found = lanerun.time_constants(SHOWMOD_LOG, ["xcore.xring.xqa1", "xcore.xctle.xq1a"])
+    assert found == {"xcore.xring.xqa1": pytest.approx(11.352e-9), "xcore.xctle.xq1a": pytest.approx(5.216e-9)}
+    with pytest.raises(spice.SimulationError, match="xcore.xdfe.xq1"):
+        lanerun.time_constants(SHOWMOD_LOG, ["xcore.xring.xqa1", "xcore.xdfe.xq1"])
+    with pytest.raises(spice.SimulationError):
+        lanerun.time_constants(SHOWMOD_LOG.replace("1.6e-12", "garbled"), ["xcore.xctle.xq1a"])
+
+
+def test_thermal_queries_name_each_device():
+    lines = lanerun.thermal_queries(["x.xq1"])
+    assert lines == ['echo "thermal_device x.xq1"', "showmod q.x.xq1.qnpn13g2 : rth cth"]
+
+
+def test_thermal_start_of_two_devices_warming_at_different_rates():
+    time = np.linspace(0, 10e-9, 2001)
+    data = raw.Vectors({"time": time, "v(a.t)": 10.0 - 5.0 * np.exp(-time / 11.35e-9),
+                        "v(b.t)": 4.0 - 3.0 * np.exp(-time / 5.2e-9)})
+    start = lanerun.thermal_start(data, {"a": 11.35e-9, "b": 5.2e-9}, 3e-9, 10e-9)
+    assert start == {"a.t": pytest.approx(10.0, abs=0.05), "b.t": pytest.approx(4.0, abs=0.05)}
+    with pytest.raises(spice.SimulationError):
+        lanerun.thermal_start(data, {"c": 5e-9}, 3e-9, 10e-9)
+
+
+def test_detector_values_hold_each_pair_at_its_common_mode():
+    time = np.linspace(0, 4e-9, 401)
+    data = raw.Vectors({"time": time, "v(p)": 0.9 + 0.1 * np.sin(2e10 * time), "v(n)": 0.7 + 0 * time,
+                        "v(trip)": 0.6 + 0.01 * time / 4e-9})
+    values = lanerun.detector_values(data, [("p", "n"), ("trip",)], 2e-9, 4e-9)
+    assert values["p"] == values["n"] == pytest.approx(0.8, abs=0.01)
+    assert values["trip"] == pytest.approx(0.6075, abs=1e-4)
+    with pytest.raises(spice.SimulationError):
+        lanerun.detector_values(data, [("q",)], 2e-9, 4e-9)
+    with pytest.raises(spice.SimulationError):
+        lanerun.detector_values(data, [("trip",)], 4e-9, 5e-9)
+
+
+def test_ring_drift_of_a_chirp():
+    # 9.99 GHz rising by 0.5 MHz a nanosecond
+    time = np.arange(0, 13e-9, 0.5e-12)
+    phase = 2 * np.pi * (9.99e9 * time + 0.5e15 * time ** 2 / 2)
+    data = raw.Vectors({"time": time, "v(x.ring_i_p)": np.sin(phase) / 2, "v(x.ring_i_n)": -np.sin(phase) / 2})
+    assert lanerun.ring_drift(data, "x", 3e-9, 13e-9) == pytest.approx(0.5e15, rel=0.02)
+    falling = raw.Vectors({"time": time, "v(x.ring_i_p)": np.sin(-phase + 4e10 * np.pi * time),
+                           "v(x.ring_i_n)": 0 * time})
+    assert lanerun.ring_drift(falling, "x", 3e-9, 13e-9) == pytest.approx(-0.5e15, rel=0.02)
+
+
+def test_common_mode_of_the_detector_output():
+    time = np.linspace(0, 3e-9, 601)
+    data = raw.Vectors({"time": time, "v(x.pdo_p)": 0.80 + 0.05 * np.sin(3e10 * time),
+                        "v(x.pdo_n)": 0.70 - 0.05 * np.sin(3e10 * time) + 0.1 * (time > 2e-9)})
+    assert lanerun.common_mode(data, "x", 0.0, 2e-9) == pytest.approx(0.75, abs=1e-3)
+    assert lanerun.common_mode(data, "x", 2.05e-9, 3e-9) == pytest.approx(0.80, abs=1e-3)
+
+
+RUSAGE = """Total elapsed time (seconds) = 13.225
+Total analysis time (seconds) = 12.8539
+Transient analysis time = 2.62921
+"""
+
+
+def test_analysis_cpu_splits_the_warm_up_from_the_transient():
+    warm_up, transient = lanerun.analysis_cpu(RUSAGE)
+    assert (warm_up, transient) == (pytest.approx(10.22469), pytest.approx(2.62921))
+    with pytest.raises(spice.SimulationError):
+        lanerun.analysis_cpu(RUSAGE.replace("Transient analysis", "AC analysis"))
 
 
 def isi_wave(bits, main=0.1, h1=0.05, step=1e-12, edge=20):
@@ -296,3 +382,42 @@ def test_lane_analysis_of_a_known_run():
     # the bus carries PRBS7 without an error once the pipeline has passed
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] >= 32 * 10
+
+
+SMALL_NETLIST = """
+.subckt pair in out vcc gnd
+xq1 out in tail gnd npn13G2 Nx=1
+xr1 vcc out gnd rppd w=1u l=2u m=1 b=0
+.ends
+.subckt stage in out vcc gnd
+xa in mid vcc gnd pair
+xb mid out vcc gnd pair
+c1 mid gnd 5f
+.ends
+"""
+
+
+def test_deck_nets_name_nets_and_thermal_nets_down_the_hierarchy():
+    nets, devices = lanedeck.deck_nets(SMALL_NETLIST, "xs in out vcc 0 stage\nr9 out 0 1k")
+    assert devices == ["xs.xa.xq1", "xs.xb.xq1"]
+    assert {"in", "out", "vcc", "xs.mid", "xs.xa.tail", "xs.xb.tail", "xs.xa.xq1.t", "xs.xb.xq1.t"} <= nets
+    assert "xs.xq1.t" not in nets and "xs.xa.xq2.t" not in nets
+
+
+def test_held_start_switches_each_net_onto_its_source():
+    text = lanedeck.held_start({"xs.xb.xq1.t": 10.4148, "xs.xa.xq1.t": 5.25}, {"xs.xa.xq1.t", "xs.xb.xq1.t"})
+    assert text.split("\n") == [
+        "vhold hold 0 pwl(0 1 10p 0)", ".model start_hold sw vt=0.5 vh=0 ron=1 roff=1e12",
+        "vstart0 start0 0 5.25", "shold0 start0 xs.xa.xq1.t hold 0 start_hold",
+        "vstart1 start1 0 10.4148", "shold1 start1 xs.xb.xq1.t hold 0 start_hold"]
+
+
+def test_held_start_refuses_a_missing_net_or_value():
+    nets, _ = lanedeck.deck_nets(SMALL_NETLIST, "xs in out vcc 0 stage")
+    with pytest.raises(spice.SimulationError, match="xs.xc.xq1.t"):
+        lanedeck.held_start({"xs.xa.xq1.t": 5.0, "xs.xc.xq1.t": 5.0}, nets)
+    for bad in (float("nan"), None, "5", True):
+        with pytest.raises(spice.SimulationError):
+            lanedeck.held_start({"xs.xa.xq1.t": bad}, nets)
+    with pytest.raises(spice.SimulationError):
+        lanedeck.held_start({}, nets)

@@ -225,6 +225,8 @@ class FakeContext:
 
     def run(self, name, title, body):
         self.decks.append((name, body))
+        if name.startswith("balance"):
+            return "balance_v = 2.3184", self.folder
         if self.failure and len(self.decks) == 1:
             raise spice.SimulationError(self.failure)
         stop = float(body.split("tran 3p ")[1].split("n")[0]) * 1e-9
@@ -259,21 +261,19 @@ def test_other_failures_are_not_run_again(tmp_path):
     assert len(context.decks) == 1 and context.transient_ops == []
 
 
-def test_band_runs_kick_the_ring_and_path_runs_do_not(tmp_path):
+def test_band_runs_start_the_ring_from_its_balance_and_path_runs_do_not(tmp_path):
     context = FakeContext(tmp_path, None)
     blocks.band_search(context, target=1.01 / PERIOD)
-    name, body = context.decks[0]
-    assert "ikick 0 xring.a_p" in body and f"tran 3p {blocks.RING_STOP_NS}n" in body
+    assert context.decks[0][0] == "balance_+0mv" and " op" in "\n" + context.decks[0][1].replace("\n", "\n ")
+    name, body = context.decks[1]
+    assert ".ic v(xring.a_p)=2.3189 v(xring.a_n)=2.3179 v(xring.b_p)=2.3184 v(xring.b_n)=2.3184" in body
+    assert f"tran 3p {blocks.RING_STOP_NS}n" in body and "ikick" not in body
+    # one balance for every band at the same control voltage
+    assert [deck for deck, _ in context.decks].count("balance_+0mv") == 1
     blocks.clock_run(context, "path_q0_d0", 70)
-    assert "ikick" not in context.decks[-1][1]
+    assert ".ic" not in context.decks[-1][1]
 
 
-def test_warm_ring_warms_as_the_lane_and_reads_its_window(tmp_path):
-    context = FakeContext(tmp_path, None)
-    frequency = blocks.warm_ring(context, 70, "optran 0 0 0 2p 10n 0", (8.5, 12.5))
-    assert frequency == pytest.approx(1 / PERIOD, rel=1e-4)
-    name, body = context.decks[0]
-    assert name == "warm_b70" and "optran 0 0 0 2p 10n 0" in body and "ikick 0 xring.a_p" in body
-    assert "tran 3p 12.5n" in body
-    with pytest.raises(spice.SimulationError):
-        blocks.warm_ring(FakeContext(tmp_path / "short", None), 70, "optran 0 0 0 2p 10n 0", (12.45, 12.5))
+def test_ring_start_sets_the_first_pair_apart():
+    assert blocks.ring_start(2.0, "x.xring", 0.01) == (".ic v(x.xring.a_p)=2.005 v(x.xring.a_n)=1.995 "
+                                                       "v(x.xring.b_p)=2 v(x.xring.b_n)=2")

@@ -167,3 +167,27 @@ def test_garbled_edges_fail():
     for case in cases:
         with pytest.raises(spice.SimulationError):
             waves.settled_phase(*case)
+
+
+def test_settled_rise_of_a_warming_node():
+    # a node 11.35 ns slow, half way at the start, with ripple and uneven time points
+    rng = np.random.default_rng(3)
+    time = np.sort(np.concatenate([np.linspace(0, 10e-9, 1500), rng.uniform(0, 10e-9, 700)]))
+    rise = 10.4 - 5.2 * np.exp(-time / 11.35e-9) + 0.05 * np.sin(2 * np.pi * time / 100e-12)
+    assert waves.settled_rise(time, rise, 11.35e-9, 3e-9, 10e-9) == pytest.approx(10.4, abs=0.05)
+    # a time constant half the node's own falls well short, one twice as long overshoots
+    assert waves.settled_rise(time, rise, 5.7e-9, 3e-9, 10e-9) < 9.6
+    assert waves.settled_rise(time, rise, 22.7e-9, 3e-9, 10e-9) > 11.5
+    # a cooling node comes down to its value
+    assert waves.settled_rise(time, 4.0 + 3.0 * np.exp(-time / 5e-9), 5e-9, 3e-9, 10e-9) == pytest.approx(4.0, abs=0.05)
+
+
+def test_settled_rise_refuses_a_bad_window_or_constant():
+    time = np.linspace(0, 4e-9, 400)
+    with pytest.raises(waves.WaveError):
+        waves.settled_rise(time, np.ones(400), 11e-9, 3.99e-9, 4e-9)
+    for bad in (0.0, -1e-9, float("nan")):
+        with pytest.raises(waves.WaveError):
+            waves.settled_rise(time, np.ones(400), bad, 1e-9, 4e-9)
+    with pytest.raises(waves.WaveError):
+        waves.settled_rise(time, np.full(400, np.nan), 11e-9, 1e-9, 4e-9)
