@@ -1,6 +1,6 @@
-"""Command of bench lane: block runs at the corner, a loop-open run of lane_core, then the
-whole transistor lane with PRBS7. The corner comes from SIGNOFF_CORNER and the cores from
-OMP_NUM_THREADS, as signoff sets them."""
+"""Command of bench lane: block runs at the corner, two loop-open runs of lane_core that
+give the thermal start, then the whole transistor lane with PRBS7. The corner comes from
+SIGNOFF_CORNER and the cores from OMP_NUM_THREADS, as signoff sets them."""
 import sys
 from pathlib import Path
 

@@ -45,12 +45,14 @@ READ_NS = 2.0
 WARM_NS = 4.0
 WARM_WINDOW_NS = (1.5, WARM_NS)
 
-# Slow nets of the detector path, in lane_core, held at their values under data through
-# the warm-up: no data edge reaches the lane before t = 0, the pd_converter's coupling to
-# its output has a 10 ns time constant, and the detector's output common mode follows it.
-# Each pair is held at its common mode, so the start carries no phase of the run it came
-# from.
-DETECTOR_NETS = (("pdd_p", "pdd_n"), ("pdo_p", "pdo_n"), ("xpdconv.trip",), ("xshift.bias",))
+# Slow nets of the detector path in lane_core, held through the warm-up at their values
+# under data, each group at the mean of its source nets over a late window: no data edge
+# reaches the lane before t = 0, and the pd_converter's coupling to its output settles
+# with some 20 ns (100 kohm to trip). Its outputs carry no dc current, so under data they
+# sit at the trip point on average. The detector's outputs are held at their common mode,
+# so the start carries no phase of the run it came from.
+DETECTOR_NETS = ((("pdd_p", "pdd_n"), ("xpdconv.trip",)), (("pdo_p", "pdo_n"), ("pdo_p", "pdo_n")),
+                 (("xpdconv.trip",), ("xpdconv.trip",)), (("xshift.bias",), ("xshift.bias",)))
 
 # design lock point: the I zero crossing at the detector's pair, after the data edge at
 # the switch gates; the lane places its data at the lock point that the detector's own
@@ -137,22 +139,22 @@ def with_plates(text, start, prefix="xcore.", vbn="vbn_core"):
     return start | {node: start[net] for node, net in plates if net in start}
 
 
-def held_nets(pairs, prefix):
-    """The detector path's held nets under a prefix, each pair as one group."""
-    return [tuple(f"{prefix}{net}" for net in group) for group in pairs]
+def held_nets(groups, prefix):
+    """The detector path's held groups under a prefix: (held nets, source nets)."""
+    return [tuple(tuple(f"{prefix}{net}" for net in nets) for nets in group) for group in groups]
 
 
 def detector_values(data, groups, after, before):
-    """Mean of each group of nets between two times, every net of a group at the group's mean."""
+    """Every held net of each group at the mean of the group's source nets between two times."""
     time = data["time"]
     inside = (time >= after) & (time <= before)
     if np.count_nonzero(inside) < 10:
         raise spice.SimulationError(f"too few points between {after * 1e9:.3g} and {before * 1e9:.3g} ns")
     values = {}
-    for group in groups:
+    for held, sources in groups:
         mean = float(np.mean([np.average(data[f"v({net})"][inside], weights=np.gradient(time[inside]))
-                              for net in group]))
-        values |= {net: mean for net in group}
+                              for net in sources]))
+        values |= {net: mean for net in held}
     return values
 
 
@@ -468,7 +470,7 @@ def open_loop(context, found, table, bits):
     values."""
     saves = probes("xcore")
     groups = held_nets(DETECTOR_NETS, "xcore.")
-    saves += [f"v({net})" for group in groups for net in group]
+    saves += sorted({f"v({net})" for group in groups for nets in group for net in nets})
     body, devices = core_deck(context, "open_warm", found, bits, 0, 0, None, saves, WARM_NS, queries=True)
     log, warm = run_deck(context, "open_warm", "lane core warming up", body)
     constants = time_constants(log, devices)

@@ -179,17 +179,19 @@ def test_thermal_start_of_two_devices_warming_at_different_rates():
         lanerun.thermal_start(data, {"c": 5e-9}, 3e-9, 10e-9)
 
 
-def test_detector_values_hold_each_pair_at_its_common_mode():
+def test_detector_values_hold_each_group_at_its_sources_mean():
     time = np.linspace(0, 4e-9, 401)
     data = raw.Vectors({"time": time, "v(p)": 0.9 + 0.1 * np.sin(2e10 * time), "v(n)": 0.7 + 0 * time,
                         "v(trip)": 0.6 + 0.01 * time / 4e-9})
-    values = lanerun.detector_values(data, [("p", "n"), ("trip",)], 2e-9, 4e-9)
+    groups = [(("p", "n"), ("p", "n")), (("d_p", "d_n"), ("trip",)), (("trip",), ("trip",))]
+    values = lanerun.detector_values(data, groups, 2e-9, 4e-9)
     assert values["p"] == values["n"] == pytest.approx(0.8, abs=0.01)
-    assert values["trip"] == pytest.approx(0.6075, abs=1e-4)
+    assert values["trip"] == values["d_p"] == values["d_n"] == pytest.approx(0.6075, abs=1e-4)
+    assert lanerun.held_nets(groups[1:2], "x.") == [(("x.d_p", "x.d_n"), ("x.trip",))]
     with pytest.raises(spice.SimulationError):
-        lanerun.detector_values(data, [("q",)], 2e-9, 4e-9)
+        lanerun.detector_values(data, [(("q",), ("q",))], 2e-9, 4e-9)
     with pytest.raises(spice.SimulationError):
-        lanerun.detector_values(data, [("trip",)], 4e-9, 5e-9)
+        lanerun.detector_values(data, [(("trip",), ("trip",))], 4e-9, 5e-9)
 
 
 def test_ring_drift_of_a_chirp():
