@@ -613,13 +613,13 @@ def main():
     found["transmitter_delay_ps"] = 0.0
     found |= analyse(context, found, bits, data)
 
+    # the block runs share the cores, so each one's own share of the children's time is not
+    # known; the loop-open runs and the lane run alone
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    opened = ("open_warm", "open")
     found["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
-    found["block_cpu_minutes"] = sum(cpu for name, (cpu, _) in context.cpu.items()
-                                     if name not in opened + ("lane",)) / 60
-    found["open_cpu_minutes"] = sum(context.cpu[name][0] for name in opened) / 60
+    found["open_cpu_minutes"] = (context.cpu["open_warm"][0] + context.cpu["open"][0]) / 60
     found["lane_cpu_minutes"] = context.cpu["lane"][0] / 60
+    found["block_cpu_minutes"] = found["cpu_minutes"] - found["open_cpu_minutes"] - found["lane_cpu_minutes"]
     found["warmup_cpu_minutes"] = analysis_cpu(log)[0] / 60
     return found
 
