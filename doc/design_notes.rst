@@ -300,6 +300,61 @@ Lane and its bench
   after gmin stepping; the dfe and the CML 1:8 do not converge. With ``selft=0`` on every
   npn13G2 the CML 1:8 converges and the dfe still meets a singular matrix at an emitter
   resistor of latch B. The DC paths of R22 come first, so this was not pursued.
+- The ring, level shifter and retiming path at band 70 and tt from a dc operating point,
+  kicked, ran 9.9931 GHz over 2 to 4 ns and stayed within 0.5 MHz of it to 30 ns (run
+  th-3). The same bench through the lane's 10 ns transient operating point, all 92
+  npn13G2 thermal nets held at their rise from the dc operating point by switched bench
+  sources and let go at t = 0, ran 9.9953 GHz over 0 to 2 ns, 9.9942 GHz over 2 to
+  4 ns and 9.9934 GHz from 8 ns (run th-4), and alike with the ring started by .ic and
+  running through the warm-up (run th-5). The 2 MHz that remained followed the ring's
+  output buffers cooling from their balanced to their switching rise (15.6 K to
+  15.0 K). No other slow state was found in this bench, so the 25 MHz seen before with
+  the thermal nets held came from the rest of the lane.
+- The rest was the bench channel. Its 1 ns delay was a pair of lossless t lines, and
+  ngspice keeps a t line's history empty through a transient operating point, so each
+  end stayed 50 ohm to ground through the warm-up: at t = 0 the receiver's inputs stood
+  at 0.06 V, the CTLE carried no current and its devices had no rise, and the front end
+  came up over the first 0.5 ns (run fe-1). With that channel and every thermal net
+  held, lane_core ran 10.0407 GHz over 0 to 1 ns and fell to 10.0118 GHz by 7 ns, while
+  vbn_core fell from 0.4426 V to 0.4406 V (runs th-lane-1 and diag-1). Holding the t
+  lines' ends at their dc values did not help: let go at t = 0, the lines sent a wave
+  that took the receiver's inputs to 3.45 V (run fe-2). The delay is now 400 LC
+  sections of 2.5 ps a line. The channel bench gave 14.2114 dB at 5 GHz as before and
+  the pulse peak within 0.05 mV and 0.7 ps, the pulse run's cursors within 0.7 mV
+  (runs chan-2 and pulse-2). A first ladder of 100 sections of 10 ps kept the front end
+  biased through the warm-up (receiver inputs at 2.036 V at t = 0, run fe-3), but it
+  delays 10 GHz by 1.7 % more than DC: it turned h1 from +5.1 mV to -2.2 mV, which
+  left the h1 code at 0 with the DAC's -7.0 mV there, and the lane bench stopped in the
+  eye scan of its loop-open run, which refuses a negative h1 (run th-lane-2).
+- The ring's start by .ic holds its loads through a dc operating point. With only its
+  first pair set apart, the other stage latched and started at a latched temperature,
+  and the band run read 9.9868 GHz over 2 to 4 ns at band 70 and tt (run ic-1, 160 mV
+  apart) or 9.9877 GHz (run ic-2, 1 mV apart) against 9.9931 GHz kicked. With all four
+  loads at the level of the bench's own balanced operating point and the first pair
+  1 mV apart it read 9.9922 GHz, and 9.9927 GHz over 4 to 6 ns (run ic-3). Through a
+  transient operating point the .ic only starts the ring, which then runs through the
+  warm-up.
+- The thermal start came from a 4 ns run of lane_core after a plain warm-up, read over
+  1.5 to 4 ns as the mean rise plus rth cth times its slope. At tt the CTLE's input
+  devices went on warming after that start (5.2 K to 6.7 K over 13 ns, run th-lane-2),
+  because the data reach them inside that window, so the lane takes its start from the
+  late window of the thermally started loop-open run instead. 76 of the 477 devices
+  show no rise at all after the warm-up: the sides of the CML 1:8 latches held off by
+  static data, the CTLE's zero-input pair and the quadrants not selected.
+- The pd_converter's outputs settle with some 20 ns (100 kohm to the trip point), and
+  held at the mean of a 4 ns run they went on falling (0.918 V to 0.766 V common mode
+  over 13 ns, th-lane-1), and the detector's output common mode with them (0.851 V to
+  0.724 V). They carry no dc current, so under data they sit at the trip point on
+  average, and held there they stayed within 8 mV over 13 ns while the detector's
+  output common mode settled at 0.58 V within some 4 ns (run th-lane-2).
+- Run th-lane-1 (the lane bench at tt with the t-line channel, the pd_converter held at
+  its 4 ns mean, three cores) ran the ring 36.2 MHz fast over the last 2 ns before the
+  closing with the loop open, drifting -1.05 MHz/ns after it, and 37.6 MHz fast in the
+  lane, with the detector's output common mode at 0.822 V. The loop did not settle in
+  80 ns and no bit was compared. The eye over the last PRBS7 period was 253.2 mV, 7 ps
+  from its centre, 17.99 pJ a bit, d_pd 57.5 ps. It took 64.5 CPU minutes: 41.3 for the
+  lane deck (5.1 of them its warm-up, 3.10 CPU s a bit), 13.2 for the two loop-open runs
+  and 10.0 for the block runs.
 
 Front end
 ---------
