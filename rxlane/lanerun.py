@@ -34,9 +34,9 @@ STEP = "3p"
 # .ic on its loads, so the ring is at its settled frequency from t = 0.
 CLOSE_NS = 3.0
 ACQUISITION_CODE = 3
-# Code 3 has the damping of 1.4 (tt) to 1.7 (fast) and R C1 of 25 to 38 ns, so its phase
-# error falls with 1/(zeta wn) of 8 ns at tt and cold, 4.4 ns at fast; 30 ns is four of
-# those at tt and cold before the step to the band's own code.
+# Code 3 has a damping of 1.4 (tt) to 1.7 (fast) at density 0.5 and R C1 of 25 to 38 ns,
+# so its phase error falls with 1/(zeta wn) of 8 ns at tt and cold and 4.4 ns at fast;
+# the step to the band's own code comes nearly four of those after the closing.
 STEP_DOWN_NS = CLOSE_NS + 30.0
 # the ring is read over the last 2 ns before the closing and its drift over 10 ns after it
 OPEN_NS = CLOSE_NS + 10.0
@@ -55,8 +55,8 @@ DETECTOR_NETS = ((("pdd_p", "pdd_n"), ("xpdconv.trip",)), (("pdo_p", "pdo_n"), (
                  (("xpdconv.trip",), ("xpdconv.trip",)), (("xshift.bias",), ("xshift.bias",)))
 
 # design lock point: the I zero crossing at the detector's pair, after the data edge at
-# the switch gates; the lane places its data at the lock point that the detector's own
-# block run finds at the corner, its design value plus its lock error
+# the switch gates; the retiming codes take the lock point that the detector's own block
+# run finds at the corner, its design value plus its lock error
 LOCK_PS = 25.0
 # the sampling phase is settled when its means over whole PRBS7 periods stay this close
 SETTLE_PS = 1.0
