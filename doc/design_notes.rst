@@ -355,6 +355,19 @@ Lane and its bench
   from its centre, 17.99 pJ a bit, d_pd 57.5 ps. It took 64.5 CPU minutes: 41.3 for the
   lane deck (5.1 of them its warm-up, 3.10 CPU s a bit), 13.2 for the two loop-open runs
   and 10.0 for the block runs.
+- With the LC delay, the pd_converter held at its trip point and the thermal start of
+  the first run, the loop-open run of lane_core at tt ran the ring 9.9906 GHz over 0 to
+  1 ns, 10.0027 GHz over the last 2 ns before the closing and 10.0138 GHz over 11 to
+  13 ns, so 11 MHz below where it went and drifting 0.39 MHz/ns after the closing
+  (run th-lane-3). The ring's own thermal nets stayed within 0.01 K of their start.
+  Holding the detector's outputs at their common mode under data (0.578 V) left the
+  ring the same, and that common mode rose to 0.79 V again before the data arrived
+  (run pdo-1), because the first data reach the detector some 1.7 ns after t = 0 and
+  its output common mode follows the data with about 1.5 ns. The ring follows
+  vbn_core instead: it stood 1.1 mV below its later level at t = 0 and settled with
+  about 1.5 ns while the ring rose (run diag-3), and with the t-line channel it stood
+  1.3 mV above and the ring fell (diag-1), some 15 MHz a millivolt. Why the warm-up
+  leaves vbn_core there was not found.
 
 Front end
 ---------
