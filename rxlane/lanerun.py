@@ -54,6 +54,11 @@ WARM_WINDOW_NS = (1.5, WARM_NS)
 DETECTOR_NETS = ((("pdd_p", "pdd_n"), ("xpdconv.trip",)), (("pdo_p", "pdo_n"), ("pdo_p", "pdo_n")),
                  (("xpdconv.trip",), ("xpdconv.trip",)), (("xshift.bias",), ("xshift.bias",)))
 
+# lane_core's bias net, as named in the loop-open runs and in the lane. The warm-up leaves
+# it 1 to 2 mV off its level under data, and the ring follows it with some 15 MHz/mV
+# over the first 3 ns (runs diag-1 and diag-3), so it is held at that level too.
+BIAS_NETS = ("vbn_core", "xlane.vbn")
+
 # design lock point: the I zero crossing at the detector's pair, after the data edge at
 # the switch gates; the retiming codes take the lock point that the detector's own block
 # run finds at the corner, its design value plus its lock error
@@ -471,12 +476,14 @@ def open_loop(context, found, table, bits):
     saves = probes("xcore")
     groups = held_nets(DETECTOR_NETS, "xcore.")
     saves += sorted({f"v({net})" for group in groups for nets in group for net in nets})
+    saves.append(f"v({BIAS_NETS[0]})")
     body, devices = core_deck(context, "open_warm", found, bits, 0, 0, None, saves, WARM_NS, queries=True)
     log, warm = run_deck(context, "open_warm", "lane core warming up", body)
     constants = time_constants(log, devices)
     after, before = (value * 1e-9 for value in WARM_WINDOW_NS)
-    holds = thermal_start(warm, constants, after, before) | detector_values(warm, groups, before - READ_NS * 1e-9,
-                                                                             before)
+    bias = ((BIAS_NETS[0],), (BIAS_NETS[0],))
+    holds = thermal_start(warm, constants, after, before) | detector_values(warm, groups + [bias],
+                                                                             before - READ_NS * 1e-9, before)
 
     body, _ = core_deck(context, "open", found, bits, 0, 0, holds, saves, OPEN_NS)
     log, data = run_deck(context, "open", "lane core with the loop open", body)
@@ -499,11 +506,12 @@ def open_loop(context, found, table, bits):
     # the lane starts where this run ends: its thermal nets over the 10 ns after the
     # closing time, its detector path over the last 2 ns
     late = thermal_start(data, constants, closing, stop)
-    late |= detector_values(data, groups, stop - READ_NS * 1e-9, stop)
+    late |= detector_values(data, groups + [bias], stop - READ_NS * 1e-9, stop)
     figures["thermal_update_max_k"] = max(abs(late[net] - holds[net]) for net in late if net.endswith(".t"))
     figures["detector_update_max_mv"] = max(abs(late[net] - holds[net]) * 1e3 for net in late
-                                            if not net.endswith(".t"))
-    return figures, {f"xlane.{net}": value for net, value in late.items()}
+                                            if not net.endswith(".t") and net != BIAS_NETS[0])
+    figures["open_vbn_v"] = late[BIAS_NETS[0]]
+    return figures, {(BIAS_NETS[1] if net == BIAS_NETS[0] else f"xlane.{net}"): value for net, value in late.items()}
 
 
 def whole_lane(context, found, bits, holds):
