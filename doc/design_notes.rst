@@ -368,6 +368,11 @@ Lane and its bench
   about 1.5 ns while the ring rose (run diag-3), and with the t-line channel it stood
   1.3 mV above and the ring fell (diag-1), some 15 MHz a millivolt. Why the warm-up
   leaves vbn_core there was not found.
+- The same run with vbn_core also held at its later level (0.44046 V) ran the ring
+  10.0066, 10.0098, 10.0080, 10.0114 and 10.0096 GHz over the first five nanoseconds,
+  within about 3 MHz of its later level from t = 0 (run vbn-1, 5 ns). The lane bench now
+  holds vbn_core through every warm-up at its level under data from the loop-open
+  runs. The whole bench was not run again with that hold.
 
 Front end
 ---------
