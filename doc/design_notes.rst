@@ -373,6 +373,15 @@ Lane and its bench
   within about 3 MHz of its later level from t = 0 (run vbn-1, 5 ns). The lane bench now
   holds vbn_core through every warm-up at its level under data from the loop-open
   runs. The whole bench was not run again with that hold.
+- The whole lane of run th-lane-3 (the lane bench at tt with the LC delay, without the
+  vbn_core hold, three cores) ran its ring 4.7 MHz above the bit rate over the last 2 ns
+  before the closing, with the detector's output common mode at 0.769 V there (0.58 V
+  under data). The loop did not lock: the ring ran between 10.004 and 10.043 GHz in 5 ns
+  means and the filter swung between 6 and 85 mV, still moving at 80 ns, so no bit was
+  compared. The eye over the last PRBS7 period was -64.5 mV with the clock 46 ps from
+  its centre, 18.00 pJ a bit, d_pd 56.8 ps. It took 70.9 CPU minutes: 45.3 for the lane
+  deck (5.2 of them its warm-up, 3.40 CPU s a bit), 14.1 for the two loop-open runs and
+  11.5 for the block runs, beyond the 60 minutes of a corner.
 
 Front end
 ---------
