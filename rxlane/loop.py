@@ -4,6 +4,7 @@ Phase is counted in UI and the ring gain in Hz/V on ctl_p - ctl_n, so a UI of ph
 error integrates one hertz of frequency error for one second. The V/I drives +i into
 one filter half and -i into the other, so the differential control voltage is 2 i Z.
 """
+import cmath
 import math
 
 
@@ -88,6 +89,98 @@ def bandwidth_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, 
         else:
             high = middle
     return math.sqrt(low * high) / (2 * math.pi)
+
+
+def _series_capacitance(c1_f, c2_f):
+    if not isinstance(c2_f, (int, float)) or isinstance(c2_f, bool) or not math.isfinite(c2_f) or c2_f < 0:
+        raise ValueError(f"c2_f must be zero or above, not {c2_f!r}")
+    return c1_f * c2_f / (c1_f + c2_f)
+
+
+def lock_in_hz(kpd_v_per_ui, gm_a_per_v, resistance_ohm, kvco_hz_per_v, full_scale_a=None):
+    """Lock-in range, 2 Kpd Gm R K_VCO with Kpd in V/rad: the largest frequency error that
+    the proportional path pulls in without a slip. A V/I that runs into its full scale at
+    the detector's peak pulls no further than its reach."""
+    pull = detector_pull_hz(kpd_v_per_ui, gm_a_per_v, resistance_ohm, kvco_hz_per_v)
+    if full_scale_a is None:
+        return pull
+    return min(pull, reach_hz(full_scale_a, resistance_ohm, kvco_hz_per_v))
+
+
+def open_loop(omega, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
+    """Open-loop gain at omega (rad/s): 2 Kpd Gm K_VCO Z / s, Z of R in series with C1, C2 across both."""
+    _positive(omega=omega, resistance_ohm=resistance_ohm, c1_f=c1_f)
+    series = _series_capacitance(c1_f, c2_f)
+    s = 1j * omega
+    impedance = (1 + s * resistance_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * resistance_ohm * series))
+    return loop_gain(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v) * impedance / s
+
+
+def crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
+    """Frequency at which the open-loop gain falls through one. Its magnitude falls
+    monotonically, so the crossing is bisected on a log scale."""
+    magnitude = lambda omega: abs(open_loop(omega, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v,
+                                            resistance_ohm, c1_f, c2_f))
+    low, high = 1.0, 1e15
+    if not magnitude(low) > 1 > magnitude(high):
+        raise ValueError("the open loop does not cross unity between 1 rad/s and 1e15 rad/s")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high) / (2 * math.pi)
+
+
+def phase_margin_deg(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
+    """180 degrees plus the open loop's phase at the crossover: atan(wc R C1) - atan(wc R Cs)."""
+    omega = 2 * math.pi * crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)
+    phase = math.degrees(cmath.phase(open_loop(omega, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v,
+                                               resistance_ohm, c1_f, c2_f)))
+    # the loop's phase lies between -270 and -90 degrees
+    return 180 + (phase - 360 if phase > 0 else phase)
+
+
+# keys of the measured figures that code_figures takes
+MEASURED = ("kpd_d50_v_per_ui", "full_scale_ua", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
+            "ring_gain_hz_per_v", "closing_error_hz")
+
+
+def _measured(measured, name, sign_free=False):
+    if name not in measured:
+        raise ValueError(f"no measured {name}")
+    value = measured[name]
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ValueError(f"measured {name} must be a finite number, not {value!r}")
+    if not sign_free and value <= 0:
+        raise ValueError(f"measured {name} must be above zero, not {value!r}")
+    return float(value)
+
+
+def code_figures(measured, codes=(0, 1, 2, 3)):
+    """Lock-in, crossover and phase margin at each gain code, from measured block figures,
+    and the closing's frequency error over half the acquisition (highest) code's lock-in.
+
+    measured holds every key of MEASURED and gm_code{N}_us for each code."""
+    if not codes or any(isinstance(code, bool) or code not in (0, 1, 2, 3) for code in codes):
+        raise ValueError(f"gain codes must be among 0 to 3, not {codes!r}")
+    kpd = _measured(measured, "kpd_d50_v_per_ui")
+    full_scale = _measured(measured, "full_scale_ua") * 1e-6
+    resistance = _measured(measured, "filter_r_ohm")
+    c1 = _measured(measured, "filter_c1_f")
+    c2 = _measured(measured, "filter_c2_f")
+    kvco = _measured(measured, "ring_gain_hz_per_v")
+    error = _measured(measured, "closing_error_hz", sign_free=True)
+    figures = {}
+    for code in sorted(set(codes)):
+        gm = _measured(measured, f"gm_code{code}_us") * 1e-6
+        figures[f"lock_in_mhz_code{code}"] = lock_in_hz(kpd, gm, resistance, kvco, full_scale) / 1e6
+        figures[f"crossover_mhz_code{code}"] = crossover_hz(kpd, gm, kvco, resistance, c1, c2) / 1e6
+        figures[f"phase_margin_deg_code{code}"] = phase_margin_deg(kpd, gm, kvco, resistance, c1, c2)
+    acquisition = max(codes)
+    figures["closing_error_over_half_lock_in"] = abs(error) / 1e6 / (figures[f"lock_in_mhz_code{acquisition}"] / 2)
+    return figures
 
 
 def resistance_for(time_constant_s, c1_f):

@@ -175,3 +175,138 @@ def test_enable_step_slow_drift_is_not_settled():
 def test_enable_step_fails_on_a_short_run():
     with pytest.raises(spice.SimulationError):
         enable_step("enable_short", {0: 0.590, 300: 0.590}, {0: 0.0, 300: 0.0}, stop="300n")
+
+
+def test_lock_in_is_the_detector_pull_capped_by_the_reach():
+    # 2 x (2 pi V/UI / 2 pi) x 20 uS x 10 kohm x 0.5 GHz/V = 200 MHz, reach 2 x 5 uA x 10 k x 0.5 G = 50 MHz
+    assert loop.lock_in_hz(2 * math.pi, 20e-6, 10e3, 0.5e9) == pytest.approx(200e6)
+    assert loop.lock_in_hz(2 * math.pi, 20e-6, 10e3, 0.5e9, full_scale_a=5e-6) == pytest.approx(50e6)
+    assert loop.lock_in_hz(2 * math.pi, 20e-6, 10e3, 0.5e9, full_scale_a=50e-6) == pytest.approx(200e6)
+    assert loop.lock_in_hz(math.pi, 20e-6, 10e3, 0.5e9) == pytest.approx(100e6)
+
+
+def test_lock_in_of_code_3_at_tt():
+    # run vi-2's Gm and filter with the detector's 0.731 V/UI and 0.49 GHz/V: about 40 MHz
+    assert loop.lock_in_hz(0.731, 40.0e-6, 8.68e3, 0.49e9) == pytest.approx(39.59e6, rel=1e-3)
+
+
+def test_crossover_without_c2_meets_the_closed_form():
+    # |K (1 + jw R C1) / (w^2 C1)| = 1 gives
+    # w^2 = (K^2 R^2 C1^2 + sqrt(K^4 R^4 C1^4 + 4 K^2 C1^2)) / (2 C1^2)
+    gain, resistance, c1 = 5000.0, 10e3, 5e-12
+    square = (gain * resistance * c1) ** 2
+    omega = math.sqrt((square + math.sqrt(square ** 2 + 4 * gain ** 2 * c1 ** 2)) / (2 * c1 ** 2))
+    assert loop.crossover_hz(0.5, 10e-6, 0.5e9, resistance, c1) == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert omega / (2 * math.pi) == pytest.approx(8.498e6, rel=1e-3)
+
+
+def test_crossover_nears_k_r_when_the_zero_is_far_below():
+    # w R C1 >> 1: |L| = K R / w, so fc = K R / 2 pi = 2 Kpd Gm R K_VCO / 2 pi, the lock-in range
+    found = loop.crossover_hz(0.731, 40e-6, 0.49e9, 8.68e3, 100e-12)
+    assert found == pytest.approx(loop.lock_in_hz(0.731, 40e-6, 8.68e3, 0.49e9), rel=2e-3)
+    doubled = loop.crossover_hz(0.731, 80e-6, 0.49e9, 8.68e3, 100e-12)
+    assert doubled == pytest.approx(2 * found, rel=2e-3)
+
+
+def test_phase_margin_without_c2_is_the_zero_phase():
+    crossover = loop.crossover_hz(0.5, 10e-6, 0.5e9, 10e3, 5e-12)
+    margin = loop.phase_margin_deg(0.5, 10e-6, 0.5e9, 10e3, 5e-12)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * math.pi * crossover * 10e3 * 5e-12)), abs=1e-6)
+    assert margin == pytest.approx(69.46, abs=0.05)
+
+
+def test_c2_takes_its_pole_out_of_the_margin():
+    # C2 = C1 / 9 puts the pole at 1 / (R C1 / 10), so the margin is atan(x) - atan(x / 10)
+    resistance, c1, c2 = 8.68e3, 3.57e-12, 3.57e-12 / 9
+    crossover = loop.crossover_hz(0.731, 40e-6, 0.49e9, resistance, c1, c2)
+    x = 2 * math.pi * crossover * resistance * c1
+    margin = loop.phase_margin_deg(0.731, 40e-6, 0.49e9, resistance, c1, c2)
+    assert margin == pytest.approx(math.degrees(math.atan(x) - math.atan(x / 10)), abs=1e-6)
+    gain = loop.open_loop(2 * math.pi * crossover, 0.731, 40e-6, 0.49e9, resistance, c1, c2)
+    assert abs(gain) == pytest.approx(1, rel=1e-6)
+    assert margin < loop.phase_margin_deg(0.731, 40e-6, 0.49e9, resistance, c1)
+
+
+def test_phase_margin_near_zero_stays_near_zero():
+    # C2 ten times C1 puts the pole just above the zero: atan(x) - atan(x / 1.1), not 360 off
+    resistance, c1, c2 = 7.73e3, 3.22e-12, 32.2e-12
+    crossover = loop.crossover_hz(0.731, 4e-3, 0.72e9, resistance, c1, c2)
+    x = 2 * math.pi * crossover * resistance * c1
+    margin = loop.phase_margin_deg(0.731, 4e-3, 0.72e9, resistance, c1, c2)
+    assert margin == pytest.approx(math.degrees(math.atan(x) - math.atan(x / 1.1)), abs=1e-6)
+    assert 0 < margin < 3
+
+
+def measured(**changes):
+    figures = {"kpd_d50_v_per_ui": 0.731, "full_scale_ua": 13.74, "filter_r_ohm": 8.68e3,
+               "filter_c1_f": 3.57e-12, "filter_c2_f": 0.15e-12, "ring_gain_hz_per_v": 0.49e9,
+               "closing_error_hz": 20.5e6, "gm_code0_us": 10.1, "gm_code1_us": 13.1, "gm_code2_us": 17.1,
+               "gm_code3_us": 40.0}
+    return figures | changes
+
+
+def test_code_figures_known_answer():
+    found = loop.code_figures(measured(), codes=(1, 3))
+    assert sorted(found) == ["closing_error_over_half_lock_in", "crossover_mhz_code1", "crossover_mhz_code3",
+                             "lock_in_mhz_code1", "lock_in_mhz_code3", "phase_margin_deg_code1",
+                             "phase_margin_deg_code3"]
+    assert found["lock_in_mhz_code3"] == pytest.approx(39.59, rel=1e-3)
+    assert found["lock_in_mhz_code1"] == pytest.approx(39.59 * 13.1 / 40.0, rel=1e-3)
+    assert found["crossover_mhz_code3"] == pytest.approx(
+        loop.crossover_hz(0.731, 40e-6, 0.49e9, 8.68e3, 3.57e-12, 0.15e-12) / 1e6)
+    assert found["phase_margin_deg_code3"] == pytest.approx(
+        loop.phase_margin_deg(0.731, 40e-6, 0.49e9, 8.68e3, 3.57e-12, 0.15e-12))
+    # 20.5 MHz over half of 39.59 MHz
+    assert found["closing_error_over_half_lock_in"] == pytest.approx(1.0356, rel=1e-3)
+
+
+def test_code_figures_take_the_highest_code_for_acquisition():
+    both = loop.code_figures(measured(), codes=(3, 0))
+    assert both["closing_error_over_half_lock_in"] == pytest.approx(1.0356, rel=1e-3)
+    alone = loop.code_figures(measured(), codes=(0,))
+    assert alone["closing_error_over_half_lock_in"] == pytest.approx(1.0356 * 40.0 / 10.1, rel=1e-3)
+
+
+def test_code_figures_take_the_error_of_either_sign():
+    slow = loop.code_figures(measured(closing_error_hz=-20.5e6), codes=(3,))
+    assert slow["closing_error_over_half_lock_in"] == pytest.approx(1.0356, rel=1e-3)
+
+
+def test_code_figures_cap_the_lock_in_at_the_reach():
+    # 2 x 2 uA x 8.68 k x 0.49 GHz/V = 17.0 MHz
+    found = loop.code_figures(measured(full_scale_ua=2.0), codes=(3,))
+    assert found["lock_in_mhz_code3"] == pytest.approx(17.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("changes", [{"gm_code3_us": None}, {"filter_c2_f": float("nan")}, {"kpd_d50_v_per_ui": -0.7},
+                                     {"ring_gain_hz_per_v": "0.49e9"}, {"closing_error_hz": float("inf")},
+                                     {"full_scale_ua": 0.0}, {"filter_r_ohm": True}])
+def test_code_figures_refuse_garbled_figures(changes):
+    with pytest.raises(ValueError):
+        loop.code_figures(measured(**changes), codes=(3,))
+
+
+@pytest.mark.parametrize("missing", ["kpd_d50_v_per_ui", "gm_code2_us", "filter_c1_f", "closing_error_hz"])
+def test_code_figures_refuse_a_missing_figure(missing):
+    figures = measured()
+    del figures[missing]
+    with pytest.raises(ValueError):
+        loop.code_figures(figures, codes=(2, 3))
+
+
+@pytest.mark.parametrize("codes", [(), (4,), (-1, 3), (True,), (2.0,)])
+def test_code_figures_refuse_unknown_codes(codes):
+    with pytest.raises(ValueError):
+        loop.code_figures(measured(), codes=codes)
+
+
+@pytest.mark.parametrize("bad", [0, -1e-6, float("nan"), None, "3u"])
+def test_margin_and_crossover_refuse_garbled_inputs(bad):
+    with pytest.raises(ValueError):
+        loop.crossover_hz(0.5, bad, 0.49e9, 9.4e3, 3.3e-12)
+    with pytest.raises(ValueError):
+        loop.phase_margin_deg(0.5, 10e-6, 0.49e9, bad, 3.3e-12)
+    with pytest.raises(ValueError):
+        loop.lock_in_hz(bad, 10e-6, 9.4e3, 0.49e9)
+    with pytest.raises(ValueError):
+        loop.crossover_hz(0.5, 10e-6, 0.49e9, 9.4e3, 3.3e-12, -1e-13)
