@@ -36,6 +36,12 @@ check: test
 lane: setup cells
 	SIGNOFF_CORNER=$(CORNER) OMP_NUM_THREADS=$(JOBS) $(PYTHON) benches/lane.py
 
+# loop-open runs of lane_core with the data 0.5 % either side of the ring: the detector's
+# S-curve in each direction, its lag and its zero (outside CI)
+.PHONY: slip
+slip: setup cells
+	$(PYTHON) -m rxlane.slip --corner $(CORNER)
+
 # the eye at the latch inputs comes from the whole lane of make lane at tt, folded from
 # EYE_AFTER_NS: the last PRBS7 period of its 70 ns while the lane does not settle
 EYE_AFTER_NS ?= 57.3

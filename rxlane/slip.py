@@ -1,0 +1,191 @@
+"""Loop-open slip runs of lane_core: the detector's S-curve with the data slipping past the
+ring in each direction, which tells a lag of the detector path from a pattern term.
+
+python3 -m rxlane.slip --corner tt [--band B]
+"""
+import argparse
+import contextlib
+import json
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import blocks, lanedeck, lanerun, prbs, spice, waves
+from rxlane.context import Context
+
+# data rate against the ring in each direction
+OFFSET = 0.005
+STOP_NS = 40.0
+# the S-curve is read from the time the lane would close its loop to the end
+WINDOW_NS = (lanerun.CLOSE_NS, STOP_NS)
+# the detector's output is averaged over this span centred on each data edge, which adds no lag
+SMOOTHING_S = 0.4e-9
+# the zero and slope come from the samples this close to the first harmonic's zero
+FIT_SPAN_S = 15e-12
+LAG_LIMIT_S = 0.5e-9
+
+
+class SlipError(spice.SimulationError):
+    pass
+
+
+def smoothed(time, value, instants, span=SMOOTHING_S):
+    """Mean of value over span centred on each instant, from the waveform's running integral."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2 or not np.all(np.isfinite(value)):
+        raise SlipError("the detector output is not a finite waveform")
+    instants = np.asarray(instants, float)
+    if instants.size and (instants.min() - span / 2 < time[0] or instants.max() + span / 2 > time[-1]):
+        raise SlipError("an averaging span runs past the waveform")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return (np.interp(instants + span / 2, time, area) - np.interp(instants - span / 2, time, area)) / span
+
+
+def edge_phases(data_edges, pair_edges, after, before, period):
+    """For each data edge between two times, its time and the delay to the next rising I
+    crossing at the pair (within one period)."""
+    data_edges = np.asarray(data_edges, float)
+    data_edges = data_edges[(data_edges > after) & (data_edges < before)]
+    pair_edges = np.sort(np.asarray(pair_edges, float))
+    index = np.searchsorted(pair_edges, data_edges, side="right")
+    keep = index < len(pair_edges)
+    delays = pair_edges[index[keep]] - data_edges[keep]
+    inside = delays < period
+    return data_edges[keep][inside], delays[inside]
+
+
+def slip_rate(times, delays, period):
+    """Rate of the delay (s/s) by a straight line through the delays unwrapped in time."""
+    if len(times) < 20:
+        raise SlipError(f"only {len(times)} data edges to follow the slip")
+    unwrapped = np.unwrap(np.asarray(delays, float), period=period)
+    return float(np.polyfit(np.asarray(times, float), unwrapped, 1)[0])
+
+
+def s_curve(delays, outputs, period, span=FIT_SPAN_S):
+    """Zero (s, within one period) and slope (V/s) of the detector's output against the delay,
+    at the zero where the output rises with the delay: a late crossing reads positive and
+    speeds the ring. The first harmonic places that zero, and a cubic through the samples
+    within span of it gives the zero and slope."""
+    delays, outputs = np.asarray(delays, float), np.asarray(outputs, float)
+    if len(delays) < 20 or delays.shape != outputs.shape or not np.all(np.isfinite(outputs)):
+        raise SlipError(f"{len(delays)} samples are too few for an S-curve")
+    angle = 2 * np.pi * delays / period
+    basis = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle)])
+    mean, cosine, sine = np.linalg.lstsq(basis, outputs, rcond=None)[0]
+    amplitude = math.hypot(cosine, sine)
+    if amplitude <= abs(mean):
+        raise SlipError("the detector's output does not cross zero over a period")
+    # mean + amplitude sin(angle + shift) rises through zero where angle + shift = -asin(mean / amplitude)
+    shift = math.atan2(cosine, sine)
+    guess = np.mod(-math.asin(mean / amplitude) - shift, 2 * np.pi) * period / (2 * np.pi)
+    near = np.remainder(delays - guess + period / 2, period) - period / 2
+    close = np.abs(near) <= span
+    if close.sum() < 5 or np.ptp(near[close]) < span / 2:
+        raise SlipError(f"only {close.sum()} samples within {span * 1e12:.0f} ps of the zero")
+    # a cubic, because a straight line through a curve that bends at its zero misplaces it
+    cubic = np.polynomial.Polynomial.fit(near[close], outputs[close], 3).convert()
+    roots = [root.real for root in cubic.roots() if abs(root.imag) < 1e-3 * span and abs(root.real) <= span]
+    if not roots:
+        raise SlipError("the fit through the samples about the zero does not cross zero")
+    root = min(roots, key=abs)
+    slope = cubic.deriv()(root)
+    if not slope > 0:
+        raise SlipError("the detector's output falls through its zero")
+    return float(np.mod(guess + root, period)), float(slope)
+
+
+def separate(first, second, period):
+    """Lag of the detector path and the zero without it, from two (rate, zero) pairs.
+
+    The output read at time t belongs to the delay at t - lag, so a run slipping at rate r
+    shows its zero at zero + r lag."""
+    (rate_a, zero_a), (rate_b, zero_b) = first, second
+    if not rate_a * rate_b < 0:
+        raise SlipError(f"the two runs slip at {rate_a:.3g} and {rate_b:.3g}, not in opposite directions")
+    difference = math.remainder(zero_a - zero_b, period)
+    lag = difference / (rate_a - rate_b)
+    return lag, float(np.mod(zero_a - rate_a * lag, period))
+
+
+def read_run(data, prefix, after, before):
+    """Slip rate, S-curve zero and slope, ring period and edge count of one run."""
+    time = data["time"]
+    ring = waves.crossings(time, data[f"v({prefix}.ring_i_p)"] - data[f"v({prefix}.ring_i_n)"], 0.0, "rise")
+    period = 1 / waves.cycle_rate(ring, after, before)
+    gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
+    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
+    times, delays = edge_phases(gate, pair, after + SMOOTHING_S, before - SMOOTHING_S, period)
+    output = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
+    outputs = smoothed(time, output, times)
+    zero, slope = s_curve(delays, outputs, period)
+    return {"rate": slip_rate(times, delays, period), "zero_s": zero, "slope_v_per_s": slope,
+            "period_s": period, "edges": len(times)}
+
+
+def figures(slower, faster):
+    """The printed figures of a pair of runs: data slower than the ring, then faster."""
+    period = (slower["period_s"] + faster["period_s"]) / 2
+    lag, zero = separate((slower["rate"], slower["zero_s"]), (faster["rate"], faster["zero_s"]), period)
+    found = {"slip_lag_ns": lag * 1e9, "slip_zero_ps": zero * 1e12}
+    for name, run in (("slower", slower), ("faster", faster)):
+        found |= {f"slip_{name}_rate_ps_per_ns": run["rate"] * 1e3, f"slip_{name}_zero_ps": run["zero_s"] * 1e12,
+                  f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_edges": run["edges"]}
+    return found
+
+
+@contextlib.contextmanager
+def bit_time(ui_ps):
+    """The transmitter's bit time for the decks built inside, in this process only."""
+    saved = lanedeck.UI_PS
+    lanedeck.UI_PS = ui_ps
+    try:
+        yield
+    finally:
+        lanedeck.UI_PS = saved
+
+
+def one_direction(corner, folder, name, found, ring_hz, sign):
+    # a folder of its own, because a context writes its netlist files when it starts
+    context = Context(corner, folder / name)
+    ui_ps = 1e12 / (ring_hz * (1 + sign * OFFSET))
+    bits = prbs.prbs7(int(STOP_NS * 1e3 / ui_ps) + 20, lanerun.SEED)
+    with bit_time(ui_ps):
+        data, prefix = lanerun.open_run(context, name, found, bits, 0.0, 0, 0, stop_ns=STOP_NS)
+    return read_run(data, prefix, *(value * 1e-9 for value in WINDOW_NS)) | {"ui_ps": ui_ps}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, help="ring band; searched for 10 GHz when not given")
+    parser.add_argument("--dir", help="run folder, build/work/slip_CORNER by default")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir) if args.dir else spice.ROOT / "build" / "work" / f"slip_{args.corner}"
+    context = Context(args.corner, folder)
+    band = args.band if args.band is not None else blocks.band_search(context)[0]
+
+    # the ring over the window, warmed as in the lane, at the filter's mid-scale; the
+    # latches do not feed the detector, so their trims sit mid-scale and h1 at zero
+    ring_hz = blocks.warm_ring(context, band, lanerun.OPERATING_POINT, WINDOW_NS)
+    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "vi_gain": 3}
+    with ProcessPoolExecutor(2) as pool:
+        slower = pool.submit(one_direction, args.corner, folder, "slip_slower", found, ring_hz, -1)
+        faster = pool.submit(one_direction, args.corner, folder, "slip_faster", found, ring_hz, 1)
+        slower, faster = slower.result(), faster.result()
+    result = {"band": band, "warm_ring_ghz": ring_hz / 1e9, "slower_ui_ps": slower["ui_ps"],
+              "faster_ui_ps": faster["ui_ps"]} | figures(slower, faster)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    (context.folder / "slip.json").write_text(json.dumps(result, indent=1))
+    if abs(result["slip_lag_ns"]) > LAG_LIMIT_S * 1e9:
+        print(f"error: the detector path lags {result['slip_lag_ns']:.3g} ns, beyond {LAG_LIMIT_S * 1e9:g} ns")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
