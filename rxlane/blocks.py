@@ -1,7 +1,7 @@
 """Short block runs that set the lane's codes at a corner before the whole lane runs."""
 import numpy as np
 
-from rxlane import lanedeck, measure, raw, spice, waves
+from rxlane import lanedeck, loop, measure, raw, spice, waves
 
 UI = 100e-12
 
@@ -386,3 +386,68 @@ def band_span(context, measured):
         if band not in measured:
             measured[band] = band_frequency(context, band)
     return measure.band_figures(measured, CARRY_STEPS)
+
+
+VI_IMPEDANCE = """
+* filter impedance: v/i enabled at zero input, a differential ac current into the filter,
+* its dc voltage held at zero through an inductor that is open at the frequencies read
+xvi_ac ac_in ac_in vi_on gain0 gain1 0 0 ac_p ac_n vbn vdd 0 vi_stage
+xfilter_ac ac_p ac_n preset_low vdd 0 loop_filter
+Vac_in ac_in 0 {cm_in}
+Vvi_on vi_on 0 {vdd}
+Cw_ac_p ac_p 0 10f
+Cw_ac_n ac_n 0 10f
+Vac_hold ac_p ac_hold 0
+Lac_hold ac_hold ac_n 1k
+Iac_p 0 ac_p dc 0 ac 0.5
+Iac_n ac_n 0 dc 0 ac 0.5
+"""
+
+VI_GAINS = """
+.control
+foreach code 0 1 2 3
+  alterparam code = $code
+  reset
+  dc Vin_p 0.59 0.61 0.0005
+  let gm = deriv(i(vf))
+  meas dc gm_at_zero find gm at=0.6
+  let gm_us = gm_at_zero * 1e6
+  echo gm_code{$code}_us = $&gm_us
+end
+alterparam en = 0
+alterparam up = 1
+reset
+op
+let full_scale_ua = i(vf) * 1e6
+echo full_scale_ua = $&full_scale_ua
+alterparam en = 1
+alterparam up = 0
+reset
+ac dec 1 1e6 1e8
+let z = v(ac_p) - v(ac_n)
+let y = 1 / z
+let y_low_real = real(y[0])
+let y_low_imag = imag(y[0])
+let y_high_real = real(y[2])
+let y_high_imag = imag(y[2])
+echo y_low_real = $&y_low_real
+echo y_low_imag = $&y_low_imag
+echo y_high_real = $&y_high_real
+echo y_high_imag = $&y_high_imag
+.endc
+"""
+
+
+def vi_gains(context):
+    """V/I transconductance at each gain code and full scale, and one filter half's R, C1 and
+    C2 (the V/I's output and wiring included), from a short run of the V/I bench's circuit."""
+    circuit = _bench("benches/vi_stage.sp").split("\n.control")[0]
+    log, _ = context.run("vi_gains", "v/i gains and filter", circuit + VI_IMPEDANCE + VI_GAINS)
+    names = [f"gm_code{code}_us" for code in range(4)] + ["full_scale_ua"]
+    printed = _printed(log, names + ["y_low_real", "y_low_imag", "y_high_real", "y_high_imag"])
+    resistance, c1, c2 = loop.filter_elements((1e6, complex(printed["y_low_real"], printed["y_low_imag"])),
+                                              (1e8, complex(printed["y_high_real"], printed["y_high_imag"])))
+    figures = {name: printed[name] for name in names}
+    if not all(figures[name] > 0 for name in names):
+        raise spice.SimulationError(f"the v/i run printed {figures}")
+    return figures | {"filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2}

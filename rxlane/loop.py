@@ -142,6 +142,43 @@ def phase_margin_deg(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1
     return 180 + (phase - 360 if phase > 0 else phase)
 
 
+def filter_elements(low, high):
+    """R, C1 and C2 of one filter half from its admittance at two frequencies, each a pair
+    (Hz, siemens): Y = jwC2 + jwC1 / (1 + jwRC1). C2 is the value at which both points
+    give the same C1, found by bisection."""
+    points = []
+    for frequency, admittance in (low, high):
+        _positive(frequency=frequency)
+        if not isinstance(admittance, complex) or not cmath.isfinite(admittance):
+            raise ValueError(f"the admittance at {frequency:g} Hz must be a finite complex number, not {admittance!r}")
+        points.append((2 * math.pi * frequency, admittance))
+    (omega_low, y_low), (omega_high, y_high) = points
+    if not omega_low < omega_high:
+        raise ValueError("the second frequency must lie above the first")
+
+    def c1_from(omega, admittance, c2):
+        rest = 1 / (admittance - 1j * omega * c2)
+        return -1 / (omega * rest.imag) if rest.imag < 0 else math.inf
+
+    def mismatch(c2):
+        return c1_from(omega_high, y_high, c2) - c1_from(omega_low, y_low, c2)
+
+    low_c2, high_c2 = 0.0, y_high.imag / omega_high
+    if not high_c2 > 0 or not mismatch(low_c2) < 0 < mismatch(high_c2 * (1 - 1e-12)):
+        raise ValueError("the admittances are not those of a series RC with a capacitor across it")
+    for _ in range(200):
+        middle = (low_c2 + high_c2) / 2
+        if mismatch(middle) < 0:
+            low_c2 = middle
+        else:
+            high_c2 = middle
+    c2 = (low_c2 + high_c2) / 2
+    resistance = (1 / (y_high - 1j * omega_high * c2)).real
+    c1 = c1_from(omega_high, y_high, c2)
+    _positive(resistance_ohm=resistance, c1_f=c1)
+    return resistance, c1, c2
+
+
 # keys of the measured figures that code_figures takes
 MEASURED = ("kpd_d50_v_per_ui", "full_scale_ua", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
             "ring_gain_hz_per_v", "closing_error_hz")

@@ -310,3 +310,44 @@ def test_margin_and_crossover_refuse_garbled_inputs(bad):
         loop.lock_in_hz(bad, 10e-6, 9.4e3, 0.49e9)
     with pytest.raises(ValueError):
         loop.crossover_hz(0.5, 10e-6, 0.49e9, 9.4e3, 3.3e-12, -1e-13)
+
+
+def half_admittance(frequency, resistance, c1, c2, conductance=0.0):
+    omega = 2 * math.pi * frequency
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * resistance * c1) + conductance
+
+
+def test_filter_elements_known_answer():
+    points = [(frequency, half_admittance(frequency, 9.33e3, 3.33e-12, 0.207e-12)) for frequency in (1e6, 1e8)]
+    resistance, c1, c2 = loop.filter_elements(*points)
+    assert resistance == pytest.approx(9.33e3, rel=1e-6)
+    assert c1 == pytest.approx(3.33e-12, rel=1e-6)
+    assert c2 == pytest.approx(0.207e-12, rel=1e-6)
+
+
+def test_filter_elements_tell_c1_from_c2():
+    # the same total capacitance split the other way round
+    points = [(frequency, half_admittance(frequency, 9.33e3, 0.207e-12, 3.33e-12)) for frequency in (1e6, 1e8)]
+    resistance, c1, c2 = loop.filter_elements(*points)
+    assert (c1, c2) == (pytest.approx(0.207e-12, rel=1e-6), pytest.approx(3.33e-12, rel=1e-6))
+    assert resistance == pytest.approx(9.33e3, rel=1e-6)
+
+
+def test_filter_elements_with_a_small_output_conductance():
+    # 100 Mohm across the half moves R and C1 by well under a percent
+    points = [(frequency, half_admittance(frequency, 9.33e3, 3.33e-12, 0.207e-12, 1e-8)) for frequency in (1e6, 1e8)]
+    resistance, c1, c2 = loop.filter_elements(*points)
+    assert resistance == pytest.approx(9.33e3, rel=2e-3)
+    assert c1 == pytest.approx(3.33e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("points", [
+    ((1e8, 1e-4 + 1e-4j), (1e6, 1e-6 + 2e-5j)),
+    ((1e6, complex(float("nan"), 1)), (1e8, 1e-4 + 1e-4j)),
+    ((1e6, 0.5), (1e8, 1e-4 + 1e-4j)),
+    ((0, 1e-6 + 2e-5j), (1e8, 1e-4 + 1e-4j)),
+    ((1e6, 1e-3 - 1e-6j), (1e8, 1e-3 - 1e-6j)),
+])
+def test_filter_elements_refuse_garbled_points(points):
+    with pytest.raises(ValueError):
+        loop.filter_elements(*points)
