@@ -235,12 +235,11 @@ def figures(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=
 
 
 def gain_code(band):
-    """V/I gain code for a ring band: the ring's gain falls as its band code rises, so the
-    higher bands take more transconductance to hold the loop inside its window."""
+    """V/I gain code that the loop steps down to once settled, for a ring band. The ring's
+    gain falls as its band code rises, so the higher bands take more transconductance to
+    hold the loop inside its window. Code 3 serves acquisition only."""
     if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 127:
         raise ValueError(f"band {band!r} is not a code of 0 to 127")
-    if band >= 100:
-        return 3
     if band >= 40:
         return 2
     return 1

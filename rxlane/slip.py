@@ -123,7 +123,7 @@ def read_run(data, prefix, after, before):
     outputs = smoothed(time, output, times)
     zero, slope = s_curve(delays, outputs, period)
     return {"rate": slip_rate(times, delays, period), "zero_s": zero, "slope_v_per_s": slope,
-            "period_s": period, "edges": len(times)}
+            "peak_v": float(np.max(np.abs(outputs))), "period_s": period, "edges": len(times)}
 
 
 def figures(slower, faster):
@@ -133,7 +133,8 @@ def figures(slower, faster):
     found = {"slip_lag_ns": lag * 1e9, "slip_zero_ps": zero * 1e12}
     for name, run in (("slower", slower), ("faster", faster)):
         found |= {f"slip_{name}_rate_ps_per_ns": run["rate"] * 1e3, f"slip_{name}_zero_ps": run["zero_s"] * 1e12,
-                  f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_edges": run["edges"]}
+                  f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_peak_mv": run["peak_v"] * 1e3,
+                  f"slip_{name}_edges": run["edges"]}
     return found
 
 

@@ -97,7 +97,7 @@ def test_negative_c2_fails():
 
 
 def test_gain_code_from_the_band():
-    assert [loop.gain_code(band) for band in (0, 39, 40, 99, 100, 127)] == [1, 1, 2, 2, 3, 3]
+    assert [loop.gain_code(band) for band in (0, 39, 40, 99, 100, 127)] == [1, 1, 2, 2, 2, 2]
     for bad in (-1, 128, 69.0, True):
         with pytest.raises(ValueError):
             loop.gain_code(bad)

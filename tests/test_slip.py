@@ -55,6 +55,7 @@ def test_one_run_reads_its_rate_zero_and_slope():
     assert found["slope_v_per_s"] == pytest.approx(slope_at_zero(), rel=0.01)
     assert found["period_s"] == pytest.approx(PERIOD, rel=1e-6)
     assert 150 < found["edges"] < 200
+    assert found["peak_v"] == pytest.approx(0.1, rel=0.01)
 
 
 def test_lag_shifts_the_zero_with_the_slip():
