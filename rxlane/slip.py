@@ -1,7 +1,7 @@
 """Loop-open slip runs of lane_core: the detector's S-curve with the data slipping past the
 ring in each direction, which tells a lag of the detector path from a pattern term.
 
-python3 -m rxlane.slip --corner tt [--band B]
+python3 -m rxlane.slip --corner tt [--band B] [--window AFTER_NS BEFORE_NS]
 """
 import argparse
 import contextlib
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import blocks, lanedeck, lanerun, prbs, spice, waves
+from rxlane import blocks, lanedeck, lanerun, prbs, raw, spice, waves
 from rxlane.context import Context
 
 # data rate against the ring in each direction
@@ -159,13 +159,35 @@ def one_direction(corner, folder, name, found, ring_hz, sign):
     return read_run(data, prefix, *(value * 1e-9 for value in WINDOW_NS)) | {"ui_ps": ui_ps}
 
 
+def read_again(folder, after_ns, before_ns):
+    """Figures of the runs already in folder, read over another window."""
+    runs = []
+    for name in ("slip_slower", "slip_faster"):
+        path = folder / name / name / f"{name}.raw"
+        if not path.is_file():
+            raise SlipError(f"no run {path}")
+        runs.append(read_run(raw.read(path), "xcore", after_ns * 1e-9, before_ns * 1e-9))
+    return figures(*runs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, help="ring band; searched for 10 GHz when not given")
     parser.add_argument("--dir", help="run folder, build/work/slip_CORNER by default")
+    parser.add_argument("--window", type=float, nargs=2, metavar=("AFTER_NS", "BEFORE_NS"),
+                        help="read the runs already made over this window instead of running")
     args = parser.parse_args(argv)
     folder = Path(args.dir) if args.dir else spice.ROOT / "build" / "work" / f"slip_{args.corner}"
+    if args.window:
+        try:
+            again = read_again(folder, *args.window)
+        except SlipError as error:
+            print(f"error: {error}")
+            return 1
+        for name, value in again.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     context = Context(args.corner, folder)
     band = args.band if args.band is not None else blocks.band_search(context)[0]
 
