@@ -178,7 +178,7 @@ def main(argv=None):
     parser.add_argument("--window", type=float, nargs=2, metavar=("AFTER_NS", "BEFORE_NS"),
                         help="read the runs already made over this window instead of running")
     args = parser.parse_args(argv)
-    folder = Path(args.dir) if args.dir else spice.ROOT / "build" / "work" / f"slip_{args.corner}"
+    folder = Path(args.dir).resolve() if args.dir else spice.ROOT / "build" / "work" / f"slip_{args.corner}"
     if args.window:
         try:
             again = read_again(folder, *args.window)
