@@ -751,3 +751,39 @@ CMOS 1:4 bank
 - The ratio of the ``clk4`` period to the input period read 3.9998 at slow, from crossing
   times interpolated between time points. The testbench now counts the input edges over
   nine ``clk4`` periods for ``div_ratio`` and prints the single-period ratios beside it.
+
+Loop acquisition
+----------------
+
+- The loop could not capture the ring at the closing. Its lock-in range at gain code 3 was
+  42.5 MHz at tt and 17.2 MHz at slow (run vg-1), against a ring 24 to 35 MHz off. Code 3
+  was set by the degeneration, and the 10 um / 0.5 um pair alone allowed at most about
+  60 uS at slow. The pair is now 40 um / 0.13 um in weak inversion with a 1 um piece of
+  degeneration left at code 3, which gives 99.7 uS and a lock-in of 53.9 MHz at slow
+  (run vg-3). The loop closes at code 3 and steps down to the band's code.
+- Code 3 was the operating code of the slow corner (band 117). With its Gm raised for
+  acquisition, slow's loop would have run at 73 MHz. Code 2 was raised instead (R6 from
+  68 um to 56 um, 22.0 uS at slow, 17.5 MHz) and ``rxlane.loop.gain_code`` now gives
+  code 2 from band 40 up, so code 3 serves acquisition only.
+- A first 80 um / 0.25 um pair gave the same Gm but 209 fF of input capacitance at code 3
+  (37.5 fF before), which added about 40 % to the detector's output node (2.2 kohm with
+  about 0.45 pF). The 0.13 um pair has 78 fF and the old gate area, so its offset from
+  mismatch is not worse.
+- The V/I bench reads R from the step across it during a pump and C1 from the slope of
+  the plates. Part of the pump current then charges C2 along the ramp (about 0.8 uA of
+  14 uA at tt), so R read 8.66 kohm and C1 3.58 pF, against 9.33 kohm, 3.33 pF and
+  0.207 pF from the filter's admittance (run vg-3). R·C1 agrees within 0.2 %. The loop
+  figures now take R, C1 and C2 from the admittance (``rxlane.blocks.vi_gains``).
+- The lock-in range printed by the lane bench is the small-signal 2·Kpd·Gm·R·K_VCO,
+  capped at the reach. At the detector's sine peak the V/I delivers 7.47 uA at slow
+  (run pk-1), which gives 44.7 MHz, short of 50 MHz. Even a pair without degeneration
+  cannot give more than about 0.8 of the full scale at 90 mV, so the full scale at code 3
+  must rise. This is open.
+- The level shifter's bias pole lies at 39 to 59 MHz (run ls-1), against 10 times the
+  crossover at the acquisition code (at least 440 MHz). It is open on the level shifter.
+- With the data slipping past the ring in each direction (runs slip-1 and slip-2), the
+  detector's S-curve zero came 8 to 21 ps later in the faster run than in the slower one,
+  a lag of 0.84 to 2.08 ns depending on the window read, against at most 0.5 ns. The
+  detector's output node (2.2 kohm with about 0.45 pF) accounts for about 1 ns, and the
+  rest moves with the window while the detector's output common mode falls over the run.
+  This is open on the detector.

@@ -9,11 +9,12 @@ below is from the schematic with junction areas and estimated wire loads.
 V/I stage
 ---------
 
-``vi_stage`` is an nmos pair (10 um / 0.5 um) with split tails and the degeneration
-resistor between the two sources, so the resistor carries only the signal current. Each
-tail is four vbn slices (about 14 uA at tt) and runs in every mode. The gain code shorts
-sections of the degeneration: ``gain1`` the longer, ``gain0`` the shorter, so code 3 has
-the least resistance and the highest Gm. The pair's drains are pmos diodes, each mirrored
+``vi_stage`` is an nmos pair (40 um / 0.13 um, in weak inversion) with split tails and
+the degeneration resistor between the two sources, so the resistor carries only the
+signal current. Each tail is four vbn slices (about 14 uA at tt) and runs in every mode.
+The gain code shorts sections of the degeneration: ``gain1`` the longer (130 um of
+rppd), ``gain0`` the shorter (56 um). Code 3 keeps only a 1 um piece and the two
+switches, so its Gm is set by the pair. The pair's drains are pmos diodes, each mirrored
 1:1 through a pmos cascode in its own well to a source branch (``source_p``,
 ``source_n``). Two sink branches (``sink_top_p``, ``sink_top_n``) draw the tail current
 through an nmos cascode whose gate is regulated by one booster device, which holds the
@@ -94,6 +95,56 @@ divider, which draws current only while ``preset`` is high. C1 is set directly, 
 through R. With ``preset`` low the divider's middle floats and every gate sees a
 reverse voltage.
 
+Acquisition
+-----------
+
+The loop closes at gain code 3 and steps down to the band's code once settled
+(``rxlane.loop.gain_code``: code 2 from band 40 up, code 1 below). Code 3 serves
+acquisition only. Its Gm is set so that the lock-in range reaches 50 MHz at the slow
+corner, where the detector gain and the ring gain are lowest, and codes 0 to 2 keep the
+loop inside its window (15 to 45 MHz at density 0.5, damping at least 0.5 at density
+0.25).
+
+The lock-in range is 2 Kpd Gm R K_VCO with Kpd in V/rad, capped at the reach
+2 I_fs R K_VCO where the V/I runs into its full scale before the detector's output
+peaks. The crossover and the phase margin are those of the type II loop with C2. The
+frequency error at the closing must be at most half of code 3's lock-in.
+
+Code 3 from run vg-3 (``rxlane.blocks.vi_gains`` at each corner on the schematic, see
+below), with the detector and ring gains of the loop arithmetic below. The last column
+is the lock-in range from the V/I's own current at the detector's sine peak,
+Kpd / (2 pi), measured in run pk-1 (an operating point of the V/I bench's circuit at that
+input, code 3):
+
+======  ========  =========  =========  =========  ======  ===========  ========  ===============
+corner  Gm        lock-in    reach      crossover  margin  error ratio  at peak   lock-in at peak
+======  ========  =========  =========  =========  ======  ===========  ========  ===============
+tt      128.5 uS  122.5 MHz  122.5 MHz  89.9 MHz   40.9°   0.33         10.81 uA  98.8 MHz
+slow    99.7 uS   53.9 MHz   71.4 MHz   44.3 MHz   54.5°   0.76         7.47 uA   44.7 MHz
+fast    168.7 uS  198.0 MHz  198.0 MHz  146.8 MHz  32.6°   0.21         14.61 uA  177.1 MHz
+cold    108.9 uS  83.7 MHz   83.7 MHz   86.1 MHz   43.4°   0.49         7.79 uA   75.4 MHz
+======  ========  =========  =========  =========  ======  ===========  ========  ===============
+
+The error ratio is 20.5 MHz (a count of the last pull, 19.5 MHz, and 1 MHz for 100 ppm)
+over half the lock-in. On the previous schematic (10 um / 0.5 um pair, run vg-1) code 3
+gave 40.0, 31.9, 48.6 and 35.0 uS and a lock-in of 42.5, 17.2, 78.4 and 40.2 MHz at tt,
+slow, fast and cold. The reach is at least 44 MHz, twice the error left at
+the closing, for a ring gain down to 0.176, 0.185, 0.160 and 0.252 GHz/V at tt, slow,
+fast and cold, against 0.49, 0.30, 0.72 and 0.48 GHz/V at the bands used.
+
+At slow the V/I delivers only 63 % of its full scale at the detector's peak, so the
+lock-in that it reaches there (44.7 MHz) falls short of 50 MHz although the small-signal
+figure passes. The margins count the filter only. A 1 ns pole at the detector's output
+takes a further 29.5°, 15.6°, 42.7° and 28.4° at the crossovers above, which leaves
+11.4°, 38.9°, -10.1° and 15.0°.
+
+The level shifter's bias (19.8 kohm of rppd on the 10 um by 10 um coupling capacitor) is
+a high-pass pole at 47.7 MHz at tt, 39.2 MHz at slow, 59.0 MHz at fast and 40.0 MHz at
+cold (run ls-1: an AC run of ``vco_level_shift`` with the detector as its load, the
+-3 dB point of ``lo_p - lo_n`` against 10 GHz). Ten times the crossover at code 3 asks
+for 899, 443, 1468 and 861 MHz. The pole lies inside the acquisition loop's bandwidth,
+and no run has shown that it does not act.
+
 Loop arithmetic
 ---------------
 
@@ -102,112 +153,126 @@ transconductance Gm (current into one output per volt of input), one filter half
 R, C1, C2 and the ring gain K_VCO in Hz/V on ``ctl_p - ctl_n``, the open loop is
 ``2 Kpd Gm K_VCO Z(s) / s``. Without C2 the natural frequency is
 ``sqrt(2 Kpd Gm K_VCO / C1)``, the damping ``wn R C1 / 2``, and the reach of the
-proportional path at full current ``2 I_fs R K_VCO``. The -3 dB bandwidths below are
-searched on the third-order transfer with C2 taken as 0.15 pF (the 0.1 pF capacitor,
-the V/I output, the ring's control gates and the wire).
+proportional path at full current ``2 I_fs R K_VCO``. The -3 dB bandwidth, the crossover
+(``crossover_hz``) and the phase margin (``phase_margin_deg``) are found on the
+third-order loop with C2, and ``lock_in_hz`` gives the lock-in range.
+``code_figures`` takes the measured figures and returns, for each gain code asked for,
+``lock_in_mhz_codeN``, ``crossover_mhz_codeN`` and ``phase_margin_deg_codeN``, and
+``closing_error_over_half_lock_in`` for the highest code asked for. It refuses a missing
+or garbled figure.
 
-The detector gains come from run det-1, ``benches/detector.sp`` on the schematic at each
-corner with the V/I of run vi-1 and this filter in the bench (slope of the mean sampled
-output 4 ps either side of the lock point): 0.740 and 0.495 V/UI at tt, 0.574 and 0.366
-at slow, 0.847 and 0.557 at fast, 0.755 and 0.456 at cold, at densities 0.5 and 0.25.
-The lock errors of that run lie within 0.8 ps of those in the detector notes. Run det-1
-used an earlier form of the detector bench, 4 ps either side of the lock point; the
-bench as released reads the slope 2 ps either side and gives 0.731 and 0.480 V/UI at tt,
-0.568 and 0.354 at slow, 0.835 and 0.542 at fast, 0.745 and 0.439 at cold
-(``doc/blocks/detector.rst``), within 6 % of det-1. The loop figures below keep det-1's
-gains. The ring gains are those of the clock notes (ring bench): 0.49 GHz/V at tt, 0.30
-at slow, 0.72 at fast and 0.48 at cold. They were not measured again with this filter.
+``rxlane.blocks.vi_gains`` measures what ``code_figures`` needs from the V/I and the
+filter in a short run of the V/I bench's circuit under KLU (about 20 CPU s): Gm at each
+code at an input common mode of 0.6 V, the full scale (a pump into the held filter), and
+R, C1 and C2 of one half from the filter's admittance at 1 MHz and 100 MHz, with the V/I
+enabled at zero input and a differential AC current into the filter
+(``rxlane.loop.filter_elements``). C2 therefore includes the V/I's outputs and the
+wiring, but not the ring's control gates.
+
+The detector gains are those of the detector bench as released (slope 2 ps either side
+of the lock point): 0.731 and 0.480 V/UI at tt, 0.568 and 0.354 at slow, 0.835 and 0.542
+at fast, 0.745 and 0.439 at cold, at densities 0.5 and 0.25. The ring gains are those of
+the clock notes (ring bench): 0.49 GHz/V at tt, 0.30 at slow, 0.72 at fast and 0.48 at
+cold. Neither was measured again with this V/I.
+
+Loop figures at each gain code from run vg-3 (bandwidth and lock-in at density 0.5,
+damping at 0.25). The lane uses code 2 at tt, slow and cold (bands 70, 117 and 96) and
+code 1 at fast (band 13), and closes at code 3:
+
+======  ====  ========  =========  ============  =========  =========  ======  =========  ===========
+corner  code  Gm        bw, 0.5    damping 0.25  lock-in    crossover  margin  in window  use
+======  ====  ========  =========  ============  =========  =========  ======  =========  ===========
+tt      0     11.2 uS   17.9 MHz   0.62          12.0 MHz   12.1 MHz   59.2°   yes
+tt      1     14.2 uS   22.1 MHz   0.70          15.1 MHz   14.8 MHz   61.3°   yes
+tt      2     25.7 uS   39.1 MHz   0.94          27.3 MHz   25.2 MHz   62.4°   yes        operating
+tt      3     128.5 uS  145.9 MHz  2.09          122.5 MHz  89.9 MHz   40.9°   no         acquisition
+slow    0     10.0 uS   9.3 MHz    0.44          5.4 MHz    6.2 MHz    50.3°   no
+slow    1     12.5 uS   10.9 MHz   0.49          6.7 MHz    7.4 MHz    53.9°   no
+slow    2     22.0 uS   17.5 MHz   0.65          11.9 MHz   11.8 MHz   61.1°   yes        operating
+slow    3     99.7 uS   72.9 MHz   1.39          53.9 MHz   44.3 MHz   54.5°   no         acquisition
+fast    0     13.0 uS   30.3 MHz   0.73          20.9 MHz   20.2 MHz   61.6°   yes
+fast    1     16.4 uS   38.1 MHz   0.83          26.5 MHz   24.9 MHz   62.2°   yes        operating
+fast    2     30.0 uS   68.7 MHz   1.12          48.4 MHz   42.5 MHz   59.2°   no
+fast    3     168.7 uS  234.8 MHz  2.65          198.0 MHz  146.8 MHz  32.6°   no         acquisition
+cold    0     10.6 uS   17.7 MHz   0.65          12.2 MHz   12.2 MHz   62.8°   yes
+cold    1     13.3 uS   21.6 MHz   0.72          15.2 MHz   14.9 MHz   64.5°   yes
+cold    2     23.3 uS   37.9 MHz   0.96          26.7 MHz   24.9 MHz   64.7°   yes        operating
+cold    3     108.9 uS  140.0 MHz  2.07          83.7 MHz   86.1 MHz   43.4°   no         acquisition
+======  ====  ========  =========  ============  =========  =========  ======  =========  ===========
+
+Every corner's operating code lies inside the window. Code 3 lies outside it at every
+corner, which the window allows during acquisition only.
 
 Results
 -------
 
-Every figure in this section comes from run vi-2: ``benches/vi_stage.sp`` on the
-schematic at each corner (``python3 -m rxlane.sim benches/vi_stage.sp --corner C``).
-The outputs are held at a differential voltage by a floating source, so the common mode
-is left to the V/I. The offset is the input at which the output current is zero, which
-is the detector output that the closed loop settles to. R and C1 are taken from a
-20 ns pump into the real filter (the step across R and the slope of the C1 plates, so
-C1 includes C2 and the wiring), and the reach from them and the pump current. The bench
-runs on ngspice's SPARSE solver, because under KLU two of its operating points (a gain
-sweep at slow, a pump state at fast) do not converge.
+Every figure in this section comes from run vi-3: ``benches/vi_stage.sp`` on the
+schematic at each corner (``python3 -m rxlane.sim benches/vi_stage.sp --corner C``),
+unless another run is named. The outputs are held at a differential voltage by a
+floating source, so the common mode is left to the V/I. The offset is the input at which
+the output current is zero, which is the detector output that the closed loop settles
+to. The bench runs on ngspice's SPARSE solver, because under KLU two of its operating
+points (a gain sweep at slow, a pump state at fast) did not converge in run vi-1.
 
 V/I transconductance at an input common mode of 0.6 V:
 
-======  =======  =======  =======  =======  =================================
-corner  code 0   code 1   code 2   code 3   code 0 at input 0.5 / 0.7 / 0.8 V
-======  =======  =======  =======  =======  =================================
-tt      10.1 uS  13.1 uS  17.1 uS  40.0 uS  11.5 / 9.7 / 9.4 uS
-slow    8.6 uS   11.1 uS  14.3 uS  31.9 uS  10.4 / 8.1 / 7.8 uS
-fast    11.8 uS  15.3 uS  20.1 uS  48.6 uS  12.8 / 11.4 / 11.1 uS
-cold    8.8 uS   11.5 uS  15.0 uS  35.0 uS  11.1 / 8.5 / 8.3 uS
-======  =======  =======  =======  =======  =================================
+======  =======  =======  =======  ========  =================================
+corner  code 0   code 1   code 2   code 3    code 0 at input 0.5 / 0.7 / 0.8 V
+======  =======  =======  =======  ========  =================================
+tt      11.2 uS  14.2 uS  25.7 uS  128.5 uS  15.6 / 10.6 / 10.2 uS
+slow    10.0 uS  12.5 uS  22.0 uS  99.7 uS   14.8 / 9.0 / 8.6 uS
+fast    13.0 uS  16.4 uS  30.0 uS  168.7 uS  16.0 / 12.4 / 12.0 uS
+cold    10.6 uS  13.3 uS  23.3 uS  108.9 uS  23.4 / 9.4 / 9.1 uS
+======  =======  =======  =======  ========  =================================
 
-Gm lies within 1.2 % of run vi-1 at every code and corner, so the loop figures keep
-their form.
+Against run vi-2, the same bench on the previous schematic (10.1, 13.1, 17.1 and 40.0 uS
+at tt), codes 0 and 1 rose by 7 to 21 %, code 2 by 49 to 55 % (its shorter degeneration)
+and code 3 by 211 to 247 %. At an input common mode of 0.5 V code 0 rises further, to
+15.6 uS at tt and 23.4 uS at cold (11.5 and 11.1 uS in run vi-2).
 
-Full scale, filter and reach (the full scale does not depend on the gain code):
+Full scale, and R and C1 from a 20 ns pump into the real filter (the step across R and
+the slope of the C1 plates):
 
-======  ==========  ==============  ======  =======  =======  =======
-corner  full scale  pumps over      R       C1       R C1     reach
-======  ==========  ==============  ======  =======  =======  =======
-tt      13.74 uA    13.73 to 13.74  8.68 k  3.57 pF  31.0 ns  117 MHz
-slow    12.26 uA    12.23 to 12.27  9.56 k  3.99 pF  38.2 ns  70 MHz
-fast    16.69 uA    16.68 to 16.70  7.73 k  3.22 pF  24.9 ns  186 MHz
-cold    9.12 uA     9.12 to 9.13    9.60 k  3.88 pF  37.3 ns  84 MHz
-======  ==========  ==============  ======  =======  =======  =======
+======  ==========  ==============  =======  ========  =======
+corner  full scale  pumps over      R, pump  C1, pump  R C1
+======  ==========  ==============  =======  ========  =======
+tt      13.40 uA    13.39 to 13.40  8.69 k   3.57 pF   31.0 ns
+slow    11.94 uA    11.91 to 11.95  9.59 k   3.98 pF   38.2 ns
+fast    16.33 uA    16.32 to 16.33  7.74 k   3.22 pF   24.9 ns
+cold    8.65 uA     8.65 to 8.66    9.62 k   3.87 pF   37.3 ns
+======  ==========  ==============  =======  ========  =======
 
-The full scale differs from run vi-1 by -0.4 % at tt, +7.9 % at slow, -5.5 % at fast,
--1.9 % at cold.
+The full scale does not depend on the gain code. It lies 2.2 to 5.1 % below run vi-2
+(13.74, 12.26, 16.69 and 9.12 uA at tt, slow, fast and cold). During the pump part of the
+current charges C2 along the ramp, so the pump reads R about 7 % low and C1 with C2 in
+it. The loop figures take R, C1 and C2 from the filter's admittance instead (run vg-3,
+``rxlane.blocks.vi_gains``):
+
+======  =======  =======  ========  =======
+corner  R        C1       C2        R C1
+======  =======  =======  ========  =======
+tt      9.33 k   3.33 pF  0.207 pF  31.1 ns
+slow    9.97 k   3.67 pF  0.219 pF  36.5 ns
+fast    8.42 k   3.00 pF  0.195 pF  25.3 ns
+cold    10.08 k  3.66 pF  0.184 pF  36.9 ns
+======  =======  =======  ========  =======
 
 Offset (input referred) and common mode across the filter's range:
 
 ======  ===============  ===============  ===============  ===============  =======  ================  ================
 corner  code 0, ±150 mV  code 0, ±300 mV  code 3, ±150 mV  code 3, ±300 mV  cm at 0  cm, ±150 mV       cm, ±300 mV
 ======  ===============  ===============  ===============  ===============  =======  ================  ================
-tt      0.40 mV          0.92 mV          0.10 mV          0.23 mV          0.590 V  0.590 to 0.590 V  0.590 to 0.594 V
-slow    0.83 mV          2.64 mV          0.22 mV          0.71 mV          0.560 V  0.560 to 0.562 V  0.560 to 0.570 V
-fast    0.34 mV          0.77 mV          0.08 mV          0.19 mV          0.624 V  0.624 to 0.624 V  0.624 to 0.626 V
-cold    0.31 mV          0.70 mV          0.08 mV          0.18 mV          0.558 V  0.558 to 0.558 V  0.557 to 0.558 V
+tt      0.33 mV          0.77 mV          0.03 mV          0.07 mV          0.590 V  0.590 to 0.590 V  0.590 to 0.594 V
+slow    0.64 mV          2.06 mV          0.06 mV          0.20 mV          0.560 V  0.560 to 0.561 V  0.560 to 0.570 V
+fast    0.30 mV          0.67 mV          0.02 mV          0.05 mV          0.623 V  0.623 to 0.623 V  0.623 to 0.626 V
+cold    0.24 mV          0.52 mV          0.02 mV          0.05 mV          0.558 V  0.557 to 0.558 V  0.557 to 0.558 V
 ======  ===============  ===============  ===============  ===============  =======  ================  ================
 
 The residual of a frequency pull (0.4 %) needs at most 133 mV across the filter at the
 lowest ring gain (slow), so ±150 mV is the range used in lock. The offset there stays
-under 1 mV at every corner, with 0.83 mV at slow the largest. Codes 0 and 3 were swept,
-and the offset of codes 1 and 2, whose Gm lies between theirs, lies between theirs too.
-The ±150 mV column of run vi-1 gave the largest offset over ±100 mV, because its sweep
-had no ±150 mV point.
-
-Loop figures at each gain code, computed by ``rxlane.loop`` from the Gm, R and C1 above,
-the detector gain of det-1 and the ring gain (bandwidth at density 0.5, damping at 0.25,
-and the pull that the detector alone can make at density 0.5, see below):
-
-======  ====  =========  ===========  ========  ============  ========  =========
-corner  code  bw, 0.5    damping 0.5  bw, 0.25  damping 0.25  pull      in window
-======  ====  =========  ===========  ========  ============  ========  =========
-tt      0     15.4 MHz   0.70         11.4 MHz  0.57          10.1 MHz  yes
-tt      1     19.0 MHz   0.80         13.8 MHz  0.65          13.1 MHz  yes
-tt      2     24.1 MHz   0.91         17.0 MHz  0.75          17.1 MHz  yes
-tt      3     56.4 MHz   1.40         37.1 MHz  1.14          40.0 MHz  no
-slow    0     8.0 MHz    0.52         6.0 MHz   0.41          4.5 MHz   no
-slow    1     9.6 MHz    0.59         7.1 MHz   0.47          5.8 MHz   no
-slow    2     11.6 MHz   0.67         8.4 MHz   0.54          7.5 MHz   no
-slow    3     23.0 MHz   1.00         15.4 MHz  0.80          16.7 MHz  yes
-fast    0     25.6 MHz   0.83         18.1 MHz  0.67          17.7 MHz  yes
-fast    1     32.4 MHz   0.95         22.4 MHz  0.77          23.0 MHz  yes
-fast    2     42.2 MHz   1.09         28.3 MHz  0.88          30.2 MHz  yes
-fast    3     103.0 MHz  1.69         68.0 MHz  1.37          73.0 MHz  no
-cold    0     14.4 MHz   0.76         9.8 MHz   0.59          9.8 MHz   no
-cold    1     18.0 MHz   0.86         11.9 MHz  0.67          12.7 MHz  yes
-cold    2     23.0 MHz   0.99         14.7 MHz  0.77          16.6 MHz  yes
-cold    3     54.7 MHz   1.51         32.2 MHz  1.17          38.8 MHz  no
-======  ====  =========  ===========  ========  ============  ========  =========
-
-Every corner has a code inside the window (15 to 45 MHz at density 0.5, damping at
-least 0.5 at 0.25), the same codes as with run vi-1. With the bands that reach 10 GHz in
-the ring bench (69 at tt, 114 at slow, 14 at fast, 95 at cold), code 3 from band 100 up,
-code 2 from band 40 to 99 and code 1 below band 40 fits all four corners. The step from
-code 2 to code 3 (2.3 times) is larger than the others (1.3 times) because the base
-resistor came out shorter than planned, so slow has a single code in the window.
+under 1 mV at every corner, with 0.64 mV at slow the largest. Codes 0 and 3 were
+swept, and the offset of codes 1 and 2, whose Gm lies between theirs, lies between theirs
+too.
 
 Leaving hold. The transient presets the filter for 100 ns, pumps up for 20 ns from hold,
 raises ``enable`` at 250 ns with the filter holding the voltage in the table below, then
@@ -221,10 +286,10 @@ filter's differential voltage over the same 100 ns.
 ======  ======  ============  ===========  ========  ========  =========
 corner  filter  cm excursion  within 5 mV  cm shift  diff dip  diff step
 ======  ======  ============  ===========  ========  ========  =========
-tt      147 mV  9.6 mV        0.36 ns      +0.7 mV   36.9 mV   -2.7 mV
-slow    117 mV  8.3 mV        0.50 ns      -0.3 mV   26.6 mV   -2.2 mV
-fast    198 mV  10.0 mV       0.43 ns      +1.5 mV   56.6 mV   -4.3 mV
-cold    91 mV   10.8 mV       0.53 ns      -1.6 mV   12.0 mV   -0.8 mV
+tt      143 mV  9.9 mV        0.36 ns      +0.3 mV   36.0 mV   -2.6 mV
+slow    114 mV  8.8 mV        0.50 ns      -0.8 mV   26.0 mV   -2.1 mV
+fast    194 mV  10.3 mV       0.38 ns      +1.1 mV   55.4 mV   -4.2 mV
+cold    86 mV   11.9 mV       0.53 ns      -2.8 mV   11.4 mV   -0.8 mV
 ======  ======  ============  ===========  ========  ========  =========
 
 The common mode returns within 5 mV in about half a nanosecond at every corner. Its
@@ -238,76 +303,128 @@ from hold and with the V/I enabled:
 ======  ==================  ======  ====================  ======
 corner  up, hold / enabled  ratio   down, hold / enabled  ratio
 ======  ==================  ======  ====================  ======
-tt      146.8 / 151.3 mV    97.0 %  151.3 / 153.9 mV      98.3 %
-slow    116.6 / 121.8 mV    95.7 %  121.2 / 124.5 mV      97.4 %
-fast    197.9 / 203.3 mV    97.4 %  205.2 / 207.7 mV      98.8 %
-cold    90.6 / 93.3 mV      97.1 %  92.1 / 93.9 mV        98.1 %
+tt      143.3 / 147.6 mV    97.1 %  147.6 / 150.1 mV      98.3 %
+slow    113.8 / 118.7 mV    95.8 %  118.1 / 121.2 mV      97.5 %
+fast    193.8 / 199.0 mV    97.4 %  200.8 / 203.2 mV      98.8 %
+cold    86.0 / 88.4 mV      97.2 %  87.4 / 89.0 mV        98.1 %
 ======  ==================  ======  ====================  ======
 
-A pump from hold delivers at least 95.7 % of the charge of one started with the V/I
-enabled. At tt most of the difference (2.5 of 4.5 mV) arises after the pump ends, while
-the enabled V/I settles back into tracking, and the rest at the start.
+A pump from hold delivers at least 95.8 % of the charge of one started with the V/I
+enabled.
 
 Hold and supply:
 
 ======  ====================  ============================  ================
 corner  hold, cm (p / n)      hold, diff at -300 / +300 mV  supply on / hold
 ======  ====================  ============================  ================
-tt      -6.5453 / -6.5457 nA  0.0017 / 0.0017 nA            215 / 215 uA
-slow    0.0811 / 0.0811 nA    0.0212 / 0.0212 nA            187 / 188 uA
-fast    -0.0002 / -0.0002 nA  0.0044 / 0.0044 nA            258 / 258 uA
-cold    -0.0001 / -0.0001 nA  0.0004 / 0.0004 nA            165 / 165 uA
+tt      -3.5991 / -3.6004 nA  0.0017 / 0.0017 nA            214 / 213 uA
+slow    0.0811 / 0.0811 nA    0.0212 / 0.0212 nA            186 / 187 uA
+fast    -0.0002 / -0.0002 nA  0.0044 / 0.0044 nA            257 / 257 uA
+cold    -0.0001 / -0.0001 nA  0.0004 / 0.0004 nA            163 / 163 uA
 ======  ====================  ============================  ================
 
 The hold columns are the currents into the V/I's outputs with enable and both pumps
 low, each output held at its voltage. The filter is left out of these points, because
 its C1 plates reach DC only through R and their solver error across R reads as
-nanoamperes. The common-mode column
-is the current into each node at zero differential voltage (positive charges the node),
-the differential column half the difference of the two nodes' currents at -300 and
-+300 mV (positive draws the filter voltage towards zero). At tt the common-mode point
-reads -6.5 nA against 0.002 to 0.003 nA at ±300 mV. Both held outputs sit exactly at
-vdd/2 there and the solution is ill-conditioned at that point, so the common-mode
-figure at tt is not established by this run. Every branch and both
+nanoamperes. The common-mode column is the current into each node at zero differential
+voltage (positive charges the node), the differential column half the difference of the
+two nodes' currents at -300 and +300 mV (positive draws the filter voltage towards
+zero). At tt the common-mode point reads -3.6 nA against 0.002 nA at ±300 mV. Both held
+outputs sit exactly at vdd/2 there and the solution is ill-conditioned at that point, so
+the common-mode figure at tt is not established by this run. Every branch and both
 amplifier groups run in hold, so the supply current does not change with ``enable``.
 
 Hold time. At the hot corner (slow, 105 °C) the V/I's leakage charges both filter nodes
-by 0.0203 mV/us (0.0811 nA into 3.99 pF, ``rxlane.loop.hold_drift``) and, at ±300 mV,
-draws the differential voltage towards zero by 0.0106 mV/us. The differential voltage
-therefore stays within 10 mV (3 MHz of ring frequency at 0.30 GHz/V) for at least 939 us
-after the loop lets go, and the common mode moves 10 mV in 492 us. These are nominal
+by 0.0204 mV/us (0.0811 nA into 3.98 pF, ``rxlane.loop.hold_drift``) and, at ±300 mV,
+draws the differential voltage towards zero by 0.0107 mV/us. The differential voltage
+therefore stays within 10 mV (3 MHz of ring frequency at 0.30 GHz/V) for at least 938 us
+after the loop lets go, and the common mode moves 10 mV in 490 us. These are nominal
 figures of the V/I alone. The filter's own leakage and mismatch between the two sides
 were not simulated, and mismatch adds a differential leakage of the order of the
 common-mode one.
 
+Slip runs
+---------
+
+``make slip CORNER=C`` (``rxlane.slip``, outside CI) runs ``lane_core`` with the loop
+open as the lane bench's first loop-open run builds it (``rxlane.lanerun.open_run``), at
+the band found for 10 GHz, the filter at mid-scale, code 3, trims at mid-scale and h1 at
+zero, twice: with the data 0.5 % slower and 0.5 % faster than the ring, whose frequency is
+taken from a block run of the ring warmed as in the lane. Each run lasts 40 ns after the
+transient operating point and is read from 10 to 40 ns. For each data edge at the switch
+gates the delay to the next rising I crossing at the pair is taken, as in
+``gate_to_pair``, with the detector's output (``pdo_p - pdo_n``) averaged over 0.4 ns
+centred on the edge. The S-curve's zero is the one where the output rises with the delay
+(a late crossing speeds the ring): the first harmonic places it and a cubic through the
+samples within 15 ps of it gives the zero and slope. A lag of the detector path moves the
+zero by the slip rate times the lag, in opposite directions in the two runs, while a
+pattern term moves both alike. The script fails when the lag exceeds 0.5 ns.
+``python3 -m rxlane.slip --corner C --window A B`` reads the runs again over another
+window.
+
+Results at tt, schematic, band 70 (10.0008 GHz for the warmed ring), data bits of
+100.494 ps and 99.494 ps. Run slip-2 is ``python3 -m rxlane.slip --corner tt --band 70``
+on the V/I as released, run slip-1 is ``make slip CORNER=tt`` (the band search gave
+band 70) on the V/I with the first 80 um / 0.25 um pair, whose input capacitance at
+code 3 was 209 fF against 78 fF. Each column pair gives the slower run, then the faster.
+The later windows were read again from the same waveforms:
+
+======  ===========  =============  ==============  =============  ==============  =======  =============
+run     window       slip (ps/ns)   zero            slope (mV/ps)  peak            lag      zero less lag
+======  ===========  =============  ==============  =============  ==============  =======  =============
+slip-2  10 to 40 ns  -6.35 / +3.62  51.9 / 60.3 ps  3.72 / 5.82    92.5 / 86.9 mV  0.84 ns  57.3 ps
+slip-2  20 to 40 ns  -5.94 / +3.99  45.0 / 60.7 ps  6.87 / 5.53    92.5 / 86.9 mV  1.58 ns  54.4 ps
+slip-2  25 to 40 ns  -5.79 / +4.13  42.3 / 60.2 ps  5.47 / 5.41    92.5 / 85.5 mV  1.81 ns  52.8 ps
+slip-1  10 to 40 ns  -6.35 / +3.62  48.2 / 61.7 ps  4.39 / 5.89    89.6 / 87.7 mV  1.35 ns  56.8 ps
+slip-1  25 to 40 ns  -5.79 / +4.14  40.6 / 61.2 ps  4.61 / 5.37    86.4 / 87.7 mV  2.08 ns  52.6 ps
+======  ===========  =============  ==============  =============  ==============  =======  =============
+
+The ring ran 19 MHz above its warmed block run from 10 to 20 ns and 7 MHz above it from
+30 to 40 ns, so the two slips are unequal. In every window the faster run's zero lies
+later than the slower run's, which reads as a lag of 0.84 to 2.08 ns, beyond 0.5 ns. The
+figure depends on the window by a factor of two, because the slower run's zero moves
+from 52 ps to 42 ps as the window starts later, while the detector's output common mode
+falls from 0.75 V to 0.59 V over the run, as in the lane. The runs therefore show that
+the detector path is not settled over these 30 ns and lags by about a nanosecond or
+more, but do not give its lag to better than a factor of two. The zero less the lag lies at 52.8 to 57.3 ps, 14 to
+19 ps later than the detector bench's lock point at tt (38.7 ps), and the S-curve peaks
+at 86 to 93 mV, against the 116 mV of a sine of slope Kpd.
+
 Open items
 ----------
 
-- A linear V/I whose Gm puts the loop in its window reaches full scale only with
-  0.35 V (code 3) to more than 1 V (code 0) of input, while the detector's output peaks
-  near Kpd / (2 pi), about 0.12 V at tt. Through the detector the proportional path
-  pulls the ring at most 2 Gm (Kpd / 2 pi) R K_VCO (``detector_pull_hz``), which is 17
-  to 23 MHz at density 0.5 and 10 to 15 MHz at 0.25 with the codes chosen above. The
-  reach of 60 MHz and more in the table above is reached by the pumps only, so
-  acquisition beyond about 15 MHz relies on the frequency pull (or on the integral path
-  slipping cycles).
+- At slow the V/I's current at the detector's sine peak gives a lock-in of 44.7 MHz
+  (run pk-1), short of 50 MHz, and the S-curve of run slip-2 peaked at 87 to 93 mV at tt
+  against Kpd / (2 pi) = 116 mV. A pair cannot give more than about 0.8 of its full
+  scale at 90 mV, so the full scale at code 3 must rise, with the frequency pull on a
+  pump current of its own.
+- The phase margin at code 3 counts the filter only. With the detector's 1 ns output
+  node it falls to -10° at fast and 11° at tt. The detector's output pole must lie at
+  least 5 times above code 3's crossover at fast (734 MHz).
+- The level shifter's bias pole (39 to 59 MHz, run ls-1) lies inside the acquisition
+  loop. A bias resistor of about 0.8 kohm puts it at 10 times the crossover at fast
+  (1.47 GHz) and shifts the 10 GHz clock by about 8°, or the bias must be shown not to
+  act.
+- The detector path lags the phase by more than 0.5 ns (runs slip-1 and slip-2).
 - Raising ``enable`` pulls the differential voltage towards zero by 13 to 29 % for about
   2 ns, because the branch nodes wait at the dump voltage, not at their outputs'. A dump
   node for each side that follows its output would remove it.
-- The offset at ±300 mV at slow is 2.64 mV, against 1.30 mV in run vi-1. It lies
-  outside the range used in lock and its cause was not traced.
 - The hold leakage at exactly zero volts across the outputs is ill-conditioned in this
-  bench (-6.5 nA at tt against 0.002 nA at ±300 mV). A bench point that avoids it is
+  bench (-3.6 nA at tt against 0.002 nA at ±300 mV). A bench point that avoids it is
   still needed.
+- Code 0's Gm rises to 15.6 to 23.4 uS at an input common mode of 0.5 V. Codes 1 to 3
+  were not swept against the input common mode, which falls towards 0.6 V over the
+  lane's first 30 ns.
 - The lane runs the V/I under KLU from a transient operating point. This bench found no
-  DC operating point for two of its states under KLU, and the lane's start was not run
-  with this V/I.
+  DC operating point for two of its states under KLU (run vi-1), and ``vi_gains`` runs
+  under KLU at every corner.
 
 Not run
 -------
 
 Mismatch, supply crossings, noise of the V/I into the ring, a closed loop with the real
-detector and ring, the lane, the step of ``enable`` falling into hold, and the V/I's
-common-mode loop with the ring's control gates as its load were not run. K_VCO was taken
-from the clock notes, not measured with this filter, and the ring's sensitivity to the
-filter's common mode was not measured here.
+detector and ring, the lane with the loop closing at code 3 and stepping down, the step
+of ``enable`` falling into hold, and the V/I's common-mode loop with the ring's control
+gates as its load were not run. K_VCO was taken from the clock notes, not measured with
+this filter, and the ring's sensitivity to the filter's common mode was not measured
+here. The slip runs were made at tt only.
