@@ -404,6 +404,7 @@ def codes(context, workers):
         pulse = pool.submit(blocks.pulse, context)
         h1 = pool.submit(blocks.h1_step, context)
         gain = pool.submit(blocks.ring_gain, context, band)
+        gains = pool.submit(blocks.vi_gains, context)
         table = blocks.path_table(context, band, PATH_CODES, mapper=pool.map)
         found |= span.result()
         trim_a, trim_b, trim_residual, trim_memory = trims.result()
@@ -412,6 +413,7 @@ def codes(context, workers):
         found["ring_gain_ghz_per_v"] = gain.result() / 1e9
         found["filter_start_mv"] = filter_voltage(frequency, gain.result()) * 1e3
         found |= detector.result()
+        found |= gains.result()
         found["lock_point_ps"] = LOCK_PS + found["lock_error_d50_ps"]
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual, "trim_memory_decisions": trim_memory}
     found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
@@ -623,6 +625,12 @@ def main():
     found["transient_op_runs"] = len(context.transient_ops)
     figures, holds = open_loop(context, found, table, bits)
     found |= figures
+
+    # loop figures at the acquisition and operating codes from the block runs, against the
+    # ring's error with the loop open over the last 2 ns before the closing
+    measured = found | {"ring_gain_hz_per_v": found["ring_gain_ghz_per_v"] * 1e9,
+                        "closing_error_hz": found["ring_before_close_mhz"] * 1e6}
+    found |= loop.code_figures(measured, codes=(found["vi_gain"], ACQUISITION_CODE))
     log, data = whole_lane(context, found, bits, holds)
     closing = CLOSE_NS * 1e-9
     found["pdo_cm_before_close_v"] = common_mode(data, "xlane.xcore", closing - READ_NS * 1e-9, closing)

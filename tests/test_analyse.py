@@ -76,7 +76,7 @@ def test_a_settled_lane_reads_its_eye_over_the_compared_bits():
     # one bit 80 mV down before the closing and one 30 mV down after settling, ahead of the
     # last PRBS7 period: over the settled part the eye is 200 - 30 mV; the last period alone
     # would give 200 mV and the whole run 120 mV
-    bumps = {bit_near(6e-9): -0.08, bit_near(30e-9): -0.03}
+    bumps = {bit_near(lanerun.CLOSE_NS * 1e-9 - 1e-9): -0.08, bit_near(30e-9): -0.03}
     figures = lanerun.analyse(Corner(), FOUND, BITS, lane(bumps=bumps))
     assert 0 <= figures["settled_ns"] < 1.0
     assert figures["bits_compared"] >= 127
@@ -132,7 +132,6 @@ def test_a_stretched_bus_clock_period_fails(stretch_ps):
         lanerun.analyse(Corner(), FOUND, BITS, lane(stretch=(30e-9, stretch_ps * 1e-12)))
 
 
-def test_bus_clock_within_its_tolerance_and_before_the_closing_passes():
+def test_bus_clock_within_its_tolerance_passes():
     lanerun.bus_bits(lane(stretch=(30e-9, 150e-12)), 1.2)
-    # the ring starts from its balanced point, so clk4's first periods are not judged
-    lanerun.bus_bits(lane(stretch=(5e-9, 800e-12)), 1.2)
+    lanerun.bus_bits(lane(stretch=(30e-9, -150e-12)), 1.2)
