@@ -34,10 +34,11 @@ STEP = "3p"
 # .ic on its loads, so the ring is at its settled frequency from t = 0.
 CLOSE_NS = 3.0
 ACQUISITION_CODE = 3
-# Code 3 has a damping of 1.4 (tt) to 1.7 (fast) at density 0.5 and R C1 of 25 to 38 ns,
-# so its phase error falls with 1/(zeta wn) of 8 ns at tt and cold and 4.4 ns at fast;
-# the step to the band's own code comes nearly four of those after the closing.
-STEP_DOWN_NS = CLOSE_NS + 30.0
+# Code 3 (Gm of 100 to 169 uS over corners, run vg-3) gives 1/(zeta wn) = 2/(K R) of about
+# 2.5 ns at tt and 4 ns at slow, and what is left after that decays with R C1 from under
+# 1 ps for a closing error of 5 MHz, so the step to the band's own code comes 20 ns after
+# the closing.
+STEP_DOWN_NS = CLOSE_NS + 20.0
 # the ring is read over the last 2 ns before the closing and its drift over 10 ns after it
 OPEN_NS = CLOSE_NS + 10.0
 READ_NS = 2.0
@@ -68,8 +69,9 @@ SETTLE_PS = 1.0
 # latest a bit decided at the latches reaches the bus: 50.5 UI at slow in the deser
 # bench, rounded up with the decision flip-flop and one 312.5 MHz word
 PIPELINE_NS = 8.5
-# the step-down, two PRBS7 periods of settling test, the pipeline and 127 bits: 79.6 ns
-LANE_NS = 80.0
+# the step-down, then two PRBS7 periods of settling test, which hold the pipeline and the
+# 127 compared bits after the first of them (48.4 ns), and 16.6 ns for settling after the step
+LANE_NS = 65.0
 
 
 def cores():
@@ -547,8 +549,7 @@ def bus_bits(data, vdd):
     clock = waves.crossings(time, data["v(clk4)"], vdd / 2, "rise")
     if len(clock) < 4:
         raise spice.SimulationError(f"clk4 has {len(clock)} rising edges")
-    # the ring starts from its balanced point at the kick, so clk4 and the bus phase are
-    # judged from the closing on
+    # clk4 and the bus phase are judged from the closing on, once the loop steers the ring
     judged = clock[clock > CLOSE_NS * 1e-9]
     period = bus.clock_period(judged, CLOCK_TOLERANCE)
     changes = np.concatenate([waves.crossings(time, data[f"v({net})"], vdd / 2) for net in lanedeck.BUS])

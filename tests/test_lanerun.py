@@ -133,8 +133,10 @@ def test_gain_steps_down_only_the_bits_that_change():
 
 
 def test_lane_fits_its_timing():
-    # step-down, two pattern periods of settling test, the pipeline and 127 bits
-    assert lanerun.STEP_DOWN_NS + 2 * 12.7 + lanerun.PIPELINE_NS + 12.7 <= lanerun.LANE_NS
+    # step-down and two pattern periods of settling test, which hold the pipeline and the
+    # 127 compared bits after settling
+    assert lanerun.STEP_DOWN_NS + 2 * 12.7 <= lanerun.LANE_NS
+    assert lanerun.PIPELINE_NS + 12.7 <= 2 * 12.7
     assert lanerun.CLOSE_NS - lanerun.READ_NS >= lanerun.START_NS
 
 
