@@ -51,8 +51,8 @@ slip: setup cells
 	$(PYTHON) -m rxlane.slip --corner $(CORNER)
 
 # the eye at the latch inputs comes from the whole lane of make lane at tt, folded from
-# EYE_AFTER_NS: the last PRBS7 period of its 65 ns while the lane does not settle
-EYE_AFTER_NS ?= 52.3
+# EYE_AFTER_NS: the last PRBS7 period of its 60 ns while the lane does not settle
+EYE_AFTER_NS ?= 47.3
 plots: setup cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots

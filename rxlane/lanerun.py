@@ -70,8 +70,9 @@ SETTLE_PS = 1.0
 # bench, rounded up with the decision flip-flop and one 312.5 MHz word
 PIPELINE_NS = 8.5
 # the step-down, then two PRBS7 periods of settling test, which hold the pipeline and the
-# 127 compared bits after the first of them (48.4 ns), and 16.6 ns for settling after the step
-LANE_NS = 65.0
+# 127 compared bits after the first of them (48.4 ns), and 11.6 ns for settling after the
+# step; a longer lane takes the fast corner past its minutes in CI
+LANE_NS = 60.0
 
 
 def cores():
