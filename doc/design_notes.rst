@@ -751,3 +751,52 @@ CMOS 1:4 bank
 - The ratio of the ``clk4`` period to the input period read 3.9998 at slow, from crossing
   times interpolated between time points. The testbench now counts the input edges over
   nine ``clk4`` periods for ``div_ratio`` and prints the single-period ratios beside it.
+
+Detector switch drivers and the ring-driven detector bench
+-----------------------------------------------------------
+
+- A break-before-make driver built as a cross-coupled nand pair behind input inverters
+  (three stages from the converter) swallowed single bits. At tt an 8 um / 4 um inverter
+  into about 25 fF takes 21 ps to fall and 30 ps to rise (run pd-p1), so the three stages
+  put the switch gates about 185 ps behind the data edge with 35 to 45 ps of non-overlap
+  at 0.4 V, and three edges one bit apart gave one closing in the ring-driven bench (run
+  pd-p2). A single nor stage with the other phase as its second input reached the gates
+  about 250 ps late with the same loss (run pd-p3). All schematic, tt. Neither was kept.
+  Any break-before-make logic must stay within one stage of the converter here, which
+  points at ratioed output stages or at a converter that delivers the non-overlap itself.
+- Single-stage drivers skewed towards the break (6 um pmos, 12 um nmos) gave 10.7 ps of
+  non-overlap at 0.4 V at tt but moved the window later, and the lock error at tt went
+  from +16.9 to +25.3 ps (density 0.5) and from +19.9 to +27.3 ps (density 0.25) in the
+  ring-driven bench (runs pd-4 and pd-p4, schematic). Not kept, because the lock point got
+  worse. A non-overlapping driver needs a window that is timed from the closing gate, so
+  that a later flip does not move the lock point.
+- Grounding the plates at a raised level (0.1 to 0.3 V from an rppd divider) to keep the
+  flipped plate above the open switch's threshold left only twice the difference between
+  the tail's rest level (0.40 to 0.45 V) and that level across the capacitor, shared with
+  about 40 fF of tail (pair sources, switch junctions). The tail fell by only 0.09 to 0.16
+  V and Kpd fell to 0.001 to 0.035 V/UI in the ring-driven bench (runs pd-p5 to pd-p7,
+  schematic, tt). A reset through two series 6 to 8 um switches from a replica of the
+  pair's threshold (followers on lo_p and lo_n) had a time constant near 160 ps with the
+  capacitor and the tail, so the tail was not back at its rest level by the next bit.
+  Neither was kept. A reset must cut the pair from the capacitor and restore a small node,
+  and the flip needs the plate low at ground.
+- With the ring started from its operating point, its phase was set by the first data
+  edges (kickback through the pair and the level shifter), and two clock delays 4 ps apart
+  measured 80.43 ps and 80.41 ps of delay (run pd-p8). The bench now kicks the ring at 10
+  ps with 300 uA for 30 ps, steps the clock delay 5 ps either side, and takes the slope
+  against the measured delay. The data still pull the ring: at tt the measured step was
+  6.4 ps at density 0.5 and 2.0 ps at density 0.25 for 10 ps set (run pd-6).
+- ``reset`` reloads the circuit, which dropped the band code set by ``alter`` and the
+  ``save`` list (every node was then saved and the run slowed). The band code is now a
+  parameter of the band sources, and the ``save`` line follows each ``reset``.
+- The data as a behavioural source of ``pwl(time...)`` registers no breakpoints, and the
+  converter's HBT stopped the run with "timestep too small" at 9.58 ns. The data are now
+  piecewise-linear sources whose times are parameter expressions of the ring's period.
+- ngspice's ``vector(N)`` holds 0 to N - 1, so the charge sums started from their index
+  and read 6e14 fC. Every accumulator is now ``vector(N)*0``.
+- At slow the band run's ten periods did not fit in 2 ns at code 70 (run pd-4), and with
+  five periods (136 ps each) a single correction from the geometric band table clamped at
+  code 127 (94.1 ps, run pd-5). The bench now makes two corrections over five periods
+  each, and times the data from fifteen periods of the last code. Its last transient ends
+  0.35 ns after the last window in ring time, since at slow the ring's period stretches
+  the pattern beyond 16.9 ns.
