@@ -163,6 +163,12 @@ the bench, which read the ring's period over ten and five periods, gave at tt +1
 off by 0.05 ps slides the data by about 2.5 ps over a window (``drift_d50_ps`` is 2.5 ps
 and ``drift_d25_ps`` 4.4 ps in pd-8), so the bench repeats the lock point to about ±2 ps.
 
+Ten mismatch samples at tt (run pd-10, ``--samples 10``, seeds 1 to 10) gave lock errors
+of 13.0 to 46.9 ps (worst of the two densities), every one outside ±4 ps. At density 0.5
+they lay from -9.1 to +46.9 ps, with the sampled output at lock from -158 to +197 mV,
+so the V/I's offset under mismatch dominates the spread, as the design review (R32, R42)
+expects. Kpd at density 0.5 lay from 0.59 to 0.80 V/UI.
+
 With the same detector the trapezoid-clock bench that this one replaces gave +13.74 and
 +13.46 ps at tt with the 10 ns converter, and +12.11 and +11.89 ps (Kpd 0.736 and
 0.484 V/UI) with the 2 ns converter (run pd-0, ``python3 -m rxlane.sim``). The ring's I
@@ -191,7 +197,8 @@ Open
 ----
 
 - The lock point lies 18 ps (tt) to 25 ps (cold) late in the ring-driven bench, against
-  ±4 ps, so the lock_point row fails, and the bench is voided at fast. The switch drivers
+  ±4 ps, so the lock_point row fails, and the bench is voided at fast. With mismatch the
+  ten tt samples lie from 13.0 to 46.9 ps (run pd-10). The switch drivers
   are still the single inverters: their gates overlap by 21.6 to 30.2 ps at 0.4 V, the
   plates are shorted rather than flipped, and nothing ends the window, which stays open
   0.61 to 1.03 UI with its centre 43 to 68 ps after the closing gate's crossing.
@@ -211,7 +218,8 @@ Open
 Not run
 -------
 
-The fast corner gave no lock error (voided, see above). The V/I common-mode loop in
+The fast corner gave no lock error (voided, see above). Mismatch samples ran at tt only,
+not at slow, fast or cold. The V/I common-mode loop in
 transient, the filter droop with the V/I disabled, the V/I gm at the real input common
 mode and at other corners, the supply currents under data, and the supply crossings at
 tt and fast were not run. The headroom bench was not rerun after the converter change,
