@@ -193,6 +193,10 @@ slow    2.625  1.26   0.880      1.002           0.643        0.891
 The converter tail is the only lv drain near a vcc node. It stays between 0.57 V and
 1.0 V, inside 0.25 V to 1.32 V. Every other lv device sits on vdd nodes.
 
+Under PRBS7 from the ring-driven probe deck the converter outputs stayed within 0.08 V to
+1.22 V at fast (vdd 1.26 V) and 0.05 V to 1.17 V at tt (run pd-p10, schematic), so no
+driver gate sees more than 1.18 V against its source.
+
 Open
 ----
 
