@@ -128,6 +128,7 @@ let lag = 0
 let source_edge = 0
 let probe_at = 0
 let late = 0
+let measured_d25 = 1
 let first_delay = 0
 let last_delay = 0
 let finish = 0
@@ -387,6 +388,8 @@ end
 let pass = 0
 while pass < 2
   let slot = 2*pass
+  let result_open[pass] = (open_at[slot] + open_at[slot+1])/2*1e12
+  let result_close[pass] = (close_at[slot] + close_at[slot+1])/2*1e12
   let step = lock[slot+1] - lock[slot]
   let value = step*1e12
   if pass = 0
@@ -395,18 +398,27 @@ while pass < 2
     echo "delay_step_d25_ps = $&value"
   end
   if step < 0.5e-12
-    echo the two clock delays did not move the measured delay
-    quit 1
+    if pass = 0
+      echo the two clock delays did not move the measured delay at density 0.5
+      quit 1
+    end
+    * the lane reads density 0.5 alone; without density 0.25 no lock_error_ps is printed,
+    * which fails the row
+    echo the two clock delays did not move the measured delay at density 0.25
+    let measured_d25 = 0
+    break
   end
   let slope = (output[slot+1]-output[slot])/step
   if slope <= 0
     echo no stable lock point between the two clock delays
-    quit 1
+    if pass = 0
+      quit 1
+    end
+    let measured_d25 = 0
+    break
   end
   let corrected = (lock[slot] - output[slot]/slope + lock[slot+1] - output[slot+1]/slope)/2
   let result_error[pass] = (corrected - 25e-12)*1e12
-  let result_open[pass] = (open_at[slot] + open_at[slot+1])/2*1e12
-  let result_close[pass] = (close_at[slot] + close_at[slot+1])/2*1e12
   let result_kpd[pass] = (pd_mean[slot+1]-pd_mean[slot])/step*100e-12
   let result_vs[pass] = pd_mean[slot] - (pd_mean[slot+1]-pd_mean[slot])*output[slot]/(output[slot+1]-output[slot])
   let pass = pass + 1
@@ -418,6 +430,8 @@ let lock_error_ps = result_error[0]
 if abs(result_error[1]) > abs(result_error[0])
   let lock_error_ps = result_error[1]
 end
+let kpd_d50_v_per_ui = result_kpd[0]
+let sampled_at_lock_d50_mv = result_vs[0]*1e3
 let window_open_d50_ps = result_open[0]
 let window_open_d25_ps = result_open[1]
 let window_close_d50_ps = result_close[0]
@@ -433,9 +447,7 @@ let reverse_current_ua = most_reverse*1e6
 let d_pd_ps = mean(delay)*1e12
 let drift_d50_ps = (drift[0] + drift[1])/2*1e12
 let drift_d25_ps = (drift[2] + drift[3])/2*1e12
-let kpd_d50_v_per_ui = result_kpd[0]
 let kpd_d25_v_per_ui = result_kpd[1]
-let sampled_at_lock_d50_mv = result_vs[0]*1e3
 let sampled_at_lock_d25_mv = result_vs[1]*1e3
 
 * charge after the window by run length, both runs and densities pooled; a length that no
@@ -480,11 +492,13 @@ let cm_span_mv = (vecmax(cm_high) - vecmin(cm_low))*1e3
 
 echo "band_code = $&band_code"
 echo "ring_period_ps = $&ring_period_ps"
-print lock_error_ps lock_error_d50_ps lock_error_d25_ps
+print lock_error_d50_ps kpd_d50_v_per_ui sampled_at_lock_d50_mv
+if measured_d25 = 1
+  print lock_error_ps lock_error_d25_ps kpd_d25_v_per_ui sampled_at_lock_d25_mv
+end
 print window_open_d50_ps window_close_d50_ps window_ui_d50 window_centre_d50_ps
 print window_open_d25_ps window_close_d25_ps window_ui_d25 window_centre_d25_ps
 print flip_depth_v tail_floor_v nonoverlap_min_ps reverse_current_ua d_pd_ps drift_d50_ps drift_d25_ps
-print kpd_d50_v_per_ui kpd_d25_v_per_ui sampled_at_lock_d50_mv sampled_at_lock_d25_mv
 print charge_after_spread_fc cm_d50_v cm_d25_v cm_span_mv
 let run = 0
 while run < 7

@@ -101,67 +101,72 @@ pooled by run length. The output common mode is averaged in 0.5 ns bins.
 
 The figures below are schematic runs with estimated wire loads, of
 ``signoff sim signoff/lane.toml detector --corner C --samples 0`` with the present cells
-(``pd_converter`` with its 2 ns coupling). Run pd-8 (tt) is the bench as committed. Run
-pd-7 (slow) is the same bench before the drift figure was added, which changes no other
-figure.
+(``pd_converter`` with its 2 ns coupling). Runs pd-8 (tt) and pd-12 (tt and fast) are the
+bench as committed (pd-12 repeated pd-8's tt figures exactly). Runs pd-7 (slow) and pd-9
+(cold) are the same bench before the drift figure was added and before density 0.25 could
+fail alone, which changes no other figure.
 
-=====================================================  ======  ======  ======
-figure                                                 tt      slow    cold
-=====================================================  ======  ======  ======
-run                                                    pd-8    pd-7    pd-9
-band code                                              71      114     92
-ring period (ps)                                       99.83   102.49  103.05
-lock error, density 0.5 (ps)                           +17.89  +22.82  +25.29
-lock error, density 0.25 (ps)                          +21.02  +22.82  +24.68
-Kpd, density 0.5 (V/UI)                                0.737   0.406   0.495
-Kpd, density 0.25 (V/UI)                               0.435   0.272   0.314
-delay step for 10 ps set, density 0.5 (ps)             4.26    15.65   18.80
-delay step for 10 ps set, density 0.25 (ps)            1.29    21.07   24.35
-smallest non-overlap at 0.4 V (ps)                     -21.6   -22.5   -30.2
-flip depth, mean (V)                                   0.160   0.167   0.162
-tail floor (V)                                         0.143   0.148   0.118
-open switch reverse current (uA)                       0       0       0
-window opens, density 0.5 (ps)                         12.7    15.9    20.6
-window closes, density 0.5 (ps)                        73.2    93.5    89.4
-window, density 0.5 (UI)                               0.61    0.78    0.69
-window, density 0.25 (UI)                              0.72    1.03    0.87
-window centre, density 0.5 (ps)                        42.9    54.7    55.0
-window centre, density 0.25 (ps)                       49.1    68.5    64.3
-charge after the window, spread over run lengths (fC)  6.63    6.52    3.82
-output common mode, density 0.5 (V)                    0.550   0.512   0.537
-output common mode, density 0.25 (V)                   0.650   0.593   0.617
-output common mode, span of all bins (mV)              205     164     157
-d_pd (ps)                                              40.6    51.6    52.2
-=====================================================  ======  ======  ======
+=====================================================  ======  ======  ======  ============
+figure                                                 tt      slow    cold    fast
+=====================================================  ======  ======  ======  ============
+run                                                    pd-8    pd-7    pd-9    pd-12
+band code                                              71      114     92      13
+ring period (ps)                                       99.83   102.49  103.05  100.23
+lock error, density 0.5 (ps)                           +17.89  +22.82  +25.29  +2.18
+lock error, density 0.25 (ps)                          +21.02  +22.82  +24.68  not measured
+Kpd, density 0.5 (V/UI)                                0.737   0.406   0.495   1.038
+Kpd, density 0.25 (V/UI)                               0.435   0.272   0.314   not measured
+delay step for 10 ps set, density 0.5 (ps)             4.26    15.65   18.80   2.70
+delay step for 10 ps set, density 0.25 (ps)            1.29    21.07   24.35   0.27
+smallest non-overlap at 0.4 V (ps)                     -21.6   -22.5   -30.2   -20.6
+flip depth, mean (V)                                   0.160   0.167   0.162   0.204
+tail floor (V)                                         0.143   0.148   0.118   0.132
+open switch reverse current (uA)                       0       0       0       0
+window opens, density 0.5 (ps)                         12.7    15.9    20.6    10.9
+window closes, density 0.5 (ps)                        73.2    93.5    89.4    54.9
+window, density 0.5 (UI)                               0.61    0.78    0.69    0.44
+window, density 0.25 (UI)                              0.72    1.03    0.87    0.51
+window centre, density 0.5 (ps)                        42.9    54.7    55.0    32.9
+window centre, density 0.25 (ps)                       49.1    68.5    64.3    36.1
+charge after the window, spread over run lengths (fC)  6.63    6.52    3.82    5.16
+output common mode, density 0.5 (V)                    0.550   0.512   0.537   0.611
+output common mode, density 0.25 (V)                   0.650   0.593   0.617   0.716
+output common mode, span of all bins (mV)              205     164     157     217
+d_pd (ps)                                              40.6    51.6    52.2    31.6
+=====================================================  ======  ======  ======  ============
 
 Net differential charge from the window's end to the next data edge (fC), by run length in
 bits, both clock delays and both densities pooled. No run of seven bits falls inside a
 window, so the bench prints lengths 1 to 6.
 
-======  ======  ======  ======
-length  tt      slow    cold
-======  ======  ======  ======
-1       +3.46   +0.14   +0.39
-2       +1.19   -0.44   -1.72
-3       -1.70   +0.20   -2.69
-4       +0.36   -2.19   -2.42
-5       -1.08   -4.21   -3.43
-6       -3.17   +2.30   -1.29
-======  ======  ======  ======
+======  ======  ======  ======  ======
+length  tt      slow    cold    fast
+======  ======  ======  ======  ======
+1       +3.46   +0.14   +0.39   +0.67
+2       +1.19   -0.44   -1.72   -1.66
+3       -1.70   +0.20   -2.69   -2.13
+4       +0.36   -2.19   -2.42   -2.29
+5       -1.08   -4.21   -3.43   -1.01
+6       -3.17   +2.30   -1.29   -4.49
+======  ======  ======  ======  ======
 
 Times are from the closing gate's crossing at vdd/2. The tail never fell below ground, so
 the open switch carried no reverse current, but the plates were shorted rather than
 flipped: the tail fell by only 0.16 V on average, where a clean flip takes it below
 ground.
 
-At fast the run pd-8 was voided: the data pulled the ring so that 10 ps of set delay moved
-the measured delay by 2.7 ps at density 0.5 and by 0.27 ps at density 0.25. A separate
-bias cell for the ring moved the second figure only to 0.41 ps (a probe run outside
-signoff), so the pull comes through the level shifter, not through vbn. Earlier forms of
-the bench, which read the ring's period over ten and five periods, gave at tt +16.94 and +19.90 ps (pd-4), +14.80 and +16.90 ps (pd-6) and +17.89 and
-+21.02 ps (pd-8), with the ring's period read as 99.865, 99.926 and 99.834 ps: a period
-off by 0.05 ps slides the data by about 2.5 ps over a window (``drift_d50_ps`` is 2.5 ps
-and ``drift_d25_ps`` 4.4 ps in pd-8), so the bench repeats the lock point to about ±2 ps.
+At fast the data pulled the ring so that 10 ps of set delay moved the measured delay by
+2.7 ps at density 0.5 and by 0.27 ps at density 0.25. When the measured delay moves less
+than 0.5 ps at density 0.25, the bench prints the density 0.5 figures, which the lane
+reads, and no lock_error_ps, so the lock_point row fails there. At density 0.5 the slope
+rests on 2.7 ps, and the +2.18 ps with the sampled output at -35.6 mV is a weak figure.
+A separate bias cell for the ring moved the second figure only to 0.41 ps (run pd-p9,
+outside signoff), so the pull comes through the level shifter, not through vbn. Earlier
+forms of the bench, which read the ring's period over ten and five periods, gave +16.94
+and +19.90 ps (pd-4) and +14.80 and +16.90 ps (pd-6) at tt, against +17.89 and +21.02 ps
+now (pd-8), with the ring's period read as 99.865, 99.926 and 99.834 ps. A period off by
+0.05 ps slides the data by about 2.5 ps over a window (drift_d50_ps is 2.5 ps and
+drift_d25_ps 4.4 ps in pd-8), so the bench repeats the lock point to about ±2 ps.
 
 Ten mismatch samples at tt (run pd-10, ``--samples 10``, seeds 1 to 10) gave lock errors
 of 13.0 to 46.9 ps (worst of the two densities), every one outside ±4 ps. At density 0.5
@@ -200,19 +205,21 @@ driver gate sees more than 1.18 V against its source.
 Open
 ----
 
-- The lock point lies 18 ps (tt) to 25 ps (cold) late in the ring-driven bench, against
-  ±4 ps, so the lock_point row fails, and the bench is voided at fast. With mismatch the
-  ten tt samples lie from 13.0 to 46.9 ps (run pd-10). The switch drivers
-  are still the single inverters: their gates overlap by 21.6 to 30.2 ps at 0.4 V, the
-  plates are shorted rather than flipped, and nothing ends the window, which stays open
-  0.61 to 1.03 UI with its centre 43 to 68 ps after the closing gate's crossing.
+- The lock point lies 18 to 25 ps late at tt, slow and cold in the ring-driven bench,
+  against ±4 ps, so the lock_point row fails, and at fast only density 0.5 can be read
+  (+2.2 ps on a weak slope). With mismatch the ten tt samples lie from 13.0 to 46.9 ps
+  (run pd-10). The switch drivers are still the single inverters: their gates overlap by
+  20.6 to 30.2 ps at 0.4 V, the plates are shorted rather than flipped, and nothing ends
+  the window, which stays open 0.44 to 1.03 UI with its centre 33 to 68 ps after the
+  closing gate's crossing.
 - Break-before-make drivers, a raised ground level for the plates and a reset from a
-  replica of the pair's threshold were each tried and not kept (Design notes, detector switch
-  drivers and the ring-driven detector bench). At tt the sg13_lv gates take 20 to 40 ps a stage, so logic
-  with feedback between the phases costs more than a bit and loses single bits, and the
-  flip cannot start from a raised level without losing most of its depth.
-- The net differential charge after the window spreads 3.8 to 6.6 fC over run lengths 1
-  to 6 against 0.1 fC, and the output common mode spans 157 to 205 mV against ±20 mV over
+  replica of the pair's threshold were each tried and not kept (Design notes, detector
+  switch drivers and the ring-driven detector bench). At tt the sg13_lv gates take 20 to
+  40 ps a stage, so logic with feedback between the phases costs more than a bit and loses
+  single bits, and the flip cannot start from a raised level without losing most of its
+  depth.
+- The net differential charge after the window spreads 3.8 to 6.6 fC over run lengths 1 to
+  6 against 0.1 fC, and the output common mode spans 157 to 217 mV against ±20 mV over
   densities 0.25 and 0.5.
 - The data pull the free-running ring through the level shifter, strongly at fast and at
   density 0.25. In the lane the loop holds the ring, but the same kick reaches it there.
@@ -222,7 +229,7 @@ Open
 Not run
 -------
 
-The fast corner gave no lock error (voided, see above). Mismatch samples ran at tt only,
+The fast corner gave no lock error at density 0.25 (see above). Mismatch samples ran at tt only,
 not at slow, fast or cold. The V/I common-mode loop in
 transient, the filter droop with the V/I disabled, the V/I gm at the real input common
 mode and at other corners, the supply currents under data, and the supply crossings at
