@@ -85,19 +85,20 @@ Results
 phase is set before the first data edge. Its band is found by a run at code 70 and two
 corrections from the band table taken as geometric (0.485 % a code), and the period of
 the last code over 15 periods times the data, which are PRBS7 at the CTLE output level
-as piecewise-linear sources whose times scale with that period. Density 0.5 runs to
-9.4 ns of ring time and density 0.25 (every bit doubled) after it. Four runs a quarter
+as piecewise-linear sources whose times scale with that period. Density 0.5 runs to 9.4
+ns of ring time and density 0.25 (every bit doubled) after it. Four runs a quarter
 period apart place the stable zero from the first harmonic of the sampled output. Two
 runs then set the clock 5 ps either side of it, and in each density window the mean V/I
 output current is regressed on the measured delay from the closing gate's crossing
 (vdd/2) to the next rising I crossing at the pair. The data pull the free-running ring,
-so the measured delay moves less than the set one, and the bench voids the run when it
-moves less than 0.5 ps. Per edge it reads the gate crossings at 0.4 V for the
-non-overlap, the tail's level before the break and its lowest point within 60 ps, the
-pair current (the window opens and closes where the pair current passes a quarter of its
-peak over its level before the break), the current of the open ground switch on the
-flipped plate, and the differential charge from the window's end to the next edge,
-pooled by run length. The output common mode is averaged in 0.5 ns bins.
+so the measured delay moves less than the set one. The bench voids the run when it moves
+less than 0.5 ps at density 0.5 and leaves lock_error_ps out when it does so at 0.25.
+Per edge it reads the gate crossings at 0.4 V for the non-overlap, the tail's level
+before the break and its lowest point within 60 ps, the pair current (the window opens
+and closes where the pair current passes a quarter of its peak over its level before the
+break), the current of the open ground switch on the flipped plate, and the differential
+charge from the window's end to the next edge, pooled by run length. The output common
+mode is averaged in 0.5 ns bins.
 
 The figures below are schematic runs with estimated wire loads, of
 ``signoff sim signoff/lane.toml detector --corner C --samples 0`` with the present cells
