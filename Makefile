@@ -53,10 +53,12 @@ slip: setup cells
 # the eye at the latch inputs comes from the whole lane of make lane at tt, folded from
 # EYE_AFTER_NS: the last PRBS7 period of its 60 ns while the lane does not settle
 EYE_AFTER_NS ?= 47.3
+EYE_TITLE ?= whole lane of make lane at tt, folded from $(EYE_AFTER_NS) ns to its end
 plots: setup cells
 	mkdir -p doc/plots
 	$(PYTHON) -m rxlane.plots channel doc/plots/channel_loss.png --dir build/work/plots
-	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --after-ns $(EYE_AFTER_NS) --raw build/work/lane_tt/lane/lane.raw
+	$(PYTHON) -m rxlane.plots eye doc/plots/eye_tt.png --after-ns $(EYE_AFTER_NS) --raw build/work/lane_tt/lane/lane.raw \
+		--title "$(EYE_TITLE)"
 
 clean:
 	rm -rf build

@@ -37,8 +37,9 @@ def insertion_loss_png(frequency, loss_db, path, marker_hz=5e9):
     return Path(path)
 
 
-def eye_png(time, voltage, edges, path, window_ps=200.0):
-    """Fold the latch input about each latch clock edge and draw the traces into a small PNG."""
+def eye_png(time, voltage, edges, path, window_ps=200.0, title=None):
+    """Fold the latch input about each latch clock edge and draw the traces into a small PNG,
+    titled with the run and the window it was folded over."""
     time = numpy.asarray(time, dtype=float)
     voltage = numpy.asarray(voltage, dtype=float)
     edges = numpy.asarray(edges, dtype=float)
@@ -56,6 +57,8 @@ def eye_png(time, voltage, edges, path, window_ps=200.0):
     axes.set_xlabel("time from the latch clock edge (ps)")
     axes.set_ylabel("latch input (mV differential)")
     axes.grid(True, alpha=0.3)
+    if title:
+        axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -70,6 +73,7 @@ def main(argv=None):
     parser.add_argument("--raw", help="raw file of a lane run, for the eye")
     parser.add_argument("--after-ns", type=float, default=20.0, help="start of the folded part of the run")
     parser.add_argument("--prefix", default="xlane.xcore", help="instance path of lane_core in the run")
+    parser.add_argument("--title", help="title of the eye: the run and the window it is folded over")
     args = parser.parse_args(argv)
 
     from rxlane import channel, lanerun, raw
@@ -82,7 +86,7 @@ def main(argv=None):
             if not args.raw:
                 raise ValueError("the eye needs --raw, the raw file of a lane run")
             time, data, edges = lanerun.sampling(raw.read(args.raw), args.prefix, args.after_ns * 1e-9)
-            eye_png(time, data, edges, args.output)
+            eye_png(time, data, edges, args.output, title=args.title)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -36,3 +36,11 @@ def test_eye_png(tmp_path):
 def test_eye_png_needs_edges(tmp_path):
     with pytest.raises(ValueError):
         plots.eye_png([0.0, 1e-9], [0.0, 0.1], [0.5e-9], tmp_path / "eye.png")
+
+
+def test_eye_png_with_its_window_as_title(tmp_path):
+    time = numpy.arange(0, 4e-9, 1e-12)
+    voltage = 0.1 * numpy.sign(numpy.sin(2 * numpy.pi * time / 200e-12))
+    path = plots.eye_png(time, voltage, numpy.arange(1, 40) * 100e-12, tmp_path / "eye.png",
+                         title="run x, tt, 1.0 to 4.0 ns")
+    assert path.stat().st_size > 1000
