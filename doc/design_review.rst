@@ -283,7 +283,10 @@ release.
        clean flip (48 %).
      - At least 5 ps of non-overlap between any two switches that could short a plate, at
        every corner, and a flip with no reverse conduction, as fast as the switches allow.
-     - Open.
+     - The ``detector`` bench, now driven by the ring through the level shifter, prints the
+       non-overlap, flip depth and reverse current at every corner. The switches still
+       overlap by 20.6 to 30.2 ps and the flip is 0.16 to 0.20 V deep (runs pd-7 to pd-12).
+       Not met. ``detector_drivers`` stands in ``signoff/pending`` with the drivers tried.
    * - R31
      - critical
      - Nothing ends the detector's pulse. The pair refills the capacitor with a fading
@@ -298,7 +301,10 @@ release.
        independent of run length within 0.1 fC, which R44 restates. The detector bench
        drives the pair with the ring's I phase through the level shifter instead of a
        trapezoid clock.
-     - Open.
+     - The ``detector`` bench prints the window and the charge after it by run length. No
+       reset is built: the window is 0.61 UI wide at tt and the charge after it spreads over
+       6.63 fC between run lengths (run pd-8). ``detector_window`` and ``lock_point`` stand
+       in ``signoff/pending``.
    * - R32
      - critical
      - The V/I's tails run 14 uA for 10.1 uS (I/Gm of 1.39 V) from 0.5 um slices, which
@@ -318,7 +324,9 @@ release.
        9.4 uS. A 1 % imbalance turns that into about 3 mV, or 0.4 ps, that follows density.
      - Output common mode within ±20 mV over densities 0.1 to 0.5, by a common-mode loop or
        current-source loads.
-     - Open.
+     - The ``detector`` bench prints the output common mode in 0.5 ns bins. It spans 157 to
+       217 mV over densities and corners (runs pd-7 to pd-12). ``detector_common_mode``
+       stands in ``signoff/pending``.
    * - R34
      - critical
      - The loop cannot capture the ring it is given. Its lock-in range is about 10, 13, 17
@@ -331,7 +339,13 @@ release.
        (R45 sets the pull and the lock-in), the drift after the closing is at most 0.2
        MHz/ns, and the level shifter's bias pole lies at least ten times above the
        crossover.
-     - Open.
+     - The lane bench prints lock-in, crossover and phase margin at the acquisition and
+       operating codes from its block runs, and the closing error over half the lock-in
+       (0.042 at tt, run tr-1). ``make slip`` gives the detector's S-curve with the data
+       0.5 % either side of the ring: a lag of 0.84 ns at tt (run slip-2). The level
+       shifter's bias pole lies at 39 to 59 MHz (run ls-1). ``detector_lag``,
+       ``level_shift_bias_pole`` and ``acquisition_phase_margin`` stand in
+       ``signoff/pending``.
    * - R35
      - critical
      - ngspice's VBIC raises any thermal capacitance below 1 pF to 1 pF, so an Nx=1 npn13G2
@@ -344,7 +358,13 @@ release.
      - The lane starts thermally settled from block runs of the same bench, the other slow
        node is found and settled, and the fitted constant is removed, so that the ring is
        within 2 MHz of settled at the closing.
-     - Open.
+     - The lane bench holds every npn13G2 thermal net at the settled rise read from its
+       loop-open runs and prints ``ring_before_close_mhz`` and ``ring_drift_mhz_per_ns``
+       (``tests/test_lanerun.py`` and ``tests/test_waves.py`` cover the estimate and the
+       holds). The other slow states were the bench channel's t lines and then
+       ``vbn_core`` (``doc/design_notes.rst``). At tt the ring came 2.6 MHz from the bit
+       rate at the closing and drifted 0.41 MHz/ns after it (run tr-1). ``ring_start``
+       stands in ``signoff/pending``.
    * - R36
      - critical
      - The ``eye_height`` row counted as met at every corner, but each eye was read over the
@@ -355,15 +375,15 @@ release.
        eye, and that branch had no test.
      - The lane bench prints ``eye_height_mv``, ``sample_offset_ps``, ``bit_errors`` and a
        ``bits_compared`` above zero only from a lane that has settled and compares bits. Its
-       eye is then read at the latch clock from settling on, which holds every compared bit,
-       with the sent bits aligned at the clock itself. A lane that compares no bits prints
-       ``bits_compared = 0`` and no ``bit_errors``, and its eye over the last PRBS7 period
-       as ``unsettled_eye_mv`` and ``unsettled_sample_offset_ps``. Only there are the sent
-       bits looked for up to ±50 ps about the clock.
+       eye is then read at the latch clock from settling on, which holds every compared bit.
+       A lane that compares no bits prints ``bits_compared = 0`` and no ``bit_errors``, and
+       its eye over the last PRBS7 period as ``unsettled_eye_mv`` and
+       ``unsettled_sample_offset_ps``. In both the sent bits are looked for up to ±50 ps
+       about the clock, and the eye is read at the clock.
      - ``tests/test_analyse.py`` checks that a settled lane gives its eye over the settled
        bits, not over the last period or the whole run, that an unsettled one gives no
        ``eye_height_mv``, no ``bit_errors`` and no compared bits, and that a settled clock
-       on the crossings is not aligned beside it. The ``eye_height`` row stands in
+       on the crossings reads a closed eye. The ``eye_height`` row stands in
        ``signoff/pending`` while no corner compares bits.
    * - R37
      - critical
@@ -412,7 +432,8 @@ release.
        minutes, so a slower machine turns an open row into a time-out.
      - The lane bench takes at most 60 minutes a corner in CI and CI at most 75 minutes. The
        thermally settled start removes the warmed-ring run and shortens the loop-open runs.
-     - Open.
+     - The lane bench prints its CPU minutes by part, and the README gives the CI wall time
+       of each release. ``lane_cpu`` stands in ``signoff/pending``.
    * - R42
      - critical
      - The V/I's lock-point spread is its current mismatch times reach over lock-in,
@@ -440,7 +461,9 @@ release.
        A 90 % flip within 5 ps is out of reach (a 6 um sg13_lv switch has 413 ohm with its
        source at the 0.43 V tail, so 2·R_on·C_P is near 18 ps with 35 fF), and the window
        opens early only if the pair sits near its threshold at the tail's rest level.
-     - Open.
+     - The ``detector`` bench prints the window's opening and reset times against the gate
+       crossing. The window is centred 42.9 ps after it at tt (run pd-8).
+       ``detector_window`` stands in ``signoff/pending``.
    * - R44
      - critical
      - A rule of 95 % of the charge inside the window leaves 1.9 to 4.1 fC after it, steered
@@ -450,7 +473,9 @@ release.
        next half period, which is R31 again.
      - The net differential charge after the window is at most 0.1 fC for run lengths 1 to 7
        at every corner, and the window ends by a reset that cuts the pair's current.
-     - Open.
+     - The ``detector`` bench prints the charge after the window for run lengths 1 to 6 (no
+       run of 7 falls inside its windows). It spreads over 3.82 to 6.63 fC (runs pd-7 to
+       pd-12). ``detector_window`` stands in ``signoff/pending``.
    * - R45
      - major
      - A count over 128 ref_clk cycles is 9.77 MHz, so ±1 count leaves 19.5 MHz, and 100 ppm
@@ -461,7 +486,10 @@ release.
      - The pull gets a pump current of its own, at most two counts in 6.4 ns at fast (about
        7.6 uA), and the acquisition lock-in is at least 50 MHz at every corner, which also
        covers about 2 K of drift across a long idle.
-     - Open.
+     - ``blocks.vi_gains`` and ``rxlane.loop`` give code 3 a lock-in of 122.5, 53.9, 198
+       and 83.7 MHz at tt, slow, fast and cold (run vg-3), but 44.7 MHz at slow from the
+       V/I's real current at the detector's peak (run pk-1). No pump of its own is built.
+       ``acquisition_lock_in`` and ``pull_pump`` stand in ``signoff/pending``.
    * - R46
      - major
      - At 30 CPU s/ns a corner needs a 1100 CPU s warm-up and 75 ns of lane (56 minutes),
@@ -472,7 +500,9 @@ release.
        test, the latency and 127 bits, about 100 ns at 20 CPU s/ns plus 15 CPU minutes of
        block runs. The loop acquires from any phase, and a placement run stays only if the
        corner fits.
-     - Open.
+     - The lane bench closes its loop 3 ns after one thermally settled warm-up at code 3,
+       steps down at 23 ns and runs 60 ns, with no placement run, and prints its CPU minutes
+       by part. ``lane_cpu`` stands in ``signoff/pending``.
    * - R47
      - critical
      - In the reviewers' repeat of the tt lane bench (55.7 CPU minutes, 700 bits simulated,
@@ -489,4 +519,7 @@ release.
        mode, level-shifter bias) is settled at the closing. Each of its time constants is
        short enough to settle within the warm-up under data, or the data run through the
        warm-up.
-     - Open.
+     - The lane bench holds the detector path's slow nets at their values from its loop-open
+       run and prints ``pdo_cm_before_close_v``: 0.755 to 0.768 V at tt against 0.58 V under
+       data (runs tr-1 and tr-2). The pd_converter's coupling is now 2 ns.
+       ``detector_settled`` stands in ``signoff/pending``.
