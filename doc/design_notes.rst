@@ -870,6 +870,23 @@ Loop acquisition
   rest moves with the window while the detector's output common mode falls over the run.
   This is open on the detector.
 
+- Runs tr-1 and tr-2 are the lane bench at tt on the thermal start with the V/I of run
+  vg-3, an 80 ns lane and the step-down at 33 ns, tr-2 also with the ring-driven detector
+  bench and the 2 ns pd_converter coupling. The ring came 2.6 and 2.5 MHz from the bit
+  rate over the last 2 ns before the closing, 0.042 of half the code-3 lock-in. At code
+  3 the loop then swung in a limit cycle of about 30 ns. In tr-1 the ring went from
+  +22 MHz to -67 MHz and back to +58 MHz, the filter through ±150 mV, and the
+  detector's output sat at -80 mV or +60 to +90 mV for 8 to 12 ns at a time. The lag of
+  the detector path (0.84 ns in run slip-2) and its output node of about 1 ns take the
+  41° that the filter leaves at code 3's 90 MHz crossover to below zero. After the
+  step-down to code 2 the ring was still 15 to 21 MHz slow from 56 to 70 ns, slipping, and
+  neither run settled. The unsettled eyes were 238.5 and 248.0 mV, the energy 17.99 and
+  18.00 pJ/bit, and each bench took about 81 CPU minutes with the two side by side. The
+  closing error is no longer what stops the loop. The detector's output pole or a lower
+  acquisition Gm with the same reach must come first (``acquisition_phase_margin`` in
+  ``signoff/pending``). The lane now steps down 20 ns after the closing and runs 60 ns,
+  so that the fast corner fits CI.
+
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------
 
