@@ -86,11 +86,11 @@ listed in `signoff/pending`, which CI prints.
 ## Quick start
 
 On a fresh machine with the tools below, the first command creates a virtual environment
-under `build/venv`, installs the Python packages of `requirements.txt` into it, builds
-the cells and runs the lane bench at the typical corner: block runs, two loop-open runs
-and the whole transistor lane with PRBS7 (about 70 CPU minutes, of which the block runs
-share `JOBS` cores). The second does the same set-up, runs the tests and then the whole
-sign-off on `JOBS` cores:
+under `build/venv`, installs the Python packages of `requirements.txt` into it, builds the
+cells and runs the lane bench at the typical corner: block runs, two loop-open runs of
+lane_core that give the thermal start, and the whole transistor lane with PRBS7 (about 75
+CPU minutes, of which the block runs share `JOBS` cores). The second does the same set-up,
+runs the tests and then the whole sign-off on `JOBS` cores:
 
 ```
 make lane CORNER=tt
@@ -103,7 +103,8 @@ so the benches that signoff starts with `python3` use it too. Debian's own Pytho
 same as CI: it installs make, rsync and python3-venv from Debian if they are missing,
 builds every netlist from source, runs `make check` and prints `signoff/pending`. It runs
 with an empty HOME. The lane bench runs whole at each of the four corners inside
-`signoff run`.
+`signoff run`. `make slip CORNER=tt` runs lane_core with the loop open and the data 0.5 %
+either side of the ring, for the detector's S-curve and lag, outside CI.
 
 ## Tools
 
@@ -119,7 +120,7 @@ with an empty HOME. The lane bench runs whole at each of the four corners inside
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics; `vi_stage.sch` is written by `cells/vi_stage_sch.py` |
+| `cells/` | leaf cells as xschem schematics |
 | `spice/` | the levels above (CML 1:8, CMOS 1:32 bank, lane), bench channel and transmitter |
 | `benches/` | ngspice decks and bench scripts |
 | `rxlane/` | measurement and run code of the benches |
