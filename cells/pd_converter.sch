@@ -53,17 +53,17 @@ T {about 0.9 V swing, collector stays above the base} 1500 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R4 w=2u l=4.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0.0 490.0 0 0 {name=l27 lab=vcc}
 C {lab_pin.sym} 0.0 550.0 0 0 {name=l28 lab=swing_n}
-C {sg13g2_pr/cap_cmim.sym} 220 520 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 520 0 0 {name=C1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 220.0 490.0 0 0 {name=l29 lab=swing_p}
 C {lab_pin.sym} 220.0 550.0 0 0 {name=l30 lab=out_p}
-C {sg13g2_pr/cap_cmim.sym} 440 520 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 520 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 440.0 490.0 0 0 {name=l31 lab=swing_n}
 C {lab_pin.sym} 440.0 550.0 0 0 {name=l32 lab=out_n}
-C {sg13g2_pr/rppd.sym} 660 520 0 0 {name=R5 w=500n l=13.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 520 0 0 {name=R5 w=500n l=190u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 490.0 0 0 {name=l33 lab=trip}
 C {lab_pin.sym} 660.0 550.0 0 0 {name=l34 lab=out_p}
-T {2 ns with C1, settles inside the warm-up; larger C1 keeps the swing under the inverter load} 620 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 880 520 0 0 {name=R6 w=500n l=13.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {10 ns with C1, long against runs of 31 bits} 620 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 880 520 0 0 {name=R6 w=500n l=190u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880.0 490.0 0 0 {name=l35 lab=trip}
 C {lab_pin.sym} 880.0 550.0 0 0 {name=l36 lab=out_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=M2 w=2u l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X

@@ -890,6 +890,16 @@ Loop acquisition
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------
 
+- The ring-driven detector bench of these runs (the pair on the ring's I phase through
+  the level shifter, printing non-overlap, flip depth, window, charge after the window by
+  run length and the output common mode in 0.5 ns bins) was run with the pd_converter's
+  coupling cut from 10 ns to about 2 ns (runs pd-7 to pd-12). In the local CI run CI-8
+  that coupling stopped the lane bench at fast: the h1 threshold sweep, which loads the
+  CTLE with the pd_converter, failed its operating point at vin_p = -0.2 V in latch A,
+  and the same deck with the 10 ns coupling passed (threshold -4.98 mV at code 0, run
+  h1-fast-1). The converter and the detector bench are therefore back as they were, and
+  the ring-driven bench was not kept, because it was only run with the 2 ns coupling.
+  Its figures below stand as a record of those runs.
 - A break-before-make driver built as a cross-coupled nand pair behind input inverters
   (three stages from the converter) swallowed single bits. At tt an 8 um / 4 um inverter
   into about 25 fF takes 21 ps to fall and 30 ps to rise (run pd-p1), so the three stages
