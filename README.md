@@ -22,20 +22,21 @@ logic are SystemVerilog, which is not part of this release.
 
 ## Results
 
-All figures come from schematics with junction areas and estimated wire loads; no block
-is drawn, no layout is extracted, and the real-number model is not built. Each names its
-run. **CI-6** is a local `bash .ci/run` with an empty HOME on a clean clone of commit
-46765d4 (2026-12-21, 89 minutes on 8 cores); the block rows below it have not changed
-since. **pre-1** is `signoff sim signoff/lane.toml lane --corner C -j 2 --samples 0` at
-each corner on the code of commit dbbcf38, the four corners and one more tt bench at a
-time on 8 cores (2026-12-21). Its CPU figures are higher than a bench alone on the machine
-gives (48.7 CPU minutes at tt on the earlier code) and lower than in CI. The lane now
-runs 70 ns instead of 75 ns, so the figures marked "to 70 ns" were read again by the
-bench's analysis from pre-1's waveforms up to 70 ns. **CI-7**, a local `bash .ci/run`
-with an empty HOME on a clean clone of commit e3b9a2d (2026-12-21, 87 minutes on 8 cores,
-SIGNOFF OPEN with every failing row in `signoff/pending`), ran the lane for 70 ns and gave
-the same eye and energy at every corner to the digits shown, 700 bits simulated and none
-compared; its fast bench took 85 of its 90 minutes.
+All figures come from schematics with junction areas and estimated wire loads. No block is
+drawn, no layout is extracted, and the real-number model is not built. Each figure names
+its run:
+
+- **CI-6** is a local `bash .ci/run` with an empty HOME on a clean clone of the release
+  before last. The channel, input, delay line and latch have not changed since.
+- **tr-1** is the lane bench at tt (`python3 benches/lane.py`) on this release's thermal
+  start, V/I and analysis, with an 80 ns lane and the step-down at 33 ns. It ran beside
+  another bench on 8 cores.
+- **CI-8** is a local `bash .ci/run` with an empty HOME on a clean clone of this release
+  with a pd_converter coupling of 2 ns and a ring-driven detector bench. Neither was kept:
+  the lane bench stopped at fast in its h1 threshold sweep, whose operating point that
+  coupling breaks. Its tt, slow and cold lanes ran whole.
+
+No CI run was made on this release as it stands.
 
 | row | limit | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
@@ -45,40 +46,40 @@ compared; its fast bench took 85 of its 90 minutes.
 | delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 | CI-6 |
 | delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 | CI-6 |
 | latch_offset, 20 mismatch samples | at most 6 mV | all 20 voided by the memory test | all voided | all voided | all voided | CI-6 |
-| lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6 |
-| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: no bits compared, the loop slipped | | | | pre-1 |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: no bits compared | not met: no bits compared | not met: no bits compared | pre-1 |
-| eye_height, whole lane, h1 applied | at least 50 mVppd | 225.0 mV | 84.7 mV | 207.9 mV | 164.0 mV | pre-1, to 70 ns |
-| energy, whole lane | at most 25 pJ/bit at tt | 18.00 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit | pre-1, to 70 ns |
+| lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6, V/I before this release |
+| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: 800 bits simulated, none compared | | | | tr-1 |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | SLOW_PRBS | not run | COLD_PRBS | CI-8 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | not read: the lane did not settle | not read | not run | not read | tr-1, CI-8 |
+| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | SLOW_ENERGY | not run | COLD_ENERGY | tr-1, CI-8 |
 
-The lane bench prints, at each corner, the figures of its whole transistor lane (run
-pre-1):
+The lane bench prints, at each corner, the figures of its block runs, its two loop-open
+runs of lane_core and its whole transistor lane:
 
-| figure | tt | slow | fast | cold |
-|---|---|---|---|---|
-| band, its settled frequency | 70, 9.993 GHz | 117, 10.014 GHz | 13, 10.003 GHz | 96, 10.066 GHz |
-| ring drift still to come at the closing | -26.6 MHz | -21.7 MHz | -30.2 MHz | -24.5 MHz |
-| ring at the closing, loop open | 30.6 MHz fast | 24.3 MHz fast | 35.0 MHz fast | 26.3 MHz fast |
-| bits simulated, compared, errors | 750, 0, none | 750, 0, none | 750, 0, none | 750, 0, none |
-| eye at the latch inputs, last PRBS7 period of 75 ns | 252.6 mV, clock 4.5 ps late of the centre | 170.3 mV, 22 ps late | 223.6 mV, 9.5 ps late | 221.6 mV, 20.5 ps late |
-| the same, last PRBS7 period of 70 ns | 225.0 mV, 13 ps late | 84.7 mV, 30 ps late | 207.9 mV, 14 ps late | 164.0 mV, 26 ps late |
-| energy | 18.00 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit |
-| d_pd in the lane | 57.4 ps | 71.3 ps | 46.6 ps | 70.9 ps |
-| settled_ns | never | never | never | never |
-| cpu_s_per_bit (lane deck, warm-up included) | 2.86 | 2.72 | 3.75 | 3.64 |
-| cpu_minutes (whole bench, 75 ns) | 65.7 | 67.8 | 84.7 | 79.7 |
+| figure | tt (tr-1) | slow (CI-8) | cold (CI-8) |
+|---|---|---|---|
+| band, its frequency at mid-scale | 70, 9.992 GHz | SLOW_BAND | COLD_BAND |
+| ring less 10 GHz, last 2 ns before the closing, loop open | +2.60 MHz | SLOW_RING | COLD_RING |
+| ring drift over the 10 ns after the closing, loop open | 0.41 MHz/ns | SLOW_DRIFT | COLD_DRIFT |
+| detector output common mode before the closing | 0.768 V | SLOW_CM | COLD_CM |
+| code 3: lock-in, crossover, phase margin of the filter | 123.2 MHz, 90.3 MHz, 40.8° | SLOW_C3 | COLD_C3 |
+| closing error over half the code-3 lock-in | 0.042 | SLOW_ERR | COLD_ERR |
+| bits simulated, compared | 800, none compared | SLOW_BITS | COLD_BITS |
+| unsettled eye, last PRBS7 period, and the clock's distance from its centre | 238.5 mV, 1 ps | SLOW_EYE | COLD_EYE |
+| energy over the same period | 17.99 pJ/bit | SLOW_ENERGY | COLD_ENERGY |
+| d_pd in the lane | 56.8 ps | SLOW_DPD | COLD_DPD |
+| settled_ns | never | never | never |
+| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 81.4, 52.0, 7.5, 17.0, 12.3 | SLOW_CPU | COLD_CPU |
 
-The lane's ring warms from its transient operating point and slows by 23 to 33 MHz after
-the loop closes at 10 ns, more than the loop's integral path followed in any of nine
-trial runs (`doc/design_notes.rst`). The filter now starts where the ring will meet the
-bit rate once warm, from a block run of the ring warmed alike, so the ring runs fast at
-the closing. At every corner the detector then reported a late crossing while the
-crossing moved earlier, the loop sped the ring up further and slipped, and no bits were
-compared; the detector's repair (R17) is open. Every corner now runs its whole lane: at
-slow the band runs read the ring after a kick and over 2 to 4 ns, where it has started.
-The eye plot (`doc/plots/eye_tt.png`) comes from the tt lane of pre-1, folded about its
-latch clock over the last PRBS7 period (from 62.3 ns), drawn by `python3 -m rxlane.plots
-eye` from that run's raw file as `make plots` draws it from `make lane`.
+Every lane run now starts with each npn13G2 thermal net, the detector path's slow nets and
+the bias net held at their settled values through the warm-up, so the ring comes to the
+closing within a few MHz of the bit rate. The loop closes at the V/I's acquisition code 3,
+whose small-signal lock-in exceeds 50 MHz at every corner, and steps down to the band's
+code. At code 3, however, the detector path's lag (0.84 ns) and its output node of about
+1 ns leave no phase margin at a 90 MHz crossover, and the loop swings in a limit cycle of
+about 30 ns (`doc/design_notes.rst`, runs tr-1 and tr-2). No corner settled and no bits
+were compared. The eye plot (`doc/plots/eye_tt.png`) is the unsettled eye of run tr-1,
+folded about its latch clock over the last PRBS7 period (67.3 to 80 ns) by
+`python3 -m rxlane.plots eye`, as `make plots` draws it from `make lane`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
