@@ -60,10 +60,11 @@ corner (deser bench, schematic, ``doc/blocks/deser.rst``).
 Performance
 -----------
 
-Figures from schematics; the runs are named as in the README's results table (CI-6 a
-local CI run of 2026-12-21; pre-1 the lane bench at each corner on the code of commit
-dbbcf38, its eye read again up to 70 ns, where the lane now stops). Rows still open stand
-in ``signoff/pending``.
+Figures from schematics. The runs are named as in the README's results: CI-6, a local CI
+run of the release before last, whose blocks other than the lane and V/I have not changed;
+tr-1, the lane bench at tt on this release's lane code with an 80 ns lane; CI-8, a local
+CI run of this release with a 2 ns pd_converter coupling that was not kept. Rows still
+open stand in ``signoff/pending``.
 
 =============================================  ===============  ==================================  ==========
 figure                                         limit            result                              run
@@ -74,18 +75,20 @@ delay line range                               at least 35 ps   37.6 (fast) to 4
 delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)       CI-6
 latch residual offset after trim               at most 6 mV     voided by the memory test: not met  CI-6
 detector lock point                            -4 to +4 ps      -10.7 to 51.9 ps: not met           CI-6
-PRBS7 bits compared, whole lane, tt            at least 127     0: the loop slipped                 pre-1
-eye at the latch inputs, whole lane            at least 50 mV   225.0 mV at tt, 84.7 mV at slow,    pre-1, to
-                                                                207.9 mV at fast, 164.0 mV at cold  70 ns
-                                                                (last PRBS7 period of 70 ns)
-energy per bit, whole lane, tt                 at most 25 pJ    18.00 pJ/bit                        pre-1
-d_pd, whole lane, tt                                            57.4 ps                             pre-1
+PRBS7 bits compared, whole lane, tt            at least 127     800 simulated, none compared        tr-1
+eye at the latch inputs, whole lane            at least 50 mV   not read: no lane settled           tr-1, CI-8
+energy per bit, whole lane, tt                 at most 25 pJ    17.99 pJ/bit over the last PRBS7    tr-1
+                                                                period of an unsettled lane
+d_pd, whole lane, tt                                            56.8 ps                             tr-1
+ring at the closing, loop open, tt                              2.60 MHz above 10 GHz               tr-1
+code 3 lock-in, small signal                   at least 50 MHz  53.9 (slow) to 198 MHz (fast)       vg-3
 =============================================  ===============  ==================================  ==========
 
 The latch bench voids a run when a decision 1 mV from its result follows the decision
 before it, because the master keeps a memory of more than 5 mV at slow, fast and cold.
-The detector locks late until its drivers stop overlapping (``doc/design_review.rst``,
-R17).
+The detector's drivers still overlap and no reset ends its window (``doc/design_review.rst``,
+R30 and R31). At the acquisition code the loop has no phase margin once the detector's
+lag is counted, so the lane does not lock yet.
 
 Highest clock rates
 -------------------
