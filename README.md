@@ -34,7 +34,8 @@ its run:
 - **CI-8** is a local `bash .ci/run` with an empty HOME on a clean clone of this release
   with a pd_converter coupling of 2 ns and a ring-driven detector bench. Neither was kept:
   the lane bench stopped at fast in its h1 threshold sweep, whose operating point that
-  coupling breaks. Its tt, slow and cold lanes ran whole.
+  coupling breaks. Its tt and slow lanes ran whole; its cold lane had not finished when
+  these figures were taken.
 
 No CI run was made on this release as it stands.
 
@@ -48,33 +49,34 @@ No CI run was made on this release as it stands.
 | latch_offset, 20 mismatch samples | at most 6 mV | all 20 voided by the memory test | all voided | all voided | all voided | CI-6 |
 | lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6, V/I before this release |
 | prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: 800 bits simulated, none compared | | | | tr-1 |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | SLOW_PRBS | not run | COLD_PRBS | CI-8 |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: 600 bits simulated, none compared | not run | not finished at the stop | CI-8 |
 | eye_height, whole lane, h1 applied | at least 50 mVppd | not read: the lane did not settle | not read | not run | not read | tr-1, CI-8 |
-| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | SLOW_ENERGY | not run | COLD_ENERGY | tr-1, CI-8 |
+| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | not run | | tr-1, CI-8 |
 
 The lane bench prints, at each corner, the figures of its block runs, its two loop-open
 runs of lane_core and its whole transistor lane:
 
-| figure | tt (tr-1) | slow (CI-8) | cold (CI-8) |
+| figure | tt (tr-1) | tt (CI-8) | slow (CI-8) |
 |---|---|---|---|
-| band, its frequency at mid-scale | 70, 9.992 GHz | SLOW_BAND | COLD_BAND |
-| ring less 10 GHz, last 2 ns before the closing, loop open | +2.60 MHz | SLOW_RING | COLD_RING |
-| ring drift over the 10 ns after the closing, loop open | 0.41 MHz/ns | SLOW_DRIFT | COLD_DRIFT |
-| detector output common mode before the closing | 0.768 V | SLOW_CM | COLD_CM |
-| code 3: lock-in, crossover, phase margin of the filter | 123.2 MHz, 90.3 MHz, 40.8° | SLOW_C3 | COLD_C3 |
-| closing error over half the code-3 lock-in | 0.042 | SLOW_ERR | COLD_ERR |
-| bits simulated, compared | 800, none compared | SLOW_BITS | COLD_BITS |
-| unsettled eye, last PRBS7 period, and the clock's distance from its centre | 238.5 mV, 1 ps | SLOW_EYE | COLD_EYE |
-| energy over the same period | 17.99 pJ/bit | SLOW_ENERGY | COLD_ENERGY |
-| d_pd in the lane | 56.8 ps | SLOW_DPD | COLD_DPD |
+| band, its frequency at mid-scale | 70, 9.992 GHz | 70, 9.992 GHz | 117, 10.012 GHz |
+| ring less 10 GHz, last 2 ns before the closing, loop open | +2.60 MHz | +9.16 MHz | +13.66 MHz |
+| ring drift over the 10 ns after the closing, loop open | 0.41 MHz/ns | 0.03 MHz/ns | -0.20 MHz/ns |
+| detector output common mode before the closing | 0.768 V | 0.756 V | 0.709 V |
+| code 3: lock-in, crossover, phase margin of the filter | 123.2 MHz, 90.3 MHz, 40.8° | 123.2 MHz, 90.9 MHz, 40.7° | 39.3 MHz, 34.2 MHz, 58.9° |
+| closing error over half the code-3 lock-in | 0.042 | 0.149 | 0.695 |
+| bits simulated, compared | 800, none compared | 600, none compared | 600, none compared |
+| unsettled eye, last PRBS7 period, and the clock's distance from its centre | 238.5 mV, 1 ps | -46.4 mV, 37.5 ps | 206.2 mV, 10 ps |
+| energy over the same period | 17.99 pJ/bit | 18.00 pJ/bit | 15.26 pJ/bit |
+| d_pd in the lane | 56.8 ps | 53.2 ps | 65.7 ps |
 | settled_ns | never | never | never |
-| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 81.4, 52.0, 7.5, 17.0, 12.3 | SLOW_CPU | COLD_CPU |
+| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 81.4, 52.0, 7.5, 17.0, 12.3 | 74.7, 42.1, 8.7, 17.8, 14.8 | 77.0, 38.8, 8.1, 17.5, 20.6 |
 
 Every lane run now starts with each npn13G2 thermal net, the detector path's slow nets and
 the bias net held at their settled values through the warm-up, so the ring comes to the
-closing within a few MHz of the bit rate. The loop closes at the V/I's acquisition code 3,
-whose small-signal lock-in exceeds 50 MHz at every corner, and steps down to the band's
-code. At code 3, however, the detector path's lag (0.84 ns) and its output node of about
+closing 2.6 to 13.7 MHz from the bit rate, against 24 to 35 MHz before. The loop closes at
+the V/I's acquisition code 3 and steps down to the band's code at 23 ns. Code 3's
+small-signal lock-in is 123 MHz at tt but 39.3 MHz at slow with the detector gain that the
+lane measures there, short of 50 MHz. At tt, the detector path's lag (0.84 ns) and its output node of about
 1 ns leave no phase margin at a 90 MHz crossover, and the loop swings in a limit cycle of
 about 30 ns (`doc/design_notes.rst`, runs tr-1 and tr-2). No corner settled and no bits
 were compared. The eye plot (`doc/plots/eye_tt.png`) is the unsettled eye of run tr-1,
