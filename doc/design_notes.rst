@@ -887,6 +887,14 @@ Loop acquisition
   ``signoff/pending``). The lane now steps down 20 ns after the closing and runs 60 ns,
   so that the fast corner fits CI.
 
+- Run CI-8, a local CI run with the vbn_core hold, the 60 ns lane and the 2 ns
+  pd_converter coupling, ran the ring 9.16 MHz (tt) and 13.66 MHz (slow) above the bit
+  rate over the last 2 ns before the closing, with a drift of 0.03 and -0.20 MHz/ns after
+  it. Neither lane settled: the unsettled eye over the last PRBS7 period was -46.4 mV
+  (tt, clock 37.5 ps from the centre) and 206.2 mV (slow). With the detector gain that the
+  lane measures at slow (0.405 V/UI) code 3's lock-in is 39.3 MHz. The fast bench stopped
+  in the h1 sweep (see the detector section below).
+
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------
 
