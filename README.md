@@ -34,8 +34,8 @@ its run:
 - **CI-8** is a local `bash .ci/run` with an empty HOME on a clean clone of this release
   with a pd_converter coupling of 2 ns and a ring-driven detector bench. Neither was kept:
   the lane bench stopped at fast in its h1 threshold sweep, whose operating point that
-  coupling breaks. Its tt and slow lanes ran whole; its cold lane had not finished when
-  these figures were taken.
+  coupling breaks. Its tt, slow and cold lanes ran whole. It took about 95 minutes on 8
+  cores and ended SIGNOFF OPEN, every failing row being in `signoff/pending`.
 
 No CI run was made on this release as it stands.
 
@@ -49,9 +49,9 @@ No CI run was made on this release as it stands.
 | latch_offset, 20 mismatch samples | at most 6 mV | all 20 voided by the memory test | all voided | all voided | all voided | CI-6 |
 | lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6, V/I before this release |
 | prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: 800 bits simulated, none compared | | | | tr-1 |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: 600 bits simulated, none compared | not run | not finished at the stop | CI-8 |
+| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: 600 bits simulated, none compared | not run | not met: 600 bits simulated, none compared | CI-8 |
 | eye_height, whole lane, h1 applied | at least 50 mVppd | not read: the lane did not settle | not read | not run | not read | tr-1, CI-8 |
-| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | not run | | tr-1, CI-8 |
+| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | not run | 14.22 pJ/bit | tr-1, CI-8 |
 
 The lane bench prints, at each corner, the figures of its block runs, its two loop-open
 runs of lane_core and its whole transistor lane:
@@ -73,7 +73,7 @@ runs of lane_core and its whole transistor lane:
 
 Every lane run now starts with each npn13G2 thermal net, the detector path's slow nets and
 the bias net held at their settled values through the warm-up, so the ring comes to the
-closing 2.6 to 13.7 MHz from the bit rate, against 24 to 35 MHz before. The loop closes at
+closing 2.6 to 18.8 MHz from the bit rate, against 24 to 35 MHz before. The loop closes at
 the V/I's acquisition code 3 and steps down to the band's code at 23 ns. Code 3's
 small-signal lock-in is 123 MHz at tt but 39.3 MHz at slow with the detector gain that the
 lane measures there, short of 50 MHz. At tt, the detector path's lag (0.84 ns) and its output node of about
