@@ -69,14 +69,10 @@ def bandwidth_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, 
     second_order = wn * math.sqrt(a + math.sqrt(a ** 2 + 1))
     if c2_f == 0:
         return second_order / (2 * math.pi)
-    gain = loop_gain(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v)
 
     def closed_loop(omega):
-        s = 1j * omega
-        impedance = (1 + s * resistance_ohm * c1_f) / (
-            s * (c1_f + c2_f) * (1 + s * resistance_ohm * c1_f * c2_f / (c1_f + c2_f)))
-        open_loop = gain * impedance / s
-        return abs(open_loop / (1 + open_loop))
+        forward = open_loop(omega, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)
+        return abs(forward / (1 + forward))
 
     # the jitter peak lies near wn, so the -3 dB point is bracketed from a decade below it
     low, high = wn / 10, second_order * 100
