@@ -17,17 +17,17 @@ C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=C1 model=cap_cmim w=47u l=47u m=1 s
 C {lab_pin.sym} 220.0 270.0 0 0 {name=l3 lab=zero_p}
 C {lab_pin.sym} 220.0 330.0 0 0 {name=l4 lab=gnd}
 T {C1 about 3.3 pF} 220 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 440 300 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 300 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 440.0 270.0 0 0 {name=l5 lab=p}
 C {lab_pin.sym} 440.0 330.0 0 0 {name=l6 lab=gnd}
-T {ripple pole above 100 MHz} 440 345 0 0 0.2 0.2 {}
+T {ripple pole near 170 MHz with the V/I and ring inputs, three times the acquisition crossover} 440 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 660 300 0 0 {name=R2 w=1000n l=36u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660.0 270.0 0 0 {name=l7 lab=n}
 C {lab_pin.sym} 660.0 330.0 0 0 {name=l8 lab=zero_n}
 C {sg13g2_pr/cap_cmim.sym} 880 300 0 0 {name=C3 model=cap_cmim w=47u l=47u m=1 spiceprefix=X}
 C {lab_pin.sym} 880.0 270.0 0 0 {name=l9 lab=zero_n}
 C {lab_pin.sym} 880.0 330.0 0 0 {name=l10 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C4 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100.0 270.0 0 0 {name=l11 lab=n}
 C {lab_pin.sym} 1100.0 330.0 0 0 {name=l12 lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 300 0 0 {name=M1 w=1u l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X

@@ -84,16 +84,17 @@ C {sg13g2_pr/rppd.sym} 880 520 0 0 {name=R2 w=2u l=60u model=rppd body=gnd spice
 C {lab_pin.sym} 880.0 490.0 0 0 {name=l45 lab=out_p}
 C {lab_pin.sym} 880.0 550.0 0 0 {name=l46 lab=gnd}
 T {divider holds the output common mode near 0.85 V for the V/I input} 840 565 0 0 0.2 0.2 {}
+T {output pole near 0.45 ns with the divider, five times the acquisition crossover} 1540 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 520 0 0 {name=R3 w=2u l=24u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100.0 490.0 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1100.0 550.0 0 0 {name=l48 lab=out_n}
 C {sg13g2_pr/rppd.sym} 1320 520 0 0 {name=R4 w=2u l=60u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320.0 490.0 0 0 {name=l49 lab=out_n}
 C {lab_pin.sym} 1320.0 550.0 0 0 {name=l50 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1540 520 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1540 520 0 0 {name=C2 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1540.0 490.0 0 0 {name=l51 lab=out_p}
 C {lab_pin.sym} 1540.0 550.0 0 0 {name=l52 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 740 0 0 {name=C3 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 740 0 0 {name=C3 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 0.0 710.0 0 0 {name=l53 lab=out_n}
 C {lab_pin.sym} 0.0 770.0 0 0 {name=l54 lab=gnd}
 C {capa.sym} 220 740 0 0 {name=Cw_phase_a value=4f m=1}

@@ -895,6 +895,30 @@ Loop acquisition
   lane measures at slow (0.405 V/UI) code 3's lock-in is 39.3 MHz. The fast bench stopped
   in the h1 sweep (see the detector section below).
 
+- The limit cycle of runs tr-1 and tr-2 came from the V/I, not from the detector. Its
+  transconductance at code 3 had -48.5 degrees of phase at 30 MHz and -137 degrees at
+  100 MHz (ac run vi-ac-1, schematic, tt; -47 and -131 degrees at code 2). In tr-1 the
+  filter voltage lagged the detector's output by about 2 ns and showed no proportional
+  step when the output changed sign: the loop worked on its integral path alone and
+  swung at about 33 MHz, the frequency at which the V/I's lag used up the filter's
+  margin. The mirrors and cascodes had been sized for matching (20 um by 1 and 2 um
+  pmos at about 28 uA), so their gate capacitance put two poles near 40 MHz on d_p and
+  mirror_p, and the 40 um input pair added its drain to d_p. The mirrors are now 4 um
+  by 0.35 um, the cascodes and their replica 4 um by 0.4 um, and the pair 16 um; the
+  V/I's phase at 50 MHz fell to -11 degrees at code 3 and -6 degrees at code 2 (vi-ac-2).
+  The cost is matching: the mirrors' area fell by 14, so their current mismatch, and with
+  it the V/I's offset, grows by about 3.8 (``lock_point`` and R42 stay open).
+- Code 3 also gave a crossover near 90 MHz, where even a V/I without lag leaves little
+  margin beside the detector's output node and the filter's ripple pole. The code-3
+  degeneration resistor R7 went from 1 um to 8 um (68.8 uS at tt against 128.5 uS), the
+  detector's output capacitors from 16 um to 11 um squares (about 0.45 ns with their
+  divider) and the filter's ripple capacitors from 8.2 um to 4 um squares (C2 from 207 to
+  117 fF). The lane bench now measures the phase of the detector's output node and the
+  V/I at each code in an ac run (``loop_path``) and counts it in the phase margin that it
+  prints. At tt this gives a code-3 crossover of 66 MHz, a margin of 38 degrees with the
+  path (62 with the filter alone) and a lock-in of 74 MHz. The lower code-3 gain lowers
+  the lock-in at the slow and cold corners as well (``acquisition_lock_in``).
+
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------
 

@@ -461,3 +461,65 @@ def vi_gains(context):
     if not all(figures[name] > 0 for name in names):
         raise spice.SimulationError(f"the v/i run printed {figures}")
     return figures | {"filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2}
+
+
+# frequencies (MHz) at which the loop path's phase is read
+PATH_MHZ = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)
+
+LOOP_PATH = """
+* the detector's output node and the v/i in the lane's order: a differential ac current into
+* the detector's outputs stands for its pair, the v/i drives the filter with its difference
+* held at zero, and the phase of the current through that hold is read against 1 MHz
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Vpd power_down 0 0
+xbias iref power_down vbn vcc vdd 0 bias
+* the ring's I phase at its mean level, the data input static
+Vclk clk 0 {vcc-0.15}
+xshift clk clk lo_p lo_n vbn vcc vdd 0 vco_level_shift
+Cw_lo_p lo_p 0 10f
+Cw_lo_n lo_n 0 10f
+Vd_p d_p 0 {vdd}
+Vd_n d_n 0 0
+xpd d_p d_n lo_p lo_n pdo_p pdo_n vbn vdd 0 phase_detector
+Iac_p 0 pdo_p dc 0 ac 0.5
+Iac_n pdo_n 0 dc 0 ac 0.5
+.param code=3
+Vgain0 gain0 0 {(code-2*floor(code/2))*vdd}
+Vgain1 gain1 0 {floor(code/2)*vdd}
+Venable enable 0 {vdd}
+Vpreset preset 0 0
+xvi pdo_p pdo_n enable gain0 gain1 0 0 lf_p lf_n vbn vdd 0 vi_stage
+xfilter lf_p lf_n preset vdd 0 loop_filter
+Cw_lf_p lf_p 0 10f
+Cw_lf_n lf_n 0 10f
+Vf lf_p lf_n 0
+.control
+foreach code 3 2 1 0
+  alterparam code = $code
+  reset
+  ac dec 20 1e6 2e9
+  let phase = 180 / pi * cph(i(vf))
+""" + "".join(f"  meas ac at_{mhz} find phase at={mhz}e6\n  echo path_code{{$code}}_{mhz}mhz = $&at_{mhz}\n"
+              for mhz in PATH_MHZ) + """end
+.endc
+"""
+
+
+def loop_path(context):
+    """Phase tables (Hz, degrees against 1 MHz) of the detector's output node and the V/I at
+    each gain code, from an ac run of the two cells with the filter: path_phase_code{N}."""
+    log, _ = context.run("loop_path", "detector output and v/i phase", LOOP_PATH, klu=False)
+    tables = {}
+    for code in range(4):
+        printed = _printed(log, [f"path_code{code}_{mhz}mhz" for mhz in PATH_MHZ])
+        phases = [printed[f"path_code{code}_{mhz}mhz"] for mhz in PATH_MHZ]
+        # read against 1 MHz, unwrapped, so the table starts at zero whatever the sign of the path
+        table, previous = [], phases[0]
+        for mhz, phase in zip(PATH_MHZ, phases):
+            phase -= 360 * round((phase - previous) / 360)
+            table.append((mhz * 1e6, phase - phases[0]))
+            previous = phase
+        tables[f"path_phase_code{code}"] = table
+    return tables

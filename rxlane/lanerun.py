@@ -214,11 +214,11 @@ def analysis_cpu(log):
     return float(total[1]) - float(transient[1]), float(transient[1])
 
 
-def deck_body(parts, levels, bits, start, holds, nets, saves, stop_ns, name, queries=()):
+def deck_body(parts, levels, bits, start, holds, nets, saves, stop_ns, name, queries=(), delay_ps=0.0):
     """A lane run from its warm-up, with the nets in holds held there (nets: every net of the
-    deck, so a held net that the netlist lacks fails)."""
+    deck, so a held net that the netlist lacks fails), the transmitter delay_ps late."""
     body = [lanedeck.includes(), CONVERTERS, lanedeck.supplies(), lanedeck.logic(levels),
-            lanedeck.transmitter(bits, START_NS), *parts, lanedeck.initial(start)]
+            lanedeck.transmitter(bits, START_NS + delay_ps * 1e-3), *parts, lanedeck.initial(start)]
     if holds is not None:
         body.append(lanedeck.held_start(holds, nets))
     body += [".control", OPERATING_POINT, "save " + " ".join(saves), f"tran {STEP} {stop_ns}n", f"write {name}.raw",
@@ -251,6 +251,29 @@ def circular_mean(values, period):
         raise spice.SimulationError("no values to average")
     angle = np.angle(np.mean(np.exp(2j * np.pi * values / period)))
     return float(np.mod(angle / (2 * np.pi) * period, period))
+
+
+def pair_delay(data, prefix, after, before, period):
+    """Circular mean of the delay from each crossing at the switch gates to the next rising I
+    crossing at the pair, the detector's own measure of phase (the lock point is one such
+    delay)."""
+    time = data["time"]
+    gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
+    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
+    delays = lead_times(gate[(gate > after) & (gate < before)], pair, period)
+    if len(delays) < 5:
+        raise spice.SimulationError(f"only {len(delays)} gate crossings between {after * 1e9:.3g} and "
+                                    f"{before * 1e9:.3g} ns reached a pair crossing")
+    return circular_mean(delays, period)
+
+
+def placement(delay_ps, lock_point_ps):
+    """Delay (ps, within one UI) of the transmitter that brings a gate-to-pair delay onto the
+    lock point: data sent later cross the gates later and shorten the delay."""
+    for name, value in (("delay_ps", delay_ps), ("lock_point_ps", lock_point_ps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, not {value!r}")
+    return float(np.mod(delay_ps - lock_point_ps, UI * 1e12))
 
 
 def ring_to_pair(data, prefix, after, before, period):
@@ -408,6 +431,7 @@ def codes(context, workers):
         h1 = pool.submit(blocks.h1_step, context)
         gain = pool.submit(blocks.ring_gain, context, band)
         gains = pool.submit(blocks.vi_gains, context)
+        path = pool.submit(blocks.loop_path, context)
         table = blocks.path_table(context, band, PATH_CODES, mapper=pool.map)
         found |= span.result()
         trim_a, trim_b, trim_residual, trim_memory = trims.result()
@@ -417,6 +441,7 @@ def codes(context, workers):
         found["filter_start_mv"] = filter_voltage(frequency, gain.result()) * 1e3
         found |= detector.result()
         found |= gains.result()
+        found |= path.result()
         found["lock_point_ps"] = LOCK_PS + found["lock_error_d50_ps"]
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual, "trim_memory_decisions": trim_memory}
     found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
@@ -498,7 +523,14 @@ def open_loop(context, found, table, bits):
                "ring_drift_mhz_per_ns": ring_drift(data, prefix, closing, stop) / 1e15,
                "open_pdo_cm_v": common_mode(data, prefix, closing - READ_NS * 1e-9, closing),
                "open_d_pd_ps": d_pd(data, prefix, START_NS * 1e-9 + 1e-9, stop) * 1e12,
-               "level_shift_ps": ring_to_pair(data, prefix, closing, stop, 1 / before_close) * 1e12}
+               "level_shift_ps": ring_to_pair(data, prefix, closing, stop, 1 / before_close) * 1e12,
+               "closing_pair_delay_ps": pair_delay(data, prefix, closing - READ_NS * 1e-9, closing,
+                                                   1 / before_close) * 1e12}
+    # the lane sends its data so late that they meet the lock point at the closing, and
+    # starts its filter where this run's ring would have been on the bit rate
+    figures["transmitter_delay_ps"] = placement(figures["closing_pair_delay_ps"], found["lock_point_ps"])
+    figures["lane_filter_start_mv"] = (found["filter_start_mv"]
+                                       - figures["ring_before_close_mhz"] / found["ring_gain_ghz_per_v"])
     h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
     figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, stop, h1_v) * 1e12
 
@@ -532,11 +564,12 @@ def whole_lane(context, found, bits, holds):
     missing = [device for device in devices if f"{device}.t" not in holds]
     if missing:
         raise spice.SimulationError(f"no settled rise for {len(missing)} devices of the lane, e.g. {missing[0]}")
-    start = filter_start(context.vdd, found["filter_start_mv"] * 1e-3, "xlane.xcore.") | ring_start(context.vcc,
-                                                                                                 "xlane.xcore.")
+    start = filter_start(context.vdd, found["lane_filter_start_mv"] * 1e-3, "xlane.xcore.") | ring_start(
+        context.vcc, "xlane.xcore.")
     start = with_plates(text, start, "xlane.xcore.", "xlane.vbn")
     saves = probes("xlane.xcore") + [f"v({net})" for net in lanedeck.BUS + ["clk4"]] + ["i(vvcc)", "i(vvdd)"]
-    body = deck_body(parts, levels, bits, start, holds, nets, saves, LANE_NS, "lane")
+    body = deck_body(parts, levels, bits, start, holds, nets, saves, LANE_NS, "lane",
+                     delay_ps=found["transmitter_delay_ps"])
     return run_deck(context, "lane", "vitalsample-receiver lane with PRBS7", body)
 
 
@@ -624,13 +657,15 @@ def main():
     context = Context()
     bits = prbs.prbs7(int(LANE_NS * 1e-9 / UI) + 20, SEED)
     found, table = codes(context, cores())
+    # the path's phase tables feed the loop figures but are not printed as figures
+    paths = {name: found.pop(name) for name in [name for name in found if name.startswith("path_phase_code")]}
     found["transient_op_runs"] = len(context.transient_ops)
     figures, holds = open_loop(context, found, table, bits)
     found |= figures
 
     # loop figures at the acquisition and operating codes from the block runs, against the
     # ring's error with the loop open over the last 2 ns before the closing
-    measured = found | {"ring_gain_hz_per_v": found["ring_gain_ghz_per_v"] * 1e9,
+    measured = found | paths | {"ring_gain_hz_per_v": found["ring_gain_ghz_per_v"] * 1e9,
                         "closing_error_hz": found["ring_before_close_mhz"] * 1e6}
     found |= loop.code_figures(measured, codes=(found["vi_gain"], ACQUISITION_CODE))
     log, data = whole_lane(context, found, bits, holds)
@@ -641,9 +676,8 @@ def main():
     simulated = int(LANE_NS * 1e-9 / UI)
     # the lane deck's own CPU time, its warm-up included
     found |= {"bits_simulated": simulated, "cpu_s_per_bit": context.cpu["lane"][0] / simulated}
-    # the loop acquires from the phase that the ring has at the closing, with the data
-    # sent from the transmitter's own start
-    found["transmitter_delay_ps"] = 0.0
+    found["lane_pair_delay_before_close_ps"] = pair_delay(data, "xlane.xcore", closing - READ_NS * 1e-9, closing,
+                                                          UI) * 1e12
     found |= analyse(context, found, bits, data)
 
     # the block runs share the cores, so each one's own share of the children's time is not

@@ -129,13 +129,39 @@ def crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, 
     return math.sqrt(low * high) / (2 * math.pi)
 
 
-def phase_margin_deg(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
-    """180 degrees plus the open loop's phase at the crossover: atan(wc R C1) - atan(wc R Cs)."""
-    omega = 2 * math.pi * crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)
-    phase = math.degrees(cmath.phase(open_loop(omega, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v,
+def path_phase_deg(table, frequency_hz):
+    """Phase in degrees, at a frequency, of the path from the detector's output node through
+    the V/I, read from a measured table of (Hz, degrees) pairs in rising frequency, on a log
+    scale between its points. A frequency outside the table is refused, not extrapolated."""
+    _positive(frequency_hz=frequency_hz)
+    try:
+        points = [(float(frequency), float(phase)) for frequency, phase in table]
+    except (TypeError, ValueError):
+        raise ValueError(f"the path's phase table is not (Hz, degrees) pairs: {table!r}") from None
+    if len(points) < 2 or not all(map(math.isfinite, (value for point in points for value in point))):
+        raise ValueError("the path's phase table needs at least two finite points")
+    frequencies = [frequency for frequency, _ in points]
+    if frequencies[0] <= 0 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise ValueError("the path's phase table must rise in frequency from above zero")
+    if not frequencies[0] <= frequency_hz <= frequencies[-1]:
+        raise ValueError(f"{frequency_hz / 1e6:.4g} MHz lies outside the path's phase table "
+                         f"({frequencies[0] / 1e6:.4g} to {frequencies[-1] / 1e6:.4g} MHz)")
+    for (f_low, p_low), (f_high, p_high) in zip(points, points[1:]):
+        if frequency_hz <= f_high:
+            share = math.log(frequency_hz / f_low) / math.log(f_high / f_low)
+            return p_low + share * (p_high - p_low)
+
+
+def phase_margin_deg(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0, path=None):
+    """180 degrees plus the open loop's phase at the crossover: atan(wc R C1) - atan(wc R Cs),
+    plus the measured phase of the detector's output node and the V/I (path, a table of
+    (Hz, degrees)) when it is given."""
+    frequency = crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)
+    phase = math.degrees(cmath.phase(open_loop(2 * math.pi * frequency, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v,
                                                resistance_ohm, c1_f, c2_f)))
     # the loop's phase lies between -270 and -90 degrees
-    return 180 + (phase - 360 if phase > 0 else phase)
+    margin = 180 + (phase - 360 if phase > 0 else phase)
+    return margin if path is None else margin + path_phase_deg(path, frequency)
 
 
 def filter_elements(low, high):
@@ -195,7 +221,9 @@ def code_figures(measured, codes=(0, 1, 2, 3)):
     """Lock-in, crossover and phase margin at each gain code, from measured block figures,
     and the closing's frequency error over half the acquisition (highest) code's lock-in.
 
-    measured holds every key of MEASURED and gm_code{N}_us for each code."""
+    measured holds every key of MEASURED, and for each code gm_code{N}_us and
+    path_phase_code{N}, the measured phase table of the detector's output node and the V/I,
+    which the phase margin counts."""
     if not codes or any(isinstance(code, bool) or code not in (0, 1, 2, 3) for code in codes):
         raise ValueError(f"gain codes must be among 0 to 3, not {codes!r}")
     kpd = _measured(measured, "kpd_d50_v_per_ui")
@@ -210,7 +238,12 @@ def code_figures(measured, codes=(0, 1, 2, 3)):
         gm = _measured(measured, f"gm_code{code}_us") * 1e-6
         figures[f"lock_in_mhz_code{code}"] = lock_in_hz(kpd, gm, resistance, kvco, full_scale) / 1e6
         figures[f"crossover_mhz_code{code}"] = crossover_hz(kpd, gm, kvco, resistance, c1, c2) / 1e6
-        figures[f"phase_margin_deg_code{code}"] = phase_margin_deg(kpd, gm, kvco, resistance, c1, c2)
+        if f"path_phase_code{code}" not in measured:
+            raise ValueError(f"no measured path_phase_code{code}")
+        path = measured[f"path_phase_code{code}"]
+        crossover = figures[f"crossover_mhz_code{code}"] * 1e6
+        figures[f"path_phase_deg_code{code}"] = path_phase_deg(path, crossover)
+        figures[f"phase_margin_deg_code{code}"] = phase_margin_deg(kpd, gm, kvco, resistance, c1, c2, path)
     acquisition = max(codes)
     figures["closing_error_over_half_lock_in"] = abs(error) / 1e6 / (figures[f"lock_in_mhz_code{acquisition}"] / 2)
     return figures

@@ -425,3 +425,37 @@ def test_held_start_refuses_a_missing_net_or_value():
             lanedeck.held_start({"xs.xa.xq1.t": bad}, nets)
     with pytest.raises(spice.SimulationError):
         lanedeck.held_start({}, nets)
+
+
+def gate_and_pair(delay_s, period=100e-12, stop=6e-9, step=0.5e-12):
+    """Gate crossings every other UI (a 1010 pattern) and the pair's I phase rising delay_s
+    after each UI boundary."""
+    time = np.arange(0, stop, step)
+    gate = np.sin(np.pi * time / period + 0.3)
+    pair = np.sin(2 * np.pi * (time - delay_s) / period)
+    return {"time": time, "v(x.xpd.phase_a)": gate / 2, "v(x.xpd.phase_b)": -gate / 2,
+            "v(x.lo_p)": pair / 2, "v(x.lo_n)": -pair / 2}
+
+
+def test_pair_delay_known_answer():
+    data = gate_and_pair(0.0)
+    # the gate crosses where pi t / T + 0.3 = k pi, 9.55 ps before each UI boundary
+    offset = 0.3 / np.pi * 100e-12
+    for delay in (38e-12, 93.5e-12, 5e-12):
+        found = lanerun.pair_delay(gate_and_pair(delay), "x", 1e-9, 5e-9, 100e-12)
+        assert found == pytest.approx(np.mod(delay + offset, 100e-12), abs=0.2e-12)
+    with pytest.raises(spice.SimulationError):
+        lanerun.pair_delay(data, "x", 5.5e-9, 5.6e-9, 100e-12)
+
+
+def test_placement_delays_the_data_onto_the_lock_point():
+    # a late pair crossing is brought back by sending the data later
+    assert lanerun.placement(93.5, 38.0) == pytest.approx(55.5)
+    # and an early one by sending them almost a UI later
+    assert lanerun.placement(20.0, 38.0) == pytest.approx(82.0)
+    assert lanerun.placement(38.0, 38.0) == pytest.approx(0.0)
+    for bad in (float("nan"), None, "38"):
+        with pytest.raises(ValueError):
+            lanerun.placement(bad, 38.0)
+        with pytest.raises(ValueError):
+            lanerun.placement(38.0, bad)

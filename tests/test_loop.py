@@ -242,14 +242,19 @@ def measured(**changes):
                "filter_c1_f": 3.57e-12, "filter_c2_f": 0.15e-12, "ring_gain_hz_per_v": 0.49e9,
                "closing_error_hz": 20.5e6, "gm_code0_us": 10.1, "gm_code1_us": 13.1, "gm_code2_us": 17.1,
                "gm_code3_us": 40.0}
+    figures |= {f"path_phase_code{code}": FLAT for code in range(4)}
     return figures | changes
+
+
+# a path with no phase of its own from 1 MHz to 1 GHz
+FLAT = [(1e6, 0.0), (1e9, 0.0)]
 
 
 def test_code_figures_known_answer():
     found = loop.code_figures(measured(), codes=(1, 3))
     assert sorted(found) == ["closing_error_over_half_lock_in", "crossover_mhz_code1", "crossover_mhz_code3",
-                             "lock_in_mhz_code1", "lock_in_mhz_code3", "phase_margin_deg_code1",
-                             "phase_margin_deg_code3"]
+                             "lock_in_mhz_code1", "lock_in_mhz_code3", "path_phase_deg_code1",
+                             "path_phase_deg_code3", "phase_margin_deg_code1", "phase_margin_deg_code3"]
     assert found["lock_in_mhz_code3"] == pytest.approx(39.59, rel=1e-3)
     assert found["lock_in_mhz_code1"] == pytest.approx(39.59 * 13.1 / 40.0, rel=1e-3)
     assert found["crossover_mhz_code3"] == pytest.approx(
@@ -351,3 +356,39 @@ def test_filter_elements_with_a_small_output_conductance():
 def test_filter_elements_refuse_garbled_points(points):
     with pytest.raises(ValueError):
         loop.filter_elements(*points)
+
+
+def test_path_phase_known_answer_on_a_log_scale():
+    table = [(1e6, 0.0), (1e7, -10.0), (1e8, -40.0)]
+    assert loop.path_phase_deg(table, 1e7) == pytest.approx(-10.0)
+    # half way between 10 and 100 MHz on a log scale is 31.6 MHz, not 55 MHz
+    assert loop.path_phase_deg(table, math.sqrt(1e15)) == pytest.approx(-25.0)
+    assert loop.path_phase_deg(table, 55e6) < -30.0
+
+
+def test_code_figures_count_the_path_phase_at_each_crossover():
+    # -30 degrees at code 3's crossover and none at code 1's: the margins move by exactly that
+    flat = loop.code_figures(measured(), codes=(1, 3))
+    crossover = flat["crossover_mhz_code3"] * 1e6
+    table = [(1e6, 0.0), (crossover / 2, 0.0), (crossover, -30.0), (1e9, -90.0)]
+    found = loop.code_figures(measured(path_phase_code3=table, path_phase_code1=FLAT), codes=(1, 3))
+    assert found["path_phase_deg_code3"] == pytest.approx(-30.0)
+    assert found["phase_margin_deg_code3"] == pytest.approx(flat["phase_margin_deg_code3"] - 30.0)
+    assert found["phase_margin_deg_code1"] == pytest.approx(flat["phase_margin_deg_code1"])
+    assert found["crossover_mhz_code3"] == pytest.approx(flat["crossover_mhz_code3"])
+
+
+@pytest.mark.parametrize("table", [None, [], [(1e6, 0.0)], [(1e8, 0.0), (1e6, -10.0)], [(1e6, 0.0), (1e6, -1.0)],
+                                   [(1e6, 0.0), (1e9, float("nan"))], [(1e6, "x"), (1e9, 0.0)], [(0.0, 0.0), (1e9, 0.0)],
+                                   # a table that ends below the crossover is not extrapolated
+                                   [(1e5, 0.0), (1e6, -5.0)]])
+def test_code_figures_refuse_a_garbled_path_table(table):
+    with pytest.raises(ValueError):
+        loop.code_figures(measured(path_phase_code3=table), codes=(3,))
+
+
+def test_code_figures_refuse_a_missing_path_table():
+    figures = measured()
+    del figures["path_phase_code2"]
+    with pytest.raises(ValueError):
+        loop.code_figures(figures, codes=(2, 3))
