@@ -919,6 +919,23 @@ Loop acquisition
   path (62 with the filter alone) and a lock-in of 74 MHz. The lower code-3 gain lowers
   the lock-in at the slow and cold corners as well (``acquisition_lock_in``).
 
+- Run tr-3, the lane bench at tt with the V/I, detector and filter above and the data
+  still sent from the transmitter's own start, pulled in without a slip. The gate-to-pair
+  delay went from 93.5 ps at the closing to 22 ps by 30 ns, the ring reaching +62 MHz on
+  the way. The acquisition and the 12.3 MHz that the ring still ran fast at the closing
+  left the filter's integral state about 40 mV from its final value at the step-down, so
+  code 2 held the phase about 10 ps from the lock point with the detector's output near
+  -75 mV. That offset decays with the filter's zero (R C1 = 31 ns) and was still about
+  8 ps at 60 ns, so the sampling phase did not settle (unsettled eye 243.4 mV, 70.4 CPU minutes).
+  The fast corner's run of the same code (cf-1), where the data happened to meet the
+  ring within 3 ps of the lock point at the closing, settled 25.8 ns after the closing and
+  compared 224 bits with no error (eye 220.8 mV).
+  The lane now sends its data late enough to meet the lock point at the closing, from the
+  gate-to-pair delay of its loop-open run over the last 2 ns before the closing, and starts
+  its filter where that run's ring would have been on the bit rate. Acquisition from an
+  arbitrary phase is therefore not shown by the lane bench. With the tail of tr-3 it would
+  need a lane well beyond the 60 ns that the CPU budget allows.
+
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------
 

@@ -253,18 +253,28 @@ def circular_mean(values, period):
     return float(np.mod(angle / (2 * np.pi) * period, period))
 
 
-def pair_delay(data, prefix, after, before, period):
-    """Circular mean of the delay from each crossing at the switch gates to the next rising I
-    crossing at the pair, the detector's own measure of phase (the lock point is one such
-    delay)."""
+def pair_delay(data, prefix, after, before, period, at):
+    """Delay from the crossings at the switch gates to the next rising I crossing at the pair,
+    the detector's own measure of phase (the lock point is one such delay), at the time at:
+    a straight line through the delays between two times, unwrapped about their circular
+    mean, because the first data reach the detector too late for a window before the
+    closing and the free ring drifts."""
     time = data["time"]
     gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
-    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
-    delays = lead_times(gate[(gate > after) & (gate < before)], pair, period)
-    if len(delays) < 5:
+    pair = np.sort(waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise"))
+    gate = gate[(gate > after) & (gate < before)]
+    index = np.searchsorted(pair, gate, side="right")
+    keep = index < len(pair)
+    delays = pair[index[keep]] - gate[keep]
+    inside = delays < period
+    times, delays = gate[keep][inside], delays[inside]
+    if len(delays) < 10:
         raise spice.SimulationError(f"only {len(delays)} gate crossings between {after * 1e9:.3g} and "
                                     f"{before * 1e9:.3g} ns reached a pair crossing")
-    return circular_mean(delays, period)
+    centre = circular_mean(delays, period)
+    unwrapped = centre + np.remainder(delays - centre + period / 2, period) - period / 2
+    line = np.polyfit(times, unwrapped, 1)
+    return float(np.mod(np.polyval(line, at), period))
 
 
 def placement(delay_ps, lock_point_ps):
@@ -524,8 +534,7 @@ def open_loop(context, found, table, bits):
                "open_pdo_cm_v": common_mode(data, prefix, closing - READ_NS * 1e-9, closing),
                "open_d_pd_ps": d_pd(data, prefix, START_NS * 1e-9 + 1e-9, stop) * 1e12,
                "level_shift_ps": ring_to_pair(data, prefix, closing, stop, 1 / before_close) * 1e12,
-               "closing_pair_delay_ps": pair_delay(data, prefix, closing - READ_NS * 1e-9, closing,
-                                                   1 / before_close) * 1e12}
+               "closing_pair_delay_ps": pair_delay(data, prefix, closing, stop, 1 / before_close, closing) * 1e12}
     # the lane sends its data so late that they meet the lock point at the closing, and
     # starts its filter where this run's ring would have been on the bit rate
     figures["transmitter_delay_ps"] = placement(figures["closing_pair_delay_ps"], found["lock_point_ps"])
@@ -676,8 +685,8 @@ def main():
     simulated = int(LANE_NS * 1e-9 / UI)
     # the lane deck's own CPU time, its warm-up included
     found |= {"bits_simulated": simulated, "cpu_s_per_bit": context.cpu["lane"][0] / simulated}
-    found["lane_pair_delay_before_close_ps"] = pair_delay(data, "xlane.xcore", closing - READ_NS * 1e-9, closing,
-                                                          UI) * 1e12
+    found["lane_pair_delay_after_close_ps"] = pair_delay(data, "xlane.xcore", closing, closing + 5e-9, UI,
+                                                         closing + 2.5e-9) * 1e12
     found |= analyse(context, found, bits, data)
 
     # the block runs share the cores, so each one's own share of the children's time is not

@@ -427,25 +427,34 @@ def test_held_start_refuses_a_missing_net_or_value():
         lanedeck.held_start({}, nets)
 
 
-def gate_and_pair(delay_s, period=100e-12, stop=6e-9, step=0.5e-12):
+def gate_and_pair(delay_s, period=100e-12, stop=6e-9, step=0.5e-12, drift=0.0):
     """Gate crossings every other UI (a 1010 pattern) and the pair's I phase rising delay_s
-    after each UI boundary."""
+    after each UI boundary, plus drift (s/s) times the time."""
     time = np.arange(0, stop, step)
     gate = np.sin(np.pi * time / period + 0.3)
-    pair = np.sin(2 * np.pi * (time - delay_s) / period)
+    pair = np.sin(2 * np.pi * (time - delay_s - drift * time) / period)
     return {"time": time, "v(x.xpd.phase_a)": gate / 2, "v(x.xpd.phase_b)": -gate / 2,
             "v(x.lo_p)": pair / 2, "v(x.lo_n)": -pair / 2}
 
 
 def test_pair_delay_known_answer():
-    data = gate_and_pair(0.0)
     # the gate crosses where pi t / T + 0.3 = k pi, 9.55 ps before each UI boundary
     offset = 0.3 / np.pi * 100e-12
     for delay in (38e-12, 93.5e-12, 5e-12):
-        found = lanerun.pair_delay(gate_and_pair(delay), "x", 1e-9, 5e-9, 100e-12)
+        found = lanerun.pair_delay(gate_and_pair(delay), "x", 1e-9, 5e-9, 100e-12, 3e-9)
         assert found == pytest.approx(np.mod(delay + offset, 100e-12), abs=0.2e-12)
     with pytest.raises(spice.SimulationError):
-        lanerun.pair_delay(data, "x", 5.5e-9, 5.6e-9, 100e-12)
+        lanerun.pair_delay(gate_and_pair(38e-12), "x", 5.5e-9, 5.9e-9, 100e-12, 5.7e-9)
+
+
+def test_pair_delay_follows_a_drifting_ring_to_its_time():
+    # 2 ps/ns later each ns, read at 1 ns from a window that is all after it, across a wrap
+    offset = 0.3 / np.pi * 100e-12
+    data = gate_and_pair(80e-12, drift=2e-3, stop=12e-9)
+    found = lanerun.pair_delay(data, "x", 2e-9, 10e-9, 100e-12, 1e-9)
+    assert found == pytest.approx(np.mod(80e-12 + offset + 2e-12, 100e-12), abs=0.3e-12)
+    later = lanerun.pair_delay(data, "x", 2e-9, 10e-9, 100e-12, 9e-9)
+    assert later == pytest.approx(np.mod(80e-12 + offset + 18e-12, 100e-12), abs=0.3e-12)
 
 
 def test_placement_delays_the_data_onto_the_lock_point():
