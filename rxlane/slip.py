@@ -149,14 +149,55 @@ def bit_time(ui_ps):
         lanedeck.UI_PS = saved
 
 
-def one_direction(corner, folder, name, found, ring_hz, sign):
+def data_bit_time(ring_hz, sign):
+    """Bit time (ps) of data OFFSET slower (sign -1) or faster (sign +1) than the ring."""
+    if isinstance(ring_hz, bool) or not isinstance(ring_hz, (int, float)) or not math.isfinite(ring_hz) or ring_hz <= 0:
+        raise SlipError(f"the ring's frequency is {ring_hz!r}, not a positive number")
+    if sign not in (-1, 1):
+        raise SlipError(f"the direction must be -1 or +1, not {sign!r}")
+    return 1e12 / (ring_hz * (1 + sign * OFFSET))
+
+
+def warm_saves():
+    """Probes of the slip runs and the detector path's held nets with their sources."""
+    groups = lanerun.held_nets(lanerun.DETECTOR_NETS, "xcore.") + [((lanerun.BIAS_NETS[0],), (lanerun.BIAS_NETS[0],))]
+    nets = sorted({net for group in groups for side in group for net in side})
+    return lanerun.probes("xcore") + [f"v({net})" for net in nets], groups
+
+
+def warm_reading(log, data, devices, groups):
+    """Held start of the slip runs and the ring's frequency over the last READ_NS of the
+    open_warm run, from its log and waveforms."""
+    after, before = (value * 1e-9 for value in lanerun.WARM_WINDOW_NS)
+    late = before - lanerun.READ_NS * 1e-9
+    holds = lanerun.thermal_start(data, lanerun.time_constants(log, devices), after, before)
+    holds |= lanerun.detector_values(data, groups, late, before)
+    return holds, lanerun.ring_frequency(data, "xcore", late, before)
+
+
+def warm_start(context, found):
+    """One loop-open run of lane_core after a plain warm-up with the data at the bit rate,
+    as the lane bench's first, for the holds and the ring's frequency."""
+    saves, groups = warm_saves()
+    bits = prbs.prbs7(int(lanerun.WARM_NS * 1e3 / lanedeck.UI_PS) + 20, lanerun.SEED)
+    body, devices = lanerun.core_deck(context, "open_warm", found, bits, 0, 0, None, saves, lanerun.WARM_NS,
+                                      queries=True)
+    log, data = lanerun.run_deck(context, "open_warm", "lane core warming up", body)
+    return warm_reading(log, data, devices, groups)
+
+
+def one_direction(corner, folder, name, found, holds, ring_hz, sign):
     # a folder of its own, because a context writes its netlist files when it starts
     context = Context(corner, folder / name)
-    ui_ps = 1e12 / (ring_hz * (1 + sign * OFFSET))
+    ui_ps = data_bit_time(ring_hz, sign)
     bits = prbs.prbs7(int(STOP_NS * 1e3 / ui_ps) + 20, lanerun.SEED)
+
+    # the transmitter takes its bit time when the deck is written
     with bit_time(ui_ps):
-        data, prefix = lanerun.open_run(context, name, found, bits, 0.0, 0, 0, stop_ns=STOP_NS)
-    return read_run(data, prefix, *(value * 1e-9 for value in WINDOW_NS)) | {"ui_ps": ui_ps}
+        body, _ = lanerun.core_deck(context, name, found, bits, 0, 0, holds, lanerun.probes("xcore"), STOP_NS)
+    _, data = lanerun.run_deck(context, name, "lane core with the data slipping past the ring", body)
+    reading = read_run(data, "xcore", *(value * 1e-9 for value in WINDOW_NS))
+    return reading | {"ui_ps": ui_ps, "cpu_minutes": context.cpu[name][0] / 60}
 
 
 def read_again(folder, after_ns, before_ns):
@@ -191,16 +232,19 @@ def main(argv=None):
     context = Context(args.corner, folder)
     band = args.band if args.band is not None else blocks.band_search(context)[0]
 
-    # the ring over the window, warmed as in the lane, at the filter's mid-scale; the
-    # latches do not feed the detector, so their trims sit mid-scale and h1 at zero
-    ring_hz = blocks.warm_ring(context, band, lanerun.OPERATING_POINT, WINDOW_NS)
-    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "vi_gain": 3}
+    # filter at mid-scale, trims at mid-scale and h1 at zero: the latches do not feed the
+    # detector
+    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "filter_start_mv": 0.0}
+    holds, ring_hz = warm_start(context, found)
+
     with ProcessPoolExecutor(2) as pool:
-        slower = pool.submit(one_direction, args.corner, folder, "slip_slower", found, ring_hz, -1)
-        faster = pool.submit(one_direction, args.corner, folder, "slip_faster", found, ring_hz, 1)
+        slower = pool.submit(one_direction, args.corner, folder, "slip_slower", found, holds, ring_hz, -1)
+        faster = pool.submit(one_direction, args.corner, folder, "slip_faster", found, holds, ring_hz, 1)
         slower, faster = slower.result(), faster.result()
     result = {"band": band, "warm_ring_ghz": ring_hz / 1e9, "slower_ui_ps": slower["ui_ps"],
               "faster_ui_ps": faster["ui_ps"]} | figures(slower, faster)
+    result |= {"warm_cpu_minutes": context.cpu["open_warm"][0] / 60, "slower_cpu_minutes": slower["cpu_minutes"],
+               "faster_cpu_minutes": faster["cpu_minutes"]}
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     (context.folder / "slip.json").write_text(json.dumps(result, indent=1))

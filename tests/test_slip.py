@@ -1,9 +1,10 @@
 import math
+import types
 
 import numpy as np
 import pytest
 
-from rxlane import prbs, slip
+from rxlane import lanedeck, prbs, raw, slip, spice
 
 PERIOD = 100e-12
 PREFIX = "xcore"
@@ -153,7 +154,113 @@ def test_smoothing_is_a_centred_mean():
 
 
 def test_bit_time_is_restored():
-    from rxlane import lanedeck
     with slip.bit_time(99.5):
         assert lanedeck.UI_PS == 99.5
     assert lanedeck.UI_PS == 100.0
+
+
+def test_data_bit_time_either_side_of_the_ring():
+    assert slip.data_bit_time(10e9, -1) == pytest.approx(100.502513, abs=1e-6)
+    assert slip.data_bit_time(10e9, 1) == pytest.approx(99.502488, abs=1e-6)
+    assert slip.data_bit_time(9.95e9, 1) == pytest.approx(1e12 / (9.95e9 * 1.005), rel=1e-12)
+    for ring in (float("nan"), 0.0, -10e9, "10e9", None, True):
+        with pytest.raises(slip.SlipError):
+            slip.data_bit_time(ring, 1)
+    for sign in (0, 2, -0.5):
+        with pytest.raises(slip.SlipError):
+            slip.data_bit_time(10e9, sign)
+
+
+WARM_LOG = """
+thermal_device xcore.xring.xqa1
+        rth                 11352
+        cth                 1e-12
+
+thermal_device xcore.xctle.xq1a
+        rth                  3260
+        cth               1.6e-12
+"""
+WARM_DEVICES = ["xcore.xring.xqa1", "xcore.xctle.xq1a"]
+
+
+def warm_run():
+    """open_warm's saved vectors: a ring at 10.1 GHz up to 2 ns and 9.97 GHz after, thermal
+    nets warming towards 10 K and 4 K, and detector nets that settle at 2 ns."""
+    time = np.arange(0, 4e-9 + 0.1e-12, 0.25e-12)
+    phase = 2 * np.pi * np.where(time < 2e-9, 10.1e9 * time, 10.1e9 * 2e-9 + 9.97e9 * (time - 2e-9))
+    late = time >= 2e-9
+    saves, groups = slip.warm_saves()
+    data = {"time": time, "v(xcore.ring_i_p)": np.sin(phase) / 2, "v(xcore.ring_i_n)": -np.sin(phase) / 2,
+            "v(xcore.xring.xqa1.t)": 10.0 - 5.0 * np.exp(-time / 11.352e-9),
+            "v(xcore.xctle.xq1a.t)": 4.0 - 3.0 * np.exp(-time / 5.2163e-9),
+            "v(xcore.xpdconv.trip)": np.where(late, 0.6, 0.9),
+            "v(xcore.pdo_p)": np.where(late, 0.6 + 0.05 * np.sin(2 * np.pi * 5e9 * time), 0.8),
+            "v(xcore.pdo_n)": np.where(late, 0.56, 0.8),
+            "v(xcore.xshift.bias)": np.where(late, 1.3, 1.2), "v(vbn_core)": np.where(late, 0.44046, 0.43)}
+    for name in saves:
+        data.setdefault(name, 0 * time)
+    return raw.Vectors(data), groups
+
+
+def test_warm_reading_takes_the_holds_and_the_ring_from_the_late_window():
+    data, groups = warm_run()
+    holds, ring = slip.warm_reading(WARM_LOG, data, WARM_DEVICES, groups)
+    assert ring == pytest.approx(9.97e9, rel=2e-4)
+    assert holds["xcore.xring.xqa1.t"] == pytest.approx(10.0, abs=0.05)
+    assert holds["xcore.xctle.xq1a.t"] == pytest.approx(4.0, abs=0.05)
+    assert holds["xcore.pdd_p"] == holds["xcore.pdd_n"] == holds["xcore.xpdconv.trip"] == pytest.approx(0.6, abs=1e-3)
+    assert holds["xcore.pdo_p"] == holds["xcore.pdo_n"] == pytest.approx(0.58, abs=1e-3)
+    assert holds["xcore.xshift.bias"] == pytest.approx(1.3, abs=1e-3)
+    assert holds["vbn_core"] == pytest.approx(0.44046, abs=1e-5)
+    assert len(holds) == 9
+
+
+def test_warm_reading_of_a_broken_run_fails():
+    data, groups = warm_run()
+    with pytest.raises(spice.SimulationError):
+        slip.warm_reading(WARM_LOG.replace("3260", "garbled"), data, WARM_DEVICES, groups)
+    data["v(xcore.ring_i_p)"][-100] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        slip.warm_reading(WARM_LOG, data, WARM_DEVICES, groups)
+    data, groups = warm_run()
+    del data["v(vbn_core)"]
+    with pytest.raises(spice.SimulationError):
+        slip.warm_reading(WARM_LOG, data, WARM_DEVICES, groups)
+
+
+class RunRecord:
+    """Stand-ins for the context and the lane run of one slip direction."""
+
+    def __init__(self, rate):
+        self.rate, self.decks = rate, []
+
+    def context(self, corner, folder):
+        self.folder = folder
+        context = types.SimpleNamespace(cpu={})
+        return context
+
+    def core_deck(self, context, name, found, bits, quadrant, delay, holds, saves, stop_ns, queries=False):
+        self.decks.append({"ui_ps": lanedeck.UI_PS, "holds": holds, "stop_ns": stop_ns, "codes": (quadrant, delay),
+                           "saves": saves, "bits": len(bits)})
+        return "deck", ["xcore.xq1"]
+
+    def run_deck(self, context, name, title, body):
+        context.cpu[name] = (90.0, 1.0)
+        return "log", raw.Vectors(slipping(self.rate, 0.0))
+
+
+def test_one_direction_builds_its_deck_at_the_offset_bit_time(monkeypatch, tmp_path):
+    record = RunRecord(-0.005)
+    monkeypatch.setattr(slip, "Context", record.context)
+    monkeypatch.setattr(slip.lanerun, "core_deck", record.core_deck)
+    monkeypatch.setattr(slip.lanerun, "run_deck", record.run_deck)
+    holds = {"xcore.xq1.t": 10.0}
+    found = slip.one_direction("tt", tmp_path, "slip_slower", {}, holds, 10e9, -1)
+    assert record.folder == tmp_path / "slip_slower"
+    [deck] = record.decks
+    assert deck["ui_ps"] == pytest.approx(100.502513, abs=1e-6)
+    assert lanedeck.UI_PS == 100.0
+    assert deck["holds"] is holds and deck["stop_ns"] == slip.STOP_NS and deck["codes"] == (0, 0)
+    assert "v(xcore.pdo_p)" in deck["saves"] and deck["bits"] >= slip.STOP_NS * 1e3 / 100.5
+    assert found["ui_ps"] == deck["ui_ps"] and found["cpu_minutes"] == pytest.approx(1.5)
+    assert found["rate"] == pytest.approx(-0.005, rel=1e-3)
