@@ -121,21 +121,29 @@ def read_run(data, prefix, after, before):
     times, delays = edge_phases(gate, pair, after + SMOOTHING_S, before - SMOOTHING_S, period)
     output = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
     outputs = smoothed(time, output, times)
-    zero, slope = s_curve(delays, outputs, period)
-    return {"rate": slip_rate(times, delays, period), "zero_s": zero, "slope_v_per_s": slope,
+    rate = slip_rate(times, delays, period)
+    try:
+        zero, slope = s_curve(delays, outputs, period)
+    except SlipError as error:
+        raise SlipError(f"{error}, with the data slipping {rate * 1e3:+.3g} ps/ns past a ring of "
+                        f"{1e-9 / period:.4f} GHz") from None
+    return {"rate": rate, "zero_s": zero, "slope_v_per_s": slope,
             "peak_v": float(np.max(np.abs(outputs))), "period_s": period, "edges": len(times)}
+
+
+def run_figures(name, run):
+    """The printed figures of one run, under its direction's name."""
+    return {f"slip_{name}_rate_ps_per_ns": run["rate"] * 1e3, f"slip_{name}_zero_ps": run["zero_s"] * 1e12,
+            f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_peak_mv": run["peak_v"] * 1e3,
+            f"slip_{name}_edges": run["edges"]}
 
 
 def figures(slower, faster):
     """The printed figures of a pair of runs: data slower than the ring, then faster."""
     period = (slower["period_s"] + faster["period_s"]) / 2
     lag, zero = separate((slower["rate"], slower["zero_s"]), (faster["rate"], faster["zero_s"]), period)
-    found = {"slip_lag_ns": lag * 1e9, "slip_zero_ps": zero * 1e12}
-    for name, run in (("slower", slower), ("faster", faster)):
-        found |= {f"slip_{name}_rate_ps_per_ns": run["rate"] * 1e3, f"slip_{name}_zero_ps": run["zero_s"] * 1e12,
-                  f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_peak_mv": run["peak_v"] * 1e3,
-                  f"slip_{name}_edges": run["edges"]}
-    return found
+    return {"slip_lag_ns": lag * 1e9, "slip_zero_ps": zero * 1e12} | run_figures("slower", slower) | run_figures(
+        "faster", faster)
 
 
 @contextlib.contextmanager
@@ -196,7 +204,10 @@ def one_direction(corner, folder, name, found, holds, ring_hz, sign):
     with bit_time(ui_ps):
         body, _ = lanerun.core_deck(context, name, found, bits, 0, 0, holds, lanerun.probes("xcore"), STOP_NS)
     _, data = lanerun.run_deck(context, name, "lane core with the data slipping past the ring", body)
-    reading = read_run(data, "xcore", *(value * 1e-9 for value in WINDOW_NS))
+    try:
+        reading = read_run(data, "xcore", *(value * 1e-9 for value in WINDOW_NS))
+    except SlipError as error:
+        raise SlipError(f"{name}: {error}") from None
     return reading | {"ui_ps": ui_ps, "cpu_minutes": context.cpu[name][0] / 60}
 
 
@@ -236,18 +247,34 @@ def main(argv=None):
     # detector
     found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "filter_start_mv": 0.0}
     holds, ring_hz = warm_start(context, found)
-
-    with ProcessPoolExecutor(2) as pool:
-        slower = pool.submit(one_direction, args.corner, folder, "slip_slower", found, holds, ring_hz, -1)
-        faster = pool.submit(one_direction, args.corner, folder, "slip_faster", found, holds, ring_hz, 1)
-        slower, faster = slower.result(), faster.result()
-    result = {"band": band, "warm_ring_ghz": ring_hz / 1e9, "slower_ui_ps": slower["ui_ps"],
-              "faster_ui_ps": faster["ui_ps"]} | figures(slower, faster)
-    result |= {"warm_cpu_minutes": context.cpu["open_warm"][0] / 60, "slower_cpu_minutes": slower["cpu_minutes"],
-               "faster_cpu_minutes": faster["cpu_minutes"]}
+    result = {"band": band, "warm_ring_ghz": ring_hz / 1e9, "warm_cpu_minutes": context.cpu["open_warm"][0] / 60}
     for name, value in result.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # a run that cannot be read still leaves the other's figures
+    runs, failures = {}, []
+    with ProcessPoolExecutor(2) as pool:
+        futures = {name: pool.submit(one_direction, args.corner, folder, f"slip_{name}", found, holds, ring_hz, sign)
+                   for name, sign in (("slower", -1), ("faster", 1))}
+        for name, future in futures.items():
+            try:
+                runs[name] = future.result()
+            except SlipError as error:
+                failures.append(error)
+    read = {}
+    for name, run in runs.items():
+        read |= run_figures(name, run) | {f"slip_{name}_ui_ps": run["ui_ps"],
+                                          f"slip_{name}_cpu_minutes": run["cpu_minutes"]}
+    if not failures:
+        read |= figures(runs["slower"], runs["faster"])
+    for name, value in read.items():
         print(f"{name} = {value:.6g}")
+    result |= read
     (context.folder / "slip.json").write_text(json.dumps(result, indent=1))
+    for error in failures:
+        print(f"error: {error}")
+    if failures:
+        return 1
     if abs(result["slip_lag_ns"]) > LAG_LIMIT_S * 1e9:
         print(f"error: the detector path lags {result['slip_lag_ns']:.3g} ns, beyond {LAG_LIMIT_S * 1e9:g} ns")
         return 1

@@ -264,3 +264,13 @@ def test_one_direction_builds_its_deck_at_the_offset_bit_time(monkeypatch, tmp_p
     assert "v(xcore.pdo_p)" in deck["saves"] and deck["bits"] >= slip.STOP_NS * 1e3 / 100.5
     assert found["ui_ps"] == deck["ui_ps"] and found["cpu_minutes"] == pytest.approx(1.5)
     assert found["rate"] == pytest.approx(-0.005, rel=1e-3)
+
+
+def test_a_run_that_slips_too_little_fails_with_its_name_and_rate(monkeypatch, tmp_path):
+    # 1.3 ps/ns over the window moves the delay by less than half a period, past no rising zero
+    record = RunRecord(-0.0013)
+    monkeypatch.setattr(slip, "Context", record.context)
+    monkeypatch.setattr(slip.lanerun, "core_deck", record.core_deck)
+    monkeypatch.setattr(slip.lanerun, "run_deck", record.run_deck)
+    with pytest.raises(slip.SlipError, match=r"^slip_slower: .* slipping -1.3 ps/ns past a ring of 10.0000 GHz"):
+        slip.one_direction("tt", tmp_path, "slip_slower", {}, {"xcore.xq1.t": 10.0}, 10e9, -1)
