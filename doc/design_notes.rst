@@ -469,6 +469,18 @@ Detector, V/I and loop filter
   starts its secant search at the stable zero of the first harmonic.
 - In batch mode ngspice ran further analyses after the control block and their measures
   fell outside the window. The control block now ends with ``quit``.
+- The slip runs of lane_core on the thermal start could not give the detector's lag (run
+  slip-3, ``make slip`` at tt, schematic, band 70, the detector's output capacitors at
+  11 um squares, about 0.45 ns with their divider). The data were offset 0.5 % from the
+  ring of the ``open_warm`` run over its last 2 ns (10.0419 GHz), but from the held start
+  the ring ran at 10.0042 GHz from 3 to 40 ns in both runs. The data therefore slipped by
+  -1.26 and +8.77 ps/ns instead of about 5 ps/ns each way. In the slower run the delay from
+  the gate crossing to the pair covered only about 56 ps of the period (from about 60 ps
+  through the wrap to 16 ps), and the S-curve's rising zero lay outside it (32.5 ps by the
+  first harmonic), so the run could not be read and neither slip_lag_ns nor slip_zero_ps
+  was printed. The faster run crossed zero at 46.7 ps with 5.24 mV/ps and peaked at
+  107.5 mV. The data must be offset from the ring of a held run, because the plain
+  warm-up's ring runs 38 MHz faster.
 
 Ring, quadrant select and delay line
 ------------------------------------

@@ -347,13 +347,15 @@ Slip runs
 ---------
 
 ``make slip CORNER=C`` (``rxlane.slip``, outside CI) runs ``lane_core`` with the loop
-open as the lane bench's first loop-open run builds it (``rxlane.lanerun.open_run``), at
-the band found for 10 GHz, the filter at mid-scale, code 3, trims at mid-scale and h1 at
-zero, twice: with the data 0.5 % slower and 0.5 % faster than the ring, whose frequency is
-taken from a block run of the ring warmed as in the lane. Each run lasts 40 ns after the
-transient operating point and is read from 10 to 40 ns. For each data edge at the switch
-gates the delay to the next rising I crossing at the pair is taken, as in
-``gate_to_pair``, with the detector's output (``pdo_p - pdo_n``) averaged over 0.4 ns
+open as the lane bench's loop-open runs build it (``rxlane.lanerun.core_deck``), at the
+band found for 10 GHz, the filter at mid-scale, code 3, trims at mid-scale and h1 at zero.
+A first run of 4 ns after a plain warm-up, with the data at the bit rate (``open_warm``),
+gives the settled rise of every npn13G2 and the detector path's held nets, as in the lane
+bench, and the ring's frequency over its last 2 ns. Two runs then start from those holds,
+side by side, with the data 0.5 % slower and 0.5 % faster than that ring. Each lasts
+40 ns after the transient operating point and is read from 3 to 40 ns. For each data
+edge at the switch gates the delay to the next rising I crossing at the pair is taken, as
+in ``pair_delay``, with the detector's output (``pdo_p - pdo_n``) averaged over 0.4 ns
 centred on the edge. The S-curve's zero is the one where the output rises with the delay
 (a late crossing speeds the ring): the first harmonic places it and a cubic through the
 samples within 15 ps of it gives the zero and slope. A lag of the detector path moves the
@@ -389,6 +391,13 @@ the detector path is not settled over these 30 ns and lags by about a nanosecond
 more, but do not give its lag to better than a factor of two. The zero less the lag lies at 52.8 to 57.3 ps, 14 to
 19 ps later than the detector bench's lock point at tt (38.7 ps), and the S-curve peaks
 at 86 to 93 mV, against the 116 mV of a sine of slope Kpd.
+
+Run slip-3 (``make slip CORNER=tt`` on the thermal start, schematic, band 70, the V/I's
+4 um by 0.35 um mirrors and the detector's 11 um output capacitors) gave no lag. The
+ring of the held runs ran 10.0042 GHz from 3 to 40 ns against 10.0419 GHz in
+``open_warm``, so the data slipped -1.26 and +8.77 ps/ns, and the slower run covered too
+little of the period to be read. The faster run crossed zero at 46.7 ps with 5.24 mV/ps
+and peaked at 107.5 mV.
 
 Open items
 ----------
