@@ -26,6 +26,8 @@ SMOOTHING_S = 0.4e-9
 # the zero and slope come from the samples this close to the first harmonic's zero
 FIT_SPAN_S = 15e-12
 LAG_LIMIT_S = 0.5e-9
+# the held start's ring, which the data are offset from, is read over the last READ_NS
+HELD_NS = 4.0
 
 
 class SlipError(spice.SimulationError):
@@ -194,6 +196,30 @@ def warm_start(context, found):
     return warm_reading(log, data, devices, groups)
 
 
+def held_ring(data, stop_ns=HELD_NS):
+    """The ring's frequency over the last READ_NS of a held run, which must reach its stop."""
+    time = data["time"]
+    if not len(time) or not time[-1] >= stop_ns * 1e-9 * (1 - 1e-6):
+        raise SlipError(f"the held run stopped before {stop_ns:g} ns")
+    return lanerun.ring_frequency(data, "xcore", (stop_ns - lanerun.READ_NS) * 1e-9, stop_ns * 1e-9)
+
+
+def held_run(corner, folder, found, holds):
+    """A short loop-open run of lane_core from the held start with the data at the bit rate.
+    The ring from the held start runs slower than at the end of the plain warm-up, so the
+    slip runs take their data rate from this one."""
+    name = "open_held"
+    context = Context(corner, folder / name)
+    bits = prbs.prbs7(int(HELD_NS * 1e3 / lanedeck.UI_PS) + 20, lanerun.SEED)
+    body, _ = lanerun.core_deck(context, name, found, bits, 0, 0, holds, lanerun.probes("xcore"), HELD_NS)
+    _, data = lanerun.run_deck(context, name, "lane core from the held start", body)
+    try:
+        ring_hz = held_ring(data)
+    except spice.SimulationError as error:
+        raise SlipError(f"{name}: {error}") from None
+    return ring_hz, context.cpu[name][0] / 60
+
+
 def one_direction(corner, folder, name, found, holds, ring_hz, sign):
     # a folder of its own, because a context writes its netlist files when it starts
     context = Context(corner, folder / name)
@@ -209,6 +235,21 @@ def one_direction(corner, folder, name, found, holds, ring_hz, sign):
     except SlipError as error:
         raise SlipError(f"{name}: {error}") from None
     return reading | {"ui_ps": ui_ps, "cpu_minutes": context.cpu[name][0] / 60}
+
+
+def both_directions(corner, folder, found, holds, ring_hz):
+    """The slower and faster runs side by side; a run that cannot be read still leaves the
+    other's figures. Returns the runs read and the failures."""
+    runs, failures = {}, []
+    with ProcessPoolExecutor(2) as pool:
+        futures = {name: pool.submit(one_direction, corner, folder, f"slip_{name}", found, holds, ring_hz, sign)
+                   for name, sign in (("slower", -1), ("faster", 1))}
+        for name, future in futures.items():
+            try:
+                runs[name] = future.result()
+            except SlipError as error:
+                failures.append(error)
+    return runs, failures
 
 
 def read_again(folder, after_ns, before_ns):
@@ -246,21 +287,21 @@ def main(argv=None):
     # filter at mid-scale, trims at mid-scale and h1 at zero: the latches do not feed the
     # detector
     found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "filter_start_mv": 0.0}
-    holds, ring_hz = warm_start(context, found)
-    result = {"band": band, "warm_ring_ghz": ring_hz / 1e9, "warm_cpu_minutes": context.cpu["open_warm"][0] / 60}
+    holds, warm_hz = warm_start(context, found)
+    result = {"band": band, "warm_ring_ghz": warm_hz / 1e9, "warm_cpu_minutes": context.cpu["open_warm"][0] / 60}
     for name, value in result.items():
         print(f"{name} = {value:.6g}", flush=True)
+    try:
+        ring_hz, held_minutes = held_run(args.corner, folder, found, holds)
+    except SlipError as error:
+        print(f"error: {error}")
+        return 1
+    held = {"held_ring_ghz": ring_hz / 1e9, "held_cpu_minutes": held_minutes}
+    for name, value in held.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    result |= held
 
-    # a run that cannot be read still leaves the other's figures
-    runs, failures = {}, []
-    with ProcessPoolExecutor(2) as pool:
-        futures = {name: pool.submit(one_direction, args.corner, folder, f"slip_{name}", found, holds, ring_hz, sign)
-                   for name, sign in (("slower", -1), ("faster", 1))}
-        for name, future in futures.items():
-            try:
-                runs[name] = future.result()
-            except SlipError as error:
-                failures.append(error)
+    runs, failures = both_directions(args.corner, folder, found, holds, ring_hz)
     read = {}
     for name, run in runs.items():
         read |= run_figures(name, run) | {f"slip_{name}_ui_ps": run["ui_ps"],

@@ -1,3 +1,4 @@
+import json
 import math
 import types
 
@@ -274,3 +275,88 @@ def test_a_run_that_slips_too_little_fails_with_its_name_and_rate(monkeypatch, t
     monkeypatch.setattr(slip.lanerun, "run_deck", record.run_deck)
     with pytest.raises(slip.SlipError, match=r"^slip_slower: .* slipping -1.3 ps/ns past a ring of 10.0000 GHz"):
         slip.one_direction("tt", tmp_path, "slip_slower", {}, {"xcore.xq1.t": 10.0}, 10e9, -1)
+
+
+def test_held_ring_reads_the_last_2_ns():
+    data, _ = warm_run()
+    assert slip.held_ring(data) == pytest.approx(9.97e9, rel=2e-4)
+    assert slip.held_ring(data, 2.0) == pytest.approx(10.1e9, rel=2e-4)
+
+
+def test_held_ring_of_a_broken_run_fails():
+    data, _ = warm_run()
+    short = raw.Vectors({name: values[data["time"] < 3e-9] for name, values in data.items()})
+    with pytest.raises(slip.SlipError, match="stopped before 4 ns"):
+        slip.held_ring(short)
+    data["v(xcore.ring_i_n)"][-100] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        slip.held_ring(data)
+    data, _ = warm_run()
+    del data["v(xcore.ring_i_p)"]
+    with pytest.raises(spice.SimulationError):
+        slip.held_ring(data)
+
+
+def test_held_run_starts_from_the_holds_at_the_bit_rate(monkeypatch, tmp_path):
+    record = RunRecord(0.0)
+    monkeypatch.setattr(slip, "Context", record.context)
+    monkeypatch.setattr(slip.lanerun, "core_deck", record.core_deck)
+    monkeypatch.setattr(slip.lanerun, "run_deck", lambda context, name, title, body: (
+        record.run_deck(context, name, title, body)[0], warm_run()[0]))
+    holds = {"xcore.xq1.t": 10.0}
+    ring, minutes = slip.held_run("tt", tmp_path, {}, holds)
+    assert record.folder == tmp_path / "open_held"
+    [deck] = record.decks
+    assert deck["ui_ps"] == 100.0 and deck["holds"] is holds and deck["stop_ns"] == slip.HELD_NS
+    assert deck["codes"] == (0, 0) and deck["bits"] >= slip.HELD_NS * 10
+    assert ring == pytest.approx(9.97e9, rel=2e-4) and minutes == pytest.approx(1.5)
+
+
+class MainRecord:
+    """Stand-ins for the runs of main: open_warm's ring at 10.0419 GHz, the held ring at
+    10.0042 GHz, and slip runs read from the synthetic waveforms."""
+
+    def __init__(self, folder, held_fails=False):
+        self.folder, self.held_fails, self.offsets = folder, held_fails, []
+
+    def context(self, corner, folder):
+        return types.SimpleNamespace(folder=self.folder, cpu={"open_warm": (120.0, 1.0)})
+
+    def warm_start(self, context, found):
+        return {"xcore.xq1.t": 10.0}, 10.0419e9
+
+    def held_run(self, corner, folder, found, holds):
+        if self.held_fails:
+            raise slip.SlipError("open_held: the held run stopped before 4 ns")
+        return 10.0042e9, 0.5
+
+    def both_directions(self, corner, folder, found, holds, ring_hz):
+        self.offsets.append(ring_hz)
+        slower, faster = pair_of_runs(0.0)
+        extra = {"ui_ps": 100.0, "cpu_minutes": 1.0}
+        return {"slower": slower | extra, "faster": faster | extra}, []
+
+
+def stand_in(monkeypatch, record):
+    monkeypatch.setattr(slip, "Context", record.context)
+    monkeypatch.setattr(slip, "warm_start", record.warm_start)
+    monkeypatch.setattr(slip, "held_run", record.held_run)
+    monkeypatch.setattr(slip, "both_directions", record.both_directions)
+
+
+def test_main_offsets_the_data_from_the_held_ring(monkeypatch, tmp_path):
+    record = MainRecord(tmp_path)
+    stand_in(monkeypatch, record)
+    assert slip.main(["--band", "70", "--dir", str(tmp_path)]) == 0
+    assert record.offsets == [10.0042e9]
+    result = json.loads((tmp_path / "slip.json").read_text())
+    assert result["held_ring_ghz"] == pytest.approx(10.0042) and result["warm_ring_ghz"] == pytest.approx(10.0419)
+    assert result["slip_lag_ns"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_main_stops_when_the_held_run_fails(monkeypatch, tmp_path, capsys):
+    record = MainRecord(tmp_path, held_fails=True)
+    stand_in(monkeypatch, record)
+    assert slip.main(["--band", "70", "--dir", str(tmp_path)]) == 1
+    assert record.offsets == []
+    assert "error: open_held" in capsys.readouterr().out
