@@ -469,18 +469,19 @@ Detector, V/I and loop filter
   starts its secant search at the stable zero of the first harmonic.
 - In batch mode ngspice ran further analyses after the control block and their measures
   fell outside the window. The control block now ends with ``quit``.
-- The slip runs of lane_core on the thermal start could not give the detector's lag (run
-  slip-3, ``make slip`` at tt, schematic, band 70, the detector's output capacitors at
-  11 um squares, about 0.45 ns with their divider). The data were offset 0.5 % from the
-  ring of the ``open_warm`` run over its last 2 ns (10.0419 GHz), but from the held start
-  the ring ran at 10.0042 GHz from 3 to 40 ns in both runs. The data therefore slipped by
-  -1.26 and +8.77 ps/ns instead of about 5 ps/ns each way. In the slower run the delay from
-  the gate crossing to the pair covered only about 56 ps of the period (from about 60 ps
-  through the wrap to 16 ps), and the S-curve's rising zero lay outside it (32.5 ps by the
-  first harmonic), so the run could not be read and neither slip_lag_ns nor slip_zero_ps
-  was printed. The faster run crossed zero at 46.7 ps with 5.24 mV/ps and peaked at
-  107.5 mV. The data must be offset from the ring of a held run, because the plain
-  warm-up's ring runs 38 MHz faster.
+- The slip runs of lane_core on the thermal start first gave no lag (run slip-3), because
+  the data were offset from the ring at the end of the plain warm-up (10.0419 GHz) while
+  the ring from the held start ran 38 MHz slower, so the slower run slipped only 1.26 ps/ns
+  and could not be read. The data are now offset from the ring of a 4 ns held run over its
+  last 2 ns. Run slip-4 (``make slip`` at tt, schematic, band 70, the detector's output
+  capacitors at 11 um squares, about 0.45 ns with their divider) read that ring at
+  10.0038 GHz, and the data slipped -5.05 and +4.94 ps/ns. Read from 3 to 40 ns, the
+  S-curve crossed zero at 39.6 ps in the slower run and 45.3 ps in the faster one, with
+  slopes of 4.95 and 5.08 mV/ps and peaks of 103.4 and 115.2 mV. This gives a lag of
+  0.57 ns, beyond the 0.5 ns limit, and a zero of 42.5 ps without it. Read again from 10,
+  20 and 25 ns to the end, the same waveforms gave 0.43, 0.64 and 0.61 ns, so the lag
+  lies at the limit and moves with the window by about 0.2 ns. This is open on the
+  detector.
 
 Ring, quadrant select and delay line
 ------------------------------------

@@ -351,10 +351,13 @@ open as the lane bench's loop-open runs build it (``rxlane.lanerun.core_deck``),
 band found for 10 GHz, the filter at mid-scale, code 3, trims at mid-scale and h1 at zero.
 A first run of 4 ns after a plain warm-up, with the data at the bit rate (``open_warm``),
 gives the settled rise of every npn13G2 and the detector path's held nets, as in the lane
-bench, and the ring's frequency over its last 2 ns. Two runs then start from those holds,
-side by side, with the data 0.5 % slower and 0.5 % faster than that ring. Each lasts
-40 ns after the transient operating point and is read from 3 to 40 ns. For each data
-edge at the switch gates the delay to the next rising I crossing at the pair is taken, as
+bench. A second run of 4 ns starts from those holds with the data at the bit rate
+(``open_held``) and gives the ring's frequency over its last 2 ns. The ring from the held
+start runs about 38 MHz slower than at the end of the plain warm-up (run slip-3), so the
+data must not be offset from the first run's ring. Two runs then start from the same
+holds, side by side, with the data 0.5 % slower and 0.5 % faster than the held ring.
+Each lasts 40 ns after the transient operating point and is read from 3 to 40 ns. For
+each data edge at the switch gates the delay to the next rising I crossing at the pair is taken, as
 in ``pair_delay``, with the detector's output (``pdo_p - pdo_n``) averaged over 0.4 ns
 centred on the edge. The S-curve's zero is the one where the output rises with the delay
 (a late crossing speeds the ring): the first harmonic places it and a cubic through the
@@ -392,12 +395,25 @@ more, but do not give its lag to better than a factor of two. The zero less the 
 19 ps later than the detector bench's lock point at tt (38.7 ps), and the S-curve peaks
 at 86 to 93 mV, against the 116 mV of a sine of slope Kpd.
 
-Run slip-3 (``make slip CORNER=tt`` on the thermal start, schematic, band 70, the V/I's
-4 um by 0.35 um mirrors and the detector's 11 um output capacitors) gave no lag. The
-ring of the held runs ran 10.0042 GHz from 3 to 40 ns against 10.0419 GHz in
-``open_warm``, so the data slipped -1.26 and +8.77 ps/ns, and the slower run covered too
-little of the period to be read. The faster run crossed zero at 46.7 ps with 5.24 mV/ps
-and peaked at 107.5 mV.
+Run slip-4 is ``make slip CORNER=tt`` on the thermal start (schematic, band 70, the
+V/I's 4 um by 0.35 um mirrors and the detector's 11 um output capacitors). The held ring
+ran at 10.0038 GHz against 10.0419 GHz at the end of ``open_warm``, and the data bits were
+100.464 ps and 99.464 ps. The later windows were read again from the same waveforms:
+
+=======  ============  ==============  ===============  ==============  =================  ========  =============
+run      window        slip (ps/ns)    zero             slope (mV/ps)   peak               lag       zero less lag
+=======  ============  ==============  ===============  ==============  =================  ========  =============
+slip-4   3 to 40 ns    -5.05 / +4.94   39.6 / 45.3 ps   4.95 / 5.08     103.4 / 115.2 mV   0.57 ns   42.5 ps
+slip-4   10 to 40 ns   -5.03 / +4.93   39.4 / 43.8 ps   4.90 / 4.10     103.4 / 115.2 mV   0.43 ns   41.6 ps
+slip-4   20 to 40 ns   -5.01 / +4.92   37.7 / 44.0 ps   5.34 / 3.84     103.4 / 101.8 mV   0.64 ns   40.8 ps
+slip-4   25 to 40 ns   -4.98 / +4.98   37.5 / 43.7 ps   5.28 / 3.55     103.4 / 94.5 mV    0.61 ns   40.6 ps
+=======  ============  ==============  ===============  ==============  =================  ========  =============
+
+With the slips now equal within 3 %, the lag reads 0.43 to 0.64 ns depending on the
+window, at the 0.5 ns limit and well below the 0.84 to 2.08 ns of runs slip-1 and slip-2.
+The zero less the lag lies at 40.6 to 42.5 ps, 2 to 4 ps later than the detector bench's
+lock point at tt (38.7 ps), and the S-curve peaks at 94.5 to 115.2 mV, against the 116 mV
+of a sine of slope Kpd. Each slip run took about 20 CPU minutes with the two side by side.
 
 Open items
 ----------
