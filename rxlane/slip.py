@@ -26,6 +26,8 @@ SMOOTHING_S = 0.4e-9
 # the zero and slope come from the samples this close to the first harmonic's zero
 FIT_SPAN_S = 15e-12
 LAG_LIMIT_S = 0.5e-9
+# the held start's ring, which the data are offset from, is read over the last READ_NS
+HELD_NS = 4.0
 
 
 class SlipError(spice.SimulationError):
@@ -121,21 +123,29 @@ def read_run(data, prefix, after, before):
     times, delays = edge_phases(gate, pair, after + SMOOTHING_S, before - SMOOTHING_S, period)
     output = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
     outputs = smoothed(time, output, times)
-    zero, slope = s_curve(delays, outputs, period)
-    return {"rate": slip_rate(times, delays, period), "zero_s": zero, "slope_v_per_s": slope,
+    rate = slip_rate(times, delays, period)
+    try:
+        zero, slope = s_curve(delays, outputs, period)
+    except SlipError as error:
+        raise SlipError(f"{error}, with the data slipping {rate * 1e3:+.3g} ps/ns past a ring of "
+                        f"{1e-9 / period:.4f} GHz") from None
+    return {"rate": rate, "zero_s": zero, "slope_v_per_s": slope,
             "peak_v": float(np.max(np.abs(outputs))), "period_s": period, "edges": len(times)}
+
+
+def run_figures(name, run):
+    """The printed figures of one run, under its direction's name."""
+    return {f"slip_{name}_rate_ps_per_ns": run["rate"] * 1e3, f"slip_{name}_zero_ps": run["zero_s"] * 1e12,
+            f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_peak_mv": run["peak_v"] * 1e3,
+            f"slip_{name}_edges": run["edges"]}
 
 
 def figures(slower, faster):
     """The printed figures of a pair of runs: data slower than the ring, then faster."""
     period = (slower["period_s"] + faster["period_s"]) / 2
     lag, zero = separate((slower["rate"], slower["zero_s"]), (faster["rate"], faster["zero_s"]), period)
-    found = {"slip_lag_ns": lag * 1e9, "slip_zero_ps": zero * 1e12}
-    for name, run in (("slower", slower), ("faster", faster)):
-        found |= {f"slip_{name}_rate_ps_per_ns": run["rate"] * 1e3, f"slip_{name}_zero_ps": run["zero_s"] * 1e12,
-                  f"slip_{name}_slope_mv_per_ps": run["slope_v_per_s"] * 1e-9, f"slip_{name}_peak_mv": run["peak_v"] * 1e3,
-                  f"slip_{name}_edges": run["edges"]}
-    return found
+    return {"slip_lag_ns": lag * 1e9, "slip_zero_ps": zero * 1e12} | run_figures("slower", slower) | run_figures(
+        "faster", faster)
 
 
 @contextlib.contextmanager
@@ -149,14 +159,97 @@ def bit_time(ui_ps):
         lanedeck.UI_PS = saved
 
 
-def one_direction(corner, folder, name, found, ring_hz, sign):
+def data_bit_time(ring_hz, sign):
+    """Bit time (ps) of data OFFSET slower (sign -1) or faster (sign +1) than the ring."""
+    if isinstance(ring_hz, bool) or not isinstance(ring_hz, (int, float)) or not math.isfinite(ring_hz) or ring_hz <= 0:
+        raise SlipError(f"the ring's frequency is {ring_hz!r}, not a positive number")
+    if sign not in (-1, 1):
+        raise SlipError(f"the direction must be -1 or +1, not {sign!r}")
+    return 1e12 / (ring_hz * (1 + sign * OFFSET))
+
+
+def warm_saves():
+    """Probes of the slip runs and the detector path's held nets with their sources."""
+    groups = lanerun.held_nets(lanerun.DETECTOR_NETS, "xcore.") + [((lanerun.BIAS_NETS[0],), (lanerun.BIAS_NETS[0],))]
+    nets = sorted({net for group in groups for side in group for net in side})
+    return lanerun.probes("xcore") + [f"v({net})" for net in nets], groups
+
+
+def warm_reading(log, data, devices, groups):
+    """Held start of the slip runs and the ring's frequency over the last READ_NS of the
+    open_warm run, from its log and waveforms."""
+    after, before = (value * 1e-9 for value in lanerun.WARM_WINDOW_NS)
+    late = before - lanerun.READ_NS * 1e-9
+    holds = lanerun.thermal_start(data, lanerun.time_constants(log, devices), after, before)
+    holds |= lanerun.detector_values(data, groups, late, before)
+    return holds, lanerun.ring_frequency(data, "xcore", late, before)
+
+
+def warm_start(context, found):
+    """One loop-open run of lane_core after a plain warm-up with the data at the bit rate,
+    as the lane bench's first, for the holds and the ring's frequency."""
+    saves, groups = warm_saves()
+    bits = prbs.prbs7(int(lanerun.WARM_NS * 1e3 / lanedeck.UI_PS) + 20, lanerun.SEED)
+    body, devices = lanerun.core_deck(context, "open_warm", found, bits, 0, 0, None, saves, lanerun.WARM_NS,
+                                      queries=True)
+    log, data = lanerun.run_deck(context, "open_warm", "lane core warming up", body)
+    return warm_reading(log, data, devices, groups)
+
+
+def held_ring(data, stop_ns=HELD_NS):
+    """The ring's frequency over the last READ_NS of a held run, which must reach its stop."""
+    time = data["time"]
+    if not len(time) or not time[-1] >= stop_ns * 1e-9 * (1 - 1e-6):
+        raise SlipError(f"the held run stopped before {stop_ns:g} ns")
+    return lanerun.ring_frequency(data, "xcore", (stop_ns - lanerun.READ_NS) * 1e-9, stop_ns * 1e-9)
+
+
+def held_run(corner, folder, found, holds):
+    """A short loop-open run of lane_core from the held start with the data at the bit rate.
+    The ring from the held start runs slower than at the end of the plain warm-up, so the
+    slip runs take their data rate from this one."""
+    name = "open_held"
+    context = Context(corner, folder / name)
+    bits = prbs.prbs7(int(HELD_NS * 1e3 / lanedeck.UI_PS) + 20, lanerun.SEED)
+    body, _ = lanerun.core_deck(context, name, found, bits, 0, 0, holds, lanerun.probes("xcore"), HELD_NS)
+    _, data = lanerun.run_deck(context, name, "lane core from the held start", body)
+    try:
+        ring_hz = held_ring(data)
+    except spice.SimulationError as error:
+        raise SlipError(f"{name}: {error}") from None
+    return ring_hz, context.cpu[name][0] / 60
+
+
+def one_direction(corner, folder, name, found, holds, ring_hz, sign):
     # a folder of its own, because a context writes its netlist files when it starts
     context = Context(corner, folder / name)
-    ui_ps = 1e12 / (ring_hz * (1 + sign * OFFSET))
+    ui_ps = data_bit_time(ring_hz, sign)
     bits = prbs.prbs7(int(STOP_NS * 1e3 / ui_ps) + 20, lanerun.SEED)
+
+    # the transmitter takes its bit time when the deck is written
     with bit_time(ui_ps):
-        data, prefix = lanerun.open_run(context, name, found, bits, 0.0, 0, 0, stop_ns=STOP_NS)
-    return read_run(data, prefix, *(value * 1e-9 for value in WINDOW_NS)) | {"ui_ps": ui_ps}
+        body, _ = lanerun.core_deck(context, name, found, bits, 0, 0, holds, lanerun.probes("xcore"), STOP_NS)
+    _, data = lanerun.run_deck(context, name, "lane core with the data slipping past the ring", body)
+    try:
+        reading = read_run(data, "xcore", *(value * 1e-9 for value in WINDOW_NS))
+    except SlipError as error:
+        raise SlipError(f"{name}: {error}") from None
+    return reading | {"ui_ps": ui_ps, "cpu_minutes": context.cpu[name][0] / 60}
+
+
+def both_directions(corner, folder, found, holds, ring_hz):
+    """The slower and faster runs side by side; a run that cannot be read still leaves the
+    other's figures. Returns the runs read and the failures."""
+    runs, failures = {}, []
+    with ProcessPoolExecutor(2) as pool:
+        futures = {name: pool.submit(one_direction, corner, folder, f"slip_{name}", found, holds, ring_hz, sign)
+                   for name, sign in (("slower", -1), ("faster", 1))}
+        for name, future in futures.items():
+            try:
+                runs[name] = future.result()
+            except SlipError as error:
+                failures.append(error)
+    return runs, failures
 
 
 def read_again(folder, after_ns, before_ns):
@@ -191,19 +284,38 @@ def main(argv=None):
     context = Context(args.corner, folder)
     band = args.band if args.band is not None else blocks.band_search(context)[0]
 
-    # the ring over the window, warmed as in the lane, at the filter's mid-scale; the
-    # latches do not feed the detector, so their trims sit mid-scale and h1 at zero
-    ring_hz = blocks.warm_ring(context, band, lanerun.OPERATING_POINT, WINDOW_NS)
-    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "vi_gain": 3}
-    with ProcessPoolExecutor(2) as pool:
-        slower = pool.submit(one_direction, args.corner, folder, "slip_slower", found, ring_hz, -1)
-        faster = pool.submit(one_direction, args.corner, folder, "slip_faster", found, ring_hz, 1)
-        slower, faster = slower.result(), faster.result()
-    result = {"band": band, "warm_ring_ghz": ring_hz / 1e9, "slower_ui_ps": slower["ui_ps"],
-              "faster_ui_ps": faster["ui_ps"]} | figures(slower, faster)
+    # filter at mid-scale, trims at mid-scale and h1 at zero: the latches do not feed the
+    # detector
+    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "filter_start_mv": 0.0}
+    holds, warm_hz = warm_start(context, found)
+    result = {"band": band, "warm_ring_ghz": warm_hz / 1e9, "warm_cpu_minutes": context.cpu["open_warm"][0] / 60}
     for name, value in result.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    try:
+        ring_hz, held_minutes = held_run(args.corner, folder, found, holds)
+    except SlipError as error:
+        print(f"error: {error}")
+        return 1
+    held = {"held_ring_ghz": ring_hz / 1e9, "held_cpu_minutes": held_minutes}
+    for name, value in held.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    result |= held
+
+    runs, failures = both_directions(args.corner, folder, found, holds, ring_hz)
+    read = {}
+    for name, run in runs.items():
+        read |= run_figures(name, run) | {f"slip_{name}_ui_ps": run["ui_ps"],
+                                          f"slip_{name}_cpu_minutes": run["cpu_minutes"]}
+    if not failures:
+        read |= figures(runs["slower"], runs["faster"])
+    for name, value in read.items():
         print(f"{name} = {value:.6g}")
+    result |= read
     (context.folder / "slip.json").write_text(json.dumps(result, indent=1))
+    for error in failures:
+        print(f"error: {error}")
+    if failures:
+        return 1
     if abs(result["slip_lag_ns"]) > LAG_LIMIT_S * 1e9:
         print(f"error: the detector path lags {result['slip_lag_ns']:.3g} ns, beyond {LAG_LIMIT_S * 1e9:g} ns")
         return 1
