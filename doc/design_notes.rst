@@ -949,6 +949,13 @@ Loop acquisition
   arbitrary phase is therefore not shown by the lane bench. With the tail of tr-3 it would
   need a lane well beyond the 60 ns that the CPU budget allows.
 
+- Run CI-9, a local CI run on a clean clone, is the first in which the lane compared bits:
+  with the data placed and the filter started on the bit rate, every corner settled (12.7,
+  25.4, 0.4 and 12.7 ns after the closing at tt, slow, fast and cold) and compared 352,
+  224, 480 and 352 bits with no error. The eye over the compared bits was 250.4, 266.6,
+  214.2 and 289.3 mV. The placement came within 3.7 ps of the lock point at tt and 14 ps at
+  cold, read as the gate-to-pair delay over the first 5 ns after the closing.
+
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------
 

@@ -341,12 +341,15 @@ release.
        MHz/ns, and the level shifter's bias pole lies at least ten times above the
        crossover.
      - The lane bench prints lock-in, crossover and phase margin at the acquisition and
-       operating codes from its block runs, and the closing error over half the lock-in
-       (0.042 at tt, run tr-1). ``make slip`` gives the detector's S-curve with the data
-       0.5 % either side of the ring: a lag of 0.84 ns at tt (run slip-2). The level
-       shifter's bias pole lies at 39 to 59 MHz (run ls-1). ``detector_lag``,
-       ``level_shift_bias_pole`` and ``acquisition_phase_margin`` stand in
-       ``signoff/pending``.
+       operating codes from its block runs, the margin counting the measured phase of the
+       detector's output node and the V/I (``rxlane.blocks.loop_path``), and the closing
+       error over half the lock-in. In run CI-9 code 3 kept 38.8° at tt and 23.0° at fast,
+       with a lock-in of 72.6 MHz at tt but 30.2 MHz at slow. The V/I's mirrors had put
+       -48.5° at 30 MHz into the loop, which caused the limit cycle of run tr-1 (design
+       notes). ``make slip`` gives a lag of 0.569 ns at tt (run slip-4). The level shifter's
+       bias pole lies at 39 to 59 MHz (run ls-1). ``detector_lag``,
+       ``level_shift_bias_pole``, ``acquisition_lock_in`` and ``acquisition_phase_margin``
+       stand in ``signoff/pending``.
    * - R35
      - critical
      - ngspice's VBIC raises any thermal capacitance below 1 pF to 1 pF, so an Nx=1 npn13G2
@@ -384,8 +387,8 @@ release.
      - ``tests/test_analyse.py`` checks that a settled lane gives its eye over the settled
        bits, not over the last period or the whole run, that an unsettled one gives no
        ``eye_height_mv``, no ``bit_errors`` and no compared bits, and that a settled clock
-       on the crossings reads a closed eye. The ``eye_height`` row stands in
-       ``signoff/pending`` while no corner compares bits.
+       on the crossings reads a closed eye. In run CI-9 every corner settled and compared
+       bits, and ``eye_height`` passed at each over its compared bits (214.2 to 289.3 mV).
    * - R37
      - critical
      - The latches' memory is the slave's kick into the master through its input pair's
@@ -502,8 +505,12 @@ release.
        block runs. The loop acquires from any phase, and a placement run stays only if the
        corner fits.
      - The lane bench closes its loop 3 ns after one thermally settled warm-up at code 3,
-       steps down at 23 ns and runs 60 ns, with no placement run, and prints its CPU minutes
-       by part. ``lane_cpu`` stands in ``signoff/pending``.
+       steps down at 23 ns, runs 60 ns and prints its CPU minutes by part. It places the
+       data at the lock point from its existing loop-open run rather than a run of its own.
+       In run CI-9 the corners took 57.1 (tt), 58.3 (slow), 71.7 (fast) and 66.9 (cold) CPU
+       minutes and the whole CI 80.5 minutes, against 60 and 75. Acquisition from an
+       arbitrary phase did not settle within 60 ns (run tr-3). ``lane_cpu`` and
+       ``acquisition_any_phase`` stand in ``signoff/pending``.
    * - R47
      - critical
      - In the reviewers' repeat of the tt lane bench (55.7 CPU minutes, 700 bits simulated,

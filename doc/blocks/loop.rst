@@ -9,14 +9,16 @@ below is from the schematic with junction areas and estimated wire loads.
 V/I stage
 ---------
 
-``vi_stage`` is an nmos pair (40 um / 0.13 um, in weak inversion) with split tails and
+``vi_stage`` is an nmos pair (16 um / 0.13 um, in weak inversion) with split tails and
 the degeneration resistor between the two sources, so the resistor carries only the
 signal current. Each tail is four vbn slices (about 14 uA at tt) and runs in every mode.
 The gain code shorts sections of the degeneration: ``gain1`` the longer (130 um of
-rppd), ``gain0`` the shorter (56 um). Code 3 keeps only a 1 um piece and the two
-switches, so its Gm is set by the pair. The pair's drains are pmos diodes, each mirrored
-1:1 through a pmos cascode in its own well to a source branch (``source_p``,
-``source_n``). Two sink branches (``sink_top_p``, ``sink_top_n``) draw the tail current
+rppd), ``gain0`` the shorter (56 um). Code 3 keeps an 8 um piece and the two switches.
+The pair's drains are pmos diodes (4 um / 0.35 um), each mirrored 1:1 through a pmos
+cascode (4 um / 0.4 um) in its own well to a source branch (``source_p``,
+``source_n``). The mirrors are short and narrow so that their poles stay near 1 GHz: the
+earlier 20 um / 1 um mirrors and 40 um pair gave the V/I -48.5 degrees of phase at 30 MHz
+at code 3 (ac run vi-ac-1), which left the loop working on its integral path alone. Two sink branches (``sink_top_p``, ``sink_top_n``) draw the tail current
 through an nmos cascode whose gate is regulated by one booster device, which holds the
 sink's drain near 0.3 V.
 
@@ -100,18 +102,26 @@ Acquisition
 
 The loop closes at gain code 3 and steps down to the band's code once settled
 (``rxlane.loop.gain_code``: code 2 from band 40 up, code 1 below). Code 3 serves
-acquisition only. Its Gm is set so that the lock-in range reaches 50 MHz at the slow
-corner, where the detector gain and the ring gain are lowest, and codes 0 to 2 keep the
-loop inside its window (15 to 45 MHz at density 0.5, damping at least 0.5 at density
-0.25).
+acquisition only. Its Gm (68.8 uS at tt) is set for phase margin once the detector's
+output node and the V/I are counted, which leaves its lock-in at 30 to 32 MHz at slow
+and cold, short of 50 MHz (``acquisition_lock_in``). Codes 0 to 2 keep the loop inside
+its window (15 to 45 MHz at density 0.5, damping at least 0.5 at density 0.25).
+
+The lane bench measures the phase of the detector's output node and the V/I together
+(``rxlane.blocks.loop_path``, an ac run of the two cells with the filter, a differential
+current into the detector's outputs) and counts it at the crossover in the phase margin
+that it prints. At tt this path gives -17.2 degrees at 50 MHz and -34.2 degrees at 100
+MHz at code 3, and -13.2 and -26.4 degrees at code 2 (run lp-1). The lane figures at
+each corner are those of run CI-9 in the README.
 
 The lock-in range is 2 Kpd Gm R K_VCO with Kpd in V/rad, capped at the reach
 2 I_fs R K_VCO where the V/I runs into its full scale before the detector's output
 peaks. The crossover and the phase margin are those of the type II loop with C2. The
 frequency error at the closing must be at most half of code 3's lock-in.
 
-Code 3 from run vg-3 (``rxlane.blocks.vi_gains`` at each corner on the schematic, see
-below), with the detector and ring gains of the loop arithmetic below. The last column
+The tables below come from run vg-3, on the V/I before its mirrors and pair were resized
+for bandwidth, and are kept as the record of that design. Code 3 from run vg-3
+(``rxlane.blocks.vi_gains`` at each corner on the schematic, see below), with the detector and ring gains of the loop arithmetic below. The last column
 is the lock-in range from the V/I's own current at the detector's sine peak,
 Kpd / (2 pi), measured in run pk-1 (an operating point of the V/I bench's circuit at that
 input, code 3):

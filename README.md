@@ -23,65 +23,56 @@ logic are SystemVerilog, which is not part of this release.
 ## Results
 
 All figures come from schematics with junction areas and estimated wire loads. No block is
-drawn, no layout is extracted, and the real-number model is not built. Each figure names
-its run:
+drawn, no layout is extracted, and the real-number model and the training logic are not
+built. Every figure below comes from run CI-9, a local `bash .ci/run` with an empty HOME on a
+clean clone of this release on 8 cores. It took 80.5 minutes and ended SIGNOFF OPEN, every
+failing row being in `signoff/pending`.
 
-- **CI-6** is a local `bash .ci/run` with an empty HOME on a clean clone of the release
-  before last. The channel, input, delay line and latch have not changed since.
-- **tr-1** is the lane bench at tt (`python3 benches/lane.py`) on this release's thermal
-  start, V/I and analysis, with an 80 ns lane and the step-down at 33 ns. It ran beside
-  another bench on 8 cores.
-- **CI-8** is a local `bash .ci/run` with an empty HOME on a clean clone of this release
-  with a pd_converter coupling of 2 ns and a ring-driven detector bench. Neither was kept:
-  the lane bench stopped at fast in its h1 threshold sweep, whose operating point that
-  coupling breaks. Its tt, slow and cold lanes ran whole. It took about 95 minutes on 8
-  cores and ended SIGNOFF OPEN, every failing row being in `signoff/pending`.
-
-No CI run was made on this release as it stands.
-
-| row | limit | tt | slow | fast | cold | run |
-|---|---|---|---|---|---|---|
-| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | | CI-6 |
-| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.56 dB | 13.69 dB | 15.08 dB | 13.85 dB | CI-6 |
-| delay_range, delay line | at least 35 ps | 41.3 | 47.2 | 37.6 | 45.9 | CI-6 |
-| delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 | CI-6 |
-| delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 | CI-6 |
-| latch_offset, 20 mismatch samples | at most 6 mV | all 20 voided by the memory test | all voided | all voided | all voided | CI-6 |
-| lock_point, 10 mismatch samples | -4 to +4 ps | -5.1 to 35.7 ps | 8.6 to 51.9 ps | -10.7 to 25.2 ps | 9.4 to 49.0 ps | CI-6, V/I before this release |
-| prbs_typical, prbs_bits_typical | 0 errors in at least 127 bits | not met: 800 bits simulated, none compared | | | | tr-1 |
-| prbs_corners, prbs_bits_corners | the same at every corner | as tt | not met: 600 bits simulated, none compared | not run | not met: 600 bits simulated, none compared | CI-8 |
-| eye_height, whole lane, h1 applied | at least 50 mVppd | not read: the lane did not settle | not read | not run | not read | tr-1, CI-8 |
-| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | not run | 14.22 pJ/bit | tr-1, CI-8 |
+| row | limit | tt | slow | fast | cold |
+|---|---|---|---|---|---|
+| channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | |
+| return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.56 dB | 13.69 dB | 15.08 dB | 13.85 dB |
+| delay_range, delay line | at least 35 ps | 41.3 | 47.2 | 37.6 | 45.9 |
+| delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 |
+| delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 |
+| latch_offset, 20 mismatch samples | at most 6 mV | not met: all voided by the memory test | not met | not met | not met |
+| lock_point, 10 mismatch samples | -4 to +4 ps | not met: 5.9 to 33.6 ps | not met: 17.5 to 39.1 ps | not met: -10.8 to 28.4 ps | not met: 18.2 to 39.2 ps |
+| prbs_typical, prbs_corners: errors | 0 | 0 | 0 | 0 | 0 |
+| prbs_bits_typical, prbs_bits_corners: bits compared | at least 127 | 352 | 224 | 480 | 352 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | 250.4 mV | 266.6 mV | 214.2 mV | 289.3 mV |
+| energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit |
 
 The lane bench prints, at each corner, the figures of its block runs, its two loop-open
-runs of lane_core and its whole transistor lane:
+runs of lane_core and its whole transistor lane. The eye and energy are read over the
+compared bits, from the time the sampling phase settled to the end of the 60 ns lane.
 
-| figure | tt (tr-1) | tt (CI-8) | slow (CI-8) |
-|---|---|---|---|
-| band, its frequency at mid-scale | 70, 9.992 GHz | 70, 9.992 GHz | 117, 10.012 GHz |
-| ring less 10 GHz, last 2 ns before the closing, loop open | +2.60 MHz | +9.16 MHz | +13.66 MHz |
-| ring drift over the 10 ns after the closing, loop open | 0.41 MHz/ns | 0.03 MHz/ns | -0.20 MHz/ns |
-| detector output common mode before the closing | 0.768 V | 0.756 V | 0.709 V |
-| code 3: lock-in, crossover, phase margin of the filter | 123.2 MHz, 90.3 MHz, 40.8° | 123.2 MHz, 90.9 MHz, 40.7° | 39.3 MHz, 34.2 MHz, 58.9° |
-| closing error over half the code-3 lock-in | 0.042 | 0.149 | 0.695 |
-| bits simulated, compared | 800, none compared | 600, none compared | 600, none compared |
-| unsettled eye, last PRBS7 period, and the clock's distance from its centre | 238.5 mV, 1 ps | -46.4 mV, 37.5 ps | 206.2 mV, 10 ps |
-| energy over the same period | 17.99 pJ/bit | 18.00 pJ/bit | 15.26 pJ/bit |
-| d_pd in the lane | 56.8 ps | 53.2 ps | 65.7 ps |
-| settled_ns | never | never | never |
-| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 81.4, 52.0, 7.5, 17.0, 12.3 | 74.7, 42.1, 8.7, 17.8, 14.8 | 77.0, 38.8, 8.1, 17.5, 20.6 |
+| figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| band, its frequency at mid-scale | 70, 9.992 GHz | 117, 10.012 GHz | 13, 10.002 GHz | 96, 10.065 GHz |
+| ring less 10 GHz, last 2 ns before the closing, loop open | +9.13 MHz | +13.55 MHz | +9.21 MHz | +18.52 MHz |
+| the same in the lane, with the filter started on the bit rate | +3.00 MHz | +4.21 MHz | +3.93 MHz | +1.70 MHz |
+| ring drift over the 10 ns after the closing, loop open | 0.08 MHz/ns | -0.14 MHz/ns | 0.41 MHz/ns | -0.61 MHz/ns |
+| transmitter delay that meets the lock point at the closing | 63.0 ps | 70.7 ps | 5.8 ps | 50.9 ps |
+| gate-to-pair delay 0 to 5 ns after the closing, against the lock point | 41.7, 38.0 ps | 43.4, 47.7 ps | 36.6, 30.7 ps | 62.9, 48.8 ps |
+| code 3: lock-in, crossover, phase margin with the detector output and V/I | 72.6 MHz, 64.7 MHz, 38.8° | 30.2 MHz, 28.9 MHz, 56.0° | 134.8 MHz, 109.8 MHz, 23.0° | 31.9 MHz, 31.0 MHz, 54.0° |
+| operating code: lock-in, crossover, phase margin | 2: 22.6 MHz, 22.1 MHz, 62.6° | 2: 10.2 MHz, 10.6 MHz, 60.2° | 1: 23.1 MHz, 22.9 MHz, 63.9° | 2: 11.0 MHz, 12.1 MHz, 53.7° |
+| settled after the closing | 12.7 ns | 25.4 ns | 0.4 ns | 12.7 ns |
+| bits simulated, compared, errors | 600, 352, 0 | 600, 224, 0 | 600, 480, 0 | 600, 352, 0 |
+| sampling phase from the eye centre | 0.5 ps | 6 ps | 4.5 ps | 4.5 ps |
+| d_pd in the lane | 56.7 ps | 71.7 ps | 45.9 ps | 71.4 ps |
+| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 57.1, 29.9, 8.5, 14.7, 12.4 | 58.3, 27.6, 6.1, 14.2, 16.4 | 71.7, 37.9, 7.7, 19.7, 14.2 | 66.9, 35.9, 7.4, 17.9, 13.1 |
 
-Every lane run now starts with each npn13G2 thermal net, the detector path's slow nets and
-the bias net held at their settled values through the warm-up, so the ring comes to the
-closing 2.6 to 18.8 MHz from the bit rate, against 24 to 35 MHz before. The loop closes at
-the V/I's acquisition code 3 and steps down to the band's code at 23 ns. Code 3's
-small-signal lock-in is 123 MHz at tt but 39.3 MHz at slow with the detector gain that the
-lane measures there, short of 50 MHz. At tt, the detector path's lag (0.84 ns) and its output node of about
-1 ns leave no phase margin at a 90 MHz crossover, and the loop swings in a limit cycle of
-about 30 ns (`doc/design_notes.rst`, runs tr-1 and tr-2). No corner settled and no bits
-were compared. The eye plot (`doc/plots/eye_tt.png`) is the unsettled eye of run tr-1,
-folded about its latch clock over the last PRBS7 period (67.3 to 80 ns) by
-`python3 -m rxlane.plots eye`, as `make plots` draws it from `make lane`.
+Every lane run starts with each npn13G2 thermal net, the detector path's slow nets and the
+bias net held at their settled values through the warm-up. The loop closes 3 ns later at
+the V/I's acquisition code 3 and steps down to the band's code at 23 ns. The data are sent
+so that they meet the detector's lock point at the closing, and the filter starts where the
+loop-open run's ring would have been on the bit rate, both from the loop-open run of the
+same corner. Acquisition from an arbitrary phase is not shown by the lane bench: from 0.6 UI
+it left a phase offset that decays with the filter's zero (31 ns) and did not settle within
+60 ns (`acquisition_any_phase` in `signoff/pending`). The eye plot
+(`doc/plots/eye_tt.png`) is the tt lane of CI-9 folded about its latch clock from settling
+(15.7 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
+`make lane`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
@@ -91,7 +82,7 @@ listed in `signoff/pending`, which CI prints.
 On a fresh machine with the tools below, the first command creates a virtual environment
 under `build/venv`, installs the Python packages of `requirements.txt` into it, builds the
 cells and runs the lane bench at the typical corner: block runs, two loop-open runs of
-lane_core that give the thermal start, and the whole transistor lane with PRBS7 (about 75
+lane_core that give the thermal start, and the whole transistor lane with PRBS7 (about 60
 CPU minutes, of which the block runs share `JOBS` cores). The second does the same set-up,
 runs the tests and then the whole sign-off on `JOBS` cores:
 
