@@ -1,4 +1,6 @@
 """Short block runs that set the lane's codes at a corner before the whole lane runs."""
+import math
+
 import numpy as np
 
 from rxlane import lanedeck, loop, measure, raw, spice, waves
@@ -514,12 +516,21 @@ def loop_path(context):
     tables = {}
     for code in range(4):
         printed = _printed(log, [f"path_code{code}_{mhz}mhz" for mhz in PATH_MHZ])
-        phases = [printed[f"path_code{code}_{mhz}mhz"] for mhz in PATH_MHZ]
-        # read against 1 MHz, unwrapped, so the table starts at zero whatever the sign of the path
-        table, previous = [], phases[0]
-        for mhz, phase in zip(PATH_MHZ, phases):
-            phase -= 360 * round((phase - previous) / 360)
-            table.append((mhz * 1e6, phase - phases[0]))
-            previous = phase
-        tables[f"path_phase_code{code}"] = table
+        tables[f"path_phase_code{code}"] = phase_table(PATH_MHZ, [printed[f"path_code{code}_{mhz}mhz"]
+                                                                  for mhz in PATH_MHZ])
     return tables
+
+
+def phase_table(frequencies_mhz, phases_deg):
+    """(Hz, degrees) pairs of a phase read at rising frequencies, unwrapped and taken against
+    the first, so the table starts at zero whatever the sign of the path."""
+    if len(frequencies_mhz) != len(phases_deg) or len(phases_deg) < 2:
+        raise spice.SimulationError("a phase table needs one phase at each of at least two frequencies")
+    if not all(math.isfinite(phase) for phase in phases_deg):
+        raise spice.SimulationError(f"the path's phases are not all finite: {phases_deg}")
+    table, previous = [], phases_deg[0]
+    for mhz, phase in zip(frequencies_mhz, phases_deg):
+        phase -= 360 * round((phase - previous) / 360)
+        table.append((mhz * 1e6, phase - phases_deg[0]))
+        previous = phase
+    return table

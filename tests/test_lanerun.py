@@ -468,3 +468,19 @@ def test_placement_delays_the_data_onto_the_lock_point():
             lanerun.placement(bad, 38.0)
         with pytest.raises(ValueError):
             lanerun.placement(38.0, bad)
+
+
+def test_phase_table_unwraps_against_its_first_point():
+    # an inverting path starts near -180 degrees and wraps to +170 as its phase falls
+    table = blocks.phase_table((1, 10, 100, 1000), (-179.0, 170.0, 166.0, 121.0))
+    assert [frequency for frequency, _ in table] == [1e6, 1e7, 1e8, 1e9]
+    assert [phase for _, phase in table] == pytest.approx([0.0, -11.0, -15.0, -60.0])
+    # a path that starts at zero keeps its own phases
+    plain = blocks.phase_table((1, 100), (0.0, -34.2))
+    assert plain[1][1] == pytest.approx(-34.2)
+
+
+@pytest.mark.parametrize("phases", [(0.0, float("nan")), (0.0,), (0.0, -10.0, -20.0)])
+def test_phase_table_refuses_garbled_phases(phases):
+    with pytest.raises(spice.SimulationError):
+        blocks.phase_table((1, 10), phases)
