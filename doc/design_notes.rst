@@ -915,8 +915,9 @@ Loop acquisition
   step when the output changed sign: the loop worked on its integral path alone and
   swung at about 33 MHz, the frequency at which the V/I's lag used up the filter's
   margin. The mirrors and cascodes had been sized for matching (20 um by 1 and 2 um
-  pmos at about 28 uA), so their gate capacitance put two poles near 40 MHz on d_p and
-  mirror_p, and the 40 um input pair added its drain to d_p. The mirrors are now 4 um
+  pmos), so their gate capacitance put poles near 80 to 90 MHz on d_p and mirror_p (-19
+  and -20 degrees each at 30 MHz, and -9 more on source_p), and the 40 um input pair
+  added its drain to d_p. The mirrors are now 4 um
   by 0.35 um, the cascodes and their replica 4 um by 0.4 um, and the pair 16 um; the
   V/I's phase at 50 MHz fell to -11 degrees at code 3 and -6 degrees at code 2 (vi-ac-2).
   The cost is matching: the mirrors' area fell by 14, so their current mismatch, and with
@@ -939,13 +940,18 @@ Loop acquisition
   left the filter's integral state about 40 mV from its final value at the step-down, so
   code 2 held the phase about 10 ps from the lock point with the detector's output near
   -75 mV. That offset decays with the filter's zero (R C1 = 31 ns) and was still about
-  8 ps at 60 ns, so the sampling phase did not settle (unsettled eye 243.4 mV, 70.4 CPU minutes).
+  8 ps at 60 ns, so the sampling phase did not settle (unsettled eye 243.4 mV, 70.4 CPU
+  minutes).
   The fast corner's run of the same code (cf-1), where the data happened to meet the
   ring within 3 ps of the lock point at the closing, settled 25.8 ns after the closing and
   compared 224 bits with no error (eye 220.8 mV).
-  The lane now sends its data late enough to meet the lock point at the closing, from the
-  gate-to-pair delay of its loop-open run over the last 2 ns before the closing, and starts
-  its filter where that run's ring would have been on the bit rate. Acquisition from an
+  The lane now sends its data late enough to meet the lock point at the closing, and starts
+  its filter where its loop-open run's ring would have been on the bit rate. The first
+  placement read the gate-to-pair delay over the 2 ns before the closing and stopped the
+  bench (run tr-4): only 4 gate crossings fell there, because the first data reach the
+  detector about 1.7 ns after t = 0 and the pattern starts with long runs. The delay is
+  now a straight line through the loop-open run's delays from the closing to its end,
+  taken back to the closing. Acquisition from an
   arbitrary phase is therefore not shown by the lane bench. With the tail of tr-3 it would
   need a lane well beyond the 60 ns that the CPU budget allows.
 
