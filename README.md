@@ -25,8 +25,9 @@ logic are SystemVerilog, which is not part of this release.
 All figures come from schematics with junction areas and estimated wire loads. No block is
 drawn, no layout is extracted, and the real-number model and the training logic are not
 built. Every figure below comes from run CI-9, a local `bash .ci/run` with an empty HOME on a
-clean clone of this release on 8 cores. It took 80.5 minutes and ended SIGNOFF OPEN, every
-failing row being in `signoff/pending`.
+clean clone of this release's cells and lane code on 8 cores (the slip runner and the
+pending list changed after it). It took 80.5 minutes and ended SIGNOFF OPEN, every failing
+row being in `signoff/pending`.
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -67,9 +68,9 @@ bias net held at their settled values through the warm-up. The loop closes 3 ns 
 the V/I's acquisition code 3 and steps down to the band's code at 23 ns. The data are sent
 so that they meet the detector's lock point at the closing, and the filter starts where the
 loop-open run's ring would have been on the bit rate, both from the loop-open run of the
-same corner. Acquisition from an arbitrary phase is not shown by the lane bench: from 0.6 UI
-it left a phase offset that decays with the filter's zero (31 ns) and did not settle within
-60 ns (`acquisition_any_phase` in `signoff/pending`). The eye plot
+same corner. Acquisition from an arbitrary phase is not shown by the lane bench: in run tr-3
+at tt, 0.6 UI from the lock point, it left a phase offset that decays with the filter's
+zero (31 ns) and did not settle within 60 ns (`acquisition_any_phase` in `signoff/pending`). The eye plot
 (`doc/plots/eye_tt.png`) is the tt lane of CI-9 folded about its latch clock from settling
 (15.7 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
 `make lane`.
