@@ -366,9 +366,11 @@ release.
        loop-open runs and prints ``ring_before_close_mhz`` and ``ring_drift_mhz_per_ns``
        (``tests/test_lanerun.py`` and ``tests/test_waves.py`` cover the estimate and the
        holds). The other slow states were the bench channel's t lines and then
-       ``vbn_core`` (``doc/design_notes.rst``). At tt the ring came 2.6 MHz from the bit
-       rate at the closing and drifted 0.41 MHz/ns after it (run tr-1). ``ring_start``
-       stands in ``signoff/pending``.
+       ``vbn_core`` (``doc/design_notes.rst``). In run CI-9 the loop-open ring came 9.1 MHz
+       (tt) to 18.5 MHz (cold) from the bit rate at the closing and drifted 0.08 MHz/ns at
+       tt and -0.61 MHz/ns at cold after it. The lane starts its filter on the bit rate from
+       that run, which left its ring 1.7 to 4.2 MHz off. ``ring_start`` stands in
+       ``signoff/pending``.
    * - R36
      - critical
      - The ``eye_height`` row counted as met at every corner, but each eye was read over the
