@@ -530,6 +530,6 @@ release.
        short enough to settle within the warm-up under data, or the data run through the
        warm-up.
      - The lane bench holds the detector path's slow nets at their values from its loop-open
-       run and prints ``pdo_cm_before_close_v``: 0.755 to 0.768 V at tt against 0.58 V under
-       data (runs tr-1 and tr-2). A 2 ns pd_converter coupling was tried and not kept.
+       run and prints ``pdo_cm_before_close_v``: 0.762 to 0.791 V over the corners against
+       about 0.58 V under data (run CI-9). The lane still settled at every corner there. A 2 ns pd_converter coupling was tried and not kept.
        ``detector_settled`` stands in ``signoff/pending``.
