@@ -19,9 +19,11 @@ coupling time constant.
 ``phase_detector`` contains the two switch-driver inverters (``phase_a``, ``phase_b``),
 four nmos switches that flip the 80 fF tail capacitor between ``tail`` and ground at
 every data edge, the pair (2 x 12 um / 0.13 um) on the level-shifted I phase, and
-384 fF sampling capacitors. Each output is loaded by an rppd divider (3.1 k to vdd,
-7.8 k to ground), which holds the common mode near 0.85 V without pulses and about
-0.6 V at transition density 0.5. ``lo_p`` drains into ``out_p``, so ``out_p - out_n``
+182 fF sampling capacitors (11 um squares). Each output is loaded by an rppd divider
+(3.1 k to vdd, 7.8 k to ground), which holds the common mode near 0.85 V without pulses
+and about 0.6 V at transition density 0.5. With the divider the output pole lies near
+0.45 ns, so that the loop keeps its phase margin at the acquisition code (the capacitors
+were 384 fF, about 1 ns, until run CI-9). ``lo_p`` drains into ``out_p``, so ``out_p - out_n``
 rises when the I crossing is late.
 
 ``vco_level_shift`` couples the ring's I phase through 150 fF cap_cmim onto a bias made

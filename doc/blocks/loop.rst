@@ -90,7 +90,7 @@ Loop filter
 -----------
 
 ``loop_filter`` is one rppd and cap_cmim half for each side: R (1 um by 36 um rppd)
-in series with C1 (47 um by 47 um) to ground, and C2 (8.2 um by 8.2 um, about 0.1 pF)
+in series with C1 (47 um by 47 um) to ground, and C2 (4 um by 4 um, about 24 fF)
 from the node to ground. R C1 is 31.5 ns at tt. ``preset`` high connects ``p``, ``n``
 and both C1 plates (``zero_p``, ``zero_n``) through transmission gates to a vdd/2
 divider, which draws current only while ``preset`` is high. C1 is set directly, not
