@@ -60,7 +60,7 @@ corner (deser bench, schematic, ``doc/blocks/deser.rst``).
 Performance
 -----------
 
-Figures from schematics, all from run CI-9, a local CI run of this release on a clean clone
+Figures from schematics, all from run CI-10, a local CI run of this release on a clean clone
 (the README's results give the lane bench's figures at each corner). Rows still open stand
 in ``signoff/pending``.
 

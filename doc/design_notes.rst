@@ -960,7 +960,10 @@ Loop acquisition
   25.4, 0.4 and 12.7 ns after the closing at tt, slow, fast and cold) and compared 352,
   224, 480 and 352 bits with no error. The eye over the compared bits was 250.4, 266.6,
   214.2 and 289.3 mV. The placement came within 3.7 ps of the lock point at tt and 14 ps at
-  cold, read as the gate-to-pair delay over the first 5 ns after the closing.
+  cold, read as the gate-to-pair delay over the first 5 ns after the closing. Run CI-10,
+  the same lane code with the met rows taken off the pending list, gave the same lane
+  figures at every corner and took 67.8 minutes against CI-9's 80.5, which had shared the
+  cores with other runs.
 
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------

@@ -509,8 +509,8 @@ release.
      - The lane bench closes its loop 3 ns after one thermally settled warm-up at code 3,
        steps down at 23 ns, runs 60 ns and prints its CPU minutes by part. It places the
        data at the lock point from its existing loop-open run rather than a run of its own.
-       In run CI-9 the corners took 57.1 (tt), 58.3 (slow), 71.7 (fast) and 66.9 (cold) CPU
-       minutes and the whole CI 80.5 minutes, against 60 and 75. Acquisition from an
+       In run CI-10 the corners took 52.8 (tt), 53.7 (slow), 66.4 (fast) and 62.9 (cold) CPU
+       minutes and the whole CI 67.8 minutes, against 60 and 75. Acquisition from an
        arbitrary phase did not settle within 60 ns (run tr-3). ``lane_cpu`` and
        ``acquisition_any_phase`` stand in ``signoff/pending``.
    * - R47

@@ -24,10 +24,10 @@ logic are SystemVerilog, which is not part of this release.
 
 All figures come from schematics with junction areas and estimated wire loads. No block is
 drawn, no layout is extracted, and the real-number model and the training logic are not
-built. Every figure below comes from run CI-9, a local `bash .ci/run` with an empty HOME on a
-clean clone of this release's cells and lane code on 8 cores (the slip runner and the
-pending list changed after it). It took 80.5 minutes and ended SIGNOFF OPEN, every failing
-row being in `signoff/pending`.
+built. Every figure below comes from run CI-10, a local `bash .ci/run` with an empty HOME
+on a clean clone of this release's cells and lane code on 8 cores (the slip runner and
+the documents changed after it). It took 67.8 minutes and ended SIGNOFF OPEN, every
+failing row being in `signoff/pending`.
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ compared bits, from the time the sampling phase settled to the end of the 60 ns 
 | bits simulated, compared, errors | 600, 352, 0 | 600, 224, 0 | 600, 480, 0 | 600, 352, 0 |
 | sampling phase from the eye centre | 0.5 ps | 6 ps | 4.5 ps | 4.5 ps |
 | d_pd in the lane | 56.7 ps | 71.7 ps | 45.9 ps | 71.4 ps |
-| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 57.1, 29.9, 8.5, 14.7, 12.4 | 58.3, 27.6, 6.1, 14.2, 16.4 | 71.7, 37.9, 7.7, 19.7, 14.2 | 66.9, 35.9, 7.4, 17.9, 13.1 |
+| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 52.8, 28.3, 6.2, 13.5, 10.9 | 53.7, 25.9, 5.8, 12.7, 15.1 | 66.4, 36.2, 7.8, 17.5, 12.6 | 62.9, 34.8, 7.5, 16.2, 11.9 |
 
 Every lane run starts with each npn13G2 thermal net, the detector path's slow nets and the
 bias net held at their settled values through the warm-up. The loop closes 3 ns later at
@@ -71,7 +71,7 @@ loop-open run's ring would have been on the bit rate, both from the loop-open ru
 same corner. Acquisition from an arbitrary phase is not shown by the lane bench: in run tr-3
 at tt, 0.6 UI from the lock point, it left a phase offset that decays with the filter's
 zero (31 ns) and did not settle within 60 ns (`acquisition_any_phase` in `signoff/pending`). The eye plot
-(`doc/plots/eye_tt.png`) is the tt lane of CI-9 folded about its latch clock from settling
+(`doc/plots/eye_tt.png`) is the tt lane of CI-10 folded about its latch clock from settling
 (15.7 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
 `make lane`.
 
