@@ -261,13 +261,8 @@ def pair_delay(data, prefix, after, before, period, at):
     closing and the free ring drifts."""
     time = data["time"]
     gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
-    pair = np.sort(waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise"))
-    gate = gate[(gate > after) & (gate < before)]
-    index = np.searchsorted(pair, gate, side="right")
-    keep = index < len(pair)
-    delays = pair[index[keep]] - gate[keep]
-    inside = delays < period
-    times, delays = gate[keep][inside], delays[inside]
+    pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
+    times, delays = waves.edge_phases(gate, pair, after, before, period)
     if len(delays) < 10:
         raise spice.SimulationError(f"only {len(delays)} gate crossings between {after * 1e9:.3g} and "
                                     f"{before * 1e9:.3g} ns reached a pair crossing")

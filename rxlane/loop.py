@@ -152,16 +152,13 @@ def path_phase_deg(table, frequency_hz):
             return p_low + share * (p_high - p_low)
 
 
-def phase_margin_deg(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0, path=None):
-    """180 degrees plus the open loop's phase at the crossover: atan(wc R C1) - atan(wc R Cs),
-    plus the measured phase of the detector's output node and the V/I (path, a table of
-    (Hz, degrees)) when it is given."""
-    frequency = crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)
-    phase = math.degrees(cmath.phase(open_loop(2 * math.pi * frequency, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v,
+def phase_margin_deg(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f=0.0):
+    """180 degrees plus the open loop's phase at the crossover: atan(wc R C1) - atan(wc R Cs)."""
+    omega = 2 * math.pi * crossover_hz(kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v, resistance_ohm, c1_f, c2_f)
+    phase = math.degrees(cmath.phase(open_loop(omega, kpd_v_per_ui, gm_a_per_v, kvco_hz_per_v,
                                                resistance_ohm, c1_f, c2_f)))
     # the loop's phase lies between -270 and -90 degrees
-    margin = 180 + (phase - 360 if phase > 0 else phase)
-    return margin if path is None else margin + path_phase_deg(path, frequency)
+    return 180 + (phase - 360 if phase > 0 else phase)
 
 
 def filter_elements(low, high):
@@ -243,7 +240,9 @@ def code_figures(measured, codes=(0, 1, 2, 3)):
         path = measured[f"path_phase_code{code}"]
         crossover = figures[f"crossover_mhz_code{code}"] * 1e6
         figures[f"path_phase_deg_code{code}"] = path_phase_deg(path, crossover)
-        figures[f"phase_margin_deg_code{code}"] = phase_margin_deg(kpd, gm, kvco, resistance, c1, c2, path)
+        # the path's phase at the crossover adds to the filter's margin
+        figures[f"phase_margin_deg_code{code}"] = (phase_margin_deg(kpd, gm, kvco, resistance, c1, c2)
+                                                   + figures[f"path_phase_deg_code{code}"])
     acquisition = max(codes)
     figures["closing_error_over_half_lock_in"] = abs(error) / 1e6 / (figures[f"lock_in_mhz_code{acquisition}"] / 2)
     return figures

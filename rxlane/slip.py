@@ -46,19 +46,6 @@ def smoothed(time, value, instants, span=SMOOTHING_S):
     return (np.interp(instants + span / 2, time, area) - np.interp(instants - span / 2, time, area)) / span
 
 
-def edge_phases(data_edges, pair_edges, after, before, period):
-    """For each data edge between two times, its time and the delay to the next rising I
-    crossing at the pair (within one period)."""
-    data_edges = np.asarray(data_edges, float)
-    data_edges = data_edges[(data_edges > after) & (data_edges < before)]
-    pair_edges = np.sort(np.asarray(pair_edges, float))
-    index = np.searchsorted(pair_edges, data_edges, side="right")
-    keep = index < len(pair_edges)
-    delays = pair_edges[index[keep]] - data_edges[keep]
-    inside = delays < period
-    return data_edges[keep][inside], delays[inside]
-
-
 def slip_rate(times, delays, period):
     """Rate of the delay (s/s) by a straight line through the delays unwrapped in time."""
     if len(times) < 20:
@@ -120,7 +107,7 @@ def read_run(data, prefix, after, before):
     period = 1 / waves.cycle_rate(ring, after, before)
     gate = waves.crossings(time, data[f"v({prefix}.xpd.phase_a)"] - data[f"v({prefix}.xpd.phase_b)"])
     pair = waves.crossings(time, data[f"v({prefix}.lo_p)"] - data[f"v({prefix}.lo_n)"], 0.0, "rise")
-    times, delays = edge_phases(gate, pair, after + SMOOTHING_S, before - SMOOTHING_S, period)
+    times, delays = waves.edge_phases(gate, pair, after + SMOOTHING_S, before - SMOOTHING_S, period)
     output = data[f"v({prefix}.pdo_p)"] - data[f"v({prefix}.pdo_n)"]
     outputs = smoothed(time, output, times)
     rate = slip_rate(times, delays, period)

@@ -43,6 +43,19 @@ def crossings(time, value, level=0.0, edge="both"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def edge_phases(data_edges, pair_edges, after, before, period):
+    """For each data edge between two times, its time and the delay to the next rising I
+    crossing at the pair (within one period)."""
+    data_edges = np.asarray(data_edges, float)
+    data_edges = data_edges[(data_edges > after) & (data_edges < before)]
+    pair_edges = np.sort(np.asarray(pair_edges, float))
+    index = np.searchsorted(pair_edges, data_edges, side="right")
+    keep = index < len(pair_edges)
+    delays = pair_edges[index[keep]] - data_edges[keep]
+    inside = delays < period
+    return data_edges[keep][inside], delays[inside]
+
+
 def cycle_rate(edges, after, before):
     """Mean frequency of rising edges between two times: cycles over the time they span.
     Fewer than ten edges there fail."""
