@@ -1023,3 +1023,23 @@ Detector switch drivers and the ring-driven detector bench
   each, and times the data from fifteen periods of the last code. Its last transient ends
   0.35 ns after the last window in ring time, since at slow the ring's period stretches
   the pattern beyond 16.9 ns.
+- The ring-driven bench now runs with the converter's 10 ns coupling (runs pdring-tt to
+  pdring-cold, schematic). Because the data start at zero differential, the converter's
+  outputs start at its trip point, and over the first window the centre of their swing
+  lay within 24 mV of it. With both densities in one run, the data had pulled the two runs'
+  delays to 0.93 ps apart by the density 0.25 window at tt (run pdring-dev3), so the
+  slope rested on less than a picosecond. The density 0.25 data now start another 5 ps
+  further out on each side, which gave 10.2 ps at tt (run pdring-tt).
+- The window at a tenth of the pair's peak current never closes before the next edge
+  after a single bit on the present cell, because the current left from one edge is still
+  above that level when the next flip starts. The bench counts such windows and leaves them
+  out of the end, the centre and the charge after the window, and takes the opening from
+  the current's lowest point before the peak. ngspice's ``meas ... when`` with ``from`` or
+  ``td`` misses a crossing whose earlier sample lies before that bound, which at the 5 ps
+  step lost the opening of the fastest rises (run pdring-dev2), so the search for the
+  opening starts 40 ps before the flip.
+- The ring-driven bench cost 167 CPU s at fast (run pdring-dev5), nearly all of it in the
+  transient analyses. The windows now start at 2.0 and 8.9 ns of ring time, with 1.5 ns of
+  settling after the density change, the scan takes three runs of 1.2 ns, and the band
+  runs take 1.6 ns with the band sources altered in place. The bench then took 98 to 128
+  CPU s over the corners (runs pdring-tt to pdring-cold).

@@ -51,51 +51,139 @@ Levels for the lane
 Results
 -------
 
-All from ``benches/detector.sp`` (schematic, nominal models, no mismatch sample). The
-error is the time from the data edge at the switch gates to the rising I crossing at the
-pair, less 25.0 ps, with the residual mean V/I output current removed through the
-measured slope. The pulse width is the full width at half depth of the ``tail`` dip after
-each edge, averaged over the edges of the window.
+``benches/detector.sp`` drives the pair with the ring's I phase through the real
+``vco_level_shift``. A ``ring_vco`` at mid-scale control is kicked at 10 ps so that its
+phase is set before the first data edge. Its band is found with the data held off, by a run
+at code 70 and up to three corrections from the band table taken as geometric (0.485 % a
+code), and the search stops at a correction of one code. The measured period of the last
+code run times the data, which are PRBS7 at the CTLE output level as piecewise-linear
+sources whose times scale with that period: density 0.5 up to 7.4 ns of ring time, a
+mid-bit where both patterns agree, then PRBS7 with every bit doubled. The data start at
+zero differential, so the ``pd_converter``'s outputs start at its trip point, and the
+converter keeps its 10 ns coupling.
 
-The bench first runs four clock delays a quarter period apart for 3 ns each and takes the
-stable zero of the first harmonic of the sampled output over 2 to 3 ns. The V/I output
-current has not settled by then, but the sampled output has. Two runs of 16.9 ns follow,
-2 ps either side of that zero. Each carries PRBS7 (density 0.5) up to 9.4 ns, a mid-bit
-where both patterns agree, and PRBS7 with every bit doubled (density 0.25) after it. The
-density 0.5 window is 4.0 to 9.35 ns (28 edges, density 0.52) and the density 0.25
-window 11.4 to 16.75 ns (14 edges, density 0.26). In each window the mean current of the
-two runs gives the slope, each run's lock point is corrected to zero current through
-it, and the two corrected points are averaged. Widths and d_pd are averages of the two
-runs, Kpd is the slope of the sampled output and the sampled output at lock is
-interpolated to zero current. The deck runs under KLU with a 5 ps largest step, which
-moved the lock errors by +0.1 ps, the widths by -0.4 ps and d_pd by +0.1 ps from a 2 ps
-step at tt.
+Three runs of 1.2 ns a third of a period apart place the stable zero from the first
+harmonic of the sampled output. Two runs of about 14.4 ns then set the clock 5 ps either
+side of it. The data pull the free-running ring towards one phase, so density 0.25 starts
+another 5 ps further out on each side. In each window (2.0 to 7.35 ns, 27 edges, density
+0.50, and 8.9 to 14.25 ns, 14 edges, density 0.26, both in ring time) the mean V/I output
+current of the two runs is regressed on the measured delay from the switch gates'
+crossing (``phase_a`` = ``phase_b``) to the next rising I crossing at the pair. The lock
+error is that delay at zero current less 25.0 ps, Kpd is the slope of the sampled output
+and the sampled output at lock is interpolated to zero current. The run fails when the two
+delays at density 0.5 differ by less than 0.5 ps or the slope is not positive. At density
+0.25 the same case leaves lock_error_ps unprinted, so the lock_point row fails. The deck
+runs under KLU with a 5 ps largest step.
 
-======  ==========  ==========  ==============  ==============  ========  =======  ========
-corner  error 0.5   error 0.25  width 0.5 (ps)  width 0.25      d_pd      CPU (s)  run
-        (ps)        (ps)                        (ps)            (ps)
-======  ==========  ==========  ==============  ==============  ========  =======  ========
-tt      +13.74      +13.46      57.8            78.2            47.7      80       after
-slow    +23.45      +22.26      62.7            99.6            60.3      65       after
-fast    +6.26       +6.44       49.5            64.3            37.2      77       after
-cold    +24.14      +22.60      58.6            92.2            64.3      78       after
-tt      +13.39      +13.80      58.8            78.8            47.7      441      before
-slow    +23.11      +22.70      66.6            101.2           60.3      526      before
-======  ==========  ==========  ==============  ==============  ========  =======  ========
+Per edge the bench reads the following, and averages them over the edges and both runs.
 
-The runs marked after are ``signoff sim signoff/lane.toml detector --corner C -j 1
---samples 0`` in ``build/work/benches/detector_after_C``. Those marked before are the
-previous revision of the bench, run with ``python3 -m rxlane.sim`` in
-``build/work/benches/probe/run_det_diag_tt`` (with a print of each step) and
-``build/work/benches/detector_before_slow``.
-That revision ran twelve transients of 16.7 ns (four scan delays, then four secant steps
-at each density) under SPARSE with a 2 ps step and read 62 and 33 edges over 4.0 to
-16.4 ns. CPU times are of one core while other runs shared the machine. At tt the worst
-error moved from +13.80 ps to +13.74 ps, at slow from +23.11 ps to +23.45 ps. The
-density 0.5 error moved by +0.35 ps at both corners, the density 0.25 error by -0.34 ps
-(tt) and -0.44 ps (slow), the widths by -0.6 to -3.9 ps and d_pd by less than 0.1 ps.
-Apart from the 5 ps step, the windows now hold about half as many edges, from another
-part of each pattern.
+=====================  ==================================================================
+figure                 definition
+=====================  ==================================================================
+non-overlap            closing gate through 0.4 V (rising) less the breaking gate through
+                       0.4 V (falling), least over all edges, negative while both
+                       switches conduct
+flip depth             ``tail`` 5 ps before either gate passes 0.4 V, less its lowest
+                       point within 60 ps of the crossing (tail floor: the lowest of all)
+tail minimum           time of that lowest point after the gates' crossing
+reverse current        most negative drain current of the open ground switch on the
+                       flipped plate (``xm8`` or ``xm6``)
+pulse width            full width at half depth of the ``tail`` dip
+window                 opens when the pair's total drain current (``xm9`` plus ``xm10``)
+                       rises through a tenth of its peak after the edge, ends when it falls
+                       below that level. Where the current left from earlier edges stays
+                       above a tenth of the peak, the opening is a tenth of the way up from
+                       its lowest point before the peak
+window left open       a window not closed 25 ps before the next edge's gates cross, counted
+                       and left out of the end, centre, width and charge
+charge after window    integral of the pair's differential current from the window's end to
+                       the next window's opening, by run length in bits, both runs and
+                       densities pooled
+output common mode     mean of ``(out_p + out_n)/2`` in 0.5 ns bins over each window
+converter level        mean of each converter output less its trip point over each window,
+                       and the centre of its swing (half way between its extremes)
+=====================  ==================================================================
+
+The figures below are schematic runs with estimated wire loads, of ``signoff sim
+signoff/lane.toml detector --corner C -j 1 --samples 0 --out build/signoff/pdring-C``
+(runs pdring-tt, pdring-slow, pdring-fast and pdring-cold). CPU times are of one core
+while other runs shared the machine.
+
+=================================================  ========  ========  ========  ========
+figure                                             tt        slow      fast      cold
+=================================================  ========  ========  ========  ========
+band code                                          70        119       13        98
+ring period (ps)                                   100.52    99.34     100.18    98.74
+delay step, density 0.5, 10 ps set (ps)            5.01      7.49      17.02     5.31
+delay step, density 0.25, 20 ps set (ps)           10.21     17.36     31.12     10.25
+lock error, density 0.5 (ps)                       +11.71    +20.33    +5.79     +20.83
+lock error, density 0.25 (ps)                      +13.98    +21.35    +7.66     +22.88
+Kpd, density 0.5 (V/UI)                            0.679     0.451     0.706     0.620
+Kpd, density 0.25 (V/UI)                           0.369     0.227     0.414     0.279
+sampled output at lock, density 0.5 (mV)           -7.0      -6.8      -4.1      -7.6
+pulse width, density 0.5 (ps)                      63.4      67.3      55.4      59.4
+pulse width, density 0.25 (ps)                     79.2      104.7     72.9      95.5
+d_pd (ps)                                          47.4      60.1      36.9      64.1
+least non-overlap at 0.4 V (ps)                    -21.4     -21.5     -19.8     -29.2
+flip depth, mean (V)                               0.195     0.173     0.233     0.171
+tail floor (V)                                     0.138     0.149     0.130     0.119
+tail minimum after the crossing, density 0.5 (ps)  35.1      50.9      22.1      49.4
+reverse current of the open switch (uA)            0         0         0         0
+window opens, density 0.5 (ps)                     +0.5      +5.0      -0.8      +6.2
+window opens, density 0.25 (ps)                    -2.3      +4.9      -2.7      +2.5
+windows left open, density 0.5 (of 54)             35        38        26        38
+windows left open, density 0.25 (of 28)            10        16        2         16
+window ends, closed ones, density 0.5 (ps)         174.1     229.2     124.7     188.8
+window centre, closed ones, density 0.5 (ps)       87.1      116.9     61.9      97.2
+window, closed ones, density 0.5 (UI)              1.73      2.26      1.25      1.86
+charge after the window, largest (fC)              1.86      1.90      3.34      2.24
+output common mode, density 0.5 (V)                0.569     0.528     0.622     0.559
+output common mode, density 0.25 (V)               0.656     0.588     0.725     0.610
+output common mode, span of all bins (mV)          225       172       258       153
+converter mean less trip, density 0.5 (mV)         +9.9      +6.8      +13.0     +2.8
+converter swing centre less trip, density 0.5 (mV) +22.8     +22.0     +24.4     +16.6
+converter swing centre less trip, density 0.25     +3.8      +5.2      +2.2      +2.6
+(mV)
+CPU (s)                                            98        106       126       128
+=================================================  ========  ========  ========  ========
+
+The converter figures are of ``out_p`` (``conv_p``). Over the first window the centre of
+its swing sits 17 to 24 mV above the trip point and its mean 3 to 13 mV above it, and
+``out_n`` sits as far below within 4 mV. Over the second window every centre and mean
+is within 9 mV of the trip point. Against a swing of about 1 V, the converter's outputs
+are centred on the trip point from the first window on.
+
+Net differential charge from the window's end to the next window's opening (fC), by run
+length in bits, over the windows that closed. After a single bit no window closes, and
+where no closed window holds a length, it is left out (shown as a dash).
+
+======  ======  ======  ======  ======
+length  tt      slow    fast    cold
+======  ======  ======  ======  ======
+2       +0.78   --      +3.34   --
+3       -1.06   +1.90   +2.35   -1.17
+4       -1.03   +1.33   +2.04   -1.67
+5       -1.58   -0.11   +1.95   -1.77
+6       -1.86   +1.28   +1.96   -2.24
+======  ======  ======  ======  ======
+
+Two mismatch samples at tt (run pdring-tt-mc, ``--samples 2``, seeds 1 and 2, about 90
+CPU s each) gave lock errors of +11.29 and +14.96 ps at density 0.5 and +17.66 and
++23.77 ps at density 0.25, with the sampled output at lock at +6.4 and +16.2 mV (density
+0.5) and +19.5 and +34.7 mV (density 0.25). The lane's block run of the detector
+(``rxlane.blocks.detector`` at tt, run pdring-lane-tt, 86 CPU s) read +11.714 ps and
+0.679 V/UI, the figures of run pdring-tt.
+
+At a tenth of the peak the present cell's window is 1.25 to 2.26 UI wide, because the pair
+refills the capacitor with a fading current, and most windows after short runs never
+close before the next edge. The window and charge figures are therefore figures of the
+definition that a cell with a reset will be held to, not of a half-bit window. The
+trapezoid-clock revision of this bench gave +13.74 and +13.46 ps at tt, +23.45 and
++22.26 ps at slow, +6.26 and +6.44 ps at fast and +24.14 and +22.60 ps at cold (runs
+detector_after_C, schematic), so the ring's I phase through the level shifter moves the
+density 0.5 lock point by -0.5 to -3.3 ps and the density 0.25 one by -0.9 to +1.2 ps
+here. The earlier ring-driven revision (runs pd-7 to pd-12) ran with the converter's
+2 ns coupling and is not comparable.
 
 Headroom (``benches/detector_headroom.sp``, operating point, static data, schematic):
 
@@ -118,16 +206,17 @@ The converter tail is the only lv drain near a vcc node. It stays between 0.57 V
 Open
 ----
 
-- The lock point lies 7 ps (fast) to 23 ps (cold) late, against ±4 ps, so the lock_point
-  row fails at every corner. The tail dip reaches half depth about 12 ps after the data
-  edge at the switch gates and lasts 52 to 101 ps, so the window centre sits 32 to 48 ps
-  after the edge. Meeting both 25.0 ps and a 0.50 UI pulse needs the flip to start at the
-  gate edge and a recovery that ends sharply, which the present drivers and pair do not
-  reach. The spread over corners follows the pair strength, so the width must be set
+- The lock point lies +5.8 ps (fast, density 0.5) to +22.9 ps (cold, density 0.25) late
+  in the ring-driven bench, against ±4 ps, so the lock_point row fails at every corner.
+  The drivers overlap by 20 to 29 ps at 0.4 V, the tail falls by only 0.17 to 0.23 V and
+  reaches its lowest point 22 to 51 ps after the gates cross, and the pair's current fades
+  over more than a bit. Meeting both 25.0 ps and a 0.50 UI pulse needs the flip to start at
+  the gate edge and a reset that ends the window, which the present drivers and pair do
+  not reach. The spread over corners follows the pair strength, so the width must be set
   from a bias that tracks it (or trimmed) before the mismatch budget means anything.
-- The pulse width (52 to 101 ps) misses 0.50 ± 0.03 UI at every corner, and it grows at
+- The pulse width (55 to 105 ps) misses 0.50 ± 0.03 UI at every corner, and it grows at
   density 0.25 because the tail rests higher after long runs. The density term of the
-  lock point is within 0.9 ps at every corner.
+  lock point is 1.0 to 2.3 ps (density 0.25 later) at every corner.
 - The mismatch run (10 samples at every corner) ran in the CI run on record before this
   release: its 40 lock errors lay from 5.1 ps to 30.1 ps, every one outside ±4 ps (worst
   at cold).
