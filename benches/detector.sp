@@ -388,6 +388,10 @@ while point < 2
       * reference edge: the switch gates' crossing; the closing gate is the one high 60 ps later
       let search_from = source_edge + path_delay - 40e-12
       meas tran gates_cross when v(xpd.phase_a)=v(xpd.phase_b) td=$&search_from cross=1 > /dev/null
+      if gates_cross > source_edge + path_delay + period/2
+        echo the gates did not cross within half a bit of the data edge at $&source_edge
+        quit 1
+      end
       let search_from = gates_cross - 40e-12
       let probe_at = gates_cross + 60e-12
       meas tran level_a find v(xpd.phase_a) at=$&probe_at > /dev/null

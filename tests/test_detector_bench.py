@@ -146,7 +146,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4f}p {value:.9g}" for time, value in points) + ")"
 
 
-def edge_waveforms(late=10.0, late_edge=None):
+def edge_waveforms(late=10.0, late_edge=None, lost_edge=None):
     """Known waveforms at every data edge of both windows (in ps, stretch 1, lag 0): the gates
     cross 50 ps after the data edge with 40 ps ramps, the closing one `late` ps behind and the
     breaking one as much ahead (non-overlap at 0.4 V of 2 late - 13.33 ps); the tail falls from
@@ -158,6 +158,9 @@ def edge_waveforms(late=10.0, late_edge=None):
     phase_a, phase_b = [(0.0, 0.0)], [(0.0, 1.2)]
     tail, total, difference = [(0.0, 0.43)], [(0.0, 0.0)], [(0.0, 0.0)]
     ground_a, ground_b = [(0.0, 0.0)], [(0.0, 0.0)]
+    if lost_edge is not None:
+        # the converter swallows a single bit: two edges one bit apart never reach the gates
+        gates = gates[:lost_edge] + gates[lost_edge + 2:]
     for index, gate in enumerate(gates):
         delay = late_edge if late_edge is not None and index == len(EDGES50) + 5 else late
         rising, falling = (phase_a, phase_b) if index % 2 == 0 else (phase_b, phase_a)
@@ -267,3 +270,9 @@ def test_a_window_that_never_closes_is_left_out():
     found = run_edges("detector_edges_open", waves)
     assert found["closed_count_d50"] == 0 and found["closed_count_d25"] == 0
     assert not any(key.startswith("charge_d") for key in found)
+
+
+def test_a_bit_lost_before_the_gates_fails():
+    ones = [index for index in range(len(EDGES50) - 1) if EDGES50[index + 1] - EDGES50[index] == 100]
+    with pytest.raises(spice.SimulationError, match="gates did not cross"):
+        run_edges("detector_edges_lost", edge_waveforms(lost_edge=ones[1]))
