@@ -107,7 +107,9 @@ converter level        mean of each converter output less its trip point over ea
 The figures below are schematic runs with estimated wire loads, of ``signoff sim
 signoff/lane.toml detector --corner C -j 1 --samples 0 --out build/signoff/pdring-C``
 (runs pdring-tt, pdring-slow, pdring-fast and pdring-cold). CPU times are of one core
-while other runs shared the machine.
+while other runs shared the machine. The check that fails a data edge whose gates do not
+cross within half a bit came after these runs, and run pdring-tt2 with it repeated every
+figure of pdring-tt.
 
 =================================================  ========  ========  ========  ========
 figure                                             tt        slow      fast      cold
