@@ -143,9 +143,8 @@ output common mode, density 0.5 (V)                0.569     0.528     0.622    
 output common mode, density 0.25 (V)               0.656     0.588     0.725     0.610
 output common mode, span of all bins (mV)          225       172       258       153
 converter mean less trip, density 0.5 (mV)         +9.9      +6.8      +13.0     +2.8
-converter swing centre less trip, density 0.5 (mV) +22.8     +22.0     +24.4     +16.6
-converter swing centre less trip, density 0.25     +3.8      +5.2      +2.2      +2.6
-(mV)
+converter centre less trip, density 0.5 (mV)       +22.8     +22.0     +24.4     +16.6
+converter centre less trip, density 0.25 (mV)      +3.8      +5.2      +2.2      +2.6
 CPU (s)                                            98        106       126       128
 =================================================  ========  ========  ========  ========
 
