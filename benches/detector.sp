@@ -366,11 +366,20 @@ while point < 2
       let index = index + 1
     end
 
-    * the path to the gates is taken from the first edge of the window, whose gates cross
-    * less than a bit after it, and each edge is searched from 40 ps before that delay
-    let search_from = edges[0]
+    * the path to the gates is taken from the first edge after at least 2.5 bits without one,
+    * so that a path longer than a bit cannot take the previous edge's crossing, and each
+    * edge is searched from 40 ps before that delay
+    let reference = 1
+    while edges[reference] - edges[reference - 1] < 2.5*period
+      let reference = reference + 1
+      if reference = count
+        echo no data edge after 2.5 quiet bits in the window
+        quit 1
+      end
+    end
+    let search_from = edges[reference]
     meas tran first_cross when v(xpd.phase_a)=v(xpd.phase_b) td=$&search_from cross=1 > /dev/null
-    let path_delay = first_cross - edges[0]
+    let path_delay = first_cross - edges[reference]
     let index = 0
     let sum_lock = 0
     let sum_open = 0

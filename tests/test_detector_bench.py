@@ -146,7 +146,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4f}p {value:.9g}" for time, value in points) + ")"
 
 
-def edge_waveforms(late=10.0, late_edge=None, lost_edge=None):
+def edge_waveforms(late=10.0, late_edge=None, lost_edge=None, delay=50.0, bit_before=False):
     """Known waveforms at every data edge of both windows (in ps, stretch 1, lag 0): the gates
     cross 50 ps after the data edge with 40 ps ramps, the closing one `late` ps behind and the
     breaking one as much ahead (non-overlap at 0.4 V of 2 late - 13.33 ps); the tail falls from
@@ -154,7 +154,11 @@ def edge_waveforms(late=10.0, late_edge=None, lost_edge=None):
     600 uA in 20 ps and falls to zero 50 ps later (a tenth of the peak at +2 and +65 ps), and
     10 uA flows differentially from +65 ps to the next edge's +2 ps. The open ground switch
     carries -2 uA (phase_a closing) or -5 uA (phase_b closing), the closed one -9 uA."""
-    gates = [edge + 50.0 for edge in EDGES50 + EDGES25]
+    gates = [edge + delay for edge in EDGES50 + EDGES25]
+    if bit_before:
+        # a single bit ends at each window's first edge, so its gates cross inside the window
+        # when the path is longer than a bit
+        gates = sorted(gates + [EDGES50[0] - 100 + delay, EDGES25[0] - 100 + delay])
     phase_a, phase_b = [(0.0, 0.0)], [(0.0, 1.2)]
     tail, total, difference = [(0.0, 0.43)], [(0.0, 0.0)], [(0.0, 0.0)]
     ground_a, ground_b = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -270,6 +274,13 @@ def test_a_window_that_never_closes_is_left_out():
     found = run_edges("detector_edges_open", waves)
     assert found["closed_count_d50"] == 0 and found["closed_count_d25"] == 0
     assert not any(key.startswith("charge_d") for key in found)
+
+
+def test_a_path_longer_than_a_bit_is_taken_from_its_own_edge():
+    found = run_edges("detector_edges_long_path", edge_waveforms(delay=150.0, bit_before=True))
+    for density in ("d50", "d25"):
+        assert found[f"delay_{density}"] == pytest.approx(150e-12, abs=0.05e-12)
+        assert found[f"lock_{density}"] == pytest.approx(30e-12, abs=0.05e-12)
 
 
 def test_a_bit_lost_before_the_gates_fails():
