@@ -1043,3 +1043,163 @@ Detector switch drivers and the ring-driven detector bench
   settling after the density change, the scan takes three runs of 1.2 ns, and the band
   runs take 1.6 ns with the band sources altered in place. The bench then took 98 to 128
   CPU s over the corners (runs pdring-tt to pdring-cold).
+
+Window cut trials
+-----------------
+
+Two cells with a window that a cut ends were built and run on trial copies of
+``phase_detector`` (drain paths: runs pdc-*, source link: runs pds-*). Both met the lock
+error at tt and neither was taken into the product, because each lost single bits at slow
+and cold, where the whole lane compares bits today with the plain drivers. The notes in
+each list follow the trial cell from one revision to the next. Both point at the same
+limit. The converter swings about 0.3 to 1.0 V with 40 to 50 ps edges, and the window
+logic needs drivers of two or three stages behind it. Each stage shortens a single bit by
+some 15 ps at cold, so the next cell needs a converter with a full swing or window
+switches light enough for the single driver stage.
+
+Drain paths (runs pdc-*)
+
+- A window signal made as an exclusive or of the converter's outputs and a delayed copy,
+  one gate from the converter beside the switch drivers, never switched within a bit.
+  The converter swings only about 0.3 to 1.0 V around its trip point with 40 to 50 ps
+  edges, so every gate that it drives beside the drivers was slow, and its load slowed the
+  drivers as well (runs pdc-e1 to pdc-e3, tt, schematic). Every window edge is now taken
+  from the rail-to-rail switch-gate phases.
+- Complex gates (and-or-invert) of the phases and their delayed copies, driving 12 um
+  cascodes between the pair drains and the outputs and a restore switch from their
+  complement, ended the window about 125 ps after its edge, because their two-high pmos
+  stacks drove about 35 fF. The lock error was +23.7 ps at density 0.5 and +27.9 ps at
+  0.25 with Kpd 0.35 V/UI (run pdc-e9, tt, schematic). The window is now made in the
+  signal path: each output reaches its pair drain through two series nmos, one gated by
+  a phase and one by the delayed inverse of that phase, so a path opens with the rising
+  phase itself and closes when the delayed copy falls. The tail is restored from a
+  follower level through the same kind of series pair, and the drains are equalised
+  after the window.
+- With three inverters behind the converter, the operating point under KLU failed
+  ("timestep too small" in the converter's input HBT) in about half of the sizings tried
+  (runs pdc-e6, pdc-e7 and pdc-e21c). The bench starts with equal inputs, so every
+  inverter sat at its trip point. The input inverters' nmos is now 5 um instead of 6 um,
+  which puts their trip point just above the converter's replica and gives both phases
+  high at the operating point. A 100 kohm pull-up on the input inverters' outputs in its
+  place failed at cold.
+- The window's end is set by the delay from a phase to its delayed inverse. One inverter
+  (8/4 or 12/6 um) ended the window too early, and Kpd fell to 0.05 V/UI (runs pdc-e20a
+  and pdc-e20b). Three inverters kept a single bit's window open until the next
+  edge and gave +11.2 to +15.0 ps (runs pdc-e19c and pdc-e20c). Two inverters of 8/4 and
+  24/12 um from the same phase gave -0.2 ps and +1.1 ps (run pdc-e21d), and the cell as
+  last revised gave -0.17 ps and +1.07 ps with Kpd 0.742 and 0.474 V/UI (run pdc-1, ``signoff
+  sim`` at tt, schematic).
+- Drivers skewed towards the break (16/16 um) made the bench's tail-dip measure fail, with
+  no half-depth crossing after the gate edge (runs pdc-e19a and pdc-e19b). The cause was
+  not found in the time. The drivers overlap by 19 to 30 ps at 0.4 V (run pdc-w1, tt, a
+  waveform run of that cell near its lock point), so the non-overlap is still
+  open.
+- At cold the three inverters behind the converter lose single bits: the phase of a
+  single bit reaches only 0.41 V (run pdc-w2, a cold waveform run), so the lock error and
+  the d_pd of 357.6 ps of run pdc-2-cold come from skipped edges. Lighter second inverters (6/3 or 8/4 um, with 16/8 um drivers) let one
+  phase of a single bit through but not its complement, and moved tt to +6.1 and +9.8 ps
+  (runs pdc-e22 and pdc-e23). With the input inverters' nmos back at 6 um the operating
+  point failed at cold and tt moved to +9.6 and +11.9 ps (run pdc-e24). The stage after
+  the converter must carry no more load than the old single driver, so the window logic
+  needs fewer stages or a converter with a larger swing.
+- The bench takes the first gate crossing after each source edge. With a data-to-gate
+  delay above one bit (116.6 ps at density 0.5 and 119.1 ps at 0.25 in run pdc-w1) it
+  pairs the first crossing of a single bit with both of its edges, so d_pd printed
+  93.8 ps at tt (run pdc-1), and the lock error and widths are averages over that set of
+  crossings.
+- The single bits at cold were lost in the inverters behind the converter, not in the
+  converter. A run of the converter and the cell alone with isolated bits (run pdc-c0,
+  cold, schematic) showed the converter's outputs crossing its trip point 98 ps apart for a
+  single bit, the first inverters' outputs 71 to 95 ps apart, the second ones 40 to 85 ps,
+  and one phase not reaching the switch threshold. At cold every stage took 45 to 55 ps
+  for the first edge after a run and 30 to 40 ps for the next one, because no node settled
+  within a bit, so each stage shortened a single bit by about 15 ps. The 12/5 um first
+  inverters added about 12 ps more on the side whose output falls first. The phases
+  carried about 118 fF (a run with forced driver inputs, pdc-c1), of which the window
+  devices took 30 fF, the delay inverter 23 fF and the restore devices 13 fF.
+- A replica matched to the 12/5 um inverters moved the converter's centre by 2 mV and kept
+  the loss (run pdc-c2). One stage fewer (12/6 um into the drivers), a fourth stage,
+  matched 12/6 um stages and cross-coupled keepers on the first or second stage all lost
+  single bits at cold (runs pdc-c3 to pdc-c6).
+- The final trial cell had 6 um window and restore devices, 12/6 um first inverters, 10/5 um second
+  inverters and 16/12 um drivers, and the converter coupled through 17 um squares instead
+  of 8.2 um (its swing at the first inverters rose from 0.24 to 0.92 V to 0.14 to 0.99 V at
+  cold, run pdc-c7) with its bias resistors shortened to keep 10 ns. The converter's replica
+  is 6/3.3 um, one finger of the first inverters with an nmos a tenth wider, so equal inputs
+  sit just below their trip and both phases are high at the operating point. With the
+  replica's trip above the inverters' (both phases low), the tail, plates and window nodes
+  floated and the ring-driven bench's operating point failed under KLU at tt. Lighter
+  drivers kept more of a single bit (12/12 um reached 89 % of vdd at cold, run pdc-c9),
+  but they slowed the flip and Kpd fell to 0.32 V/UI (run pdc-q2), and a 4/2 um delay
+  inverter moved the lock point about 11 ps later (run pdc-q1). Runs pdc-q1 and pdc-q2
+  used the trapezoid-clock bench of the previous revision at tt. Those sizes keep a
+  single bit at 80 % of vdd at cold and 92 % at slow (run pdc-c10) and put the lock point at
+  +1.38 and +1.36 ps on the ring-driven bench at tt (run pdc-ring-tt). At slow and cold the
+  ring-driven runs stopped in a stretch of four single bits, where the phases switch but the
+  flip is too weak for the pair to draw a pulse (runs pdc-ring-slow and pdc-ring-cold), so
+  the loss of single bits at those corners is mended at the switch gates but not yet at
+  the pair.
+- The ring-driven bench took the path delay from the first edge of each window, which
+  follows a single bit. With a data-to-gate delay above one bit the first crossing after
+  that edge was the single bit's, the path delay read about 50 ps short, and the next edge
+  after a run failed the half-bit check ("the gates did not cross", the present cell and
+  the first revision of this one at tt). The path delay is now taken from the first edge
+  after at least 2.5 quiet bits, with a known-answer test of a 150 ps path after a single
+  bit.
+
+Source link (runs pds-*)
+
+- The window network of the first tries put two series switches between the tail and the
+  pair's common source, one on the closing phase and one on a copy of the other phase
+  delayed by half a bit, and lifted the common source above the pair's cut-off outside
+  the window. The window opened far too late. The switch on the closing phase has its
+  source at the tail's rest level, so it conducts well only once that phase is above about
+  0.8 V, and the common source, held at 0.47 to 0.53 V, has to discharge into the tail
+  before the pair conducts. In waveform runs at a fixed clock delay the pair first
+  conducted 25 to 48 ps after the gate crossing, and the bench read lock errors of +31.5
+  and +33.2 ps (densities 0.5 and 0.25, run pds-1) and +35.4 and +33.0 ps (pds-3),
+  against +13.0 and +13.9 ps for the previous cell on the same branch (pds-0). All
+  schematic, tt. The common source is now joined to the tail by a link whose gates come
+  from the drivers' second stage, one stage ahead of the switch gates, so the pair sits at
+  the tail's rest level when the flip starts. A copy of the closing phase cuts the link.
+- The delay chains for the window's end were slower than their sizes suggested, because
+  they start from the closing phase's slow rise and drive the lift and restore gates.
+  Three inverters put the end 107 to 125 ps after the gate crossing, and a single inverter
+  left both series switches half on, so the pair took 0.3 to 2.6 fC per edge (waveform
+  runs, tt). The chain now starts from the second driver stage, with one inverter for the
+  restore and lift and one more for the cut.
+- With the tail floating between windows and no restore (pds-4, pds-5), the tail settled
+  where the flip's charge balanced the pair's and the lifted common source's, at 0.04 to
+  0.1 V. The pair took only 4 to 5 fC per edge, and the bench read +17.9 and +18.2 ps
+  with a Kpd of 0.26 and 0.22 V/UI (pds-4). The tail is now restored from a level of its
+  own.
+- Single-stage drivers loaded with about 46 um of switch gates left single-bit pulses at
+  the switch gates at 0.7 to 0.8 V. Three inverter stages whose second stage also drove the
+  link, lift and restore gates (about 100 um of gate) lost single bits in the density 0.5
+  pattern. The run behind pds-18 showed 23 gate crossings for 28 data edges, two of them
+  14 ps apart, where the previous single stage keeps the shortest interval at 94 ps.
+  Runs pds-6 to pds-19 used that driver, so their density 0.5 figures are not used
+  (pds-18 read -3.1 and +3.7 ps), and the slow and cold runs of pds-18 read d_pd of 413
+  and 408 ps. The lift and restore are now gated by the phases themselves, the link and
+  chain inputs are smaller, and all 28 edges pass with a shortest interval of 64 ps.
+- The first driver stage sets the non-overlap. With a 12 um / 6 um first stage the phases
+  overlapped by up to 9 ps at 0.4 V, 10 um / 6 um left 1.1 ps, 8 um / 6 um gave at least
+  15 ps and moved the lock error to +27.5 ps (pds-21), and 9 um / 6 um gives at least
+  7.0 ps (waveform runs, tt). A first stage other than 2:1 no longer matches the
+  converter's trip replica, which the converter's swing of 0.2 to 1.0 V still covers.
+- The tail's rest level sets how early the pair conducts, because the link joins the pair
+  to the tail before the flip. Lowering it from about 0.43 V to below 0.36 V moved the
+  density 0.25 lock error from +14.9 ps (pds-6) to +4.2 ps (pds-15). A restore that is
+  not complete after one bit leaves the tail lower after short runs, so the restore
+  switches are 24 um.
+- The final cell of this topology (run pds-23, schematic) meets the lock error at tt, -0.06 ps at density
+  0.5 and +1.15 ps at 0.25, and at fast (-3.30 and +0.94 ps), with Kpd of 0.184 and
+  0.313 V/UI at tt. Kpd at density 0.5 is a quarter of the previous cell's 0.721 V/UI.
+  At slow the drivers lose single bits (17 gate crossings for 28 edges, waveform run
+  pds-23s) and the bench read -10.8 and -12.3 ps on displaced gate edges. At cold the bench
+  found no stable lock point. The charge after the window is far from 0.1 fC: at tt it
+  averages -0.3 to -2.1 fC by run length at density 0.5 and +0.1 to +0.7 fC at 0.25,
+  with single edges from -5.3 to +2.2 fC (waveform runs pds-23w at the two lock points).
+  For 11 of the 14 single-bit runs ``a_early`` or ``b_early`` did not fall below 0.6 V
+  before the next edge, so the link stayed closed for the whole bit. A driver that passes
+  single bits at slow and a cut that completes within one bit are still needed.
