@@ -283,11 +283,10 @@ release.
        clean flip (48 %).
      - At least 5 ps of non-overlap between any two switches that could short a plate, at
        every corner, and a flip with no reverse conduction, as fast as the switches allow.
-     - A ring-driven detector bench printed the non-overlap, flip depth and reverse current
-       at every corner: the switches still overlap by 20.6 to 30.2 ps and the flip is 0.16
-       to 0.20 V deep (runs pd-7 to pd-12). That bench was not kept (``doc/design_notes.rst``).
-       Not met. ``detector_drivers`` and ``detector_bench_ring`` stand in
-       ``signoff/pending``.
+     - The ring-driven detector bench prints the non-overlap, flip depth and reverse current
+       at every corner. The switches still overlap by 19.8 to 29.2 ps at 0.4 V and the flip
+       is 0.17 to 0.23 V deep (runs pdring-tt to pdring-cold). Not met.
+       ``detector_drivers`` stands in ``signoff/pending``.
    * - R31
      - critical
      - Nothing ends the detector's pulse. The pair refills the capacitor with a fading
@@ -302,10 +301,12 @@ release.
        independent of run length within 0.1 fC, which R44 restates. The detector bench
        drives the pair with the ring's I phase through the level shifter instead of a
        trapezoid clock.
-     - No reset is built. In the ring-driven bench that was not kept, the window was 0.61 UI
-       wide at tt and the charge after it spread over 6.63 fC between run lengths (run
-       pd-8). ``detector_window``, ``detector_bench_ring`` and ``lock_point`` stand in
-       ``signoff/pending``.
+     - No reset is in the product. At tt the pair's current stays above a tenth of its peak
+       past the next edge in 35 of 54 windows, and the net charge after the windows that
+       close spreads over 2.64 fC between run lengths (ring-driven bench, run pdring-tt).
+       Two trial cells whose window a cut ends met the lock error at tt but lost single
+       bits at slow and cold (design notes, Window cut trials). ``detector_window`` and
+       ``lock_point`` stand in ``signoff/pending``.
    * - R32
      - critical
      - The V/I's tails run 14 uA for 10.1 uS (I/Gm of 1.39 V) from 0.5 um slices, which
@@ -325,9 +326,9 @@ release.
        9.4 uS. A 1 % imbalance turns that into about 3 mV, or 0.4 ps, that follows density.
      - Output common mode within ±20 mV over densities 0.1 to 0.5, by a common-mode loop or
        current-source loads.
-     - The ring-driven bench that was not kept read a span of 157 to 217 mV over densities
-       and corners (runs pd-7 to pd-12). ``detector_common_mode`` and
-       ``detector_bench_ring`` stand in ``signoff/pending``.
+     - The ring-driven bench reads a span of 153 to 258 mV over the 0.5 ns bins of both
+       densities at each corner (runs pdring-tt to pdring-cold). ``detector_common_mode``
+       stands in ``signoff/pending``.
    * - R34
      - critical
      - The loop cannot capture the ring it is given. Its lock-in range is about 10, 13, 17
@@ -467,9 +468,11 @@ release.
        A 90 % flip within 5 ps is out of reach (a 6 um sg13_lv switch has 413 ohm with its
        source at the 0.43 V tail, so 2·R_on·C_P is near 18 ps with 35 fF), and the window
        opens early only if the pair sits near its threshold at the tail's rest level.
-     - In the ring-driven bench that was not kept, the window was centred 42.9 ps after the
-       gate crossing at tt (run pd-8). ``detector_window`` and ``detector_bench_ring``
-       stand in ``signoff/pending``.
+     - The ring-driven bench prints the window's opening, end and centre against the gate
+       crossing. With no reset most windows stay open to the next edge (run pdring-tt). In
+       the drain-path trial the window opened 3.0 ps after the crossing and was centred
+       42.5 ps after it at tt (run pdc-ring-tt). ``detector_window`` stands in
+       ``signoff/pending``.
    * - R44
      - critical
      - A rule of 95 % of the charge inside the window leaves 1.9 to 4.1 fC after it, steered
@@ -479,9 +482,10 @@ release.
        next half period, which is R31 again.
      - The net differential charge after the window is at most 0.1 fC for run lengths 1 to 7
        at every corner, and the window ends by a reset that cuts the pair's current.
-     - In the ring-driven bench that was not kept, the charge after the window spread over
-       3.82 to 6.63 fC for run lengths 1 to 6 (runs pd-7 to pd-12). ``detector_window`` and
-       ``detector_bench_ring`` stand in ``signoff/pending``.
+     - The ring-driven bench prints the net charge after the window by run length. It
+       reaches 1.86 fC at tt with the present cell (run pdring-tt) and stayed within -0.36
+       to +0.06 fC for run lengths 1 to 6 in the drain-path trial (run pdc-ring-tt).
+       ``detector_window`` stands in ``signoff/pending``.
    * - R45
      - major
      - A count over 128 ref_clk cycles is 9.77 MHz, so ±1 count leaves 19.5 MHz, and 100 ppm
