@@ -51,8 +51,8 @@ slip: setup cells
 	$(PYTHON) -m rxlane.slip --corner $(CORNER)
 
 # the eye at the latch inputs comes from the whole lane of make lane at tt, folded from
-# EYE_AFTER_NS: the lane at tt settles 12.7 ns after its closing at 3 ns (run CI-10)
-EYE_AFTER_NS ?= 15.7
+# EYE_AFTER_NS: the lane at tt settles 0.04 ns after its closing at 3 ns (run CI-11)
+EYE_AFTER_NS ?= 3.1
 EYE_TITLE ?= whole lane of make lane at tt, folded from $(EYE_AFTER_NS) ns to its end
 plots: setup cells
 	mkdir -p doc/plots

@@ -60,7 +60,7 @@ corner (deser bench, schematic, ``doc/blocks/deser.rst``).
 Performance
 -----------
 
-Figures from schematics, all from run CI-10, a local CI run of this release on a clean clone
+Figures from schematics, all from run CI-11, a local CI run of this release on a clean clone
 (the README's results give the lane bench's figures at each corner). Rows still open stand
 in ``signoff/pending``.
 
@@ -72,13 +72,13 @@ differential return loss to 5 GHz              at least 10 dB   13.69 to 15.08 d
 delay line range                               at least 35 ps   37.6 (fast) to 47.2 ps (slow)
 delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)
 latch residual offset after trim               at most 6 mV     voided by the memory test: not met
-detector lock point, 10 mismatch samples       -4 to +4 ps      -10.8 to 39.2 ps: not met
+detector lock point, 10 mismatch samples       -4 to +4 ps      -42.0 to 64.3 ps: not met
 PRBS7 bits compared, whole lane                at least 127     224 (slow) to 480 (fast), no error
-eye at the latch inputs, whole lane            at least 50 mV   214.2 (fast) to 289.3 mV (cold)
+eye at the latch inputs, whole lane            at least 50 mV   214.1 (fast) to 281.0 mV (cold)
 energy per bit, whole lane, tt                 at most 25 pJ    17.99 pJ/bit
-d_pd, whole lane                                                45.9 (fast) to 71.7 ps (slow)
-lane settled after the loop closed                              0.4 (fast) to 25.4 ns (slow)
-code 3 lock-in, small signal                   at least 50 MHz  30.2 (slow) to 134.8 MHz (fast)
+d_pd, whole lane                                                45.9 (fast) to 71.8 ps (slow)
+lane settled after the loop closed                              0.04 (tt) to 25.4 ns (slow)
+code 3 lock-in, small signal                   at least 50 MHz  24.4 (slow) to 115.6 MHz (fast)
 =============================================  ===============  ==================================
 
 The eye and energy are read over the compared bits of each corner's 60 ns lane, from the
@@ -86,7 +86,9 @@ time its sampling phase settled. The lane bench sends its data to meet the lock 
 the closing, so acquisition from an arbitrary phase is not covered. The latch bench voids a
 run when a decision 1 mV from its result follows the decision before it, because the master
 keeps a memory of more than 5 mV at slow, fast and cold. The detector's drivers still overlap
-and no reset ends its window (``doc/design_review.rst``, R30 and R31).
+and no reset ends its window (``doc/design_review.rst``, R30 and R31), and its ring-driven
+bench voided one of the 40 mismatch samples (cold, sample 3), whose window opening was not
+found.
 
 Highest clock rates
 -------------------

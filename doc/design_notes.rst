@@ -964,6 +964,15 @@ Loop acquisition
   the same lane code with the met rows taken off the pending list, gave the same lane
   figures at every corner and took 67.8 minutes against CI-9's 80.5, which had shared the
   cores with other runs.
+- The ring-driven detector bench reads a lock error 2.0 ps smaller at tt than the
+  trapezoid clock did (+11.71 against +13.74 ps at density 0.5) and a Kpd of 0.679 against
+  0.73 V/UI, so the lane now sends its data 0.1 to 2.9 ps off its earlier placement and its code-3
+  lock-in fell with the measured Kpd (68.3 MHz at tt, 24.4 MHz at slow, run CI-11). In run
+  CI-11 every corner still compared bits with no error (480, 224, 480 and 352 bits), and the
+  tt lane settled 0.04 ns after the closing instead of 12.7 ns. The mismatch samples of the
+  lock point spread over -42.0 to 64.3 ps, against -10.8 to 39.2 ps with the trapezoid
+  clock in CI-10, and one cold sample was voided because the bench found no crossing for
+  its window opening. CI-11 took 72.0 minutes.
 
 Detector switch drivers and the ring-driven detector bench
 -----------------------------------------------------------

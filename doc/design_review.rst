@@ -513,8 +513,8 @@ release.
      - The lane bench closes its loop 3 ns after one thermally settled warm-up at code 3,
        steps down at 23 ns, runs 60 ns and prints its CPU minutes by part. It places the
        data at the lock point from its existing loop-open run rather than a run of its own.
-       In run CI-10 the corners took 52.8 (tt), 53.7 (slow), 66.4 (fast) and 62.9 (cold) CPU
-       minutes and the whole CI 67.8 minutes, against 60 and 75. Acquisition from an
+       In run CI-11 the corners took 54.6 (tt), 56.5 (slow), 69.6 (fast) and 65.3 (cold) CPU
+       minutes and the whole CI 72.0 minutes, against 60 and 75. Acquisition from an
        arbitrary phase did not settle within 60 ns (run tr-3). ``lane_cpu`` and
        ``acquisition_any_phase`` stand in ``signoff/pending``.
    * - R47

@@ -24,9 +24,9 @@ logic are SystemVerilog, which is not part of this release.
 
 All figures come from schematics with junction areas and estimated wire loads. No block is
 drawn, no layout is extracted, and the real-number model and the training logic are not
-built. Every figure below comes from run CI-10, a local `bash .ci/run` with an empty HOME
-on a clean clone of this release's cells and lane code on 8 cores (the slip runner and
-the documents changed after it). It took 67.8 minutes and ended SIGNOFF OPEN, every
+built. Every figure below comes from run CI-11, a local `bash .ci/run` with an empty HOME
+on a clean clone of this release's cells, benches and lane code on 8 cores (the documents
+and the eye plot changed after it). It took 72.0 minutes and ended SIGNOFF OPEN, every
 failing row being in `signoff/pending`.
 
 | row | limit | tt | slow | fast | cold |
@@ -37,11 +37,16 @@ failing row being in `signoff/pending`.
 | delay_step, delay line | at most 2.5 ps | 1.77 | 2.32 | 1.51 | 2.06 |
 | delay_monotonic, smallest step | above 0 ps | 0.72 | 0.88 | 0.64 | 0.85 |
 | latch_offset, 20 mismatch samples | at most 6 mV | not met: all voided by the memory test | not met | not met | not met |
-| lock_point, 10 mismatch samples | -4 to +4 ps | not met: 5.9 to 33.6 ps | not met: 17.5 to 39.1 ps | not met: -10.8 to 28.4 ps | not met: 18.2 to 39.2 ps |
+| lock_point, 10 mismatch samples | -4 to +4 ps | not met: -32.3 to 53.6 ps | not met: -26.8 to 64.3 ps | not met: -42.0 to 60.4 ps | not met: -22.4 to 57.7 ps, one sample voided |
 | prbs_typical, prbs_corners: errors | 0 | 0 | 0 | 0 | 0 |
-| prbs_bits_typical, prbs_bits_corners: bits compared | at least 127 | 352 | 224 | 480 | 352 |
-| eye_height, whole lane, h1 applied | at least 50 mVppd | 250.4 mV | 266.6 mV | 214.2 mV | 289.3 mV |
+| prbs_bits_typical, prbs_bits_corners: bits compared | at least 127 | 480 | 224 | 480 | 352 |
+| eye_height, whole lane, h1 applied | at least 50 mVppd | 246.7 mV | 256.2 mV | 214.1 mV | 281.0 mV |
 | energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit |
+
+The lock point is read by the ring-driven detector bench (the pair on the ring's I phase
+through the level shifter). Its nominal lock error, with no mismatch, is +11.7 ps at tt,
++20.3 ps at slow, +5.8 ps at fast and +20.8 ps at cold at density 0.5 (runs pdring-tt to
+pdring-cold).
 
 The lane bench prints, at each corner, the figures of its block runs, its two loop-open
 runs of lane_core and its whole transistor lane. The eye and energy are read over the
@@ -51,17 +56,17 @@ compared bits, from the time the sampling phase settled to the end of the 60 ns 
 |---|---|---|---|---|
 | band, its frequency at mid-scale | 70, 9.992 GHz | 117, 10.012 GHz | 13, 10.002 GHz | 96, 10.065 GHz |
 | ring less 10 GHz, last 2 ns before the closing, loop open | +9.13 MHz | +13.55 MHz | +9.21 MHz | +18.52 MHz |
-| the same in the lane, with the filter started on the bit rate | +3.00 MHz | +4.21 MHz | +3.93 MHz | +1.70 MHz |
+| the same in the lane, with the filter started on the bit rate | +3.23 MHz | +4.14 MHz | +3.96 MHz | +1.17 MHz |
 | ring drift over the 10 ns after the closing, loop open | 0.08 MHz/ns | -0.14 MHz/ns | 0.41 MHz/ns | -0.61 MHz/ns |
-| transmitter delay that meets the lock point at the closing | 63.0 ps | 70.7 ps | 5.8 ps | 50.9 ps |
-| gate-to-pair delay 0 to 5 ns after the closing, against the lock point | 41.7, 38.0 ps | 43.4, 47.7 ps | 36.6, 30.7 ps | 62.9, 48.8 ps |
-| code 3: lock-in, crossover, phase margin with the detector output and V/I | 72.6 MHz, 64.7 MHz, 38.8° | 30.2 MHz, 28.9 MHz, 56.0° | 134.8 MHz, 109.8 MHz, 23.0° | 31.9 MHz, 31.0 MHz, 54.0° |
-| operating code: lock-in, crossover, phase margin | 2: 22.6 MHz, 22.1 MHz, 62.6° | 2: 10.2 MHz, 10.6 MHz, 60.2° | 1: 23.1 MHz, 22.9 MHz, 63.9° | 2: 11.0 MHz, 12.1 MHz, 53.7° |
-| settled after the closing | 12.7 ns | 25.4 ns | 0.4 ns | 12.7 ns |
-| bits simulated, compared, errors | 600, 352, 0 | 600, 224, 0 | 600, 480, 0 | 600, 352, 0 |
-| sampling phase from the eye centre | 0.5 ps | 6 ps | 4.5 ps | 4.5 ps |
-| d_pd in the lane | 56.7 ps | 71.7 ps | 45.9 ps | 71.4 ps |
-| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 52.8, 28.3, 6.2, 13.5, 10.9 | 53.7, 25.9, 5.8, 12.7, 15.1 | 66.4, 36.2, 7.8, 17.5, 12.6 | 62.9, 34.8, 7.5, 16.2, 11.9 |
+| transmitter delay that meets the lock point at the closing | 64.3 ps | 73.1 ps | 5.7 ps | 53.8 ps |
+| gate-to-pair delay 0 to 5 ns after the closing, against the lock point | 40.6, 36.7 ps | 41.2, 45.3 ps | 36.6, 30.8 ps | 60.8, 45.8 ps |
+| code 3: lock-in, crossover, phase margin with the detector output and V/I | 68.3 MHz, 61.4 MHz, 40.9° | 24.4 MHz, 23.7 MHz, 59.2° | 115.6 MHz, 97.3 MHz, 29.7° | 26.5 MHz, 26.1 MHz, 55.8° |
+| operating code: lock-in, crossover, phase margin | 2: 21.3 MHz, 20.9 MHz, 62.9° | 2: 8.2 MHz, 8.9 MHz, 57.7° | 1: 19.8 MHz, 19.9 MHz, 63.3° | 2: 9.2 MHz, 10.4 MHz, 51.3° |
+| settled after the closing | 0.04 ns | 25.4 ns | 0.4 ns | 12.7 ns |
+| bits simulated, compared, errors | 600, 480, 0 | 600, 224, 0 | 600, 480, 0 | 600, 352, 0 |
+| sampling phase from the eye centre | 2 ps | 11 ps | 4.5 ps | 8.5 ps |
+| d_pd in the lane | 56.8 ps | 71.8 ps | 45.9 ps | 71.5 ps |
+| CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 54.6, 29.5, 5.7, 15.2, 9.9 | 56.5, 28.6, 5.8, 13.7, 14.2 | 69.6, 38.3, 7.7, 19.2, 12.1 | 65.3, 36.8, 7.4, 17.4, 11.1 |
 
 Every lane run starts with each npn13G2 thermal net, the detector path's slow nets and the
 bias net held at their settled values through the warm-up. The loop closes 3 ns later at
@@ -71,8 +76,8 @@ loop-open run's ring would have been on the bit rate, both from the loop-open ru
 same corner. Acquisition from an arbitrary phase is not shown by the lane bench: in run tr-3
 at tt, 0.6 UI from the lock point, it left a phase offset that decays with the filter's
 zero (31 ns) and did not settle within 60 ns (`acquisition_any_phase` in `signoff/pending`). The eye plot
-(`doc/plots/eye_tt.png`) is the tt lane of CI-10 folded about its latch clock from settling
-(15.7 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
+(`doc/plots/eye_tt.png`) is the tt lane of CI-11 folded about its latch clock from settling
+(3.1 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
 `make lane`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
