@@ -87,8 +87,8 @@ the closing, so acquisition from an arbitrary phase is not covered. The latch be
 run when a decision 1 mV from its result follows the decision before it, because the master
 keeps a memory of more than 5 mV at slow, fast and cold. The detector's drivers still overlap
 and no reset ends its window (``doc/design_review.rst``, R30 and R31), and its ring-driven
-bench voided one of the 40 mismatch samples (cold, sample 3), in which the pair's current
-did not rise after the flip at one edge, so that edge's window opening was not found.
+bench voided one of the 40 mismatch samples (cold, sample 3). At one edge the pair's
+current was largest 1.6 ps after the flip, so that edge's window opening was not found.
 
 Highest clock rates
 -------------------

@@ -971,9 +971,9 @@ Loop acquisition
   CI-11 every corner still compared bits with no error (480, 224, 480 and 352 bits), and the
   tt lane settled 0.04 ns after the closing instead of 12.7 ns. The mismatch samples of the
   lock point spread over -42.0 to 64.3 ps, against -10.8 to 39.2 ps with the trapezoid
-  clock in CI-10. One cold sample was voided: at one edge the pair's current did not rise
-  after the flip (its largest value came 1.6 ps after the flip, on the falling current of
-  the edge before), so the bench found no crossing for that window's opening. CI-11 took
+  clock in CI-10. One cold sample was voided: at one edge the pair's current was largest
+  1.6 ps after the flip and no later rise exceeded it, so the bench found no crossing for
+  that window's opening (its measures in the log of cold sample 3). CI-11 took
   72.0 minutes.
 
 Detector switch drivers and the ring-driven detector bench
