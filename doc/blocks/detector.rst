@@ -109,7 +109,9 @@ signoff/lane.toml detector --corner C -j 1 --samples 0 --out build/signoff/pdrin
 (runs pdring-tt, pdring-slow, pdring-fast and pdring-cold). CPU times are of one core
 while other runs shared the machine. The check that fails a data edge whose gates do not
 cross within half a bit came after these runs, and run pdring-tt2 with it repeated every
-figure of pdring-tt.
+figure of pdring-tt. The path delay taken from the first edge after 2.5 quiet bits came
+later still. The lane bench's own detector runs of CI-11, which have both, read the same
+lock error and Kpd at density 0.5 at every corner.
 
 =================================================  ========  ========  ========  ========
 figure                                             tt        slow      fast      cold
