@@ -1060,7 +1060,8 @@ Window cut trials
 
 Two cells with a window that a cut ends were built and run on trial copies of
 ``phase_detector`` (drain paths: runs pdc-*, source link: runs pds-*). Both met the lock
-error at tt and neither was taken into the product, because each lost single bits at slow
+error at tt, the drain paths on the ring-driven bench and the source link only on the
+trapezoid-clock bench, and neither was taken into the product, because each lost single bits at slow
 and cold, where the whole lane compares bits today with the plain drivers. The notes in
 each list follow the trial cell from one revision to the next. Both point at the same
 limit. The converter swings about 0.3 to 1.0 V with 40 to 50 ps edges, and the window
