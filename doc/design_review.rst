@@ -7,10 +7,12 @@ that they could show, with its severity, the change made to the plan, and the te
 run that covers it now. A second reading of the plan added R11 to R14, and the review
 after the first lane added R15 to R29. The review after the lane ran in CI added R30 to
 R41, a reading of the plan it changed added R42 to R46, and the reviewers' repeat of the
-tt lane bench added R47. Figures in those rows come from the reviewers' own schematic runs
-at tt unless a corner is named. Where a row says "not covered yet", no test exercises the
-case in this release, and "open" marks a fix whose covering test or run is not in this
-release.
+tt lane bench added R47. The review before the logic and the model added R48 to R55: a
+reading of the logic, model and budgets against the lane of run CI-11, a detector bench
+run at tt, and one whole lane at tt on a channel shorter than the bench channel (R54).
+Figures in those rows come from the reviewers' own schematic runs at tt unless a corner
+or a run is named. Where a row says "not covered yet", no test exercises the case in
+this release, and "open" marks a fix whose covering test or run is not in this release.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +287,9 @@ release.
        every corner, and a flip with no reverse conduction, as fast as the switches allow.
      - The ring-driven detector bench prints the non-overlap, flip depth and reverse current
        at every corner. The switches still overlap by 19.8 to 29.2 ps at 0.4 V and the flip
-       is 0.17 to 0.23 V deep (runs pdring-tt to pdring-cold). Not met.
+       is 0.17 to 0.23 V deep (runs pdring-tt to pdring-cold). Not met. The overlap carries
+       about 2.3 fC of the about 66 fC of an edge, so the lock error is set by the slow flip
+       and the window that never ends (R53) rather than by the overlap.
        ``detector_drivers`` stands in ``signoff/pending``.
    * - R31
      - critical
@@ -537,3 +541,127 @@ release.
        run and prints ``pdo_cm_before_close_v``: 0.762 to 0.791 V over the corners against
        about 0.58 V under data (run CI-9). The lane still settled at every corner there. A 2 ns pd_converter coupling was tried and not kept.
        ``detector_settled`` stands in ``signoff/pending``.
+
+   * - R48
+     - critical
+     - Started from the model's filter voltage alone, a transistor lane meets the closing
+       with the ring as far off as its loop-open run left it (+9.1, +13.6, +9.2 and
+       +18.5 MHz at tt, slow, fast and cold in run CI-11), while half of code 3's lock-in
+       is 34.2, 12.2, 57.8 and 13.3 MHz there. The closing therefore fails at slow and cold. Without
+       the data placement the phase offset decays with R·C1 (31 ns), and run tr-3 (tt,
+       0.6 UI from the lock point) compared no bit within 60 ns. The thermal holds, d_pd and
+       the level shifter's delay also come from the loop-open runs alone.
+     - Bench ``lane`` runs the model after its loop-open runs, with that run's ring
+       frequency, d_pd and level-shifter delay as parameters, so the filter voltage that
+       the model finds is already corrected. The data placement stays as a stated
+       stimulus, and the model shows acquisition from an arbitrary phase.
+     - Open. Neither the model run inside the lane bench, printing the model's band, codes
+       and filter voltage beside the loop-open run's, nor the model's pull-in time from an
+       arbitrary phase is in this release's CI run. ``ring_start`` and
+       ``acquisition_any_phase`` stand in ``signoff/pending``.
+   * - R49
+     - critical
+     - Offset calibration runs with the h1 DAC at code 0, so the trims also cancel that
+       DAC's own threshold at code 0 (-7.0 mV at tt, run th-lane-2). The lane bench then
+       reads h1 as the code times the step plus that zero, which turns negative at small
+       codes (code 2 at 2.5 mV a step gives -2.0 mV), and the eye measure refuses it and
+       stops the bench. Where h1 stays positive, the eye is read against thresholds off by
+       up to twice the zero (10 to 32 mV over corners). The present lane counts the zero
+       twice. The latch bench trims with the DAC in the slice at code 0, and the lane bench
+       then picks code 5 from (4.81 + 7.01)/2.49 mV, which sets the latches near 12.4 mV
+       for a cursor of 4.8 mV while the eye is read at 5.4 mV.
+     - One threshold convention for the model, the lane bench and the eye measure. After
+       trim a latch's threshold is its h1 code times the step plus the residual offset,
+       and the lane bench reads both latches' thresholds at the final codes from a DC run.
+     - Known-answer tests of the threshold convention, with a DAC zero of either sign, and
+       the DC thresholds that the lane bench prints at the final codes.
+   * - R50
+     - major
+     - At the rates of run CI-11 (lane deck 23 to 31 CPU s a simulated ns, warm-up 5.7 to
+       7.7 CPU minutes, loop-open runs 13.7 to 19.2, block runs 9.9 to 14.2), a 100 ns lane
+       that acquires from an arbitrary phase would take 85 to 90 CPU minutes at fast and
+       cold. CI-11 already took 72 of its 75 minutes, with the fast lane as its critical
+       path. A bench ``model`` that repeats every block run adds 47 CPU minutes, and a
+       fault that moves a model row reruns it at every corner.
+     - The lane stays at about 60 ns with its data placed. Bench ``model`` keeps its block
+       runs within 5 CPU minutes a corner, figures that the lane does not use move to a
+       block bench, and CI stays within 75 minutes on 8 cores.
+     - Open. Bench ``model`` and the move of the band span runs out of the lane bench are
+       not in this release's CI run. The lane bench prints its CPU minutes by part, and the
+       README gives the CI wall time of each release. ``lane_cpu`` stands in
+       ``signoff/pending``.
+   * - R51
+     - critical
+     - The logic bench has no corners and no legal source of model parameters. It may not
+       read a file of another bench or of an earlier run, and bench ``model``, which
+       writes parameters, comes later, so on a clean clone the logic rows cannot run.
+     - The logic bench keeps its own parameter cases in ``tests/cases/``, typed from named
+       tt runs and varied for each case. It judges the logic, while benches ``model`` and
+       ``lane`` judge the model's fidelity.
+     - Logic bench cases in ``tests/cases/logic``, each naming the runs its figures come
+       from.
+   * - R52
+     - major
+     - A binary search over the 7 band bits starts at band 64, about 12.6 GHz at fast, and
+       reaches about 11.6 GHz at band 96 at tt (fitted to the band table). Ring/8 then runs
+       at 1.57 and 1.45 GHz into a converter and divider verified only to 1.4 GHz, which
+       fail 1.6 GHz at slow and cold, and the crossed corner (slow CMOS, fast passives)
+       meets that case. Nothing in CI runs a band search on transistors.
+     - The search counts the slowest band first, predicts the target from the band table
+       and tries only bands that keep the ring at or below 11.2 GHz. The model asserts the
+       converter's verified rate, and the flow is constrained at the fastest clock that
+       the bounded search can reach.
+     - A logic bench case with a fast ring, and the model's assertion on the converter
+       rate.
+   * - R53
+     - critical
+     - The lock point is late because the window neither opens fast nor ends. Two 6 um
+       switches of about 410 ohm each discharge about 80 fF with 40 fF of tail (τ near
+       22 ps), so the tail bottoms 27 to 35 ps after the gate crossing at tt. From there
+       only the pair recharges the tail, towards its own cut-off in weak inversion, with a
+       current near 4 fC/t that never stops (600 uA at 50 ps, 174 uA at 100 ps, 27 uA at
+       300 ps), and only 26 of about 66 fC arrive within half a bit. Over the corners the
+       lock error follows the tail-minimum delay at 0.5 ps/ps less 6 ps (35.1 ps gives
+       +11.7 ps, 50.9 ps gives +20.3 ps). A uniform resize keeps the corner ratio of about
+       2.3, and doubling the driver pmos moved tt only to +9.0 ps. The drivers' overlap
+       carries about 2.3 fC an edge, so it is not the main cause. The detector of "A
+       10-Gb/s 275-fsec Jitter Cryo-CMOS Charge-Sampling CDR for Quantum Computing
+       Application" (40 nm CMOS) works the same way at 300 K and 4.2 K, with its pulse width
+       set by the pair's strength and the tail capacitor, so temperature alone does not
+       explain this cell's long tail.
+     - A cut that ends the pair's current at a fixed time after the closing switches' gate
+       crossing (near 37 ps), on the rising part of the pulse, with no stage added in the
+       switch-gate path. The cut is timed by an edge that tracks the ring over corners (a
+       replica of the ring's stage on its band code and tail), because inverter delays
+       spread ±25 % and the lock point moves by half the cut's spread. The V/I's gain
+       follows Kpd, which falls to about a quarter. The cut is scheduled after the rest of
+       the specification is built, because ``lock_point`` already has three recorded
+       attempts.
+     - Open. The detector bench does not yet print the window's opening, cut and centre
+       against the gate crossing, nor the charge after the cut by run length, at every
+       corner and density. ``lock_point`` and ``detector_window`` stand in
+       ``signoff/pending``.
+   * - R54
+     - major
+     - A channel with about half the bench channel's loss at 5 GHz, run through the whole
+       lane at tt (a channel that the project did not contain), is over-equalised by the
+       fixed CTLE, and its first post-cursor at the latch inputs comes out negative, about
+       a tenth of the main cursor. The h1 DAC serves only a positive h1 and the eye measure
+       refuses a negative one, so the lane bench stops and reports nothing on a channel
+       that short twinax gives.
+     - The h1 DAC gets a sign bit that swaps its outputs between the two latches, static
+       and outside the decision loop. The margin scan searches both signs, the model and
+       the lane bench carry the sign, and a negative cursor never stops a bench.
+     - The h1 DAC's sign bit, and the lane bench on the short channel case.
+   * - R55
+     - minor
+     - The cold start is tight rather than shown to fit. A margin scan over a grid of about
+       85 to 100 points at 8 words a point takes 4.3 to 5.1 us against its 3.5 us, and a
+       frequency pull with one fixed pulse gain takes 2.05 to 2.5 us against 1.8 us,
+       because the pump's effect on the ring spreads about 4 times over corners. The total
+       reaches 14.2 to 14.9 us against the 15 us row.
+     - The margin scan is two one-dimensional sweeps of at most 68 points, delay at the
+       trained threshold and then threshold at the chosen delay. The pull scales its pulses
+       by the ring's measured response to the first one.
+     - Open. Bench ``model`` does not yet print each step's time at every corner beside its
+       budget.
