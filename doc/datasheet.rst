@@ -1,12 +1,12 @@
 vitalsample-receiver datasheet
 ==============================
 
-vitalsample-receiver is a 10 Gb/s NRZ receiver lane in IHP SG13G2. It takes the line at
-its pads and delivers 32-bit words at 312.5 MHz, with the half-word clock and the ÷4
-divider's Gray state for the training logic. The CML data and clock path runs on vcc and
-the CMOS bias, DACs, detector and deserializer bank on vdd. Every figure below names the
-run that produced it. All are from schematics with junction areas and estimated wire
-loads. No block is drawn yet.
+vitalsample-receiver is a 10 Gb/s NRZ receiver lane in IHP SG13G2. Its analog lane takes
+the line at its pads and delivers 32-bit words at 312.5 MHz, with the half-word clock and
+the ÷4 divider's Gray state, to the training logic, whose last 1:2 makes the 64-bit word
+at 156.25 MHz. The CML data and clock path runs on vcc, and the CMOS bias, DACs, detector
+and deserializer bank on vdd. Every figure of the lane comes from schematics with junction
+areas and estimated wire loads, because no block is drawn yet.
 
 Supplies and conditions
 -----------------------
@@ -54,62 +54,30 @@ Word order
 Within each 32-bit word, ``bus n`` carries the nth received bit. The word boundary falls
 on an arbitrary bit after each start of the dividers, and the logic aligns it. The bus
 lines change at their own times within each word and are read on the falling edge of
-``clk4``: they settle 1.0 to 1.2 ns before it and hold 0.85 to 0.91 ns after it at every
-corner (deser bench, schematic, ``doc/blocks/deser.rst``).
+``clk4``. Their setup and hold at every corner are given in ``doc/blocks/deser.rst``
+(Results).
 
 Performance
 -----------
 
-Figures from schematics, all from run CI-11, a local CI run of this release on a clean clone
-(the README's results give the lane bench's figures at each corner). Rows still open stand
-in ``signoff/pending``.
-
-=============================================  ===============  ==================================
-figure                                         limit            result
-=============================================  ===============  ==================================
-bench channel loss at 5 GHz                    14 to 14.5 dB    14.21 dB
-differential return loss to 5 GHz              at least 10 dB   13.69 to 15.08 dB (four corners)
-delay line range                               at least 35 ps   37.6 (fast) to 47.2 ps (slow)
-delay line largest step                        at most 2.5 ps   1.51 (fast) to 2.32 ps (slow)
-latch residual offset after trim               at most 6 mV     voided by the memory test: not met
-detector lock point, 10 mismatch samples       -4 to +4 ps      -42.0 to 64.3 ps: not met
-PRBS7 bits compared, whole lane                at least 127     224 (slow) to 480 (fast), no error
-eye at the latch inputs, whole lane            at least 50 mV   214.1 (fast) to 281.0 mV (cold)
-energy per bit, whole lane, tt                 at most 25 pJ    17.99 pJ/bit
-d_pd, whole lane                                                45.9 (fast) to 71.8 ps (slow)
-lane settled after the loop closed                              0.04 (tt) to 25.4 ns (slow)
-code 3 lock-in, small signal                   at least 50 MHz  24.4 (slow) to 115.6 MHz (fast)
-=============================================  ===============  ==================================
+The lane's figures at every corner, with their limits and the run behind each, are given
+once in the README's results (run CI-11). Rows still open stand in ``signoff/pending``.
+Two rows measured on the transistors are not met. The latch bench voids every residual offset,
+because the master keeps a memory of its last decision (``doc/design_review.rst``, R37),
+and the detector locks late at every corner, because its window neither opens at the gate
+crossing nor ends (R53).
 
 The eye and energy are read over the compared bits of each corner's 60 ns lane, from the
 time its sampling phase settled. The lane bench sends its data to meet the lock point at
-the closing, so acquisition from an arbitrary phase is not covered. The latch bench voids a
-run when a decision 1 mV from its result follows the decision before it, because the master
-keeps a memory of more than 5 mV at slow, fast and cold. The detector's drivers still overlap
-and no reset ends its window (``doc/design_review.rst``, R30 and R31), and its ring-driven
-bench voided one of the 40 mismatch samples (cold, sample 3). At one edge the pair's
-current was largest 1.6 ps after the flip, so that edge's window opening was not found.
+the closing, so acquisition from an arbitrary phase is not covered by a transistor run.
 
 Highest clock rates
 -------------------
 
-From block runs of the schematics (``doc/blocks/deser.rst``, Highest toggle rates). A rate
-passes when the divider's output period is exactly two or four input periods.
-
-==========================  =================  =================  ==============
-divider                     slow               fast               tt
-==========================  =================  =================  ==============
-cml_div2 (input)            15.3 GHz passes    30 GHz passes      10 GHz passes
-cml_to_cmos and cmos_div4   1.4 GHz passes,    1.4 GHz passes     1.4 GHz passes
-(input)                     1.6 GHz fails      (not run higher)   (not run higher)
-==========================  =================  =================  ==============
-
-The cml_to_cmos and cmos_div4 rows come from ``benches/clock_rate.sp``, which drives the
-whole CMOS bank at 1.4 GHz (schematic, run at every corner, and at 1.6 GHz at slow and cold,
-where the divider divides by five). At cold, 1.4 GHz passes too. A band search that tries
-bands near 12 GHz drives the CMOS clock at 1.5 GHz, beyond what slow and cold pass, so the
-training logic must reset to the slowest band and keep its trials below that rate
-(``doc/interfaces.rst``, Rules for the training logic).
+``cml_to_cmos`` and ``cmos_div4`` divide correctly at 1.4 GHz at every corner and fail at
+1.6 GHz at slow and cold (``doc/blocks/deser.rst``, Highest toggle rates). The band search
+must therefore keep the ring at or below 11.2 GHz, which puts ring/8 at 1.4 GHz
+(``doc/design_review.rst``, R52).
 
 Blocks
 ------

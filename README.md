@@ -1,18 +1,18 @@
 # vitalsample-receiver
 
-vitalsample-receiver is a 10 Gb/s NRZ receiver lane, from the pads to a 32-bit CMOS bus,
+vitalsample-receiver is a 10 Gb/s NRZ receiver lane, from the pads to a 64-bit word,
 delivered as hard IP in IHP SG13G2. The data path is npn13G2 current-mode logic on a
 2.5 V supply (vcc). Bias, DACs, the phase detector and control are sg13_lv CMOS on 1.2 V
 (vdd). A 100 ohm termination feeds one degenerated CTLE stage and a full-rate,
 loop-unrolled one-tap DFE. Clock recovery uses a complementary charge-sampling phase
 detector steering a two-stage HBT ring oscillator, and the retiming clock is the ring's
 quadrature phase trimmed by a switched-capacitor delay line. A CML 1:8 and a CMOS 1:4
-bank deliver 32 bits at 312.5 MHz. The last 1:2 to the 64-bit word and the training
-logic are SystemVerilog, which is not part of this release.
+bank deliver 32 bits at 312.5 MHz. The last 1:2 and the training logic are SystemVerilog
+in `rtl/`, around a real-number model in `model/`.
 
 ```
  rx_p/rx_n -> pad+ESD -> termination -> CTLE -+-> latch A (+h1) --+
-                                              |                   +-> mux -> decision FF -> CML 1:8 -> 9 x CML-to-CMOS -> CMOS 1:4 x 8 -> bus[31:0]
+                                              |                   +-> mux -> decision FF -> CML 1:8 -> 9 x CML-to-CMOS -> CMOS 1:4 x 8 -> bus[31:0] -> RTL 1:2 -> word[63:0]
                                               +-> latch B (-h1) --+    ^ last decision, or cal_a / cal_b
                                               |
                                               +-> CML-to-CMOS -> switch drivers -> charge-sampling PD -> V/I -> RC filter -> ring VCO (7-bit band)
@@ -23,11 +23,25 @@ logic are SystemVerilog, which is not part of this release.
 ## Results
 
 All figures come from schematics with junction areas and estimated wire loads. No block is
-drawn, no layout is extracted, and the real-number model and the training logic are not
-built. Every figure below comes from run CI-11, a local `bash .ci/run` with an empty HOME
-on a clean clone of this release's cells, benches and lane code on 8 cores (the documents
-and the eye plot changed after it). It took 72.0 minutes and ended SIGNOFF OPEN, every
-failing row being in `signoff/pending`.
+drawn and no layout is extracted. The lane's figures come from run CI-11, which predates
+the training logic and the model and ended SIGNOFF OPEN, every failing row being in
+`signoff/pending`. The runs cited here and in `signoff/pending` are listed below with the
+commit whose sources they ran. A trial cell that was never committed has no commit.
+
+| run | what ran | commit |
+|---|---|---|
+| CI-11 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 72.0 minutes | 8c5cced |
+| CI-10 | the same, 67.8 minutes | 518c73f |
+| CI-9 | the same, 80.5 minutes, sharing the cores with other runs | 8e375bb |
+| pdring-tt, pdring-slow, pdring-fast, pdring-cold | ring-driven detector bench with no mismatch, one core | e22e76a |
+| pd-p1 to pd-p4 | driver trials on trial copies of `phase_detector`, earlier ring-driven bench, tt | commit not recorded |
+| pdc-ring-tt | drain-path window cut on a trial copy, ring-driven bench, tt | commit not recorded |
+| pds-23 | source-link window cut on a trial copy, trapezoid-clock bench, tt | commit not recorded |
+| th-lane-2 | lane bench at tt with a 100-section channel delay | 6b8527f |
+| tr-3 | lane bench at tt with the data from the transmitter's own start | commit not recorded |
+| vi-2 | V/I bench at every corner | 46765d4 |
+| ls-1 | AC run of `vco_level_shift` loaded by the detector, every corner | 885d846 |
+| slip-4 | `make slip CORNER=tt` | 7f9255f |
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -44,9 +58,8 @@ failing row being in `signoff/pending`.
 | energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit |
 
 The lock point is read by the ring-driven detector bench (the pair on the ring's I phase
-through the level shifter). Its nominal lock error, with no mismatch, is +11.7 ps at tt,
-+20.3 ps at slow, +5.8 ps at fast and +20.8 ps at cold at density 0.5 (runs pdring-tt to
-pdring-cold).
+through the level shifter). Its nominal figures at every corner (runs pdring-tt to
+pdring-cold) are given in `doc/blocks/detector.rst`.
 
 The lane bench prints, at each corner, the figures of its block runs, its two loop-open
 runs of lane_core and its whole transistor lane. The eye and energy are read over the
@@ -73,12 +86,29 @@ bias net held at their settled values through the warm-up. The loop closes 3 ns 
 the V/I's acquisition code 3 and steps down to the band's code at 23 ns. The data are sent
 so that they meet the detector's lock point at the closing, and the filter starts where the
 loop-open run's ring would have been on the bit rate, both from the loop-open run of the
-same corner. Acquisition from an arbitrary phase is not shown by the lane bench: in run tr-3
-at tt, 0.6 UI from the lock point, it left a phase offset that decays with the filter's
-zero (31 ns) and did not settle within 60 ns (`acquisition_any_phase` in `signoff/pending`). The eye plot
+same corner. Acquisition from an arbitrary phase is therefore not shown by the lane bench.
+In run tr-3 at tt, 0.6 UI from the lock point, the loop left a phase offset that decays
+with the filter's zero (31 ns) and did not settle within 60 ns. The eye plot
 (`doc/plots/eye_tt.png`) is the tt lane of CI-11 folded about its latch clock from settling
 (3.1 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
 `make lane`.
+
+The figures behind the other open items of `signoff/pending` come from block runs. The
+targets are those of the design's own budgets.
+
+| figure | target | tt | slow | fast | cold | run |
+|---|---|---|---|---|---|---|
+| detector lock error with no mismatch, densities 0.5 and 0.25 | 25.0 ± 1.5 ps from the gate crossing | +11.71, +13.98 ps | +20.33, +21.35 ps | +5.79, +7.66 ps | +20.83, +22.88 ps | pdring-tt to pdring-cold |
+| least non-overlap of the switch gates at 0.4 V | at least 5 ps | -21.4 ps | -21.5 ps | -19.8 ps | -29.2 ps | pdring-tt to pdring-cold |
+| windows still open at the next edge, density 0.5, of 54 | none (0.40 to 0.50 UI) | 35 | 38 | 26 | 38 | pdring-tt to pdring-cold |
+| net charge after the window, largest by run length | at most 0.1 fC | 1.86 fC | 1.90 fC | 3.34 fC | 2.24 fC | pdring-tt to pdring-cold |
+| detector output common mode, span of the 0.5 ns bins | within ±20 mV | 225 mV | 172 mV | 258 mV | 153 mV | pdring-tt to pdring-cold |
+| level shifter's bias pole | ten times the code-3 crossover | 47.7 MHz | 39.2 MHz | 59.0 MHz | 40.0 MHz | ls-1 |
+| loop filter common mode after a preset | vdd/2 | 0.5905 V | 0.559 V | 0.625 V | 0.558 V | vi-2 |
+| detector lag of the slip runs, read from 3 ns and from later starts | at most 0.5 ns | 0.57 ns, 0.43 to 0.64 ns | | | | slip-4 |
+
+In run CI-9 the detector's output common mode stood at 0.762 to 0.791 V over the corners
+at the closing, against about 0.58 V under data.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows still open are
 listed in `signoff/pending`, which CI prints.
@@ -124,6 +154,8 @@ either side of the ring, for the detector's S-curve and lag, outside CI.
 | `spice/` | the levels above (CML 1:8, CMOS 1:32 bank, lane), bench channel and transmitter |
 | `benches/` | ngspice decks and bench scripts |
 | `rxlane/` | measurement and run code of the benches |
+| `rtl/` | the last 1:2 and the training logic, SystemVerilog |
+| `model/` | the real-number model of the lane around the logic |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, interfaces, design review and design notes |
 | `tests/` | pytest suite of the measurement and run code, with known answers |
