@@ -5,10 +5,12 @@ Channel
 -------
 
 The bench channel (``spice/channel.sp``, subcircuit ``channel in_p in_n out_p out_n gnd``)
-is a coupled RLGC ladder of 12 sections followed by a lossless T line on each side.
-The ladder carries the loss and the T lines carry the delay, so each ladder section can
-stay short (about 6 ps) and its lumped cut-off lies far above the band of interest.
-The T lines are 50 ohm to ground with 1 ns of delay and ``rel=10``.
+is a coupled RLGC ladder of 12 sections followed by a lossless delay line on each side.
+The ladder carries the loss and the delay lines carry the delay, so each ladder section
+can stay short (about 6 ps) and its lumped cut-off lies far above the band of interest.
+Each delay line is 1 ns of 50 ohm to ground, built as 400 LC sections of 2.5 ps, because
+ngspice keeps a T line's history empty through a transient operating point and the
+receiver would then start unbiased.
 
 Each section holds, per line:
 

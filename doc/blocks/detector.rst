@@ -38,13 +38,13 @@ filter of 5.47 kohm and 6.70 pF) has been replaced.
 Levels for the lane
 -------------------
 
-- Filter mid-scale is vdd/2 (0.60 V at tt), set by ``preset`` or by the V/I common-mode
-  loop.
+- Filter mid-scale is vdd/2, set by the V/I common-mode loop. ``preset`` leaves the
+  filter slightly below it (``loop_filter_preset`` in ``signoff/pending``).
 - To start from a given filter voltage, set with ``.ic`` the nodes ``p``, ``n``,
   ``zero_p`` and ``zero_n`` of the ``loop_filter`` instance (``zero_*`` are the series
   capacitor nodes), each side to its own voltage.
-- Mean output at lock is zero V/I current. The sampled detector output at lock is
-  within 1 mV of zero at tt (this is the V/I offset seen at its input).
+- Mean output at lock is zero V/I current. The sampled detector output at lock is the
+  V/I's offset seen at its input (Results, sampled output at lock).
 - The detector output common mode drops with transition density (about 0.85 V without
   data, 0.6 V at density 0.5).
 
@@ -220,9 +220,8 @@ Open
 - The pulse width (55 to 105 ps) misses 0.50 ± 0.03 UI at every corner, and it grows at
   density 0.25 because the tail rests higher after long runs. The density term of the
   lock point is 1.0 to 2.3 ps (density 0.25 later) at every corner.
-- The mismatch run (10 samples at every corner) ran in the CI run on record before this
-  release: its 40 lock errors lay from 5.1 ps to 30.1 ps, every one outside ±4 ps (worst
-  at cold).
+- Every one of the 40 mismatch samples of run CI-11 (10 at every corner) lies outside
+  ±4 ps. Their spread is given in the README's results.
 
 Not run
 -------

@@ -103,8 +103,8 @@ Acquisition
 The loop closes at gain code 3 and steps down to the band's code once settled
 (``rxlane.loop.gain_code``: code 2 from band 40 up, code 1 below). Code 3 serves
 acquisition only. Its Gm (68.8 uS at tt) is set for phase margin once the detector's
-output node and the V/I are counted, which leaves its lock-in at 30 to 32 MHz at slow
-and cold, short of 50 MHz (``acquisition_lock_in``). Codes 0 to 2 keep the loop inside
+output node and the V/I are counted, which leaves its lock-in short of 50 MHz at slow
+and cold (``acquisition_lock_in``). Codes 0 to 2 keep the loop inside
 its window (15 to 45 MHz at density 0.5, damping at least 0.5 at density 0.25).
 
 The lane bench measures the phase of the detector's output node and the V/I together
@@ -112,7 +112,7 @@ The lane bench measures the phase of the detector's output node and the V/I toge
 current into the detector's outputs) and counts it at the crossover in the phase margin
 that it prints. At tt this path gives -17.2 degrees at 50 MHz and -34.2 degrees at 100
 MHz at code 3, and -13.2 and -26.4 degrees at code 2 (run lp-1). The lane figures at
-each corner are those of run CI-9 in the README.
+each corner are those of run CI-11 in the README.
 
 The lock-in range is 2 Kpd Gm R K_VCO with Kpd in V/rad, capped at the reach
 2 I_fs R K_VCO where the V/I runs into its full scale before the detector's output
