@@ -47,9 +47,9 @@ run warm-1, the fitted drift constant, the cut thermal capacitance, the held the
 and the held ``vbn_core``) and the failures met on the way.
 
 - In the first ring-and-detector run the ring ran 2.3 % fast (97.9 ps against 100.3 ps),
-  because a 12 ns transient operating point left the npn13G2s cold. The transient operating
-  point was lengthened to 30 ns and then 20 ns, which cost too much CPU time (Simulation
-  time) and was replaced by the held start below.
+  because a 12 ns transient operating point left the npn13G2s cold. The transient
+  operating point was lengthened to 30 ns and then 20 ns, which cost too much CPU time
+  (Simulation time) and was replaced by the held start below.
 - ngspice ignores ``.ic`` on the npn13G2 thermal nodes, with or without ``uic``, so an end
   state carried from one run to the next restarted every device cold. No run takes over
   another's state.
@@ -60,16 +60,16 @@ and the held ``vbn_core``) and the failures met on the way.
   and from 10.003 to 9.970 GHz by 32 ns in CI-5, where the loop slipped a cycle. VBIC
   raises any thermal capacitance below 1 pF to 1 pF, so the ring's pair has a time
   constant near 12 ns and stood at 4.85 K at the handover against 10.48 K settled (run
-  warm-1). No warm start worked there, neither ``.ic`` nor ``.nodeset`` on the thermal nodes,
-  stepped transient operating points, a supply ramp, nor a negative capacitance on each
-  thermal node.
+  warm-1). No warm start worked there, neither ``.ic`` nor ``.nodeset`` on the thermal
+  nodes, stepped transient operating points, a supply ramp, nor a negative capacitance on
+  each thermal node.
 - The filter start then took the drift of a warmed block run of the ring, scaled by a
-  constant of 1.3 fitted at tt (run warm-2). A fitted constant cannot hold at every corner,
-  and it was removed with the held start.
-- Thermal capacitances cut twentyfold by ``altermod`` through the transient operating point
-  and restored at 0.05 ns left 3 MHz of drift (run th-1), but restored at 3 ns the ring fell
-  20 MHz below settled (run th-2), likely because the node keeps its charge when its
-  capacitance changes. It was not used.
+  constant of 1.3 fitted at tt (run warm-2). A fitted constant cannot hold at every
+  corner, and it was removed with the held start.
+- Thermal capacitances cut twentyfold by ``altermod`` through the transient operating
+  point and restored at 0.05 ns left 3 MHz of drift (run th-1), but restored at 3 ns the
+  ring fell 20 MHz below settled (run th-2), likely because the node keeps its charge when
+  its capacitance changes. It was not used.
 - Every npn13G2 thermal net is now held at its settled rise by a bench source switched off
   at t = 0, which kept the ring within about 2 MHz of settled in a block run (runs th-4,
   th-5). Most of the 25 MHz that remained in the lane came from the bench channel, below.
@@ -80,8 +80,8 @@ and the held ``vbn_core``) and the failures met on the way.
   lane bench (run th-lane-2). The delay is now 400 LC sections of 2.5 ps, with the channel
   and pulse figures unchanged (runs chan-2, pulse-2).
 - A ring started by ``.ic`` on its first pair alone latched its other stage and ran about
-  6 MHz slow (runs ic-1, ic-2). All four loads are set at the bench's balanced level with the
-  first pair 1 mV apart (run ic-3).
+  6 MHz slow (runs ic-1, ic-2). All four loads are set at the bench's balanced level with
+  the first pair 1 mV apart (run ic-3).
 - A thermal start read from a 4 ns run missed the CTLE's input devices, which the data
   reach inside that window and which went on warming (run th-lane-2). The start is read
   from the late window of the held loop-open run.
@@ -89,10 +89,10 @@ and the held ``vbn_core``) and the failures met on the way.
   20 ns bias (run th-lane-1). They are held at the trip point, where they sit under data
   (run th-lane-2).
 - With everything above, the ring still came to the closing about 11 MHz below the level
-  it reached later (run th-lane-3), following ``vbn_core``, which the warm-up leaves about 1 mV off its level
-  under data (about 15 MHz a millivolt, runs diag-1, diag-3). ``vbn_core`` is held through
-  the warm-up at its level from the loop-open runs (run vbn-1). Why the warm-up leaves it
-  there was not found, and ``ring_start`` stays open.
+  it reached later (run th-lane-3). It follows ``vbn_core``, which the warm-up leaves
+  about 1 mV off its level under data (about 15 MHz a millivolt, runs diag-1, diag-3).
+  ``vbn_core`` is held through the warm-up at its level from the loop-open runs (run
+  vbn-1). Why the warm-up leaves it there was not found, and ``ring_start`` stays open.
 - Holding the detector's outputs at their common mode under data did not change the ring,
   and the common mode climbed back before the first data arrived (run pdo-1), because the
   data reach the detector about 1.7 ns after t = 0. This is open as ``detector_settled``.
@@ -107,8 +107,8 @@ Lane placement and closing
 - With the loop closing on a warm ring (lane-2), the ring's phase at the closing came from
   its start, which depends on the filter voltage and not on the data, and the loop did not
   reach its lock point in 35 ns. Gain code 0 did not lock in 70 ns, while code 3 locked at
-  the detector bench's lock point. The loop now closes at code 3, steps down, and meets data
-  placed at the lock point from the loop-open run.
+  the detector bench's lock point. The loop now closes at code 3, steps down, and meets
+  data placed at the lock point from the loop-open run.
 - In lane-3 the data placed from a loop-open run of lane_core met the whole lane's ring
   28 ps early, because the CMOS bank's loads moved the ring by about 0.01 % over the
   warm-up. The loop started near the detector's unstable zero and slipped. The placement
@@ -118,15 +118,15 @@ Lane placement and closing
   detector's mean output near zero, so the integral never moved the ring towards the bit
   rate. The filter now starts where the warm ring meets the bit rate.
 - In lane-4 and pre-1 the detector's output followed something other than the phase early
-  in the run (a late crossing reported while the crossing moved earlier), and the loop sped
-  a ring that was already fast. R47 traced this to the detector path, which had not settled
-  at the closing, and the lane holds that path's slow nets through the warm-up (Thermal
-  start).
+  in the run (a late crossing reported while the crossing moved earlier), and the loop
+  sped a ring that was already fast. R47 traced this to the detector path, which had not
+  settled at the closing, and the lane holds that path's slow nets through the warm-up
+  (Thermal start).
 - Run tr-3 sent its data from the transmitter's own start. The loop pulled in without a
   slip, but the filter's integral state was left about 40 mV off at the step-down, a phase
   offset that decays with R·C1 (31 ns), and nothing settled within 60 ns. The lane sends
-  its data late enough to meet the lock point at the closing, and ``acquisition_any_phase``
-  stays open for the model (R48).
+  its data late enough to meet the lock point at the closing, and
+  ``acquisition_any_phase`` stays open for the model (R48).
 - The first placement read the gate-to-pair delay over the 2 ns before the closing and
   stopped the bench (run tr-4), because only 4 gate crossings fell there. The delay is a
   straight line through the loop-open run's delays after the closing, taken back to it.
@@ -159,13 +159,13 @@ Front end
 - The first zero-input pair, a single undegenerated Nx=2 pair on its own tail, had 19 mV
   of output offset and left a 16 mV residual (tt, sample 2). It became a copy of the
   degenerated signal pair.
-- The copied pair still left 12 mV (tt, sample 5), because the kit's mismatch model applies
-  one 10 % area factor to an instance of any size. Each side is four Nx=1 devices and both
-  pairs share the tail devices, which brought the residual to 7.2 mV at most.
+- The copied pair still left 12 mV (tt, sample 5), because the kit's mismatch model
+  applies one 10 % area factor to an instance of any size. Each side is four Nx=1 devices
+  and both pairs share the tail devices, which brought the residual to 7.2 mV at most.
 - Steering the tails at the nmos gates left the tail mismatch out of calibration. Steering
   moved to the cascode bases.
-- npn13G2 switches that pulled the unused cascode base to ground stopped every transient at
-  its first time point in saturation. A sg13_lv nmos across the lower divider resistor
+- npn13G2 switches that pulled the unused cascode base to ground stopped every transient
+  at its first time point in saturation. A sg13_lv nmos across the lower divider resistor
   lowers the base, and no device saturates.
 - The first pulse run took the open source voltage as the launch level and drove the CTLE
   into limiting. The source is 1.6 Vppd open, 800 mVppd into 100 ohm.
@@ -218,8 +218,8 @@ Latch bench
   by an operating point.
 - Before that, the first trial's operating point failed every method at fast when it
   followed the bench's first one, and a larger iteration limit, gmin, rshunt, source
-  stepping first, ``.nodeset``, a 10 ns transient operating point and a clock at its crossing
-  each failed somewhere. The cause stays open.
+  stepping first, ``.nodeset``, a 10 ns transient operating point and a clock at its
+  crossing each failed somewhere. The cause stays open.
 - The first operating point at slow failed under KLU with a singular matrix at a clock
   buffer's thermal node. ``gshunt=1e-12`` lets both converge by dynamic gmin stepping.
 - In one transient with a constant input each trial followed the history of the ones
@@ -237,8 +237,8 @@ Latch bench
   least 200 ps. The cause is the slave's kick through the input pair's base-collector
   capacitance (R37). The bench tests the levels 1 mV either side of its result after a
   forced edge of the other sign and voids a run whose decision follows that edge, so every
-  run is voided (``latch_offset``, ``latch_memory``). The two bisections with fixed history
-  of R38 are not built.
+  run is voided (``latch_offset``, ``latch_memory``). The two bisections with fixed
+  history of R38 are not built.
 - A 5 ps largest step stopped the run with "timestep too small" in a clock buffer follower
   after a stop. The bench keeps 2 ps, since 3 ps gained only 1.13 times.
 - At 87 CPU s at fast and cold the bench was too slow for its mismatch runs in CI. The
@@ -256,8 +256,9 @@ Detector and its bench
   400 uA), a wider pair and stronger drivers took it from about 90 ps to 59 ps at density
   0.5, still above 50 ps. R53 gives the cause.
 - A fixed first guess of the lock point found no stable zero at slow. The bench scans the
-  clock delay at points spread over a period and starts from the stable zero of the first harmonic of the
-  sampled output, because a scan on the V/I current put slow on a false zero.
+  clock delay at points spread over a period and starts from the stable zero of the first
+  harmonic of the sampled output, because a scan on the V/I current put slow on a false
+  zero.
 - In batch mode ngspice ran further analyses after the control block. It ends with
   ``quit``.
 - On the trapezoid-clock bench the V/I current settled for several nanoseconds after the
@@ -266,11 +267,11 @@ Detector and its bench
 - A ring started from its operating point took its phase from the first data edges, so
   two clock delays 4 ps apart gave the same delay (run pd-p8). The bench kicks the ring at
   10 ps with 300 uA for 30 ps and takes the slope against the measured delay.
-- ``reset`` dropped the band code set by ``alter`` and the ``save`` list. The band code is a
-  parameter of the band sources, and ``save`` follows each ``reset``.
-- Data from a behavioural ``pwl(time...)`` source registered no breakpoints and stopped the
-  converter's HBT with "timestep too small". The data are piecewise-linear sources whose
-  times are expressions of the ring's period.
+- ``reset`` dropped the band code set by ``alter`` and the ``save`` list. The band code is
+  a parameter of the band sources, and ``save`` follows each ``reset``.
+- Data from a behavioural ``pwl(time...)`` source registered no breakpoints and stopped
+  the converter's HBT with "timestep too small". The data are piecewise-linear sources
+  whose times are expressions of the ring's period.
 - ngspice's ``vector(N)`` holds 0 to N - 1, so the charge sums read 6e14 fC. Every
   accumulator is ``vector(N)*0``.
 - At slow the band run's periods did not fit 2 ns (run pd-4) and a single correction
@@ -293,13 +294,13 @@ Detector and its bench
   first built with 2 ns (runs pd-7 to pd-12) was rebuilt on it (runs pdring-tt to
   pdring-cold).
 - The lock errors of the mismatch samples spread wider with the V/I of run vi-2 than with
-  that of vi-1 (CI-6 against CI-5). R32 traced it to the V/I's offset, which R42 bounds and
-  which is not yet mended.
+  that of vi-1 (CI-6 against CI-5). R32 traced it to the V/I's offset, which R42 bounds
+  and which is not yet mended.
 - On the ring-driven bench the mismatch samples of CI-11 spread wider than those of the
   trapezoid-clock bench in CI-10. The cause was not looked for.
 - One cold sample of CI-11 was voided, because at one edge the pair's current was largest
-  1.6 ps after the flip with no later rise above it, so the window-opening measure found no
-  crossing. The measure is unchanged.
+  1.6 ps after the flip with no later rise above it, so the window-opening measure found
+  no crossing. The measure is unchanged.
 
 Detector drivers and window
 ---------------------------
@@ -311,8 +312,8 @@ cuts point at the same limit. The converter swings only about 0.3 to 1.0 V with 
 single bit by some 15 ps at cold. R53 gives the repair, a cut timed by a replica of the
 ring's stage.
 
-Driver trials (runs pd-p1 to pd-p4, on the earlier ring-driven bench with the 2 ns
-coupling, tt):
+Driver trials (runs pd-p1 to pd-p4) and plate and reset trials (runs pd-p5 to pd-p7), on
+the earlier ring-driven bench with the 2 ns coupling, at tt:
 
 - A break-before-make driver of a cross-coupled nand pair behind input inverters put the
   switch gates about 185 ps behind the data edge and swallowed single bits (runs pd-p1,
@@ -327,11 +328,11 @@ coupling, tt):
 Drain paths (runs named ``pdc-``, ring-driven bench at tt in run pdc-ring-tt):
 
 - A window signal from an exclusive or of the converter's outputs never switched within a
-  bit, because the converter's swing is small (runs pdc-e1 to pdc-e3). Every window edge is
-  taken from the rail-to-rail switch-gate phases.
+  bit, because the converter's swing is small (runs pdc-e1 to pdc-e3). Every window edge
+  is taken from the rail-to-rail switch-gate phases.
 - And-or-invert gates driving drain cascodes ended the window about 125 ps late (+23.7 ps,
-  run pdc-e9). Each output reaches its pair drain through two series nmos, gated by a phase
-  and by the delayed inverse of that phase.
+  run pdc-e9). Each output reaches its pair drain through two series nmos, gated by a
+  phase and by the delayed inverse of that phase.
 - With three inverters behind the converter the operating point failed in about half the
   sizings (runs pdc-e6, pdc-e7, pdc-e21c). A narrower input nmos puts both phases high at
   the operating point.
@@ -351,8 +352,8 @@ Drain paths (runs named ``pdc-``, ring-driven bench at tt in run pdc-ring-tt):
 
 Source link (runs named ``pds-``, trapezoid-clock bench, tt unless named):
 
-- Two series switches between the tail and the pair's common source opened the window
-  25 to 48 ps after the gate crossing (runs pds-1, pds-3), because the common source had to
+- Two series switches between the tail and the pair's common source opened the window 25
+  to 48 ps after the gate crossing (runs pds-1, pds-3), because the common source had to
   discharge first. A link driven one stage ahead of the switch gates joins the common
   source to the tail before the flip.
 - The delay chains for the window's end ran slow from the closing phase's slow rise. The
@@ -362,9 +363,9 @@ Source link (runs named ``pds-``, trapezoid-clock bench, tt unless named):
 - Three-stage drivers that also drove the link, lift and restore gates lost single bits
   (run pds-18), so runs pds-6 to pds-19 read density 0.5 on displaced edges. The lift and
   restore are gated by the phases themselves.
-- A 9 um / 6 um first driver stage gave at least 7.0 ps of non-overlap. Lowering the tail's
-  rest level below 0.36 V moved the density 0.25 lock error from +14.9 to +4.2 ps (runs
-  pds-6, pds-15).
+- A 9 um / 6 um first driver stage gave at least 7.0 ps of non-overlap. Lowering the
+  tail's rest level below 0.36 V moved the density 0.25 lock error from +14.9 to +4.2 ps
+  (runs pds-6, pds-15).
 - The last cell met the lock error at tt and fast (run pds-23) with a quarter of the
   previous Kpd, but lost single bits at slow (run pds-23s), found no lock point at cold,
   and left -0.3 to -2.1 fC after the window by run length at tt (runs pds-23w).
@@ -395,9 +396,9 @@ V/I stage and loop filter
 - In CI-5 raising ``enable`` pulled the filter's common mode from 609 to 485 mV for some
   20 ns, and the ring moved with it. In hold the V/I keeps every current running into a
   dump node near vdd/2 (run vi-2).
-- The first dump node still moved the filter at ``enable``, because its gates opened before
-  the output gates closed. Every output gate passes the same nor, and the dump is driven by
-  ``park``, so it connects before the outputs open.
+- The first dump node still moved the filter at ``enable``, because its gates opened
+  before the output gates closed. Every output gate passes the same nor, and the dump is
+  driven by ``park``, so it connects before the outputs open.
 - After a preset the filter's common mode sits where the filter's own preset divider
   leaves it, below vdd/2, and took 18 ns to reach the V/I's regulated level. ``vref`` is a
   half-scale copy of that divider with the filter's own switch sizes, since a half-width
@@ -469,23 +470,23 @@ quadrant select tail at 0.247 V, cold       cascode base too low                
 ==========================================  ================================================  ==============================================
 
 - The delay line drew 7.2 mA against 6 mA. Four lines at 1.0 mA a stage each missed, or
-  came too close to, the range at fast, the step at cold or the swing at slow. The kept line has 400 ohm loads
-  and bits 1 to 4 at 1.55, 2.21, 3.07 and 4.37 um square, with thin margins at fast (range)
-  and slow (swing).
+  came too close to, the range at fast, the step at cold or the swing at slow. The kept
+  line has 400 ohm loads and bits 1 to 4 at 1.55, 2.21, 3.07 and 4.37 um square, with thin
+  margins at fast (range) and slow (swing).
 - The delay line bench averaged two readings before unwrapping them, so a code within a
   picosecond of one period read about 50 ps. Each reading is unwrapped against the other.
 - With Q or /Q selected the latch clock ran at half rate or stopped, because the clock
   run's load latch drove nets named like the ring's Q outputs and clocked itself through
   the path. The run has nets of its own and loads the line as lane_core does, and a path
   off the ring's period fails the lane bench.
-- With the outputs shorted onto Q the clock run's operating point failed under KLU. With the
-  nets separated it converges at every quadrant.
+- With the outputs shorted onto Q the clock run's operating point failed under KLU. With
+  the nets separated it converges at every quadrant.
 - The period check stopped the band search at slow and cold on its first trial, because
   the path and the ring were still starting. The latch clock is checked over the last 3/8
   of a run against the ring's own interval at the same time.
 - At slow the band search read the ring over its start (97.2 ps, then 102.9 ps at band
-  112), and lane_core then ran at 9.70 GHz (runs lane-4, band3-1). Band and gain runs start
-  the ring as the lane does and read the second half of 4 ns (run dclong-1).
+  112), and lane_core then ran at 9.70 GHz (runs lane-4, band3-1). Band and gain runs
+  start the ring as the lane does and read the second half of 4 ns (run dclong-1).
 - At slow the Q, /I and /Q paths failed their DC operating point with NaN at the first
   iteration. A clock run whose DC operating point fails runs again from a 4 ns transient
   operating point, which passed every path of the slow table (runs slowq-2, slowtable-1).
@@ -501,27 +502,27 @@ Deserializer and CMOS 1:4 bank
 - True single-phase flops in ``cmos_demux4`` let data through during a long ``clk4`` high
   phase, and in ``cmos_div4`` they kept the operating point from converging. Static flops
   replaced both, and the lighter bank later replaced them by capture latches.
-- The 1:8 drew 14.7 mA at tt with a 0.38 V swing. The divider tails went from 4 to 3 units,
-  with the loads and follower resistors resized.
+- The 1:8 drew 14.7 mA at tt with a 0.38 V swing. The divider tails went from 4 to 3
+  units, with the loads and follower resistors resized.
 - ``tran 1p`` capped the time step and slowed the testbench five times. The print step is
   5 ps.
-- ngspice printed no ``rusage`` figures from the deser deck, so the run's CPU time is passed
-  to ``rxlane.deser_check``.
+- ngspice printed no ``rusage`` figures from the deser deck, so the run's CPU time is
+  passed to ``rxlane.deser_check``.
 - Capture windows decoded from an inverted ``clk`` closed at or past the end of the bit
   (17 errors in 160 bits at tt). ``clk`` is taken from ``c`` without inversion.
 - At slow the windows still closed 40 to 150 ps before the next bit change, because the
-  decoder gates were small and the Gray and ``clk4`` outputs loaded the counter. The decoder
-  was sized up and the data reach the latches through one or two inverters that track the
-  divider.
-- ``clk4`` taken as not a left the last bus lines 272 ps of setup. It is not b, one ``clk``
-  period later.
+  decoder gates were small and the Gray and ``clk4`` outputs loaded the counter. The
+  decoder was sized up and the data reach the latches through one or two inverters that
+  track the divider.
+- ``clk4`` taken as not a left the last bus lines 272 ps of setup. It is not b, one
+  ``clk`` period later.
 - The clock rate testbench measured a difference inside ``meas``, which ngspice refuses.
   The difference is a vector of its own.
-- The deser bench's tail check read ``$name.t`` as one variable, so every ``meas`` failed and
-  a maximum of 0 was printed. The loop runs over whole node names, and a failed measure
-  leaves no figure.
-- ``div_ratio`` read 3.9998 at slow from interpolated crossings. The testbench counts input
-  edges over nine ``clk4`` periods.
+- The deser bench's tail check read ``$name.t`` as one variable, so every ``meas`` failed
+  and a maximum of 0 was printed. The loop runs over whole node names, and a failed
+  measure leaves no figure.
+- ``div_ratio`` read 3.9998 at slow from interpolated crossings. The testbench counts
+  input edges over nine ``clk4`` periods.
 
 Measurements and their tests
 ----------------------------
@@ -535,8 +536,8 @@ Measurements and their tests
   the settling measure. Every clock interval is checked, and a signal quiet for more than
   16 bits before the end fails.
 - In CI-6 the loop slipped and the bench stopped in its analysis, because fewer than 90 %
-  of the signs at the latch clock matched the sent bits. The sent bits are looked for up to
-  50 ps either side of the clock, and the eye is still read at the clock (R36).
+  of the signs at the latch clock matched the sent bits. The sent bits are looked for up
+  to 50 ps either side of the clock, and the eye is still read at the clock (R36).
 - The polarity check of the single-bit response compared the main cursor with zero, and an
   inverted response passed. The largest rise is compared with the largest dip.
 - The energy check refused only a negative total, so a vdd current of the wrong sign
