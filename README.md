@@ -58,8 +58,8 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | energy, whole lane | at most 25 pJ/bit at tt | 17.99 pJ/bit | 15.26 pJ/bit | 21.58 pJ/bit | 14.22 pJ/bit |
 
 The lock point is read by the ring-driven detector bench (the pair on the ring's I phase
-through the level shifter). Its nominal figures at every corner (runs pdring-tt to
-pdring-cold) are given in `doc/blocks/detector.rst`.
+through the level shifter). Its lock error with no mismatch is given below, with the
+figures behind the other open items.
 
 The lane bench prints, at each corner, the figures of its block runs, its two loop-open
 runs of lane_core and its whole transistor lane. The eye and energy are read over the
@@ -93,12 +93,12 @@ with the filter's zero (31 ns) and did not settle within 60 ns. The eye plot
 (3.1 ns) to 60 ns, drawn by `python3 -m rxlane.plots eye`, as `make plots` draws it from
 `make lane`.
 
-The figures behind the other open items of `signoff/pending` come from block runs. The
-targets are those of the design's own budgets.
+The figures behind the open items of `signoff/pending` that the tables above do not hold
+come from block runs. Their targets are those of the design's own budgets.
 
 | figure | target | tt | slow | fast | cold | run |
 |---|---|---|---|---|---|---|
-| detector lock error with no mismatch, densities 0.5 and 0.25 | 25.0 ± 1.5 ps from the gate crossing | +11.71, +13.98 ps | +20.33, +21.35 ps | +5.79, +7.66 ps | +20.83, +22.88 ps | pdring-tt to pdring-cold |
+| detector lock error with no mismatch, densities 0.5 and 0.25 | within ±1.5 ps of 25.0 ps | +11.71, +13.98 ps | +20.33, +21.35 ps | +5.79, +7.66 ps | +20.83, +22.88 ps | pdring-tt to pdring-cold |
 | least non-overlap of the switch gates at 0.4 V | at least 5 ps | -21.4 ps | -21.5 ps | -19.8 ps | -29.2 ps | pdring-tt to pdring-cold |
 | windows still open at the next edge, density 0.5, of 54 | none (0.40 to 0.50 UI) | 35 | 38 | 26 | 38 | pdring-tt to pdring-cold |
 | net charge after the window, largest by run length | at most 0.1 fC | 1.86 fC | 1.90 fC | 3.34 fC | 2.24 fC | pdring-tt to pdring-cold |
