@@ -5,8 +5,8 @@ vitalsample-receiver is a 10 Gb/s NRZ receiver lane in IHP SG13G2. Its analog la
 the line at its pads and delivers 32-bit words at 312.5 MHz, with the half-word clock and
 the ÷4 divider's Gray state, to the training logic, whose last 1:2 makes the 64-bit word
 at 156.25 MHz. The CML data and clock path runs on vcc, and the CMOS bias, DACs, detector
-and deserializer bank on vdd. Every figure of the lane comes from schematics with junction
-areas and estimated wire loads, because no block is drawn yet.
+and deserializer bank on vdd. No block is drawn yet, so every figure of the lane comes
+from schematics with junction areas and estimated wire loads.
 
 Supplies and conditions
 -----------------------
@@ -54,7 +54,7 @@ Word order
 Within each 32-bit word, ``bus n`` carries the nth received bit. The word boundary falls
 on an arbitrary bit after each start of the dividers, and the logic aligns it. The bus
 lines change at their own times within each word and are read on the falling edge of
-``clk4``. Their setup and hold at every corner are given in ``doc/blocks/deser.rst``
+``clk4``. Their setup and hold at every corner are given in the deserializer notes
 (Results).
 
 Performance
@@ -62,10 +62,10 @@ Performance
 
 The lane's figures at every corner, with their limits and the run behind each, are given
 once in the README's results (run CI-11). Rows still open stand in ``signoff/pending``.
-Two rows measured on the transistors are not met. The latch bench voids every residual offset,
-because the master keeps a memory of its last decision (``doc/design_review.rst``, R37),
-and the detector locks late at every corner, because its window neither opens at the gate
-crossing nor ends (R53).
+Two rows measured on the transistors are not met. The latch bench voids every residual
+offset, because the master keeps a memory of its last decision (design review, R37), and
+the detector locks late at every corner, because its window neither opens at the gate
+crossing nor ends (design review, R53).
 
 The eye and energy are read over the compared bits of each corner's 60 ns lane, from the
 time its sampling phase settled. The lane bench sends its data to meet the lock point at
@@ -75,9 +75,9 @@ Highest clock rates
 -------------------
 
 ``cml_to_cmos`` and ``cmos_div4`` divide correctly at 1.4 GHz at every corner and fail at
-1.6 GHz at slow and cold (``doc/blocks/deser.rst``, Highest toggle rates). The band search
-must therefore keep the ring at or below 11.2 GHz, which puts ring/8 at 1.4 GHz
-(``doc/design_review.rst``, R52).
+1.6 GHz at slow and cold (deserializer notes, Highest toggle rates). The band search must
+therefore keep the ring at or below 11.2 GHz, which puts ring/8 at 1.4 GHz (design
+review, R52).
 
 Blocks
 ------

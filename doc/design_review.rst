@@ -178,10 +178,10 @@ this release, and "open" marks a fix whose covering test or run is not in this r
      - ``tests/test_paths.py`` (a planted half-rate clock, a stopped clock and a missing
        edge fail). The lane bench's path table at codes 0, 16 and 31 of each quadrant.
        A sweep of all 128 paths at tt and of codes 0, 10, 20 and 31 at fast and cold gave
-       full rate everywhere (``doc/blocks/clock.rst``). At slow the dc operating point fails
+       full rate everywhere (Clock cells). At slow the dc operating point fails
        with Q, /I or /Q selected, and such a run starts again from a transient operating
        point: the twelve paths of the table at band 112 then gave full rate (interval
-       errors at most 1.2 %, run slowtable-1, ``doc/design_notes.rst``).
+       errors at most 1.2 %, run slowtable-1, design notes).
    * - R16
      - critical
      - The whole lane cost 88.6 CPU s a simulated ns, the CMOS 1:4 bank 62 % of it, and each
@@ -224,7 +224,7 @@ this release, and "open" marks a fix whose covering test or run is not in this r
      - Degenerated V/I with cascoded outputs and pump inputs, 13.7 uA of full scale at tt,
        offset 0.4 mV over ±150 mV of filter, filter R·C1 of 31.0 ns. In hold its currents run
        into a dump node, so raising ``enable`` moves the filter's common mode by at most
-       10.8 mV (run vi-2, ``doc/blocks/loop.rst``).
+       10.8 mV (run vi-2, loop notes).
      - ``benches/vi_stage.sp`` at every corner; the lane bench's settling test (``settled_ns``).
    * - R22
      - major
@@ -256,13 +256,13 @@ this release, and "open" marks a fix whose covering test or run is not in this r
      - The phase loop's reach 2·I_fs·R·K_VCO was 16 MHz, against 39 MHz left by a pull.
      - Full scale and R give 117, 70, 186 and 84 MHz at tt, slow, fast and cold, through the
        pumps (run vi-2). The detector alone drives the V/I to about a fifth of full scale, which pulls
-       17 to 23 MHz at density 0.5 (``doc/blocks/loop.rst``).
+       17 to 23 MHz at density 0.5 (loop notes).
      - ``benches/vi_stage.sp`` and ``rxlane.loop``; the model's pull-in is not built yet.
    * - R27
      - major
      - R·C1 of 20 ns gives damping of 0.36 to 0.46 at density 0.25.
      - R·C1 of 25 to 40 ns over corners, damping 0.76 to 0.96 at density 0.25 with the gain code from the band.
-     - ``rxlane.loop`` with the V/I bench and detector bench figures (``doc/blocks/loop.rst``).
+     - ``rxlane.loop`` with the V/I bench and detector bench figures (loop notes).
    * - R28
      - major
      - A wake that runs a frequency pull after a long idle takes 762 ns or more.
@@ -371,7 +371,7 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        loop-open runs and prints ``ring_before_close_mhz`` and ``ring_drift_mhz_per_ns``
        (``tests/test_lanerun.py`` and ``tests/test_waves.py`` cover the estimate and the
        holds). The other slow states were the bench channel's t lines and then
-       ``vbn_core`` (``doc/design_notes.rst``). In run CI-9 the loop-open ring came 9.1 MHz
+       ``vbn_core`` (design notes). In run CI-9 the loop-open ring came 9.1 MHz
        (tt) to 18.5 MHz (cold) from the bit rate at the closing and drifted 0.08 MHz/ns at
        tt and -0.61 MHz/ns at cold after it. The lane starts its filter on the bit rate from
        that run, which left its ring 1.7 to 4.2 MHz off. ``ring_start`` stands in
