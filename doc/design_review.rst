@@ -557,7 +557,7 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        stimulus, and the model shows acquisition from an arbitrary phase.
      - Open. Neither the model run inside the lane bench, printing the model's band, codes
        and filter voltage beside the loop-open run's, nor the model's pull-in time from an
-       arbitrary phase is in this release's CI run. ``ring_start`` and
+       arbitrary phase is built yet. ``ring_start`` and
        ``acquisition_any_phase`` stand in ``signoff/pending``.
    * - R49
      - critical
@@ -587,7 +587,7 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        runs within 5 CPU minutes a corner, figures that the lane does not use move to a
        block bench, and CI stays within 75 minutes on 8 cores.
      - Open. Bench ``model`` and the move of the band span runs out of the lane bench are
-       not in this release's CI run. The lane bench prints its CPU minutes by part, and the
+       not built yet. The lane bench prints its CPU minutes by part, and the
        README gives the CI wall time of each release. ``lane_cpu`` stands in
        ``signoff/pending``.
    * - R51
