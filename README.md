@@ -26,7 +26,7 @@ All figures come from schematics with junction areas and estimated wire loads. N
 drawn and no layout is extracted. The lane's figures come from run CI-11, which predates
 the training logic and the model and ended SIGNOFF OPEN, every failing row being in
 `signoff/pending`. The runs cited here and in `signoff/pending` are listed below with the
-commit whose sources they ran. A trial cell that was never committed has no commit.
+commit whose sources they ran. A trial cell that was never committed has no commit. The CI runs did not record their commits, so theirs are read from the log's dates and from what each release notes as changed after its run.
 
 | run | what ran | commit |
 |---|---|---|
