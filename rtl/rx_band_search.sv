@@ -1,0 +1,197 @@
+`timescale 1ps/1fs
+
+module rx_band_search #(
+    // frequency ratio between neighbouring bands, 14 fractional bits (1.0058)
+    parameter int unsigned BAND_RATIO = 16479
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    output logic [6:0]  band,
+    output logic        count_request,
+    input  logic        count_done,
+    input  logic [11:0] count,
+    output logic [11:0] band_count,
+    output logic        done,
+    output logic        good
+);
+
+  import rx_pkg::*;
+
+  typedef logic [128*16-1:0] gain_table_t;
+
+  function automatic gain_table_t band_gains(int unsigned ratio);
+    gain_table_t table_out;
+    logic [31:0] value;
+    value = 32'd16384;
+    for (int b = 0; b < 128; b++) begin
+      table_out[16*b +: 16] = value[15:0];
+      value = (value * ratio + 32'd8192) >> 14;
+      if (value > 32'hffff) value = 32'hffff;
+    end
+    return table_out;
+  endfunction
+
+  localparam gain_table_t GAINS = band_gains(BAND_RATIO);
+
+  typedef enum logic [2:0] {
+    BAND_IDLE, BAND_COUNT, BAND_WAIT, BAND_PREDICT, BAND_NEXT, BAND_FINISH
+  } band_state_t;
+
+  band_state_t band_state;
+  logic [11:0] first_count;
+  logic [11:0] low_count;
+  logic [11:0] high_count;
+  logic [7:0]  low;
+  logic [7:0]  high;
+  logic        high_counted;
+  logic [7:0]  target_band;
+  logic [7:0]  search_low;
+  logic [7:0]  search_high;
+  logic        search_bound;
+  logic [3:0]  counts;
+  logic [6:0]  middle;
+  /* verilator lint_off UNUSEDSIGNAL */
+  // fraction of the table product is dropped
+  logic [27:0] product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [13:0] predicted;
+
+  // predicted count of a band from the count of band 0
+  assign middle    = 7'((search_low + search_high) >> 1);
+  assign product   = {16'd0, first_count} * {12'd0, GAINS[16*middle +: 16]};
+  assign predicted = product[27:14];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band_state    <= BAND_IDLE;
+      band          <= '0;
+      count_request <= 1'b0;
+      band_count    <= '0;
+      done          <= 1'b0;
+      good          <= 1'b0;
+      first_count   <= '0;
+      low_count     <= '0;
+      high_count    <= '0;
+      low           <= '0;
+      high          <= '0;
+      high_counted  <= 1'b0;
+      target_band   <= '0;
+      search_low    <= '0;
+      search_high   <= '0;
+      search_bound  <= 1'b0;
+      counts        <= '0;
+    end else begin
+      done          <= 1'b0;
+      count_request <= 1'b0;
+      if (abort) begin
+        band_state <= BAND_IDLE;
+      end else begin
+        case (band_state)
+          BAND_IDLE: if (start) begin
+            band_state   <= BAND_COUNT;
+            band         <= '0;
+            good         <= 1'b0;
+            counts       <= '0;
+            high_counted <= 1'b0;
+          end
+
+          BAND_COUNT: begin
+            band_state    <= BAND_WAIT;
+            count_request <= 1'b1;
+            counts        <= counts + 4'd1;
+          end
+
+          BAND_WAIT: if (count_done) begin
+            if (counts == 4'd1) begin
+              first_count <= count;
+              low         <= '0;
+              low_count   <= count;
+              if (count > 12'(BAND_TARGET)) begin
+                band_state <= BAND_FINISH;
+              end else begin
+                band_state   <= BAND_PREDICT;
+                search_low   <= '0;
+                search_high  <= 8'd128;
+                search_bound <= 1'b0;
+              end
+            end else begin
+              band_state <= BAND_NEXT;
+              if (count <= 12'(BAND_TARGET)) begin
+                low       <= {1'b0, band};
+                low_count <= count;
+              end else begin
+                high         <= {1'b0, band};
+                high_count   <= count;
+                high_counted <= 1'b1;
+              end
+            end
+          end
+
+          // table searches: first band predicted to reach the target, then first band
+          // predicted beyond the rate bound
+          BAND_PREDICT: begin
+            if (search_low == search_high) begin
+              if (!search_bound) begin
+                target_band  <= search_low;
+                search_low   <= '0;
+                search_high  <= 8'd128;
+                search_bound <= 1'b1;
+              end else begin
+                high       <= search_low;
+                band_state <= BAND_NEXT;
+              end
+            end else if (predicted > (search_bound ? 14'(BAND_BOUND) : 14'(BAND_TARGET - 1))) begin
+              search_high <= {1'b0, middle};
+            end else begin
+              search_low <= {1'b0, middle} + 8'd1;
+            end
+          end
+
+          // the first trial is the predicted band, later ones halve the bracket
+          BAND_NEXT: begin
+            if (low_count == 12'(BAND_TARGET) || high - low <= 8'd1) begin
+              band_state <= BAND_FINISH;
+            end else begin
+              band_state <= BAND_COUNT;
+              if (counts == 4'd1)
+                band <= 7'((target_band <= low) ? low + 8'd1
+                         : (target_band >= high) ? high - 8'd1 : target_band);
+              else
+                band <= 7'((low + high) >> 1);
+            end
+          end
+
+          // keep the nearer of the two bracketing bands
+          BAND_FINISH: begin
+            band_state <= BAND_IDLE;
+            done       <= 1'b1;
+            if (counts == 4'd1 && first_count > 12'(BAND_TARGET)) begin
+              good <= 1'b0;
+            end else if (low_count == 12'(BAND_TARGET)) begin
+              good       <= 1'b1;
+              band       <= low[6:0];
+              band_count <= low_count;
+            end else if (!high_counted) begin
+              good <= 1'b0;
+              band <= low[6:0];
+            end else begin
+              good <= 1'b1;
+              if (high_count - 12'(BAND_TARGET) < 12'(BAND_TARGET) - low_count) begin
+                band       <= high[6:0];
+                band_count <= high_count;
+              end else begin
+                band       <= low[6:0];
+                band_count <= low_count;
+              end
+            end
+          end
+
+          default: band_state <= BAND_IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule
