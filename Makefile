@@ -62,3 +62,31 @@ plots: setup cells
 
 clean:
 	rm -rf build
+
+# training logic: lint, Icarus build and the reset test with only ref_clk running
+RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(wildcard rtl/*.sv))
+.PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
+rtl-lint:
+	verilator --lint-only -Wall $(RTL_SOURCES) --top-module rx_logic
+	iverilog -g2012 -o /dev/null $(RTL_SOURCES)
+
+reset-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/reset_test.vvp $(RTL_SOURCES) tests/rtl/reset_test.sv
+	vvp -n build/rtl/reset_test.vvp
+
+# the reset test must catch a register left without its reset: a copy of rtl/ with
+# the planted bug of tests/rtl/planted_reset.patch has to fail it
+reset-test-planted:
+	@rm -rf build/rtl/planted && mkdir -p build/rtl/planted
+	cp -r rtl build/rtl/planted/
+	patch -s -d build/rtl/planted -p1 < tests/rtl/planted_reset.patch
+	iverilog -g2012 -o build/rtl/planted/reset_test.vvp build/rtl/planted/rtl/rx_pkg.sv \
+		$$(ls build/rtl/planted/rtl/*.sv | grep -v rx_pkg) tests/rtl/reset_test.sv
+	! vvp -n build/rtl/planted/reset_test.vvp > build/rtl/planted/reset_test.log 2>&1
+	grep -E '^reset_unknown_outputs = [1-9]' build/rtl/planted/reset_test.log
+
+rtl-synth:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat'
+	grep -E '^ +[0-9]+ cells$$' build/rtl/synth.log | tail -1
