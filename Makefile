@@ -66,6 +66,7 @@ clean:
 # training logic: lint, Icarus build and the reset test with only ref_clk running
 RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(wildcard rtl/*.sv))
 .PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
+RTL_TESTS := offset_cal_test band_count_test
 rtl-lint:
 	verilator --lint-only -Wall $(RTL_SOURCES) --top-module rx_logic
 	iverilog -g2012 -o /dev/null $(RTL_SOURCES)
@@ -85,6 +86,14 @@ reset-test-planted:
 		$$(ls build/rtl/planted/rtl/*.sv | grep -v rx_pkg) tests/rtl/reset_test.sv
 	! vvp -n build/rtl/planted/reset_test.vvp > build/rtl/planted/reset_test.log 2>&1
 	grep -E '^reset_unknown_outputs = [1-9]' build/rtl/planted/reset_test.log
+
+# directed Icarus benches of single blocks, clocks and inputs driven by hand
+rtl-tests:
+	@mkdir -p build/rtl
+	@for test in $(RTL_TESTS); do \
+		iverilog -g2012 -s $$test -o build/rtl/$$test.vvp $(RTL_SOURCES) tests/rtl/$$test.sv && \
+		vvp -n build/rtl/$$test.vvp || exit 1; \
+	done
 
 rtl-synth:
 	@mkdir -p build/rtl

@@ -29,6 +29,11 @@ module rx_offset_cal #(
   logic [11:0] ones_found;
   logic [6:0]  word_ones;
   logic        decision;
+  logic        found_decision;
+
+  function automatic logic [11:0] distance(logic [11:0] count);
+    return (count > 12'(HALF)) ? count - 12'(HALF) : 12'(HALF) - count;
+  endfunction
 
   always_comb begin
     word_ones = '0;
@@ -48,6 +53,7 @@ module rx_offset_cal #(
       wait_count <= '0;
       ones       <= '0;
       ones_found <= '0;
+      found_decision <= 1'b0;
       done       <= 1'b0;
       good       <= 1'b0;
     end else begin
@@ -95,25 +101,28 @@ module rx_offset_cal #(
                 end
                 if (decision) result <= code;
               end
+              // noise can put the found code on either side, so the flip is looked
+              // for toward whichever neighbour its own decision points to
               PHASE_FOUND: begin
-                ones_found <= ones;
-                if (!decision || result == 6'd63) begin
+                ones_found     <= ones;
+                found_decision <= decision;
+                if (decision ? result == 6'd63 : result == 6'd0) begin
                   cal_state <= CAL_IDLE;
                   code      <= 6'd32;
                   done      <= 1'b1;
                 end else begin
                   phase <= PHASE_NEIGHBOUR;
-                  code  <= result + 6'd1;
+                  code  <= decision ? result + 6'd1 : result - 6'd1;
                 end
               end
               default: begin
                 cal_state <= CAL_IDLE;
                 done      <= 1'b1;
-                if (decision) begin
+                if (decision == found_decision) begin
                   code <= 6'd32;
                 end else begin
                   good <= 1'b1;
-                  code <= (ones_found - 12'(HALF) <= 12'(HALF) - ones) ? result : result + 6'd1;
+                  code <= (distance(ones_found) <= distance(ones)) ? result : code;
                 end
               end
             endcase
