@@ -66,7 +66,7 @@ clean:
 # training logic: lint, Icarus build and the reset test with only ref_clk running
 RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(wildcard rtl/*.sv))
 .PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
-RTL_TESTS := offset_cal_test band_count_test
+RTL_TESTS := offset_cal_test band_count_test band_search_test
 rtl-lint:
 	verilator --lint-only -Wall $(RTL_SOURCES) --top-module rx_logic
 	iverilog -g2012 -o /dev/null $(RTL_SOURCES)

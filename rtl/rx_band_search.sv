@@ -40,48 +40,56 @@ module rx_band_search #(
   } band_state_t;
 
   band_state_t band_state;
-  logic [11:0] first_count;
   logic [11:0] low_count;
   logic [11:0] high_count;
   logic [7:0]  low;
   logic [7:0]  high;
   logic        high_counted;
-  logic [7:0]  target_band;
+  logic [11:0] reference_count;
+  logic [27:0] threshold;
+  logic [7:0]  predicted_band;
   logic [7:0]  search_low;
   logic [7:0]  search_high;
   logic        search_bound;
   logic [3:0]  counts;
   logic [6:0]  middle;
-  /* verilator lint_off UNUSEDSIGNAL */
-  // fraction of the table product is dropped
   logic [27:0] product;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [13:0] predicted;
+  logic [15:0] band_gain;
+  logic [7:0]  reach;
+  logic [7:0]  trial_low;
+  logic [7:0]  trial_high;
 
-  // predicted count of a band from the count of band 0
+  // predicted count of a band, scaled by the gain of the band counted last
   assign middle    = 7'((search_low + search_high) >> 1);
-  assign product   = {16'd0, first_count} * {12'd0, GAINS[16*middle +: 16]};
-  assign predicted = product[27:14];
+  assign product   = {16'd0, reference_count} * {12'd0, GAINS[16*middle +: 16]};
+  assign band_gain = GAINS[16*band +: 16];
+
+  // a trial may leave at most reach bands on either side, so that halving the rest
+  // still fits nine counts
+  assign reach      = 8'd1 << (4'd8 - counts);
+  assign trial_low  = (high > low + reach) ? high - reach : low + 8'd1;
+  assign trial_high = (low + reach < high) ? low + reach : high - 8'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      band_state    <= BAND_IDLE;
-      band          <= '0;
-      count_request <= 1'b0;
-      band_count    <= '0;
-      done          <= 1'b0;
-      good          <= 1'b0;
-      first_count   <= '0;
-      low_count     <= '0;
-      high_count    <= '0;
-      low           <= '0;
-      high          <= '0;
-      high_counted  <= 1'b0;
-      target_band   <= '0;
-      search_low    <= '0;
-      search_high   <= '0;
-      search_bound  <= 1'b0;
-      counts        <= '0;
+      band_state      <= BAND_IDLE;
+      band            <= '0;
+      count_request   <= 1'b0;
+      band_count      <= '0;
+      done            <= 1'b0;
+      good            <= 1'b0;
+      low_count       <= '0;
+      high_count      <= '0;
+      low             <= '0;
+      high            <= '0;
+      high_counted    <= 1'b0;
+      reference_count <= '0;
+      threshold       <= '0;
+      predicted_band  <= '0;
+      search_low      <= '0;
+      search_high     <= '0;
+      search_bound    <= 1'b0;
+      counts          <= '0;
     end else begin
       done          <= 1'b0;
       count_request <= 1'b0;
@@ -103,21 +111,25 @@ module rx_band_search #(
             counts        <= counts + 4'd1;
           end
 
+          // every count sets the reference of the next prediction
           BAND_WAIT: if (count_done) begin
+            reference_count <= count;
+            threshold       <= {2'd0, 10'(BAND_TARGET - 1)} * {12'd0, band_gain};
+            search_low      <= '0;
+            search_high     <= 8'd128;
             if (counts == 4'd1) begin
-              first_count <= count;
-              low         <= '0;
-              low_count   <= count;
-              if (count > 12'(BAND_TARGET)) begin
+              low       <= '0;
+              low_count <= count;
+              if (count >= 12'(BAND_TARGET)) begin
                 band_state <= BAND_FINISH;
               end else begin
                 band_state   <= BAND_PREDICT;
-                search_low   <= '0;
-                search_high  <= 8'd128;
-                search_bound <= 1'b0;
+                search_bound <= 1'b1;
+                threshold    <= 28'(BAND_BOUND) << 14;
               end
             end else begin
-              band_state <= BAND_NEXT;
+              band_state   <= BAND_PREDICT;
+              search_bound <= 1'b0;
               if (count <= 12'(BAND_TARGET)) begin
                 low       <= {1'b0, band};
                 low_count <= count;
@@ -129,37 +141,34 @@ module rx_band_search #(
             end
           end
 
-          // table searches: first band predicted to reach the target, then first band
-          // predicted beyond the rate bound
+          // binary search of the table: first band predicted beyond the rate bound
+          // (from band 0 only), then first band predicted to reach the target
           BAND_PREDICT: begin
             if (search_low == search_high) begin
-              if (!search_bound) begin
-                target_band  <= search_low;
+              if (search_bound) begin
+                high         <= search_low;
+                search_bound <= 1'b0;
                 search_low   <= '0;
                 search_high  <= 8'd128;
-                search_bound <= 1'b1;
+                threshold    <= 28'(BAND_TARGET - 1) << 14;
               end else begin
-                high       <= search_low;
-                band_state <= BAND_NEXT;
+                predicted_band <= search_low;
+                band_state     <= BAND_NEXT;
               end
-            end else if (predicted > (search_bound ? 14'(BAND_BOUND) : 14'(BAND_TARGET - 1))) begin
+            end else if (product > threshold) begin
               search_high <= {1'b0, middle};
             end else begin
               search_low <= {1'b0, middle} + 8'd1;
             end
           end
 
-          // the first trial is the predicted band, later ones halve the bracket
           BAND_NEXT: begin
             if (low_count == 12'(BAND_TARGET) || high - low <= 8'd1) begin
               band_state <= BAND_FINISH;
             end else begin
               band_state <= BAND_COUNT;
-              if (counts == 4'd1)
-                band <= 7'((target_band <= low) ? low + 8'd1
-                         : (target_band >= high) ? high - 8'd1 : target_band);
-              else
-                band <= 7'((low + high) >> 1);
+              band       <= 7'((predicted_band < trial_low) ? trial_low
+                             : (predicted_band > trial_high) ? trial_high : predicted_band);
             end
           end
 
@@ -167,13 +176,11 @@ module rx_band_search #(
           BAND_FINISH: begin
             band_state <= BAND_IDLE;
             done       <= 1'b1;
-            if (counts == 4'd1 && first_count > 12'(BAND_TARGET)) begin
-              good <= 1'b0;
-            end else if (low_count == 12'(BAND_TARGET)) begin
+            if (low_count == 12'(BAND_TARGET)) begin
               good       <= 1'b1;
               band       <= low[6:0];
               band_count <= low_count;
-            end else if (!high_counted) begin
+            end else if (counts == 4'd1 || !high_counted) begin
               good <= 1'b0;
               band <= low[6:0];
             end else begin
