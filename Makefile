@@ -67,6 +67,8 @@ clean:
 RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(wildcard rtl/*.sv))
 .PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
 RTL_TESTS := offset_cal_test band_count_test band_search_test
+SMOKE_CASES := normal mid_band steep_bands offset_swap offset_a offset_b fast_band0 slow_ring \
+	dead_ring ring_stops idle_in_band
 rtl-lint:
 	verilator --lint-only -Wall $(RTL_SOURCES) --top-module rx_logic
 	iverilog -g2012 -o /dev/null $(RTL_SOURCES)
@@ -94,6 +96,8 @@ rtl-tests:
 		iverilog -g2012 -s $$test -o build/rtl/$$test.vvp $(RTL_SOURCES) tests/rtl/$$test.sv && \
 		vvp -n build/rtl/$$test.vvp || exit 1; \
 	done
+	iverilog -g2012 -s logic_smoke_test -o build/rtl/logic_smoke_test.vvp $(RTL_SOURCES) tests/rtl/logic_smoke_test.sv
+	@for case in $(SMOKE_CASES); do vvp -n build/rtl/logic_smoke_test.vvp +case=$$case || exit 1; done
 
 rtl-synth:
 	@mkdir -p build/rtl

@@ -7,12 +7,12 @@ module rx_deserializer (
     input  logic        word_clk,
     input  logic        word_rst_n,
     input  logic [5:0]  slip,
-    output logic [63:0] word
+    output logic [63:0] word,
+    output logic [63:0] pair
 );
 
   logic [31:0]  newer;
   logic [31:0]  older;
-  logic [63:0]  previous;
   logic [127:0] stream;
 
   // bus capture on the falling edge
@@ -27,14 +27,14 @@ module rx_deserializer (
   end
 
   // 1:2 with bit slip, earlier bits in the lower positions
-  assign stream = {newer, older, previous};
+  assign stream = {newer, older, pair};
 
   always_ff @(posedge word_clk or negedge word_rst_n) begin
     if (!word_rst_n) begin
-      previous <= '0;
+      pair <= '0;
       word     <= '0;
     end else begin
-      previous <= {newer, older};
+      pair <= {newer, older};
       word     <= stream[{1'b0, slip} +: 64];
     end
   end

@@ -53,6 +53,7 @@ module rx_logic #(
   logic               word_toggle;
   logic               align_sync;
   logic [5:0]         slip;
+  logic [63:0]        pair;
   logic [11:0]        cycles;
 
   logic [6:0]         errors7;
@@ -118,7 +119,7 @@ module rx_logic #(
 
   rx_deserializer deserializer (
     .clk4(clk4), .rst4_n(rst4_n), .bus(bus), .word_clk(word_clk), .word_rst_n(word_rst_n),
-    .slip(slip), .word(word)
+    .slip(slip), .word(word), .pair(pair)
   );
 
   rx_rate_counter rate_counter (
@@ -149,7 +150,7 @@ module rx_logic #(
     .BAND_RATIO(BAND_RATIO), .PULL_GAIN(PULL_GAIN), .QUADRANT_CODES(QUADRANT_CODES)
   ) sequencer (
     .clk(word_clk), .rst_n(word_rst_n), .idle_request(idle_request), .ref_failed(train_fail),
-    .ref_cause(fail_cause), .word(word), .align(align_sync),
+    .ref_cause(fail_cause), .pair(pair), .align(align_sync),
     .errors7(errors7), .errors31(errors31), .locked7(locked7), .locked31(locked31),
     .write_trim(write_trim), .write_h1(write_h1), .write_band(write_band),
     .write_phase(write_phase), .write_data(reg_wdata),

@@ -3,8 +3,8 @@
 module rx_margin_scan #(
     parameter int unsigned QUADRANT_CODES = 12,
     parameter int unsigned POINTS = 68,
-    parameter int unsigned DELAY_LEAD = 24,
-    parameter int signed   H1_FIRST = -24,
+    parameter int unsigned DELAY_UP_POINTS = 52,
+    parameter int unsigned H1_UP_POINTS = 44,
     parameter int unsigned POINT_WORDS = 10,
     parameter int unsigned COUNT_WORDS = 8,
     parameter int unsigned LATENCY = 4
@@ -25,50 +25,58 @@ module rx_margin_scan #(
     output logic              good
 );
 
-  localparam int H1_POINTS = (63 - H1_FIRST + 1 < POINTS) ? 63 - H1_FIRST + 1 : POINTS;
+  typedef enum logic [2:0] {
+    SCAN_IDLE, SCAN_LEG, SCAN_RUN, SCAN_FINISH, SCAN_MOVE
+  } scan_state_t;
 
-  typedef enum logic [2:0] {SCAN_IDLE, SCAN_BACK, SCAN_RUN, SCAN_FINISH, SCAN_MOVE} scan_state_t;
-
-  scan_state_t          scan_state;
-  logic                 sweep_h1;
-  logic [6:0]           points;
-  logic [6:0]           steps;
-  logic [6:0]           applied;
-  logic [6:0]           measured;
-  logic [4:0]           phase;
-  logic [LATENCY-1:0]   applied_pipe;
-  logic                 counting;
-  logic [3:0]           counted;
-  logic [10:0]          errors;
-  logic [6:0]           run_start;
-  logic [6:0]           run_length;
-  logic [6:0]           best_start;
-  logic [6:0]           best_length;
-  logic [1:0]           first_quad;
-  logic [4:0]           first_delay;
-  logic                 step_later;
-  logic [1:0]           next_quad;
-  logic [4:0]           next_delay;
-  logic                 point_ready;
-  logic                 point_clean;
-  logic [6:0]           closed_length;
+  scan_state_t        scan_state;
+  logic               sweep_h1;
+  logic               downward;
+  logic               seek_edge;
+  logic [6:0]         used;
+  logic [6:0]         leg_points;
+  logic [6:0]         applied;
+  logic [6:0]         measured;
+  logic [4:0]         phase;
+  logic [LATENCY-1:0] applied_pipe;
+  logic               counting;
+  logic [3:0]         counted;
+  logic [10:0]        errors;
+  logic               in_run;
+  logic signed [7:0]  run_first;
+  logic signed [7:0]  lower;
+  logic signed [7:0]  upper;
+  logic               earlier;
+  logic [6:0]         steps;
+  logic [1:0]         origin_quad;
+  logic [4:0]         origin_delay;
+  logic               step_later;
+  logic [1:0]         next_quad;
+  logic [4:0]         next_delay;
+  logic               point_ready;
+  logic               point_clean;
+  logic signed [7:0]  offset;
+  logic               last_point;
 
   rx_phase_step #(.QUADRANT_CODES(QUADRANT_CODES)) stepper (
     .quad(quad), .delay(delay), .later(step_later),
     .next_quad(next_quad), .next_delay(next_delay)
   );
 
-  assign step_later    = scan_state != SCAN_BACK;
-  assign point_ready   = counting && counted == 4'(COUNT_WORDS - 1);
-  assign point_clean   = errors + {4'd0, word_errors} == '0;
-  assign closed_length = run_length + {6'd0, point_clean};
+  assign step_later  = (scan_state == SCAN_MOVE) ? !earlier : !downward;
+  assign point_ready = counting && counted == 4'(COUNT_WORDS - 1);
+  assign point_clean = errors + {4'd0, word_errors} == '0;
+  assign offset      = downward ? -8'sd1 - $signed({1'b0, measured}) : $signed({1'b0, measured});
+  assign last_point  = measured + 7'd1 == leg_points;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       scan_state   <= SCAN_IDLE;
       sweep_h1     <= 1'b0;
-      points       <= '0;
-      steps        <= '0;
+      downward     <= 1'b0;
+      seek_edge    <= 1'b0;
+      used         <= '0;
+      leg_points   <= '0;
       applied      <= '0;
       measured     <= '0;
       phase        <= '0;
@@ -76,12 +84,14 @@ module rx_margin_scan #(
       counting     <= 1'b0;
       counted      <= '0;
       errors       <= '0;
-      run_start    <= '0;
-      run_length   <= '0;
-      best_start   <= '0;
-      best_length  <= '0;
-      first_quad   <= 2'd1;
-      first_delay  <= '0;
+      in_run       <= 1'b0;
+      run_first    <= '0;
+      lower        <= '0;
+      upper        <= '0;
+      earlier      <= 1'b0;
+      steps        <= '0;
+      origin_quad  <= 2'd1;
+      origin_delay <= '0;
       quad         <= 2'd1;
       delay        <= '0;
       threshold    <= '0;
@@ -95,45 +105,50 @@ module rx_margin_scan #(
       end else begin
         case (scan_state)
           SCAN_IDLE: if (start) begin
-            scan_state  <= SCAN_BACK;
-            sweep_h1    <= threshold_sweep;
-            points      <= threshold_sweep ? 7'(H1_POINTS) : 7'(POINTS);
-            steps       <= threshold_sweep ? '0 : 7'(DELAY_LEAD);
-            quad        <= start_quad;
-            delay       <= start_delay;
-            threshold   <= threshold_sweep ? 7'(H1_FIRST) : threshold;
-            good        <= 1'b0;
-            best_length <= '0;
-            run_length  <= '0;
+            scan_state   <= SCAN_LEG;
+            sweep_h1     <= threshold_sweep;
+            downward     <= 1'b0;
+            used         <= '0;
+            leg_points   <= threshold_sweep ? 7'(H1_UP_POINTS) : 7'(DELAY_UP_POINTS);
+            origin_quad  <= start_quad;
+            origin_delay <= start_delay;
+            quad         <= start_quad;
+            delay        <= start_delay;
+            threshold    <= '0;
+            good         <= 1'b0;
           end
 
-          // delay sweep starts DELAY_LEAD codes before the aligned phase
-          SCAN_BACK: begin
-            if (steps == '0) begin
-              scan_state   <= SCAN_RUN;
-              first_quad   <= quad;
-              first_delay  <= delay;
-              applied      <= '0;
-              measured     <= '0;
-              phase        <= '0;
-              applied_pipe <= '0;
-              counting     <= 1'b0;
-            end else begin
-              steps <= steps - 7'd1;
-              quad  <= next_quad;
-              delay <= next_delay;
+          // a leg starts at the origin going later (or up), or one step before it
+          // going earlier (or down); counts still in flight from the last leg are dropped
+          SCAN_LEG: begin
+            scan_state   <= SCAN_RUN;
+            applied      <= '0;
+            measured     <= '0;
+            phase        <= '0;
+            applied_pipe <= '0;
+            counting     <= 1'b0;
+            in_run       <= 1'b0;
+            if (downward) begin
+              if (sweep_h1) threshold <= -7'sd1;
+              else begin
+                quad  <= next_quad;
+                delay <= next_delay;
+              end
             end
           end
 
-          // codes move every POINT_WORDS words while each count trails its code by
-          // LATENCY words, so a point's count never sees a neighbour's code
+          // codes move every POINT_WORDS words and each count trails its code by
+          // LATENCY words, so no count sees a neighbouring point's code
           SCAN_RUN: begin
-            applied_pipe <= {applied_pipe[LATENCY-2:0], phase == '0 && applied < points};
+            applied_pipe <= {applied_pipe[LATENCY-2:0], phase == '0 && applied < leg_points};
             if (phase == 5'(POINT_WORDS - 1)) begin
               phase <= '0;
-              if (applied < points) applied <= applied + 7'd1;
-              if (applied + 7'd1 < points) begin
-                if (sweep_h1) threshold <= threshold + 7'sd1;
+              if (applied < leg_points) begin
+                applied <= applied + 7'd1;
+                used    <= used + 7'd1;
+              end
+              if (applied + 7'd1 < leg_points) begin
+                if (sweep_h1) threshold <= downward ? threshold - 7'sd1 : threshold + 7'sd1;
                 else begin
                   quad  <= next_quad;
                   delay <= next_delay;
@@ -153,42 +168,63 @@ module rx_margin_scan #(
               if (point_ready) counting <= 1'b0;
             end
 
-            // longest error-free run; a run that did not begin at the first point
-            // is a whole span, so its close ends the sweep
             if (point_ready) begin
               measured <= measured + 7'd1;
-              if (point_clean) begin
-                if (run_length == '0) run_start <= measured;
-                run_length <= run_length + 7'd1;
-              end
-              if (!point_clean || measured + 7'd1 == points) begin
-                run_length <= '0;
-                if (closed_length > best_length) begin
-                  best_length <= closed_length;
-                  best_start  <= (run_length == '0) ? measured : run_start;
+              if (!downward) begin
+                // upward: a span that opens after the origin ends the scan when it
+                // closes; one open at the origin needs its lower edge from a downward leg
+                if (point_clean && !in_run) begin
+                  in_run    <= 1'b1;
+                  run_first <= offset;
                 end
-                if (measured + 7'd1 == points
-                    || (!point_clean && run_length != '0 && run_start != '0))
-                  scan_state <= SCAN_FINISH;
+                if (!point_clean && in_run || last_point) begin
+                  lower <= in_run ? run_first : offset;
+                  upper <= point_clean ? offset : offset - 8'sd1;
+                  if (in_run && run_first != 0 || !in_run && point_clean && offset != 0) begin
+                    scan_state <= SCAN_FINISH;
+                  end else begin
+                    scan_state <= SCAN_LEG;
+                    downward   <= 1'b1;
+                    seek_edge  <= in_run || point_clean;
+                    quad       <= origin_quad;
+                    delay      <= origin_delay;
+                    leg_points <= 7'(POINTS) - used - (applied < leg_points ? 7'd1 : 7'd0);
+                  end
+                end
+              end else if (seek_edge) begin
+                if (point_clean) lower <= offset;
+                if (!point_clean || last_point) scan_state <= SCAN_FINISH;
+              end else begin
+                if (point_clean) begin
+                  lower <= offset;
+                  if (!in_run) begin
+                    in_run <= 1'b1;
+                    upper  <= offset;
+                  end
+                end
+                if (!point_clean && in_run || last_point) begin
+                  if (in_run || point_clean) scan_state <= SCAN_FINISH;
+                  else begin
+                    scan_state <= SCAN_IDLE;
+                    span       <= '0;
+                    done       <= 1'b1;
+                  end
+                end
               end
             end
           end
 
+          // centre of the error-free span, reached from the origin by the sweep's own steps
           SCAN_FINISH: begin
-            span <= best_length;
-            if (best_length == '0) begin
-              scan_state <= SCAN_IDLE;
-              done       <= 1'b1;
-            end else begin
-              scan_state <= SCAN_MOVE;
-              quad       <= first_quad;
-              delay      <= first_delay;
-              steps      <= best_start + ((best_length - 7'd1) >> 1);
-              if (sweep_h1) threshold <= 7'(H1_FIRST) + best_start + ((best_length - 7'd1) >> 1);
-            end
+            scan_state <= SCAN_MOVE;
+            span       <= 7'(upper - lower + 8'sd1);
+            earlier    <= upper + lower < 0;
+            steps      <= 7'(((upper + lower) >>> 1) < 0 ? -((upper + lower) >>> 1) : (upper + lower) >>> 1);
+            quad       <= origin_quad;
+            delay      <= origin_delay;
+            if (sweep_h1) threshold <= 7'((upper + lower) >>> 1);
           end
 
-          // replay the sweep's own steps to the centre, so every carry lands as it did
           SCAN_MOVE: begin
             if (steps == '0 || sweep_h1) begin
               scan_state <= SCAN_IDLE;

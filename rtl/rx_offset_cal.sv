@@ -1,9 +1,9 @@
 `timescale 1ps/1fs
 
 module rx_offset_cal #(
-    parameter int unsigned FIRST_SETTLE_WORDS = 8,
+    parameter int unsigned FIRST_SETTLE_WORDS = 6,
     parameter int unsigned SETTLE_WORDS = 4,
-    parameter int unsigned SAMPLE_WORDS = 4
+    parameter int unsigned SAMPLE_WORDS = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -30,6 +30,7 @@ module rx_offset_cal #(
   logic [6:0]  word_ones;
   logic        decision;
   logic        found_decision;
+  logic        extended;
 
   function automatic logic [11:0] distance(logic [11:0] count);
     return (count > 12'(HALF)) ? count - 12'(HALF) : 12'(HALF) - count;
@@ -54,6 +55,7 @@ module rx_offset_cal #(
       ones       <= '0;
       ones_found <= '0;
       found_decision <= 1'b0;
+      extended       <= 1'b0;
       done       <= 1'b0;
       good       <= 1'b0;
     end else begin
@@ -106,6 +108,7 @@ module rx_offset_cal #(
               PHASE_FOUND: begin
                 ones_found     <= ones;
                 found_decision <= decision;
+                extended       <= 1'b0;
                 if (decision ? result == 6'd63 : result == 6'd0) begin
                   cal_state <= CAL_IDLE;
                   code      <= 6'd32;
@@ -115,14 +118,24 @@ module rx_offset_cal #(
                   code  <= decision ? result + 6'd1 : result - 6'd1;
                 end
               end
+              // a neighbour that sits on the threshold can read either way, so one
+              // more code in the same direction is tried before the search fails
               default: begin
-                cal_state <= CAL_IDLE;
-                done      <= 1'b1;
-                if (decision == found_decision) begin
-                  code <= 6'd32;
+                if (decision == found_decision && !extended
+                    && (found_decision ? code != 6'd63 : code != 6'd0)) begin
+                  extended   <= 1'b1;
+                  result     <= code;
+                  ones_found <= ones;
+                  code       <= found_decision ? code + 6'd1 : code - 6'd1;
+                end else if (decision == found_decision) begin
+                  cal_state <= CAL_IDLE;
+                  done      <= 1'b1;
+                  code      <= 6'd32;
                 end else begin
-                  good <= 1'b1;
-                  code <= (distance(ones_found) <= distance(ones)) ? result : code;
+                  cal_state <= CAL_IDLE;
+                  done      <= 1'b1;
+                  good      <= 1'b1;
+                  code      <= (distance(ones_found) <= distance(ones)) ? result : code;
                 end
               end
             endcase

@@ -18,7 +18,7 @@ module rx_sequencer #(
     input  logic               idle_request,
     input  logic               ref_failed,
     input  logic [3:0]         ref_cause,
-    input  logic [63:0]        word,
+    input  logic [63:0]        pair,
     input  logic               align,
     input  logic [6:0]        errors7,
     input  logic [6:0]        errors31,
@@ -142,7 +142,7 @@ module rx_sequencer #(
   assign pull_link_done = link_done && state == SEQ_PULL;
 
   rx_offset_cal offset_cal (
-    .clk(clk), .rst_n(rst_n), .start(offset_start), .abort(halt), .word(word),
+    .clk(clk), .rst_n(rst_n), .start(offset_start), .abort(halt), .word(pair),
     .code(offset_code), .done(offset_done), .good(offset_good)
   );
 

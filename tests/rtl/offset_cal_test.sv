@@ -3,7 +3,7 @@
 module offset_cal_test;
 
   localparam int LSB_UV = 2000;
-  localparam int NOISE_UV = 300;
+  localparam int NOISE_UV = 1000;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -17,20 +17,20 @@ module offset_cal_test;
   int          offset_uv;
   int          seed = 7;
   int          misses = 0;
-  logic [5:0]  applied [3];
+  logic [5:0]  applied [2];
 
   rx_offset_cal dut (.*);
 
   always #3200 clk = !clk;
 
   // latch with its offset under a zero input: each bit is the sign of noise against
-  // the threshold, which the trim code moves up by one LSB a code
+  // the threshold, which the trim code moves up by one LSB a code; the bits reach the
+  // search three words after their code, as the bus and the 1:2 bring them
   always @(posedge clk) begin
     int threshold_uv;
-    applied[2] <= applied[1];
     applied[1] <= applied[0];
     applied[0] <= code;
-    threshold_uv = offset_uv + (int'(applied[2]) - 32) * LSB_UV;
+    threshold_uv = offset_uv + (int'(applied[1]) - 32) * LSB_UV;
     for (int i = 0; i < 64; i++) word[i] <= $dist_normal(seed, 0, NOISE_UV) > threshold_uv;
   end
 
@@ -60,7 +60,7 @@ module offset_cal_test;
   endtask
 
   initial begin
-    applied = '{6'd32, 6'd32, 6'd32};
+    applied = '{6'd32, 6'd32};
     offset_uv = 0;
     #1000 rst_n = 1'b0;
     #10000 rst_n = 1'b1;
