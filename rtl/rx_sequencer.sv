@@ -196,10 +196,22 @@ module rx_sequencer #(
   assign h1        = (state == SEQ_SCAN_H1) ? 6'(scan_value[6] ? -scan_value : scan_value) : h1_code;
   assign h1_sign   = (state == SEQ_SCAN_H1) ? scan_value[6] : h1_negative;
   assign vi_gain   = gain_code;
-  assign trained   = state == SEQ_TRAINED;
-  assign locked    = checker_locked && (state == SEQ_TRAINED || state == SEQ_CLEAN);
-  assign failed    = state == SEQ_FAIL;
-  assign idle_acknowledge = state == SEQ_IDLE;
+
+  // status toward ref_clk comes from flops, because a decode of the state register
+  // can glitch while it changes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trained          <= 1'b0;
+      locked           <= 1'b0;
+      failed           <= 1'b0;
+      idle_acknowledge <= 1'b0;
+    end else begin
+      trained          <= state == SEQ_TRAINED;
+      locked           <= checker_locked && (state == SEQ_TRAINED || state == SEQ_CLEAN);
+      failed           <= state == SEQ_FAIL;
+      idle_acknowledge <= state == SEQ_IDLE;
+    end
+  end
 
   // step time-outs
   always_comb begin

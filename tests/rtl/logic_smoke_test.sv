@@ -157,7 +157,7 @@ module logic_smoke_test;
   end
 
   // step times
-  always @(dut.state) $display("  %8.1f ns  %s", $realtime / 1000.0, rx_pkg::seq_state_name(dut.state));
+  always @(dut.state) if (test_case != "idle_every_step") $display("  %8.1f ns  %s", $realtime / 1000.0, rx_pkg::seq_state_name(dut.state));
 
   task automatic check(input string name, input bit condition);
     if (!condition) begin
@@ -215,6 +215,24 @@ module logic_smoke_test;
       #300000 idle = 1'b1;
       #2000000 idle = 1'b0;
     end
+    // idle in the middle of each step, from a fresh reset each time
+    if (test_case == "idle_every_step") begin
+      for (int step = 1; step <= 9; step++) begin
+        wait (dut.state == rx_pkg::seq_state_t'(step));
+        #((step == 9) ? 5000 : 150000) idle = 1'b1;
+        #1000000 idle = 1'b0;
+        wait_status(40000, waited);
+        check($sformatf("idle in %s: trained %b fail %b cause %0d, %0d ns after wake, trims %0d %0d, h1 %0d",
+                        rx_pkg::seq_state_name(4'(step)), trained, train_fail, fail_cause, waited,
+                        trim_a, trim_b, h1),
+              trained && !train_fail && trim_a == 6'd27 && trim_b == 6'd35 && h1 == 6'd5);
+        if (step < 9) begin
+          rst_n = 1'b0;
+          #20000 rst_n = 1'b1;
+        end
+      end
+    end
+
     wait_status(40000, waited);
     $display("  trained %b train_fail %b fail_cause %0d after %0d ns, state %s", trained,
              train_fail, fail_cause, waited, rx_pkg::seq_state_name(dut.state));
