@@ -8,7 +8,6 @@ module logic_smoke_test;
   localparam real LSB_UV = 2000.0;
   localparam real EYE_CENTRE_PS = 60.0;
   localparam real EYE_HALF_PS = 22.0;
-  localparam int  H1_IDEAL = 5;
   localparam int  H1_HALF = 14;
   localparam real ALIGN_PS = 27.0;
   localparam real PUMP_HZ = 4.0e6;
@@ -59,7 +58,10 @@ module logic_smoke_test;
   bit          loop_locked = 0;
   int          loop_time = 0;
   int          seed = 11;
+  int          h1_ideal = 5;
+  bit          order31 = 0;
   logic [6:0]  prbs = 7'h7f;
+  logic [30:0] prbs31 = 31'h7fffffff;
   logic [1:0]  state = '0;
   logic        ring8 = 1'b0;
   int          misses = 0;
@@ -139,7 +141,7 @@ module logic_smoke_test;
     int          signed_h1;
     signed_h1 = h1_sign ? -int'(h1) : int'(h1);
     open_eye = $abs(phase_from(phase_ps(), EYE_CENTRE_PS)) < EYE_HALF_PS
-               && signed_h1 >= H1_IDEAL - H1_HALF && signed_h1 <= H1_IDEAL + H1_HALF;
+               && signed_h1 >= h1_ideal - H1_HALF && signed_h1 <= h1_ideal + H1_HALF;
     for (int i = 0; i < 32; i++) begin
       real threshold_uv;
       if (cal_zero) begin
@@ -148,7 +150,8 @@ module logic_smoke_test;
         bits[i] = $dist_normal(seed, 0, 1000) > int'(threshold_uv);
       end else begin
         prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
-        bits[i] = prbs[0];
+        prbs31 = {prbs31[29:0], prbs31[30] ^ prbs31[27]};
+        bits[i] = order31 ? prbs31[0] : prbs[0];
         if (!loop_locked && $urandom_range(1) == 0) bits[i] = !bits[i];
         else if (!open_eye && $urandom_range(3) == 0) bits[i] = !bits[i];
       end
@@ -198,6 +201,8 @@ module logic_smoke_test;
     if (test_case == "slow_ring") band0_hz = 4.0e9;
     if (test_case == "dead_ring") ring_dead = 1;
     if (test_case == "mid_band") band0_hz = 6.9985e9;
+    if (test_case == "prbs31") order31 = 1;
+    if (test_case == "negative_h1") h1_ideal = -6;
     if (test_case == "steep_bands") begin
       band0_hz = 6.3e9;
       band_ratio = 1.0075;
@@ -258,8 +263,10 @@ module logic_smoke_test;
             $abs(ring_hz - 10.0e9) < 1.0e6);
       check($sformatf("phase %0.2f ps (quad %0d delay %0d) near the eye centre", phase_ps(), quad, delay),
             $abs(phase_from(phase_ps(), EYE_CENTRE_PS)) <= 3.0);
-      check($sformatf("h1 %s%0d near %0d", h1_sign ? "-" : "+", h1, H1_IDEAL),
-            !h1_sign && $abs(int'(h1) - H1_IDEAL) <= 1);
+      check($sformatf("h1 %s%0d near %0d", h1_sign ? "-" : "+", h1, h1_ideal),
+            (h1_sign ? -int'(h1) : int'(h1)) - h1_ideal <= 1
+            && (h1_sign ? -int'(h1) : int'(h1)) - h1_ideal >= -1);
+      check($sformatf("checker PRBS%0d serves", dut.use_prbs31 ? 31 : 7), dut.use_prbs31 == order31);
       check("locked", locked);
       read_register(rx_pkg::REG_SPANS, value);
       $display("  spans: delay %0d points, h1 %0d codes", value[6:0], value[14:8]);
