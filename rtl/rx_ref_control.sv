@@ -56,8 +56,8 @@ module rx_ref_control #(
   logic        stale;
   logic [15:0] timer;
   logic [17:0] idle_time;
-  logic [7:0]  watchdog;
-  logic [11:0] overall;
+  logic [15:0] watchdog;
+  logic [15:0] overall;
   logic        replay_started;
 
   rx_sync #(.WIDTH(7)) flops (
@@ -177,19 +177,19 @@ module rx_ref_control #(
       toggle_last <= toggle_sync;
 
       if (idle_state != IDLE_RUN || toggle_sync != toggle_last) watchdog <= '0;
-      else if (watchdog != '1) watchdog <= watchdog + 8'd1;
+      else if (watchdog != '1) watchdog <= watchdog + 16'd1;
 
       if (idle_state != IDLE_RUN || trained_sync) overall <= '0;
-      else if (overall != '1) overall <= overall + 12'd1;
+      else if (overall != '1) overall <= overall + 16'd1;
 
       if (!train_fail) begin
         if (failed_sync) begin
           train_fail <= 1'b1;
           fail_cause <= sequencer_cause;
-        end else if (watchdog >= 8'(WATCHDOG_CYCLES)) begin
+        end else if (watchdog >= 16'(WATCHDOG_CYCLES)) begin
           train_fail <= 1'b1;
           fail_cause <= CAUSE_NO_CLOCK;
-        end else if (overall >= 12'(OVERALL_CYCLES)) begin
+        end else if (overall >= 16'(OVERALL_CYCLES)) begin
           train_fail <= 1'b1;
           fail_cause <= CAUSE_TIMEOUT;
         end
