@@ -64,7 +64,7 @@ clean:
 	rm -rf build
 
 # training logic: lint, Icarus build and the reset test with only ref_clk running
-RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(wildcard rtl/*.sv))
+RTL_SOURCES := $(wildcard rtl/*.sv)
 .PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
 RTL_TESTS := offset_cal_test band_count_test band_search_test
 SMOKE_CASES := normal mid_band steep_bands offset_swap offset_a offset_b fast_band0 slow_ring \
@@ -84,8 +84,8 @@ reset-test-planted:
 	@rm -rf build/rtl/planted && mkdir -p build/rtl/planted
 	cp -r rtl build/rtl/planted/
 	patch -s -d build/rtl/planted -p1 < tests/rtl/planted_reset.patch
-	iverilog -g2012 -o build/rtl/planted/reset_test.vvp build/rtl/planted/rtl/rx_pkg.sv \
-		$$(ls build/rtl/planted/rtl/*.sv | grep -v rx_pkg) tests/rtl/reset_test.sv
+	iverilog -g2012 -o build/rtl/planted/reset_test.vvp build/rtl/planted/rtl/*.sv \
+		tests/rtl/reset_test.sv
 	! vvp -n build/rtl/planted/reset_test.vvp > build/rtl/planted/reset_test.log 2>&1
 	grep -E '^reset_unknown_outputs = [1-9]' build/rtl/planted/reset_test.log
 

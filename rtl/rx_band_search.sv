@@ -2,7 +2,9 @@
 
 module rx_band_search #(
     // frequency ratio between neighbouring bands, 14 fractional bits (1.0058)
-    parameter int unsigned BAND_RATIO = 16479
+    parameter int unsigned BAND_RATIO = 16479,
+    parameter int unsigned TARGET = 512,
+    parameter int unsigned BOUND = 573
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,8 +18,6 @@ module rx_band_search #(
     output logic        done,
     output logic        good
 );
-
-  import rx_pkg::*;
 
   typedef logic [128*16-1:0] gain_table_t;
 
@@ -114,23 +114,23 @@ module rx_band_search #(
           // every count sets the reference of the next prediction
           BAND_WAIT: if (count_done) begin
             reference_count <= count;
-            threshold       <= {2'd0, 10'(BAND_TARGET - 1)} * {12'd0, band_gain};
+            threshold       <= {2'd0, 10'(TARGET - 1)} * {12'd0, band_gain};
             search_low      <= '0;
             search_high     <= 8'd128;
             if (counts == 4'd1) begin
               low       <= '0;
               low_count <= count;
-              if (count >= 12'(BAND_TARGET)) begin
+              if (count >= 12'(TARGET)) begin
                 band_state <= BAND_FINISH;
               end else begin
                 band_state   <= BAND_PREDICT;
                 search_bound <= 1'b1;
-                threshold    <= 28'(BAND_BOUND) << 14;
+                threshold    <= 28'(BOUND) << 14;
               end
             end else begin
               band_state   <= BAND_PREDICT;
               search_bound <= 1'b0;
-              if (count <= 12'(BAND_TARGET)) begin
+              if (count <= 12'(TARGET)) begin
                 low       <= {1'b0, band};
                 low_count <= count;
               end else begin
@@ -150,7 +150,7 @@ module rx_band_search #(
                 search_bound <= 1'b0;
                 search_low   <= '0;
                 search_high  <= 8'd128;
-                threshold    <= 28'(BAND_TARGET - 1) << 14;
+                threshold    <= 28'(TARGET - 1) << 14;
               end else begin
                 predicted_band <= search_low;
                 band_state     <= BAND_NEXT;
@@ -163,7 +163,7 @@ module rx_band_search #(
           end
 
           BAND_NEXT: begin
-            if (low_count == 12'(BAND_TARGET) || high - low <= 8'd1) begin
+            if (low_count == 12'(TARGET) || high - low <= 8'd1) begin
               band_state <= BAND_FINISH;
             end else begin
               band_state <= BAND_COUNT;
@@ -176,7 +176,7 @@ module rx_band_search #(
           BAND_FINISH: begin
             band_state <= BAND_IDLE;
             done       <= 1'b1;
-            if (low_count == 12'(BAND_TARGET)) begin
+            if (low_count == 12'(TARGET)) begin
               good       <= 1'b1;
               band       <= low[6:0];
               band_count <= low_count;
@@ -185,7 +185,7 @@ module rx_band_search #(
               band <= low[6:0];
             end else begin
               good <= 1'b1;
-              if (high_count - 12'(BAND_TARGET) < 12'(BAND_TARGET) - low_count) begin
+              if (high_count - 12'(TARGET) < 12'(TARGET) - low_count) begin
                 band       <= high[6:0];
                 band_count <= high_count;
               end else begin

@@ -32,10 +32,10 @@ module rx_deserializer (
   always_ff @(posedge word_clk or negedge word_rst_n) begin
     if (!word_rst_n) begin
       pair <= '0;
-      word     <= '0;
+      word <= '0;
     end else begin
       pair <= {newer, older};
-      word     <= stream[{1'b0, slip} +: 64];
+      word <= stream[{1'b0, slip} +: 64];
     end
   end
 

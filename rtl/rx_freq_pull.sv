@@ -3,7 +3,8 @@
 module rx_freq_pull #(
     // pump cycles for one count of 128 ref_clk cycles, 4 fractional bits
     parameter int unsigned PULL_GAIN = 16,
-    parameter int unsigned MAX_PULSES = 8
+    parameter int unsigned MAX_PULSES = 8,
+    parameter int unsigned TARGET = 1024
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -22,8 +23,6 @@ module rx_freq_pull #(
     output logic               done,
     output logic               good
 );
-
-  import rx_pkg::*;
 
   typedef enum logic [3:0] {
     PULL_IDLE, PULL_CLEAR, PULL_DECIDE, PULL_PULSE, PULL_COUNT, PULL_WAIT, PULL_SCALE,
@@ -90,7 +89,7 @@ module rx_freq_pull #(
             pulses          <= '0;
             net_pump        <= '0;
             long_window     <= 1'b0;
-            error           <= $signed({1'b0, first_count, 1'b0}) - 14'(PULL_TARGET);
+            error           <= $signed({1'b0, first_count, 1'b0}) - 14'(TARGET);
             command         <= 2'd2;
             command_request <= 1'b1;
           end
@@ -133,8 +132,8 @@ module rx_freq_pull #(
 
           PULL_WAIT: if (command_done) begin
             last_count <= count;
-            error      <= long_window ? $signed({2'b0, count}) - 14'(PULL_TARGET)
-                                      : $signed({1'b0, count, 1'b0}) - 14'(PULL_TARGET);
+            error      <= long_window ? $signed({2'b0, count}) - 14'(TARGET)
+                                      : $signed({1'b0, count, 1'b0}) - 14'(TARGET);
             if (pulses == 4'd1 && !long_window) pull_state <= PULL_SCALE;
             else pull_state <= PULL_DECIDE;
           end

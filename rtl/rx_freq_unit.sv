@@ -1,6 +1,9 @@
 `timescale 1ps/1fs
 
-module rx_freq_unit (
+module rx_freq_unit #(
+    parameter int unsigned SHORT_WINDOW = 64,
+    parameter int unsigned LONG_WINDOW = 128
+) (
     input  logic               ref_clk,
     input  logic               rst_n,
     input  logic [11:0]        cycles,
@@ -19,8 +22,6 @@ module rx_freq_unit (
     output logic               pump_up,
     output logic               pump_down
 );
-
-  import rx_pkg::*;
 
   localparam logic [1:0] COMMAND_COUNT = 2'd0;
   localparam logic [1:0] COMMAND_PUMP  = 2'd1;
@@ -66,7 +67,7 @@ module rx_freq_unit (
                 COMMAND_COUNT: begin
                   unit_state   <= UNIT_COUNT;
                   start_cycles <= cycles;
-                  remaining    <= long_window ? 16'(PULL_WINDOW) : 16'(BAND_WINDOW);
+                  remaining    <= long_window ? 16'(LONG_WINDOW) : 16'(SHORT_WINDOW);
                 end
                 COMMAND_PUMP: if (pulse_length == '0) begin
                   acknowledge <= request_sync;

@@ -43,8 +43,6 @@ module rx_logic #(
     output logic [3:0]  fail_cause
 );
 
-  import rx_pkg::*;
-
   logic               ref_rst_n;
   logic               rst4_n;
   logic               word_rst_n;
@@ -89,7 +87,7 @@ module rx_logic #(
   logic               replay_busy;
   logic               halt;
 
-  seq_state_t         state;
+  logic [3:0]         state;
   logic               sequencer_vi_enable;
   logic               sequencer_preset;
   logic               sequencer_trained;

@@ -67,11 +67,9 @@ package rx_pkg;
   localparam logic [5:0] REG_BAND_COUNT = 6'h0a;
   localparam logic [5:0] REG_PULL_COUNT = 6'h0b;
 
-  // ring/8 counts at 10 GHz
-  localparam int unsigned BAND_WINDOW  = 64;
+  // ring/8 counts at 10 GHz over 64 and 128 ref_clk cycles
   localparam int unsigned BAND_TARGET  = 512;
   localparam int unsigned BAND_BOUND   = 573;
-  localparam int unsigned PULL_WINDOW  = 128;
   localparam int unsigned PULL_TARGET  = 1024;
 
 endpackage

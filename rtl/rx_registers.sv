@@ -23,7 +23,7 @@ module rx_registers (
     input  logic               trained,
     input  logic               failed,
     input  logic [3:0]         cause,
-    input  rx_pkg::seq_state_t state,
+    input  logic [3:0]         state,
     input  logic               locked7,
     input  logic               locked31,
     input  logic               use_prbs31,

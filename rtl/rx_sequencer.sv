@@ -146,13 +146,15 @@ module rx_sequencer #(
     .code(offset_code), .done(offset_done), .good(offset_good)
   );
 
-  rx_band_search #(.BAND_RATIO(BAND_RATIO)) band_search (
+  rx_band_search #(
+    .BAND_RATIO(BAND_RATIO), .TARGET(BAND_TARGET), .BOUND(BAND_BOUND)
+  ) band_search (
     .clk(clk), .rst_n(rst_n), .start(band_start), .abort(halt), .band(search_band),
     .count_request(band_request), .count_done(band_link_done),
     .count(link_count), .band_count(search_count), .done(band_done), .good(band_good)
   );
 
-  rx_freq_pull #(.PULL_GAIN(PULL_GAIN)) freq_pull (
+  rx_freq_pull #(.PULL_GAIN(PULL_GAIN), .TARGET(PULL_TARGET)) freq_pull (
     .clk(clk), .rst_n(rst_n), .start(pull_start), .abort(halt), .first_count(band_count),
     .command_request(pull_request), .command(pull_command), .long_window(pull_long_window),
     .pulse_length(pull_length), .pulse_up(pull_up),
