@@ -141,8 +141,8 @@ module rx_band_search #(
             end
           end
 
-          // binary search of the table: first band predicted beyond the rate bound
-          // (from band 0 only), then first band predicted to reach the target
+          // table searches for the first band predicted beyond the rate bound (from
+          // band 0 only) and then the first predicted to reach the target
           BAND_PREDICT: begin
             if (search_low == search_high) begin
               if (search_bound) begin

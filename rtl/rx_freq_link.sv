@@ -11,7 +11,7 @@ module rx_freq_link (
     output logic        done,
     output logic [11:0] count,
     output logic        busy,
-    // toward the ref_clk domain: fields are held while request and acknowledge differ
+    // toward ref_clk, fields held while request and acknowledge differ
     output logic        request,
     output logic [1:0]  command,
     output logic        long_window,

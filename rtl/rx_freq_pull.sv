@@ -96,8 +96,8 @@ module rx_freq_pull #(
 
           PULL_CLEAR: if (command_done) pull_state <= PULL_DECIDE;
 
-          // within one count of the long window ends the pull; a short-window count
-          // within one of its target is confirmed over the long window
+          // a short-window count within one of its target is confirmed over the long
+          // window, and a long-window count within one ends the pull
           PULL_DECIDE: begin
             if (long_window && magnitude <= 13'd1) begin
               pull_state <= PULL_IDLE;
@@ -138,7 +138,7 @@ module rx_freq_pull #(
             else pull_state <= PULL_DECIDE;
           end
 
-          // gain from the response to the first pulse: cycles over counts moved
+          // gain from the first pulse's response, in cycles per count moved
           PULL_SCALE: begin
             response <= 13'(pulse_up ? error - first_error : first_error - error);
             if ((pulse_up ? error - first_error : first_error - error) <= 14'sd0) begin

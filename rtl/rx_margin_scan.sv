@@ -171,8 +171,8 @@ module rx_margin_scan #(
             if (point_ready) begin
               measured <= measured + 7'd1;
               if (!downward) begin
-                // upward: a span that opens after the origin ends the scan when it
-                // closes; one open at the origin needs its lower edge from a downward leg
+                // a span that opens after the origin ends the scan when it closes, and
+                // one open at the origin takes its lower edge from a downward leg
                 if (point_clean && !in_run) begin
                   in_run    <= 1'b1;
                   run_first <= offset;

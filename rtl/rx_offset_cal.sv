@@ -88,7 +88,7 @@ module rx_offset_cal #(
             else wait_count <= wait_count - 8'd1;
           end
 
-          // successive approximation, then the flip between the code and the next one up
+          // successive approximation, then the flip at the found code
           CAL_DECIDE: begin
             cal_state  <= CAL_SETTLE;
             wait_count <= 8'(SETTLE_WORDS - 1);

@@ -26,8 +26,8 @@ module rx_rate_counter (
     return binary;
   endfunction
 
-  // clk4 rises as the divider wraps from state 3 to 0 and falls entering state 2;
-  // the falling-edge copy is therefore stable whenever the rising count may move
+  // clk4 rises as the divider wraps from state 3 to 0 and falls entering state 2, so
+  // the falling-edge copy is stable whenever the rising count may move
   always_ff @(posedge clk4 or negedge rst4_n) begin
     if (!rst4_n) begin
       rise_count <= '0;
@@ -54,7 +54,7 @@ module rx_rate_counter (
   assign fall_binary = gray_to_binary(fall_sync);
   assign state = {state_sync[1], state_sync[1] ^ state_sync[0]};
 
-  // state 1 or 2: the rising count settled a ring/8 period ago or more
+  // in states 1 and 2 the rising count settled a ring/8 period ago or more
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) cycles <= '0;
     else begin

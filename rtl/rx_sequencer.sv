@@ -304,7 +304,7 @@ module rx_sequencer #(
         cal_a     <= 1'b0;
         cal_b     <= 1'b0;
       end else if (idle_sync && state != SEQ_IDLE) begin
-        // idle in any state: the filter holds at once, codes are kept
+        // idle in any state holds the filter at once and keeps the codes
         state          <= SEQ_IDLE;
         resume_trained <= state == SEQ_TRAINED || state == SEQ_WAKE
                        || (state == SEQ_CLEAN && resume_trained);
@@ -394,9 +394,9 @@ module rx_sequencer #(
             end
           end
 
-          // acquisition at the highest gain, then the band's own code; a quadrant
+          // acquisition at the highest gain, then the band's own code. A quadrant
           // that samples on the data edge keeps both checkers out of lock, so the
-          // other quadrants are tried before the step fails
+          // other quadrants are tried before the step fails.
           SEQ_SETTLE: begin
             if (timer == 11'(SETTLE_WORDS)) gain_code <= GAIN_TABLE[2*band_code[6:5] +: 2];
             if (timer > 11'(SETTLE_WORDS + GAIN_STEP_WORDS) && any_locked) begin

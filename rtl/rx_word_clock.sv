@@ -12,8 +12,8 @@ module rx_word_clock (
 
   rx_sync enable_sync_flops (.clk(clk4), .rst_n(rst4_n), .in(enable), .out(enable_sync));
 
-  // divide by two from a flop, so the clock leaves no gate: a high phase always
-  // completes and the next one starts only while enabled, which leaves no runt
+  // divide by two in a flop with no gate in the clock path. A high phase always
+  // completes and the next starts only while enabled, which leaves no runt.
   always_ff @(posedge clk4 or negedge rst4_n) begin
     if (!rst4_n) begin
       word_clk <= 1'b0;

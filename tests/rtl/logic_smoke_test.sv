@@ -1,8 +1,5 @@
 `timescale 1ps/1fs
 
-// hand-written stand-in for the lane around rx_logic: a ring whose rate follows the band,
-// the filter and the pump, latches with fixed offsets, and PRBS7 data that turn to errors
-// outside a fixed eye in phase and threshold
 module logic_smoke_test;
 
   localparam real LSB_UV = 2000.0;
@@ -86,7 +83,7 @@ module logic_smoke_test;
     return difference;
   endfunction
 
-  // ring and filter on ref_clk: pump, preset, and a loop that closes within reach
+  // lane stand-in, a ring on band, filter and pump with a loop that closes within reach
   always @(posedge ref_clk) begin
     if (preset) filter_hz = 0.0;
     if (pump_up) filter_hz += PUMP_HZ;
