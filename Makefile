@@ -68,7 +68,7 @@ RTL_SOURCES := $(wildcard rtl/*.sv)
 .PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
 RTL_TESTS := offset_cal_test band_count_test band_search_test
 SMOKE_CASES := normal mid_band steep_bands offset_swap offset_a offset_b fast_band0 slow_ring \
-	dead_ring ring_stops idle_in_band idle_every_step prbs31 negative_h1
+	dead_ring ring_stops idle_in_band idle_every_step prbs31 negative_h1 weak_pump strong_pump
 rtl-lint:
 	verilator --lint-only -Wall $(RTL_SOURCES) --top-module rx_logic
 	iverilog -g2012 -o /dev/null $(RTL_SOURCES)

@@ -192,10 +192,14 @@ offset_b              bits (two pairs of bus words), read 4 words after each cod
 band        1024      count of band 0, then trials predicted from the band counted last
                       and kept within a reach that leaves room to halve the rest, at most
                       nine counts of 64 ref_clk cycles (target 512, bound 573)
-pull        1536      pulses of ``|error| * gain`` ref_clk cycles, the gain rescaled after
-                      the first pulse from the counts it moved; 64-cycle counts until
-                      within one count of 512, then 128-cycle counts until within one of
-                      1024, at most 8 pulses
+pull        1536      pulses of ``|error| * gain`` ref_clk cycles (gain 1 cycle a count of
+                      1024 at first, ``PULL_GAIN``), the gain rescaled after the first
+                      pulse from the counts it moved. The band's own count sets the first
+                      pulse. A pulse is followed by a 128-cycle count when the error
+                      before it was 8 counts of 1024 or less, and by a 64-cycle count
+                      otherwise. A 64-cycle count of exactly 512 is confirmed over 128
+                      cycles, and the pull ends at a 128-cycle count within one of 1024,
+                      after at most 8 pulses.
 settle      512       ``vi_gain`` 3 for 128 words, the band's code for 32, then up to 64
                       words for a checker to lock, in each quadrant in turn
 align       512       ``align`` integrated to ±6 per delay step, converged after four

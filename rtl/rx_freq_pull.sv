@@ -4,6 +4,7 @@ module rx_freq_pull #(
     // pump cycles for one count of 128 ref_clk cycles, 4 fractional bits
     parameter int unsigned PULL_GAIN = 16,
     parameter int unsigned MAX_PULSES = 8,
+    parameter int unsigned LONG_ERROR = 8,
     parameter int unsigned TARGET = 1024
 ) (
     input  logic               clk,
@@ -33,6 +34,7 @@ module rx_freq_pull #(
   logic signed [13:0] error;
   logic signed [13:0] first_error;
   logic [12:0]        magnitude;
+  logic [12:0]        first_magnitude;
   logic [11:0]        gain;
   logic [3:0]         pulses;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -48,7 +50,8 @@ module rx_freq_pull #(
   logic [13:0]        trial;
 
   // error in counts of the long window
-  assign magnitude = error[13] ? 13'(-error) : 13'(error);
+  assign magnitude       = error[13] ? 13'(-error) : 13'(error);
+  assign first_magnitude = first_error[13] ? 13'(-first_error) : 13'(first_error);
   assign scaled    = {9'd0, magnitude} * {10'd0, gain} + 22'd8;
   assign length    = (scaled[21:4] > 18'd255) ? 8'd255
                    : (scaled[21:4] == '0) ? 8'd1 : scaled[11:4];
@@ -96,14 +99,14 @@ module rx_freq_pull #(
 
           PULL_CLEAR: if (command_done) pull_state <= PULL_DECIDE;
 
-          // a short-window count within one of its target is confirmed over the long
-          // window, and a long-window count within one ends the pull
+          // only a long-window count within one of its target ends the pull, and a
+          // short-window count on its target is confirmed over the long window
           PULL_DECIDE: begin
             if (long_window && magnitude <= 13'd1) begin
               pull_state <= PULL_IDLE;
               done       <= 1'b1;
               good       <= 1'b1;
-            end else if (!long_window && magnitude <= 13'd2) begin
+            end else if (!long_window && magnitude == '0) begin
               pull_state      <= PULL_WAIT;
               long_window     <= 1'b1;
               command         <= 2'd0;
@@ -123,9 +126,11 @@ module rx_freq_pull #(
             end
           end
 
+          // a small error is counted over the long window at once, which saves a
+          // short count that could not end the pull
           PULL_PULSE: if (command_done) begin
             pull_state      <= PULL_WAIT;
-            long_window     <= 1'b0;
+            long_window     <= first_magnitude <= 13'(LONG_ERROR);
             command         <= 2'd0;
             command_request <= 1'b1;
           end
@@ -134,7 +139,7 @@ module rx_freq_pull #(
             last_count <= count;
             error      <= long_window ? $signed({2'b0, count}) - 14'(TARGET)
                                       : $signed({1'b0, count, 1'b0}) - 14'(TARGET);
-            if (pulses == 4'd1 && !long_window) pull_state <= PULL_SCALE;
+            if (pulses == 4'd1) pull_state <= PULL_SCALE;
             else pull_state <= PULL_DECIDE;
           end
 

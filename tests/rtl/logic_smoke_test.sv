@@ -7,7 +7,6 @@ module logic_smoke_test;
   localparam real EYE_HALF_PS = 22.0;
   localparam int  H1_HALF = 14;
   localparam real ALIGN_PS = 27.0;
-  localparam real PUMP_HZ = 4.0e6;
 
   logic        ref_clk = 1'b0;
   logic        rst_n;
@@ -56,6 +55,10 @@ module logic_smoke_test;
   int          loop_time = 0;
   int          seed = 11;
   int          h1_ideal = 5;
+  real         pump_hz = 4.0e6;
+  real         pull_error_hz = 0.0;
+  real         pull_start_ns = 0.0;
+  real         pull_ns = 0.0;
   bit          order31 = 0;
   logic [6:0]  prbs = 7'h7f;
   logic [30:0] prbs31 = 31'h7fffffff;
@@ -86,8 +89,8 @@ module logic_smoke_test;
   // lane stand-in, a ring on band, filter and pump with a loop that closes within reach
   always @(posedge ref_clk) begin
     if (preset) filter_hz = 0.0;
-    if (pump_up) filter_hz += PUMP_HZ;
-    if (pump_down) filter_hz -= PUMP_HZ;
+    if (pump_up) filter_hz += pump_hz;
+    if (pump_down) filter_hz -= pump_hz;
     ring_hz = band0_hz * (band_ratio ** real'(band)) + filter_hz;
     if (vi_enable && !pd && $abs(ring_hz - 10.0e9) < 50.0e6) begin
       loop_time++;
@@ -156,6 +159,15 @@ module logic_smoke_test;
     bus <= #200 bits;
   end
 
+  // ring error left by the pull, before the loop closes
+  always @(dut.state) begin
+    if (dut.state == rx_pkg::SEQ_PULL) pull_start_ns = $realtime / 1000.0;
+    if (dut.state == rx_pkg::SEQ_SETTLE) begin
+      pull_error_hz = band0_hz * (band_ratio ** real'(band)) + filter_hz - 10.0e9;
+      pull_ns = $realtime / 1000.0 - pull_start_ns;
+    end
+  end
+
   // step times
   always @(dut.state) if (test_case != "idle_every_step") $display("  %8.1f ns  %s", $realtime / 1000.0, rx_pkg::seq_state_name(dut.state));
 
@@ -198,6 +210,14 @@ module logic_smoke_test;
     if (test_case == "slow_ring") band0_hz = 4.0e9;
     if (test_case == "dead_ring") ring_dead = 1;
     if (test_case == "mid_band") band0_hz = 6.9985e9;
+    if (test_case == "weak_pump") begin
+      band0_hz = 6.9985e9;
+      pump_hz = 2.5e6;
+    end
+    if (test_case == "strong_pump") begin
+      band0_hz = 6.9985e9;
+      pump_hz = 20.0e6;
+    end
     if (test_case == "prbs31") order31 = 1;
     if (test_case == "negative_h1") h1_ideal = -6;
     if (test_case == "steep_bands") begin
@@ -256,6 +276,8 @@ module logic_smoke_test;
       check($sformatf("band %0d, ring %0.4f GHz", band, band0_hz * (band_ratio ** real'(band)) / 1e9),
             $abs(band0_hz * (band_ratio ** real'(band)) - 10.0e9)
             <= band0_hz * (band_ratio ** real'(band)) * (band_ratio - 1.0) / 2.0 + 10.0e6);
+      check($sformatf("pull left %0.2f MHz after %0.0f ns", pull_error_hz / 1e6, pull_ns),
+            $abs(pull_error_hz) < 2.0 * 10.0e9 / 1024.0);
       check($sformatf("ring %0.4f GHz after the pull and the loop", ring_hz / 1e9),
             $abs(ring_hz - 10.0e9) < 1.0e6);
       check($sformatf("phase %0.2f ps (quad %0d delay %0d) near the eye centre", phase_ps(), quad, delay),
