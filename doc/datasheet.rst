@@ -184,14 +184,13 @@ Training starts when ``rst_n`` rises. Each step has a time-out in words and ends
 step        time-out  method
 ==========  ========  ==================================================================
 offset_a,   256       successive approximation of the trim code on the majority of 128
-offset_b              bits (two pairs of bus words), read 4 words after each code (6 after
+offset_b              bits (two pairs of bus words), read 3 words after each code (6 after
                       ``cal_zero`` is set), then a flip between the found code and the
                       neighbour its decision points to, with one more code tried if that
-                      neighbour reads the same; the code nearer an even split is kept.
-                      With no flip the code returns to 32.
-band        1024      count of band 0, then trials predicted from the band counted last
-                      and kept within a reach that leaves room to halve the rest, at most
-                      nine counts of 64 ref_clk cycles (target 512, bound 573)
+                      neighbour reads the same. The code nearer an even split is kept,
+                      and with no flip the code returns to 32.
+band        1024      count of band 0, then trials predicted from the band counted last,
+                      at most nine counts of 64 ref_clk cycles (target 512, bound 573)
 pull        1536      pulses of ``|error| * gain`` ref_clk cycles (gain 1 cycle a count of
                       1024 at first, ``PULL_GAIN``), the gain rescaled after the first
                       pulse from the counts it moved. The band's own count sets the first
@@ -200,9 +199,9 @@ pull        1536      pulses of ``|error| * gain`` ref_clk cycles (gain 1 cycle 
                       otherwise. A 64-cycle count of exactly 512 is confirmed over 128
                       cycles, and the pull ends at a 128-cycle count within one of 1024,
                       after at most 8 pulses.
-settle      512       ``vi_gain`` 3 for 128 words, the band's code for 32, then up to 64
+settle      512       ``vi_gain`` 3 for 64 words, the band's code for 32, then up to 64
                       words for a checker to lock, in each quadrant in turn
-align       512       ``align`` integrated to ±6 per delay step, converged after four
+align       512       ``align`` integrated to ±4 per delay step, converged after three
                       reversals of the step direction (its own limit is 400 words)
 scan_delay  1024      delay sweep at h1 code 0 (see below)
 scan_h1     1024      h1 sweep of either sign at the chosen delay
@@ -218,21 +217,26 @@ The band table is the parameter ``BAND_RATIO`` of ``rx_logic``, the frequency ra
 neighbouring bands with 14 fractional bits (16479, that is 1.0058, the mean step of the
 ring's band tables at every corner). The predicted count of band b, from a band c counted
 at n, is n times the ratio raised to b - c. No band is tried whose count predicted from band
-0 exceeds 573 (ring/8 at 1.4 GHz). Cause 3 is given when band 0 counts above 512, or when no
-band under that bound counts 512 or more. Of the two bands that bracket 512 the nearer is
-kept.
+0 exceeds 573 (ring/8 at 1.4 GHz). The first two trials are the bands that the table
+predicts. Each later trial is kept close enough to the middle of the bracket that halving
+the rest still fits nine counts, and the ninth count ends the search. Cause 3 is given when
+band 0 counts above 512, or when no band under the bound counts 512 or more. Of the two
+bands that bracket 512 the nearer is kept. Every count opens its window 4 ref_clk cycles
+after the command arrives, so that the ring settles after a band switch or a pulse.
 
 The margin scan holds each point for 10 words and counts the serving checker's errors
 over words 5 to 12 after the code changes, so the error count of a point is that of 8
 words with two words of slack for the data's latency. The delay sweep steps one delay
 code at a time from the phase that the alignment integrator found, with a carry into the
-next quadrant at either end of the delay line (``QUADRANT_CODES``, 12 codes for the 25 ps
-of a quadrant). It goes up for at most 52 points and stops when an error-free span that
-opened after its first point closes. When its first point is error-free it then goes
-down from one code below the start until an error, to find the span's lower edge. The h1
-sweep does the same on the signed h1 code from 0 (at most 44 points up, the rest of the
-68 down). The final codes are the centre of the span, rounded down, and cause 7 is given
-when no point is error-free.
+next quadrant at either end of the delay line (``QUADRANT_CODES``, 20 codes for the 25 ps
+of a quadrant, from lines of 36 to 47 ps over 31 codes). It goes up for at most 52 points
+and stops when an error-free span that opened after its first point closes. When its
+first point is error-free it goes up until an error or 24 points, and then down from one
+code below the start until an error, for at most 24 points when the upward leg was cut
+and for the rest of the 68 otherwise. The h1 sweep does the same on the signed h1 code
+from 0, with at most 44 points up and a cut at 34. The final codes are the centre of the
+span found, rounded down. A span cut on both sides puts the code near the start, with at
+least the cut's width of margin either way. Cause 7 is given when no point is error-free.
 
 The checkers are self-synchronising and count one error flag for each received bit that
 differs from the XOR of its two taps (x^7 + x^6 + 1 and x^31 + x^28 + 1), so one line

@@ -1,9 +1,9 @@
 `timescale 1ps/1fs
 
 module rx_align #(
-    parameter int unsigned QUADRANT_CODES = 12,
-    parameter int unsigned THRESHOLD = 6,
-    parameter int unsigned REVERSALS = 4,
+    parameter int unsigned QUADRANT_CODES = 20,
+    parameter int unsigned THRESHOLD = 4,
+    parameter int unsigned REVERSALS = 3,
     parameter int unsigned TIMEOUT_WORDS = 400
 ) (
     input  logic       clk,

@@ -64,9 +64,10 @@ module rx_band_search #(
   assign product   = {16'd0, reference_count} * {12'd0, GAINS[16*middle +: 16]};
   assign band_gain = GAINS[16*band +: 16];
 
-  // a trial may leave at most reach bands on either side, so that halving the rest
-  // still fits nine counts
-  assign reach      = 8'd1 << (4'd8 - counts);
+  // the first two trials go where the table points. Later ones may leave at most
+  // reach bands on either side, so that halving the rest fits the nine counts unless
+  // both predictions missed by far; the ninth count ends the search in any case.
+  assign reach      = (counts <= 4'd2) ? 8'd128 : 8'd1 << (4'd8 - counts);
   assign trial_low  = (high > low + reach) ? high - reach : low + 8'd1;
   assign trial_high = (low + reach < high) ? low + reach : high - 8'd1;
 
@@ -163,7 +164,7 @@ module rx_band_search #(
           end
 
           BAND_NEXT: begin
-            if (low_count == 12'(TARGET) || high - low <= 8'd1) begin
+            if (low_count == 12'(TARGET) || high - low <= 8'd1 || counts == 4'd9) begin
               band_state <= BAND_FINISH;
             end else begin
               band_state <= BAND_COUNT;

@@ -2,7 +2,8 @@
 
 module rx_freq_unit #(
     parameter int unsigned SHORT_WINDOW = 64,
-    parameter int unsigned LONG_WINDOW = 128
+    parameter int unsigned LONG_WINDOW = 128,
+    parameter int unsigned SETTLE_CYCLES = 4
 ) (
     input  logic               ref_clk,
     input  logic               rst_n,
@@ -27,7 +28,9 @@ module rx_freq_unit #(
   localparam logic [1:0] COMMAND_PUMP  = 2'd1;
   localparam logic [1:0] COMMAND_CLEAR = 2'd2;
 
-  typedef enum logic [1:0] {UNIT_IDLE, UNIT_COUNT, UNIT_PUMP, UNIT_REPLAY} unit_state_t;
+  typedef enum logic [2:0] {
+    UNIT_IDLE, UNIT_SETTLE, UNIT_COUNT, UNIT_PUMP, UNIT_REPLAY
+  } unit_state_t;
 
   unit_state_t unit_state;
   logic        request_sync;
@@ -65,9 +68,8 @@ module rx_freq_unit #(
             end else begin
               case (command)
                 COMMAND_COUNT: begin
-                  unit_state   <= UNIT_COUNT;
-                  start_cycles <= cycles;
-                  remaining    <= long_window ? 16'(LONG_WINDOW) : 16'(SHORT_WINDOW);
+                  unit_state <= UNIT_SETTLE;
+                  remaining  <= 16'(SETTLE_CYCLES);
                 end
                 COMMAND_PUMP: if (pulse_length == '0) begin
                   acknowledge <= request_sync;
@@ -88,6 +90,20 @@ module rx_freq_unit #(
                 end
               endcase
             end
+          end
+        end
+
+        // the ring settles after a band switch or a pulse before the window opens
+        UNIT_SETTLE: begin
+          if (abort) begin
+            unit_state  <= UNIT_IDLE;
+            acknowledge <= request_sync;
+          end else if (remaining <= 16'd1) begin
+            unit_state   <= UNIT_COUNT;
+            start_cycles <= cycles;
+            remaining    <= long_window ? 16'(LONG_WINDOW) : 16'(SHORT_WINDOW);
+          end else begin
+            remaining <= remaining - 16'd1;
           end
         end
 

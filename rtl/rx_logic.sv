@@ -3,7 +3,7 @@
 module rx_logic #(
     parameter int unsigned BAND_RATIO         = 16479,
     parameter int unsigned PULL_GAIN          = 16,
-    parameter int unsigned QUADRANT_CODES     = 12,
+    parameter int unsigned QUADRANT_CODES     = 20,
     parameter int unsigned WATCHDOG_CYCLES    = 32,
     parameter int unsigned OVERALL_CYCLES     = 3125,
     parameter int unsigned FILTER_HOLD_CYCLES = 15625

@@ -1,10 +1,13 @@
 `timescale 1ps/1fs
 
 module rx_margin_scan #(
-    parameter int unsigned QUADRANT_CODES = 12,
+    parameter int unsigned QUADRANT_CODES = 20,
     parameter int unsigned POINTS = 68,
     parameter int unsigned DELAY_UP_POINTS = 52,
     parameter int unsigned H1_UP_POINTS = 44,
+    // points either side of an open origin past which a span is taken as cut
+    parameter int unsigned DELAY_REACH = 24,
+    parameter int unsigned H1_REACH = 34,
     parameter int unsigned POINT_WORDS = 10,
     parameter int unsigned COUNT_WORDS = 8,
     parameter int unsigned LATENCY = 4
@@ -57,6 +60,9 @@ module rx_margin_scan #(
   logic               point_clean;
   logic signed [7:0]  offset;
   logic               last_point;
+  logic               at_reach;
+  logic [6:0]         remaining;
+  logic [6:0]         reach;
 
   rx_phase_step #(.QUADRANT_CODES(QUADRANT_CODES)) stepper (
     .quad(quad), .delay(delay), .later(step_later),
@@ -68,6 +74,9 @@ module rx_margin_scan #(
   assign point_clean = errors + {4'd0, word_errors} == '0;
   assign offset      = downward ? -8'sd1 - $signed({1'b0, measured}) : $signed({1'b0, measured});
   assign last_point  = measured + 7'd1 == leg_points;
+  assign reach       = sweep_h1 ? 7'(H1_REACH) : 7'(DELAY_REACH);
+  assign at_reach    = in_run && run_first == 0 && point_clean && measured + 7'd1 == reach;
+  assign remaining   = 7'(POINTS) - used - (applied < leg_points ? 7'd1 : 7'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -177,7 +186,7 @@ module rx_margin_scan #(
                   in_run    <= 1'b1;
                   run_first <= offset;
                 end
-                if (!point_clean && in_run || last_point) begin
+                if (!point_clean && in_run || last_point || at_reach) begin
                   lower <= in_run ? run_first : offset;
                   upper <= point_clean ? offset : offset - 8'sd1;
                   if (in_run && run_first != 0 || !in_run && point_clean && offset != 0) begin
@@ -188,7 +197,7 @@ module rx_margin_scan #(
                     seek_edge  <= in_run || point_clean;
                     quad       <= origin_quad;
                     delay      <= origin_delay;
-                    leg_points <= 7'(POINTS) - used - (applied < leg_points ? 7'd1 : 7'd0);
+                    leg_points <= (at_reach && remaining > reach) ? reach : remaining;
                   end
                 end
               end else if (seek_edge) begin

@@ -2,7 +2,7 @@
 
 module rx_offset_cal #(
     parameter int unsigned FIRST_SETTLE_WORDS = 6,
-    parameter int unsigned SETTLE_WORDS = 4,
+    parameter int unsigned SETTLE_WORDS = 3,
     parameter int unsigned SAMPLE_WORDS = 2
 ) (
     input  logic        clk,

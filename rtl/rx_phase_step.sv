@@ -2,7 +2,7 @@
 
 module rx_phase_step #(
     // delay codes that span one quadrant (25 ps)
-    parameter int unsigned QUADRANT_CODES = 12
+    parameter int unsigned QUADRANT_CODES = 20
 ) (
     input  logic [1:0] quad,
     input  logic [4:0] delay,

@@ -3,10 +3,10 @@
 module rx_sequencer #(
     parameter int unsigned BAND_RATIO = 16479,
     parameter int unsigned PULL_GAIN = 16,
-    parameter int unsigned QUADRANT_CODES = 12,
+    parameter int unsigned QUADRANT_CODES = 20,
     // operating gain code for each quarter of the band range
     parameter logic [7:0]  GAIN_TABLE = {2'd2, 2'd1, 2'd1, 2'd0},
-    parameter int unsigned SETTLE_WORDS = 128,
+    parameter int unsigned SETTLE_WORDS = 64,
     parameter int unsigned GAIN_STEP_WORDS = 32,
     parameter int unsigned LOCK_WAIT_WORDS = 64,
     parameter int unsigned RELOCK_WORDS = 32,

@@ -98,6 +98,7 @@ module band_search_test;
     run_case("steeper than the table", 300.0, 1.0075);
     run_case("flatter than the table", 300.0, 1.0045);
     run_case("band 0 on the target", 512.0, 1.0058);
+    run_case("top band the nearest", 245.23, 2.09 ** (1.0 / 127.0));
 
     // band 0 too fast, and a ring that never reaches the target under the bound
     run_case("band 0 above the target", 520.0, 1.0058);

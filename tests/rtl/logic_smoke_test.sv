@@ -73,7 +73,7 @@ module logic_smoke_test;
 
   function automatic real phase_ps();
     real phase;
-    phase = real'(quad) * 25.0 + real'(delay) * 25.0 / 12.0;
+    phase = real'(quad) * 25.0 + real'(delay) * 25.0 / 20.0;
     while (phase >= 100.0) phase -= 100.0;
     return phase;
   endfunction
