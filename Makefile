@@ -62,3 +62,44 @@ plots: setup cells
 
 clean:
 	rm -rf build
+
+# training logic: lint, Icarus build and the reset test with only ref_clk running
+RTL_SOURCES := $(wildcard rtl/*.sv)
+.PHONY: rtl-lint reset-test reset-test-planted rtl-tests rtl-synth
+RTL_TESTS := offset_cal_test band_count_test band_search_test
+SMOKE_CASES := normal mid_band steep_bands offset_swap offset_a offset_b fast_band0 slow_ring \
+	dead_ring ring_stops idle_in_band idle_every_step prbs31 negative_h1 weak_pump strong_pump
+rtl-lint:
+	verilator --lint-only -Wall $(RTL_SOURCES) --top-module rx_logic
+	iverilog -g2012 -o /dev/null $(RTL_SOURCES)
+
+reset-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/reset_test.vvp $(RTL_SOURCES) tests/rtl/reset_test.sv
+	vvp -n build/rtl/reset_test.vvp
+
+# the reset test must catch a register left without its reset: a copy of rtl/ with
+# the planted bug of tests/rtl/planted_reset.patch has to fail it
+reset-test-planted:
+	@rm -rf build/rtl/planted && mkdir -p build/rtl/planted
+	cp -r rtl build/rtl/planted/
+	patch -s -d build/rtl/planted -p1 < tests/rtl/planted_reset.patch
+	iverilog -g2012 -o build/rtl/planted/reset_test.vvp build/rtl/planted/rtl/*.sv \
+		tests/rtl/reset_test.sv
+	! vvp -n build/rtl/planted/reset_test.vvp > build/rtl/planted/reset_test.log 2>&1
+	grep -E '^reset_unknown_outputs = [1-9]' build/rtl/planted/reset_test.log
+
+# directed Icarus benches of single blocks, clocks and inputs driven by hand
+rtl-tests:
+	@mkdir -p build/rtl
+	@for test in $(RTL_TESTS); do \
+		iverilog -g2012 -s $$test -o build/rtl/$$test.vvp $(RTL_SOURCES) tests/rtl/$$test.sv && \
+		vvp -n build/rtl/$$test.vvp || exit 1; \
+	done
+	iverilog -g2012 -s logic_smoke_test -o build/rtl/logic_smoke_test.vvp $(RTL_SOURCES) tests/rtl/logic_smoke_test.sv
+	@for case in $(SMOKE_CASES); do vvp -n build/rtl/logic_smoke_test.vvp +case=$$case || exit 1; done
+
+rtl-synth:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat'
+	grep -E '^ +[0-9]+ cells$$' build/rtl/synth.log | tail -1
