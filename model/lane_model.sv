@@ -10,12 +10,38 @@ module lane_model #(parameter string PARAMS = "") (
 );
   import lane_params::*;
 
-  real    ring_hz = 0.0;
-  real    filter_v = 0.0;
-  integer assertion_failures = 0;
-  logic   sent = 0;
-  logic   decided = 0;
+  localparam int HISTORY = 32;
+
+  // read by benches through the hierarchy
+  real    ring_hz;
+  real    filter_v;
+  integer assertion_failures;
+  logic   sent;
+  logic   decided;
   logic   check_word = 0;
+  longint bits_checked;
+  longint bit_errors;
+  real    sample_v;
+  real    phase_ui;
+  real    threshold_a_v;
+  real    threshold_b_v;
+  real    pd_v;
+  real    density;
+  real    mixer_v;
+
+  logic                  tick;
+  logic                  running;
+  real                   edge_ps;
+  real                   period_ps;
+  real                   path_ps;
+  real                   sample_ps;
+  real                   current_a;
+  logic [HISTORY-1:0]    tx_bits;
+  logic [HISTORY*64-1:0] tx_edges;
+  longint                tx_newest;
+  logic                  sampled_bit;
+  logic                  q_a;
+  logic                  q_b;
 
   initial begin
     string path;
@@ -25,9 +51,42 @@ module lane_model #(parameter string PARAMS = "") (
     load(path);
   end
 
-  assign clk4 = 1'b0;
-  assign bus = '0;
-  assign gray = 2'b00;
-  assign align = 1'b0;
+  ring_vco ring (.band(band), .pd(pd), .filter_v(filter_v), .tick(tick), .running(running),
+                 .edge_ps(edge_ps), .period_ps(period_ps), .ring_hz(ring_hz));
+
+  transmitter #(.HISTORY(HISTORY)) source (.tick(tick), .bits(tx_bits), .edges(tx_edges), .newest(tx_newest));
+
+  retiming clock_path (.edge_ps(edge_ps), .quad(quad), .delay(delay), .path_ps(path_ps), .sample_ps(sample_ps));
+
+  front_end #(.HISTORY(HISTORY)) input_stage (.tick(tick), .cal_zero(cal_zero), .sample_ps(sample_ps),
+                                             .bits(tx_bits), .edges(tx_edges), .newest(tx_newest),
+                                             .sample_v(sample_v), .phase_ui(phase_ui), .sent(sampled_bit));
+
+  dfe_latch #(.SIDE_B(0)) latch_a (.tick(tick), .sample_v(sample_v), .trim(trim_a), .h1(h1), .h1_sign(h1_sign),
+                                   .threshold_v(threshold_a_v), .q(q_a));
+  dfe_latch #(.SIDE_B(1)) latch_b (.tick(tick), .sample_v(sample_v), .trim(trim_b), .h1(h1), .h1_sign(h1_sign),
+                                   .threshold_v(threshold_b_v), .q(q_b));
+
+  dfe_mux mux (.tick(tick), .q_a(q_a), .q_b(q_b), .cal_a(cal_a), .cal_b(cal_b), .sent_in(sampled_bit),
+               .decided(decided), .sent(sent));
+
+  bank deserializer (.tick(tick), .pd(pd), .period_ps(period_ps), .decided(decided), .clk4(clk4), .gray(gray), .bus(bus));
+
+  phase_detector #(.HISTORY(HISTORY)) detector (.tick(tick), .edge_ps(edge_ps), .period_ps(period_ps),
+                                                .bits(tx_bits), .edges(tx_edges), .newest(tx_newest),
+                                                .pd_v(pd_v), .density(density));
+
+  vi_stage transconductor (.pd_v(pd_v), .vi_enable(vi_enable), .vi_gain(vi_gain), .pump_up(pump_up),
+                           .pump_down(pump_down), .current_a(current_a));
+
+  loop_filter filter (.tick(tick), .current_a(current_a), .preset(preset), .filter_v(filter_v));
+
+  alignment mixer (.tick(tick), .clk4(clk4), .path_ps(path_ps), .period_ps(period_ps), .mixer_v(mixer_v), .align(align));
+
+  lane_checks checks (.tick(tick), .trim_a(trim_a), .trim_b(trim_b), .h1(h1), .h1_sign(h1_sign), .cal_zero(cal_zero),
+                      .cal_a(cal_a), .cal_b(cal_b), .band(band), .vi_enable(vi_enable), .vi_gain(vi_gain),
+                      .pump_up(pump_up), .pump_down(pump_down), .preset(preset), .quad(quad), .delay(delay), .pd(pd),
+                      .ring_hz(ring_hz), .check_word(check_word), .decided(decided), .sent(sent),
+                      .failures(assertion_failures), .bits_checked(bits_checked), .bit_errors(bit_errors));
 
 endmodule

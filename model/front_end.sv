@@ -1,0 +1,91 @@
+`timescale 1ps/1fs
+
+module front_end #(parameter int HISTORY = 32) (
+    input  logic                    tick,
+    input  logic                    cal_zero,
+    input  real                     sample_ps,
+    input  logic [HISTORY-1:0]      bits,
+    input  logic [HISTORY*64-1:0]   edges,
+    input  longint                  newest,
+    output real                     sample_v,
+    output real                     phase_ui,
+    output logic                    sent
+);
+  import lane_params::*;
+
+  longint unsigned random_state;
+
+  function automatic int slot(longint n);
+    return int'(((n % HISTORY) + HISTORY) % HISTORY);
+  endfunction
+
+  function automatic real edge_of(longint n);
+    return $bitstoreal(edges[slot(n)*64 +: 64]);
+  endfunction
+
+  function automatic real symbol(longint n);
+    return bits[slot(n)] ? 1.0 : -1.0;
+  endfunction
+
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 7;
+    random_state ^= random_state << 17;
+    return (real'(random_state >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // cursor k at phase (UI from the bit's start), linear between the table's points
+  function automatic real cursor(int k, real phase);
+    real position;
+    real fraction;
+    int  point;
+    real next_value;
+    position = phase * cursor_phases;
+    point = int'($floor(position));
+    if (point >= cursor_phases) point = cursor_phases - 1;
+    fraction = position - point;
+    if (point + 1 < cursor_phases) next_value = cursor_at(k, point + 1);
+    else if (k + 1 < CURSOR_FIRST + CURSORS) next_value = cursor_at(k + 1, 0);
+    else next_value = 0.0;
+    return (1.0 - fraction) * cursor_at(k, point) + fraction * next_value;
+  endfunction
+
+  initial begin
+    sample_v = 0.0;
+    phase_ui = 0.0;
+    sent = 0;
+    wait (loaded);
+    random_state = 64'hd1b54a32d192ed03 ^ longint'(noise_seed);
+  end
+
+  always @(tick) begin : evaluate
+    longint n;
+    real    phase;
+    real    sum;
+
+    if (newest < 0) disable evaluate;
+
+    // bit whose interval holds the latch clock
+    n = newest - 1;
+    while (n > newest - HISTORY && edge_of(n) > sample_ps) n--;
+    if (n - (CURSOR_FIRST + CURSORS - 1) <= newest - HISTORY || n - CURSOR_FIRST > newest)
+      $fatal(1, "front_end: the transmitter's history does not cover the sample at %0.1f ps", sample_ps);
+    phase = (sample_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
+
+    sum = 0.0;
+    if (cal_zero !== 1'b1) begin
+      for (int k = CURSOR_FIRST; k < CURSOR_FIRST + CURSORS; k++) sum += cursor(k, phase) * symbol(n - k);
+      sum += ctle_offset_v;
+    end
+    if (noise_v_rms != 0) sum += noise_v_rms * gauss();
+
+    sample_v <= sum;
+    phase_ui <= phase;
+    sent <= bits[slot(n)];
+  end
+
+endmodule
