@@ -2,6 +2,7 @@
 
 module alignment (
     input  logic tick,
+    input  logic publish,
     input  logic clk4,
     input  real  path_ps,
     input  real  period_ps,
@@ -12,25 +13,33 @@ module alignment (
 
   localparam real PI = 3.141592653589793;
 
-  initial begin
-    mixer_v = 0.0;
-    align = 0;
-  end
+  real  mixer_state = 0.0;
+  logic align_state = 0;
+  real  next_mixer = 0.0;
+  logic next_align = 0;
+  logic last_clk4 = 0;
 
-  // product of two square waves: zero at quadrature, falling as the retiming clock lags
-  always @(tick) begin
+  assign mixer_v = mixer_state;
+  assign align = align_state;
+
+  // product of two square waves, zero at quadrature and falling as the retiming clock
+  // lags; the comparator decides on each rising edge of clk4
+  always @(tick) if (loaded) begin
     real phase;
     real product;
     real decay;
-    if (loaded) begin
-      phase = 2.0 * PI * (path_ps - level_shift_ps + align_offset_ps) / period_ps;
-      phase = phase - 2.0 * PI * $floor((phase + PI) / (2.0 * PI));
-      product = mixer_gain_v * (1.0 - 2.0 * (phase < 0 ? -phase : phase) / PI);
-      decay = $exp(-period_ps / mixer_tau_ps);
-      mixer_v <= mixer_v * decay + (1.0 - decay) * product;
-    end
+    phase = 2.0 * PI * (path_ps - level_shift_ps + align_offset_ps) / period_ps;
+    phase = phase - 2.0 * PI * $floor((phase + PI) / (2.0 * PI));
+    product = mixer_gain_v * (1.0 - 2.0 * (phase < 0 ? -phase : phase) / PI);
+    decay = $exp(-period_ps / mixer_tau_ps);
+    next_mixer = mixer_state * decay + (1.0 - decay) * product;
+    next_align = (clk4 === 1'b1 && last_clk4 !== 1'b1) ? mixer_state < 0.0 : align_state;
+    last_clk4 = clk4;
   end
 
-  always @(posedge clk4) align <= mixer_v < 0.0;
+  always @(publish) begin
+    mixer_state = next_mixer;
+    align_state = next_align;
+  end
 
 endmodule

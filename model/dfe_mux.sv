@@ -2,6 +2,7 @@
 
 module dfe_mux (
     input  logic tick,
+    input  logic publish,
     input  logic q_a,
     input  logic q_b,
     input  logic cal_a,
@@ -11,20 +12,29 @@ module dfe_mux (
     output logic sent
 );
 
+  logic decided_state = 0;
+  logic sent_state = 0;
   logic sent_latched = 0;
+  logic next_decided = 0;
+  logic next_sent = 0;
+  logic next_latched = 0;
 
-  initial begin
-    decided = 0;
-    sent = 0;
-  end
+  assign decided = decided_state;
+  assign sent = sent_state;
 
   // the last decision selects latch A (+h1) after a one
   always @(tick) begin
-    if (cal_a === 1'b1) decided <= q_a;
-    else if (cal_b === 1'b1) decided <= q_b;
-    else decided <= decided ? q_a : q_b;
-    sent_latched <= sent_in;
-    sent <= sent_latched;
+    if (cal_a === 1'b1) next_decided = q_a;
+    else if (cal_b === 1'b1) next_decided = q_b;
+    else next_decided = decided_state ? q_a : q_b;
+    next_latched = sent_in;
+    next_sent = sent_latched;
+  end
+
+  always @(publish) begin
+    decided_state = next_decided;
+    sent_latched = next_latched;
+    sent_state = next_sent;
   end
 
 endmodule

@@ -2,6 +2,7 @@
 
 module front_end #(parameter int HISTORY = 32) (
     input  logic                    tick,
+    input  logic                    publish,
     input  logic                    cal_zero,
     input  real                     sample_ps,
     input  logic [HISTORY-1:0]      bits,
@@ -13,10 +14,25 @@ module front_end #(parameter int HISTORY = 32) (
 );
   import lane_params::*;
 
+  localparam longint SPAN = longint'(HISTORY);
+  localparam longint FIRST = longint'(CURSOR_FIRST);
+  localparam longint LAST = longint'(CURSOR_FIRST) + longint'(CURSORS) - 1;
+
+  real             sample_state = 0.0;
+  real             phase_state = 0.0;
+  logic            sent_state = 0;
+  real             next_sample = 0.0;
+  real             next_phase = 0.0;
+  logic            next_sent = 0;
   longint unsigned random_state;
+  bit              seeded = 0;
+
+  assign sample_v = sample_state;
+  assign phase_ui = phase_state;
+  assign sent = sent_state;
 
   function automatic int slot(longint n);
-    return int'(((n % HISTORY) + HISTORY) % HISTORY);
+    return int'(((n % SPAN) + SPAN) % SPAN);
   endfunction
 
   function automatic real edge_of(longint n);
@@ -54,38 +70,36 @@ module front_end #(parameter int HISTORY = 32) (
     return (1.0 - fraction) * cursor_at(k, point) + fraction * next_value;
   endfunction
 
-  initial begin
-    sample_v = 0.0;
-    phase_ui = 0.0;
-    sent = 0;
-    wait (loaded);
-    random_state = 64'hd1b54a32d192ed03 ^ longint'(noise_seed);
-  end
-
-  always @(tick) begin : evaluate
+  always @(tick) if (loaded && newest >= 0) begin
     longint n;
-    real    phase;
     real    sum;
 
-    if (newest < 0) disable evaluate;
+    if (!seeded) begin
+      random_state = 64'hd1b54a32d192ed03 ^ longint'(noise_seed);
+      seeded = 1;
+    end
 
     // bit whose interval holds the latch clock
     n = newest - 1;
-    while (n > newest - HISTORY && edge_of(n) > sample_ps) n--;
-    if (n - (CURSOR_FIRST + CURSORS - 1) <= newest - HISTORY || n - CURSOR_FIRST > newest)
+    while (n > newest - SPAN && edge_of(n) > sample_ps) n--;
+    if (n - LAST <= newest - SPAN || n - FIRST > newest)
       $fatal(1, "front_end: the transmitter's history does not cover the sample at %0.1f ps", sample_ps);
-    phase = (sample_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
+    next_phase = (sample_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
 
     sum = 0.0;
     if (cal_zero !== 1'b1) begin
-      for (int k = CURSOR_FIRST; k < CURSOR_FIRST + CURSORS; k++) sum += cursor(k, phase) * symbol(n - k);
+      for (int k = CURSOR_FIRST; k < CURSOR_FIRST + CURSORS; k++) sum += cursor(k, next_phase) * symbol(n - longint'(k));
       sum += ctle_offset_v;
     end
     if (noise_v_rms != 0) sum += noise_v_rms * gauss();
+    next_sample = sum;
+    next_sent = bits[slot(n)];
+  end
 
-    sample_v <= sum;
-    phase_ui <= phase;
-    sent <= bits[slot(n)];
+  always @(publish) begin
+    sample_state = next_sample;
+    phase_state = next_phase;
+    sent_state = next_sent;
   end
 
 endmodule

@@ -30,6 +30,7 @@ module lane_model #(parameter string PARAMS = "") (
   real    mixer_v;
 
   logic                  tick;
+  logic                  publish;
   logic                  running;
   real                   edge_ps;
   real                   period_ps;
@@ -51,37 +52,39 @@ module lane_model #(parameter string PARAMS = "") (
     load(path);
   end
 
-  ring_vco ring (.band(band), .pd(pd), .filter_v(filter_v), .tick(tick), .running(running),
+  // every block reads the others on the ring's tick and shows its own results on publish,
+  // 1 fs later, so the order in which a simulator runs the blocks never matters
+  ring_vco ring (.band(band), .pd(pd), .filter_v(filter_v), .tick(tick), .publish(publish), .running(running),
                  .edge_ps(edge_ps), .period_ps(period_ps), .ring_hz(ring_hz));
 
-  transmitter #(.HISTORY(HISTORY)) source (.tick(tick), .bits(tx_bits), .edges(tx_edges), .newest(tx_newest));
+  transmitter #(.HISTORY(HISTORY)) source (.publish(publish), .bits(tx_bits), .edges(tx_edges), .newest(tx_newest));
 
   retiming clock_path (.edge_ps(edge_ps), .quad(quad), .delay(delay), .path_ps(path_ps), .sample_ps(sample_ps));
 
-  front_end #(.HISTORY(HISTORY)) input_stage (.tick(tick), .cal_zero(cal_zero), .sample_ps(sample_ps),
+  front_end #(.HISTORY(HISTORY)) input_stage (.tick(tick), .publish(publish), .cal_zero(cal_zero), .sample_ps(sample_ps),
                                              .bits(tx_bits), .edges(tx_edges), .newest(tx_newest),
                                              .sample_v(sample_v), .phase_ui(phase_ui), .sent(sampled_bit));
 
-  dfe_latch #(.SIDE_B(0)) latch_a (.tick(tick), .sample_v(sample_v), .trim(trim_a), .h1(h1), .h1_sign(h1_sign),
+  dfe_latch #(.SIDE_B(0)) latch_a (.tick(tick), .publish(publish), .sample_v(sample_v), .trim(trim_a), .h1(h1), .h1_sign(h1_sign),
                                    .threshold_v(threshold_a_v), .q(q_a));
-  dfe_latch #(.SIDE_B(1)) latch_b (.tick(tick), .sample_v(sample_v), .trim(trim_b), .h1(h1), .h1_sign(h1_sign),
+  dfe_latch #(.SIDE_B(1)) latch_b (.tick(tick), .publish(publish), .sample_v(sample_v), .trim(trim_b), .h1(h1), .h1_sign(h1_sign),
                                    .threshold_v(threshold_b_v), .q(q_b));
 
-  dfe_mux mux (.tick(tick), .q_a(q_a), .q_b(q_b), .cal_a(cal_a), .cal_b(cal_b), .sent_in(sampled_bit),
+  dfe_mux mux (.tick(tick), .publish(publish), .q_a(q_a), .q_b(q_b), .cal_a(cal_a), .cal_b(cal_b), .sent_in(sampled_bit),
                .decided(decided), .sent(sent));
 
-  bank deserializer (.tick(tick), .pd(pd), .period_ps(period_ps), .decided(decided), .clk4(clk4), .gray(gray), .bus(bus));
+  bank deserializer (.tick(tick), .publish(publish), .pd(pd), .period_ps(period_ps), .decided(decided), .clk4(clk4), .gray(gray), .bus(bus));
 
-  phase_detector #(.HISTORY(HISTORY)) detector (.tick(tick), .edge_ps(edge_ps), .period_ps(period_ps),
+  phase_detector #(.HISTORY(HISTORY)) detector (.tick(tick), .publish(publish), .edge_ps(edge_ps), .period_ps(period_ps),
                                                 .bits(tx_bits), .edges(tx_edges), .newest(tx_newest),
                                                 .pd_v(pd_v), .density(density));
 
   vi_stage transconductor (.pd_v(pd_v), .vi_enable(vi_enable), .vi_gain(vi_gain), .pump_up(pump_up),
                            .pump_down(pump_down), .current_a(current_a));
 
-  loop_filter filter (.tick(tick), .current_a(current_a), .preset(preset), .filter_v(filter_v));
+  loop_filter filter (.publish(publish), .current_a(current_a), .preset(preset), .filter_v(filter_v));
 
-  alignment mixer (.tick(tick), .clk4(clk4), .path_ps(path_ps), .period_ps(period_ps), .mixer_v(mixer_v), .align(align));
+  alignment mixer (.tick(tick), .publish(publish), .clk4(clk4), .path_ps(path_ps), .period_ps(period_ps), .mixer_v(mixer_v), .align(align));
 
   lane_checks checks (.tick(tick), .trim_a(trim_a), .trim_b(trim_b), .h1(h1), .h1_sign(h1_sign), .cal_zero(cal_zero),
                       .cal_a(cal_a), .cal_b(cal_b), .band(band), .vi_enable(vi_enable), .vi_gain(vi_gain),

@@ -1,20 +1,21 @@
 `timescale 1ps/1fs
 
 module loop_filter (
-    input  logic tick,
+    input  logic publish,
     input  real  current_a,
     input  logic preset,
     output real  filter_v
 );
   import lane_params::*;
 
+  real filter_state = 0.0;
   real node_v = 0.0;
   real plate_v = 0.0;
   real held_a = 0.0;
   bit  held_preset = 1;
   real last_ps = 0.0;
 
-  initial filter_v = 0.0;
+  assign filter_v = filter_state;
 
   // one half (R in series with C1, C2 across) under a constant current since the last
   // event, solved exactly so that a long hold or pump costs one step
@@ -49,7 +50,8 @@ module loop_filter (
     if (plate_v < -limit) plate_v = -limit;
   endtask
 
-  always @(tick or current_a or preset) begin
+  // the current changes only on publish or on the logic's codes
+  always @(publish or current_a or preset) begin
     if (loaded) begin
       advance();
       held_a = current_a;
@@ -58,7 +60,7 @@ module loop_filter (
         node_v = 0.0;
         plate_v = 0.0;
       end
-      filter_v <= 2.0 * node_v;
+      filter_state = 2.0 * node_v;
     end
   end
 

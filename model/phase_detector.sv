@@ -2,6 +2,7 @@
 
 module phase_detector #(parameter int HISTORY = 32) (
     input  logic                    tick,
+    input  logic                    publish,
     input  real                     edge_ps,
     input  real                     period_ps,
     input  logic [HISTORY-1:0]      bits,
@@ -12,12 +13,20 @@ module phase_detector #(parameter int HISTORY = 32) (
 );
   import lane_params::*;
 
+  localparam longint SPAN = longint'(HISTORY);
   localparam real DENSITY_BITS = 64.0;
 
+  real    output_state = 0.0;
+  real    density_state = 0.5;
+  real    next_output = 0.0;
+  real    next_density = 0.5;
   longint last_bit = -1;
 
+  assign pd_v = output_state;
+  assign density = density_state;
+
   function automatic int slot(longint n);
-    return int'(((n % HISTORY) + HISTORY) % HISTORY);
+    return int'(((n % SPAN) + SPAN) % SPAN);
   endfunction
 
   function automatic real edge_of(longint n);
@@ -33,12 +42,7 @@ module phase_detector #(parameter int HISTORY = 32) (
     return at_025 + (at_050 - at_025) * (rho - 0.25) / 0.25;
   endfunction
 
-  initial begin
-    pd_v = 0.0;
-    density = 0.5;
-  end
-
-  always @(tick) begin : evaluate
+  always @(tick) if (loaded && newest >= 0) begin
     real    rho;
     real    lock_ps;
     real    gain;
@@ -48,8 +52,7 @@ module phase_detector #(parameter int HISTORY = 32) (
     real    decay;
     longint n;
 
-    if (newest < 0) disable evaluate;
-    rho = density < 0.05 ? 0.05 : density;
+    rho = density_state < 0.05 ? 0.05 : density_state;
     lock_ps = at_density(pd_lock_025_ps, pd_lock_050_ps, rho);
     gain = at_density(pd_kpd_025, pd_kpd_050, rho);
     if (gain < 0) gain = 0;
@@ -57,26 +60,31 @@ module phase_detector #(parameter int HISTORY = 32) (
     // data edge at the switch gates nearest the I phase at the pair, less the lock point
     reference_ps = edge_ps + level_shift_ps - d_pd_ps - lock_ps;
     n = newest - 1;
-    while (n > newest - HISTORY + 1 && edge_of(n) > reference_ps) n--;
-    if (n <= newest - HISTORY + 1)
+    while (n > newest - SPAN + 1 && edge_of(n) > reference_ps) n--;
+    if (n <= newest - SPAN + 1)
       $fatal(1, "phase_detector: the transmitter's history does not reach %0.1f ps", reference_ps);
     if (reference_ps - edge_of(n) > edge_of(n + 1) - reference_ps) n++;
 
-    // each edge once, and the density over the bits that passed
+    // each edge once, with the density over the bits that passed
     charge = 0.0;
+    next_density = density_state;
     if (n > last_bit) begin
-      for (longint m = (last_bit < n - HISTORY + 2 ? n - HISTORY + 2 : last_bit + 1); m <= n; m++)
-        rho += ((transition(m) ? 1.0 : 0.0) - rho) / DENSITY_BITS;
+      for (longint m = (last_bit < n - SPAN + 2 ? n - SPAN + 2 : last_bit + 1); m <= n; m++)
+        next_density += ((transition(m) ? 1.0 : 0.0) - next_density) / DENSITY_BITS;
       if (transition(n)) begin
         error_ui = (reference_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
-        charge = gain / (density < 0.05 ? 0.05 : density) * error_ui;
+        charge = gain / rho * error_ui;
       end
       last_bit = n;
-      density <= rho;
     end
 
     decay = $exp(-period_ps / pd_tau_ps);
-    pd_v <= pd_v * decay + (1.0 - decay) * charge;
+    next_output = output_state * decay + (1.0 - decay) * charge;
+  end
+
+  always @(publish) begin
+    output_state = next_output;
+    density_state = next_density;
   end
 
 endmodule

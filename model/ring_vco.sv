@@ -5,6 +5,7 @@ module ring_vco (
     input  logic       pd,
     input  real        filter_v,
     output logic       tick,
+    output logic       publish,
     output logic       running,
     output real        edge_ps,
     output real        period_ps,
@@ -12,17 +13,24 @@ module ring_vco (
 );
   import lane_params::*;
 
-  real frequency;
-  int  pd_rises = 0;
-  int  rises_before;
+  localparam real PUBLISH_PS = 0.001;
 
-  initial begin
-    tick = 0;
-    running = 0;
-    edge_ps = 0.0;
-    period_ps = 100.0;
-    ring_hz = 0.0;
-  end
+  logic tick_state = 0;
+  logic publish_state = 0;
+  logic running_state = 0;
+  real  edge_state = 0.0;
+  real  period_state = 100.0;
+  real  frequency = 0.0;
+  real  next_frequency;
+  int   pd_rises = 0;
+  int   rises_before;
+
+  assign tick = tick_state;
+  assign publish = publish_state;
+  assign running = running_state;
+  assign edge_ps = edge_state;
+  assign period_ps = period_state;
+  assign ring_hz = frequency;
 
   always @(posedge pd) pd_rises++;
 
@@ -30,6 +38,9 @@ module ring_vco (
     return ring_dead != 0 || (ring_stop_ps > 0 && $realtime >= ring_stop_ps);
   endfunction
 
+  // blocks evaluate on tick and show their results on publish, 1 fs later
+  // verilator lint_off WAITCONST
+  // verilator lint_off ZERODLY
   initial begin
     wait (loaded);
     forever begin
@@ -39,23 +50,27 @@ module ring_vco (
       rises_before = pd_rises;
       #(ring_start_ps);
       if (pd === 1'b0 && pd_rises == rises_before && !stopped()) begin
-        running = 1;
+        running_state = 1;
         while (pd === 1'b0 && !stopped()) begin
-          frequency = band_hz[band] + vco_gain_hz_per_v * filter_v;
-          if (frequency < 1e9) frequency = 1e9;
-          ring_hz <= frequency;
-          edge_ps <= $realtime;
-          period_ps <= 1e12 / frequency;
-          tick = ~tick;
-          #(1e12 / frequency);
+          next_frequency = band_hz[band] + vco_gain_hz_per_v * filter_v;
+          if (next_frequency < 1e9) next_frequency = 1e9;
+          tick_state = ~tick_state;
+          #(PUBLISH_PS);
+          frequency = next_frequency;
+          edge_state = $realtime - PUBLISH_PS;
+          period_state = 1e12 / next_frequency;
+          publish_state = ~publish_state;
+          #(period_state - PUBLISH_PS);
         end
-        running = 0;
-        ring_hz <= 0.0;
+        running_state = 0;
+        frequency = 0.0;
       end
 
       // a dead or stopped ring waits for nothing but pd
       if (stopped()) @(pd);
     end
   end
+  // verilator lint_on ZERODLY
+  // verilator lint_on WAITCONST
 
 endmodule

@@ -1,20 +1,29 @@
 `timescale 1ps/1fs
 
 module transmitter #(parameter int HISTORY = 32, parameter real LEAD_PS = 600.0) (
-    input  logic                    tick,
+    input  logic                    publish,
     output logic [HISTORY-1:0]      bits,
     output logic [HISTORY*64-1:0]   edges,
     output longint                  newest
 );
   import lane_params::*;
 
-  logic [30:0]     prbs;
-  longint          next = 0;
-  longint unsigned random_state;
-  real             unit_ps;
+  localparam longint SPAN = longint'(HISTORY);
+
+  logic [HISTORY-1:0]    history_bits = '0;
+  logic [HISTORY*64-1:0] history_edges = '0;
+  longint                last_sent = -1;
+  logic [30:0]           prbs;
+  longint unsigned       random_state;
+  real                   unit_ps;
+  bit                    started = 0;
+
+  assign bits = history_bits;
+  assign edges = history_edges;
+  assign newest = last_sent;
 
   function automatic int slot(longint n);
-    return int'(((n % HISTORY) + HISTORY) % HISTORY);
+    return int'(((n % SPAN) + SPAN) % SPAN);
   endfunction
 
   function automatic real uniform();
@@ -38,6 +47,7 @@ module transmitter #(parameter int HISTORY = 32, parameter real LEAD_PS = 600.0)
     return time_ps;
   endfunction
 
+  // x^7 + x^6 + 1 or x^31 + x^28 + 1, prbs[0] the last bit sent
   function automatic logic next_bit();
     logic b;
     b = tx_prbs == 7 ? prbs[6] ^ prbs[5] : prbs[30] ^ prbs[27];
@@ -45,36 +55,31 @@ module transmitter #(parameter int HISTORY = 32, parameter real LEAD_PS = 600.0)
     return b;
   endfunction
 
-  initial begin
-    bits = '0;
-    edges = '0;
-    newest = -1;
-    wait (loaded);
-    unit_ps = 100.0 * (1.0 + tx_ppm * 1e-6);
-    prbs = tx_prbs == 7 ? 31'(tx_seed & 8'h7f) : 31'(tx_seed);
-    if (prbs == 0) $fatal(1, "transmitter: tx_seed leaves the PRBS%0d register at zero", tx_prbs);
-    random_state = 64'h9e3779b97f4a7c15 ^ longint'(tx_rj_seed);
-    for (longint n = -HISTORY; n < 0; n++) edges[slot(n)*64 +: 64] = $realtobits(tx_start_ps + n * unit_ps);
-  end
-
   // bits run ahead of the ring by the lead and the jitter's reach; after a stop longer
   // than the history the PRBS goes on from its state, so the stream stays one sequence
-  always @(tick) begin
-    longint last;
+  always @(publish) if (loaded) begin
+    longint first;
     longint target;
-    real lead_ps;
+    real    lead_ps;
+
+    if (!started) begin
+      unit_ps = 100.0 * (1.0 + tx_ppm * 1e-6);
+      prbs = tx_prbs == 7 ? 31'(tx_seed & 8'h7f) : 31'(tx_seed);
+      if (prbs == 0) $fatal(1, "transmitter: tx_seed leaves the PRBS%0d register at zero", tx_prbs);
+      random_state = 64'h9e3779b97f4a7c15 ^ longint'(tx_rj_seed);
+      for (longint n = -SPAN; n < 0; n++) history_edges[slot(n)*64 +: 64] = $realtobits(tx_start_ps + n * unit_ps);
+      started = 1;
+    end
+
     lead_ps = LEAD_PS + 0.5 * tx_sj_uipp * unit_ps + 6.0 * tx_rj_ps;
     target = longint'($floor(($realtime + lead_ps - tx_start_ps) / unit_ps));
-    last = next - 1;
-    if (target - last > HISTORY) last = target - HISTORY;
-    for (longint n = last + 1; n <= target; n++) begin
-      bits[slot(n)] <= next_bit();
-      edges[slot(n)*64 +: 64] <= $realtobits(edge_time(n));
+    first = last_sent + 1;
+    if (target - first >= SPAN) first = target - SPAN + 1;
+    for (longint n = first; n <= target; n++) begin
+      history_bits[slot(n)] = next_bit();
+      history_edges[slot(n)*64 +: 64] = $realtobits(edge_time(n));
     end
-    if (target > next - 1) begin
-      next = target + 1;
-      newest <= target;
-    end
+    if (target > last_sent) last_sent = target;
   end
 
 endmodule

@@ -1,5 +1,7 @@
 `timescale 1ps/1fs
 
+// verilator lint_off ZERODLY
+
 module fixed_codes_tb;
   logic [5:0] trim_a = 6'd32, trim_b = 6'd32, h1 = 6'd3;
   logic       h1_sign = 0, cal_zero = 0, cal_a = 0, cal_b = 0;
