@@ -62,3 +62,9 @@ plots: setup cells
 
 clean:
 	rm -rf build
+
+# checks of the real-number lane model in Icarus: fixed codes, pumps, the threshold
+# convention and refused parameter files
+.PHONY: model-test
+model-test:
+	bash tests/model/run.sh
