@@ -13,6 +13,7 @@ module bank (
   import lane_params::*;
 
   logic [31:0] word = '0;
+  logic [31:0] finished = '0;
   logic [31:0] word_out = '0;
   logic        clock_out = 0;
   logic [1:0]  state_out = 2'b10;
@@ -29,7 +30,8 @@ module bank (
   assign bus = word_out;
 
   // a tick after a gap is the ring's first after a start, and the divider leaves its
-  // parked state at the first word boundary, bank_first_bit decided bits later
+  // parked state at the first word boundary, bank_first_bit decided bits later. a word
+  // goes to the bus one ring cycle after clk4 rises, so that it changes after that edge
   always @(tick) if (loaded && pd === 1'b0) begin
     int position;
     int state;
@@ -41,7 +43,8 @@ module bank (
     position = int'(((count - longint'(bank_first_bit)) % 32 + 32) % 32);
     if (position == 0) released = 1;
     if (released) begin
-      next_word_out = position == 0 ? word : word_out;
+      if (position == 0) finished = word;
+      next_word_out = position == 1 ? finished : word_out;
       word[position] = decided;
       state = position / 8;
       next_state = 2'(state ^ (state >> 1));

@@ -14,9 +14,21 @@ module fixed_codes_tb;
   logic [1:0] gray;
   real        settle_ns = 400.0;
   real        check_ns = 2000.0;
+  logic [6:0] recent = '0;
+  int         bus_bits = 0;
+  int         bus_errors = 0;
 
   lane_model dut (.trim_a, .trim_b, .h1, .h1_sign, .cal_zero, .cal_a, .cal_b, .band, .vi_enable, .vi_gain,
                   .pump_up, .pump_down, .preset, .quad, .delay, .pd, .clk4, .bus, .gray, .align);
+
+  // bus[0] first in time, valid on the falling edge of clk4: x^7 + x^6 + 1 across words
+  always @(negedge clk4) if (dut.check_word) begin
+    for (int i = 0; i < 32; i++) begin
+      if (bus_bits >= 7 && bus[i] !== (recent[5] ^ recent[6])) bus_errors++;
+      recent = {recent[5:0], bus[i]};
+      bus_bits++;
+    end
+  end
 
   initial begin
     void'($value$plusargs("settle_ns=%f", settle_ns));
@@ -33,9 +45,10 @@ module fixed_codes_tb;
     dut.check_word = 1;
     #(check_ns * 1000);
     dut.check_word = 0;
-    $display("checked %0d bits, %0d errors, %0d assertion failures", dut.bits_checked, dut.bit_errors,
-             dut.assertion_failures);
-    if (dut.bits_checked < longint'(check_ns * 9.5) || dut.bit_errors != 0 || dut.assertion_failures != 0)
+    $display("checked %0d bits, %0d errors, %0d assertion failures; %0d bus bits, %0d off the PRBS",
+             dut.bits_checked, dut.bit_errors, dut.assertion_failures, bus_bits, bus_errors);
+    if (dut.bits_checked < longint'(check_ns * 9.5) || dut.bit_errors != 0 || dut.assertion_failures != 0
+        || bus_bits < int'(check_ns * 9.0) || bus_errors != 0)
       $fatal(1, "fixed_codes: fail");
     $display("fixed_codes: pass");
     $finish;
