@@ -82,6 +82,8 @@ package lane_params;
 
   localparam int NAMES = 54;
   bit  seen [0:NAMES-1];
+  logic [63:0] entries [0:NAMES-1];
+  logic [PHASES_MAX-1:0] cursor_points [0:CURSORS-1];
   bit  band_set [0:BANDS-1];
   bit  delay_set [0:DELAY_CODES-1];
 
@@ -109,7 +111,7 @@ package lane_params;
     endcase
   endfunction
 
-  // names that a file may leave out, with their value at zero
+  // names that a file may leave out
   function automatic bit optional(int id);
     case (id)
       4, 5, 6, 7, 9, 10, 11, 12, 18, 19, 40, 43, 44, 48: return 1;
@@ -290,7 +292,11 @@ package lane_params;
     for (int i = 0; i < 64; i++) begin trim_dnl_a_v[i] = 0; trim_dnl_b_v[i] = 0; end
     for (int i = 0; i < BANDS; i++) band_set[i] = 0;
     for (int i = 0; i < DELAY_CODES; i++) delay_set[i] = 0;
-    for (int id = 0; id < NAMES; id++) seen[id] = 0;
+    for (int id = 0; id < NAMES; id++) begin
+      seen[id] = 0;
+      entries[id] = '0;
+    end
+    for (int k = 0; k < CURSORS; k++) cursor_points[k] = '0;
   endfunction
 
   function automatic bit index_ok(int id, int index);
@@ -341,6 +347,8 @@ package lane_params;
       if (!is_number(text)) $fatal(1, "%s:%0d: value %s is not a number", path, line_number, text);
       store(id, index, cursor, text.atoreal());
       seen[id] = 1;
+      if (id == 9) cursor_points[cursor - CURSOR_FIRST][index] = 1'b1;
+      else if (table_size(id) > 0 && table_size(id) <= 64) entries[id][index] = 1'b1;
     end
     $fclose(fd);
 
@@ -348,6 +356,17 @@ package lane_params;
     for (int i = 0; i < NAMES; i++)
       if (!seen[i] && !optional(i) && !(i == 38 || i == 39 || i == 47)) begin
         $display("lane_params: %s is missing from %s", name_of(i), path);
+        missing++;
+      end
+    // a table that is required, or a cursor that is given, needs every entry
+    for (int i = 0; i < NAMES; i++)
+      if (!optional(i) && table_size(i) > 0 && table_size(i) <= 64 && entries[i] != (64'd1 << table_size(i)) - 64'd1) begin
+        $display("lane_params: %s lacks entries in %s", name_of(i), path);
+        missing++;
+      end
+    for (int k = 0; k < CURSORS; k++)
+      if (cursor_points[k] != '0 && cursor_points[k] != PHASES_MAX'((32'd1 << cursor_phases) - 32'd1)) begin
+        $display("lane_params: cursor %0d lacks points or has points beyond cursor_phases in %s", k + CURSOR_FIRST, path);
         missing++;
       end
     for (int b = 0; b < BANDS; b++)

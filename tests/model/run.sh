@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# checks of the real-number lane model in Icarus; any check that cannot run fails
+# checks of the real-number lane model in Icarus, where a check that cannot run fails
 set -u
 
 out=build/model-test
@@ -62,6 +62,10 @@ if [ -f "$out/pump_tb.vvp" ]; then
   done
   grep -v "^d_pd_ps" "$base" >"$out/missing_name.params"
   expect_fatal "$out/missing_name.params" "d_pd_ps is missing"
+  grep -v "^vi_gm_s 2 " "$base" >"$out/missing_entry.params"
+  expect_fatal "$out/missing_entry.params" "vi_gm_s lacks entries"
+  grep -v "^cursor_3 5 " "$base" >"$out/missing_point.params"
+  expect_fatal "$out/missing_point.params" "cursor 3 lacks points"
 fi
 
 echo "model-test: $failed failed"
