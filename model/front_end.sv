@@ -39,10 +39,6 @@ module front_end #(parameter int HISTORY = 32) (
     return $bitstoreal(edges[slot(n)*64 +: 64]);
   endfunction
 
-  function automatic real symbol(longint n);
-    return bits[slot(n)] ? 1.0 : -1.0;
-  endfunction
-
   function automatic real uniform();
     random_state ^= random_state << 13;
     random_state ^= random_state >> 7;
@@ -54,41 +50,49 @@ module front_end #(parameter int HISTORY = 32) (
     return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
   endfunction
 
-  // cursor k at phase (UI from the bit's start), linear between the table's points
-  function automatic real cursor(int k, real phase);
-    real position;
-    real fraction;
-    int  point;
-    real next_value;
-    position = phase * cursor_phases;
-    point = int'($floor(position));
-    if (point >= cursor_phases) point = cursor_phases - 1;
-    fraction = position - point;
-    if (point + 1 < cursor_phases) next_value = cursor_at(k, point + 1);
-    else if (k + 1 < CURSOR_FIRST + CURSORS) next_value = cursor_at(k + 1, 0);
-    else next_value = 0.0;
-    return (1.0 - fraction) * cursor_at(k, point) + fraction * next_value;
-  endfunction
-
   always @(tick) if (loaded && newest >= 0) begin
     longint n;
     real    sum;
+    real    position;
+    real    fraction;
+    real    first_v;
+    real    second_v;
+    real    value;
+    int     point;
+    int     index;
 
     if (!seeded) begin
       random_state = 64'hd1b54a32d192ed03 ^ longint'(noise_seed);
       seeded = 1;
     end
 
-    // bit whose interval holds the latch clock
-    n = newest - 1;
+    // bit whose interval holds the latch clock, from the newest edge at the bit period
+    n = newest - 1 - longint'($floor((edge_of(newest - 1) - sample_ps) / 100.0));
+    if (n > newest - 1) n = newest - 1;
+    while (n < newest - 1 && edge_of(n + 1) <= sample_ps) n++;
     while (n > newest - SPAN && edge_of(n) > sample_ps) n--;
     if (n - LAST <= newest - SPAN || n - FIRST > newest)
       $fatal(1, "front_end: the transmitter's history does not cover the sample at %0.1f ps", sample_ps);
     next_phase = (sample_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
 
+    // cursor k at the phase, linear between the table's points; the last point of a
+    // cursor joins the next cursor's first
+    position = next_phase * cursor_phases;
+    point = int'($floor(position));
+    if (point >= cursor_phases) point = cursor_phases - 1;
+    fraction = position - point;
     sum = 0.0;
     if (cal_zero !== 1'b1) begin
-      for (int k = CURSOR_FIRST; k < CURSOR_FIRST + CURSORS; k++) sum += cursor(k, next_phase) * symbol(n - longint'(k));
+      index = slot(n - FIRST);
+      for (int k = 0; k < CURSORS; k++) begin
+        first_v = cursor_v[k * PHASES_MAX + point];
+        if (point + 1 < cursor_phases) second_v = cursor_v[k * PHASES_MAX + point + 1];
+        else if (k + 1 < CURSORS) second_v = cursor_v[(k + 1) * PHASES_MAX];
+        else second_v = 0.0;
+        value = first_v + fraction * (second_v - first_v);
+        sum += bits[index] ? value : -value;
+        index = index == 0 ? HISTORY - 1 : index - 1;
+      end
       sum += ctle_offset_v;
     end
     if (noise_v_rms != 0) sum += noise_v_rms * gauss();

@@ -59,7 +59,9 @@ module phase_detector #(parameter int HISTORY = 32) (
 
     // data edge at the switch gates nearest the I phase at the pair, less the lock point
     reference_ps = edge_ps + level_shift_ps - d_pd_ps - lock_ps;
-    n = newest - 1;
+    n = newest - 1 - longint'($floor((edge_of(newest - 1) - reference_ps) / 100.0));
+    if (n > newest - 1) n = newest - 1;
+    while (n < newest - 1 && edge_of(n + 1) <= reference_ps) n++;
     while (n > newest - SPAN + 1 && edge_of(n) > reference_ps) n--;
     if (n <= newest - SPAN + 1)
       $fatal(1, "phase_detector: the transmitter's history does not reach %0.1f ps", reference_ps);

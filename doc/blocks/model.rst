@@ -281,14 +281,16 @@ Figures
 All figures come from the model with the tt base, one core. The speed excludes the
 build (about 10 s for Verilator).
 
-=====================================================  ===================================
-run                                                    figure
-=====================================================  ===================================
-fixed_codes_tb, 10 us, Icarus                          21.97 CPU s, 0.46 us a CPU second
-fixed_codes_tb, 100 us, Verilator                      1.02 CPU s, 98 us a CPU second
-fixed_codes_tb, 100 us, Verilator: bits compared       996000, no error
-pump_tb, Icarus: ring moved by 6.4 ns of pump up       +24.382 MHz (expected 24.382)
-=====================================================  ===================================
+================================================  =====================================
+run                                               figure
+================================================  =====================================
+fixed_codes_tb, 10 us, Icarus                     14.43 CPU s, 0.69 us a CPU second
+fixed_codes_tb, 100 us, Verilator                 0.80 CPU s, 125 us a CPU second
+fixed_codes_tb, 100 us, Verilator: bits compared  996000, no error, bus on the PRBS
+pump_tb, Icarus and Verilator: 6.4 ns of pump up  +24.382 MHz (expected 24.382)
+threshold_tb, h1 zero -7.0 mV: trim codes found   41 and 20, residuals -1.2 and -1.2 mV
+threshold_tb, h1 zero +7.0 mV: trim codes found   31 and 31, residuals +0.8 and -2.0 mV
+================================================  =====================================
 
 Limits
 ------
