@@ -270,6 +270,10 @@ pump_tb           with the V/I off, a 6.4 ns pump moves the ring by K_VCO times 
 threshold_tb      offset calibration by successive approximation at h1 code 0, then the
                   thresholds at h1 code 10 of either sign equal the sign times the code times
                   the step plus the residual, with the h1 zero at -7.0 mV and at +7.0 mV
+bank_tb           the first rising edge of ``clk4`` after a start comes on the ring edge after
+                  ``bank_first_bit`` edges (0 and 5), then every 32 edges, the Gray state steps
+                  00, 01, 11, 10 with ``clk4`` high in the first two, and ``pd`` parks the divider
+                  at Gray 10 with ``clk4`` low
 refused files     no file, a file that does not exist, an unknown name, a value that is not a
                   number, a table entry without its index, a cursor beyond the table and a
                   missing name each stop the model with their message

@@ -52,6 +52,12 @@ if build threshold_tb; then
   expect_pass threshold_tb "$out/h1_zero_positive.params" threshold_zero_positive
 fi
 
+if build bank_tb; then
+  expect_pass bank_tb "$base" bank_first_bit_0
+  cat "$base" tests/cases/model/first_bit_5.params >"$out/first_bit_5.params"
+  expect_pass bank_tb "$out/first_bit_5.params" bank_first_bit_5
+fi
+
 if [ -f "$out/pump_tb.vvp" ]; then
   expect_fatal "" "no parameter file"
   expect_fatal tests/cases/model/absent.params "cannot open"
