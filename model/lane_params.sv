@@ -44,6 +44,7 @@ package lane_params;
   real pd_tau_ps;
   real d_pd_ps;
   real level_shift_ps;
+  real pd_offset_v;
 
   // V/I and filter
   real vi_gm_s [0:3];
@@ -80,7 +81,7 @@ package lane_params;
 
   bit loaded = 0;
 
-  localparam int NAMES = 54;
+  localparam int NAMES = 55;
   bit  seen [0:NAMES-1];
   logic [63:0] entries [0:NAMES-1];
   logic [PHASES_MAX-1:0] cursor_points [0:CURSORS-1];
@@ -107,6 +108,7 @@ package lane_params;
       45: return "converter_max_hz"; 46: return "quad_ps";        47: return "delay_step_ps";
       48: return "delay_ps";        49: return "mixer_gain_v";    50: return "mixer_tau_ps";
       51: return "align_offset_ps"; 52: return "bank_first_bit";  53: return "codes_known_after_ps";
+      54: return "pd_offset_v";
       default: return "";
     endcase
   endfunction
@@ -114,7 +116,7 @@ package lane_params;
   // names that a file may leave out
   function automatic bit optional(int id);
     case (id)
-      4, 5, 6, 7, 9, 10, 11, 12, 18, 19, 40, 43, 44, 48: return 1;
+      4, 5, 6, 7, 9, 10, 11, 12, 18, 19, 40, 43, 44, 48, 54: return 1;
       default: return 0;
     endcase
   endfunction
@@ -280,6 +282,7 @@ package lane_params;
       51: align_offset_ps = value;
       52: bank_first_bit = int'(value);
       53: codes_known_after_ps = value;
+      54: pd_offset_v = value;
       default: ;
     endcase
   endfunction
@@ -287,7 +290,7 @@ package lane_params;
   function automatic void clear();
     tx_sj_uipp = 0; tx_sj_hz = 0; tx_rj_ps = 0; tx_rj_seed = 1;
     ctle_offset_v = 0; noise_v_rms = 0; noise_seed = 1;
-    ring_dead = 0; ring_stop_ps = 0;
+    ring_dead = 0; ring_stop_ps = 0; pd_offset_v = 0;
     for (int i = 0; i < CURSORS * PHASES_MAX; i++) cursor_v[i] = 0;
     for (int i = 0; i < 64; i++) begin trim_dnl_a_v[i] = 0; trim_dnl_b_v[i] = 0; end
     for (int i = 0; i < BANDS; i++) band_set[i] = 0;

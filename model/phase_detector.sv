@@ -73,9 +73,10 @@ module phase_detector #(parameter int HISTORY = 32) (
     if (n > last_bit) begin
       for (longint m = (last_bit < n - SPAN + 2 ? n - SPAN + 2 : last_bit + 1); m <= n; m++)
         next_density += ((transition(m) ? 1.0 : 0.0) - next_density) / DENSITY_BITS;
+      // the offset is a charge an edge, given as its mean output at density 0.5
       if (transition(n)) begin
         error_ui = (reference_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
-        charge = gain / rho * error_ui;
+        charge = gain / rho * error_ui + 2.0 * pd_offset_v;
       end
       last_bit = n;
     end

@@ -113,7 +113,9 @@ data edge nearest to the lock point, the phase error is the I phase less the edg
 the lock point, in UI. Each data edge is counted once and gives ``Kpd/ρ`` times that
 error, so the mean output is Kpd times the error at density ρ. Kpd and the lock point
 are linear in ρ through their figures at 0.25 and 0.5, and ρ is a running mean over 64
-bits. No edge gives no charge. The output passes a pole of ``pd_tau_ps``.
+bits. Each edge also carries a fixed charge whose mean output is ``pd_offset_v`` at
+density 0.5, so the offset follows the density. No edge gives no charge. The output
+passes a pole of ``pd_tau_ps``.
 
 V/I and filter. The current into one filter half is
 ``vi_full_scale_a·tanh(Gm·(v + offset)/vi_full_scale_a)`` with Gm and offset of the gain
@@ -173,6 +175,7 @@ pd_lock_025_ps         ps             gate-to-pair delay at lock at 0.25 (pd_loc
 pd_tau_ps              ps             detector output pole
 d_pd_ps                ps             converter and drivers, latch inputs to switch gates
 level_shift_ps         ps             ring's I to the pair
+pd_offset_v            V     0        detector output offset at density 0.5, a charge an edge
 vi_gm_s                S              table by gain code: transconductance
 vi_offset_v            V              table by gain code: input offset
 vi_full_scale_a        A              V/I full scale, one half
