@@ -23,7 +23,7 @@ module alignment (
   assign align = align_state;
 
   // product of two square waves, zero at quadrature and falling as the retiming clock
-  // lags; the comparator decides on each rising edge of clk4
+  // lags, and the comparator decides on each rising edge of clk4
   always @(tick) if (loaded) begin
     real phase;
     real product;

@@ -75,8 +75,8 @@ module front_end #(parameter int HISTORY = 32) (
       $fatal(1, "front_end: the transmitter's history does not cover the sample at %0.1f ps", sample_ps);
     next_phase = (sample_ps - edge_of(n)) / (edge_of(n + 1) - edge_of(n));
 
-    // cursor k at the phase, linear between the table's points; the last point of a
-    // cursor joins the next cursor's first
+    // cursor k at the phase, linear between the table's points, the last point of a
+    // cursor joining the next cursor's first
     position = next_phase * cursor_phases;
     point = int'($floor(position));
     if (point >= cursor_phases) point = cursor_phases - 1;

@@ -45,7 +45,8 @@ module lane_checks (
   assign inputs = {trim_a, trim_b, h1, h1_sign, cal_zero, cal_a, cal_b, band, vi_enable, vi_gain,
                    pump_up, pump_down, preset, quad, delay, pd};
 
-  // a reduction rather than $isunknown, which Icarus 13 got wrong on this vector
+  // a reduction rather than $isunknown, which Icarus 13 reports true for a concatenation
+  // with no x in it once a part has changed
   task automatic codes();
     if ($realtime < codes_known_after_ps) return;
     if ((^inputs) === 1'bx) begin

@@ -133,7 +133,7 @@ package lane_params;
     endcase
   endfunction
 
-  // character codes, because Icarus compares a byte with a string literal wrongly
+  // character codes, because Icarus 13 got a chain of comparisons with string literals wrong
   function automatic bit is_space(byte c);
     return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
   endfunction

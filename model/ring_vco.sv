@@ -38,7 +38,6 @@ module ring_vco (
     return ring_dead != 0 || (ring_stop_ps > 0 && $realtime >= ring_stop_ps);
   endfunction
 
-  // blocks evaluate on tick and show their results on publish, 1 fs later
   // verilator lint_off WAITCONST
   // verilator lint_off ZERODLY
   initial begin

@@ -55,7 +55,7 @@ module transmitter #(parameter int HISTORY = 32, parameter real LEAD_PS = 600.0)
     return b;
   endfunction
 
-  // bits run ahead of the ring by the lead and the jitter's reach; after a stop longer
+  // bits run ahead of the ring by the lead and the jitter's reach. after a stop longer
   // than the history the PRBS goes on from its state, so the stream stays one sequence
   always @(publish) if (loaded) begin
     longint first;

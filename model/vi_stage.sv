@@ -18,7 +18,7 @@ module vi_stage (
     return (e - 1.0) / (e + 1.0);
   endfunction
 
-  // current into one filter half; the pumps work whatever vi_enable, and both together
+  // current into one filter half. the pumps work whatever vi_enable, and both together
   // exchange the sources, which inverts Gm
   always @* begin
     real linear;
