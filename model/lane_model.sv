@@ -31,7 +31,6 @@ module lane_model #(parameter string PARAMS = "") (
 
   logic                  tick;
   logic                  publish;
-  logic                  running;
   real                   edge_ps;
   real                   period_ps;
   real                   path_ps;
@@ -54,7 +53,7 @@ module lane_model #(parameter string PARAMS = "") (
 
   // every block reads the others on the ring's tick and shows its own results on publish,
   // 1 fs later, so the order in which a simulator runs the blocks never matters
-  ring_vco ring (.band(band), .pd(pd), .filter_v(filter_v), .tick(tick), .publish(publish), .running(running),
+  ring_vco ring (.band(band), .pd(pd), .filter_v(filter_v), .tick(tick), .publish(publish),
                  .edge_ps(edge_ps), .period_ps(period_ps), .ring_hz(ring_hz));
 
   transmitter #(.HISTORY(HISTORY)) source (.publish(publish), .bits(tx_bits), .edges(tx_edges), .newest(tx_newest));

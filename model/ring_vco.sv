@@ -6,7 +6,6 @@ module ring_vco (
     input  real        filter_v,
     output logic       tick,
     output logic       publish,
-    output logic       running,
     output real        edge_ps,
     output real        period_ps,
     output real        ring_hz
@@ -17,7 +16,6 @@ module ring_vco (
 
   logic tick_state = 0;
   logic publish_state = 0;
-  logic running_state = 0;
   real  edge_state = 0.0;
   real  period_state = 100.0;
   real  frequency = 0.0;
@@ -27,7 +25,6 @@ module ring_vco (
 
   assign tick = tick_state;
   assign publish = publish_state;
-  assign running = running_state;
   assign edge_ps = edge_state;
   assign period_ps = period_state;
   assign ring_hz = frequency;
@@ -45,11 +42,10 @@ module ring_vco (
     forever begin
       wait (pd === 1'b0);
 
-      // start delay, restarted by any pulse of pd inside it
+      // start delay, taken again after it when pd pulsed inside it
       rises_before = pd_rises;
       #(ring_start_ps);
       if (pd === 1'b0 && pd_rises == rises_before && !stopped()) begin
-        running_state = 1;
         while (pd === 1'b0 && !stopped()) begin
           next_frequency = band_hz[band] + vco_gain_hz_per_v * filter_v;
           if (next_frequency < 1e9) next_frequency = 1e9;
@@ -61,7 +57,6 @@ module ring_vco (
           publish_state = ~publish_state;
           #(period_state - PUBLISH_PS);
         end
-        running_state = 0;
         frequency = 0.0;
       end
 
