@@ -266,7 +266,9 @@ bench             what it shows
 ================  ============================================================================
 fixed_codes_tb    with the tt base, band 70, trims at 32, h1 at code 3 and the loop closed at
                   code 3 then 2, every decision equals the bit sent over 2 us after 400 ns,
-                  and the bus read on clk4's falling edge follows x^7 + x^6 + 1 in bit order
+                  and the bus read on clk4's falling edge follows x^7 + x^6 + 1 in bit order.
+                  The same holds over 0.5 us with the data half a bit later and with the data
+                  100 ppm fast
 pump_tb           with the V/I off, a 6.4 ns pump moves the ring by K_VCO times twice the pump
                   charge over C1 + C2 (24.38 MHz at tt) within 1 %, and a 12.8 ns pump down
                   while ``pd`` holds the ring stopped moves it by twice that, the other way

@@ -44,7 +44,13 @@ expect_fatal() {
   fi
 }
 
-build fixed_codes_tb && expect_pass fixed_codes_tb "$base" fixed_codes
+if build fixed_codes_tb; then
+  expect_pass fixed_codes_tb "$base" fixed_codes
+  for case in half_bit_late data_fast_100ppm; do
+    cat "$base" "tests/cases/model/$case.params" >"$out/$case.params"
+    expect_pass fixed_codes_tb "$out/$case.params" "fixed_codes_$case" +check_ns=500
+  done
+fi
 build pump_tb && expect_pass pump_tb "$base" pump
 if build threshold_tb; then
   expect_pass threshold_tb "$base" threshold_zero_negative
