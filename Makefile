@@ -103,3 +103,9 @@ rtl-synth:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat'
 	grep -E '^ +[0-9]+ cells$$' build/rtl/synth.log | tail -1
+
+# checks of the real-number lane model in Icarus: fixed codes, pumps, the threshold
+# convention and refused parameter files
+.PHONY: model-test
+model-test:
+	bash tests/model/run.sh
