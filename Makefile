@@ -62,3 +62,8 @@ plots: setup cells
 
 clean:
 	rm -rf build
+
+# closed-loop logic bench around the model, every case in tests/cases/logic, and the reset test
+.PHONY: logic
+logic:
+	python3 benches/logic.py
