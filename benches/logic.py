@@ -64,8 +64,9 @@ def run_case(binary, case, states, folder):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         params = folder / "case.params"
-        params.write_text(logiccase.merged_params(case))
-        args = logiccase.plusargs(case, params, states)
+        text = logiccase.merged_params(case)
+        params.write_text(text)
+        args = logiccase.plusargs(case, params, states, text)
     except (logiccase.CaseError, OSError) as error:
         return False, {}, [str(error)]
     log = folder / "run.log"

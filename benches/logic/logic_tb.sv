@@ -20,6 +20,8 @@ module logic_tb;
     real wake_limit_ps = 500.0e3;
     real pull_within_hz = 0.0;
     real bit_rate_hz = 10.0e9;
+    integer ref_align_band = -1;
+    real ref_align_ps = 0.0;
     integer code_min [0:7];
     integer code_max [0:7];
 
@@ -185,6 +187,30 @@ module logic_tb;
         if (pull_error_hz < 0.0 && rst_n === 1'b1)
             pull_error_hz = (lane.ring_hz > bit_rate_hz) ? lane.ring_hz - bit_rate_hz : bit_rate_hz - lane.ring_hz;
 
+    // Stretch one low phase of ref_clk so that its rising edges fall on clk4's rising edge (the
+    // divider's wrap) plus ref_align_ps, once the band under test is first set. With that band at
+    // exactly 10 GHz every later band count then samples the divider while its state changes.
+    real ref_stretch_ps = 0.0;
+    real ref_aligned_at_ps = -1.0;
+
+    initial begin : align_reference
+        real stretch;
+        #1;
+        if (ref_align_band >= 0) begin
+            wait (rst_n === 1'b1 && band == ref_align_band[6:0] && clk4_period > 0);
+            @(posedge clk4);
+            @(posedge ref_clk);
+            #1;
+            stretch = clk4_rise + ref_align_ps - ($realtime - 1.0);
+            while (stretch < 0.0)
+                stretch = stretch + clk4_period;
+            while (stretch >= clk4_period)
+                stretch = stretch - clk4_period;
+            ref_stretch_ps = stretch;
+            ref_aligned_at_ps = $realtime;
+        end
+    end
+
     // idle at a sequencer state during training
     initial begin
         #1;
@@ -319,6 +345,8 @@ module logic_tb;
             miss($sformatf("%0d model assertions failed", lane.assertion_failures));
         if (idle_state >= 0 && !idle_done)
             miss($sformatf("sequencer state %0d never entered", idle_state));
+        if (ref_align_band >= 0 && ref_aligned_at_ps < 0.0)
+            miss($sformatf("band %0d never set, so ref_clk was never aligned", ref_align_band));
         if (pull_within_hz > 0.0 && (pull_error_hz < 0.0 || pull_error_hz > pull_within_hz))
             miss($sformatf("ring %0.2f MHz from the bit rate after the pull", pull_error_hz / 1.0e6));
 
@@ -351,6 +379,7 @@ module logic_tb;
     endfunction
 
     initial begin : main
+        real stretch;
         integer i;
         integer bound;
         string names [0:7];
@@ -366,6 +395,8 @@ module logic_tb;
         wake_limit_ps = plus_real("wake_limit_ns", wake_limit_ps / 1000.0) * 1000.0;
         pull_within_hz = plus_real("pull_within_mhz", 0.0) * 1.0e6;
         bit_rate_hz = plus_real("bit_rate_hz", bit_rate_hz);
+        void'($value$plusargs("ref_align_band=%d", ref_align_band));
+        ref_align_ps = plus_real("ref_align_ps", 0.0);
         for (i = 0; i < 8; i = i + 1) begin
             bound = -1;
             void'($value$plusargs({names[i], "_min=%d"}, bound));
@@ -380,7 +411,12 @@ module logic_tb;
         fork
             begin
                 #(ref_phase_ps);
-                forever #(REF_HALF_PS) ref_clk = ~ref_clk;
+                forever begin
+                    #(REF_HALF_PS) ref_clk = 1'b1;
+                    stretch = ref_stretch_ps;
+                    ref_stretch_ps = 0.0;
+                    #(REF_HALF_PS + stretch) ref_clk = 1'b0;
+                end
             end
         join_none
 
