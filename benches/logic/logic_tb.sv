@@ -347,7 +347,9 @@ module logic_tb;
             miss($sformatf("sequencer state %0d never entered", idle_state));
         if (ref_align_band >= 0 && ref_aligned_at_ps < 0.0)
             miss($sformatf("band %0d never set, so ref_clk was never aligned", ref_align_band));
-        if (pull_within_hz > 0.0 && (pull_error_hz < 0.0 || pull_error_hz > pull_within_hz))
+        if (pull_within_hz > 0.0 && pull_error_hz < 0.0)
+            miss("vi_enable never rose, so the pull never ended");
+        else if (pull_within_hz > 0.0 && pull_error_hz > pull_within_hz)
             miss($sformatf("ring %0.2f MHz from the bit rate after the pull", pull_error_hz / 1.0e6));
 
         $display("tb trained = %0d", trained === 1'b1);
