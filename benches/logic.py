@@ -25,6 +25,7 @@ TESTBENCH = ROOT / "benches" / "logic" / "logic_tb.sv"
 PACKAGE = ROOT / "rtl" / "rx_pkg.sv"
 SEQUENCER_STATE = "dut.state"
 COLD_START_CASE = "nominal_prbs7"
+SIMULATOR = "verilator"
 WORKERS = 2
 # a hang guard only: every case ends on its own simulated-time limit long before this
 HANG_SECONDS = 900
@@ -39,27 +40,34 @@ def sources():
     model = sorted((ROOT / "model").glob("*.sv"))
     if not rtl or not model:
         raise BenchError(f"no {'rtl' if not rtl else 'model'} sources")
-    packages = [path for path in rtl + model if "pkg" in path.stem]
+    packages = [path for path in rtl + model if re.search(r"(?m)^\s*package\s", path.read_text(errors="replace"))]
     return packages + [path for path in rtl + model if path not in packages] + [TESTBENCH]
 
 
 def build(folder):
-    """Verilate the testbench once; returns the binary, or raises BenchError with the log's tail."""
+    """Compile the testbench once; returns the command that runs it, or raises BenchError with the log's tail."""
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-j", str(WORKERS), "-O2", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "--top-module", "logic_tb", f"-DSEQUENCER_STATE={SEQUENCER_STATE}",
-               "-Mdir", str(folder / "obj"), "-o", "logic_tb", *map(str, sources())]
+    define = f"-DSEQUENCER_STATE={SEQUENCER_STATE}"
+    if SIMULATOR == "verilator":
+        command = ["verilator", "--binary", "--timing", "-j", str(WORKERS), "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--top-module", "logic_tb", define, "-Mdir", str(folder / "obj"), "-o", "logic_tb",
+                   *map(str, sources())]
+        binary = folder / "obj" / "logic_tb"
+        runner = [str(binary)]
+    else:
+        binary = folder / "logic_tb.vvp"
+        command = ["iverilog", "-g2012", "-s", "logic_tb", define, "-o", str(binary), *map(str, sources())]
+        runner = ["vvp", "-n", str(binary)]
     log = folder / "build.log"
     with open(log, "w") as stream:
         done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
-    binary = folder / "obj" / "logic_tb"
     if done.returncode or not binary.is_file():
         tail = log.read_text(errors="replace").strip().splitlines()[-5:]
         raise BenchError("the testbench did not build: " + " / ".join(tail))
-    return binary
+    return runner
 
 
-def run_case(binary, case, states, folder):
+def run_case(runner, case, states, folder):
     """(passed, figures, misses) of one case; a case that cannot run fails with its reason."""
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -72,7 +80,7 @@ def run_case(binary, case, states, folder):
     log = folder / "run.log"
     try:
         with open(log, "w") as stream:
-            done = subprocess.run([str(binary), *args], stdout=stream, stderr=subprocess.STDOUT, cwd=folder,
+            done = subprocess.run([*runner, *args], stdout=stream, stderr=subprocess.STDOUT, cwd=folder,
                                   timeout=HANG_SECONDS)
     except subprocess.TimeoutExpired:
         return False, {}, [f"no end after {HANG_SECONDS} s"]
@@ -117,7 +125,7 @@ def summary(outcomes, cases):
 
 
 def main():
-    missing = [tool for tool in ("verilator", "iverilog", "vvp", "make") if not shutil.which(tool)]
+    missing = [tool for tool in (SIMULATOR, "iverilog", "vvp", "make") if not shutil.which(tool)]
     if missing:
         print(f"logic bench: {', '.join(missing)} not found", file=sys.stderr)
         return 2
@@ -136,15 +144,15 @@ def main():
             outcomes[path.stem] = (False, {}, [str(error)])
     try:
         states = logiccase.read_states(PACKAGE.read_text()) if PACKAGE.is_file() else {}
-        binary = build(folder / "build")
+        runner = build(folder / "build")
     except (BenchError, logiccase.CaseError) as error:
-        binary = None
+        runner = None
         for name in cases:
             outcomes[name] = (False, {}, [str(error)])
 
-    if binary:
+    if runner:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {name: pool.submit(run_case, binary, case, states, folder / name) for name, case in cases.items()}
+            futures = {name: pool.submit(run_case, runner, case, states, folder / name) for name, case in cases.items()}
             for name, future in futures.items():
                 outcomes[name] = future.result()
 

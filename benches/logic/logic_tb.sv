@@ -26,7 +26,7 @@ module logic_tb;
     integer code_max [0:7];
 
     logic ref_clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic idle = 1'b0;
 
     logic        clk4;
@@ -409,6 +409,9 @@ module logic_tb;
         end
         if (prbs_order != 7 && prbs_order != 31)
             $fatal(1, "prbs order %0d", prbs_order);
+
+        // from x so that the asynchronous resets see a falling edge at time zero
+        rst_n = 1'b0;
 
         fork
             begin
