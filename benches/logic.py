@@ -125,7 +125,7 @@ def summary(outcomes, cases):
 
 
 def main():
-    missing = [tool for tool in (SIMULATOR, "iverilog", "vvp", "make") if not shutil.which(tool)]
+    missing = [tool for tool in ("verilator", "iverilog", "vvp", "make") if not shutil.which(tool)]
     if missing:
         print(f"logic bench: {', '.join(missing)} not found", file=sys.stderr)
         return 2
