@@ -18,7 +18,7 @@ module rx_sequencer #(
     input  logic               idle_request,
     input  logic               ref_failed,
     input  logic [3:0]         ref_cause,
-    input  logic [63:0]        word,
+    input  logic [63:0]        pair,
     input  logic               align,
     input  logic [6:0]        errors7,
     input  logic [6:0]        errors31,
@@ -142,17 +142,19 @@ module rx_sequencer #(
   assign pull_link_done = link_done && state == SEQ_PULL;
 
   rx_offset_cal offset_cal (
-    .clk(clk), .rst_n(rst_n), .start(offset_start), .abort(halt), .word(word),
+    .clk(clk), .rst_n(rst_n), .start(offset_start), .abort(halt), .word(pair),
     .code(offset_code), .done(offset_done), .good(offset_good)
   );
 
-  rx_band_search #(.BAND_RATIO(BAND_RATIO)) band_search (
+  rx_band_search #(
+    .BAND_RATIO(BAND_RATIO), .TARGET(BAND_TARGET), .BOUND(BAND_BOUND)
+  ) band_search (
     .clk(clk), .rst_n(rst_n), .start(band_start), .abort(halt), .band(search_band),
     .count_request(band_request), .count_done(band_link_done),
     .count(link_count), .band_count(search_count), .done(band_done), .good(band_good)
   );
 
-  rx_freq_pull #(.PULL_GAIN(PULL_GAIN)) freq_pull (
+  rx_freq_pull #(.PULL_GAIN(PULL_GAIN), .TARGET(PULL_TARGET)) freq_pull (
     .clk(clk), .rst_n(rst_n), .start(pull_start), .abort(halt), .first_count(band_count),
     .command_request(pull_request), .command(pull_command), .long_window(pull_long_window),
     .pulse_length(pull_length), .pulse_up(pull_up),
@@ -196,10 +198,22 @@ module rx_sequencer #(
   assign h1        = (state == SEQ_SCAN_H1) ? 6'(scan_value[6] ? -scan_value : scan_value) : h1_code;
   assign h1_sign   = (state == SEQ_SCAN_H1) ? scan_value[6] : h1_negative;
   assign vi_gain   = gain_code;
-  assign trained   = state == SEQ_TRAINED;
-  assign locked    = checker_locked && (state == SEQ_TRAINED || state == SEQ_CLEAN);
-  assign failed    = state == SEQ_FAIL;
-  assign idle_acknowledge = state == SEQ_IDLE;
+
+  // status toward ref_clk comes from flops, because a decode of the state register
+  // can glitch while it changes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trained          <= 1'b0;
+      locked           <= 1'b0;
+      failed           <= 1'b0;
+      idle_acknowledge <= 1'b0;
+    end else begin
+      trained          <= state == SEQ_TRAINED;
+      locked           <= checker_locked && (state == SEQ_TRAINED || state == SEQ_CLEAN);
+      failed           <= state == SEQ_FAIL;
+      idle_acknowledge <= state == SEQ_IDLE;
+    end
+  end
 
   // step time-outs
   always_comb begin
@@ -290,7 +304,7 @@ module rx_sequencer #(
         cal_a     <= 1'b0;
         cal_b     <= 1'b0;
       end else if (idle_sync && state != SEQ_IDLE) begin
-        // idle in any state: the filter holds at once, codes are kept
+        // idle in any state holds the filter at once and keeps the codes
         state          <= SEQ_IDLE;
         resume_trained <= state == SEQ_TRAINED || state == SEQ_WAKE
                        || (state == SEQ_CLEAN && resume_trained);
@@ -380,9 +394,9 @@ module rx_sequencer #(
             end
           end
 
-          // acquisition at the highest gain, then the band's own code; a quadrant
+          // acquisition at the highest gain, then the band's own code. A quadrant
           // that samples on the data edge keeps both checkers out of lock, so the
-          // other quadrants are tried before the step fails
+          // other quadrants are tried before the step fails.
           SEQ_SETTLE: begin
             if (timer == 11'(SETTLE_WORDS)) gain_code <= GAIN_TABLE[2*band_code[6:5] +: 2];
             if (timer > 11'(SETTLE_WORDS + GAIN_STEP_WORDS) && any_locked) begin
