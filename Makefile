@@ -108,3 +108,9 @@ rtl-synth:
 .PHONY: logic
 logic:
 	python3 benches/logic.py
+
+# checks of the real-number lane model in Icarus: fixed codes, pumps, the threshold
+# convention and refused parameter files
+.PHONY: model-test
+model-test:
+	bash tests/model/run.sh
