@@ -77,7 +77,6 @@ module logic_tb;
     real cold_start_ps = -1.0;
     real wake_ps = -1.0;
     real pull_error_hz = -1.0;
-    real idle_filter_drift_v = 0.0;
     realtime reset_release = 0;
     logic idle_done = 1'b0;
     logic finished = 1'b0;
@@ -152,11 +151,9 @@ module logic_tb;
 
     // idle entry order and kept codes
     logic [43:0] codes_at_pd;
-    real filter_at_pd;
 
     always @(posedge pd) begin
         codes_at_pd = codes;
-        filter_at_pd = lane.filter_v;
         if (vi_enable !== 1'b0)
             idle_order_faults = idle_order_faults + 1;
     end
@@ -164,15 +161,6 @@ module logic_tb;
     always @(codes)
         if (pd === 1'b1 && idle === 1'b1 && codes !== codes_at_pd)
             idle_code_changes = idle_code_changes + 1;
-
-    logic pd_seen = 1'b0;
-
-    always @(posedge pd)
-        pd_seen = 1'b1;
-
-    always @(negedge pd)
-        if (pd_seen)
-            idle_filter_drift_v = lane.filter_v - filter_at_pd;
 
     always @(vi_enable, pump_up, pump_down, preset)
         if (pd === 1'b1 && idle === 1'b1 && (vi_enable !== 1'b0 || pump_up !== 1'b0 || pump_down !== 1'b0 || preset !== 1'b0))
@@ -187,9 +175,11 @@ module logic_tb;
         if (pull_error_hz < 0.0 && rst_n === 1'b1)
             pull_error_hz = (lane.ring_hz > bit_rate_hz) ? lane.ring_hz - bit_rate_hz : bit_rate_hz - lane.ring_hz;
 
-    // Stretch one low phase of ref_clk so that its rising edges fall on clk4's rising edge (the
-    // divider's wrap) plus ref_align_ps, once the band under test is first set. With that band at
-    // exactly 10 GHz every later band count then samples the divider while its state changes.
+    // Stretch one high phase of ref_clk so that its rising edges fall on clk4's rising edge (the
+    // divider's wrap) plus ref_align_ps, once the ring has run 8 clk4 cycles on the band under test.
+    // With that band at exactly 10 GHz every later count samples the divider as its state changes,
+    // but the count whose window holds the stretch reads up to four high, so the case must align
+    // before the first count.
     real ref_stretch_ps = 0.0;
     real ref_aligned_at_ps = -1.0;
 
@@ -198,7 +188,7 @@ module logic_tb;
         #1;
         if (ref_align_band >= 0) begin
             wait (rst_n === 1'b1 && band == ref_align_band[6:0] && clk4_period > 0);
-            @(posedge clk4);
+            repeat (8) @(posedge clk4);
             @(posedge ref_clk);
             #1;
             stretch = clk4_rise + ref_align_ps - ($realtime - 1.0);
@@ -366,7 +356,6 @@ module logic_tb;
         $display("tb runts = %0d", runts);
         $display("tb idle_code_changes = %0d", idle_code_changes);
         $display("tb idle_order_faults = %0d", idle_order_faults);
-        $display("tb idle_filter_drift_mv = %0.4f", idle_filter_drift_v * 1000.0);
         $display("tb ring_max_ghz = %0.5f", ring_max_hz / 1.0e9);
         $display("tb assertion_failures = %0d", lane.assertion_failures);
         $display("tb result = %s", (misses == 0) ? "pass" : "fail");
