@@ -53,7 +53,8 @@ def build(folder):
                    "--top-module", "logic_tb", define, "-Mdir", str(folder / "obj"), "-o", "logic_tb",
                    *map(str, sources())]
         binary = folder / "obj" / "logic_tb"
-        runner = [str(binary)]
+        # Verilator stops at the first $error, while the model counts its assertions and runs on
+        runner = [str(binary), "+verilator+error+limit+1000000"]
     else:
         binary = folder / "logic_tb.vvp"
         command = ["iverilog", "-g2012", "-s", "logic_tb", define, "-o", str(binary), *map(str, sources())]

@@ -48,8 +48,7 @@ class Case:
     wake_ns: float = 500.0
     ref_phase_ps: float = 0.0
     pull_within_mhz: float = 0.0
-    align_band: int = -1
-    align_ps: float = 0.0
+    clk4_delay_ps: float = 0.0
     note: str = ""
 
     @property
@@ -113,7 +112,7 @@ def read_case(path):
             if len(words) != 1 or words[0] not in ("7", "31"):
                 raise CaseError(f"{where}: prbs 7 or prbs 31")
             fields["prbs"] = int(words[0])
-        elif key in ("words", "limit_us", "wake_ns", "ref_phase_ps", "pull_within_mhz"):
+        elif key in ("words", "limit_us", "wake_ns", "ref_phase_ps", "pull_within_mhz", "clk4_delay_ps"):
             if len(words) != 1:
                 raise CaseError(f"{where}: {key} takes one number")
             value = _number(words[0], where, integer=(key == "words"))
@@ -127,13 +126,6 @@ def read_case(path):
             if low > high:
                 raise CaseError(f"{where}: code range {low} to {high} is empty")
             fields["codes"][words[0]] = (low, high)
-        elif key == "align_ref":
-            if len(words) != 2:
-                raise CaseError(f"{where}: align_ref BAND OFFSET_PS")
-            fields["align_band"] = _number(words[0], where, integer=True)
-            fields["align_ps"] = _number(words[1], where)
-            if not 0 <= fields["align_band"] <= 127:
-                raise CaseError(f"{where}: no band {fields['align_band']}")
         elif key == "idle":
             if len(words) not in (2, 3) or not NAME.match(words[0]):
                 raise CaseError(f"{where}: idle STATE DURATION_NS [DELAY_NS]")
@@ -205,8 +197,8 @@ def plusargs(case, params_file, states, params_text=""):
     args = [f"+params={params_file}", f"+expect_cause={case.expect_cause}",
             f"+limit_ns={case.limit_us * 1000:.0f}", f"+ref_phase_ps={case.ref_phase_ps:g}",
             f"+wake_limit_ns={case.wake_ns:g}", f"+bit_rate_hz={1e10 * (1 + ppm * 1e-6):.1f}"]
-    if case.align_band >= 0:
-        args += [f"+ref_align_band={case.align_band}", f"+ref_align_ps={case.align_ps:g}"]
+    if case.clk4_delay_ps:
+        args.append(f"+clk4_delay_ps={case.clk4_delay_ps:g}")
     if case.expect_cause == 0:
         args += [f"+prbs={case.prbs}", f"+words={case.words}"]
     if case.pull_within_mhz:

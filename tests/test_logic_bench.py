@@ -84,16 +84,17 @@ def test_plusargs(tmp_path):
         logiccase.plusargs(logiccase.read_case(path), "case.params", {"offset": 1})
 
 
-def test_bit_rate_and_reference_alignment(tmp_path):
+def test_bit_rate_reference_phase_and_clock_delay(tmp_path):
     path = write_case(tmp_path, "base base.params\nruns CI-11\nparam tx_ppm -100\nexpect trained\nprbs 7\n"
-                                "align_ref 70 800\n")
+                                "ref_phase_ps 1234\nclk4_delay_ps 400\n")
     case = logiccase.read_case(path)
     args = logiccase.plusargs(case, "p", {}, logiccase.merged_params(case))
     assert "+bit_rate_hz=9999000000.0" in args
-    assert "+ref_align_band=70" in args and "+ref_align_ps=800" in args
+    assert "+ref_phase_ps=1234" in args and "+clk4_delay_ps=400" in args
     plain = logiccase.read_case(write_case(tmp_path, "base base.params\nruns CI-11\nexpect trained\nprbs 7\n"))
     assert "+bit_rate_hz=10000000000.0" in logiccase.plusargs(plain, "p", {}, logiccase.merged_params(plain))
-    assert not any(arg.startswith("+ref_align") for arg in logiccase.plusargs(plain, "p", {}))
+    assert "+ref_phase_ps=0" in logiccase.plusargs(plain, "p", {})
+    assert not any(arg.startswith("+clk4_delay") for arg in logiccase.plusargs(plain, "p", {}))
 
 
 def test_idle_after_training_and_failing_case(tmp_path):
@@ -123,8 +124,8 @@ def test_idle_after_training_and_failing_case(tmp_path):
     "base base.params\nruns CI-11\nexpect trained\nprbs 7\nlimit_us 0\n",
     "base base.params\nruns CI-11\nexpect trained\nprbs 7\nstop at 3 us\n",
     "base base.params\nruns CI-11\nexpect fail 9\nidle trained 500\n",
-    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nalign_ref 128 0\n",
-    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nalign_ref 70\n",
+    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nclk4_delay_ps -400\n",
+    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nref_phase_ps 100 200\n",
 ])
 def test_garbled_case_fails(tmp_path, text):
     with pytest.raises(logiccase.CaseError):

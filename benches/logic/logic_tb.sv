@@ -4,7 +4,6 @@ module logic_tb;
 
     localparam real REF_HALF_PS = 3200.0;
     localparam real RATE_BOUND_HZ = 11.2e9;
-    localparam real RUNT_FLOOR_PS = 2700.0;
     localparam real RESET_PS = 100000.0;
     localparam real SETTLE_AFTER_FAIL_PS = 2000000.0;
 
@@ -20,8 +19,7 @@ module logic_tb;
     real wake_limit_ps = 500.0e3;
     real pull_within_hz = 0.0;
     real bit_rate_hz = 10.0e9;
-    integer ref_align_band = -1;
-    real ref_align_ps = 0.0;
+    real clk4_delay_ps = 0.0;
     integer code_min [0:7];
     integer code_max [0:7];
 
@@ -51,8 +49,16 @@ module logic_tb;
     logic        locked, trained, train_fail;
     logic [3:0]  fail_cause;
 
+    // clk4 can reach the logic late, as through its clock tree, while gray goes straight to the
+    // synchronisers, so that a ref_clk edge can fall between the state's change and the count's
+    logic clk4_late = 1'b0;
+    wire  clk4_logic = (clk4_delay_ps > 0.0) ? clk4_late : clk4;
+
+    always @(clk4)
+        clk4_late <= #(clk4_delay_ps) clk4;
+
     rx_logic dut (
-        .ref_clk, .rst_n, .idle, .clk4, .bus, .gray, .align,
+        .ref_clk, .rst_n, .idle, .clk4(clk4_logic), .bus, .gray, .align,
         .trim_a, .trim_b, .h1, .h1_sign, .cal_zero, .cal_a, .cal_b, .band, .vi_enable, .vi_gain,
         .pump_up, .pump_down, .preset, .quad, .delay, .pd, .word, .word_clk,
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata, .locked, .trained, .train_fail, .fail_cause
@@ -136,13 +142,11 @@ module logic_tb;
     end
 
     always @(word_clk) begin
-        if (word_clk_edge > 0) begin
-            if ($realtime - word_clk_edge < RUNT_FLOOR_PS)
+        if (word_clk_edge > 0 && clk4_period > 0) begin
+            if (pending_width > 0 && pending_width < 0.9 * period_before)
                 runts = runts + 1;
-            else if (clk4_period > 0) begin
-                pending_width = $realtime - word_clk_edge;
-                period_before = clk4_period;
-            end
+            pending_width = $realtime - word_clk_edge;
+            period_before = clk4_period;
         end
         word_clk_edge = $realtime;
         if (pd === 1'b1)
@@ -152,9 +156,17 @@ module logic_tb;
     // idle entry order and kept codes
     logic [43:0] codes_at_pd;
 
+    // vi_enable must be low for a ref_clk cycle and word_clk stopped low before pd rises
+    realtime vi_enable_fall = 0;
+
+    always @(negedge vi_enable)
+        vi_enable_fall = $realtime;
+
     always @(posedge pd) begin
         codes_at_pd = codes;
-        if (vi_enable !== 1'b0)
+        if (vi_enable !== 1'b0 || $realtime - vi_enable_fall < 2.0 * REF_HALF_PS)
+            idle_order_faults = idle_order_faults + 1;
+        if (word_clk !== 1'b0 || (clk4_period > 0 && $realtime - word_clk_edge < 1.5 * clk4_period))
             idle_order_faults = idle_order_faults + 1;
     end
 
@@ -174,32 +186,6 @@ module logic_tb;
     always @(posedge vi_enable)
         if (pull_error_hz < 0.0 && rst_n === 1'b1)
             pull_error_hz = (lane.ring_hz > bit_rate_hz) ? lane.ring_hz - bit_rate_hz : bit_rate_hz - lane.ring_hz;
-
-    // Stretch one high phase of ref_clk so that its rising edges fall on clk4's rising edge (the
-    // divider's wrap) plus ref_align_ps, once the ring has run 8 clk4 cycles on the band under test.
-    // With that band at exactly 10 GHz every later count samples the divider as its state changes,
-    // but the count whose window holds the stretch reads up to four high, so the case must align
-    // before the first count.
-    real ref_stretch_ps = 0.0;
-    real ref_aligned_at_ps = -1.0;
-
-    initial begin : align_reference
-        real stretch;
-        #1;
-        if (ref_align_band >= 0) begin
-            wait (rst_n === 1'b1 && band == ref_align_band[6:0] && clk4_period > 0);
-            repeat (8) @(posedge clk4);
-            @(posedge ref_clk);
-            #1;
-            stretch = clk4_rise + ref_align_ps - ($realtime - 1.0);
-            while (stretch < 0.0)
-                stretch = stretch + clk4_period;
-            while (stretch >= clk4_period)
-                stretch = stretch - clk4_period;
-            ref_stretch_ps = stretch;
-            ref_aligned_at_ps = $realtime;
-        end
-    end
 
     // idle at a sequencer state during training
     initial begin
@@ -321,6 +307,8 @@ module logic_tb;
         finished = 1'b1;
         if (timed_out)
             miss($sformatf("no outcome within %0.1f us", limit_ps / 1.0e6));
+        if (pending_width > 0 && pending_width < 0.9 * period_before)
+            runts = runts + 1;
         if (runts != 0)
             miss($sformatf("%0d runts on word_clk", runts));
         if (word_errors != 0)
@@ -328,15 +316,13 @@ module logic_tb;
         if (idle_code_changes != 0)
             miss($sformatf("%0d code changes during idle", idle_code_changes));
         if (idle_order_faults != 0)
-            miss($sformatf("%0d faults of idle order (word_clk, vi_enable, pumps or preset with pd high)", idle_order_faults));
+            miss($sformatf("%0d faults of idle order around pd", idle_order_faults));
         if (ring_max_hz > RATE_BOUND_HZ)
             miss($sformatf("ring reached %0.4f GHz", ring_max_hz / 1.0e9));
         if (lane.assertion_failures != 0)
             miss($sformatf("%0d model assertions failed", lane.assertion_failures));
         if (idle_state >= 0 && !idle_done)
             miss($sformatf("sequencer state %0d never entered", idle_state));
-        if (ref_align_band >= 0 && ref_aligned_at_ps < 0.0)
-            miss($sformatf("band %0d never set, so ref_clk was never aligned", ref_align_band));
         if (pull_within_hz > 0.0 && pull_error_hz < 0.0)
             miss("vi_enable never rose, so the pull never ended");
         else if (pull_within_hz > 0.0 && pull_error_hz > pull_within_hz)
@@ -370,7 +356,6 @@ module logic_tb;
     endfunction
 
     initial begin : main
-        real stretch;
         integer i;
         integer bound;
         string names [0:7];
@@ -386,8 +371,7 @@ module logic_tb;
         wake_limit_ps = plus_real("wake_limit_ns", wake_limit_ps / 1000.0) * 1000.0;
         pull_within_hz = plus_real("pull_within_mhz", 0.0) * 1.0e6;
         bit_rate_hz = plus_real("bit_rate_hz", bit_rate_hz);
-        void'($value$plusargs("ref_align_band=%d", ref_align_band));
-        ref_align_ps = plus_real("ref_align_ps", 0.0);
+        clk4_delay_ps = plus_real("clk4_delay_ps", 0.0);
         for (i = 0; i < 8; i = i + 1) begin
             bound = -1;
             void'($value$plusargs({names[i], "_min=%d"}, bound));
@@ -405,12 +389,7 @@ module logic_tb;
         fork
             begin
                 #(ref_phase_ps);
-                forever begin
-                    #(REF_HALF_PS) ref_clk = 1'b1;
-                    stretch = ref_stretch_ps;
-                    ref_stretch_ps = 0.0;
-                    #(REF_HALF_PS + stretch) ref_clk = 1'b0;
-                end
+                forever #(REF_HALF_PS) ref_clk = ~ref_clk;
             end
         join_none
 
