@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Closed-loop logic bench: rx_logic around lane_model for every case in tests/cases/logic, and the reset test.
 
-The cases run in Verilator, because one build serves every case through plusargs and a cold start of
-about 15 us of lane runs several times faster than in Icarus. The reset test runs in Icarus, as the
+The cases run in Verilator, because one build serves every case through plusargs and the nominal
+case takes about 0.3 CPU s there against 37 CPU s in Icarus. The reset test stays in Icarus, as the
 rtl's own make target builds it.
 """
 import os
@@ -25,7 +25,6 @@ TESTBENCH = ROOT / "benches" / "logic" / "logic_tb.sv"
 PACKAGE = ROOT / "rtl" / "rx_pkg.sv"
 SEQUENCER_STATE = "dut.state"
 COLD_START_CASE = "nominal_prbs7"
-SIMULATOR = "verilator"
 WORKERS = 2
 # a hang guard only: every case ends on its own simulated-time limit long before this
 HANG_SECONDS = 900
@@ -45,27 +44,20 @@ def sources():
 
 
 def build(folder):
-    """Compile the testbench once; returns the command that runs it, or raises BenchError with the log's tail."""
+    """Verilate the testbench once; returns the command that runs it, or raises BenchError with the log's tail."""
     folder.mkdir(parents=True, exist_ok=True)
-    define = f"-DSEQUENCER_STATE={SEQUENCER_STATE}"
-    if SIMULATOR == "verilator":
-        command = ["verilator", "--binary", "--timing", "-j", str(WORKERS), "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                   "--top-module", "logic_tb", define, "-Mdir", str(folder / "obj"), "-o", "logic_tb",
-                   *map(str, sources())]
-        binary = folder / "obj" / "logic_tb"
-        # Verilator stops at the first $error, while the model counts its assertions and runs on
-        runner = [str(binary), "+verilator+error+limit+1000000"]
-    else:
-        binary = folder / "logic_tb.vvp"
-        command = ["iverilog", "-g2012", "-s", "logic_tb", define, "-o", str(binary), *map(str, sources())]
-        runner = ["vvp", "-n", str(binary)]
+    binary = folder / "obj" / "logic_tb"
+    command = ["verilator", "--binary", "--timing", "-j", str(WORKERS), "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "logic_tb", f"-DSEQUENCER_STATE={SEQUENCER_STATE}", "-Mdir", str(folder / "obj"),
+               "-o", "logic_tb", *map(str, sources())]
     log = folder / "build.log"
     with open(log, "w") as stream:
         done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
     if done.returncode or not binary.is_file():
         tail = log.read_text(errors="replace").strip().splitlines()[-5:]
         raise BenchError("the testbench did not build: " + " / ".join(tail))
-    return runner
+    # Verilator stops at the first $error, while the model counts its assertions and runs on
+    return [str(binary), "+verilator+error+limit+1000000"]
 
 
 def run_case(runner, case, states, folder):
