@@ -111,6 +111,9 @@ module logic_tb;
             if (history_bits < 31)
                 history_bits = history_bits + 1;
         end
+        // an all-zero word meets either recurrence, so it counts as wholly wrong
+        if (value == '0)
+            errors = 64;
         if (history_bits >= prbs_order) begin
             words_checked = words_checked + 1;
             word_errors = word_errors + errors;
