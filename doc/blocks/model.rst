@@ -113,7 +113,9 @@ data edge nearest to the lock point, the phase error is the I phase less the edg
 the lock point, in UI. Each data edge is counted once and gives ``Kpd/ρ`` times that
 error, so the mean output is Kpd times the error at density ρ. Kpd and the lock point
 are linear in ρ through their figures at 0.25 and 0.5, and ρ is a running mean over 64
-bits. No edge gives no charge. The output passes a pole of ``pd_tau_ps``.
+bits. Each edge also carries a fixed charge whose mean output is ``pd_offset_v`` at
+density 0.5, so the offset follows the density. No edge gives no charge. The output
+passes a pole of ``pd_tau_ps``.
 
 V/I and filter. The current into one filter half is
 ``vi_full_scale_a·tanh(Gm·(v + offset)/vi_full_scale_a)`` with Gm and offset of the gain
@@ -173,6 +175,7 @@ pd_lock_025_ps         ps             gate-to-pair delay at lock at 0.25 (pd_loc
 pd_tau_ps              ps             detector output pole
 d_pd_ps                ps             converter and drivers, latch inputs to switch gates
 level_shift_ps         ps             ring's I to the pair
+pd_offset_v            V     0        detector output offset at density 0.5, a charge an edge
 vi_gm_s                S              table by gain code: transconductance
 vi_offset_v            V              table by gain code: input offset
 vi_full_scale_a        A              V/I full scale, one half
@@ -263,13 +266,19 @@ bench             what it shows
 ================  ============================================================================
 fixed_codes_tb    with the tt base, band 70, trims at 32, h1 at code 3 and the loop closed at
                   code 3 then 2, every decision equals the bit sent over 2 us after 400 ns,
-                  and the bus read on clk4's falling edge follows x^7 + x^6 + 1 in bit order
+                  and the bus read on clk4's falling edge follows x^7 + x^6 + 1 in bit order.
+                  The same holds over 0.5 us with the data half a bit later and with the data
+                  100 ppm fast
 pump_tb           with the V/I off, a 6.4 ns pump moves the ring by K_VCO times twice the pump
                   charge over C1 + C2 (24.38 MHz at tt) within 1 %, and a 12.8 ns pump down
                   while ``pd`` holds the ring stopped moves it by twice that, the other way
 threshold_tb      offset calibration by successive approximation at h1 code 0, then the
                   thresholds at h1 code 10 of either sign equal the sign times the code times
                   the step plus the residual, with the h1 zero at -7.0 mV and at +7.0 mV
+bank_tb           the first rising edge of ``clk4`` after a start comes on the ring edge after
+                  ``bank_first_bit`` edges (0 and 5), then every 32 edges, the Gray state steps
+                  00, 01, 11, 10 with ``clk4`` high in the first two, and ``pd`` parks the divider
+                  at Gray 10 with ``clk4`` low
 refused files     no file, a file that does not exist, an unknown name, a value that is not a
                   number, a table entry without its index, a cursor beyond the table and a
                   missing name each stop the model with their message
@@ -281,14 +290,16 @@ Figures
 All figures come from the model with the tt base, one core. The speed excludes the
 build (about 10 s for Verilator).
 
-=====================================================  ===================================
-run                                                    figure
-=====================================================  ===================================
-fixed_codes_tb, 10 us, Icarus                          21.97 CPU s, 0.46 us a CPU second
-fixed_codes_tb, 100 us, Verilator                      1.02 CPU s, 98 us a CPU second
-fixed_codes_tb, 100 us, Verilator: bits compared       996000, no error
-pump_tb, Icarus: ring moved by 6.4 ns of pump up       +24.382 MHz (expected 24.382)
-=====================================================  ===================================
+================================================  =====================================
+run                                               figure
+================================================  =====================================
+fixed_codes_tb, 10 us, Icarus                     14.43 CPU s, 0.69 us a CPU second
+fixed_codes_tb, 100 us, Verilator                 0.80 CPU s, 125 us a CPU second
+fixed_codes_tb, 100 us, Verilator: bits compared  996000, no error, bus on the PRBS
+pump_tb, Icarus and Verilator: 6.4 ns of pump up  +24.382 MHz (expected 24.382)
+threshold_tb, h1 zero -7.0 mV: trim codes found   41 and 20, residuals -1.2 and -1.2 mV
+threshold_tb, h1 zero +7.0 mV: trim codes found   31 and 31, residuals +0.8 and -2.0 mV
+================================================  =====================================
 
 Limits
 ------

@@ -44,12 +44,24 @@ expect_fatal() {
   fi
 }
 
-build fixed_codes_tb && expect_pass fixed_codes_tb "$base" fixed_codes
+if build fixed_codes_tb; then
+  expect_pass fixed_codes_tb "$base" fixed_codes
+  for case in half_bit_late data_fast_100ppm; do
+    cat "$base" "tests/cases/model/$case.params" >"$out/$case.params"
+    expect_pass fixed_codes_tb "$out/$case.params" "fixed_codes_$case" +check_ns=500
+  done
+fi
 build pump_tb && expect_pass pump_tb "$base" pump
 if build threshold_tb; then
   expect_pass threshold_tb "$base" threshold_zero_negative
   cat "$base" tests/cases/model/h1_zero_positive.params >"$out/h1_zero_positive.params"
   expect_pass threshold_tb "$out/h1_zero_positive.params" threshold_zero_positive
+fi
+
+if build bank_tb; then
+  expect_pass bank_tb "$base" bank_first_bit_0
+  cat "$base" tests/cases/model/first_bit_5.params >"$out/first_bit_5.params"
+  expect_pass bank_tb "$out/first_bit_5.params" bank_first_bit_5
 fi
 
 if [ -f "$out/pump_tb.vvp" ]; then
