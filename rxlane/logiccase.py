@@ -49,7 +49,6 @@ class Case:
     ref_phase_ps: float = 0.0
     pull_within_mhz: float = 0.0
     clk4_delay_ps: float = 0.0
-    note: str = ""
 
     @property
     def unreachable_offset(self):
@@ -73,13 +72,10 @@ def read_case(path):
     if not path.is_file():
         raise CaseError(f"{path}: no such case file")
     fields = {"overrides": [], "codes": {}, "idles": []}
-    notes = []
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         where = f"{path.name}:{number}"
         line = raw.split("#", 1)[0].strip()
         if not line:
-            if raw.strip().startswith("#") and not fields.get("base"):
-                notes.append(raw.strip().lstrip("#").strip())
             continue
         key, *words = line.split()
         if key == "base":
@@ -150,7 +146,7 @@ def read_case(path):
             raise CaseError(f"{path.name}: a case that trains checks at least one word")
     elif fields["idles"] and any(idle.state == "trained" for idle in fields["idles"]):
         raise CaseError(f"{path.name}: a failing case has no idle after training")
-    return Case(name=path.stem, note=" ".join(notes), **fields)
+    return Case(name=path.stem, **fields)
 
 
 def _key(line):
