@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -207,3 +208,25 @@ def test_reset_known_answer_and_garbled():
                        ("reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n", 0)):
         with pytest.raises(bench.BenchError):
             bench.parse_reset(text, code)
+
+
+def fake_runner(tmp_path, text, code=0):
+    script = tmp_path / "fake_sim.py"
+    script.write_text(f"import sys\nsys.stdout.write({text!r})\nsys.exit({code})\n")
+    return [sys.executable, str(script)]
+
+
+def test_run_case_outcomes(tmp_path):
+    case = logiccase.read_case(write_case(tmp_path, "base base.params\nruns CI-11\nexpect trained\nprbs 7\n"))
+    passed, figures, misses = bench.run_case(fake_runner(tmp_path, PASSED), case, {}, tmp_path / "run")
+    assert passed and figures["cold_start_us"] == pytest.approx(13.21) and misses == []
+    assert (tmp_path / "run" / "case.params").read_text().startswith("# ring")
+    # a crash after a passing result still fails, and so does a run that printed nothing
+    passed, _, misses = bench.run_case(fake_runner(tmp_path, PASSED, 3), case, {}, tmp_path / "run")
+    assert not passed and misses == ["exit 3"]
+    passed, _, misses = bench.run_case(fake_runner(tmp_path, "%Error: model: no such file\n", 1), case, {},
+                                       tmp_path / "run")
+    assert not passed and misses[0].startswith("no result") and "exit 1" in misses
+    garbled = PASSED.replace("tb runts = 0", "tb runts = ?")
+    passed, _, misses = bench.run_case(fake_runner(tmp_path, garbled), case, {}, tmp_path / "run")
+    assert not passed and "not a number" in misses[0]
