@@ -3,8 +3,7 @@ Logic bench
 
 The logic bench closes the training logic's loops around the real-number lane model. The
 testbench ``benches/logic/logic_tb.sv`` places ``rx_logic`` and ``lane_model`` side by side,
-drives ref_clk at 156.25 MHz, releases reset 100 ns after time zero and leaves the register
-port idle. Each case sets the model's parameters, the events the testbench applies and the
+drives ref_clk at 156.25 MHz and releases reset 100 ns after time zero. Each case sets the model's parameters, the events the testbench applies and the
 outcome it must reach. The testbench judges the case itself and prints one result line. It
 runs in Verilator, because one build serves every case through plusargs and the nominal case
 takes about 0.3 CPU s there against 37 CPU s in Icarus.
@@ -71,7 +70,9 @@ Every case is held to these rules, whatever its outcome:
 A case that trains must reach ``trained`` within its limit. Its word stream is then checked
 bit by bit with the self-synchronising PRBS recurrence, word[0] first in time, and an
 all-zero word counts as wholly wrong. The model's own bit check (``check_word``) runs over
-the same words. After an idle that follows training, wake must bring back ``trained`` and
+the same words. The error counter of the logic's own checker is cleared through the register
+port once trained and must read zero after those words, and the status, trim, h1, band and
+phase registers must agree with the status and code outputs. After an idle that follows training, wake must bring back ``trained`` and
 ``locked`` and four clean words within ``wake_ns``, with every code as it was at idle entry. A
 case that must fail has to raise ``train_fail`` with its cause, never ``trained``, and hold it
 for 2 us.

@@ -245,6 +245,47 @@ module logic_tb;
             miss($sformatf("trained fell or train_fail rose after %0d of %0d words", count - (target - words_checked), count));
     endtask
 
+    // register port, read on word_clk
+    task automatic read_register(input logic [5:0] address, output logic [15:0] value);
+        @(negedge word_clk) reg_addr = address;
+        @(negedge word_clk) value = reg_rdata;
+    endtask
+
+    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+        @(negedge word_clk) begin
+            reg_addr = address;
+            reg_wdata = value;
+            reg_write = 1'b1;
+        end
+        @(negedge word_clk) reg_write = 1'b0;
+    endtask
+
+    task automatic check_registers;
+        logic [15:0] value;
+        logic use_prbs31;
+
+        use_prbs31 = (prbs_order == 31);
+        read_register(rx_pkg::REG_STATUS, value);
+        if (value[2:0] !== 3'b011 || value[3 +: 4] !== 4'd0 || value[7 +: 4] !== rx_pkg::SEQ_TRAINED
+            || value[13] !== use_prbs31 || value[11 + use_prbs31] !== 1'b1)
+            miss($sformatf("status register %h", value));
+        read_register(rx_pkg::REG_TRIM, value);
+        if (value !== {2'b0, trim_b, 2'b0, trim_a})
+            miss($sformatf("trim register %h against trim_a %0d, trim_b %0d", value, trim_a, trim_b));
+        read_register(rx_pkg::REG_H1, value);
+        if (value !== {7'b0, h1_sign, 2'b0, h1})
+            miss($sformatf("h1 register %h against h1 %0d, h1_sign %0d", value, h1, h1_sign));
+        read_register(rx_pkg::REG_BAND, value);
+        if (value !== {6'b0, vi_gain, 1'b0, band})
+            miss($sformatf("band register %h against band %0d, vi_gain %0d", value, band, vi_gain));
+        read_register(rx_pkg::REG_PHASE, value);
+        if (value !== {6'b0, quad, 3'b0, delay})
+            miss($sformatf("phase register %h against quad %0d, delay %0d", value, quad, delay));
+        read_register(use_prbs31 ? rx_pkg::REG_ERRORS31 : rx_pkg::REG_ERRORS7, value);
+        if (value !== 16'd0)
+            miss($sformatf("the logic's own PRBS%0d checker counted %0d errors", prbs_order, value));
+    endtask
+
     task automatic trained_case;
         logic [43:0] kept;
 
@@ -257,8 +298,11 @@ module logic_tb;
             miss("training ended before the idle state was entered");
         cold_start_ps = $realtime - reset_release;
         check_codes();
+        // the logic's checkers count from reset, so their errors are cleared once trained
+        write_register((prbs_order == 31) ? rx_pkg::REG_ERRORS31 : rx_pkg::REG_ERRORS7, 16'd0);
         start_check();
         words(words_wanted);
+        check_registers();
         if (idle_state != -1)
             return;
 
