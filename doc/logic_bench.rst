@@ -68,9 +68,9 @@ Every case is held to these rules, whatever its outcome:
 * while idle and pd are high, no code changes and vi_enable, the pumps and preset stay low.
 
 A case that trains must reach ``trained`` within its limit. Its word stream is then checked
-bit by bit with the self-synchronising PRBS recurrence, word[0] first in time, and an all-
-zero word counts as wholly wrong. The model's own bit check (``check_word``) runs over the
-same words. The error counter of the logic's own checker is cleared through the register
+bit by bit with the self-synchronising PRBS recurrence, word[0] first in time, and an
+all-zero word counts as wholly wrong. The model's own bit check (``check_word``) runs over
+the same words. The error counter of the logic's own checker is cleared through the register
 port once trained and must read zero after those words, and the status, trim, h1, band and
 phase registers must agree with the status and code outputs. After an idle that follows
 training, wake must bring back ``trained`` and ``locked`` and four clean words within
