@@ -80,7 +80,7 @@ training, wake must bring back ``trained`` and ``locked`` and four clean words w
 Cases
 -----
 
-Outcomes are from run lb-1 (the logic bench at tt, model). Every case starts from
+Outcomes are from run lb-1 (the logic bench at tt, model, 33 cases). Every case starts from
 ``nominal.params`` (runs CI-11, pdring-tt, th-lane-2, vi-3 and vg-3).
 
 ===================================  ==============================================  =========
@@ -104,8 +104,8 @@ band_high_end                        band 127 nearest 10 GHz                    
 band_between_upper_nearer            band 71 nearer than band 70                     pass
 band_slowest_too_fast                band 0 at 10.2 GHz, cause 3                     pass
 band_none_reaches                    band 127 at 8.36 GHz, cause 3                   pass
-count_with_clock_delay               clk4 400 ps late into the logic, two            pass
-count_with_clock_delay_second_phase  reference phases (R13)                          pass
+count_with_clock_delay_phase_0 to   clk4 400 ps late into the logic, ref_clk's      pass
+count_with_clock_delay_phase_4800    first edge at 0, 1600, 3200 and 4800 ps (R13)
 pull_residual_1p5_counts             band 1.5 counts high, data 100 ppm slow (R45)   pass
 fast_ring_rate_bound                 band 0 at 9.32 GHz, band 12 (R52)               pass
 band_steps_one_percent               1 % band steps from 7.0 GHz, band 36 (R20,      fail
@@ -116,10 +116,10 @@ negative_h1                          first post-cursor negative, h1_sign 1 (R54)
 band_steps_one_percent is a listed miss. The band search predicts its next band with the tt
 ring's step of 0.58 %, so on a ring with 1 % steps its first trial runs the ring at 12.97 GHz.
 
-The reference phases of the two clock-delay cases were chosen on a copy of the logic whose
-count capture takes the rising-edge count in every divider state: there both cases keep band
-71 (run lb-2). Other phases let that capture through, so the cases guard the capture only at
-these phases.
+The clock-delay cases were also run on a copy of the logic whose count capture takes the
+rising-edge count in every divider state (run lb-2). The cases at 0 and 3200 ps kept band 69
+and band 71 there, and those at 1600 and 4800 ps trained on band 70, so whether such a capture
+is caught depends on where the count windows fall against the divider.
 
 Fault
 -----
