@@ -104,7 +104,7 @@ band_high_end                        band 127 nearest 10 GHz                    
 band_between_upper_nearer            band 71 nearer than band 70                     pass
 band_slowest_too_fast                band 0 at 10.2 GHz, cause 3                     pass
 band_none_reaches                    band 127 at 8.36 GHz, cause 3                   pass
-count_with_clock_delay_phase_0 to    clk4 400 ps late into the logic, first         pass
+count_with_clock_delay_phase_0 to    clk4 400 ps late into the logic, first          pass
 count_with_clock_delay_phase_4800    ref_clk edge at 0, 1600, 3200 or 4800 ps (R13)
 pull_residual_1p5_counts             band 1.5 counts high, data 100 ppm slow (R45)   pass
 fast_ring_rate_bound                 band 0 at 9.32 GHz, band 12 (R52)               pass
