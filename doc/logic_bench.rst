@@ -51,7 +51,8 @@ line                                meaning
 ``idle STATE NS [DELAY_NS]``        idle of NS requested DELAY_NS after the sequencer enters STATE
                                     (a name of ``seq_state_t``), or after ``trained``
 ``wake_ns N``                       longest wake after an idle that follows training (500)
-``pull_within_mhz N``               largest ring error against the bit rate when vi_enable rises
+``pull_within_mhz N``               largest ring error against the bit rate when vi_enable first
+                                    rises, and again after a wake
 ``clk4_delay_ps N``                 clk4 into the logic this late against gray and the bus
 ``ref_phase_ps N``                  delay of ref_clk's first edge
 ``limit_us N``                      simulated time allowed (40)
@@ -97,8 +98,10 @@ ring_never_starts                    cause 9 (R7)                               
 ring_stops_in_training               ring stops at 3 us, cause 9 (R7)                pass
 idle_in_start to idle_in_clean       1 us idle in each training state, trained       pass
 idle_when_trained                    2 us idle after training, wake within 500 ns    pass
+                                     on the kept filter voltage
 long_idle_replay                     150 us idle past the hold time, filter          pass
-                                     leaking to the end of its range (R28)
+                                     leaking to the end of its range, pump time
+                                     replayed (R28)
 band_low_end                         band 0 nearest 10 GHz                           pass
 band_high_end                        band 127 nearest 10 GHz                         pass
 band_between_upper_nearer            band 71 nearer than band 70                     pass

@@ -186,9 +186,17 @@ module logic_tb;
         if (lane.ring_hz > ring_max_hz)
             ring_max_hz = lane.ring_hz;
 
-    always @(posedge vi_enable)
+    // the same at the first closing after an idle that follows training, where only the preset and
+    // the replayed pump time can have set the filter
+    real wake_pull_error_hz = -1.0;
+    logic woken = 1'b0;
+
+    always @(posedge vi_enable) begin
         if (pull_error_hz < 0.0 && rst_n === 1'b1)
             pull_error_hz = (lane.ring_hz > bit_rate_hz) ? lane.ring_hz - bit_rate_hz : bit_rate_hz - lane.ring_hz;
+        if (woken && wake_pull_error_hz < 0.0)
+            wake_pull_error_hz = (lane.ring_hz > bit_rate_hz) ? lane.ring_hz - bit_rate_hz : bit_rate_hz - lane.ring_hz;
+    end
 
     // idle at a sequencer state during training
     initial begin
@@ -312,6 +320,7 @@ module logic_tb;
         idle = 1'b1;
         #(idle_ps);
         idle = 1'b0;
+        woken = 1'b1;
         begin : wake
             realtime released;
             released = $realtime;
@@ -370,6 +379,8 @@ module logic_tb;
             miss($sformatf("%0d model assertions failed", lane.assertion_failures));
         if (idle_state >= 0 && !idle_done)
             miss($sformatf("sequencer state %0d never entered", idle_state));
+        if (pull_within_hz > 0.0 && woken && wake_pull_error_hz > pull_within_hz)
+            miss($sformatf("ring %0.2f MHz from the bit rate at the closing after wake", wake_pull_error_hz / 1.0e6));
         if (pull_within_hz > 0.0 && pull_error_hz < 0.0)
             miss("vi_enable never rose, so the pull never ended");
         else if (pull_within_hz > 0.0 && pull_error_hz > pull_within_hz)
@@ -384,6 +395,8 @@ module logic_tb;
             $display("tb wake_ns = %0.2f", wake_ps / 1000.0);
         if (pull_error_hz >= 0.0)
             $display("tb pull_error_mhz = %0.3f", pull_error_hz / 1.0e6);
+        if (wake_pull_error_hz >= 0.0)
+            $display("tb wake_pull_error_mhz = %0.3f", wake_pull_error_hz / 1.0e6);
         $display("tb words_checked = %0d", words_checked);
         $display("tb word_errors = %0d", word_errors);
         $display("tb runts = %0d", runts);
