@@ -49,7 +49,8 @@ line                                meaning
 ``code NAME MIN MAX``               range of a trained code (trim_a, trim_b, h1, h1_sign, band,
                                     vi_gain, quad, delay)
 ``idle STATE NS [DELAY_NS]``        idle of NS requested DELAY_NS after the sequencer enters STATE
-                                    (a name of ``seq_state_t``), or after ``trained``
+                                    (a name of ``seq_state_t``), or after ``trained``; a case can
+                                    hold one of each
 ``wake_ns N``                       longest wake after an idle that follows training (500)
 ``pull_within_mhz N``               largest ring error against the bit rate when vi_enable first
                                     rises, and again after a wake
@@ -76,12 +77,12 @@ port once trained and must read zero after those words, and the status, trim, h1
 phase registers must agree with the status and code outputs. After an idle that follows
 training, wake must bring back ``trained`` and ``locked`` and four clean words within
 ``wake_ns``, with every code as it was at idle entry. A case that must fail has to raise
-``train_fail`` with its cause, never ``trained``, and hold it for 2 us.
+``train_fail`` with its cause, never ``trained``, and hold both for 2 us.
 
 Cases
 -----
 
-Outcomes are from run lb-1 (the logic bench at tt, model, 33 cases). Every case starts from
+Outcomes are from run lb-1 (the logic bench at tt, model, 35 cases). Every case starts from
 ``nominal.params`` (runs CI-11, pdring-tt, th-lane-2, vi-3 and vg-3).
 
 ===================================  ==============================================  =========
@@ -99,6 +100,8 @@ ring_stops_in_training               ring stops at 3 us, cause 9 (R7)           
 idle_in_start to idle_in_clean       1 us idle in each training state, trained       pass
 idle_when_trained                    2 us idle after training, wake within 500 ns    pass
                                      on the kept filter voltage
+idle_in_wake                         a second idle as the first wake starts          pass
+idle_in_fail                         idle after cause 1, which must stand            pass
 long_idle_replay                     150 us idle past the hold time, filter          pass
                                      leaking to the end of its range, pump time
                                      replayed (R28)

@@ -129,6 +129,10 @@ def read_case(path):
             delay = _number(words[2], where) if len(words) == 3 else 0.0
             if duration <= 0 or delay < 0:
                 raise CaseError(f"{where}: idle needs a positive duration")
+            if any((idle.state == "trained") == (words[0] == "trained") for idle in fields["idles"]):
+                raise CaseError(f"{where}: at most one idle after training and one at a state")
+            if words[0] == "trained" and delay:
+                raise CaseError(f"{where}: an idle after training takes no delay")
             fields["idles"].append(Idle(words[0], duration, delay))
         else:
             raise CaseError(f"{where}: unknown keyword {key!r}")
@@ -201,16 +205,14 @@ def plusargs(case, params_file, states, params_text=""):
         args.append(f"+pull_within_mhz={case.pull_within_mhz:g}")
     for name, (low, high) in case.codes.items():
         args += [f"+{name}_min={low}", f"+{name}_max={high}"]
-    if len(case.idles) > 1:
-        raise CaseError(f"{case.name}: the testbench takes one idle a case")
     for idle in case.idles:
         if idle.state == "trained":
-            number = -1
+            args.append(f"+trained_idle_ns={idle.duration_ns:g}")
         elif idle.state in states:
-            number = states[idle.state]
+            args += [f"+idle_state={states[idle.state]}", f"+idle_ns={idle.duration_ns:g}",
+                     f"+idle_delay_ns={idle.delay_ns:g}"]
         else:
             raise CaseError(f"{case.name}: no sequencer state {idle.state!r}")
-        args += [f"+idle_state={number}", f"+idle_ns={idle.duration_ns:g}", f"+idle_delay_ns={idle.delay_ns:g}"]
     return args
 
 

@@ -100,7 +100,11 @@ def test_bit_rate_reference_phase_and_clock_delay(tmp_path):
 
 def test_idle_after_training_and_failing_case(tmp_path):
     path = write_case(tmp_path, "base base.params\nruns CI-11\nexpect trained\nprbs 7\nidle trained 2000\n")
-    assert "+idle_state=-1" in logiccase.plusargs(logiccase.read_case(path), "p", {})
+    assert "+trained_idle_ns=2000" in logiccase.plusargs(logiccase.read_case(path), "p", {})
+    path = write_case(tmp_path, "base base.params\nruns CI-11\nexpect trained\nprbs 7\nidle trained 2000\n"
+                                "idle SEQ_WAKE 1000\n")
+    args = logiccase.plusargs(logiccase.read_case(path), "p", {"SEQ_WAKE": 12})
+    assert "+trained_idle_ns=2000" in args and "+idle_state=12" in args and "+idle_ns=1000" in args
     path = write_case(tmp_path, "base base.params\nruns CI-11\nparam offset_a_mv 80\nexpect fail 1\n")
     case = logiccase.read_case(path)
     assert case.unreachable_offset and case.expect_cause == 1
@@ -125,6 +129,9 @@ def test_idle_after_training_and_failing_case(tmp_path):
     "base base.params\nruns CI-11\nexpect trained\nprbs 7\nlimit_us 0\n",
     "base base.params\nruns CI-11\nexpect trained\nprbs 7\nstop at 3 us\n",
     "base base.params\nruns CI-11\nexpect fail 9\nidle trained 500\n",
+    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nidle SEQ_BAND 500\nidle SEQ_PULL 500\n",
+    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nidle trained 500\nidle trained 900\n",
+    "base base.params\nruns CI-11\nexpect trained\nprbs 7\nidle trained 500 20\n",
     "base base.params\nruns CI-11\nexpect trained\nprbs 7\nclk4_delay_ps -400\n",
     "base base.params\nruns CI-11\nexpect trained\nprbs 7\nref_phase_ps 100 200\n",
 ])

@@ -11,10 +11,11 @@ module logic_tb;
     integer expect_cause = 0;
     integer prbs_order = 7;
     integer words_wanted = 256;
-    integer idle_state = -2;
+    integer idle_state = -1;
     real limit_ps = 40.0e6;
     real idle_ps = 0.0;
     real idle_delay_ps = 0.0;
+    real trained_idle_ps = 0.0;
     real ref_phase_ps = 0.0;
     real wake_limit_ps = 500.0e3;
     real pull_within_hz = 0.0;
@@ -198,7 +199,13 @@ module logic_tb;
             wake_pull_error_hz = (lane.ring_hz > bit_rate_hz) ? lane.ring_hz - bit_rate_hz : bit_rate_hz - lane.ring_hz;
     end
 
-    // idle at a sequencer state during training
+    // a second idle can arrive during the wake from the first, so wake is timed from the last
+    realtime idle_release = 0;
+
+    always @(negedge idle)
+        idle_release = $realtime;
+
+    // idle at a sequencer state
     initial begin
         #1;
         if (idle_state >= 0) begin
@@ -302,7 +309,7 @@ module logic_tb;
             miss($sformatf("train_fail with cause %0d", fail_cause));
             return;
         end
-        if (idle_state >= 0 && !idle_done)
+        if (idle_state >= 0 && !idle_done && trained_idle_ps == 0.0)
             miss("training ended before the idle state was entered");
         cold_start_ps = $realtime - reset_release;
         check_codes();
@@ -311,19 +318,17 @@ module logic_tb;
         start_check();
         words(words_wanted);
         check_registers();
-        if (idle_state != -1)
+        if (trained_idle_ps == 0.0)
             return;
 
         // idle after training, then wake on the kept codes
         stop_check();
         kept = codes;
         idle = 1'b1;
-        #(idle_ps);
+        #(trained_idle_ps);
         idle = 1'b0;
         woken = 1'b1;
         begin : wake
-            realtime released;
-            released = $realtime;
             wait (pd === 1'b0);
             @(negedge word_clk);
             while (!(trained === 1'b1 && locked === 1'b1) && train_fail !== 1'b1)
@@ -335,7 +340,7 @@ module logic_tb;
             start_check();
             while (clean_run < 4 && trained === 1'b1)
                 @(negedge word_clk);
-            wake_ps = $realtime - released;
+            wake_ps = $realtime - idle_release;
         end
         if (wake_ps > wake_limit_ps)
             miss($sformatf("wake took %0.1f ns", wake_ps / 1000.0));
@@ -344,15 +349,24 @@ module logic_tb;
         words(words_wanted);
     endtask
 
+    logic failure_seen = 1'b0;
+    logic failure_broken = 1'b0;
+
+    always @(negedge train_fail, posedge trained, fail_cause)
+        if (failure_seen)
+            failure_broken = 1'b1;
+
     task automatic failing_case;
         wait (trained === 1'b1 || train_fail === 1'b1);
         if (trained === 1'b1) begin
             miss("trained where a failure was expected");
             return;
         end
+        #(4.0 * REF_HALF_PS);
+        failure_seen = 1'b1;
         #(SETTLE_AFTER_FAIL_PS);
-        if (trained !== 1'b0 || train_fail !== 1'b1)
-            miss("train_fail did not hold or trained rose after the failure");
+        if (failure_broken || trained !== 1'b0 || train_fail !== 1'b1)
+            miss("train_fail or its cause did not hold, or trained rose, after the failure");
         if (fail_cause != expect_cause[3:0])
             miss($sformatf("fail_cause %0d, expected %0d", fail_cause, expect_cause));
     endtask
@@ -427,6 +441,7 @@ module logic_tb;
         limit_ps = plus_real("limit_ns", limit_ps / 1000.0) * 1000.0;
         idle_ps = plus_real("idle_ns", 0.0) * 1000.0;
         idle_delay_ps = plus_real("idle_delay_ns", 0.0) * 1000.0;
+        trained_idle_ps = plus_real("trained_idle_ns", 0.0) * 1000.0;
         ref_phase_ps = plus_real("ref_phase_ps", 0.0);
         wake_limit_ps = plus_real("wake_limit_ns", wake_limit_ps / 1000.0) * 1000.0;
         pull_within_hz = plus_real("pull_within_mhz", 0.0) * 1.0e6;
