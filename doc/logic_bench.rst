@@ -49,8 +49,8 @@ line                                meaning
 ``code NAME MIN MAX``               range of a trained code (trim_a, trim_b, h1, h1_sign, band,
                                     vi_gain, quad, delay)
 ``idle STATE NS [DELAY_NS]``        idle of NS requested DELAY_NS after the sequencer enters STATE
-                                    (a name of ``seq_state_t``), or after ``trained``; a case can
-                                    hold one of each
+                                    (a name of ``seq_state_t``) or after ``trained``, at most one
+                                    of each kind
 ``wake_ns N``                       longest wake after an idle that follows training (500)
 ``pull_within_mhz N``               largest ring error against the bit rate when vi_enable first
                                     rises, and again after a wake
