@@ -104,6 +104,11 @@ rtl-synth:
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat'
 	grep -E '^ +[0-9]+ cells$$' build/rtl/synth.log | tail -1
 
+# closed-loop logic bench around the model, every case in tests/cases/logic, and the reset test
+.PHONY: logic
+logic:
+	python3 benches/logic.py
+
 # checks of the real-number lane model in Icarus: fixed codes, pumps, the threshold
 # convention and refused parameter files
 .PHONY: model-test
