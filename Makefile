@@ -13,6 +13,8 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 .PHONY: all setup cells test check plots lane clean
 JOBS ?= 8
 CORNER ?= tt
+# bench channel, or short: a case that the fixed ctle over-equalises
+CHANNEL ?= bench
 
 all: cells
 
@@ -42,7 +44,12 @@ check: test
 
 # the lane bench of signoff by hand at one corner, its block runs on JOBS cores
 lane: setup cells
-	SIGNOFF_CORNER=$(CORNER) OMP_NUM_THREADS=$(JOBS) $(PYTHON) benches/lane.py
+	LANE_CHANNEL=$(CHANNEL) SIGNOFF_CORNER=$(CORNER) OMP_NUM_THREADS=$(JOBS) $(PYTHON) benches/lane.py
+
+# static sweep of the h1 dac at both signs (outside CI)
+.PHONY: h1sweep
+h1sweep: setup cells
+	$(PYTHON) -m rxlane.dacsweep $(addprefix --corner ,$(CORNER)) --jobs $(JOBS)
 
 # loop-open runs of lane_core with the data 0.5 % either side of the ring: the detector's
 # S-curve in each direction, its lag and its zero (outside CI)

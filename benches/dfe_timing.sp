@@ -75,10 +75,11 @@ Vh2 h2 0 {vdd*(floor(h1code/4)-2*floor(h1code/8))}
 Vh3 h3 0 {vdd*(floor(h1code/8)-2*floor(h1code/16))}
 Vh4 h4 0 {vdd*(floor(h1code/16)-2*floor(h1code/32))}
 Vh5 h5 0 {vdd*(floor(h1code/32)-2*floor(h1code/64))}
+Vhs hs 0 0
 Vcala cal_a 0 0
 Vcalb cal_b 0 0
 
-Xdfe d_p d_n clk_p clk_n ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 h0 h1 h2 h3 h4 h5
+Xdfe d_p d_n clk_p clk_n ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 h0 h1 h2 h3 h4 h5 hs
 + cal_a cal_b q_p q_n vbn vcc vdd 0 dfe
 
 * next stage on the decision

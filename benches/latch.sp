@@ -43,7 +43,7 @@ Vtb5 tb5 0 0
 Vcala cal_a 0 0
 Vcalb cal_b 0 0
 
-Xdfe d_p d_n clk_p clk_n ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 0 0 0 0 0 0
+Xdfe d_p d_n clk_p clk_n ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 0 0 0 0 0 0 0
 + cal_a cal_b q_p q_n vbn vcc vdd 0 dfe
 
 * next stage on the decision

@@ -65,15 +65,15 @@ xpdconv fe_p fe_n pdd_p pdd_n vbn vcc vdd 0 pd_converter
 """
 
 
-def dacs(trim_a=32, trim_b=32, h1=0):
+def dacs(trim_a=32, trim_b=32, h1=0, sign=0):
     """Trim and h1 DACs on the latch loads, with their codes as sources."""
     lines = []
-    for name, code, width in (("ta", trim_a, 6), ("tb", trim_b, 6), ("h", h1, 6)):
+    for name, code, width in (("ta", trim_a, 6), ("tb", trim_b, 6), ("h", h1, 6), ("hs", sign, 1)):
         for bit, level in enumerate(lanedeck.bits_of(code, width, name)):
             lines.append(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if level else 0}")
     lines += ["xtrim_a ta0 ta1 ta2 ta3 ta4 ta5 thra_p thra_n vbn vcc vdd 0 trim_dac",
               "xtrim_b tb0 tb1 tb2 tb3 tb4 tb5 thrb_p thrb_n vbn vcc vdd 0 trim_dac",
-              "xh1 h0 h1 h2 h3 h4 h5 thra_p thra_n thrb_p thrb_n vbn vcc vdd 0 h1_dac"]
+              "xh1 h0 h1 h2 h3 h4 h5 hs0 thra_p thra_n thrb_p thrb_n vbn vcc vdd 0 h1_dac"]
     return "\n".join(lines)
 
 
@@ -87,7 +87,7 @@ def pulse(context, lead=40, tail=35):
     bits = [0] * lead + [1] + [0] * tail
     start_ns = 0.5
     body = "\n".join([
-        ".include spice/channel.sp", ".include spice/transmitter.sp", lanedeck.supplies(),
+        lanedeck.channel_includes(), ".include spice/transmitter.sp", lanedeck.supplies(),
         lanedeck.transmitter(bits, start_ns), FRONT_END, LATCH_LOADS, dacs(),
         ".control", "save v(fe_p) v(fe_n)", f"tran 1p {start_ns + (lead + tail) * 0.1:.3f}n", "write pulse.raw", ".endc"])
     _, folder = context.run("pulse", "single-bit response at the latch inputs", body)
@@ -95,27 +95,51 @@ def pulse(context, lead=40, tail=35):
     return measure.pulse_cursors(data["time"], data["v(fe_p)"] - data["v(fe_n)"], start_ns * 1e-9 + lead * UI)
 
 
+DAC_NODESET = ".nodeset " + " ".join(f"v(xh1.{net})=0.74" for net in ("eap", "ean", "ebp", "ebn")) + " v(xh1.nb)=1.55"
+
+
+def thresholds(context, name, trim_a=32, trim_b=32, h1=0, sign=0):
+    """Input thresholds of latches A and B (mV) at a set of codes, from a dc sweep of both in track."""
+    body = "\n".join([
+        lanedeck.supplies(), "xbias iref 0 vbn vcc vdd 0 bias",
+        "vmid vmid 0 {vcc-0.15}", "vin_p fe_p vmid dc 0", "vin_n fe_n vmid dc 0",
+        LATCH_LOADS, dacs(trim_a, trim_b, h1, sign), DAC_NODESET,
+        ".control", "dc vin_p -0.2 0.2 0.001",
+        "let out_a = v(thra_p) - v(thra_n)", "let out_b = v(thrb_p) - v(thrb_n)",
+        "meas dc threshold_a when out_a=0", "meas dc threshold_b when out_b=0",
+        'echo "threshold_a_v = $&threshold_a"', 'echo "threshold_b_v = $&threshold_b"', ".endc"])
+    # SPARSE, and the h1 dac's emitters and cascode bias started near their level: without
+    # them the operating point failed every method at slow (code 63) and cold (code 0)
+    log, _ = context.run(name, "thresholds of latches a and b", body, klu=False)
+    found = _printed(log, ["threshold_a_v", "threshold_b_v"])
+    return measure.pair_mv(found["threshold_a_v"], found["threshold_b_v"])
+
+
 def h1_step(context):
-    """Step of the h1 DAC at the latch input and its zero, in mV, from dc sweeps of latch A in track."""
-    threshold = {}
-    for code in (0, 63):
-        body = "\n".join([
-            lanedeck.supplies(), "xbias iref 0 vbn vcc vdd 0 bias",
-            "vmid vmid 0 {vcc-0.15}", "vin_p fe_p vmid dc 0", "vin_n fe_n vmid dc 0",
-            LATCH_LOADS, dacs(h1=code),
-            ".control", "dc vin_p -0.2 0.2 0.002", "let out = v(thra_p) - v(thra_n)",
-            "meas dc threshold when out=0", 'echo "threshold_v = $&threshold"', ".endc"])
-        # SPARSE: the operating point of this sweep's held latch fails under KLU at cold
-        log, _ = context.run(f"h1_{code}", "h1 threshold of latch a", body, klu=False)
-        threshold[code] = _printed(log, ["threshold_v"])["threshold_v"]
-    return measure.h1_step(threshold[0], threshold[63])
+    """Step of the h1 DAC at the latch input and its own threshold at code 0, in mV, from dc
+    sweeps of both latches in track at codes 0 and 63 (sign 0) with equal trims."""
+    low = thresholds(context, "h1_0", h1=0)
+    high = thresholds(context, "h1_63", h1=measure.H1_CODES)
+    return measure.h1_step(low, high)
 
 
-def h1_code(h1_mv, step_mv, offset_mv=0.0):
-    """The h1 code nearest to the channel's first post-cursor."""
+def h1_sweep(context):
+    """Step, threshold at code 0 and full scale of the h1 DAC for each sign, in mV."""
+    runs = {(sign, code): thresholds(context, f"h1_s{sign}_{code}", h1=code, sign=sign)
+            for sign in (0, 1) for code in (0, measure.H1_CODES)}
+    return measure.h1_table(runs)
+
+
+def h1_code(h1_mv, step_mv):
+    """h1 code and sign nearest to the channel's first post-cursor. After trim a latch sits at
+    sign times code times step, so the DAC's own threshold at code 0 is not taken off."""
+    h1_mv, step_mv = float(h1_mv), float(step_mv)
+    if not math.isfinite(h1_mv) or not math.isfinite(step_mv):
+        raise ValueError("the cursor and the h1 step must be finite")
     if step_mv <= 0:
         raise ValueError("the h1 step must be positive")
-    return int(min(63, max(0, round((h1_mv - offset_mv) / step_mv))))
+    code = int(min(measure.H1_CODES, round(abs(h1_mv) / step_mv)))
+    return code, int(h1_mv < 0 and code > 0)
 
 
 def _code_sources(name, code, width):

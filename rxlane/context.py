@@ -9,14 +9,16 @@ import resource
 import time
 from pathlib import Path
 
-from rxlane import spice
+from rxlane import lanedeck, spice
 
 
 class Context:
     def __init__(self, corner=None, folder=None):
         self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
         self.entry = spice.corner(self.corner)
-        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "work" / f"lane_{self.corner}")
+        channel = lanedeck.channel_name()
+        default = f"lane_{self.corner}" if channel == "bench" else f"lane_{self.corner}_{channel}"
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "work" / default)
         self.folder.mkdir(parents=True, exist_ok=True)
         if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
             self.header = Path(os.environ["SIGNOFF_HEADER"])

@@ -1,14 +1,19 @@
 """Testbench text around the lane: supplies, logic codes, transmitter, channel and loads."""
 import math
+import os
 
 from rxlane import netlist, prbs, spice
 
 UI_PS = 100.0
 CODES = ([f"trim_a{bit}" for bit in range(6)] + [f"trim_b{bit}" for bit in range(6)]
-         + [f"h1_{bit}" for bit in range(6)] + [f"band{bit}" for bit in range(7)]
+         + [f"h1_{bit}" for bit in range(6)] + ["h1_sign"] + [f"band{bit}" for bit in range(7)]
          + ["vi_enable", "vi_gain0", "vi_gain1", "pump_up", "pump_down", "preset", "quad0", "quad1"]
          + [f"delay{bit}" for bit in range(5)])
 CONTROLS = ["pd", "cal_zero", "cal_a", "cal_b"]
+
+# channels that a lane run can take from LANE_CHANNEL: the bench channel, or a case whose
+# subcircuit is built from the bench channel's sections
+CHANNELS = {"bench": ("channel", ()), "short": ("channel_short", ("tests/cases/channel_short.sp",))}
 BUS = [f"bus{bit}" for bit in range(32)]
 PORTS = (["rx_p", "rx_n", "iref", "pd", "cal_zero", "cal_a", "cal_b"] + CODES + BUS
          + ["clk4", "gray0", "gray1", "vcc", "vdd", "0"])
@@ -21,14 +26,14 @@ def bits_of(value, width, name):
 
 
 def code_levels(trim_a, trim_b, h1, band, quadrant, delay, vi_gain=0, vi_enable=1, preset=0,
-                pd=0, cal_zero=0, cal_a=0, cal_b=0, pump_up=0, pump_down=0):
+                pd=0, cal_zero=0, cal_a=0, cal_b=0, pump_up=0, pump_down=0, h1_sign=0):
     """{port: 0 or 1} for every logic input of the lane."""
     levels = {}
     for name, value, width in (("trim_a", trim_a, 6), ("trim_b", trim_b, 6), ("h1_", h1, 6), ("band", band, 7),
                                ("quad", quadrant, 2), ("delay", delay, 5), ("vi_gain", vi_gain, 2)):
         for bit, level in enumerate(bits_of(value, width, name.rstrip("_"))):
             levels[f"{name}{bit}"] = level
-    for name, value in (("vi_enable", vi_enable), ("pump_up", pump_up), ("pump_down", pump_down),
+    for name, value in (("h1_sign", h1_sign), ("vi_enable", vi_enable), ("pump_up", pump_up), ("pump_down", pump_down),
                         ("preset", preset), ("pd", pd), ("cal_zero", cal_zero),
                         ("cal_a", cal_a), ("cal_b", cal_b)):
         levels[name] = bits_of(value, 1, name)[0]
@@ -60,6 +65,19 @@ def logic(levels):
     return "\n".join(f"vlogic_{name} {name} 0 {source(levels[name])}" for name in CODES + CONTROLS)
 
 
+def channel_name():
+    """The channel of this run, from LANE_CHANNEL (the bench channel when unset)."""
+    name = os.environ.get("LANE_CHANNEL") or "bench"
+    if name not in CHANNELS:
+        raise spice.SimulationError(f"LANE_CHANNEL is {name!r}, not one of {', '.join(CHANNELS)}")
+    return name
+
+
+def channel_includes():
+    """.include lines of the bench channel and of the case that the run takes."""
+    return "\n".join(f".include {path}" for path in ("spice/channel.sp", *CHANNELS[channel_name()][1]))
+
+
 def transmitter(bits, start_ns, previous=None):
     """PRBS source, transmitter and channel. The line is DC coupled: the transmitter's common
     mode sits at the termination's centre-tap voltage (0.8 vcc)."""
@@ -69,7 +87,7 @@ def transmitter(bits, start_ns, previous=None):
         f"vtx_p drive_p tx_cm {positive}",
         f"vtx_n drive_n tx_cm {negative}",
         "xtx drive_p drive_n tx_p tx_n 0 transmitter",
-        "xchannel tx_p tx_n rx_p rx_n 0 channel",
+        f"xchannel tx_p tx_n rx_p rx_n 0 {CHANNELS[channel_name()][0]}",
     ])
 
 
@@ -86,7 +104,7 @@ def initial(voltages):
 
 
 def includes(lane_file="spice/lane.sp"):
-    return "\n".join([f".include {lane_file}", ".include spice/channel.sp", ".include spice/transmitter.sp"])
+    return "\n".join([f".include {lane_file}", channel_includes(), ".include spice/transmitter.sp"])
 
 
 def deck_nets(text, body):

@@ -314,16 +314,17 @@ def sent_alignment(time, data, instants, bits, start):
     return best[0]
 
 
-def eye_scan(time, data, instants, bits, first, h1, span_ps=100, step_ps=1):
-    """Eye height with h1 at each phase offset about the sampling instants, over a UI either
-    side; returns offsets and heights. bits[first] is the bit sampled at instants[0]."""
+def eye_scan(time, data, instants, bits, first, thresholds, span_ps=100, step_ps=1):
+    """Eye height against the latches' thresholds (A, B in V) at each phase offset about the
+    sampling instants, over a UI either side; returns offsets and heights. bits[first] is the
+    bit sampled at instants[0]."""
     offsets = np.arange(-span_ps, span_ps + step_ps / 2, step_ps) * 1e-12
     inside = np.nonzero((instants + offsets[0] > time[0]) & (instants + offsets[-1] < time[-1]))[0]
     if len(inside) < 20:
         raise spice.SimulationError("too few sampling instants for an eye scan")
     low, high = inside[0], inside[-1]
     sent = bits[first + low - 1:first + high + 1]
-    heights = [eye.eye_height_mv(time, data, instants[low:high + 1] + offset, sent, h1) for offset in offsets]
+    heights = [eye.eye_height_mv(time, data, instants[low:high + 1] + offset, sent, thresholds) for offset in offsets]
     return offsets, np.array(heights)
 
 
@@ -373,7 +374,7 @@ def d_pd(data, prefix, after, before=math.inf):
     return float(np.median(delays))
 
 
-def data_eye_centre(data, prefix, bits, after, before, h1):
+def data_eye_centre(data, prefix, bits, after, before, thresholds):
     """Eye centre at the latch inputs, as a delay after the data crossings there, from the
     loop-open run whose data run on the transmitter's own grid of one UI."""
     time = data["time"]
@@ -385,7 +386,7 @@ def data_eye_centre(data, prefix, bits, after, before, h1):
     crossing = after + np.mod(waves.phase_error(edges, after, UI), UI)
     instants = crossing + UI / 2 + UI * np.arange(int((before - crossing) / UI) - 1)
     first = sent_alignment(time, fe, instants, bits, START_NS * 1e-9)
-    offsets, heights = eye_scan(time, fe, instants, bits, first, h1, span_ps=45)
+    offsets, heights = eye_scan(time, fe, instants, bits, first, thresholds, span_ps=45)
     return UI / 2 + eye_centre(offsets, heights)
 
 
@@ -449,9 +450,17 @@ def codes(context, workers):
         found |= path.result()
         found["lock_point_ps"] = LOCK_PS + found["lock_error_d50_ps"]
     found |= {"trim_a": trim_a, "trim_b": trim_b, "trim_residual_mv": trim_residual, "trim_memory_decisions": trim_memory}
+    code, sign = blocks.h1_code(cursors["h1_mv"], step_mv)
     found |= {"main_cursor_mv": cursors["main_mv"], "h1_cursor_mv": cursors["h1_mv"], "h1_step_mv": step_mv,
-              "h1_zero_mv": zero_mv, "h1_code": blocks.h1_code(cursors["h1_mv"], step_mv, zero_mv)}
+              "h1_zero_mv": zero_mv, "h1_code": code, "h1_sign": sign,
+              "h1_applied_mv": measure.h1_volts(code, sign, step_mv) * 1e3}
+    found["threshold_a_mv"], found["threshold_b_mv"] = blocks.thresholds(context, "final", trim_a, trim_b, code, sign)
     return found, table
+
+
+def latch_thresholds(found):
+    """Thresholds of latches A and B (V) at the lane's codes, from their dc run."""
+    return found["threshold_a_mv"] * 1e-3, found["threshold_b_mv"] * 1e-3
 
 
 def run_deck(context, name, title, body):
@@ -464,7 +473,7 @@ def core_deck(context, name, found, bits, quadrant, delay, holds, saves, stop_ns
     bit rate; returns the deck body and the npn13G2 devices in it. With queries the run
     prints each device's thermal resistance and capacitance."""
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"], quadrant, delay,
-                                  vi_gain=ACQUISITION_CODE, vi_enable=0)
+                                  vi_gain=ACQUISITION_CODE, vi_enable=0, h1_sign=found["h1_sign"])
     text = lane_text(context) + CONVERTERS
     parts = [core_instance("xcore")]
     nets, devices = lanedeck.deck_nets(text, "\n".join(parts))
@@ -535,8 +544,8 @@ def open_loop(context, found, table, bits):
     figures["transmitter_delay_ps"] = placement(figures["closing_pair_delay_ps"], found["lock_point_ps"])
     figures["lane_filter_start_mv"] = (found["filter_start_mv"]
                                        - figures["ring_before_close_mhz"] / found["ring_gain_ghz_per_v"])
-    h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
-    figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, stop, h1_v) * 1e12
+    figures["eye_centre_ps"] = data_eye_centre(data, prefix, bits, START_NS * 1e-9 + 2e-9, stop,
+                                               latch_thresholds(found)) * 1e12
 
     # latch clock after the data crossing at the latch inputs, once locked:
     # d_pd + lock point - level shift + path
@@ -559,7 +568,7 @@ def whole_lane(context, found, bits, holds):
     """The whole lane from its warm-up, the loop closing at CLOSE_NS at the acquisition code
     and stepping down to the band's code at STEP_DOWN_NS."""
     levels = lanedeck.code_levels(found["trim_a"], found["trim_b"], found["h1_code"], found["band"],
-                                  found["quadrant"], found["delay_code"])
+                                  found["quadrant"], found["delay_code"], h1_sign=found["h1_sign"])
     levels["vi_enable"] = loop_closing(context.vdd)
     levels |= gain_steps(context.vdd, ACQUISITION_CODE, found["vi_gain"])
     text = lane_text(context) + CONVERTERS
@@ -639,7 +648,7 @@ def analyse(context, found, bits, data):
     # side of the clock in both cases, so a clock on the crossings reads a closed eye
     # rather than stopping the bench, and the eye itself is always read at the clock.
     start = START_NS * 1e-9 + found["transmitter_delay_ps"] * 1e-12
-    h1_v = measure.h1_volts(found["h1_code"], found["h1_step_mv"], found["h1_zero_mv"])
+    thresholds = latch_thresholds(found)
     if result:
         figures["bit_errors"] = result.errors
         after, names = settled, ("eye_height_mv", "sample_offset_ps")
@@ -647,8 +656,8 @@ def analyse(context, found, bits, data):
         after, names = time[-1] - PATTERN, ("unsettled_eye_mv", "unsettled_sample_offset_ps")
     time, fe, edges = sampling(data, "xlane.xcore", after)
     first = sent_alignment(time, fe, edges, bits, start)
-    offsets, heights = eye_scan(time, fe, edges, bits, first, h1_v)
-    figures[names[0]] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], h1_v)
+    offsets, heights = eye_scan(time, fe, edges, bits, first, thresholds)
+    figures[names[0]] = eye.eye_height_mv(time, fe, edges, bits[first - 1:first + len(edges)], thresholds)
     figures[names[1]] = -eye_centre(offsets, heights) * 1e12
 
     figures["energy_pj_per_bit"] = energy.run_pj_per_bit(data, {"vvcc": context.vcc, "vvdd": context.vdd}, after)

@@ -52,31 +52,75 @@ def pulse_cursors(time, wave, bit_time, ui=UI, posts=4):
             "post_mv": cursors[3:] * 1e3, "main_delay_ps": (peak - bit_time) * 1e12}
 
 
-def h1_step(threshold_low_v, threshold_high_v, codes=H1_CODES):
-    """Step of the h1 DAC and its threshold at code 0, both in mV at the latch input.
+def pair_mv(threshold_a_v, threshold_b_v):
+    """Thresholds of latches A and B from volts to mV, each checked as a number."""
+    return (_number(threshold_a_v, "the threshold of latch A") * 1e3,
+            _number(threshold_b_v, "the threshold of latch B") * 1e3)
 
-    threshold_low_v and threshold_high_v are the latch's differential input thresholds (V)
-    at codes 0 and `codes`. A threshold that falls as the code rises fails, because the
-    unrolled DFE takes h1 as a positive offset.
+
+def _pair(pair, name):
+    try:
+        a, b = pair
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must be the thresholds of latches A and B") from None
+    return _number(a, f"{name} of latch A"), _number(b, f"{name} of latch B")
+
+
+def _applied(pair, name):
+    """Half the difference of A and B: the h1 that the DAC applies, free of the offset that
+    equal trims give both latches."""
+    a, b = _pair(pair, name)
+    return (a - b) / 2
+
+
+def h1_step(low, high, codes=H1_CODES):
+    """Step of the h1 DAC and its own threshold at code 0, both in mV at the latch input.
+
+    low and high are the thresholds (mV) of latches A and B at codes 0 and `codes` with the
+    sign at 0 and equal trims. The DAC's threshold goes into A and its opposite into B, so
+    half their difference is the h1 applied. A step that is not positive fails, because
+    with sign 0 the DAC raises A.
     """
-    low = _number(threshold_low_v, "the threshold at code 0")
-    high = _number(threshold_high_v, f"the threshold at code {codes}")
     if isinstance(codes, bool) or not isinstance(codes, int) or codes < 1:
         raise MeasureError("codes must be a positive integer")
-    step = (high - low) / codes
+    zero = _applied(low, "the threshold at code 0")
+    step = (_applied(high, f"the threshold at code {codes}") - zero) / codes
     if not step > 0:
-        raise MeasureError(f"h1 codes 0 and {codes} give thresholds {low:.4g} and {high:.4g} V")
-    return step * 1e3, low * 1e3
+        raise MeasureError(f"h1 codes 0 and {codes} give {zero:.4g} and {zero + step * codes:.4g} mV")
+    return step, zero
 
 
-def h1_volts(code, step_mv, zero_mv=0.0):
-    """Differential h1 feedback (V) at the latch input for a DAC code."""
+def h1_table(runs, codes=H1_CODES):
+    """Step, threshold at code 0 and full scale of the h1 DAC for each sign (mV).
+
+    runs maps (sign, code) to the thresholds (mV) of latches A and B, for signs 0 and 1 and
+    codes 0 and `codes`, all at equal trims. Sign 1 must move A down as sign 0 moves it up.
+    """
+    missing = [key for key in ((0, 0), (0, codes), (1, 0), (1, codes)) if key not in runs]
+    if missing:
+        raise MeasureError(f"no thresholds for sign and code {', '.join(map(str, missing))}")
+    table = {}
+    for sign in (0, 1):
+        zero = _applied(runs[(sign, 0)], f"the threshold at sign {sign}, code 0")
+        full = _applied(runs[(sign, codes)], f"the threshold at sign {sign}, code {codes}")
+        step = (full - zero) / codes
+        if not (step > 0 if sign == 0 else step < 0):
+            raise MeasureError(f"sign {sign} moves latch A from {zero:.4g} to {full:.4g} mV")
+        table |= {f"h1_zero_s{sign}_mv": zero, f"h1_full_s{sign}_mv": full, f"h1_step_s{sign}_mv": abs(step)}
+    return table
+
+
+def h1_volts(code, sign, step_mv):
+    """h1 at the latch input (V) after trim: sign times code times step. The trims were found
+    with the DAC at code 0, so its own threshold there is already cancelled."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= H1_CODES:
         raise MeasureError(f"h1 code {code!r} is not one of 0 to {H1_CODES}")
-    step_mv, zero_mv = _number(step_mv, "the h1 step"), _number(zero_mv, "the h1 zero")
+    if isinstance(sign, bool) or sign not in (0, 1):
+        raise MeasureError(f"h1 sign {sign!r} is not 0 or 1")
+    step_mv = _number(step_mv, "the h1 step")
     if step_mv <= 0:
         raise MeasureError("the h1 step must be positive")
-    return (int(code) * step_mv + zero_mv) * 1e-3
+    return (-1) ** int(sign) * int(code) * step_mv * 1e-3
 
 
 def band_figures(measured, carry_steps=CARRY_STEPS, lowest=0, highest=127):

@@ -273,7 +273,7 @@ def main(argv=None):
 
     # filter at mid-scale, trims at mid-scale and h1 at zero: the latches do not feed the
     # detector
-    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "band": band, "filter_start_mv": 0.0}
+    found = {"trim_a": 32, "trim_b": 32, "h1_code": 0, "h1_sign": 0, "band": band, "filter_start_mv": 0.0}
     holds, warm_hz = warm_start(context, found)
     result = {"band": band, "warm_ring_ghz": warm_hz / 1e9, "warm_cpu_minutes": context.cpu["open_warm"][0] / 60}
     for name, value in result.items():

@@ -1,6 +1,6 @@
 * loop-unrolled one-tap dfe slice
 .subckt dfe d_p d_n clk_p clk_n trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
-+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_sign
 + cal_a cal_b q_p q_n vbn vcc vdd gnd
 
 * clock buffers
@@ -13,7 +13,7 @@ Xla d_p d_n cka_p cka_n ta_p ta_n la_p la_n vbn vcc gnd dfe_latch
 Xlb d_p d_n ckb_p ckb_n tb_p tb_n lb_p lb_n vbn vcc gnd dfe_latch
 Xtrima trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 ta_p ta_n vbn vcc vdd gnd trim_dac
 Xtrimb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 tb_p tb_n vbn vcc vdd gnd trim_dac
-Xh1 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 ta_p ta_n tb_p tb_n vbn vcc vdd gnd h1_dac
+Xh1 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_sign ta_p ta_n tb_p tb_n vbn vcc vdd gnd h1_dac
 
 * selection and decision
 Xmux la_p la_n lb_p lb_n q_p q_n cal_a cal_b m_p m_n vbn vcc vdd gnd dfe_mux

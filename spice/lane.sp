@@ -7,7 +7,7 @@
 .subckt lane_core rx_p rx_n iref pd cal_zero cal_a cal_b
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
-+ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
++ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_sign
 + band0 band1 band2 band3 band4 band5 band6
 + vi_enable vi_gain0 vi_gain1 pump_up pump_down preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n c_p c_n
@@ -26,7 +26,7 @@ cw_fe_n fe_n gnd 20f
 
 * loop-unrolled dfe with its clock buffers
 xdfe fe_p fe_n rt_p rt_n trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
-+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_sign
 + cal_a cal_b dec_p dec_n vbn vcc vdd gnd dfe
 cw_dec_p dec_p gnd 15f
 cw_dec_n dec_n gnd 15f
@@ -67,7 +67,7 @@ xdemux8 dec_p dec_n clkdiv_p clkdiv_n
 .subckt lane rx_p rx_n iref pd cal_zero cal_a cal_b
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
-+ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
++ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_sign
 + band0 band1 band2 band3 band4 band5 band6
 + vi_enable vi_gain0 vi_gain1 pump_up pump_down preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
 + bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 bus12 bus13 bus14 bus15
@@ -76,7 +76,7 @@ xdemux8 dec_p dec_n clkdiv_p clkdiv_n
 xcore rx_p rx_n iref pd cal_zero cal_a cal_b
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
-+ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5
++ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_sign
 + band0 band1 band2 band3 band4 band5 band6
 + vi_enable vi_gain0 vi_gain1 pump_up pump_down preset quad0 quad1 delay0 delay1 delay2 delay3 delay4
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n c_p c_n

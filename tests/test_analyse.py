@@ -7,7 +7,7 @@ UI = 100e-12
 WORD = 32 * UI
 STEP = 1e-12
 PREFIX = "xlane.xcore"
-FOUND = {"transmitter_delay_ps": 30.0, "h1_code": 20, "h1_step_mv": 2.5, "h1_zero_mv": 0.0}
+FOUND = {"transmitter_delay_ps": 30.0, "threshold_a_mv": 50.0, "threshold_b_mv": -50.0}
 BITS = prbs.prbs7(700, lanerun.SEED)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import blocks, lanedeck, lanerun, prbs, raw, spice
+from rxlane import blocks, lanedeck, lanerun, measure, prbs, raw, spice
 
 UI = 100e-12
 
@@ -62,7 +62,7 @@ def test_eye_scan_centre_of_a_clean_eye():
     time, wave = nrz(bits, 0.0, edge=60)
     for late in (20e-12, -35e-12):
         instants = (np.arange(30, 150) + 0.5) * UI + late
-        offsets, heights = lanerun.eye_scan(time, wave, instants, bits, 30, 0.0)
+        offsets, heights = lanerun.eye_scan(time, wave, instants, bits, 30, (0.0, 0.0))
         assert lanerun.eye_centre(offsets, heights) == pytest.approx(-late, abs=2e-12)
 
 
@@ -86,12 +86,36 @@ def test_compare_bus_counts_errors_after_the_time():
 
 
 def test_h1_code_rounds_and_clamps():
-    assert blocks.h1_code(10.0, 2.5) == 4
-    assert blocks.h1_code(11.4, 2.5) == 5
-    assert blocks.h1_code(500.0, 2.5) == 63
-    assert blocks.h1_code(-3.0, 2.5) == 0
-    with pytest.raises(ValueError):
-        blocks.h1_code(10.0, 0.0)
+    assert blocks.h1_code(10.0, 2.5) == (4, 0)
+    assert blocks.h1_code(11.4, 2.5) == (5, 0)
+    assert blocks.h1_code(500.0, 2.5) == (63, 0)
+    assert blocks.h1_code(-500.0, 2.5) == (63, 1)
+    # a cursor that rounds to code 0 keeps sign 0, at which the trims were found
+    assert blocks.h1_code(-1.0, 2.5) == (0, 0)
+    assert blocks.h1_code(0.0, 2.5) == (0, 0)
+
+
+@pytest.mark.parametrize("zero", [-7.01, 7.01])
+def test_h1_code_takes_the_cursor_and_step_alone(zero):
+    # the dac's threshold at code 0 was cancelled by the trims, so the tt cursor of 4.81 mV
+    # at 2.49 mV a step is code 2, whichever zero the step run read
+    step, _ = measure.h1_step((0.6 + zero, 0.6 - zero), (0.6 + zero + 63 * 2.49, 0.6 - zero - 63 * 2.49))
+    assert blocks.h1_code(4.81, step) == (2, 0)
+    assert measure.h1_volts(*blocks.h1_code(4.81, step), step) == pytest.approx(4.98e-3)
+
+
+def test_h1_code_of_a_negative_cursor():
+    # the short channel's first post-cursor at tt against the dac's step
+    assert blocks.h1_code(-28.42, 2.645) == (11, 1)
+    assert measure.h1_volts(11, 1, 2.645) == pytest.approx(-29.095e-3)
+    assert blocks.h1_code(-3.0, 2.5) == (1, 1)
+
+
+@pytest.mark.parametrize("cursor, step", [(10.0, 0.0), (10.0, -2.5), (float("nan"), 2.5), (10.0, float("inf")),
+                                          ("x", 2.5), (None, 2.5)])
+def test_h1_code_of_garbled_figures_fails(cursor, step):
+    with pytest.raises((ValueError, TypeError)):
+        blocks.h1_code(cursor, step)
 
 
 def test_filter_voltage_moves_the_ring_onto_the_bit_rate():
@@ -242,15 +266,17 @@ def test_eye_scan_applies_h1_against_the_previous_bit():
     bits = prbs.prbs7(200)
     time, wave = isi_wave(bits)
     instants = (np.arange(30, 150) + 0.5) * UI
-    offsets, heights = lanerun.eye_scan(time, wave, instants, bits, 30, 0.05)
+    offsets, heights = lanerun.eye_scan(time, wave, instants, bits, 30, (0.05, -0.05))
     middle = np.argmin(abs(offsets))
     # h1 taken out leaves twice the main cursor; without it the eye loses twice h1
     assert heights[middle] == pytest.approx(200.0, abs=0.5)
-    assert lanerun.eye_scan(time, wave, instants, bits, 30, 0.0)[1][middle] == pytest.approx(100.0, abs=0.5)
+    assert lanerun.eye_scan(time, wave, instants, bits, 30, (0.0, 0.0))[1][middle] == pytest.approx(100.0, abs=0.5)
     assert lanerun.eye_centre(offsets, heights) == pytest.approx(0.0, abs=2e-12)
     # a post-cursor of the other sign closes the eye with the same h1
     time, wave = isi_wave(bits, h1=-0.05)
-    assert lanerun.eye_scan(time, wave, instants, bits, 30, 0.05)[1][middle] == pytest.approx(0.0, abs=0.5)
+    assert lanerun.eye_scan(time, wave, instants, bits, 30, (0.05, -0.05))[1][middle] == pytest.approx(0.0, abs=0.5)
+    # and opens again with the latches swapped by the sign
+    assert lanerun.eye_scan(time, wave, instants, bits, 30, (-0.05, 0.05))[1][middle] == pytest.approx(200.0, abs=0.5)
 
 
 def bus_run(words, launch, period=3.2e-9, vdd=1.2, step=5e-12, edge=100e-12):
@@ -365,7 +391,7 @@ def lane_data(bits, delay_ps, stop=60e-9, step=1e-12, latency=5, main=0.1, h1=0.
 
 def test_lane_analysis_of_a_known_run():
     bits = prbs.prbs7(700, lanerun.SEED)
-    found = {"transmitter_delay_ps": 30.0, "h1_code": 20, "h1_step_mv": 2.5, "h1_zero_mv": 0.0}
+    found = {"transmitter_delay_ps": 30.0, "threshold_a_mv": 50.0, "threshold_b_mv": -50.0}
     closing = lanerun.CLOSE_NS * 1e-9
     data = lane_data(bits, found["transmitter_delay_ps"], stop=closing + 50e-9, pulse_at=closing + 20e-9)
     figures = lanerun.analyse(Corner(), found, bits, data)
@@ -484,3 +510,24 @@ def test_phase_table_unwraps_against_its_first_point():
 def test_phase_table_refuses_garbled_phases(phases):
     with pytest.raises(spice.SimulationError):
         blocks.phase_table((1, 10), phases)
+
+
+def test_h1_sign_follows_h1_5_in_the_codes():
+    assert lanedeck.CODES[lanedeck.CODES.index("h1_5") + 1] == "h1_sign"
+    assert lanedeck.code_levels(32, 32, 5, 70, 0, 0, h1_sign=1)["h1_sign"] == 1
+    assert lanedeck.code_levels(32, 32, 5, 70, 0, 0)["h1_sign"] == 0
+    with pytest.raises(ValueError):
+        lanedeck.code_levels(32, 32, 5, 70, 0, 0, h1_sign=2)
+
+
+def test_channel_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LANE_CHANNEL", raising=False)
+    assert "xchannel tx_p tx_n rx_p rx_n 0 channel\n" in lanedeck.transmitter([0, 1], 0.5) + "\n"
+    assert lanedeck.channel_includes() == ".include spice/channel.sp"
+    monkeypatch.setenv("LANE_CHANNEL", "short")
+    assert lanedeck.transmitter([0, 1], 0.5).endswith("0 channel_short")
+    assert "tests/cases/channel_short.sp" in lanedeck.channel_includes()
+    assert (spice.ROOT / "tests" / "cases" / "channel_short.sp").is_file()
+    monkeypatch.setenv("LANE_CHANNEL", "shrot")
+    with pytest.raises(spice.SimulationError):
+        lanedeck.channel_includes()

@@ -55,33 +55,82 @@ def test_garbled_pulse_fails():
             measure.pulse_cursors(*case)
 
 
-def test_h1_step_from_the_thresholds_at_codes_0_and_63():
-    step_mv, zero_mv = measure.h1_step(-0.002, 0.124)
-    assert step_mv == pytest.approx(2.0)
-    assert zero_mv == pytest.approx(-2.0)
-    assert measure.h1_step(0.001, 0.0325, codes=63)[0] == pytest.approx(0.5)
+def thresholds(step, zero, code, sign=0, common=0.6):
+    """Latches A and B after equal trims (common) with the dac's own zero at code 0, in mV."""
+    applied = zero + (-1) ** sign * code * step
+    return common + applied, common - applied
+
+
+@pytest.mark.parametrize("zero", [-7.0, 7.0])
+def test_h1_step_from_the_thresholds_at_codes_0_and_63(zero):
+    step_mv, zero_mv = measure.h1_step(thresholds(2.5, zero, 0), thresholds(2.5, zero, 63))
+    assert step_mv == pytest.approx(2.5)
+    assert zero_mv == pytest.approx(zero)
+    assert measure.h1_step((0.1, -0.1), (16.1, -15.6), codes=63)[0] == pytest.approx(0.25)
 
 
 def test_h1_step_that_falls_fails():
     with pytest.raises(spice.SimulationError):
-        measure.h1_step(0.124, -0.002)
+        measure.h1_step(thresholds(2.5, 0.0, 63), thresholds(2.5, 0.0, 0))
     with pytest.raises(spice.SimulationError):
-        measure.h1_step(0.01, 0.01)
+        measure.h1_step((10.0, -10.0), (10.0, -10.0))
+    # sign 1 moves A down, which the step at sign 0 refuses
+    with pytest.raises(spice.SimulationError):
+        measure.h1_step(thresholds(2.5, 0.0, 0, 1), thresholds(2.5, 0.0, 63, 1))
 
 
-@pytest.mark.parametrize("values", [(None, 0.1), (0.0, float("nan")), ("0", "x"), (0.0, [0.1, 0.2])])
+@pytest.mark.parametrize("values", [(None, (0.1, 0.2)), ((0.0, float("nan")), (1.0, 2.0)), (("0", "x"), (1.0, 2.0)),
+                                    ((0.0,), (1.0, 2.0)), ((0.0, 1.0, 2.0), (1.0, 2.0)), (0.0, 0.1)])
 def test_garbled_thresholds_fail(values):
     with pytest.raises(spice.SimulationError):
         measure.h1_step(*values)
 
 
-def test_h1_volts():
-    assert measure.h1_volts(10, 2.5) == pytest.approx(0.025)
-    assert measure.h1_volts(10, 2.5, zero_mv=-7.0) == pytest.approx(0.018)
-    assert measure.h1_volts(0, 2.5) == 0.0
-    for code, step in ((64, 2.5), (-1, 2.5), (1.5, 2.5), (True, 2.5), (3, 0.0), (3, float("nan"))):
+def test_pair_mv():
+    assert measure.pair_mv(0.0125, -0.004) == (pytest.approx(12.5), pytest.approx(-4.0))
+    for pair in ((None, 0.0), (0.0, "x"), (float("inf"), 0.0)):
         with pytest.raises(spice.SimulationError):
-            measure.h1_volts(code, step)
+            measure.pair_mv(*pair)
+
+
+@pytest.mark.parametrize("zeros", [(-7.0, 7.0), (3.0, -3.0)])
+def test_h1_table_of_both_signs(zeros):
+    runs = {(sign, code): thresholds(2.5, zeros[sign], code, sign) for sign in (0, 1) for code in (0, 63)}
+    table = measure.h1_table(runs)
+    assert table["h1_step_s0_mv"] == pytest.approx(2.5)
+    assert table["h1_step_s1_mv"] == pytest.approx(2.5)
+    assert table["h1_zero_s0_mv"] == pytest.approx(zeros[0])
+    assert table["h1_zero_s1_mv"] == pytest.approx(zeros[1])
+    assert table["h1_full_s0_mv"] == pytest.approx(zeros[0] + 157.5)
+    assert table["h1_full_s1_mv"] == pytest.approx(zeros[1] - 157.5)
+
+
+def test_h1_table_refuses_a_sign_that_does_not_swap():
+    runs = {(sign, code): thresholds(2.5, 0.0, code, 0) for sign in (0, 1) for code in (0, 63)}
+    with pytest.raises(spice.SimulationError):
+        measure.h1_table(runs)
+    runs = {(sign, code): thresholds(2.5, 0.0, code, 1) for sign in (0, 1) for code in (0, 63)}
+    with pytest.raises(spice.SimulationError):
+        measure.h1_table(runs)
+
+
+def test_h1_table_with_a_run_missing_or_garbled_fails():
+    runs = {(sign, code): thresholds(2.5, 0.0, code, sign) for sign in (0, 1) for code in (0, 63)}
+    for key in list(runs):
+        with pytest.raises(spice.SimulationError):
+            measure.h1_table({other: value for other, value in runs.items() if other != key})
+    with pytest.raises(spice.SimulationError):
+        measure.h1_table(runs | {(1, 63): (float("nan"), 0.0)})
+
+
+def test_h1_volts_is_sign_times_code_times_step():
+    assert measure.h1_volts(10, 0, 2.5) == pytest.approx(0.025)
+    assert measure.h1_volts(10, 1, 2.5) == pytest.approx(-0.025)
+    assert measure.h1_volts(0, 1, 2.5) == 0.0
+    for code, sign, step in ((64, 0, 2.5), (-1, 0, 2.5), (1.5, 0, 2.5), (True, 0, 2.5), (3, 2, 2.5), (3, -1, 2.5),
+                             (3, True, 2.5), (3, 0.5, 2.5), (3, 0, 0.0), (3, 0, float("nan")), (3, 0, "x")):
+        with pytest.raises(spice.SimulationError):
+            measure.h1_volts(code, sign, step)
 
 
 def bands(steps_pct, low=5.4e9, high=10.2e9):
