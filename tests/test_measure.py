@@ -166,3 +166,22 @@ def test_garbled_bands_fail():
         with pytest.raises(spice.SimulationError):
             measure.band_figures(case)
 
+
+
+def test_largest_terminal_voltage_of_the_dac():
+    from rxlane import dacsweep
+    text = ".subckt h1_dac a b vdd gnd\nXM1 a b gnd gnd sg13_lv_nmos w=1u\nXM2 b vdd a vdd sg13_lv_pmos w=1u\n.ends\n"
+    devices = dacsweep.mos_devices(text)
+    assert [name for name, _ in devices] == ["XM1", "XM2"]
+    volts = {"a": 0.7, "b": 0.2, "vdd": 1.26, "gnd": 0.0}
+    assert dacsweep.largest_terminal_volts(devices, volts) == (pytest.approx(1.06), "XM2", "b", "vdd")
+    # the worst device is found in either order
+    volts["a"] = 1.2
+    assert dacsweep.largest_terminal_volts(devices, volts) == (pytest.approx(1.2), "XM1", "a", "gnd")
+    assert dacsweep.largest_terminal_volts(devices[::-1], volts) == (pytest.approx(1.2), "XM1", "a", "gnd")
+    with pytest.raises(spice.SimulationError):
+        dacsweep.largest_terminal_volts(devices, {"a": 0.7, "b": 0.2, "gnd": 0.0})
+    with pytest.raises(spice.SimulationError):
+        dacsweep.mos_devices(".subckt other a gnd\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        dacsweep.mos_devices(".subckt h1_dac a gnd\nXM1 a gnd\n.ends\n")
