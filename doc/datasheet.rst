@@ -35,6 +35,7 @@ cal_zero                 in         cmos    CTLE inputs replaced by its zero-inp
 cal_a, cal_b             in         cmos    mux forced to latch A or B (never both)
 trim_a0..5, trim_b0..5   in         cmos    offset trim of latch A and B, offset binary
 h1_0..5                  in         cmos    first DFE tap, binary from zero
+h1_sign                  in         cmos    sign of the first DFE tap, high for a negative h1
 band0..6                 in         cmos    ring band, frequency rises with the code
 vi_enable                in         cmos    V/I on; low holds the loop filter
 vi_gain0..1              in         cmos    V/I gain code

@@ -445,6 +445,25 @@ DFE
   with no mismatch. The fixed 63-unit sink of the h1 DAC sat at a higher drain voltage
   than the switched sinks and carried about 10 % more. It now has an always-on switch in
   series, so every sink sees the same drain voltage.
+- That one series switch (1 um) carried all 63 units, so the fixed sink still sat in
+  triode and set -7.0 mV of threshold at code 0 at tt (run th-lane-2) and -15.8 mV at
+  cold, opposite in B (old cell in the threshold sweep, run h1old-cold). Every switch is
+  now sized with its bit and the fixed sink's switch with its 63 units, so all tails sit
+  at one drain voltage, and the threshold at code 0 is within 3 uV at every corner in
+  either sign (run h1dac-3).
+- The lane bench counted that threshold at code 0 twice. The latch trims are searched
+  with the h1 DAC in the slice at code 0, so they already cancel it, and the bench then
+  chose the h1 code from the cursor less the same threshold (code 5 at tt for a 4.8 mV
+  cursor) and read the eye against code times step plus that threshold. A channel whose
+  cursor came out below the threshold stopped the bench in the eye measure. The code and
+  sign now come from the cursor and the step alone, and the eye is read against both
+  latches' thresholds from a DC run at the final codes.
+- With the fixed sinks at their full current the threshold sweep's operating point
+  failed every method at slow (code 63) and cold (code 0), under KLU, with gshunt,
+  larger gmin and more iterations too. 1 Gohm from every node to ground (rshunt) mended
+  those two runs but broke slow at code 0 (run h1dac-1). Starting the DAC's cascode
+  emitters at 0.74 V and its cascode bias at 1.55 V by ``.nodeset`` let all 32 sweeps of
+  runs h1dac-2 and h1dac-3 converge. The cause inside the model's iteration was not found.
 - rppd resistors tied to vcc raise a model warning (``V(i1,c) greater than vmax``) at
   every corner, because their body is at gnd. It is kept as a warning.
 

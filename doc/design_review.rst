@@ -198,8 +198,12 @@ release.
      - major
      - Trim switches of one size give a DNL of -0.8 to -1 LSB where the trim is used, the h1
        DAC's fixed sink sets -7 to -16 mV at code 0, and the master's track gain is 0.54.
-     - Not built yet. Bit-weighted switches, a fixed sink of unit cells and master degeneration are planned.
-     - The lane bench uses the h1 threshold at code 0 that its own h1 run measures. The static DAC sweep is not written yet.
+     - The h1 DAC's switches are weighted with their bits and its fixed sink is 63 unit
+       cells behind a switch of 63 units. The trim switches and the master's degeneration
+       are not changed yet.
+     - ``make h1sweep`` prints the h1 DAC's step, its threshold at code 0 and its full
+       scale at each sign and corner: within 3 uV at code 0 (run h1dac-3). The trim DAC's
+       DNL is not measured.
    * - R19
      - major
      - The trim search read each decision 400 ps after a static-clock operating point, far
@@ -423,8 +427,8 @@ release.
        degeneration), the h1 DAC's fixed sink sits at 131.5 mV and sets 14.6 mV of threshold
        at code 0 (opposite in B), the trim range is about ±40 mV against ±50 mV, and the
        switches are not weighted.
-     - Not built yet. As R18.
-     - Not covered yet. The static DAC sweep and the track gain at every corner are not
+     - As R18, built for the h1 DAC only.
+     - The h1 DAC as R18. The trim DAC's sweep and the track gain at every corner are not
        written. The ``latch_offset`` row stays in ``signoff/pending``.
    * - R40
      - moderate

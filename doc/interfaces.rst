@@ -53,7 +53,7 @@ rx_termination       in_p in_n vcm vcc gnd                                      
 ctle                 in_p in_n vcm cal_zero out_p out_n vbn vcc vdd gnd                   front end
 dfe_latch            d_p d_n clk_p clk_n thr_p thr_n q_p q_n vbn vcc gnd                  DFE
 trim_dac             code0..code5 out_p out_n vbn vcc vdd gnd                             DFE
-h1_dac               code0..code5 a_p a_n b_p b_n vbn vcc vdd gnd                         DFE
+h1_dac               code0..code5 sign a_p a_n b_p b_n vbn vcc vdd gnd                    DFE
 dfe_mux              a_p a_n b_p b_n sel_p sel_n cal_a cal_b out_p out_n vbn vcc vdd gnd  DFE
 decision_ff          d_p d_n clk_p clk_n q_p q_n vbn vcc gnd                              DFE
 clock_buffer         in_p in_n out_p out_n vbn vcc gnd                                    DFE
@@ -79,7 +79,9 @@ Port meanings that are not obvious from the names:
 - ``ctle.cal_zero``: cmos, high steers the CTLE tail into its zero-input pair.
 - ``dfe_latch.thr_p/thr_n``: current summing nodes on the master's loads. The trim DAC
   and the h1 DAC sink their currents there through npn cascodes.
-- ``h1_dac``: sinks +h1 into latch A (``a_p/a_n``) and -h1 into latch B (``b_p/b_n``).
+- ``h1_dac``: sinks +h1 into latch A (``a_p/a_n``) and -h1 into latch B (``b_p/b_n``)
+  with ``sign`` low, and the opposite with ``sign`` high. ``sign`` is a static code,
+  outside the decision loop.
 - ``dfe_mux.sel_p/sel_n``: the last decision (cml, from the decision flip-flop).
   ``cal_a`` and ``cal_b`` (cmos) force the output to A or B during offset calibration.
 - ``pd_converter.out_p/out_n``: complementary cmos data for the detector's switch drivers.
