@@ -87,7 +87,10 @@ def read_table(path, columns):
 
 
 def _ports(subckt, include, source_p, source_n):
-    return (f".include {include}\n"
+    paths = [include] if isinstance(include, (str, Path)) else list(include)
+    if not paths:
+        raise spice.SimulationError("no channel file to include")
+    return ("".join(f".include {path}\n" for path in paths) +
             f"vsource_p source_p 0 {source_p}\n"
             f"vsource_n source_n 0 {source_n}\n"
             f"rsource_p source_p in_p {PORT_OHMS:g}\n"
@@ -223,3 +226,38 @@ def pulse_check(folder, stop_ns=8.0, step_hz=10e6, stop_hz=50e9, subckt="channel
     frequency, forward, _ = run_ac(folder, step_hz, stop_hz, subckt, include)
     predicted = predicted_pulse(frequency, forward, EMF_V, width_ps, edge_ps, start_ps)
     return compare_pulses(simulated, predicted)
+
+
+def case_loss(name, folder, hertz=(1e9, 2.5e9, 5e9, 10e9)):
+    """Insertion loss (dB) of a lane channel (rxlane.lanedeck.CHANNELS) at each frequency."""
+    from rxlane import lanedeck
+    if name not in lanedeck.CHANNELS:
+        raise spice.SimulationError(f"no channel {name!r}, only {', '.join(lanedeck.CHANNELS)}")
+    subckt, cases = lanedeck.CHANNELS[name]
+    include = [CHANNEL] + [spice.ROOT / path for path in cases]
+    frequency, forward, _ = run_ac(folder, subckt=subckt, include=include)
+    loss = loss_db(forward)
+    return {value: at_frequency(frequency, loss, value) for value in hertz}
+
+
+def main(argv=None):
+    """python3 -m rxlane.channel --channel short: insertion loss of a lane channel."""
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--channel", default="bench")
+    parser.add_argument("--dir", help="run folder, build/work/channel_NAME by default")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir).resolve() if args.dir else spice.ROOT / "build" / "work" / f"channel_{args.channel}"
+    try:
+        losses = case_loss(args.channel, folder)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"channel loss failed: {error}", file=sys.stderr)
+        return 1
+    for hertz, value in losses.items():
+        print(f"loss_{hertz / 1e9:g}ghz_db = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

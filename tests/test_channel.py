@@ -141,3 +141,18 @@ def test_garbled_or_missing_table_fails(tmp_path):
     path.write_text("frequency v(a) v(b)\n0 1 2\n1e6 1 3\n")
     with pytest.raises(spice.SimulationError):
         channel.read_table(path, 4)
+
+
+def test_a_case_deck_includes_the_bench_channel_first():
+    deck = channel.ac_deck(subckt="channel_short", include=[channel.CHANNEL, spice.ROOT / "tests/cases/channel_short.sp"])
+    lines = deck.split("\n")
+    assert lines[1] == f".include {channel.CHANNEL}"
+    assert lines[2].endswith("tests/cases/channel_short.sp")
+    assert "0 channel_short" in deck
+    with pytest.raises(spice.SimulationError):
+        channel.ac_deck(include=[])
+
+
+def test_an_unknown_case_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        channel.case_loss("shrot", tmp_path)

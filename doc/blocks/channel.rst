@@ -31,6 +31,28 @@ values were fitted to a loss of 0.3 dB + 4.0 dB sqrt(f / GHz) + 1.0 dB f / GHz b
 holds no net named ``eq``. LTRA, TXL and CPL are not used, because LTRA stalls and TXL and
 CPL give no valid AC result in ngspice.
 
+Short channel case
+------------------
+
+``tests/cases/channel_short.sp`` holds ``channel_short``, the first 6 of the bench
+channel's 12 ladder sections with 0.5 ns of lossless delay, built from the bench channel's
+own subcircuits. It stands for a short twinax link that the fixed CTLE over-equalises.
+``make lane CHANNEL=short`` runs the lane bench on it (``LANE_CHANNEL=short``), and
+``python3 -m rxlane.channel --channel short`` prints its insertion loss between 50 ohm
+ports.
+
+=========  =============  =============
+frequency  bench channel  short channel
+=========  =============  =============
+1 GHz      5.07 dB        2.57 dB
+2.5 GHz    9.30 dB        4.62 dB
+5 GHz      14.21 dB       7.11 dB
+10 GHz     24.09 dB       12.14 dB
+=========  =============  =============
+
+The figures are from runs chan-bench-2 and chan-short-2 (``python3 -m rxlane.channel``).
+The short channel's pulse check against an FFT of its S21 was not run.
+
 Bench transmitter
 -----------------
 
@@ -58,15 +80,15 @@ module                 function
 ``rxlane.compare``     alignment of received bits to the sent stream and error count over at
                        least 127 bits, polarity fixed
 ``rxlane.bus``         32-bit bus words to a serial stream by a bit order given as a permutation
-``rxlane.eye``         vertical eye with h1 applied, in mVppd
+``rxlane.eye``         vertical eye against the two latches' thresholds, in mVppd
 ``rxlane.energy``      energy per bit from supply voltages and currents, in pJ/bit
 ``rxlane.plots``       PNG of the insertion loss (``python3 -m rxlane.plots channel OUT.png``)
 ``rxlane.waveform``    checks shared by the functions above, repeated time points dropped
 =====================  ========================================================================
 
 The eye height is taken at the given sampling instants. A sample whose previous sent bit
-is 1 is judged against +h1, otherwise against -h1, and its margin is v minus that
-threshold. The eye height is the smallest margin of the ones less the largest margin of
+is 1 is judged against the threshold of latch A, otherwise against that of latch B, and
+its margin is v minus that threshold. Either threshold may have either sign. The eye height is the smallest margin of the ones less the largest margin of
 the zeros, so a closed eye reads negative. The energy function takes the current that a
 supply delivers, which is ``-i(vsource)`` in ngspice. A negative total is refused.
 
