@@ -105,6 +105,10 @@ builds every netlist from source, runs `make check` and prints `signoff/pending`
 with an empty HOME. The lane bench runs whole at each of the four corners inside
 `signoff run`. `make slip CORNER=tt` runs lane_core with the loop open and the data 0.5 %
 either side of the ring, for the detector's S-curve and lag, outside CI.
+`make lane CORNER=tt CHANNEL=short` runs the lane bench on the short channel case of
+`tests/cases/`, whose first post-cursor is negative, in `build/work/lane_tt_short`, and
+`make h1sweep CORNER="tt slow fast cold"` sweeps the h1 DAC at both signs. Neither runs
+in CI.
 
 ## Tools
 
@@ -126,4 +130,4 @@ either side of the ring, for the detector's S-curve and lag, outside CI.
 | `rxlane/` | measurement and run code of the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, interfaces, design review and design notes |
-| `tests/` | pytest suite of the measurement and run code, with known answers |
+| `tests/` | pytest suite of the measurement and run code, with known answers, and the project's own cases (`tests/cases/`) |
