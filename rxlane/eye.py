@@ -9,11 +9,11 @@ def eye_height_mv(time, voltage, instants, bits, thresholds):
     """Inner vertical eye opening (mVppd) at the sampling instants, each sample against the
     threshold of the latch that decides it.
 
-    time      times of the differential waveform (s)
-    voltage   differential voltage at the latch inputs (V)
-    instants  one sampling time per bit (s)
-    bits      the sent bits, len(instants) + 1 of them: bits[0] is the bit before the
-              first instant and bits[k + 1] is the bit sampled at instants[k]
+    time        times of the differential waveform (s)
+    voltage     differential voltage at the latch inputs (V)
+    instants    one sampling time per bit (s)
+    bits        the sent bits, len(instants) + 1 of them: bits[0] is the bit before the
+                first instant and bits[k + 1] is the bit sampled at instants[k]
     thresholds  input thresholds of latches A and B (V differential), either sign
 
     A sample whose previous bit is 1 is decided by latch A and judged against its threshold,
