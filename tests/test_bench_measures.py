@@ -74,7 +74,7 @@ def test_matched_termination_with_200_ff_a_side():
     assert found["return_loss_at_5ghz_db"] == pytest.approx(16.18, abs=0.01)
 
 
-def wrap_deck(measured):
+def wrap_deck(measured, period_ps=100.0):
     """benches/delay_line.sp's lines after its code sweep, on 32 delays given as measured."""
     _, control = control_lines("delay_line.sp")
     marks = [line.strip().lower() for line in control]
@@ -84,13 +84,13 @@ def wrap_deck(measured):
     values = [f"let delay[{code}] = {value:.6g}" for code, value in enumerate(measured)]
     return "\n".join(["delay-line wrap on known delays", ".options klu", "vnone a 0 0", "rnone a 0 1k",
                       ".control", "op", "setplot const", "let delay = vector(32)*0", "let swing = vector(32)*0 + 300",
-                      *values, *after_sweep, ".endc", ".end", ""])
+                      f"let period_ps = {period_ps:.6g}", *values, *after_sweep, ".endc", ".end", ""])
 
 
 def wrap_case(name, true_ps, period_ps=100.0):
     """The deck's figures for delays that the measurement sees modulo one clock period."""
     measured = np.mod(true_ps, period_ps)
-    found = run(name, wrap_deck(measured))
+    found = run(name, wrap_deck(measured, period_ps))
     steps = np.diff(true_ps)
     assert found["range_ps"] == pytest.approx(true_ps[-1] - true_ps[0], abs=1e-3)
     assert found["step_ps"] == pytest.approx(steps.max(), abs=1e-3)
@@ -106,6 +106,11 @@ def test_delay_line_without_wrap():
 def test_delay_line_wrapping_once():
     # codes from 20 on pass 100 ps and are measured a whole period early
     wrap_case("wrap_once", 40.0 + 3.0 * np.arange(32))
+
+
+def test_delay_line_wrapping_at_the_ring_period_not_at_100_ps():
+    # a 93.5 ps ring: codes from 18 on pass one period, and a 100 ps unwrap would misplace them
+    wrap_case("wrap_short_period", 40.0 + 3.0 * np.arange(32), period_ps=93.5)
 
 
 @pytest.mark.parametrize("large", [5, 24])
