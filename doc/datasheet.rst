@@ -193,19 +193,22 @@ band 0 counts above 512, or when no band under the bound counts 512 or more. Of 
 bands that bracket 512 the nearer is kept. Every count opens its window 4 ref_clk cycles
 after the command arrives, so that the ring settles after a band switch or a pulse.
 
-The margin scan holds each point for 10 words and counts the serving checker's errors
-over words 5 to 12 after the code changes, so the error count of a point is that of 8
-words with two words of slack for the data's latency. The delay sweep steps one delay
-code at a time from the phase that the alignment integrator found, with a carry into the
-next quadrant at either end of the delay line (``QUADRANT_CODES``, 20 codes for the 25 ps
-of a quadrant, from lines of 36 to 47 ps over 31 codes). It goes up for at most 52 points
-and stops when an error-free span that opened after its first point closes. When its
-first point is error-free it goes up until an error or 24 points, and then down from one
-code below the start until an error, for at most 24 points when the upward leg was cut
-and for the rest of the 68 otherwise. The h1 sweep does the same on the signed h1 code
-from 0, with at most 44 points up and a cut at 34. The final codes are the centre of the
-span found, rounded down. A span cut on both sides puts the code near the start, with at
-least the cut's width of margin either way. Cause 7 is given when no point is error-free.
+The margin scan holds each point for 10 words and counts the serving checker's errors over
+words 5 to 12 after the code changes, so the error count of a point is that of 8 words
+with two words of slack for the data's latency. The delay sweep steps one delay code at a
+time from the phase that the alignment integrator found, with a carry into the next
+quadrant at either end of the delay line (``QUADRANT_CODES``, 20 codes for the 25 ps of a
+quadrant, from lines of 36.9 to 40.7 ps over 31 codes as placed). The line's steps shrink
+toward the top codes and the quadrants alternate between about 22.3 and 28.0 ps, so a
+carry moves the clock later by 0.6 to 8.8 ps whichever way it goes (``quadrant_carry`` in
+``signoff/pending``). The delay sweep goes up for at most 52 points and stops when an
+error-free span that opened after its first point closes. When its first point is
+error-free it goes up until an error or 24 points, and then down from one code below the
+start until an error, for at most 24 points when the upward leg was cut and for the rest
+of the 68 otherwise. The h1 sweep does the same on the signed h1 code from 0, with at most
+44 points up and a cut at 34. The final codes are the centre of the span found, rounded
+down. A span cut on both sides puts the code near the start, with at least the cut's width
+of margin either way. Cause 7 is given when no point is error-free.
 
 The checkers are self-synchronising and count one error flag for each received bit that
 differs from the XOR of its two taps (x^7 + x^6 + 1 and x^31 + x^28 + 1), so one line

@@ -669,3 +669,9 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        by the ring's measured response to the first one.
      - Open. Bench ``model`` does not yet print each step's time at every corner beside its
        budget.
+   * - R56
+     - minor
+     - Fed by the quadrant select on the ring, the delay line spanned 33.6 to 34.5 ps at
+       slow, fast and fast 105 °C.
+     - Its bench runs it as placed, bank resized.
+     - The delay rows, fast 105 °C included.
