@@ -180,7 +180,9 @@ wake        256       ``vi_gain`` 3 for 32 words, the band's code, then a lock w
 ==========  ========  ==================================================================
 
 A word is one ``word_clk`` cycle. Offset calibration runs at band 0, whose word clock runs
-at 53 (slow) to 93 % (fast) of the trained rate, so its words are longer.
+at 53 (slow) to 93 % (fast) of the trained rate, so its words are longer. The band's
+``vi_gain`` code comes from the sequencer's ``GAIN_TABLE``: code 0 for bands 0 to 31, 1 for
+32 to 95 and 2 for 96 to 127.
 
 The band table is the parameter ``BAND_RATIO`` of ``rx_logic``, the frequency ratio between
 neighbouring bands with 14 fractional bits (16479, that is 1.0058, the mean step of the

@@ -450,8 +450,8 @@ Loop acquisition
   and then a 40 um / 0.13 um pair in weak inversion with a third of the input capacitance,
   raised it to 53.9 MHz at slow (run vg-3). These are the two attempts at
   ``acquisition_lock_in``.
-- Code 3 had been slow's operating code. Code 2 was raised instead and is the operating
-  code from band 40 up, so code 3 serves acquisition only.
+- Code 3 had been slow's operating code. Code 2 was raised instead and became the lane
+  bench's operating code from band 40 up, so code 3 serves acquisition only.
 - The V/I bench read R and C1 from a pump's step and ramp, which part of the current spent
   on C2. The loop figures take R, C1 and C2 from the filter's admittance.
 - At the detector's sine peak the V/I delivers 7.47 uA at slow, a lock-in of 44.7 MHz (run

@@ -58,7 +58,9 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        current down to 0.25 V. Interface cells are designed for the four supply
        crossings with no lv device above 1.32 V.
      - Every row of ``signoff/lane.toml`` runs at the cold corner. The crossing runs of
-       the interface cells are not built yet and stand in the pending list.
+       the interface cells are not built yet and stand in the pending list. With ``pd``
+       high a tail device of the CML 1:8 exceeds 1.32 V at the slow corner with both
+       supplies high (``supply_crossings``).
    * - R4
      - major
      - The band search counted ring/8, which never reaches the logic; a 1.25 GHz
@@ -675,3 +677,9 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        slow, fast and fast 105 °C.
      - Its bench runs it as placed, bank resized.
      - The delay rows, fast 105 °C included.
+   * - R57
+     - minor
+     - The documents kept lv devices within 1.32 V with ``pd`` high, held the filter's
+       common mode at cold, and gave the lane bench's gain codes as the sequencer's.
+     - Statements narrowed to what holds.
+     - ``supply_crossings`` pending.

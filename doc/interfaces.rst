@@ -17,9 +17,12 @@ gnd      0 V         substrate and both returns
 =======  ==========  ==========================================================
 
 Supply ports come last in every cell, in the order ``vcc vdd gnd``, and only those
-that the cell uses. No sg13_lv device sees more than 1.32 V between any two
-terminals at any corner or supply crossing. A lv device serving a vcc node sits below
-an npn13G2 cascode, or behind a capacitor with a DC path to ground.
+that the cell uses. The cells are designed to keep every sg13_lv device within 1.32 V
+between any two terminals. With ``pd`` high this fails in the CML 1:8: a tail device of
+its first 1:2 stage exceeds 1.32 V at the slow corner with both supplies high, because
+with the tails off the clock pair's common emitter floats up toward its followers. A lv
+device serving a vcc node sits below an npn13G2 cascode, or behind a capacitor with a DC
+path to ground.
 
 Signal classes
 --------------

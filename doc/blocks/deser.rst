@@ -169,7 +169,9 @@ sg13_lv device of the bank that meets a node above vdd, and the testbench prints
 highest voltage on it over the whole run, supply ramp and ``pd`` included
 (``lv_tail_max_v``). Every other lv device of the bank sits between vdd and ground. In
 the testbench ``pd`` reaches the bank only and ``vbn`` stays up, so the tails-off state of
-the lane is covered by the DC check alone.
+the bank is covered by the DC check alone. The CML 1:8 is not checked with its tails off
+here, and there a tail device of the first 1:2 stage exceeds 1.32 V at the slow corner
+with both supplies high (``supply_crossings``).
 
 Results
 -------

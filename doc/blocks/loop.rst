@@ -63,10 +63,12 @@ crossing above the filter zero. Its stability was seen only in transient, after 
 steps of ``enable`` and of the pumps.
 
 ``vref`` is a half-scale copy of the loop filter's preset divider, its switches
-included (each part doubled in series at half the current). The loop therefore
-regulates the filter to the common mode that the preset leaves, which lies below vdd/2
-(0.590 V at tt in the results below). A change of the preset divider must be copied
-into ``vref``.
+included (each part doubled in series at half the current), so the loop aims at the
+common mode that the preset leaves, which lies below vdd/2 (0.590 V at tt in the results
+below). A change of the preset divider must be copied into ``vref``. At the cold corner
+the common-mode loop runs out of range while the V/I is enabled, so the filter's common
+mode falls away from ``vref``. The cold loop figures hold at the preset's common mode
+only.
 
 A positive ``in_p - in_n`` drives current into ``out_p`` and out of ``out_n``, so the
 ring speeds up when the detector reports a late crossing.
@@ -100,8 +102,10 @@ reverse voltage.
 Acquisition
 -----------
 
-The loop closes at gain code 3 and steps down to the band's code once settled
-(``rxlane.loop.gain_code``: code 2 from band 40 up, code 1 below). Code 3 serves
+The loop closes at gain code 3 and steps down to the band's code once settled. The
+sequencer takes that code from its ``GAIN_TABLE``: code 0 for bands 0 to 31, 1 for 32 to
+95 and 2 for 96 to 127. The lane bench steps down to the code of
+``rxlane.loop.gain_code`` instead (code 2 from band 40 up, code 1 below). Code 3 serves
 acquisition only. Its Gm (68.8 uS at tt) is set for phase margin once the detector's
 output node and the V/I are counted, which leaves its lock-in short of 50 MHz at slow
 and cold (``acquisition_lock_in``). Codes 0 to 2 keep the loop inside
@@ -186,32 +190,33 @@ the clock notes (ring bench): 0.49 GHz/V at tt, 0.30 at slow, 0.72 at fast and 0
 cold. Neither was measured again with this V/I.
 
 Loop figures at each gain code from run vg-3 (bandwidth and lock-in at density 0.5,
-damping at 0.25). The lane uses code 2 at tt, slow and cold (bands 70, 117 and 96) and
-code 1 at fast (band 13), and closes at code 3:
+damping at 0.25). At the lane's bands (70, 117, 13 and 96 at tt, slow, fast and cold) the
+sequencer sets code 1 at tt, 2 at slow, 0 at fast and 2 at cold, and the lane bench sets
+code 2 at tt, slow and cold and code 1 at fast. Both close at code 3:
 
 ======  ====  ========  =========  ============  =========  =========  ======  =========  ===========
 corner  code  Gm        bw, 0.5    damping 0.25  lock-in    crossover  margin  in window  use
 ======  ====  ========  =========  ============  =========  =========  ======  =========  ===========
 tt      0     11.2 uS   17.9 MHz   0.62          12.0 MHz   12.1 MHz   59.2°   yes
-tt      1     14.2 uS   22.1 MHz   0.70          15.1 MHz   14.8 MHz   61.3°   yes
-tt      2     25.7 uS   39.1 MHz   0.94          27.3 MHz   25.2 MHz   62.4°   yes        operating
+tt      1     14.2 uS   22.1 MHz   0.70          15.1 MHz   14.8 MHz   61.3°   yes        sequencer
+tt      2     25.7 uS   39.1 MHz   0.94          27.3 MHz   25.2 MHz   62.4°   yes        lane bench
 tt      3     128.5 uS  145.9 MHz  2.09          122.5 MHz  89.9 MHz   40.9°   no         acquisition
 slow    0     10.0 uS   9.3 MHz    0.44          5.4 MHz    6.2 MHz    50.3°   no
 slow    1     12.5 uS   10.9 MHz   0.49          6.7 MHz    7.4 MHz    53.9°   no
-slow    2     22.0 uS   17.5 MHz   0.65          11.9 MHz   11.8 MHz   61.1°   yes        operating
+slow    2     22.0 uS   17.5 MHz   0.65          11.9 MHz   11.8 MHz   61.1°   yes        both
 slow    3     99.7 uS   72.9 MHz   1.39          53.9 MHz   44.3 MHz   54.5°   no         acquisition
-fast    0     13.0 uS   30.3 MHz   0.73          20.9 MHz   20.2 MHz   61.6°   yes
-fast    1     16.4 uS   38.1 MHz   0.83          26.5 MHz   24.9 MHz   62.2°   yes        operating
+fast    0     13.0 uS   30.3 MHz   0.73          20.9 MHz   20.2 MHz   61.6°   yes        sequencer
+fast    1     16.4 uS   38.1 MHz   0.83          26.5 MHz   24.9 MHz   62.2°   yes        lane bench
 fast    2     30.0 uS   68.7 MHz   1.12          48.4 MHz   42.5 MHz   59.2°   no
 fast    3     168.7 uS  234.8 MHz  2.65          198.0 MHz  146.8 MHz  32.6°   no         acquisition
 cold    0     10.6 uS   17.7 MHz   0.65          12.2 MHz   12.2 MHz   62.8°   yes
 cold    1     13.3 uS   21.6 MHz   0.72          15.2 MHz   14.9 MHz   64.5°   yes
-cold    2     23.3 uS   37.9 MHz   0.96          26.7 MHz   24.9 MHz   64.7°   yes        operating
+cold    2     23.3 uS   37.9 MHz   0.96          26.7 MHz   24.9 MHz   64.7°   yes        both
 cold    3     108.9 uS  140.0 MHz  2.07          83.7 MHz   86.1 MHz   43.4°   no         acquisition
 ======  ====  ========  =========  ============  =========  =========  ======  =========  ===========
 
-Every corner's operating code lies inside the window. Code 3 lies outside it at every
-corner, which the window allows during acquisition only.
+The operating codes of both lie inside the window at every corner. Code 3 lies outside
+it at every corner, which the window allows during acquisition only.
 
 Results
 -------
@@ -277,6 +282,9 @@ slow    0.64 mV          2.06 mV          0.06 mV          0.20 mV          0.56
 fast    0.30 mV          0.67 mV          0.02 mV          0.05 mV          0.623 V  0.623 to 0.623 V  0.623 to 0.626 V
 cold    0.24 mV          0.52 mV          0.02 mV          0.05 mV          0.558 V  0.557 to 0.558 V  0.557 to 0.558 V
 ======  ===============  ===============  ===============  ===============  =======  ================  ================
+
+The common mode in this table comes from operating points, so it does not show the fall
+at cold while the V/I is enabled.
 
 The residual of a frequency pull (0.4 %) needs at most 133 mV across the filter at the
 lowest ring gain (slow), so ±150 mV is the range used in lock. The offset there stays

@@ -77,12 +77,19 @@ compared bits, from the time the sampling phase settled to the end of the 60 ns 
 | transmitter delay that meets the lock point at the closing | 64.3 ps | 73.1 ps | 5.7 ps | 53.8 ps |
 | gate-to-pair delay 0 to 5 ns after the closing, against the lock point | 40.6, 36.7 ps | 41.2, 45.3 ps | 36.6, 30.8 ps | 60.8, 45.8 ps |
 | code 3: lock-in, crossover, phase margin with the detector output and V/I | 68.3 MHz, 61.4 MHz, 40.9° | 24.4 MHz, 23.7 MHz, 59.2° | 115.6 MHz, 97.3 MHz, 29.7° | 26.5 MHz, 26.1 MHz, 55.8° |
-| operating code: lock-in, crossover, phase margin | 2: 21.3 MHz, 20.9 MHz, 62.9° | 2: 8.2 MHz, 8.9 MHz, 57.7° | 1: 19.8 MHz, 19.9 MHz, 63.3° | 2: 9.2 MHz, 10.4 MHz, 51.3° |
+| lane bench's operating code: lock-in, crossover, phase margin | 2: 21.3 MHz, 20.9 MHz, 62.9° | 2: 8.2 MHz, 8.9 MHz, 57.7° | 1: 19.8 MHz, 19.9 MHz, 63.3° | 2: 9.2 MHz, 10.4 MHz, 51.3° |
 | settled after the closing | 0.04 ns | 25.4 ns | 0.4 ns | 12.7 ns |
 | bits simulated, compared, errors | 600, 480, 0 | 600, 224, 0 | 600, 480, 0 | 600, 352, 0 |
 | sampling phase from the eye centre | 2 ps | 11 ps | 4.5 ps | 8.5 ps |
 | d_pd in the lane | 56.8 ps | 71.8 ps | 45.9 ps | 71.5 ps |
 | CPU minutes: whole bench, lane deck, warm-up, loop-open runs, block runs | 54.6, 29.5, 5.7, 15.2, 9.9 | 56.5, 28.6, 5.8, 13.7, 14.2 | 69.6, 38.3, 7.7, 19.2, 12.1 | 65.3, 36.8, 7.4, 17.4, 11.1 |
+
+The operating-code figures were taken at the lane bench's codes (`rxlane.loop.gain_code`),
+which are those of the sequencer's `GAIN_TABLE` at slow and cold only. At the same bands
+the sequencer sets code 1 at tt and code 0 at fast, against the bench's 2 and 1. At the
+cold corner the common-mode loop runs out of range while the V/I is enabled, so the
+filter's common mode falls away from vref, and the cold loop figures hold at the
+preset's common mode only.
 
 Every lane run starts with each npn13G2 thermal net, the detector path's slow nets and the
 bias net held at their settled values through the warm-up. The loop closes 3 ns later at
