@@ -52,7 +52,7 @@ code            effect
 ==============  ==========================================================
 band0..band6    frequency rises with the code (see the tables below)
 quad1, quad0    00 selects I, 01 Q, 10 /I, 11 /Q, each a quarter period later
-code0..code4    delay rises with the code, 1.29 ps a step on average at tt
+code0..code4    delay rises with the code, 1.30 ps a step on average at tt
 ==============  ==========================================================
 
 Start-up
@@ -116,7 +116,7 @@ fast, 105 °C    40    37.6      1.65     0.37              51.9 ps       294 mV
 
 The largest step is the code3 carry (7 to 8) at cold, with the code4 carry (15 to 16)
 at 2.19 ps beside it, and the step from code 3 to 4 elsewhere. The smallest is the code4
-carry at fast and a step above code 27 at tt, slow and cold, where the steps fall to 0.5
+carry at fast and a step from code 28 up at tt, slow and cold, where the steps fall to 0.5
 to 1.0 ps.
 
 Retiming paths
