@@ -200,10 +200,9 @@ words 5 to 12 after the code changes, so the error count of a point is that of 8
 with two words of slack for the data's latency. The delay sweep steps one delay code at a
 time from the phase that the alignment integrator found, with a carry into the next
 quadrant at either end of the delay line (``QUADRANT_CODES``, 20 codes for the 25 ps of a
-quadrant, from lines of 36.9 to 40.7 ps over 31 codes as placed). The line's steps shrink
-toward the top codes and the quadrants alternate between about 22.3 and 28.0 ps, so a
-carry moves the clock later by 0.6 to 8.8 ps whichever way it goes (``quadrant_carry`` in
-``signoff/pending``). The delay sweep goes up for at most 52 points and stops when an
+quadrant, chosen for lines of 36 to 47 ps over 31 codes). As placed the line spans 33.6 to
+36.9 ps (run dlp-old), which would call for 21 to 23 codes, and the count is kept while
+the line's repair is open. The delay sweep goes up for at most 52 points and stops when an
 error-free span that opened after its first point closes. When its first point is
 error-free it goes up until an error or 24 points, and then down from one code below the
 start until an error, for at most 24 points when the upward leg was cut and for the rest

@@ -490,13 +490,12 @@ Kvco 0.25 GHz/V                             control devices too weak            
 delay range 34 ps at fast                   four banked stages at 250 ohm                     five banked stages at 400 mV swing
 delay line stuck at code 31, slow           AC gain under 1, DC offset grew down the chain    smaller bank per stage, npn Nx=1, more stages
 quadrant select tail at 0.247 V, cold       cascode base too low                              cascode bias resistor raised to 21 um
-delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not the ring     bench runs the line as placed, bank resized
-latch clock rang 3 %, code 31, slow         larger bank, tails kicked the shared vbn          about 500 ohm from vbn to the six tail gates
+delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not the ring     open: bench runs the line as placed
 ==========================================  ================================================  ==============================================
 
 - The delay line drew 7.2 mA against 6 mA. Four lines at 1.0 mA a stage each missed, or
   came too close to, the range at fast, the step at cold or the swing at slow. The kept
-  line had 400 ohm loads and bits 1 to 4 at 1.55, 2.21, 3.07 and 4.37 um square, with thin
+  line has 400 ohm loads and bits 1 to 4 at 1.55, 2.21, 3.07 and 4.37 um square, with thin
   margins at fast (range) and slow (swing).
 - The delay line bank was sized on a bench that drove the line from a stand-in pair with
   22 ps edges and loaded it with one follower base, which read 41.3 ps at tt and 47.2 ps
@@ -511,25 +510,30 @@ latch clock rang 3 %, code 31, slow         larger bank, tails kicked the shared
     440 ohm loads lowered it (dlv-2). Each stage's delay at 10 GHz grows less than
     linearly with its load, so sharper input edges alone do not give the range back.
   - A bank 20 % larger in area added 2.4 ps at slow and 4.1 ps at fast with 105 °C
-    (dlv-14). Its switches kept their widths, because wider switches with their junction areas gave
-    back about 0.8 ps (dlv-11 against dlv-12) and half-width switches lost 2 ps at slow
-    (dlv-10). A bank 32 % larger added only 0.3 ps more at slow, with a step of 0.05 ps
-    (dlv-15).
+    (dlv-14). Wider switches with their junction areas gave back about 0.8 ps (dlv-11
+    against dlv-12) and half-width switches lost 2 ps at slow (dlv-10). A bank 32 %
+    larger added only 0.3 ps more at slow, with a step of 0.05 ps (dlv-15).
   - Heavier code3 and code4 moved the code4 carry to 3.46 ps at slow and 2.87 ps at cold
     (dlv-6, dlv-8), and a lighter code4 made it negative (dlv-11, dlv-12). The carry
-    spreads by about 1.9 ps over the corners, so code4 was set near the middle: 4.79 um
-    square read 2.54 ps at cold (dlv-14), and 4.76 um square reads 2.19 ps there and
-    0.37 ps at fast with 105 °C (run dlp-new).
+    spreads by about 1.9 ps over the corners.
   - With the larger bank the retiming path's clock run at slow, quadrant 0 and code 31
     failed the lane bench's period check: its latch clock rang at about 1.2 GHz after the
-    ring's start, 3.1 % off the ring's interval over the checked window and still 0.5 %
-    off at 5 ns (runs sweep-slow-1 and ck-new, schematic). Feeding the line's tails from
-    ``vbn`` through a filter removed it, while a large capacitor on the cascode base did
-    not (ck-vcas), so the kick travels through the shared ``vbn``. A plain series rppd of
-    5 kohm or 500 ohm settled the path within 0.5 ns like the earlier bank (runs ck-5k
-    and ck-500, 0.12 % at 500 ohm). With 5 kohm the paths that start from a transient
-    operating point, which starts the tail gates from zero, spanned only 26 ps at slow
-    (run sweep-slow-2), and the lane starts the same way, so 500 ohm was kept.
+    ring's start, 3.1 % off the ring's interval (runs sweep-slow-1 and ck-new). Feeding
+    the tails from ``vbn`` through a filter removed it, while a large capacitor on the
+    cascode base did not (ck-vcas), so the kick travels through the shared ``vbn``. A
+    series rppd of 500 ohm settled the path within 0.5 ns (ck-500, 0.12 %), while 5 kohm
+    left the paths that start from a transient operating point at 26 ps at slow
+    (sweep-slow-2).
+  - The attempt kept bits of 1.25, 1.70, 2.42, 3.41 and 4.76 um square and the 500 ohm
+    tail filter. It met every delay row, 40.3, 36.9, 39.2 and 40.7 ps at tt, slow, fast
+    and cold and 37.6 ps at fast with 105 °C, with steps of 0.37 to 2.21 ps (run
+    dlp-new), and every retiming path at codes 0, 10, 20 and 31 passed (run paths-2). In
+    run CI-12 the whole lane at slow with it did not settle within 60 ns: the latch clock
+    took delay code 27 of quadrant 1, the ring came to the closing 9.4 MHz off the bit
+    rate (4.1 MHz in CI-11), and the sampling phase still moved 1.5 ps over the last
+    PRBS7 period against 1.0 ps, so no bit was compared. tt, fast and cold compared
+    their bits with no error. The cell was returned to the earlier bank, and
+    ``delay_range`` stays open with this as its first recorded attempt.
   - The bench reads each code over three periods at a 1 ps largest step. At 2 ps the
     smallest step at slow read -0.64 ps (dlv-16), while 0.5 ps and longer slots moved
     the range by under 0.01 ps.

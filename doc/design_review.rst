@@ -673,10 +673,11 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        budget.
    * - R56
      - minor
-     - Fed by the quadrant select on the ring, the delay line spanned 33.6 to 34.5 ps at
+     - Fed by the quadrant select on the ring, the delay line spans 33.6 to 34.5 ps at
        slow, fast and fast 105 °C.
-     - Its bench runs it as placed, bank resized.
-     - The delay rows, fast 105 °C included.
+     - Its bench runs it as placed. A larger bank met the rows, but the slow lane then
+       did not settle.
+     - Open. The delay rows stand in ``signoff/pending``.
    * - R57
      - minor
      - The documents kept lv devices within 1.32 V with ``pd`` high, held the filter's

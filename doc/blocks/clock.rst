@@ -34,15 +34,11 @@ base comes from an rppd and diode branch of about 100 uA.
 
 ``delay_line`` is six CML stages on npn cascode tails. The first five stages run at
 1.0 mA on 400 ohm loads (400 mV swing) and carry a 5-bit bank of switched cap_cmim on
-each load node. Bits 0 to 4 are cap_cmim of 1.25, 1.70, 2.42, 3.41 and 4.76 um square,
-below binary area and sized from the carry steps of the line as placed, fed by the
-quadrant select on the ring. Each stage's delay grows less than linearly with its load
-at 10 GHz, so the steps shrink toward the top codes, and the code4 carry (15 to 16) is
-the step that moves most between corners. The last stage carries no bank and runs at
-0.9 mA on 333 ohm loads, so it delivers the cml class at every code. Its plates carry
-the same rhigh keepers as the ring's. A set code bit closes its switches and adds delay.
-The six tail gates take ``vbn`` through about 500 ohm of rppd, which keeps the line's
-kicks off the shared ``vbn``.
+each load node. Bit 0 is the smallest cap_cmim (1.14 um square). Bits 1 to 4 (1.55,
+2.21, 3.07 and 4.37 um square) sit below binary area, sized from the measured carry
+steps. The last stage carries no bank and runs at 0.9 mA on 333 ohm loads, so it
+delivers the cml class at every code. Its plates carry the same rhigh keepers as the
+ring's. A set code bit closes its switches and adds delay.
 
 Codes
 -----
@@ -52,7 +48,7 @@ code            effect
 ==============  ==========================================================
 band0..band6    frequency rises with the code (see the tables below)
 quad1, quad0    00 selects I, 01 Q, 10 /I, 11 /Q, each a quarter period later
-code0..code4    delay rises with the code, 1.30 ps a step on average at tt
+code0..code4    delay rises with the code, 1.33 ps a step on average at tt
 ==============  ==========================================================
 
 Start-up
@@ -100,24 +96,19 @@ largest time step. Each code's delay runs from the ring's rising Q crossing to t
 rising crossing of ``rt``, averaged over three periods in the last 0.4 ns of its slot, so
 the quadrant select's own delay is common to every code and cancels in the range. The
 swing is the peak-to-peak of ``rt_p``. Results from ``signoff sim signoff/lane.toml
-delay_line --corner tt,slow,fast,cold`` (run dlp-new, schematic). The last row is the
-project's own row at the fast corner with 105 °C, which that command runs with the fast
-corner:
+delay_line`` at each corner (run dlp-old, schematic). The last row is the project's own
+row at the fast corner with 105 °C. The range misses 35 ps at slow, fast and fast with
+105 °C (``signoff/pending``):
 
 ==============  ====  ========  =======  ================  ============  ==============
 corner          band  range_ps  step_ps  smallest_step_ps  code 0 delay  lowest swing
 ==============  ====  ========  =======  ================  ============  ==============
-tt              69    40.3      1.92     0.62              56.9 ps       273 mV
-slow            116   36.9      2.00     0.62              70.0 ps       215 mV
-fast            12    39.2      1.69     0.43              47.2 ps       296 mV
-cold            95    40.7      2.21     0.56              63.5 ps       243 mV
-fast, 105 °C    40    37.6      1.65     0.37              51.9 ps       294 mV
+tt              69    36.4      1.63     0.73              56.3 ps       281 mV
+slow            116   34.2      1.73     0.59              69.2 ps       237 mV
+fast            12    34.5      1.39     0.52              46.7 ps       300 mV
+cold            95    36.9      2.19     0.65              62.7 ps       253 mV
+fast, 105 °C    40    33.6      1.37     0.52              51.4 ps       303 mV
 ==============  ====  ========  =======  ================  ============  ==============
-
-The largest step is the code3 carry (7 to 8) at cold, with the code4 carry (15 to 16)
-at 2.19 ps beside it, and the step from code 3 to 4 elsewhere. The smallest is the code4
-carry at fast and a step from code 28 up at tt, slow and cold, where the steps fall to 0.5
-to 1.0 ps.
 
 Retiming paths
 --------------
@@ -136,42 +127,48 @@ because the low bands at slow and cold still drift there. A half-rate, stopped o
 static clock, or one with a missing edge, fails, and ``path_table`` raises an error on
 any failing path, which fails the lane bench run.
 
-The sweep below was run without make, from the project folder, one ngspice at a time
-for each corner. It finds the band for 10 GHz at the corner and then runs every quadrant
-at the codes given, here 0, 10, 20 and 31:
+The sweep below was run without make, from the project folder, one ngspice at a time.
+It finds the band for 10 GHz at the corner and then runs every quadrant at the codes
+given, here all 32 at tt:
 
 .. code-block:: sh
 
-   python3 -c 'import sys; from concurrent.futures import ThreadPoolExecutor; from rxlane import blocks; from rxlane.context import Context; corner, jobs, codes = sys.argv[1], int(sys.argv[2]), [int(code) for code in sys.argv[3].split(",")]; context = Context(corner, f"build/work/paths/sweep_{corner}"); band, frequency, _ = blocks.band_search(context); runs = blocks.path_runs(context, band, codes, mapper=ThreadPoolExecutor(jobs).map); print(blocks.path_summary(band, runs, 1e12 / frequency))' tt 1 0,10,20,31
+   python3 -c 'import sys; from concurrent.futures import ThreadPoolExecutor; from rxlane import blocks; from rxlane.context import Context; corner, jobs, codes = sys.argv[1], int(sys.argv[2]), [int(code) for code in sys.argv[3].split(",")]; context = Context(corner, f"build/work/paths/sweep_{corner}"); band, frequency, _ = blocks.band_search(context); runs = blocks.path_runs(context, band, codes, mapper=ThreadPoolExecutor(jobs).map); print(blocks.path_summary(band, runs, 1e12 / frequency))' tt 1 $(seq -s, 0 31)
 
-Results of the sweep at each corner with the current cells (run paths-2, schematic, in
-``build/work/paths/sweep_CORNER``). Full rate counts the codes whose latch clock passes
-the check. The delays run from the ring's rising I crossing to the latch clock's,
-unwrapped along the codes, at the lowest and the highest code listed, and the worst error
-is the largest interval error of the quadrant's paths. At slow the operating point fails
-with Q, /I or /Q selected, so those paths start from the transient operating point and
-run 6 ns.
+Results of the sweep, schematic runs in ``build/work/paths/sweep_CORNER`` with the
+current cells. Full rate counts the codes whose latch clock passes the check. The delays
+run from the ring's rising I crossing to the latch clock's, unwrapped along the codes,
+at the lowest and the highest code listed, and the largest step is taken between
+adjacent codes. The worst error is the largest interval error of the quadrant's paths.
+The tt and fast sweeps ran before the check took the ring's local interval and the last
+3/8 of each run, so their rows were computed again with the final check from the same
+simulated waveforms. The clock runs' band search found band 70 at 10.010 GHz at tt, with
+band 69 at 9.956 GHz. At slow the band search stopped on its first trial (see the open
+items), so the slow paths were run at band 114, the ring bench's band for 10 GHz there,
+where the clock runs' ring ran at 101.8 ps. With Q selected at slow the operating point
+failed at codes 0, 10 and 20 under KLU, and at code 0 under SPARSE too, so quadrant 1
+has no result there and quadrants 2 and 3 were not run.
 
-======  ====  ========  ===============  =========  =============  ============  =============
-corner  band  quadrant  codes            full rate  first code ps  last code ps  worst error %
-======  ====  ========  ===============  =========  =============  ============  =============
-tt      70    0         0, 10, 20, 31    4/4        63.46          103.08        0.08
-tt      70    1         0, 10, 20, 31    4/4        86.25          125.73        0.10
-tt      70    2         0, 10, 20, 31    4/4        13.46          53.04         0.09
-tt      70    3         0, 10, 20, 31    4/4        36.26          75.63         0.09
-slow    117   0         0, 10, 20, 31    4/4        78.79          114.42        0.12
-slow    117   1         0, 10, 20, 31    4/4        2.26           37.20         0.04
-slow    117   2         0, 10, 20, 31    4/4        29.64          64.02         0.04
-slow    117   3         0, 10, 20, 31    4/4        51.96          86.85         0.04
-fast    13    0         0, 10, 20, 31    4/4        52.07          90.93         0.17
-fast    13    1         0, 10, 20, 31    4/4        74.69          113.51        0.19
-fast    13    2         0, 10, 20, 31    4/4        2.04           40.99         0.17
-fast    13    3         0, 10, 20, 31    4/4        24.74          63.51         0.16
-cold    96    0         0, 10, 20, 31    4/4        70.87          109.97        0.10
-cold    96    1         0, 10, 20, 31    4/4        93.24          132.33        0.11
-cold    96    2         0, 10, 20, 31    4/4        21.25          60.27         0.09
-cold    96    3         0, 10, 20, 31    4/4        43.61          82.66         0.12
-======  ====  ========  ===============  =========  =============  ============  =============
+======  ====  ========  =============  =========  =============  ============  ===========  =============
+corner  band  quadrant  codes          full rate  first code ps  last code ps  max step ps  worst error %
+======  ====  ========  =============  =========  =============  ============  ===========  =============
+tt      70    0         0 to 31        32/32      62.76          98.47         1.62         0.08
+tt      70    1         0 to 31        32/32      85.49          121.06        1.61         0.09
+tt      70    2         0 to 31        32/32      12.75          48.48         1.62         0.08
+tt      70    3         0 to 31        32/32      35.52          70.99         1.60         0.08
+slow    114   0         0, 10, 20, 31  4/4        78.06          112.74        -            0.10
+slow    114   1         0, 10, 20      0/3        -              -             -            -
+slow    114   2         not run        -          -              -             -            -
+slow    114   3         not run        -          -              -             -            -
+fast    13    0         0, 10, 20, 31  4/4        51.71          85.87         -            0.12
+fast    13    1         0, 10, 20, 31  4/4        74.35          108.52        -            0.10
+fast    13    2         0, 10, 20, 31  4/4        1.71           35.95         -            0.12
+fast    13    3         0, 10, 20, 31  4/4        24.40          58.59         -            0.10
+cold    95    0         0, 10, 20, 31  4/4        70.13          106.59        -            0.05
+cold    95    1         0, 10, 20, 31  4/4        92.88          129.37        -            0.05
+cold    95    2         0, 10, 20, 31  4/4        19.80          56.34         -            0.05
+cold    95    3         0, 10, 20, 31  4/4        42.60          79.08         -            0.06
+======  ====  ========  =============  =========  =============  ============  ===========  =============
 
 Supply current at tt (operating point, ``ctl`` at 0.6 V):
 
@@ -198,21 +195,21 @@ Open items
   ring's frequency moves by a factor of 1.7 between the slow and fast corners. Half
   the largest step bounds the band search residual at 0.47 %.
 - The ring draws 8.2 mA including its buffers.
-- At the slow corner the delay line output swing falls to 215 mV at code 31, under
+- At the slow corner the delay line output swing falls to 237 mV at code 31, under
   the 250 mV of the cml class. The clock buffer must switch fully from that level, and
-  the clock runs show that it does at codes 0, 10, 20 and 31.
+  the clock runs show that it does with I selected at codes 0, 10, 20 and 31.
 - At slow the clock runs' band search fails the path check on its first trial (band
   64). In its 2 ns run the ring holds 125.8 ps up to 1.2 ns and then slows to 138.6 ps by
   1.9 ns, and the path's delay moves with it, so the latch clock's intervals differ from
   the ring's by more than 2 %. The runs are too short for the low bands at slow, which
   also leaves the band search reading a drifting ring there.
-- At slow the operating point of the clock run fails with Q, /I or /Q selected, in
-  dynamic and true gmin stepping and source stepping, so those paths start from the
-  transient operating point (run paths-2).
-- The delay line's margins are thin: the range at slow (36.9 ps against 35 ps), where a
-  larger bank adds little because each stage's delay is near its limit at 10 GHz, and
-  the code4 carry, which spreads from 0.37 ps (fast, 105 °C) to 2.19 ps (cold). At tt
-  with 105 °C, outside the project's rows, the same carry reads 0.24 ps (run dlp-new).
+- At slow the operating point of the clock run fails with Q selected (band 114, codes
+  0, 10 and 20 under KLU, code 0 under SPARSE), in dynamic and true gmin stepping,
+  source stepping and the transient operating point. The Q and /Q paths at slow are
+  therefore unproven.
+- As placed the delay line misses its range at slow, fast and fast with 105 °C. Each
+  stage's delay at 10 GHz grows less than linearly with its load, so the steps shrink
+  from about 1.5 ps at the bottom codes to 0.6 to 0.9 ps at the top (run dlp-old).
 - At the cold corner the band search leaves 0.34 % (band 95), above the 0.3 % that the
   loop's pull-in is budgeted for.
 - Kvco spreads from 0.30 GHz/V (slow) to 0.72 GHz/V (fast).
@@ -220,7 +217,6 @@ Open items
   vbn). The tt and cold ring runs and every delay line run used the current one.
 
 Not run: mismatch, supply crossings, the ring's phase noise, the ring bench with the
-real level shifter and divider (their input devices stand in), and the retiming paths at
-every delay code (codes 0, 10, 20 and 31 at each corner, while the delay line bench
-steps every code with Q selected).
+real level shifter and divider (their input devices stand in), and the retiming paths
+at every delay code at slow, fast and cold (codes 0, 10, 20 and 31 only).
 

@@ -25,9 +25,7 @@ in `rtl/`, around a real-number model in `model/`.
 All figures come from schematics with junction areas and estimated wire loads. No block is
 drawn and no layout is extracted. The lane's figures come from run CI-11, which predates
 the training logic and the model and ended SIGNOFF OPEN, every failing row being in
-`signoff/pending`. CI-11's lane ran the delay line's earlier, smaller bank without its
-tail filter, and the delay rows come from the bench that runs the present line as placed
-(run dlp-new). The runs cited here and in `signoff/pending` are listed below with the
+`signoff/pending`. The runs cited here and in `signoff/pending` are listed below with the
 commit whose sources they ran. A trial cell that was never committed has no commit. The CI runs did not record their commits, so theirs are read from the log's dates and from what each release notes as changed after its run.
 
 | run | what ran | commit |
@@ -44,15 +42,17 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | vi-2 | V/I bench at every corner | 46765d4 |
 | ls-1 | AC run of `vco_level_shift` loaded by the detector, every corner | 885d846 |
 | slip-4 | `make slip CORNER=tt` | 7f9255f |
-| dlp-new | `signoff sim signoff/lane.toml delay_line --corner tt,slow,fast,cold`, which also runs fast at 105 °C | 5c74838 |
+| dlp-old | `signoff sim signoff/lane.toml delay_line` at tt, slow, fast and cold, which also runs fast at 105 °C | df90ca1 |
+| dlp-new | the same with the larger bank and tail filter that was not kept | 5c74838 |
+| CI-12 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 74.8 minutes, SIGNOFF FAIL (slow lane) | b4bcd33 |
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
 | channel_loss, bench channel at 5 GHz | 14 to 14.5 dB | 14.21 dB | (passive) | | |
 | return_loss, worst 10 MHz to 5 GHz | at least 10 dB | 14.56 dB | 13.69 dB | 15.08 dB | 13.85 dB |
-| delay_range, delay line as placed (run dlp-new) | at least 35 ps | 40.3 ps | 36.9 ps | 39.2 ps, 37.6 ps at 105 °C | 40.7 ps |
-| delay_step, largest step (run dlp-new) | at most 2.5 ps | 1.92 ps | 2.00 ps | 1.69 ps, 1.65 ps at 105 °C | 2.21 ps |
-| delay_monotonic, smallest step (run dlp-new) | above 0 ps | 0.62 ps | 0.62 ps | 0.43 ps, 0.37 ps at 105 °C | 0.56 ps |
+| delay_range, delay line as placed (run dlp-old) | at least 35 ps | 36.4 ps | not met: 34.2 ps | not met: 34.5 ps, 33.6 ps at 105 °C | 36.9 ps |
+| delay_step, largest step (run dlp-old) | at most 2.5 ps | 1.63 ps | 1.73 ps | 1.39 ps, 1.37 ps at 105 °C | 2.19 ps |
+| delay_monotonic, smallest step (run dlp-old) | above 0 ps | 0.73 ps | 0.59 ps | 0.52 ps, 0.52 ps at 105 °C | 0.65 ps |
 | latch_offset, 20 mismatch samples | at most 6 mV | not met: all voided by the memory test | not met | not met | not met |
 | lock_point, 10 mismatch samples | -4 to +4 ps | not met: -32.3 to 53.6 ps | not met: -26.8 to 64.3 ps | not met: -42.0 to 60.4 ps | not met: -22.4 to 57.7 ps, one sample voided |
 | prbs_typical, prbs_corners: errors | 0 | 0 | 0 | 0 | 0 |
