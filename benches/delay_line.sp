@@ -92,6 +92,7 @@ let periods = 6
 let period = 0
 let level = 0
 let pass = 0
+let bit = 0
 let band_code = 0
 let slot = 0
 let window_from = 0
@@ -113,20 +114,12 @@ let finish = hold + 32*slot_length
 * which the ring stops is halved back towards the code before it
 save v(i_p) v(i_n)
 while pass < 6
-  let level = @vdd[dc]*(floor(code/1) - 2*floor(code/2))
-  alter vband0 = $&level
-  let level = @vdd[dc]*(floor(code/2) - 2*floor(code/4))
-  alter vband1 = $&level
-  let level = @vdd[dc]*(floor(code/4) - 2*floor(code/8))
-  alter vband2 = $&level
-  let level = @vdd[dc]*(floor(code/8) - 2*floor(code/16))
-  alter vband3 = $&level
-  let level = @vdd[dc]*(floor(code/16) - 2*floor(code/32))
-  alter vband4 = $&level
-  let level = @vdd[dc]*(floor(code/32) - 2*floor(code/64))
-  alter vband5 = $&level
-  let level = @vdd[dc]*(floor(code/64) - 2*floor(code/128))
-  alter vband6 = $&level
+  let bit = 0
+  while bit < 7
+    let level = @vdd[dc]*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vband$&bit = $&level
+    let bit = bit + 1
+  end
   * a 5 ps largest step stalled the fast ring at 105 C under KLU
   tran 1p 1.6n 0 1p
   let ring = v(i_p)-v(i_n)

@@ -48,7 +48,7 @@ code            effect
 ==============  ==========================================================
 band0..band6    frequency rises with the code (see the tables below)
 quad1, quad0    00 selects I, 01 Q, 10 /I, 11 /Q, each a quarter period later
-code0..code4    delay rises with the code, 1.33 ps a step on average at tt
+code0..code4    delay rises with the code, 1.17 ps a step on average at tt
 ==============  ==========================================================
 
 Start-up
