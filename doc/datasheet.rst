@@ -202,7 +202,9 @@ time from the phase that the alignment integrator found, with a carry into the n
 quadrant at either end of the delay line (``QUADRANT_CODES``, 20 codes for the 25 ps of a
 quadrant, chosen for lines of 36 to 47 ps over 31 codes). As placed the line spans 33.6 to
 36.9 ps (run dlp-old), which would call for 21 to 23 codes, and the count is kept while
-the line's repair is open. The delay sweep goes up for at most 52 points and stops when an
+the line's repair is open. Its steps shrink toward the top codes, so the upward carry
+moves the clock 4.2 to 6.6 ps later and the downward carry between 1.4 ps earlier and
+3.1 ps later, against one step (``quadrant_carry`` in ``signoff/pending``). The delay sweep goes up for at most 52 points and stops when an
 error-free span that opened after its first point closes. When its first point is
 error-free it goes up until an error or 24 points, and then down from one code below the
 start until an error, for at most 24 points when the upward leg was cut and for the rest

@@ -532,8 +532,26 @@ delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not
     took delay code 27 of quadrant 1, the ring came to the closing 9.4 MHz off the bit
     rate (4.1 MHz in CI-11), and the sampling phase still moved 1.5 ps over the last
     PRBS7 period against 1.0 ps, so no bit was compared. tt, fast and cold compared
-    their bits with no error. The cell was returned to the earlier bank, and
-    ``delay_range`` stays open with this as its first recorded attempt.
+    their bits with no error. The cell was returned to the earlier bank, and this was
+    the first recorded attempt.
+  - The second attempt added a sixth banked stage, each bank at 0.9 of the earlier area
+    (bits of 1.08, 1.47, 2.10, 2.91 and 4.15 um square), with the tails on ``vbn`` as
+    before, since more stages with lighter banks give more range than heavier banks.
+    Banks at 0.85, 0.9 and 1.0 of the area gave 35.7, 37.3 and 40.1 ps at fast with
+    105 °C and largest steps at cold of 2.05, 2.24 and 2.56 ps (runs dl7-0.85, dl7-0.9
+    and dl7-1.0, the bench's deck with signoff's headers). At 0.9 run CI-13 met every
+    delay row: 40.6, 39.4, 38.5 and 41.8 ps at tt, slow, fast and cold, 37.3 ps at fast
+    with 105 °C, steps of 0.57 to 2.24 ps. In the slow clock runs at code 31 the latch
+    clock's worst interval error after the ring's start was 0.35 % at quadrant 0,
+    against 0.87 % with the larger five-stage bank (clk-b6). The stage drew 0.97 mA more
+    (op-7, tt). In CI-13 the lanes at tt, slow and fast compared 352, 224 and 352 bits
+    with no error. The cold lane took quadrant 1, code 25, and its sampling phase read
+    60.66, 57.07, 56.19 and 55.14 ps over the four PRBS7 periods from the closing, so
+    the last period moved 1.05 ps against 1.0 ps and no bit was compared. The path's
+    own delay from the ring's I to the latch clock held 35.7 to 35.8 ps over the run,
+    so the drift is the loop's at cold (the ring drifted -0.70 MHz/ns with the loop
+    open, -0.61 in CI-11). The cell was returned to the five-bank line, and this was the
+    second recorded attempt.
   - The bench reads each code over three periods at a 1 ps largest step. At 2 ps the
     smallest step at slow read -0.64 ps (dlv-16), while 0.5 ps and longer slots moved
     the range by under 0.01 ps.

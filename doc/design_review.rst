@@ -673,10 +673,9 @@ this release, and "open" marks a fix whose covering test or run is not in this r
        budget.
    * - R56
      - minor
-     - Fed by the quadrant select on the ring, the delay line spans 33.6 to 34.5 ps at
-       slow, fast and fast 105 °C.
-     - Its bench runs it as placed. A larger bank met the rows, but the slow lane then
-       did not settle.
+     - As placed, the delay line spans 33.6 to 34.5 ps at slow, fast and fast 105 °C.
+     - Its bench runs it as placed. Two repairs met the rows, but the slow or the cold
+       lane then did not settle.
      - Open. The delay rows stand in ``signoff/pending``.
    * - R57
      - minor

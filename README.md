@@ -45,6 +45,10 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | dlp-old | `signoff sim signoff/lane.toml delay_line` at tt, slow, fast and cold, which also runs fast at 105 °C | df90ca1 |
 | dlp-new | the same with the larger bank and tail filter that was not kept | 5c74838 |
 | CI-12 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 74.8 minutes, SIGNOFF FAIL (slow lane) | b4bcd33 |
+| dl7-0.85, dl7-0.9, dl7-1.0 | the delay line deck with signoff's corner headers, plain ngspice beside the kit's `.spiceinit`, on seven-stage trial cells with banks at 0.85, 0.9 and 1.0 of the area | 5bb36f1 for 0.9, the others never committed |
+| clk-b6 | `rxlane.blocks.clock_run` at slow, band 117, 3 ns, every quadrant at code 31 and quadrant 1 at code 27, seven-stage cell | 5bb36f1 |
+| op-7 | operating point of `bias`, `quadrant_select` and `delay_line` with DC inputs, tt, SPARSE | 5bb36f1 |
+| CI-13 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 82.0 minutes, SIGNOFF FAIL (cold lane), seven-stage cell that was not kept | 5bb36f1 |
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
