@@ -204,11 +204,11 @@ quadrant, chosen for lines of 36 to 47 ps over 31 codes). As placed the line spa
 36.9 ps (run dlp-old), which would call for 21 to 23 codes, and the count is kept while
 the line's repair is open. Its steps shrink toward the top codes, so the upward carry
 moves the clock 4.2 to 6.6 ps later and the downward carry between 1.4 ps earlier and
-3.1 ps later, against one step (``quadrant_carry`` in ``signoff/pending``). The delay sweep goes up for at most 52 points and stops when an
-error-free span that opened after its first point closes. When its first point is
-error-free it goes up until an error or 24 points, and then down from one code below the
-start until an error, for at most 24 points when the upward leg was cut and for the rest
-of the 68 otherwise. The h1 sweep does the same on the signed h1 code from 0, with at most
+3.1 ps later, against one step (``quadrant_carry`` in ``signoff/pending``). The delay
+sweep goes up for at most 52 points and stops when an error-free span that opened after
+its first point closes. When its first point is error-free it goes up until an error or
+24 points, and then down from one code below the start until an error, for at most 24
+points when the upward leg was cut and for the rest of the 68 otherwise. The h1 sweep does the same on the signed h1 code from 0, with at most
 44 points up and a cut at 34. The final codes are the centre of the span found, rounded
 down. A span cut on both sides puts the code near the start, with at least the cut's width
 of margin either way. Cause 7 is given when no point is error-free.
