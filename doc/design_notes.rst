@@ -552,6 +552,12 @@ delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not
     so the drift is the loop's at cold (the ring drifted -0.70 MHz/ns with the loop
     open, -0.61 in CI-11). The cell was returned to the five-bank line, and this was the
     second recorded attempt.
+  - Both attempts failed in lanes that took quadrant 1. Those lanes (slow in CI-12 and
+    CI-13, cold in CI-13) came to the closing 3.8 to 9.4 MHz off the bit rate and settled
+    at 25.4 ns or not at all. The other lanes of CI-13 and CI-14 took quadrants 0, 2 and
+    3, came within 0.8 to 3.5 MHz and settled within 13.1 ns. The loop-open runs that set
+    the lane's filter start run at quadrant 0 and delay code 0. With the five-bank line,
+    run CI-14 took quadrants 3, 2, 0 and 2 at tt, slow, fast and cold.
   - The bench reads each code over three periods at a 1 ps largest step. At 2 ps the
     smallest step at slow read -0.64 ps (dlv-16), while 0.5 ps and longer slots moved
     the range by under 0.01 ps.

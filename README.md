@@ -49,6 +49,7 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | clk-b6 | `rxlane.blocks.clock_run` at slow, band 117, 3 ns, every quadrant at code 31 and quadrant 1 at code 27, seven-stage cell | 5bb36f1 |
 | op-7 | operating point of `bias`, `quadrant_select` and `delay_line` with DC inputs, tt, SPARSE | 5bb36f1 |
 | CI-13 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 82.0 minutes, SIGNOFF FAIL (cold lane), seven-stage cell that was not kept | 5bb36f1 |
+| CI-14 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 78.0 minutes, SIGNOFF OPEN | c39061c |
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
