@@ -208,10 +208,11 @@ moves the clock 4.2 to 6.6 ps later and the downward carry between 1.4 ps earlie
 sweep goes up for at most 52 points and stops when an error-free span that opened after
 its first point closes. When its first point is error-free it goes up until an error or
 24 points, and then down from one code below the start until an error, for at most 24
-points when the upward leg was cut and for the rest of the 68 otherwise. The h1 sweep does the same on the signed h1 code from 0, with at most
-44 points up and a cut at 34. The final codes are the centre of the span found, rounded
-down. A span cut on both sides puts the code near the start, with at least the cut's width
-of margin either way. Cause 7 is given when no point is error-free.
+points when the upward leg was cut and for the rest of the 68 otherwise. The h1 sweep
+does the same on the signed h1 code from 0, with at most 44 points up and a cut at 34.
+The final codes are the centre of the span found, rounded down. A span cut on both sides
+puts the code near the start, with at least the cut's width of margin either way. Cause 7
+is given when no point is error-free.
 
 The checkers are self-synchronising and count one error flag for each received bit that
 differs from the XOR of its two taps (x^7 + x^6 + 1 and x^31 + x^28 + 1), so one line
