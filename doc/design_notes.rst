@@ -490,7 +490,7 @@ Kvco 0.25 GHz/V                             control devices too weak            
 delay range 34 ps at fast                   four banked stages at 250 ohm                     five banked stages at 400 mV swing
 delay line stuck at code 31, slow           AC gain under 1, DC offset grew down the chain    smaller bank per stage, npn Nx=1, more stages
 quadrant select tail at 0.247 V, cold       cascode base too low                              cascode bias resistor raised to 21 um
-delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not the ring     open: bench runs the line as placed
+delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not the ring     open after three attempts, rows pending
 ==========================================  ================================================  ==============================================
 
 - The delay line drew 7.2 mA against 6 mA. Four lines at 1.0 mA a stage each missed, or
@@ -558,6 +558,32 @@ delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not
     3, came within 0.8 to 3.5 MHz and settled within 13.1 ns. The loop-open runs that set
     the lane's filter start run at quadrant 0 and delay code 0. With the five-bank line,
     run CI-14 took quadrants 3, 2, 0 and 2 at tt, slow, fast and cold.
+  - The third attempt kept the seven-stage line and started the lane at its own codes.
+    Loop-open runs of lane_core with the five-bank line, each from the same held start,
+    read the ring over the 2 ns before the closing 2.2 to 4.0 MHz faster at codes on Q
+    and /Q, and 1.4 to 2.6 MHz slower at codes on /I, than at quadrant 0 and code 0
+    (runs qs-cold and qs-slow). The lane bench took a third loop-open run at the lane's
+    codes for the filter start, the data's placement and the held nets. In run CI-15 the
+    delay rows read as in CI-13, and the lanes at tt, slow and fast compared 352 bits
+    each with no error, slow on quadrant 1, code 17. The cold lane took quadrant 1, code
+    25 again. Its ring came to the closing 1.85 MHz off the bit rate (the loop-open run
+    at its codes read 22.93 MHz, the one at quadrant 0 and code 0 20.38 MHz), then ran
+    19.4 and 14.5 MHz fast over the two 5 ns spans after the closing. Read from the
+    lane's waveform by a script outside the project, its sampling phase was 63.8, 56.7,
+    56.4 and 55.4 ps over the four PRBS7 periods from the closing, and the bench found
+    no settling, so no bit was compared. The cell and the bench were returned to the
+    landed ones, and this was the third recorded attempt. The delay rows stay in
+    ``signoff/pending`` until the whole specification is built.
+  - Two cold lane runs then had the bench's choice of quadrant restricted by a script
+    outside the project. With the seven-stage line and the third loop-open run, and
+    quadrant 1 left out, the lane took quadrant 2, code 4, settled 12.7 ns after the
+    closing and compared 352 bits with no error, with an eye of 288.3 mV (run
+    fd-seven-cold). The landed five-bank line and bench, held to quadrant 1, took code 31
+    with the phase 6.8 ps short of the needed one and did not settle: its sampling phase
+    read 50.8, 48.3, 47.2 and 46.2 ps over the four periods (run fd-five-cold-q1). So at
+    cold the lane does not settle on quadrant 1 with either line, and the seven-stage
+    repair waits on that fault (``cold_quadrant_settling`` in ``signoff/pending``), whose
+    cause was not looked for.
   - The bench reads each code over three periods at a 1 ps largest step. At 2 ps the
     smallest step at slow read -0.64 ps (dlv-16), while 0.5 ps and longer slots moved
     the range by under 0.01 ps.

@@ -674,9 +674,9 @@ this release, and "open" marks a fix whose covering test or run is not in this r
    * - R56
      - minor
      - As placed, the delay line spans 33.6 to 34.5 ps at slow, fast and fast 105 °C.
-     - Its bench runs it as placed. Two repairs met the rows, but the slow or the cold
+     - Its bench runs it as placed. Three repairs met the rows, but the slow or the cold
        lane then did not settle.
-     - Open. The delay rows stand in ``signoff/pending``.
+     - Open after three attempts. The delay rows stand in ``signoff/pending``.
    * - R57
      - minor
      - The documents kept lv devices within 1.32 V with ``pd`` high, held the filter's

@@ -50,6 +50,9 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | op-7 | operating point of `bias`, `quadrant_select` and `delay_line` with DC inputs, tt, SPARSE | 5bb36f1 |
 | CI-13 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 82.0 minutes, SIGNOFF FAIL (cold lane), seven-stage cell that was not kept | 5bb36f1 |
 | CI-14 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 78.0 minutes, SIGNOFF OPEN | c39061c |
+| qs-cold, qs-slow | loop-open runs of lane_core built by `rxlane.lanerun.core_deck` from one held start, by a script outside the project: quadrant 0 and code 0 against the codes of the lanes, five-bank cell | e225472 |
+| CI-15 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 45.7 minutes, SIGNOFF FAIL (cold lane), seven-stage cell and a third loop-open run at the lane's codes, neither kept | 382e0d7, not landed: e225472 with the cell of 5bb36f1 and that run |
+| fd-seven-cold, fd-five-cold-q1 | the lane bench at cold with its choice of quadrant restricted by a script outside the project: quadrant 1 left out on the tree of CI-15, and quadrant 1 alone on the landed tree | 382e0d7, e225472 |
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
