@@ -572,8 +572,7 @@ delay range 33.6 to 34.5 ps as placed       bank sized on a stand-in driver, not
     lane's waveform by a script outside the project, its sampling phase was 63.8, 56.7,
     56.4 and 55.4 ps over the four PRBS7 periods from the closing, and the bench found
     no settling, so no bit was compared. The cell and the bench were returned to the
-    landed ones, and this was the third recorded attempt. The delay rows stay in
-    ``signoff/pending`` until the whole specification is built.
+    landed ones, and this was the third recorded attempt.
   - Two cold lane runs then had the bench's choice of quadrant restricted by a script
     outside the project. With the seven-stage line and the third loop-open run, and
     quadrant 1 left out, the lane took quadrant 2, code 4, settled 12.7 ns after the
