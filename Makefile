@@ -51,6 +51,25 @@ lane: setup cells
 h1sweep: setup cells
 	$(PYTHON) -m rxlane.dacsweep $(addprefix --corner ,$(CORNER)) --jobs $(JOBS)
 
+# each block's shortest bench once at every crossing of benches/crossings.toml (outside
+# CI), a run folder and a figures file for each; -k so that one failed run stops no other
+CROSSINGS := fast_hot_low slow_fast_passives cold_fast_passives fast_slow_passives
+# the longest first
+CROSSING_BENCHES := ring delay_line deser detector clock_rate latch vi_stage h1_dac ctle input \
+	detector_headroom
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/work/crossings/$(corner)/$(bench).txt))
+.PHONY: crossings
+crossings: setup cells
+	$(MAKE) -k -j $(JOBS) $(CROSSING_RUNS)
+
+build/work/crossings/%/h1_dac.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxlane.dacsweep --corner $* --dir $(@D)/h1_dac >$@.part 2>&1 && mv $@.part $@
+
+build/work/crossings/%.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxlane.sim benches/$(*F).sp --corner $(*D) --dir $(@D)/$(*F) >$@.part 2>&1 && mv $@.part $@
+
 # loop-open runs of lane_core with the data 0.5 % either side of the ring: the detector's
 # S-curve in each direction, its lag and its zero (outside CI)
 .PHONY: slip

@@ -1,5 +1,5 @@
 input return loss at the pads
-.options klu
+* sparse, not klu: the operating point at slow_fast_passives fails every method under klu
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}

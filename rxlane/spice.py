@@ -1,7 +1,8 @@
 """Corner headers and ngspice runs for the project's own make targets and block runs.
 
 Inside `signoff run` the header comes from $SIGNOFF_HEADER; this module makes the
-same model lines from the corners of signoff/lane.limits.toml for runs outside it.
+same model lines from the corners of signoff/lane.limits.toml for runs outside it, and
+from the crossings of benches/crossings.toml, which only the block runs of make crossings use.
 """
 import os
 import re
@@ -11,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 CELLS = ROOT / "build" / "cells"
 
 
@@ -26,8 +28,14 @@ def pdk_root():
 
 
 def corners():
-    table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    """The locked corners, then the crossings that only make crossings runs."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        for entry in tomllib.loads(path.read_text())["corner"]:
+            if entry["name"] in found:
+                raise SimulationError(f"corner {entry['name']!r} is named twice ({path.name})")
+            found[entry["name"]] = entry
+    return found
 
 
 def corner(name):

@@ -184,6 +184,56 @@ The quadrant select and delay line figures come from an operating point of the t
 cells alone with DC inputs (run ``build/work/paths/current_v7_tt``). That deck runs on
 ngspice's SPARSE solver, because its operating point fails under KLU.
 
+Crossings
+---------
+
+The ring and delay line decks ran once at each crossing of ``benches/crossings.toml`` by
+``make crossings`` (run xc-1, ``rxlane.sim`` with no mismatch, schematic).
+
+==========================  ========  =========  ====  ========  ========  ====  ========  ==========
+crossing                    f low     f high     span  max step  min step  band  residual  Kvco
+==========================  ========  =========  ====  ========  ========  ====  ========  ==========
+fast, 105 °C, low supplies  8.06 GHz  15.48 GHz  1.92  0.97 %    0.37 %    48    -0.08 %   0.47 GHz/V
+slow, fast passives         6.65 GHz  12.34 GHz  1.85  2.14 %    -0.67 %   91    -0.04 %   0.36 GHz/V
+cold, fast passives         7.46 GHz  14.42 GHz  1.93  1.10 %    0.36 %    64    -0.06 %   0.54 GHz/V
+fast, slow passives         7.11 GHz  16.47 GHz  2.32  1.40 %    0.49 %    57    -0.24 %   0.61 GHz/V
+==========================  ========  =========  ====  ========  ========  ====  ========  ==========
+
+The ring covers 10 GHz at every crossing with at least 23 % to spare at the top (slow
+devices with fast passives) and 19 % at the bottom (fast devices at 105 °C). Its carries
+at codes 63, 71, 79, 87, 95, 103 and 111 step by more than 1 % with passives away from
+their devices' corner, up to 1.40 % at code 95 with slow passives beside fast devices. The
+steps of slow devices with fast passives at codes 3 to 9 come from a ring that has not
+settled 4 ns into its run. Codes 2 to 11 run 16 ns and read 10 ns later step by 0.31 to
+0.67 % there, and every step is positive (run xc-ring-low).
+
+==========================  ========  =========  ===================
+crossing                    I to out  Q after I  steps between codes
+==========================  ========  =========  ===================
+fast, 105 °C, low supplies  6.0 ps    22.8 ps    22.7 to 27.3 ps
+slow, fast passives         7.5 ps    22.9 ps    22.7 to 27.3 ps
+cold, fast passives         6.8 ps    22.8 ps    22.6 to 27.4 ps
+fast, slow passives         5.7 ps    22.7 ps    22.6 to 27.6 ps
+==========================  ========  =========  ===================
+
+==========================  ====  ========  =======  ================  ============  ============
+crossing                    band  range_ps  step_ps  smallest_step_ps  code 0 delay  lowest swing
+==========================  ====  ========  =======  ================  ============  ============
+fast, 105 °C, low supplies  48    33.1      1.38     0.46              52.1 ps       280 mV
+slow, fast passives         90    31.4      1.42     0.65              62.0 ps       226 mV
+cold, fast passives         64    33.0      1.40     0.53              55.6 ps       232 mV
+fast, slow passives         57    39.6      1.88     0.17              53.7 ps       334 mV
+==========================  ====  ========  =======  ================  ============  ============
+
+With slow devices and fast passives the deck's operating point fails under KLU and under
+SPARSE. Every DC aid tried (gmin factors, node sets, gshunt, source stepping) either
+left it failing or broke the start at another corner. That row comes from the same deck
+started by a 10 ns transient operating point (run dl_ot10_slow_fast_passives), which at
+the four locked corners moves the range by up to 0.19 ps and the smallest step from 0.52
+to 0.73 ps to 0.32 to 0.68 ps, so the bench keeps its DC start. The delay line misses 35
+ps with fast passives at both ends of the temperature range, by the most (31.4 ps) with
+slow devices, as it does at the locked slow and fast corners.
+
 Open items
 ----------
 

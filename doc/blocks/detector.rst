@@ -223,6 +223,39 @@ Open
 - Every one of the 40 mismatch samples of run CI-11 (10 at every corner) lies outside
   ±4 ps. Their spread is given in the README's results.
 
+Crossings
+---------
+
+The same two decks ran once at each crossing of ``benches/crossings.toml`` by ``make
+crossings`` (run xc-1, ``rxlane.sim`` with no mismatch, schematic). Fast passives lie
+beside slow devices at 105 °C and -20 °C, slow passives beside fast devices at -20 °C,
+and fast devices and passives meet 105 °C at the low supplies.
+
+================================================  ============  ============  ============  ============
+figure                                            fast, 105 °C  slow, fast    cold, fast    fast, slow
+                                                  low supplies  passives      passives      passives
+================================================  ============  ============  ============  ============
+band code                                         49            94            66            57
+lock error, density 0.5 (ps)                      +8.67         +21.47        +24.36        +5.72
+lock error, density 0.25 (ps)                     +10.09        +22.68        +26.02        +7.31
+Kpd, density 0.5 (V/UI)                           0.388         0.269         0.352         0.878
+pulse width, density 0.5 (ps)                     70.3          65.3          58.5          57.9
+d_pd (ps)                                         40.6          58.2          64.1          40.1
+least non-overlap at 0.4 V (ps)                   -18.0         -24.0         -34.7         -19.2
+windows left open, density 0.5 (of 54)            37            38            38            26
+charge after the window, largest (fC)             1.85          1.52          1.66          4.61
+output common mode, span of all bins (mV)         226           146           122           292
+converter tail, headroom deck, four supplies (V)  0.80 to 1.05  0.76 to 1.00  0.57 to 0.81  0.61 to 0.85
+V/I source, headroom deck, four supplies (V)      0.41 to 0.46  0.36 to 0.43  0.30 to 0.37  0.37 to 0.43
+================================================  ============  ============  ============  ============
+
+The detector works at every crossing, with the faults of the locked corners. Four figures
+are worse at one crossing than at any locked corner: the lock error (+26.0 ps) and the
+drivers' overlap (-34.7 ps of non-overlap) with cold fast passives, and the output common
+mode's span (292 mV) and the charge after the window (4.61 fC) with slow passives beside
+fast devices. The converter tail stays inside 0.25 V to 1.32 V. The Kpd of 0.27 V/UI at
+slow devices with fast passives is 40 % below that of the slow corner.
+
 Not run
 -------
 

@@ -111,6 +111,44 @@ sample  output offset, signal   output offset, zero pair   difference (residual)
 The residual is the part of the CTLE offset that offset calibration can't see. It is
 3.7 mV rms over these samples and adds to the latch's own residual at the latch inputs.
 
+Crossings
+---------
+
+``benches/input.sp`` and ``benches/ctle.sp`` ran once at each crossing of
+``benches/crossings.toml`` by ``make crossings`` (run xc-1, schematic). The input deck
+failed its operating point under KLU with slow devices and fast passives, and the
+figures there come from the same deck on SPARSE, the solver it now uses (run
+input_after_slow_fast_passives).
+
+=====================================  ============  ==========  ==========  ==========
+figure (deck)                          fast, 105 °C  slow, fast  cold, fast  fast, slow
+                                       low supplies  passives    passives    passives
+=====================================  ============  ==========  ==========  ==========
+return loss, worst to 5 GHz (input)    14.9 dB       14.6 dB     14.8 dB     14.1 dB
+differential input resistance (input)  91.5          91.4        91.9        108.3
+shunt capacitance a side at 5 GHz      238 fF        245 fF      238 fF      236 fF
+termination current (input)            0.53 mA       0.54 mA     0.54 mA     0.49 mA
+vcc - vcm (input)                      0.48 V        0.49 V      0.49 V      0.53 V
+CTLE peaking, 5 GHz over DC (ctle)     7.72 dB       7.21 dB     7.69 dB     10.58 dB
+CTLE DC gain (ctle)                    -4.40         -5.02       -4.57       -3.62
+CTLE gain at 5 GHz (ctle)              3.32          2.18        3.12        6.95
+frequency of peak gain (ctle)          15.9          13.4        15.0        15.0
+output common mode below vcc (ctle)    145 mV        124 mV      121 mV      183 mV
+CTLE vcc current (ctle)                5.18 mA       4.48 mA     4.33 mA     5.46 mA
+output at 800 mVppd DC input (ctle)    455           415         439         553
+compression at 800 mVppd (ctle)        -0.40         -0.56       -0.59       -0.19
+tail drain voltage (ctle)              0.357         0.312       0.336       0.424
+lowest cascode Vce, DC sweep (ctle)    0.63          0.67        0.54        0.62
+=====================================  ============  ==========  ==========  ==========
+
+The return loss and the termination hold at every crossing. The peaking leaves the 8 to
+10 dB window at every crossing. It is 7.2 to 7.7 dB with fast passives, whatever the
+devices and the temperature, and 10.6 dB with slow passives beside fast devices. The zero and the
+degeneration are rppd and cap_cmim, and the peaking follows their corner. How much of the
+move comes from the degeneration's share of the gain and how much from the zero's
+frequency was not separated. The CTLE has no peaking trim, and no repair is recorded
+(``signoff/pending``).
+
 Open items and what was not run
 -------------------------------
 

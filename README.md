@@ -53,6 +53,12 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | qs-cold, qs-slow | loop-open runs of lane_core built by `rxlane.lanerun.core_deck` from one held start, by a script outside the project: quadrant 0 and code 0 against the codes of the lanes, five-bank cell | e225472 |
 | CI-15 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 45.7 minutes, SIGNOFF FAIL (cold lane), seven-stage cell and a third loop-open run at the lane's codes, neither kept | 382e0d7, not landed: e225472 with the cell of 5bb36f1 and that run |
 | fd-seven-cold, fd-five-cold-q1 | the lane bench at cold with its choice of quadrant restricted by a script outside the project: quadrant 1 left out on the tree of CI-15, and quadrant 1 alone on the landed tree | 382e0d7, e225472 |
+| xc-1 | `make crossings JOBS=8`: every block's shortest bench once at the four crossings of `benches/crossings.toml`, 33 minutes, 172 CPU minutes | 31ef94d with `make crossings` added, cells as landed there |
+| xc-ring-low | `benches/ring.sp` at codes 2 to 11 with 16 ns runs, slow devices with fast passives | 31ef94d |
+| op-1, cm-1, vi-4, vi-5 | operating points, common-mode loop gain and `benches/vi_stage.sp` at every corner and crossing; vi-4 on the earlier sinks, vi-5 on the present ones | 31ef94d with the V/I sinks changed |
+| sfp0, s7_slow_fast_passives, clock_rate_after_C, clock_rate_1g6_after_C, deser_before_C, deser_after_C | `benches/clock_rate.sp` and `benches/deser.sp` with the earlier and the present comparator sizes of `cml_to_cmos` | 31ef94d with `cml_to_cmos` changed |
+| deser-2-tt, deser-2-slow, deser-2-fast, deser-2-cold | `benches/deser.sp` with the present `cml_to_cmos` | 31ef94d with `cml_to_cmos` changed |
+| input_after_C, h1sweep_after, h1each_after2, latch_after_C, dl_ot10_C | the input deck on SPARSE, the h1 sweep with gshunt, and the latch and delay line decks with a transient start that was not kept | 31ef94d with those decks changed |
 
 | row | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -155,8 +161,10 @@ with an empty HOME. The lane bench runs whole at each of the four corners inside
 either side of the ring, for the detector's S-curve and lag, outside CI.
 `make lane CORNER=tt CHANNEL=short` runs the lane bench on the short channel case of
 `tests/cases/`, whose first post-cursor is negative, in `build/work/lane_tt_short`, and
-`make h1sweep CORNER="tt slow fast cold"` sweeps the h1 DAC at both signs. Neither runs
-in CI.
+`make h1sweep CORNER="tt slow fast cold"` sweeps the h1 DAC at both signs, and `make
+crossings` runs each block's shortest bench once at every crossing of
+`benches/crossings.toml` (about 170 CPU minutes), a run folder and a figures file each
+under `build/work/crossings`. None of these runs in CI.
 
 ## Tools
 
