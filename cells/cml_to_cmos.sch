@@ -82,32 +82,31 @@ C {lab_pin.sym} 20.0 710.0 0 1 {name=l45 lab=a_n}
 C {lab_pin.sym} -20.0 740.0 0 0 {name=l46 lab=a_n}
 C {lab_pin.sym} 20.0 770.0 0 1 {name=l47 lab=gnd}
 C {lab_pin.sym} 20.0 740.0 0 1 {name=l48 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 740 0 0 {name=M3 w=1.75u l=260n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=595f ad=595f ps=4.18u pd=4.18u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 740 0 0 {name=M3 w=2u l=260n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=680f ad=680f ps=4.68u pd=4.68u"}
 C {lab_pin.sym} 240.0 710.0 0 1 {name=l49 lab=x}
 C {lab_pin.sym} 200.0 740.0 0 0 {name=l50 lab=a_p}
 C {lab_pin.sym} 240.0 770.0 0 1 {name=l51 lab=gnd}
 C {lab_pin.sym} 240.0 740.0 0 1 {name=l52 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 740 0 0 {name=M4 w=1.75u l=260n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=595f ad=595f ps=4.18u pd=4.18u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 740 0 0 {name=M4 w=2u l=260n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=680f ad=680f ps=4.68u pd=4.68u"}
 C {lab_pin.sym} 460.0 710.0 0 1 {name=l53 lab=o}
 C {lab_pin.sym} 420.0 740.0 0 0 {name=l54 lab=a_n}
 C {lab_pin.sym} 460.0 770.0 0 1 {name=l55 lab=gnd}
 C {lab_pin.sym} 460.0 740.0 0 1 {name=l56 lab=gnd}
-T {o compares 7/8 of the two side currents} 400 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 740 0 0 {name=M5 w=7u l=260n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.38p ad=2.38p ps=14.68u pd=14.68u"}
+T {o compares the two side currents} 400 785 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 740 0 0 {name=M5 w=4u l=260n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
 C {lab_pin.sym} 680.0 710.0 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 640.0 740.0 0 0 {name=l58 lab=x}
 C {lab_pin.sym} 680.0 770.0 0 1 {name=l59 lab=x}
 C {lab_pin.sym} 680.0 740.0 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 740 0 0 {name=M6 w=7u l=260n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.38p ad=2.38p ps=14.68u pd=14.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 740 0 0 {name=M6 w=4u l=260n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
 C {lab_pin.sym} 900.0 710.0 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 860.0 740.0 0 0 {name=l62 lab=x}
 C {lab_pin.sym} 900.0 770.0 0 1 {name=l63 lab=o}
 C {lab_pin.sym} 900.0 740.0 0 1 {name=l64 lab=vdd}
-T {four times the nmos width, so x keeps M3 saturated at the largest side current} 840 785 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 740 0 0 {name=MP1 w=2u l=130n ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=680f ad=680f ps=4.68u pd=4.68u"}
 C {lab_pin.sym} 1120.0 710.0 0 1 {name=l65 lab=vdd}

@@ -103,14 +103,13 @@ def thresholds(context, name, trim_a=32, trim_b=32, h1=0, sign=0):
     body = "\n".join([
         lanedeck.supplies(), "xbias iref 0 vbn vcc vdd 0 bias",
         "vmid vmid 0 {vcc-0.15}", "vin_p fe_p vmid dc 0", "vin_n fe_n vmid dc 0",
-        LATCH_LOADS, dacs(trim_a, trim_b, h1, sign), DAC_NODESET, ".options gshunt=1e-12",
+        LATCH_LOADS, dacs(trim_a, trim_b, h1, sign), DAC_NODESET,
         ".control", "dc vin_p -0.2 0.2 0.001",
         "let out_a = v(thra_p) - v(thra_n)", "let out_b = v(thrb_p) - v(thrb_n)",
         "meas dc threshold_a when out_a=0", "meas dc threshold_b when out_b=0",
         'echo "threshold_a_v = $&threshold_a"', 'echo "threshold_b_v = $&threshold_b"', ".endc"])
     # SPARSE, and the h1 dac's emitters and cascode bias started near their level: without
-    # them the operating point failed every method at slow (code 63) and cold (code 0), and
-    # without gshunt the first point failed every method at fast_slow_passives (code 0)
+    # them the operating point failed every method at slow (code 63) and cold (code 0)
     log, _ = context.run(name, "thresholds of latches a and b", body, klu=False)
     found = _printed(log, ["threshold_a_v", "threshold_b_v"])
     return measure.pair_mv(found["threshold_a_v"], found["threshold_b_v"])

@@ -61,8 +61,7 @@ def terminal_volts(context, devices, code, sign, power_down):
     body = "\n".join([lanedeck.supplies(), f"xbias iref {'vdd' if power_down else 0} vbn vcc vdd 0 bias",
                       "vmid vmid 0 {vcc-0.15}", "vin_p fe_p vmid dc 0", "vin_n fe_n vmid dc 0",
                       blocks.LATCH_LOADS, blocks.dacs(h1=code, sign=sign), blocks.DAC_NODESET,
-                      ".options gshunt=1e-12", ".control", "op", *probe, ".endc"])
-    # gshunt as in the threshold sweeps: without it every method failed at fast_slow_passives
+                      ".control", "op", *probe, ".endc"])
     log, _ = context.run(f"op_{code}_{sign}_{power_down}", "h1 dac operating point", body, klu=False)
     found = spice.values(log)
     volts = {net: found[f"net_{net}".lower()][-1] for net in nets if f"net_{net}".lower() in found}
