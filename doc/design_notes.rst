@@ -648,22 +648,24 @@ cold is the locked corner cold.
   passives. Its three fixed sink slices drew all that the sources delivered, because the
   tail slices run in triode at cold, so the common-mode devices were cut off and the
   outputs fell to 0.31 V and 0.28 V against ``vref`` near 0.56 V. The V/I bench stopped
-  at that crossing with no offset crossing inside its window. Each sink now holds two
-  fixed slices and three common-mode devices, and the loop holds the outputs within
-  3 mV of ``vref`` at every corner and crossing (runs op-1, cm-1 and vi-5).
+  at that crossing with no offset crossing inside its window (runs xc-1 and op-1).
 - With slow devices and fast passives at 105 °C the clock converter of the CMOS bank gave
   a runt ``clk`` (0.95 V peak, 142 ps high at 1.4 GHz), because the lower swing left the
   off side with about 85 uA and its pmos mirror ran out of headroom. The divider skipped
-  edges, and the deser testbench had 47 errors in 128 bits at the lane's 1.25 GHz. The
-  comparator mirrors 7/8 of each side current into a pmos mirror of 7 um, four times the
-  nmos width, and the bank then shows no error there (runs sfp0,
-  clock_rate_after_slow_fast_passives and deser_after_slow_fast_passives).
+  edges, and the deser testbench had 47 errors in 128 bits at the lane's 1.25 GHz (runs
+  sfp0 and deser_before_slow_fast_passives).
+- Sinks of two fixed slices and three common-mode devices, and a comparator mirroring 7/8
+  of each side current into a 7 um pmos mirror, mended both in block runs (runs vi-5,
+  cm-1, clock_rate_after_C and deser_after_slow_fast_passives). With both in the lane the
+  fast lane did not settle, and with ``gshunt`` in the h1 thresholds the cold lane's
+  final thresholds run failed its DC sweep (run CI-17). All three were taken back, and
+  the cause of the fast lane was not separated.
 - The operating points of four decks failed under KLU at crossings, each a numerical
   failure, because another solver or start found a sound point. The input deck runs on
-  SPARSE, and the h1 DAC's thresholds and operating points take ``gshunt``, with the
-  locked corners' figures unchanged. The latch bench and the delay line bench keep their
-  DC starts, because a transient start changes the delay line's locked figures and more
-  than doubles the latch bench's CPU time, so those two crossings stay open (runs
+  SPARSE, with the locked corners' figures unchanged. The h1 sweep keeps its start,
+  because ``gshunt`` there failed the cold lane (above). The latch bench and the delay
+  line bench keep their DC starts, because a transient start changes the delay line's locked figures and more
+  than doubles the latch bench's CPU time, so those crossings stay open (runs
   input_after_slow_fast_passives, h1sweep_after, latch_after_fast_hot_low,
   latch_after_slow_fast_passives and dl_ot10_slow_fast_passives).
 - The ring bench read steps of -0.67 % and +2.14 % at codes 3 to 9 with slow devices and

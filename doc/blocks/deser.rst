@@ -36,24 +36,6 @@ those of the interface list, except that ``cmos_div4`` also drives the eight win
 lines (``window0`` to ``window3`` and ``window0_n`` to ``window3_n``) and ``cmos_demux4``
 takes them in place of ``clk`` and ``clk4``.
 
-In ``cml_to_cmos`` the comparator mirrors 7/8 of each side current (``M3`` and ``M4``,
-1.75 um against the 2 um diodes) into a pmos mirror of 7 um (``M5`` and ``M6``, 0.26 um
-long), four times the nmos width. The pmos mirror must leave ``x`` high enough for
-``M3`` to stay saturated at the largest side current, which comes with ss devices at
-105 °C and fast passives (the crossing ``slow_fast_passives``). Fast resistors lower the
-pair's swing and the follower resistors together, so the off side still carries about
-85 uA (55 uA at the slow corner, from the voltage across the follower resistor), and
-``M4`` pulls ``o`` down with it while ``o`` is high. The earlier sizes, 2 um nmos and
-4 um pmos, let ``x`` fall to 0.20 V at that crossing. ``o`` then rose to only 0.80 V on
-a 1.14 V supply, ``clk`` peaked at 0.95 V and stayed above half of vdd for 142 ps, the
-counter's slave latches did not follow, and the divider skipped edges. The deser
-testbench failed there as well, with a ``clk4`` period of 4.03 ns and 47 bit errors in
-128. With the present sizes ``x`` stays at 0.32 V or above, ``o`` reaches 0.93 V,
-``clk`` is high for 299 ps, and the deser testbench shows no error in 192 bits. These
-figures come from the runs ``sfp0`` and ``deser_before_slow_fast_passives`` (earlier
-sizes) and ``s7_slow_fast_passives`` and ``deser_after_slow_fast_passives`` (now). ``sfp0`` and ``s7_slow_fast_passives`` are
-``benches/clock_rate.sp`` with a waveform write added.
-
 Every latch of the bank is a transmission gate into the gate of an inverter, and the
 counter's flops are two such latches, so no node fights a keeper and the transistor
 count stays low. The bank holds 410 MOSFETs against 1349 in the first lane, whose
@@ -95,8 +77,8 @@ a clock-to-q of 15 to 25 ps.
 
 The 1.25 GHz converter takes ``c`` without inversion, so ``clk`` rises as the converted
 bits change. ``cmos_div4`` counts on that edge, and the counter and its decoder close
-each capture window 410 to 435 ps later at tt (run ``deser_tt``, with the converter's
-earlier sizes), near the middle of the bit.
+each capture window 410 to 435 ps later at tt (``deser_tt`` below), near the middle of the
+bit.
 
 Capture windows
 ---------------
@@ -199,22 +181,18 @@ The testbench (``benches/deser.sp``) drives a 10 Gb/s PRBS7 with 20 ps edges fro
 lv inverter per line and runs 30 ns. ``rxlane.deser_check`` samples the bus on each
 falling ``clk4`` edge after 12 ns and aligns the bits with the PRBS7 that was sent. A
 30 ns run proves that the order and the timing are right, not a low error rate. The
-figures below come from the runs ``deser-2-tt``, ``deser-2-slow``, ``deser-2-fast`` and
-``deser-2-cold`` (ngspice 45, KLU, one thread), made after the converter's comparator was
-resized. The runs ``build/work/bank/deser_tt`` to ``deser_cold`` of the earlier sizes gave
-the same errors, latencies within 0.3 UI and bus setup and hold within 9 ps. Their capture
-margins were 310 and 388 ps at tt, 453 and 190 ps at slow, 221 and 505 ps at fast and 449
-and 239 ps at cold, and their 1:4 bank drew 2.68, 2.04, 3.53 and 1.94 mA from vdd.
+figures below come from the runs ``build/work/bank/deser_tt``, ``deser_slow``, ``deser_fast``
+and ``deser_cold`` (ngspice 45, KLU, one thread).
 
 =======  =============  ============  ==========  ===========  ==========  ==========  ==========  =======
 corner   bit errors in  latency (UI)  capture     bus setup,   vcc, 1:8    vcc, 1:4    vdd, 1:4    lv tail
          compared bits  bus0, bus31   after,      hold (ps)    (mA)        bank (mA)   bank (mA)   max (V)
                                       before (ps)
 =======  =============  ============  ==========  ===========  ==========  ==========  ==========  =======
-tt       0 in 160       35.1, 4.1     311, 423    1084, 873    12.97       9.05        2.58        0.894
-slow     0 in 192       38.4, 7.4     442, 265    1199, 899    11.78       7.74        2.01        0.900
-fast     0 in 160       32.8, 1.8     222, 532    1007, 854    14.62       10.80       3.35        0.938
-cold     0 in 192       38.0, 7.0     449, 271    1190, 904    10.88       7.16        1.86        0.682
+tt       0 in 160       35.0, 4.0     310, 388    1085, 872    12.97       9.05        2.68        0.894
+slow     0 in 192       38.5, 7.5     453, 190    1200, 908    11.78       7.74        2.04        0.900
+fast     0 in 160       32.7, 1.7     221, 505    1005, 854    14.62       10.80       3.53        0.938
+cold     0 in 192       37.7, 6.7     449, 239    1190, 908    10.88       7.16        1.94        0.682
 =======  =============  ============  ==========  ===========  ==========  ==========  ==========  =======
 
 Latency runs from the crossing of a bit at the 1:8 input to the rising ``clk4`` edge
@@ -278,62 +256,59 @@ every ``clk4`` period is exactly four input periods.
 corner   div_ratio  single periods   period        ``clk``     ``clk``
                     (least, largest) margin (ps)   high (ps)   low (ps)
 =======  =========  ===============  ============  ==========  ==========
-tt       4          3.9998, 4.0000   397           338         375
-slow     4          3.9998, 4.0000   258           326         386
-fast     4          3.9999, 4.0000   486           346         367
-cold     4          3.9998, 4.0000   263           331         382
+tt       4          3.9998, 4.0000   396           301         411
+slow     4          3.9996, 4.0000   235           271         442
+fast     4          3.9998, 4.0000   486           318         395
+cold     4          3.9997, 4.0000   256           304         409
 =======  =========  ===============  ============  ==========  ==========
 
-These come from the runs ``clock_rate_after_tt``, ``clock_rate_after_slow``,
-``clock_rate_after_fast`` and ``clock_rate_after_cold`` at 1.4 GHz. The single-period ratios differ from 4 by the interpolation of crossing times
-between time points, under 0.05 %. With the earlier comparator sizes the converter gave
-``clk`` high times of 301, 271, 318 and 304 ps, low times of 411, 442, 395 and 409 ps
-and period margins of 396, 235, 486 and 256 ps (runs ``clock_rate_tt`` to
-``clock_rate_cold``). The present converter's duty cycle is nearer 50 %, so the low
-phase is shorter than before and the high phase, the shorter of the two, is longer at
-every corner.
+These come from the runs ``clock_rate_tt``, ``clock_rate_slow``, ``clock_rate_fast`` and
+``clock_rate_cold`` under ``build/work/bank`` at 1.4 GHz. The single-period
+ratios differ from 4 by the interpolation of crossing times between time points, under
+0.05 %.
 
-The crossings of ``benches/crossings.toml`` run the same testbench. At
-``slow_fast_passives`` (ss devices, wcs HBT, bcs resistors and capacitors, vdd 1.14 V,
-vcc 2.375 V, 105 °C) the converter with the earlier sizes gave the runt ``clk`` pulse
-described under Cells, and ``clk4`` rising edges came 5.7 to 6.3 ns apart (run
-``build/work/crossings/slow_fast_passives/clock_rate`` of ``make crossings``).
+At 1.6 GHz the clock converter's high time falls to 216 ps (slow) and 256 ps (cold), a
+flop's data input settles 127 ps (slow) and 216 ps (cold) after the next edge, and the
+divider divides by 5.
 
-==================  =========  ===============  ============  ==========  ==========
-crossing            div_ratio  single periods   period        ``clk``     ``clk``
-                               (least, largest) margin (ps)   high (ps)   low (ps)
-==================  =========  ===============  ============  ==========  ==========
-slow_fast_passives  4          3.9997, 4.0000   251           299         414
-==================  =========  ===============  ============  ==========  ==========
+===========================  ======  ==============  ==============
+block run                    corner  passes at       fails at
+===========================  ======  ==============  ==============
+cml_to_cmos and cmos_div4    tt      1.4 GHz         not run
+cml_to_cmos and cmos_div4    slow    1.4 GHz         1.6 GHz
+cml_to_cmos and cmos_div4    fast    1.4 GHz         not run
+cml_to_cmos and cmos_div4    cold    1.4 GHz         1.6 GHz
+cml_div2                     tt      10 GHz          not run
+cml_div2                     slow    15.3 GHz        25 GHz
+cml_div2                     fast    30 GHz          40 GHz
+===========================  ======  ==============  ==============
 
-This row comes from the run ``clock_rate_after_slow_fast_passives`` at 1.4 GHz.
+The 1.6 GHz rows come from the runs ``clock_rate_1g6_slow`` and ``clock_rate_1g6_cold``,
+the same testbench with ``rate`` set to 1.6 GHz. The ``cml_div2`` rows come from block
+runs whose decks are not kept in the repository. The divider run drives ``cml_div2``
+from 50 ohm with edges of 20 % of the period and loads it with a ``cml_demux2`` and a
+``cml_div2``. At the slow corner ``cml_div2`` still divides at 20 GHz with a swing of
+0.2 V.
 
-At 1.6 GHz the divider divides by 4 at slow and cold, with ``clk`` high for 277 ps
-(slow) and 283 ps (cold) and period margins of 150 ps and 155 ps. At
-``slow_fast_passives`` the high time falls to 245 ps and the divider divides by 5. With
-the earlier sizes the high time at 1.6 GHz was 216 ps (slow) and 256 ps (cold), and the
-divider divided by 5 at both corners.
+Crossings
+---------
 
-===========================  ==================  ==============  ==============
-block run                    corner              passes at       fails at
-===========================  ==================  ==============  ==============
-cml_to_cmos and cmos_div4    tt                  1.4 GHz         not run
-cml_to_cmos and cmos_div4    slow                1.6 GHz         not run
-cml_to_cmos and cmos_div4    fast                1.4 GHz         not run
-cml_to_cmos and cmos_div4    cold                1.6 GHz         not run
-cml_to_cmos and cmos_div4    slow_fast_passives  1.4 GHz         1.6 GHz
-cml_div2                     tt                  10 GHz          not run
-cml_div2                     slow                15.3 GHz        25 GHz
-cml_div2                     fast                30 GHz          40 GHz
-===========================  ==================  ==============  ==============
+``benches/clock_rate.sp`` and ``benches/deser.sp`` ran once at each crossing of
+``benches/crossings.toml`` by ``make crossings`` (run xc-1, schematic). Both pass with
+fast devices at 105 °C and the low supplies, with cold fast passives and with fast
+devices and slow passives. With slow devices and fast passives at 105 °C the clock
+converter gives a runt ``clk``, 0.95 V at its peak and above half of vdd for 142 ps at
+1.4 GHz (run sfp0). Fast resistors lower the pair's swing and the follower resistors
+together, so the off side still carries about 85 uA, and the comparator's 4 um pmos
+mirror runs out of headroom (``x`` at 0.20 V). The divider then skips edges, with
+``clk4`` rising edges 5.7 to 6.3 ns apart, and the deser testbench has 47 errors in 128
+bits at the lane's 1.25 GHz.
 
-The 1.6 GHz figures come from the runs ``clock_rate_1g6_after_slow``,
-``clock_rate_1g6_after_cold`` and ``clock_rate_1g6_after_slow_fast_passives`` (those of
-the earlier sizes from ``clock_rate_1g6_slow`` and ``clock_rate_1g6_cold``), the same
-testbench with ``rate`` set to 1.6 GHz. The ``cml_div2`` rows come from block runs whose
-decks are not kept in the repository. The divider run drives ``cml_div2`` from 50 ohm
-with edges of 20 % of the period and loads it with a ``cml_demux2`` and a ``cml_div2``.
-At the slow corner ``cml_div2`` still divides at 20 GHz with a swing of 0.2 V.
+A comparator that mirrors 7/8 of each side current (1.75 um nmos) into a 7 um pmos
+mirror passed both decks at every corner and crossing (runs clock_rate_after_C and
+deser_after_slow_fast_passives). In the whole lane, together with new V/I sinks, the
+fast lane then did not settle (run CI-17), so both were taken back and the cause was not
+separated. The item stands in ``signoff/pending``.
 
 Not run
 -------
