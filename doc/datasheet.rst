@@ -25,9 +25,9 @@ Each block was also run once, outside the sign-off, at four crossings of that ra
 fast devices and passives at 105 °C with both supplies low, slow devices with fast
 passives at 105 °C and at -20 °C, and fast devices with slow passives at -20 °C (run
 xc-1, schematic). There the CTLE's peaking leaves 8 to 10 dB, the delay line spans 31.4
-to 33.1 ps with fast passives, the latch bench gives no figure, and with slow devices and
-fast passives the CMOS bank's clock divider skips edges at the lane's 1.25 GHz. The block notes give
-every figure, and ``signoff/pending`` the items still open.
+to 33.1 ps with fast passives, the latch bench gives no figure, and with slow devices
+and fast passives the CMOS bank's clock divider skips edges at the lane's 1.25 GHz. The
+block notes give every figure, and ``signoff/pending`` the items still open.
 
 Ports
 -----

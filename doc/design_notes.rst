@@ -664,10 +664,11 @@ cold is the locked corner cold.
   failure, because another solver or start found a sound point. The input deck runs on
   SPARSE, with the locked corners' figures unchanged. The h1 sweep keeps its start,
   because ``gshunt`` there failed the cold lane (above). The latch bench and the delay
-  line bench keep their DC starts, because a transient start changes the delay line's locked figures and more
-  than doubles the latch bench's CPU time, so those crossings stay open (runs
-  input_after_slow_fast_passives, h1sweep_after, latch_after_fast_hot_low,
-  latch_after_slow_fast_passives and dl_ot10_slow_fast_passives).
+  line bench keep their DC starts, because a transient start changes the delay line's
+  locked figures and more than doubles the latch bench's CPU time, so those crossings
+  stay open (runs input_after_slow_fast_passives, h1sweep_after,
+  latch_after_fast_hot_low, latch_after_slow_fast_passives and
+  dl_ot10_slow_fast_passives).
 - The ring bench read steps of -0.67 % and +2.14 % at codes 3 to 9 with slow devices and
   fast passives, from a ring that had not settled 4 ns into each run. Read 10 ns later,
   every step of codes 2 to 11 is positive (run xc-ring-low). The bench was left as it is.

@@ -55,8 +55,8 @@ commit whose sources they ran. A trial cell that was never committed has no comm
 | fd-seven-cold, fd-five-cold-q1 | the lane bench at cold with its choice of quadrant restricted by a script outside the project: quadrant 1 left out on the tree of CI-15, and quadrant 1 alone on the landed tree | 382e0d7, e225472 |
 | xc-1 | `make crossings JOBS=8`: every block's shortest bench once at the four crossings of `benches/crossings.toml`, 33 minutes, 172 CPU minutes | 31ef94d with `make crossings` added, cells as landed there |
 | xc-ring-low | `benches/ring.sp` at codes 2 to 11 with 16 ns runs, slow devices with fast passives | 31ef94d |
-| op-1, cm-1, vi-4, vi-5 | operating points, common-mode loop gain and `benches/vi_stage.sp` at every corner and crossing; vi-4 on the earlier sinks, vi-5 on the present ones | 31ef94d with the V/I sinks changed |
-| sfp0, s7_slow_fast_passives, clock_rate_after_C, clock_rate_1g6_after_C, deser_before_C, deser_after_C | `benches/clock_rate.sp` and `benches/deser.sp` with the earlier and the present comparator sizes of `cml_to_cmos` | 31ef94d with `cml_to_cmos` changed |
+| op-1, cm-1, vi-4, vi-5 | operating points, common-mode loop gain and `benches/vi_stage.sp` at every corner and crossing; vi-4 on the landed sinks, vi-5 on the two-slice sinks that were not kept | 31ef94d with the V/I sinks changed |
+| sfp0, s7_slow_fast_passives, clock_rate_after_C, clock_rate_1g6_after_C, deser_before_C, deser_after_C | `benches/clock_rate.sp` and `benches/deser.sp` with the landed comparator of `cml_to_cmos` and the resized one that was not kept | 31ef94d with `cml_to_cmos` changed |
 | input_after_C, h1sweep_after, h1each_after2, latch_after_C, dl_ot10_C | the input deck on SPARSE, the h1 sweep with gshunt, and the latch and delay line decks with a transient start that was not kept | 31ef94d with those decks changed |
 | CI-17 | `bash .ci/run` with an empty HOME on a clean clone, 8 cores, 59 minutes, SIGNOFF FAIL: the fast lane did not settle and the cold lane's final thresholds run failed, with the V/I sinks, the `cml_to_cmos` comparator and the thresholds' gshunt of run xc-1's mends, none kept | 354788f |
 
